@@ -1,0 +1,140 @@
+"""Edge timing, cycle counts and lock verdicts taken from ngspice waveforms and the logic's log."""
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not header or rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: no data or a header that does not fit its columns")
+    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors {missing}")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return time, [columns[name.lower()] for name in names]
+
+
+# EDGES
+
+def crossings(time, value, threshold, rising=True):
+    """Times where value crosses threshold, interpolated linearly between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform too short or time and value differ in length")
+    above = value >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
+
+
+def counts_between(fast_edges, slow_edges):
+    """Number of fast edges in each interval [slow_k, slow_k+1)."""
+    fast_edges = np.asarray(fast_edges)
+    slow_edges = np.asarray(slow_edges)
+    if slow_edges.size < 2:
+        raise MeasureError("fewer than two slow edges")
+    positions = np.searchsorted(fast_edges, slow_edges)
+    return np.diff(positions)
+
+
+def pair_edges(reference_edges, feedback_edges, window):
+    """fb - ref time for each reference edge that has a feedback edge within +-window."""
+    reference_edges = np.asarray(reference_edges)
+    feedback_edges = np.asarray(feedback_edges)
+    if feedback_edges.size == 0:
+        raise MeasureError("no feedback edges")
+    errors = []
+    for edge in reference_edges:
+        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
+        errors.append(nearest - edge if abs(nearest - edge) <= window else np.nan)
+    return np.array(errors)
+
+
+# LOGIC LOG
+
+def read_ctrl_log(path):
+    """Rows of the logic's ctrl_log.txt: time_ps D saturated word_q6 integrator_q6 gear."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 6:
+                    raise MeasureError(f"{path}:{number}: expected 6 fields, got {len(fields)}")
+                rows.append([int(field) for field in fields])
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    table = np.array(rows)
+    return {
+        "time": table[:, 0] * 1e-12,
+        "error": table[:, 1],
+        "saturated": table[:, 2],
+        "word": table[:, 3] / 64.0,
+        "integrator": table[:, 4] / 64.0,
+        "gear": table[:, 5],
+    }
+
+
+# VERDICTS
+
+def settle_verdict(tdc_error, phase_error, window_steps, hold_cycles, slip_s):
+    """Locked when |D| stays within the window for the last hold_cycles, with no slip anywhere."""
+    tdc_error = np.asarray(tdc_error)
+    phase_error = np.asarray(phase_error, dtype=float)
+    if tdc_error.size < hold_cycles:
+        raise MeasureError(f"only {tdc_error.size} cycles, {hold_cycles} needed")
+    slipped = bool(np.any(~np.isfinite(phase_error)) or np.any(np.abs(phase_error) > slip_s))
+    inside = np.abs(tdc_error) <= window_steps
+    tail_ok = bool(np.all(inside[-hold_cycles:]))
+    outside = np.nonzero(~inside)[0]
+    settle_cycle = int(outside[-1] + 1) if outside.size else 0
+    return {"locked": tail_ok and not slipped, "slipped": slipped, "settle_cycle": settle_cycle}
+
+
+def step_verdict(word, step_cycle, delay, expected_sign):
+    """The word moves with the expected sign within delay + 1 cycles of the step."""
+    word = np.asarray(word, dtype=float)
+    last = step_cycle + delay + 1
+    if word.size <= last or step_cycle < 1:
+        raise MeasureError("word log does not reach the end of the step window")
+    moves = word[step_cycle:last + 1] - word[step_cycle - 1]
+    return bool(np.any(np.sign(moves) == expected_sign))
+
+
+def gap_closed(phase_error, step_cycle, check_cycle):
+    """Part of the phase gap opened at step_cycle is closed by check_cycle."""
+    phase_error = np.asarray(phase_error, dtype=float)
+    if phase_error.size <= check_cycle or step_cycle < 1:
+        raise MeasureError("phase log does not reach the check cycle")
+    before = phase_error[step_cycle - 1]
+    gap = phase_error[step_cycle] - before
+    remaining = phase_error[check_cycle] - before
+    if not np.all(np.isfinite([gap, remaining])) or gap == 0:
+        raise MeasureError("no finite phase gap at the step")
+    return bool(abs(remaining) < abs(gap))

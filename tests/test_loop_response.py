@@ -1,0 +1,37 @@
+import numpy as np
+import pytest
+
+from model.loop_response import bandwidth_and_peaking, closed_loop
+
+
+def test_acquisition_gains_without_delay():
+    bandwidth, peaking = bandwidth_and_peaking(1 / 4, 1 / 64, 0)
+    assert bandwidth == pytest.approx(14.6e6, abs=0.1e6)
+    assert peaking == pytest.approx(1.3, abs=0.05)
+
+
+def test_tracking_gains_with_one_cycle_delay():
+    bandwidth, peaking = bandwidth_and_peaking(1 / 8, 1 / 256, 1)
+    assert bandwidth == pytest.approx(7.8e6, abs=0.1e6)
+    assert peaking == pytest.approx(1.43, abs=0.05)
+
+
+def test_delay_widens_and_peaks():
+    narrow, low_peak = bandwidth_and_peaking(1 / 8, 1 / 256, 1)
+    wide, high_peak = bandwidth_and_peaking(1 / 8, 1 / 256, 2)
+    assert wide == pytest.approx(9.5e6, abs=0.1e6)
+    assert wide > narrow and high_peak > low_peak
+
+
+def test_doubled_gain_is_not_mistaken():
+    bandwidth, _ = bandwidth_and_peaking(2 / 8, 2 / 256, 1)
+    assert bandwidth > 1.5 * 7.8e6
+
+
+def test_unity_at_low_frequency():
+    assert abs(closed_loop(1e3, 1 / 8, 1 / 256, 1)) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_zero_gain_raises():
+    with pytest.raises(ValueError):
+        bandwidth_and_peaking(0.0, 0.0, 1)

@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from benches import measure
+
+
+def square(period, delay, stop, step=1e-12, vdd=0.7):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < 0.5, vdd, 0.0)
+
+
+def test_rising_edges_of_a_known_square():
+    time, value = square(200e-12, 30e-12, 2e-9)
+    edges = measure.crossings(time, value, 0.35)
+    assert edges[0] == pytest.approx(30e-12, abs=1e-12)
+    assert edges.size == 10
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 200e-12), abs=1.01e-12)
+
+
+def test_falling_edges_are_half_a_period_late():
+    time, value = square(200e-12, 30e-12, 2e-9)
+    rising = measure.crossings(time, value, 0.35, rising=True)
+    falling = measure.crossings(time, value, 0.35, rising=False)
+    offset = (falling[0] - rising[0]) % 200e-12
+    assert offset == pytest.approx(100e-12, abs=1.5e-12)
+
+
+def test_interpolation_on_a_ramp():
+    time = np.array([0.0, 10e-12, 20e-12])
+    value = np.array([0.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25)[0] == pytest.approx(12.5e-12)
+
+
+def test_counts_of_twenty():
+    fast = np.arange(0, 100) * 200e-12 + 5e-12
+    slow = np.arange(0, 5) * 4e-9
+    assert list(measure.counts_between(fast, slow)) == [20, 20, 20, 20]
+
+
+def test_counts_catch_a_miscount():
+    fast = np.arange(0, 100) * 200e-12 + 5e-12
+    slow = np.array([0.0, 4e-9, 7.8e-9, 12e-9])
+    assert list(measure.counts_between(fast, slow)) == [20, 19, 21]
+
+
+def test_pair_edges_sign():
+    reference = np.array([0.0, 4e-9])
+    late = measure.pair_edges(reference, reference + 30e-12, 100e-12)
+    early = measure.pair_edges(reference, reference - 30e-12, 100e-12)
+    assert late == pytest.approx([30e-12, 30e-12])
+    assert early == pytest.approx([-30e-12, -30e-12])
+
+
+def test_pair_edges_outside_window_is_nan():
+    errors = measure.pair_edges(np.array([0.0]), np.array([500e-12]), 100e-12)
+    assert np.isnan(errors[0])
+
+
+def test_settle_verdict_locked_and_not():
+    settled = [20, 12, 5, 3] + [1, -1] * 5
+    phase = np.zeros(len(settled))
+    verdict = measure.settle_verdict(settled, phase, 6, 10, 200e-12)
+    assert verdict["locked"] and verdict["settle_cycle"] == 2
+    late = [20, 12, 5, 3] + [1, -1] * 4 + [7, 1]
+    assert not measure.settle_verdict(late, phase, 6, 10, 200e-12)["locked"]
+
+
+def test_settle_verdict_slip():
+    errors = [1] * 12
+    phase = np.zeros(12)
+    phase[3] = 250e-12
+    verdict = measure.settle_verdict(errors, phase, 6, 10, 200e-12)
+    assert verdict["slipped"] and not verdict["locked"]
+
+
+def test_settle_verdict_too_short():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_verdict([0] * 5, np.zeros(5), 6, 10, 200e-12)
+
+
+def test_step_verdict_sign_both_ways():
+    falling = [31.0, 31.0, 30.9, 30.5, 30.4, 30.4]
+    rising = [31.0, 31.0, 31.1, 31.5, 31.6, 31.6]
+    assert measure.step_verdict(falling, 1, 1, -1)
+    assert not measure.step_verdict(falling, 1, 1, +1)
+    assert measure.step_verdict(rising, 1, 1, +1)
+    assert not measure.step_verdict(rising, 1, 1, -1)
+
+
+def test_step_verdict_too_late():
+    late = [31.0, 31.0, 31.0, 31.0, 30.0, 30.0]
+    assert not measure.step_verdict(late, 1, 1, -1)
+
+
+def test_gap_closed_both_signs():
+    assert measure.gap_closed([0, -18e-12, -15e-12, -12e-12, -9e-12, -7e-12, -5e-12], 1, 6)
+    assert measure.gap_closed([0, 18e-12, 15e-12, 12e-12, 9e-12, 7e-12, 5e-12], 1, 6)
+    assert not measure.gap_closed([0, -18e-12, -19e-12, -20e-12, -22e-12, -25e-12, -30e-12], 1, 6)
+
+
+def test_read_ctrl_log(tmp_path):
+    path = tmp_path / "ctrl_log.txt"
+    path.write_text("2000 3 0 1984 1980 0\n6000 -2 1 1983 1979 1\n")
+    log = measure.read_ctrl_log(path)
+    assert list(log["error"]) == [3, -2]
+    assert log["word"][0] == pytest.approx(31.0)
+    assert log["time"][1] == pytest.approx(6e-9)
+
+
+@pytest.mark.parametrize("name", ["ctrl_log_garbled.txt", "ctrl_log_short_row.txt"])
+def test_read_ctrl_log_rejects_bad_rows(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_ctrl_log(f"tests/cases/{name}")
+
+
+def test_read_ctrl_log_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_ctrl_log(tmp_path / "absent.txt")
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(ref) v(fb)\n0 0 0.7\n1e-12 0.7 0\n")
+    time, (reference, feedback) = measure.read_wrdata(path, ["v(ref)", "v(fb)"])
+    assert list(reference) == [0, 0.7] and list(feedback) == [0.7, 0]
+
+
+def test_read_wrdata_missing_vector(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(ref)\n0 0\n1e-12 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(ref)", "v(fb)"])
