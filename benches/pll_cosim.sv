@@ -1,0 +1,88 @@
+`timescale 1ps/1ps
+
+module pll_cosim (
+  input  logic        ref_clk,
+  input  logic        fb_clk,
+  input  logic        rst_n,
+  input  logic [7:0]  therm_c,
+  input  logic [7:0]  therm_f,
+  output logic [6:0]  band,
+  output logic [62:32] fine_high,  // ivlng passes at most 32 bits per port
+  output logic [31:0]  fine_low,
+  output logic [2:0]  div_m,
+  output logic        ta_en
+);
+
+  logic [6:0]  preset_band;
+  logic [11:0] preset_code;
+  logic [11:0] preset_gain;
+  logic [2:0]  preset_div_m;
+  logic        fallback;
+  integer      log_file;
+
+  // PRESETS
+  initial begin
+    integer preset_file;
+    integer fields;
+    integer band_value;
+    integer code_value;
+    integer gain_value;
+    integer div_m_value;
+    integer fallback_value;
+
+    preset_file = $fopen("pll_preset.txt", "r");
+    if (preset_file == 0)
+      $fatal(1, "pll_preset.txt not found");
+    fields = $fscanf(preset_file, "%d %d %d %d %d", band_value, code_value, gain_value, div_m_value,
+                     fallback_value);
+    $fclose(preset_file);
+    if (fields != 5)
+      $fatal(1, "pll_preset.txt holds %0d of 5 fields (band code_q6 gain_q8 div_m fallback)", fields);
+    if (band_value < 0 || band_value > 127 || code_value < 0 || code_value > 4095 || gain_value < 1
+        || gain_value > 4095 || div_m_value < 0 || div_m_value > 4 || fallback_value < 0
+        || fallback_value > 1)
+      $fatal(1, "pll_preset.txt out of range: %0d %0d %0d %0d %0d", band_value, code_value,
+             gain_value, div_m_value, fallback_value);
+
+    preset_band  = 7'(band_value);
+    preset_code  = 12'(code_value);
+    preset_gain  = 12'(gain_value);
+    preset_div_m = 3'(div_m_value);
+    fallback     = fallback_value[0];
+
+    log_file = $fopen("ctrl_log.txt", "w");
+    if (log_file == 0)
+      $fatal(1, "cannot write ctrl_log.txt");
+  end
+
+  // LOOP LOGIC
+  pll_ctrl u_ctrl (
+    .ref_clk      (ref_clk),
+    .fb_clk       (fb_clk),
+    .rst_n        (rst_n),
+    .fallback     (fallback),
+    .therm_c      (therm_c),
+    .therm_f      (therm_f),
+    .preset_band  (preset_band),
+    .preset_code  (preset_code),
+    .preset_gain  (preset_gain),
+    .preset_div_m (preset_div_m),
+    .band         (band),
+    .fine         ({fine_high, fine_low}),
+    .div_m        (div_m),
+    .ta_en        (ta_en)
+  );
+
+  // CONTROL LOG
+  // Each line gives D and the gear used at this falling edge, with the word and integrator it
+  // registers. They are read from the flops' inputs because the outputs change only after the
+  // edge. Every line is flushed since ngspice can end the run without closing the file.
+  always @(negedge ref_clk) begin
+    if (rst_n === 1'b1) begin
+      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_ctrl.phase_error, u_ctrl.saturated,
+                u_ctrl.u_filter.word_next, u_ctrl.u_filter.integrator_next >> 14, u_ctrl.gear);
+      $fflush(log_file);
+    end
+  end
+
+endmodule

@@ -1,0 +1,61 @@
+`timescale 1ps/1ps
+
+package bench_pkg;
+
+  localparam int  REF_PERIOD = 4000;
+  localparam int  ACQUIRE_CYCLES = 24;
+  localparam real CODE_MAX = 62.0 + 63.0 / 64.0;
+
+  int errors = 0;
+
+  // CHECKS
+  function automatic void check(input bit ok, input string what);
+    if (!ok) begin
+      errors++;
+      $display("ERROR: %0t ps: %s", $time, what);
+    end
+  endfunction
+
+  function automatic void finish(input string name);
+    if (errors == 0)
+      $display("PASS %s", name);
+    else
+      $display("FAIL %s: %0d errors", name, errors);
+    $finish;
+  endfunction
+
+  // CODES
+  function automatic logic [7:0] therm8(input int ones);
+    return ones <= 0 ? 8'h00 : 8'hff >> (8 - ones);
+  endfunction
+
+  function automatic int count_ones(input logic [62:0] bits);
+    int total = 0;
+    for (int k = 0; k < 63; k++)
+      total += bits[k];
+    return total;
+  endfunction
+
+  function automatic int expected_error(input int ones_c, input int ones_f, input bit fallback);
+    return fallback ? 8 * (ones_c - 4) : 8 * (ones_c - 4) + (ones_f - 4);
+  endfunction
+
+  // REFERENCE LOOP FILTER
+  function automatic real clamp_code(input real value);
+    return value < 0.0 ? 0.0 : (value > CODE_MAX ? CODE_MAX : value);
+  endfunction
+
+  // One update of the PI filter in real numbers. The word comes back in 1/64 LSB.
+  task automatic filter_step(inout real integrator, input int error, input int gain,
+                             input bit tracking, output int word);
+    real gain_real;
+    real alpha;
+    real beta;
+    gain_real  = gain / 256.0;
+    alpha      = tracking ? 1.0 / 8.0 : 1.0 / 4.0;
+    beta       = tracking ? 1.0 / 256.0 : 1.0 / 64.0;
+    integrator = clamp_code(integrator + gain_real * beta * error);
+    word       = int'($floor(64.0 * clamp_code(gain_real * alpha * error + integrator)));
+  endtask
+
+endpackage

@@ -1,0 +1,95 @@
+`timescale 1ps/1ps
+
+module tb_gain;
+
+  import bench_pkg::*;
+
+  `include "harness_signals.svh"
+
+  bit  watch_fine = 1'b0;
+  int  fine_moves = 0;
+
+  always @(fine) if (watch_fine) fine_moves++;
+
+  // GAIN AND MODE CHANGES WITH D = 0
+  task automatic hold_case(input int code);
+    int gains[6] = '{256, 128, 4095, 77, 200, 77};
+    int switch_at[6] = '{3, 10, 23, 24, 40, 50};
+    int next_switch = 0;
+
+    fallback = 1'b0;
+    restart(code, 77);
+    watch_fine = 1'b0;
+    repeat (3) @(posedge fb_clk);
+    #100;
+    fine_moves = 0;
+    watch_fine = (code % 64) == 0;
+
+    for (int n = 1; n <= 60; n++) begin
+      if (next_switch < 6 && n == switch_at[next_switch]) begin
+        preset_gain = 12'(gains[next_switch]);
+        fallback = next_switch[0];
+        next_switch++;
+      end
+      next_update();
+      check(word == code, $sformatf("update %0d, G_b %0d/256: word %0d from %0d", n, preset_gain,
+                                    word, code));
+      check(integrator == 26'(code) << 14,
+            $sformatf("update %0d: integrator %f from %f", n, integrator_code(), code / 64.0));
+    end
+
+    check(fine_moves == 0, $sformatf("fine moved %0d times at an integer word", fine_moves));
+    watch_fine = 1'b0;
+    fallback = 1'b0;
+  endtask
+
+  // PROPORTIONAL AND INTEGRAL TERMS AGAINST THE FORMULA
+  task automatic formula_case();
+    int  gains[7] = '{77, 128, 200, 256, 512, 77, 256};
+    int  errors_c[9] = '{4, 4, 5, 3, 4, 0, 8, 4, 4};
+    int  errors_f[9] = '{5, 3, 5, 0, 1, 0, 8, 6, 1};
+    int  error;
+    int  gain;
+    int  model_word;
+    real model_integrator;
+    real proportional;
+    real measured;
+
+    restart(31 * 64, 77);
+    model_integrator = 31.0;
+
+    for (int n = 1; n <= 63; n++) begin
+      gain  = gains[n % 7];
+      error = expected_error(errors_c[n % 9], errors_f[n % 9], 1'b0);
+      preset_gain = 12'(gain);
+      set_tdc(errors_c[n % 9], errors_f[n % 9]);
+      next_update();
+
+      filter_step(model_integrator, error, gain, n > ACQUIRE_CYCLES, model_word);
+      check(word == model_word, $sformatf("update %0d G_b %0d/256 D %0d: word %0d, expected %0d",
+                                          n, gain, error, word, model_word));
+      check(integrator_code() == model_integrator,
+            $sformatf("update %0d G_b %0d/256 D %0d: integrator %f, expected %f", n, gain, error,
+                      integrator_code(), model_integrator));
+
+      // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
+      proportional = gain / 256.0 * error / (n > ACQUIRE_CYCLES ? 8.0 : 4.0);
+      measured = word / 64.0 - integrator_code();
+      if (word > 0 && word < 4031)
+        check(measured <= proportional && measured > proportional - 1.0 / 64.0,
+              $sformatf("update %0d G_b %0d/256 D %0d: proportional %f, expected %f", n, gain,
+                        error, measured, proportional));
+    end
+    set_tdc(4, 4);
+  endtask
+
+  initial begin
+    hold_case(8 * 64);
+    hold_case(31 * 64);
+    hold_case(54 * 64);
+    hold_case(31 * 64 + 37);
+    formula_case();
+    finish("tb_gain");
+  end
+
+endmodule
