@@ -9,7 +9,9 @@
 + div_m0 ta_en
 
 * The logic runs in Icarus through d_cosim; the bridges stand for its input and output pins.
-.model logic_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
+* One threshold at vdd/2: a band between two thresholds reads as unknown, and the
+* 1-x-0 steps of a slow edge clocked the filter twice.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12
 .model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"]
 Ain

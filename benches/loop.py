@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+"""Loop bench: DCO and TDC fits on transistors, the settling run and the ten-cycle transistor run."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import dco_bench, measure, tdc_bench  # noqa: E402
+
+REFERENCE_HZ = 250e6
+REFERENCE_S = 1 / REFERENCE_HZ
+TARGET_HZ = 5.0e9
+DIV_M = 2
+RATIO = 2 * (8 + DIV_M)
+AMPLIFIER_GAIN = 8
+
+WINDOW_STEPS = 6
+HOLD_CYCLES = 10
+SETTLE_CYCLES = 40
+TX_CYCLES = 11
+STEP_CYCLE = 1
+CHECK_CYCLE = 6
+LOOP_DELAY = 1
+
+ACQUISITION_LEFT_HZ = 2.5e6
+SOURCE_OHM = 200
+EDGE_S = 20e-12
+LOAD_F = 50e-15
+RESET_S = 0.3e-9
+FIRST_EDGE_S = 1.0e-9
+CODE_LOW, CODE_HIGH = 8, 54
+
+# the ring's period moves with the time step, so the transistor runs use the DCO bench's step
+OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
+
+# Steps over about 3 ps fail with "timestep too small" at the TDC's inputs, so the runs that
+# hold the TDC cap the step there.
+DETECTOR_STEP_S = 2e-12
+SETTLE_STEP_S = 3e-12
+
+
+# d_cosim only warns when it cannot load the logic, and ngspice exits 0 after an abort
+FATAL = ("timestep too small", "aborted", "simulation interrupted", "error:", "fatal",
+         "unable to open input file", "mismatched")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NGSPICE
+
+def run_ngspice(folder, deck_name):
+    """Run one deck in its folder; returns CPU seconds. Raises on any sign of a failed run."""
+    log = folder / (Path(deck_name).stem + ".log")
+    start = resource_children()
+    completed = subprocess.run(["ngspice", "-b", deck_name, "-o", log.name], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cpu = resource_children() - start
+    text = log.read_text(errors="replace") if log.exists() else ""
+    found = [word for word in FATAL if word in text.lower()]
+    if completed.returncode != 0 or found or "run simulation(s) aborted" in text.lower():
+        raise BenchError(f"ngspice failed in {folder / deck_name}: rc={completed.returncode} {found}")
+    return cpu
+
+
+def resource_children():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def start_ngspice(folder, deck_name):
+    log = folder / (Path(deck_name).stem + ".log")
+    return subprocess.Popen(["ngspice", "-b", deck_name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+
+
+def wait_ngspice(process, folder, deck_name):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = folder / (Path(deck_name).stem + ".log")
+    text = log.read_text(errors="replace").lower() if log.exists() else ""
+    found = [word for word in FATAL if word in text]
+    if process.returncode != 0 or found or not log.exists():
+        raise BenchError(f"ngspice failed in {folder / deck_name}: rc={process.returncode} {found}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def compile_logic(folder):
+    # the wrapper goes first so that the RTL takes its timescale
+    sources = [str(ROOT / "benches" / "pll_cosim.sv")]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "pll_cosim.vvp"), *sources],
+                   check=True)
+
+
+def prepare(folder, band, code, gain):
+    folder.mkdir(parents=True, exist_ok=True)
+    dco_bench.write_spiceinit(folder)
+    compile_logic(folder)
+    code_q6 = int(round(code * 64))
+    gain_q8 = int(round(gain * 256))
+    (folder / "pll_preset.txt").write_text(f"{band} {code_q6} {gain_q8} {DIV_M} 0\n")
+
+
+# SOURCES
+
+def reference_pwl(edges, stop, vdd):
+    """Square reference with the given rising edges, 50% duty and finite edges."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for at, level in ((edge, 0.0), (edge + EDGE_S, vdd),
+                          (edge + REFERENCE_S / 2, vdd), (edge + REFERENCE_S / 2 + EDGE_S, 0.0)):
+            if at > points[-1][0] and at < stop:
+                points.append((at, level))
+    return " ".join(f"{at:.6e} {level:.4f}" for at, level in points)
+
+
+def bus(prefix, high):
+    return " ".join(f"{prefix}{index}" for index in range(high, -1, -1))
+
+
+CONTROL = f"{bus('band', 6)} {bus('fine', 62)} {bus('div_m', 2)}"
+
+
+def deck_head(title, header, netlist):
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'pll_core.sp'}",
+        "* the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the",
+        "* operating point converge",
+        ".options method=trap rshunt=1e9",
+        "",
+    ])
+
+
+def sources(vdd, edges, stop):
+    # the logic sees reset only on a falling edge, so rst_n starts high
+    return "\n".join([
+        f"Vsupply vdd 0 {vdd}",
+        f"Vreference ref_source 0 PWL({reference_pwl(edges, stop, vdd)})",
+        f"Rreference ref_source ref_in {SOURCE_OHM}",
+        f"Vreset rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 {RESET_S:.3e} 0 {RESET_S + 20e-12:.3e} {vdd})",
+        "",
+    ])
+
+
+# SETTLING RUN: TRANSISTOR REFRX AND TDC, LOGIC, FITTED DCO AND DIVIDER
+
+def fitted_oscillator(fit, phase0, vdd):
+    """Behavioural DCO and divider fitted at this corner; a phase integrator counts fb cycles."""
+    count = " + ".join(f"v(fine{index})" for index in range(63))
+    return "\n".join([
+        f".subckt fitted_dco_divider vdd vss {CONTROL} fb_clk",
+        f"Bcount count vss V = ({count}) / {vdd}",
+        f"Bphase vss phase I = 1e-9 * ({fit['f_center']:.6e} + {fit['hz_per_lsb']:.6e}"
+        f" * (v(count) - {fit['code_center']})) / {RATIO}",
+        "Cphase phase vss 1e-9",
+        f"Bedge edge vss V = {vdd / 2} * (1 + tanh(90 * sin(2 * pi * (v(phase) - {phase0:.9f}))))",
+        f"Rsource edge fb_clk {SOURCE_OHM}",
+        ".ends fitted_dco_divider",
+        "",
+    ])
+
+
+def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
+    stop = FIRST_EDGE_S + (SETTLE_CYCLES + 1.5) * REFERENCE_S
+    edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES + 2)]
+
+    # fb of cycle 1 lands half the coarse range late, at the preset frequency
+    preset_hz = fit["f_center"] + fit["hz_per_lsb"] * (preset_code - fit["code_center"])
+    target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + 4 * tdc["tau_c_s"] / 2
+    phase0 = (target * preset_hz / RATIO - 1.0) % 1.0
+    lines = [
+        deck_head("* loop settling run", header, netlist),
+        sources(vdd, edges, stop),
+        f"Xphase vdd 0 ref_in rst_n fb_clk ref_clk {CONTROL} pll_phase",
+        f"Xfit vdd 0 {CONTROL} fb_clk fitted_dco_divider",
+        fitted_oscillator(fit, phase0, vdd),
+        ".ic v(xfit.phase)=0",
+        ".save v(ref_clk) v(fb_clk)",
+        f".tran 1p {stop:.4e} 0 {SETTLE_STEP_S * 1e12:g}p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata settle_wave.txt v(ref_clk) v(fb_clk)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def judge_settle(folder, vdd, tdc):
+    log = measure.read_ctrl_log(folder / "ctrl_log.txt")
+    time_s, (reference, feedback) = measure.read_wrdata(folder / "settle_wave.txt",
+                                                        ["v(ref_clk)", "v(fb_clk)"])
+    reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
+    phase = measure.pair_edges(reference_edges, feedback_edges, REFERENCE_S / 2) - tdc["lock_s"]
+    cycles = log["time"] > FIRST_EDGE_S + REFERENCE_S
+    verdict = measure.settle_verdict(log["error"][cycles], phase[1:], WINDOW_STEPS, HOLD_CYCLES,
+                                     1 / TARGET_HZ)
+    verdict["cycles"] = int(np.count_nonzero(cycles))
+    verdict["final_code"] = float(log["integrator"][-1])
+    verdict["last_error_steps"] = int(log["error"][-1])
+    return verdict
+
+
+# TEN-CYCLE RUN: EVERY BLOCK ON TRANSISTORS
+
+def logic_alone_deck(header, netlist, vdd, edges, stop):
+    """DCO, divider and logic with the TDC reading lock, to find where the fb edges fall."""
+    held = "vdd vdd vdd vdd"
+    low = "0 0 0 0"
+    lines = [
+        deck_head("* loop ten-cycle run, fb timing without the TDC", header, netlist),
+        sources(vdd, edges, stop),
+        "Xrefrx vdd 0 ref_in ref_clk refrx",
+        f"Xlogic vdd 0 ref_clk fb_clk rst_n {low} {held} {low} {held} {CONTROL} ta_en pll_logic",
+        f"Xdco vdd 0 {bus('band', 6)} {bus('fine', 62)} ck dco",
+        f"Xdivider vdd 0 ck {bus('div_m', 2)} fb_clk divider",
+        "Xoutbuf vdd 0 ck clk_out outbuf",
+        f"Cload clk_out 0 {LOAD_F}",
+        dco_bench.startup_ic(dco="xdco", divider="xdivider"),
+        ".save v(ref_clk) v(fb_clk) v(ck)",
+        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata prerun_wave.txt v(ref_clk) v(fb_clk) v(ck)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tx10_deck(header, netlist, vdd, edges, stop):
+    lines = [
+        deck_head("* loop ten-cycle run, every block on transistors", header, netlist),
+        sources(vdd, edges, stop),
+        "Xcore vdd 0 ref_in rst_n clk_out pll_core",
+        f"Cload clk_out 0 {LOAD_F}",
+        dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider"),
+        ".save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)",
+        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def judge_tx10(folder, vdd, tdc, first_cycle_s):
+    names = ["v(xcore.ref_clk)", "v(xcore.fb_clk)", "v(xcore.ck)", "i(vsupply)"]
+    time_s, (reference, feedback, clock, current) = measure.read_wrdata(folder / "tx10_wave.txt",
+                                                                        names)
+    reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
+    clock_edges = measure.crossings(time_s, clock, vdd / 2)
+
+    # cycle 0 is the last undelayed reference edge
+    reference_edges = reference_edges[reference_edges > first_cycle_s - REFERENCE_S / 4]
+    phase = measure.pair_edges(reference_edges, feedback_edges, REFERENCE_S / 2)
+    counted = feedback_edges[(feedback_edges > reference_edges[0] - REFERENCE_S / 2)]
+    counts = measure.counts_between(clock_edges, counted[:TX_CYCLES + 1])
+    count_errors = int(np.count_nonzero(counts != RATIO))
+
+    # word taken on the falling edge of each cycle
+    log = measure.read_ctrl_log(folder / "ctrl_log.txt")
+    words = []
+    for edge in reference_edges[:CHECK_CYCLE + 1]:
+        later = np.nonzero(log["time"] > edge)[0]
+        if later.size == 0:
+            raise measure.MeasureError("logic log ends before the check cycle")
+        words.append(log["word"][later[0]])
+    sign_ok = measure.step_verdict(words, STEP_CYCLE, LOOP_DELAY, -1)
+    closed = measure.gap_closed(phase, STEP_CYCLE, CHECK_CYCLE)
+
+    window = (time_s >= reference_edges[0]) & (time_s <= reference_edges[min(10, len(reference_edges) - 1)])
+    power_w = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+    return {"count_errors": count_errors, "sign_ok": sign_ok, "gap_closed": closed,
+            "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12}
+
+
+# FITS
+
+def fit_oscillator(folder, header, netlist):
+    """Band for the target at mid code, then the fine-code slope around it."""
+    low, high = 0, 127
+    while low < high:
+        middle = (low + high) // 2
+        if dco_bench.dco_frequency(folder, header, netlist, middle, 31) < TARGET_HZ:
+            low = middle + 1
+        else:
+            high = middle
+    for band in (low, low - 1, low + 1):
+        if not 0 <= band <= 127:
+            continue
+        f_low = dco_bench.dco_frequency(folder, header, netlist, band, 16)
+        f_high = dco_bench.dco_frequency(folder, header, netlist, band, 47)
+        hz_per_lsb = (f_high - f_low) / 31
+        if hz_per_lsb <= 0:
+            raise BenchError(f"fine bank does not raise frequency at band {band}")
+        code = 16 + (TARGET_HZ - f_low) / hz_per_lsb
+        if CODE_LOW <= code <= CODE_HIGH:
+            f_center = dco_bench.dco_frequency(folder, header, netlist, band, 31)
+            return {"band": band, "code": code, "hz_per_lsb": hz_per_lsb,
+                    "f_center": f_center, "code_center": 31}
+    raise BenchError("no band reaches the target with a fine code inside 8-54")
+
+
+def fit_detector(folder, header, netlist):
+    """TDC code against fb delay on transistors: the step and the delay that reads D = 0."""
+    tau_c = tdc_bench.tau_c(folder, header, netlist)
+    offsets = np.linspace(1.5, 7.0, 6) * tau_c
+    results, _ = tdc_bench.tdc_transient(folder, header, netlist, list(offsets),
+                                         tmax=DETECTOR_STEP_S)
+    coarse = np.array([result["nc"] for result in results])
+    fine = np.array([result["nf"] for result in results])
+    steps = AMPLIFIER_GAIN * (coarse - 4) + (fine - 4)
+    usable = (coarse > 0) & (coarse < 8)
+    if np.count_nonzero(usable) < 3:
+        raise BenchError(f"TDC transfer has fewer than three unsaturated points: {list(steps)}")
+    slope, intercept = np.polyfit(offsets[usable], steps[usable], 1)
+    if slope <= 0:
+        raise BenchError("TDC code does not rise with fb delay")
+    return {"tau_c_s": tau_c, "step_s": 1 / slope, "lock_s": -intercept / slope,
+            "codes": list(zip(coarse.tolist(), fine.tolist()))}
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0.7")))
+    args = parser.parse_args()
+    if not args.header or not args.netlist:
+        raise SystemExit("loop bench needs a corner header and a netlist")
+    header = Path(args.header).resolve()
+    netlist = Path(args.netlist).resolve()
+    base = Path(args.dir).resolve()
+    vdd = args.vdd
+    wall = time.time()
+
+    # block fits at this corner
+    cpu = resource_children()
+    fit = fit_oscillator(base / "dco", header, netlist)
+    divider = dco_bench.divider_check(base / "dco", header, netlist, fit["band"],
+                                      int(round(fit["code"])), DIV_M)
+    tdc = fit_detector(base / "tdc", header, netlist)
+    fit_cpu = resource_children() - cpu
+    gain = TARGET_HZ * tdc["step_s"] / (REFERENCE_S * fit["hz_per_lsb"])
+    print(f"fit_band = {fit['band']}")
+    print(f"fit_code = {fit['code']:.3f}")
+    print(f"fit_lsb_mhz = {fit['hz_per_lsb'] / 1e6:.4f}")
+    print(f"fit_divider_delay_ps = {divider['delay_s'] * 1e12:.2f}")
+    print(f"fit_divider_count = {divider['count']}")
+    print(f"fit_tau_c_ps = {tdc['tau_c_s'] * 1e12:.3f}")
+    print(f"fit_tdc_step_ps = {tdc['step_s'] * 1e12:.3f}")
+    print(f"fit_tdc_lock_ps = {tdc['lock_s'] * 1e12:.2f}")
+    print(f"fit_gain = {gain:.4f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    sys.stdout.flush()
+
+    # fb timing of the transistor DCO and divider with the logic alone
+    tx_dir = base / "tx10"
+    prepare(tx_dir, fit["band"], fit["code"], gain)
+    prerun_stop = 3 * REFERENCE_S
+    prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(3)]
+    (tx_dir / "prerun.sp").write_text(logic_alone_deck(header, netlist, vdd, prerun_edges,
+                                                        prerun_stop))
+    prerun_cpu = run_ngspice(tx_dir, "prerun.sp")
+    time_s, (reference, feedback, clock) = measure.read_wrdata(
+        tx_dir / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
+    refrx_s = measure.crossings(time_s, reference, vdd / 2)[0] - (FIRST_EDGE_S + EDGE_S / 2)
+    feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
+    clock_edges = measure.crossings(time_s, clock, vdd / 2)
+    late = clock_edges[clock_edges > REFERENCE_S]
+    measured_hz = (late.size - 1) / (late[-1] - late[0])
+    print(f"fit_refrx_ps = {refrx_s * 1e12:.2f}")
+    print(f"fit_prerun_mhz = {measured_hz / 1e6:.2f}")
+    sys.stdout.flush()
+
+    # The DCO bench reads the ring over its first cycles, and the ring in the loop settles a
+    # little slower, so the fit takes its offset from this longer run at the same code.
+    fit["f_center"] += measured_hz - TARGET_HZ
+    fit["code"] -= (measured_hz - TARGET_HZ) / fit["hz_per_lsb"]
+    feedback_edges = feedback_edges * measured_hz / TARGET_HZ
+
+    # settling run from the error that acquisition leaves
+    settle_dir = base / "settle"
+    preset = fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5
+    prepare(settle_dir, fit["band"], preset, gain)
+    (settle_dir / "settle.sp").write_text(settle_deck(header, netlist, vdd, fit, tdc, preset,
+                                                      refrx_s))
+    settle_process = start_ngspice(settle_dir, "settle.sp")
+
+    # ten-cycle run with the reference placed in lock, at the corrected code
+    prepare(tx_dir, fit["band"], fit["code"], gain)
+    anchor = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S][0]
+    cycle0 = anchor - tdc["lock_s"] - refrx_s - EDGE_S / 2
+    edges = [cycle0 - REFERENCE_S, cycle0] + \
+        [cycle0 + cycle * REFERENCE_S + 2 * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
+    edges = [edge for edge in edges if edge > 0.1e-9]
+    tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
+    (tx_dir / "tx10.sp").write_text(tx10_deck(header, netlist, vdd, edges, tx_stop))
+    tx_process = start_ngspice(tx_dir, "tx10.sp")
+
+    settle_cpu = wait_ngspice(settle_process, settle_dir, "settle.sp")
+    tx_cpu = wait_ngspice(tx_process, tx_dir, "tx10.sp")
+
+    settle = judge_settle(settle_dir, vdd, tdc)
+    print(f"settle_locked = {int(settle['locked'])}")
+    print(f"settle_slips = {int(settle['slipped'])}")
+    print(f"settle_cycles = {settle['settle_cycle']}")
+    print(f"settle_final_code = {settle['final_code']:.3f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
+
+    tx = judge_tx10(tx_dir, vdd, tdc, cycle0)
+    tx_ok = tx["count_errors"] == 0 and tx["sign_ok"] and tx["gap_closed"]
+    print(f"tx10_count_errors = {tx['count_errors']}")
+    print(f"tx10_sign_ok = {int(tx['sign_ok'])}")
+    print(f"tx10_gap_closed = {int(tx['gap_closed'])}")
+    print(f"tx10_analog_power_mw = {tx['analog_power_mw']:.3f}")
+    print(f"tx10_cpu_s = {tx_cpu + prerun_cpu:.1f}")
+    print(f"loop_wall_s = {time.time() - wall:.0f}")
+    print(f"locked = {int(settle['locked'] and tx_ok)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
