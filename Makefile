@@ -28,9 +28,9 @@ signoff: $(PY)
 clean:
 	rm -rf build $(VENV)
 
-# planted sign inversion of the DCO word, on a copy, through the loop bench at tt
+# planted sign inversion of the DCO word, on a copy of HEAD, through the loop bench at tt
 fault-word-sign: $(PY)
 	rm -rf build/fault_word_sign && mkdir -p build/fault_word_sign
-	git ls-files | tar -cf - -T - | tar -xf - -C build/fault_word_sign
+	git archive HEAD | tar -xf - -C build/fault_word_sign
 	cd build/fault_word_sign && patch -p1 < tests/faults/word_sign.patch
 	cd build/fault_word_sign && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner tt

@@ -35,6 +35,7 @@ SOURCE_OHM = 200
 EDGE_S = 20e-12
 LOAD_F = 50e-15
 RESET_S = 0.3e-9
+SUPPLY_RAMP_S = 100e-12
 FIRST_EDGE_S = 1.0e-9
 CODE_LOW, CODE_HIGH = 8, 54
 
@@ -145,10 +146,11 @@ def deck_head(title, header, netlist):
     ])
 
 
-def sources(vdd, edges, stop):
+def sources(vdd, edges, stop, ramp=False):
     # the logic sees reset only on a falling edge, so rst_n starts high
+    supply = f"PWL(0 0 {SUPPLY_RAMP_S:.3e} {vdd})" if ramp else f"{vdd}"
     return "\n".join([
-        f"Vsupply vdd 0 {vdd}",
+        f"Vsupply vdd 0 {supply}",
         f"Vreference ref_source 0 PWL({reference_pwl(edges, stop, vdd)})",
         f"Rreference ref_source ref_in {SOURCE_OHM}",
         f"Vreset rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 {RESET_S:.3e} 0 {RESET_S + 20e-12:.3e} {vdd})",
@@ -184,13 +186,15 @@ def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     phase0 = (target * preset_hz / RATIO - 1.0) % 1.0
     lines = [
         deck_head("* loop settling run", header, netlist),
-        sources(vdd, edges, stop),
+        sources(vdd, edges, stop, ramp=True),
         f"Xphase vdd 0 ref_in rst_n fb_clk ref_clk {CONTROL} pll_phase",
         f"Xfit vdd 0 {CONTROL} fb_clk fitted_dco_divider",
         fitted_oscillator(fit, phase0, vdd),
-        ".ic v(xfit.phase)=0",
+        "* The whole TDC has no reliable operating point at ff_cold, so the run starts from a",
+        "* supply ramp with the receiver's coupling node at its trip point.",
+        f".ic v(xfit.phase)=0 v(xphase.xrefrx.x)={vdd / 2}",
         ".save v(ref_clk) v(fb_clk)",
-        f".tran 1p {stop:.4e} 0 {SETTLE_STEP_S * 1e12:g}p",
+        f".tran 1p {stop:.4e} 0 {SETTLE_STEP_S * 1e12:g}p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
