@@ -96,22 +96,16 @@ Nga1 go_a1 ra_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of start and done, 
 Nga2 go_a amp_b go_a1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pair of the NOR
 Nga3 go_a ra_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
 Nga4 go_a amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
-Nea1 en1_a1 ra_n vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: NOR3 enabling the stage-1 switched cells (28 fins)
-Nea2 en1_a2 amp_b en1_a1 vdd pmos_rvt l=20n nfin=4  $ 4 fins: series stack of the NOR3
-Nea3 en1_a swn en1_a2 vdd pmos_rvt l=20n nfin=4  $ 4 fins: series stack of the NOR3
-Nea4 en1_a ra_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR3 pull-down
-Nea5 en1_a amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR3 pull-down
-Nea6 en1_a swn vss vss nmos_rvt l=20n nfin=4  $ 4 fins: switches stage 1 off with stages 2 and 3
+Nea1 en1_a go_a sw vss nmos_rvt l=20n nfin=2  $ 2 fins: pass gate, stage 1 follows the common ramp on sw within ~2 ps
+Nea2 en1_a ra_n sw vdd pmos_rvt l=20n nfin=2  $ 2 fins: p half of the pass gate, passes the high level
+Nea3 en1_a ra_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds the stage-1 enable low while idle
 Ngb1 go_b1 rb_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of start and done, drives one cell and the reset
 Ngb2 go_b amp_b go_b1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pair of the NOR
 Ngb3 go_b rb_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
 Ngb4 go_b amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
-Neb1 en1_b1 rb_n vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: NOR3 enabling the stage-1 switched cells (28 fins)
-Neb2 en1_b2 amp_b en1_b1 vdd pmos_rvt l=20n nfin=4  $ 4 fins: series stack of the NOR3
-Neb3 en1_b swn en1_b2 vdd pmos_rvt l=20n nfin=4  $ 4 fins: series stack of the NOR3
-Neb4 en1_b rb_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR3 pull-down
-Neb5 en1_b amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR3 pull-down
-Neb6 en1_b swn vss vss nmos_rvt l=20n nfin=4  $ 4 fins: switches stage 1 off with stages 2 and 3
+Neb1 en1_b go_b sw vss nmos_rvt l=20n nfin=2  $ 2 fins: same pass gate as ring A
+Neb2 en1_b rb_n sw vdd pmos_rvt l=20n nfin=2  $ 2 fins: same pass gate as ring A
+Neb3 en1_b rb_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds the stage-1 enable low while idle
 Cw_ra_n ra_n vss {wire_ff*cscale*1e-15}
 Cw_ra_m ra_m vss {wire_ff*cscale*1e-15}
 Cw_rb_n rb_n vss {wire_ff*cscale*1e-15}
@@ -122,39 +116,45 @@ Cw_go_a1 go_a1 vss {wire_ff*cscale*1e-15}
 Cw_go_b go_b vss {wire_ff*cscale*1e-15}
 Cw_go_b1 go_b1 vss {wire_ff*cscale*1e-15}
 Cw_en1_a en1_a vss {wire_ff*cscale*1e-15}
-Cw_en1_a1 en1_a1 vss {wire_ff*cscale*1e-15}
-Cw_en1_a2 en1_a2 vss {wire_ff*cscale*1e-15}
 Cw_en1_b en1_b vss {wire_ff*cscale*1e-15}
-Cw_en1_b1 en1_b1 vss {wire_ff*cscale*1e-15}
-Cw_en1_b2 en1_b2 vss {wire_ff*cscale*1e-15}
 Cinb in_b vss {0.72*cscale*1e-15}  $ 16 gate fins at 0.045 fF: in_b sees in_a's load, so both arrive with the same edge
 Rrbm rb_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * switch
-* The first rise of ring B's n2, about one stage after ring B starts, switches both rings to the
-* slow mode well before either reaches its capture window. Both enables are driven hard: a
-* floating enable couples the two rings and pulls their phases together.
+* Both rings are slowed by one common ramp of about 200 ps, several fast periods long, rather
+* than by a step. A step lands on each ring at a different point of its cycle and keeps only
+* part of the phase difference; over a slow ramp both rings follow the same frequency and keep it.
+* The 80 fF on sw and swn is there for the same reason: a weakly driven enable lets each ring
+* pull the other's phase.
 Nw0 swp in_a vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: precharge during the idle half period
-Nw1 swp n2b swm vss nmos_rvt l=20n nfin=8  $ 8 fins: discharges the 64-fin driver gate in ~4 ps
-Nw2 swm in_a vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched; no fight with the precharge
-Cwd n2a vss {0.36*cscale*1e-15}  $ 8 gate fins at 0.045 fF: gives ring A's n2 the detector load of ring B
-Nw3 swn swp vdd vdd pmos_rvt l=20n nfin=32  $ 32 fins: drives 168 gate fins of the switched pull-ups and sw's driver in ~5 ps
-Nw4 swn swp vss vss nmos_rvt l=20n nfin=32  $ 32 fins: matched to the p device
-Nw5 sw swn vdd vdd pmos_rvt l=20n nfin=24  $ 24 fins: drives 112 gate fins of the switched pull-downs in ~4 ps
-Nw6 sw swn vss vss nmos_rvt l=20n nfin=24  $ 24 fins: matched to the p device
+Nw1 swp n2b swm vss nmos_rvt l=20n nfin=2  $ 2 fins: discharges two small inverter gates in ~3 ps
+Nw2 swm in_a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched; no fight with the precharge
+Cwd n2a vss {0.09*cscale*1e-15}  $ 2 gate fins at 0.045 fF: gives ring A's n2 the detector load of ring B
+Nw3 swx swp vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the 16-fin ramp driver of sw; its speed is irrelevant against the ramp
+Nw4 swx swp vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Nw5 swn swp vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: ramps swn over ~200 ps (10-90%) into 80 fF and 168 gate fins
+Nw6 swn swp vss vss nmos_rvt l=20n nfin=2  $ 2 fins: resets swn within the idle half period
+Nw7 sw swx vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: resets sw and holds it while the pass gates charge the stage-1 enables
+Nw8 sw swx vss vss nmos_rvt l=20n nfin=8  $ 8 fins: ramps sw over ~220 ps (10-90%) into 80 fF and 168 gate fins, like swn
 Cw_swp swp vss {wire_ff*cscale*1e-15}
 Cw_swm swm vss {wire_ff*cscale*1e-15}
+Cw_swx swx vss {wire_ff*cscale*1e-15}
 Cw_swn swn vss {wire_ff*cscale*1e-15}
 Cw_sw sw vss {wire_ff*cscale*1e-15}
+Csw sw vss {80*cscale*1e-15}  $ 80 fF: sets the ramp and swamps the rings' kicks on the common enable
+Cswn swn vss {80*cscale*1e-15}  $ 80 fF: same as on sw
+Nw9 arm sw vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: weak against the 4-fin n device, so arm rises late in the ramp of sw
+Nw10 arm sw vss vss nmos_rvt l=20n nfin=4  $ 4 fins: low trip point, see above
+Cw_arm arm vss {wire_ff*cscale*1e-15}
 Rswm swm vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * capture
-* After the switch, the first time n3 and n2 are both high marks the n2 rise one full cycle
-* after ring B's start edge; ring A reaches it first by 8 times the input gap.
+* Once arm is high, the first time n3 and n2 are both high marks an n2 rise taken in the slow
+* mode; ring A reaches it first by about 8 times the input gap.
 Nfa0 fire_a in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while in_a is low
 Nfa1 fire_a n2a fire_a1 vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
 Nfa2 fire_a1 n3a fire_a2 vss nmos_rvt l=20n nfin=2  $ 2 fins: window device
-Nfa3 fire_a2 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed by the switch
+Nfa3 fire_a2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed once both rings run slow
 Nfa4 amp_a fire_a vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: amp_b clocks 8 fine arbiters (40 fins); amp_a matched
 Nfa5 amp_a fire_a vss vss nmos_rvt l=20n nfin=6  $ 6 fins: matched to the p device
 Cw_fire_a fire_a vss {wire_ff*cscale*1e-15}
@@ -165,7 +165,7 @@ Rfa fire_a2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack at DC
 Nfb0 fire_b in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while in_a is low
 Nfb1 fire_b n2b fire_b1 vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
 Nfb2 fire_b1 n3b fire_b2 vss nmos_rvt l=20n nfin=2  $ 2 fins: window device
-Nfb3 fire_b2 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed by the switch
+Nfb3 fire_b2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed once both rings run slow
 Nfb4 amp_b fire_b vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: amp_b clocks 8 fine arbiters (40 fins); amp_a matched
 Nfb5 amp_b fire_b vss vss nmos_rvt l=20n nfin=6  $ 6 fins: matched to the p device
 Cw_fire_b fire_b vss {wire_ff*cscale*1e-15}
