@@ -24,7 +24,7 @@ AMPLIFIER_GAIN = 8
 
 WINDOW_STEPS = 6
 HOLD_CYCLES = 10
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 60
 TX_CYCLES = 11
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
@@ -42,8 +42,8 @@ CODE_LOW, CODE_HIGH = 8, 54
 # the ring's period moves with the time step, so the transistor runs use the DCO bench's step
 OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
-# Steps over about 3 ps fail with "timestep too small" at the TDC's inputs, so the runs that
-# hold the TDC cap the step there.
+# Steps over about 3 ps fail with "timestep too small" at the TDC's inputs, and at ff_cold over
+# about tau_c / 4, so the runs that hold the TDC cap the step there.
 DETECTOR_STEP_S = 2e-12
 SETTLE_STEP_S = 3e-12
 
@@ -176,6 +176,10 @@ def fitted_oscillator(fit, phase0, vdd):
     ])
 
 
+def settle_step(tdc):
+    return min(SETTLE_STEP_S, tdc["tau_c_s"] / 4)
+
+
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     stop = FIRST_EDGE_S + (SETTLE_CYCLES + 1.5) * REFERENCE_S
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES + 2)]
@@ -194,7 +198,7 @@ def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
         "* supply ramp with the receiver's coupling node at its trip point.",
         f".ic v(xfit.phase)=0 v(xphase.xrefrx.x)={vdd / 2}",
         ".save v(ref_clk) v(fb_clk)",
-        f".tran 1p {stop:.4e} 0 {SETTLE_STEP_S * 1e12:g}p uic",
+        f".tran 1p {stop:.4e} 0 {settle_step(tdc) * 1e12:.3g}p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

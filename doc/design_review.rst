@@ -64,8 +64,8 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
        right sign within d + 1 cycles, the fb edge must close part of the gap by cycle 6, and every
        reference cycle must count N output cycles.
      - Ten-cycle run of the loop bench (``tx10_sign_ok``, ``tx10_gap_closed``,
-       ``tx10_count_errors``). The planted sign inversion ``tests/faults/word_sign.patch`` is recorded
-       in the failures notes.
+       ``tx10_count_errors``). The planted sign inversion ``tests/faults/word_sign.patch`` fails the
+       sign and gap checks (recorded in ``doc/faults.rst``).
    * - R7
      - Illegal ratio writes set M = 13 or wrapped div_m, and a ratio write just after a drift band
        switch corrupted the relearned offset.

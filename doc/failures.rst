@@ -58,6 +58,18 @@ Phase detector
   24-fin inverters.
 - **Ring B swallowed residues under about 15 ps.** Cause: its start was gated by ring A's go signal.
   Fix: ring B's start stack is gated by in_a directly.
+- **The amplifier's gain in the whole chain was 4 to 5.5 with a -15 ps intercept, and fine codes 5 to 7
+  were missing, so the closed loop hunted across a gap in the TDC code.** Cause: a step switch lands on
+  each ring at a different point of its cycle. With ideal sources a perfectly aligned fast switch still
+  gave 4.8 to 9.7, and a ramp of about 120 ps gave 8.5 ± 10%. Fix: sw and swn ramp together over about
+  200 ps from 8- and 12-fin drivers into 80 fF each, and stage 1 of both rings is enabled through pass
+  gates from the common sw.
+- **With light ramp drivers the two rings pulled each other's phase (gap flat at 51 to 59 ps).** Fix: the
+  80 fF on each enable line.
+- **Arming capture on swn mid-ramp fired ring B inside its first window, and amp_a went missing.** Fix:
+  capture is armed from a low-trip inverter on sw, near the end of the ramp.
+- **An offset-trim capacitor on fire_a bent the gain (1 fF moved the gap by -30 ps, 3 fF lost amp_a).**
+  Not kept.
 - **Runs holding the TDC stopped with "timestep too small" at its inputs.** Cause: not found. It appears
   whenever the largest step is 5 ps or more and never at 3 ps. Fix taken: the settling run caps the
   step at 3 ps, which sets its CPU time.
@@ -65,10 +77,12 @@ Phase detector
 Open
 ----
 
-- The amplifier's gain in the whole chain is about 4 to 5.5 with a -15 ps intercept, against 8 ± 4%. The
-  bare ring period ratio is 8.15, so the loss is in the start and switch transients. Fine codes 5 to 7
-  are missing, and the fine step is about τc/5.
+- The time amplifier's transfer in the whole TDC is monotonic with a slope of 8.0 over residues of 2.5
+  to 10.6 ps at tt, but it carries a +17 ps offset, so the fine count runs from about 2 to 8 across a
+  coarse bin and one code per bin boundary is missing. On its own the amplifier's gain in 2 ps steps
+  runs from 6.8 to 9.8, not yet within ±4%. Only tt has been run since the change.
 - τc is 15.1 ps at ss_hot, against 13 ps. The buffers need about 15% more speed.
 - A fine arbiter can resolve late, crossing vdd/2 1.96 ns after ref, because it has no regeneration.
-- The lowest coarse bin at ss_hot gives a 28.7 ps residue, and the highest at tt reads about 12 ps low.
+- The lowest coarse bin at ss_hot gives a 28.7 ps residue, and the highest at tt reads about 12 ps low
+  (both seen before the amplifier change).
 - The DCO's fine LSB at ss_hot is about 4.75 MHz at 5 GHz, against 4 MHz.

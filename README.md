@@ -25,17 +25,17 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
                                    +------------------ +--> divider --> fb_clk
 ```
 
-| Block | File | Devices |
+| Block | File | Transistors |
 |---|---|---|
-| Reference receiver | spice/refrx.sp | |
-| Coarse line with arbiters and residue select | spice/coarse_line.sp | |
-| Switched ring-oscillator time amplifier | spice/time_amp.sp | |
-| Fine line | spice/fine_line.sp | |
+| Reference receiver | spice/refrx.sp | 8 |
+| Coarse line with arbiters and residue select | spice/coarse_line.sp | 190 |
+| Switched ring-oscillator time amplifier | spice/time_amp.sp | 238 |
+| Fine line | spice/fine_line.sp | 104 |
 | DCO | spice/dco.sp | 100 |
 | Divider, TSPC ÷2 and three 2/3 cells | spice/divider.sp | 113 |
 | Output buffer | spice/outbuf.sp | 8 |
-| Top level (blocks and logic) | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | |
+| Top level, blocks and logic | spice/pll_core.sp | |
+| Loop logic | rtl/*.sv | 136 flip-flops after Yosys |
 
 The loop filter is a proportional-integral filter with its integrator in DCO-code units. The TDC word is
 decoded and filtered on the falling edge of ref_clk and reaches the DCO on the next rising edge of
