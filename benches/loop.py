@@ -234,16 +234,16 @@ def logic_alone_deck(header, netlist, vdd, edges, stop):
     low = "0 0 0 0"
     lines = [
         deck_head("* loop ten-cycle run, fb timing without the TDC", header, netlist),
-        sources(vdd, edges, stop),
+        sources(vdd, edges, stop, ramp=True),
         "Xrefrx vdd 0 ref_in ref_clk refrx",
         f"Xlogic vdd 0 ref_clk fb_clk rst_n {low} {held} {low} {held} {CONTROL} ta_en pll_logic",
         f"Xdco vdd 0 {bus('band', 6)} {bus('fine', 62)} ck dco",
         f"Xdivider vdd 0 ck {bus('div_m', 2)} fb_clk divider",
         "Xoutbuf vdd 0 ck clk_out outbuf",
         f"Cload clk_out 0 {LOAD_F}",
-        dco_bench.startup_ic(dco="xdco", divider="xdivider"),
+        dco_bench.startup_ic(dco="xdco", divider="xdivider") + f" v(xrefrx.x)={vdd / 2}",
         ".save v(ref_clk) v(fb_clk) v(ck)",
-        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p",
+        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -258,12 +258,13 @@ def logic_alone_deck(header, netlist, vdd, edges, stop):
 def tx10_deck(header, netlist, vdd, edges, stop):
     lines = [
         deck_head("* loop ten-cycle run, every block on transistors", header, netlist),
-        sources(vdd, edges, stop),
+        sources(vdd, edges, stop, ramp=True),
         "Xcore vdd 0 ref_in rst_n clk_out pll_core",
         f"Cload clk_out 0 {LOAD_F}",
-        dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider"),
+        dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider")
+        + f" v(xcore.xphase.xrefrx.x)={vdd / 2}",
         ".save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)",
-        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p",
+        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -45,9 +45,10 @@ Phase detector
 - **The TDC had no DC operating point.** Cause: dynamic stacks and held nodes floated, and refrx's
   identical inverters all sat at mid-rail. Fix: 1 GΩ bleed resistors, refrx's second stage skewed to
   2/6 fins, and ``rshunt`` or a supply ramp with ``uic`` in the benches.
-- **The settling run found no operating point at ff_cold.** Cause: the TDC's held nodes, even with the
-  1 GΩ shunts that serve the other corners. Fix: the settling run starts from a supply ramp with
-  ``uic`` and the receiver's coupling node at its trip point.
+- **The settling and ten-cycle runs found no operating point at ff_cold.** Cause: the TDC's held nodes,
+  even with the 1 GΩ shunts that serve the other corners. Fix: every loop run starts from a supply ramp
+  with ``uic``, the receiver's coupling node at its trip point and the DCO and divider nodes set as the
+  DCO bench sets them.
 - **The residue mux fired on a wrong tap.** Cause: a passed arbiter's output was still precharged high
   when stop arrived. Fix: the mux foot opens 2 τc after the stop clock and closes with start.
 - **The arbiters needed more than 10 ps of setup.** Fix: input pair raised to 2 fins.
