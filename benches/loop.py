@@ -215,6 +215,7 @@ def judge_settle(folder, vdd, tdc):
     time_s, (reference, feedback) = measure.read_wrdata(folder / "settle_wave.txt",
                                                         ["v(ref_clk)", "v(fb_clk)"])
     reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    reference_edges = reference_edges[reference_edges > FIRST_EDGE_S]
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
     phase = measure.pair_edges(reference_edges, feedback_edges, REFERENCE_S / 2) - tdc["lock_s"]
     cycles = log["time"] > FIRST_EDGE_S + REFERENCE_S
@@ -401,7 +402,12 @@ def main():
     prerun_cpu = run_ngspice(tx_dir, "prerun.sp")
     time_s, (reference, feedback, clock) = measure.read_wrdata(
         tx_dir / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
-    refrx_s = measure.crossings(time_s, reference, vdd / 2)[0] - (FIRST_EDGE_S + EDGE_S / 2)
+    # the supply ramp can leave a crossing ahead of the first reference edge
+    reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    reference_edges = reference_edges[reference_edges > FIRST_EDGE_S]
+    refrx_s = reference_edges[0] - (FIRST_EDGE_S + EDGE_S / 2)
+    if not 0 < refrx_s < 100e-12:
+        raise BenchError(f"receiver delay of {refrx_s * 1e12:.1f} ps is not a delay")
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
     late = clock_edges[clock_edges > REFERENCE_S]
