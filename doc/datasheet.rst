@@ -45,4 +45,69 @@ by a first-order sigma-delta modulator at the fb_clk rate.
 Loop bench
 ----------
 
-LOOP_TABLE
+The figures below come from the loop bench of the last whole sign-off run (``signoff run
+signoff/pll.toml``, all three corners) on transistors. The settling run has refrx and the whole TDC on
+transistors, the logic in Icarus and the DCO and divider as a behavioural model fitted at that corner.
+The ten-cycle run has every block on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band for 5.0 GHz (DCO fit)
+     - 89
+     - 115
+     - 44
+   * - Fine LSB (DCO fit), MHz
+     - 2.77
+     - 4.92
+     - 1.57
+   * - Divider delay ck to fb_clk, ps
+     - 41.9
+     - 59.6
+     - 31.6
+   * - Coarse buffer delay τc, ps
+     - 10.5
+     - 15.1
+     - 7.8
+   * - TDC step from the code-against-delay fit, ps
+     - 1.28
+     - 2.35
+     - 0.96
+   * - Loop gain G_b
+     - 0.579
+     - 0.597
+     - 0.767
+   * - Settling run locked, no slip
+     - yes
+     - yes
+     - yes
+   * - Last cycle outside the ±6 window (settling run)
+     - 21
+     - 49
+     - 34
+   * - Ten-cycle run: miscounted cycles, sign, gap closed
+     - 0, right, yes
+     - 0, right, yes
+     - 0, right, yes
+   * - Analog power at 5.0 GHz (ten-cycle run, no logic), mW
+     - 0.40
+     - 0.32
+     - 0.52
+   * - CPU: fits, settling run, ten-cycle run, s
+     - 311, 1085, 891
+     - 327, 996, 838
+     - 323, 1273, 914
+
+The settling run starts with the DCO 2.5 MHz plus half an LSB fast and the fb edge two coarse steps
+late, and is judged over 60 reference cycles. In the plot below (tt) the TDC error comes to about -4
+fine steps after the gear change, because the tracking integrator removes the last of the frequency
+error slowly. That is inside the ±6 step window.
+
+.. image:: plots/lock_tt.png
+
+The power row is open: the analog blocks draw 0.40 mW at tt, but the logic has not been synthesised,
+so its power cannot be added yet.

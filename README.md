@@ -62,8 +62,8 @@ transistor figure "schematic", because nothing analog is drawn on this kit.
 | ta_gain | at most 8 |  | % |  | not measured | tdc bench, transistors |
 | fine_step_wire2x | at most 2 |  | ps |  | not measured (stretch) | tdc bench, transistors |
 | ta_gain_wire2x | at most 8 |  | % |  | not measured (stretch) | tdc bench, transistors |
-| lock_typical | at least 1 | 0 |  | tt | missed on the schematic | loop bench, transistors: settling run (refrx and TDC on transistors, logic in Icarus, DCO and divider fitted at the corner) and ten-cycle run (every block on transistors) |
-| lock_every_corner | at least 1 |  |  |  | not measured | loop bench, transistors: settling run (refrx and TDC on transistors, logic in Icarus, DCO and divider fitted at the corner) and ten-cycle run (every block on transistors) |
+| lock_typical | at least 1 | 1 |  | tt | met on the schematic | loop bench, transistors: settling run (refrx and TDC on transistors, logic in Icarus, DCO and divider fitted at the corner) and ten-cycle run (every block on transistors) |
+| lock_every_corner | at least 1 | 1 |  | tt | met on the schematic | loop bench, transistors: settling run (refrx and TDC on transistors, logic in Icarus, DCO and divider fitted at the corner) and ten-cycle run (every block on transistors) |
 | power | at most 30 |  | mW |  | not measured | loop bench, ten-cycle run on transistors plus the synthesised logic |
 | model_agreement | at most 20 |  | % |  | not measured | loop bench, model against the settling run |
 | cold_start | at least 1 |  |  |  | not measured | model bench, model |
