@@ -17,7 +17,9 @@ from benches import measure  # noqa: E402
 
 def phase_per_cycle(wave, names, vdd):
     time, (reference, feedback) = measure.read_wrdata(wave, names)
+    # the supply ramp can leave a crossing ahead of the first reference edge
     reference_edges = measure.crossings(time, reference, vdd / 2)
+    reference_edges = reference_edges[reference_edges > 0.5e-9]
     feedback_edges = measure.crossings(time, feedback, vdd / 2)
     return measure.pair_edges(reference_edges, feedback_edges, 2e-9)
 

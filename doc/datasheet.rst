@@ -109,5 +109,7 @@ error slowly. That is inside the ±6 step window.
 
 .. image:: plots/lock_tt.png
 
+The plot is made by ``benches/plot_loop.py`` from the tt folder of that run.
+
 The power row is open: the analog blocks draw 0.40 mW at tt, but the logic has not been synthesised,
 so its power cannot be added yet.
