@@ -98,9 +98,9 @@ The ten-cycle run has every block on transistors.
      - 0.32
      - 0.52
    * - CPU: fits, settling run, ten-cycle run, s
-     - 311, 1085, 891
-     - 327, 996, 838
-     - 323, 1273, 914
+     - 261, 845, 726
+     - 299, 774, 679
+     - 301, 978, 741
 
 The settling run starts with the DCO 2.5 MHz plus half an LSB fast and the fb edge two coarse steps
 late, and is judged over 60 reference cycles. In the plot below (tt) the TDC error comes to about -4
