@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -61,20 +62,10 @@ class BenchError(RuntimeError):
 
 def run_ngspice(folder, deck_name):
     """Run one deck in its folder; returns CPU seconds. Raises on any sign of a failed run."""
-    log = folder / (Path(deck_name).stem + ".log")
-    start = resource_children()
-    completed = subprocess.run(["ngspice", "-b", deck_name, "-o", log.name], cwd=folder,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    cpu = resource_children() - start
-    text = log.read_text(errors="replace") if log.exists() else ""
-    found = [word for word in FATAL if word in text.lower()]
-    if completed.returncode != 0 or found or "run simulation(s) aborted" in text.lower():
-        raise BenchError(f"ngspice failed in {folder / deck_name}: rc={completed.returncode} {found}")
-    return cpu
+    return wait_ngspice(start_ngspice(folder, deck_name), folder, deck_name)
 
 
 def resource_children():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
@@ -108,6 +99,10 @@ def prepare(folder, band, code, gain):
     folder.mkdir(parents=True, exist_ok=True)
     dco_bench.write_spiceinit(folder)
     compile_logic(folder)
+    write_preset(folder, band, code, gain)
+
+
+def write_preset(folder, band, code, gain):
     code_q6 = int(round(code * 64))
     gain_q8 = int(round(gain * 256))
     (folder / "pll_preset.txt").write_text(f"{band} {code_q6} {gain_q8} {DIV_M} 0\n")
@@ -431,7 +426,7 @@ def main():
     settle_process = start_ngspice(settle_dir, "settle.sp")
 
     # ten-cycle run with the reference placed in lock, at the corrected code
-    prepare(tx_dir, fit["band"], fit["code"], gain)
+    write_preset(tx_dir, fit["band"], fit["code"], gain)
     anchor = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S][0]
     cycle0 = anchor - tdc["lock_s"] - refrx_s - EDGE_S / 2
     edges = [cycle0 - REFERENCE_S, cycle0] + \
