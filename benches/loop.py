@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -14,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, measure, tdc_bench  # noqa: E402
+from benches import dco_bench, measure, spice, tdc_bench  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
 REFERENCE_S = 1 / REFERENCE_HZ
@@ -43,48 +43,10 @@ CODE_LOW, CODE_HIGH = 8, 54
 # the ring's period moves with the time step, so the transistor runs use the DCO bench's step
 OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
-# Steps over about 3 ps fail with "timestep too small" at the TDC's inputs, and at ff_cold over
-# about tau_c / 4, so the runs that hold the TDC cap the step there.
+# With chgtol at 1e-18 the step grows while the TDC is idle; these are the largest steps, and the
+# settling run's figures were checked against a run at half of it (doc/datasheet.rst).
 DETECTOR_STEP_S = 2e-12
-SETTLE_STEP_S = 3e-12
-
-
-# d_cosim only warns when it cannot load the logic, and ngspice exits 0 after an abort
-FATAL = ("timestep too small", "aborted", "simulation interrupted", "error:", "fatal",
-         "unable to open input file", "mismatched")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# NGSPICE
-
-def run_ngspice(folder, deck_name):
-    """Run one deck in its folder; returns CPU seconds. Raises on any sign of a failed run."""
-    return wait_ngspice(start_ngspice(folder, deck_name), folder, deck_name)
-
-
-def resource_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def start_ngspice(folder, deck_name):
-    log = folder / (Path(deck_name).stem + ".log")
-    return subprocess.Popen(["ngspice", "-b", deck_name, "-o", log.name], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-
-
-def wait_ngspice(process, folder, deck_name):
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = folder / (Path(deck_name).stem + ".log")
-    text = log.read_text(errors="replace").lower() if log.exists() else ""
-    found = [word for word in FATAL if word in text]
-    if process.returncode != 0 or found or not log.exists():
-        raise BenchError(f"ngspice failed in {folder / deck_name}: rc={process.returncode} {found}")
-    return usage.ru_utime + usage.ru_stime
+SETTLE_STEP_S = 6e-12
 
 
 def compile_logic(folder):
@@ -96,8 +58,7 @@ def compile_logic(folder):
 
 
 def prepare(folder, band, code, gain):
-    folder.mkdir(parents=True, exist_ok=True)
-    dco_bench.write_spiceinit(folder)
+    spice.prepare(folder)
     compile_logic(folder)
     write_preset(folder, band, code, gain)
 
@@ -128,17 +89,13 @@ def bus(prefix, high):
 CONTROL = f"{bus('band', 6)} {bus('fine', 62)} {bus('div_m', 2)}"
 
 
-def deck_head(title, header, netlist):
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'pll_core.sp'}",
-        "* the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the",
-        "* operating point converge",
-        ".options method=trap rshunt=1e9",
-        "",
-    ])
+CORE = ROOT / "spice" / "pll_core.sp"
+
+
+def deck_fields(header, netlist, vdd, edges, stop, step_s):
+    return {"header": header, "netlist": netlist, "core": CORE, "control": CONTROL,
+            "sources": sources(vdd, edges, stop, ramp=True), "stop": f"{stop:.4e}",
+            "step": f"{step_s * 1e12:.3g}p", "half_vdd": f"{vdd / 2}", "load": f"{LOAD_F}"}
 
 
 def sources(vdd, edges, stop, ramp=False):
@@ -171,10 +128,6 @@ def fitted_oscillator(fit, phase0, vdd):
     ])
 
 
-def settle_step(tdc):
-    return min(SETTLE_STEP_S, tdc["tau_c_s"] / 4)
-
-
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     stop = FIRST_EDGE_S + (SETTLE_CYCLES + 1.5) * REFERENCE_S
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES + 2)]
@@ -183,26 +136,8 @@ def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     preset_hz = fit["f_center"] + fit["hz_per_lsb"] * (preset_code - fit["code_center"])
     target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + 4 * tdc["tau_c_s"] / 2
     phase0 = (target * preset_hz / RATIO - 1.0) % 1.0
-    lines = [
-        deck_head("* loop settling run", header, netlist),
-        sources(vdd, edges, stop, ramp=True),
-        f"Xphase vdd 0 ref_in rst_n fb_clk ref_clk {CONTROL} pll_phase",
-        f"Xfit vdd 0 {CONTROL} fb_clk fitted_dco_divider",
-        fitted_oscillator(fit, phase0, vdd),
-        "* The whole TDC has no reliable operating point at ff_cold, so the run starts from a",
-        "* supply ramp with the receiver's coupling node at its trip point.",
-        f".ic v(xfit.phase)=0 v(xphase.xrefrx.x)={vdd / 2}",
-        ".save v(ref_clk) v(fb_clk)",
-        f".tran 1p {stop:.4e} 0 {settle_step(tdc) * 1e12:.3g}p uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata settle_wave.txt v(ref_clk) v(fb_clk)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return spice.fill("loop_settle.sp", fitted=fitted_oscillator(fit, phase0, vdd),
+                      **deck_fields(header, netlist, vdd, edges, stop, SETTLE_STEP_S))
 
 
 def judge_settle(folder, vdd, tdc):
@@ -219,6 +154,8 @@ def judge_settle(folder, vdd, tdc):
     verdict["cycles"] = int(np.count_nonzero(cycles))
     verdict["final_code"] = float(log["integrator"][-1])
     verdict["last_error_steps"] = int(log["error"][-1])
+    verdict["limit_cycle_steps"] = measure.peak_to_peak_tail(log["error"][cycles], HOLD_CYCLES)
+    verdict["error_steps"] = log["error"][cycles]
     return verdict
 
 
@@ -226,50 +163,17 @@ def judge_settle(folder, vdd, tdc):
 
 def logic_alone_deck(header, netlist, vdd, edges, stop):
     """DCO, divider and logic with the TDC reading lock, to find where the fb edges fall."""
-    held = "vdd vdd vdd vdd"
-    low = "0 0 0 0"
-    lines = [
-        deck_head("* loop ten-cycle run, fb timing without the TDC", header, netlist),
-        sources(vdd, edges, stop, ramp=True),
-        "Xrefrx vdd 0 ref_in ref_clk refrx",
-        f"Xlogic vdd 0 ref_clk fb_clk rst_n {low} {held} {low} {held} {CONTROL} ta_en pll_logic",
-        f"Xdco vdd 0 {bus('band', 6)} {bus('fine', 62)} ck dco",
-        f"Xdivider vdd 0 ck {bus('div_m', 2)} fb_clk divider",
-        "Xoutbuf vdd 0 ck clk_out outbuf",
-        f"Cload clk_out 0 {LOAD_F}",
-        dco_bench.startup_ic(dco="xdco", divider="xdivider") + f" v(xrefrx.x)={vdd / 2}",
-        ".save v(ref_clk) v(fb_clk) v(ck)",
-        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata prerun_wave.txt v(ref_clk) v(fb_clk) v(ck)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    startup = dco_bench.startup_ic(dco="xdco", divider="xdivider") + f" v(xrefrx.x)={vdd / 2}"
+    return spice.fill("loop_prerun.sp", band=bus("band", 6), fine=bus("fine", 62),
+                      div_m=bus("div_m", 2), startup=startup,
+                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
 
 def tx10_deck(header, netlist, vdd, edges, stop):
-    lines = [
-        deck_head("* loop ten-cycle run, every block on transistors", header, netlist),
-        sources(vdd, edges, stop, ramp=True),
-        "Xcore vdd 0 ref_in rst_n clk_out pll_core",
-        f"Cload clk_out 0 {LOAD_F}",
-        dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider")
-        + f" v(xcore.xphase.xrefrx.x)={vdd / 2}",
-        ".save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)",
-        f".tran 1p {stop:.4e} 0 {OSCILLATOR_STEP_S * 1e12:g}p uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider")
+               + f" v(xcore.xphase.xrefrx.x)={vdd / 2}")
+    return spice.fill("loop_tx10.sp", startup=startup,
+                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
 
 def judge_tx10(folder, vdd, tdc, first_cycle_s):
@@ -368,12 +272,12 @@ def main():
     wall = time.time()
 
     # block fits at this corner
-    cpu = resource_children()
+    cpu = spice.children_cpu()
     fit = fit_oscillator(base / "dco", header, netlist)
     divider = dco_bench.divider_check(base / "dco", header, netlist, fit["band"],
                                       int(round(fit["code"])), DIV_M)
     tdc = fit_detector(base / "tdc", header, netlist)
-    fit_cpu = resource_children() - cpu
+    fit_cpu = spice.children_cpu() - cpu
     gain = TARGET_HZ * tdc["step_s"] / (REFERENCE_S * fit["hz_per_lsb"])
     print(f"fit_band = {fit['band']}")
     print(f"fit_code = {fit['code']:.3f}")
@@ -392,9 +296,8 @@ def main():
     prepare(tx_dir, fit["band"], fit["code"], gain)
     prerun_stop = 3 * REFERENCE_S
     prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(3)]
-    (tx_dir / "prerun.sp").write_text(logic_alone_deck(header, netlist, vdd, prerun_edges,
-                                                        prerun_stop))
-    prerun_cpu = run_ngspice(tx_dir, "prerun.sp")
+    prerun_cpu = spice.run(tx_dir, "prerun", logic_alone_deck(header, netlist, vdd, prerun_edges,
+                                                               prerun_stop))
     time_s, (reference, feedback, clock) = measure.read_wrdata(
         tx_dir / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
     # the supply ramp can leave a crossing ahead of the first reference edge
@@ -421,9 +324,9 @@ def main():
     settle_dir = base / "settle"
     preset = fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5
     prepare(settle_dir, fit["band"], preset, gain)
-    (settle_dir / "settle.sp").write_text(settle_deck(header, netlist, vdd, fit, tdc, preset,
-                                                      refrx_s))
-    settle_process = start_ngspice(settle_dir, "settle.sp")
+    spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, fit, tdc, preset,
+                                                       refrx_s))
+    settle_process = spice.start(settle_dir, "settle")
 
     # ten-cycle run with the reference placed in lock, at the corrected code
     write_preset(tx_dir, fit["band"], fit["code"], gain)
@@ -433,16 +336,19 @@ def main():
         [cycle0 + cycle * REFERENCE_S + 2 * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
     edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
-    (tx_dir / "tx10.sp").write_text(tx10_deck(header, netlist, vdd, edges, tx_stop))
-    tx_process = start_ngspice(tx_dir, "tx10.sp")
+    spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop))
+    tx_process = spice.start(tx_dir, "tx10")
 
-    settle_cpu = wait_ngspice(settle_process, settle_dir, "settle.sp")
-    tx_cpu = wait_ngspice(tx_process, tx_dir, "tx10.sp")
+    settle_cpu = spice.wait(settle_process, settle_dir, "settle")
+    tx_cpu = spice.wait(tx_process, tx_dir, "tx10")
 
     settle = judge_settle(settle_dir, vdd, tdc)
     print(f"settle_locked = {int(settle['locked'])}")
     print(f"settle_slips = {int(settle['slipped'])}")
     print(f"settle_cycles = {settle['settle_cycle']}")
+    print(f"settle_limit_cycle_steps = {settle['limit_cycle_steps']}")
+    (settle_dir / "settle_error_steps.txt").write_text(
+        " ".join(str(int(value)) for value in settle["error_steps"]) + "\n")
     print(f"settle_final_code = {settle['final_code']:.3f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
 

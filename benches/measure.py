@@ -138,3 +138,14 @@ def gap_closed(phase_error, step_cycle, check_cycle):
     if not np.all(np.isfinite([gap, remaining])) or gap == 0:
         raise MeasureError("no finite phase gap at the step")
     return bool(abs(remaining) < abs(gap))
+
+
+def peak_to_peak_tail(values, count):
+    """Peak-to-peak of the last count values: a settled loop reads 0 or 1, a limit cycle more."""
+    values = np.asarray(values, dtype=float)
+    if count < 1 or values.size < count:
+        raise MeasureError(f"only {values.size} values, {count} needed")
+    tail = values[-count:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("non-finite value in the tail")
+    return int(round(tail.max() - tail.min()))

@@ -131,3 +131,19 @@ def test_read_wrdata_missing_vector(tmp_path):
     path.write_text("time v(ref)\n0 0\n1e-12 0.7\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(ref)", "v(fb)"])
+
+
+def test_limit_cycle_of_a_settled_tail():
+    assert measure.peak_to_peak_tail([-12, -12, 3, 0, 1, 0, 1], 4) == 1
+
+
+def test_limit_cycle_across_a_gap():
+    assert measure.peak_to_peak_tail([0, 0, -4, 4, -4, 4], 4) == 8
+    assert measure.peak_to_peak_tail([0, 0, 4, -4, 4, -4], 4) == 8
+
+
+def test_limit_cycle_needs_enough_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak_tail([1, 2, 3], 10)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak_tail([1, float("nan"), 3], 3)

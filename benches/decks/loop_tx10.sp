@@ -1,0 +1,25 @@
+* loop ten-cycle run, every block on transistors
+.include %HEADER%
+.include %NETLIST%
+.include %CORE%
+* the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the operating point converge
+.options method=trap rshunt=1e9 chgtol=1e-18
+
+* SOURCES
+%SOURCES%
+
+* WHOLE LOOP
+Xcore vdd 0 ref_in rst_n clk_out pll_core
+Cload clk_out 0 %LOAD%
+
+%STARTUP%
+.save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)
+.tran 1p %STOP% 0 %STEP% uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)
+.endc
+.end
