@@ -43,10 +43,11 @@ CODE_LOW, CODE_HIGH = 8, 54
 # the ring's period moves with the time step, so the transistor runs use the DCO bench's step
 OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
-# With chgtol at 1e-18 the step grows while the TDC is idle; these are the largest steps, and the
-# settling run's figures were checked against a run at half of it (doc/datasheet.rst).
+# The settling run takes chgtol 1e-17 and lets the step grow to 20 ps while the TDC is idle: its
+# codes matched a run at 1e-18 and 6 ps, and 1e-16 moved two codes by one step (doc/datasheet.rst).
+# The ten-cycle run judges signs and counts only, so it takes 1e-16 at the ring's own step.
 DETECTOR_STEP_S = 2e-12
-SETTLE_STEP_S = 6e-12
+SETTLE_STEP_S = 20e-12
 
 
 def compile_logic(folder):

@@ -3,7 +3,7 @@
 .include %NETLIST%
 .include %CORE%
 * the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the operating point converge
-.options method=trap rshunt=1e9 chgtol=1e-18
+.options method=trap rshunt=1e9 chgtol=1e-17
 
 * SOURCES
 %SOURCES%
