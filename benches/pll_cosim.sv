@@ -13,14 +13,17 @@ module pll_cosim (
   output logic        ta_en
 );
 
-  logic [6:0]  preset_band;
-  logic [11:0] preset_code;
-  logic [11:0] preset_gain;
-  logic [2:0]  preset_div_m;
-  logic        fallback;
   integer      log_file;
+  logic [2:0]  held_ctrl;
+  logic [6:0]  held_band;
+  logic [11:0] held_code;
+  logic [11:0] held_gain;
+  logic [4:0]  held_ratio;
 
   // PRESETS
+  // The loop must start phase lock on the first reference edges after reset, and the ten-cycle
+  // run has about twelve of them, so the registers cannot be written through the port. The
+  // wrapper holds them at the preset values instead (manual start, enable) for the whole run.
   initial begin
     integer preset_file;
     integer fields;
@@ -44,11 +47,16 @@ module pll_cosim (
       $fatal(1, "pll_preset.txt out of range: %0d %0d %0d %0d %0d", band_value, code_value,
              gain_value, div_m_value, fallback_value);
 
-    preset_band  = 7'(band_value);
-    preset_code  = 12'(code_value);
-    preset_gain  = 12'(gain_value);
-    preset_div_m = 3'(div_m_value);
-    fallback     = fallback_value[0];
+    held_ctrl  = {1'b1, fallback_value[0], 1'b1};
+    held_band  = 7'(band_value);
+    held_code  = 12'(code_value);
+    held_gain  = 12'(gain_value);
+    held_ratio = 5'(16 + 2 * div_m_value);
+    force u_top.u_regs.ctrl        = held_ctrl;
+    force u_top.u_regs.manual_band = held_band;
+    force u_top.u_regs.manual_code = held_code;
+    force u_top.u_regs.manual_gain = held_gain;
+    force u_top.u_ratio.ratio      = held_ratio;
 
     log_file = $fopen("ctrl_log.txt", "w");
     if (log_file == 0)
@@ -56,21 +64,22 @@ module pll_cosim (
   end
 
   // LOOP LOGIC
-  pll_ctrl u_ctrl (
-    .ref_clk      (ref_clk),
-    .fb_clk       (fb_clk),
-    .rst_n        (rst_n),
-    .fallback     (fallback),
-    .therm_c      (therm_c),
-    .therm_f      (therm_f),
-    .preset_band  (preset_band),
-    .preset_code  (preset_code),
-    .preset_gain  (preset_gain),
-    .preset_div_m (preset_div_m),
-    .band         (band),
-    .fine         ({fine_high, fine_low}),
-    .div_m        (div_m),
-    .ta_en        (ta_en)
+  pll_top u_top (
+    .ref_clk   (ref_clk),
+    .fb_clk    (fb_clk),
+    .rst_n     (rst_n),
+    .therm_c   (therm_c),
+    .therm_f   (therm_f),
+    .reg_write (1'b0),
+    .reg_addr  (4'd0),
+    .reg_wdata (16'd0),
+    .reg_rdata (),
+    .band      (band),
+    .fine      ({fine_high, fine_low}),
+    .div_m     (div_m),
+    .ta_en     (ta_en),
+    .locked    (),
+    .cal_fail  ()
   );
 
   // CONTROL LOG
@@ -79,8 +88,8 @@ module pll_cosim (
   // edge. Every line is flushed since ngspice can end the run without closing the file.
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_ctrl.phase_error, u_ctrl.saturated,
-                u_ctrl.u_filter.word_next, u_ctrl.u_filter.integrator_next >> 14, u_ctrl.gear);
+      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.phase_error, u_top.saturated,
+                u_top.u_filter.word_next, u_top.u_filter.integrator_next >> 14, u_top.gear);
       $fflush(log_file);
     end
   end

@@ -1,57 +1,113 @@
 // Proportional-integral loop filter with its integrator in DCO code units.
 module loop_filter (
-  input  logic                ref_clk,
-  input  logic                rst_n,
-  input  logic                load,          // take the preset word and integrator
-  input  logic                run,
-  input  logic                gear,          // 0 acquisition, 1 tracking
-  input  logic signed [7:0]   phase_error,   // D, fine steps
-  input  logic [11:0]         gain,          // G_b, Q4.8
-  input  logic [11:0]         preset_code,   // Q6.6, already clamped
-  output logic [11:0]         word           // Q6.6
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               load,          // take the preset word and integrator
+  input  logic               run,
+  input  logic               hold,          // integrator frozen, proportional path on
+  input  logic               walking,       // integrator frozen, word = integrator + walk + G_b D / 16
+  input  logic               gear,          // 0 acquisition, 1 tracking
+  input  logic [7:0]         gain_acquire,  // [3:0] alpha shift, [7:4] beta shift
+  input  logic [7:0]         gain_track,
+  input  logic signed [7:0]  phase_error,   // D, fine steps
+  input  logic [11:0]        preset_code,   // Q6.6
+  input  logic               step_valid,
+  input  logic signed [13:0] step,          // added to the integrator, Q7.6
+  input  logic signed [13:0] walk,          // added to the word while walking, Q7.6
+
+  // GAIN NORMALISATION
+  input  logic               manual,
+  input  logic [11:0]        manual_gain,   // G_b, Q4.8
+  input  logic [15:0]        tdc_constant,  // K_tdc, Q4.12
+  input  logic [4:0]         ratio,
+  input  logic [9:0]         band_slope,    // K_b as counts from code 0 to 62
+
+  output logic [11:0]        gain,          // G_b, Q4.8
+  output logic [11:0]        word,          // Q6.6
+  output logic [17:0]        integrator_code  // Q6.12
 );
 
-  localparam logic signed [33:0] CODE_MAX = 34'sd4031 <<< 14;  // 62 + 63/64 in Q6.20
+  logic [25:0] integrator;    // Q6.20
 
-  logic signed [20:0] product;        // G_b D, 8 fractional bits
-  logic signed [33:0] product_wide;
-  logic signed [33:0] proportional;
-  logic signed [33:0] increment;
-  logic signed [33:0] integrator_sum;
-  logic signed [33:0] output_sum;
-  logic [25:0]        integrator;    // Q6.20
-  logic [25:0]        integrator_clamped;
-  logic [11:0]        word_clamped;
-  logic [25:0]        integrator_next;
-  logic [11:0]        word_next;
+  logic [11:0] word_next;
+  logic [25:0] integrator_next;
 
-  // GAIN PRODUCT
-  assign product      = $signed({1'b0, gain}) * phase_error;
-  assign product_wide = {{13{product[20]}}, product};
+  localparam logic signed [35:0] CODE_MAX = 36'sd4031 <<< 14;  // 62 + 63/64 in Q6.20
+
+  // GAIN FROM THE BAND SLOPE AND THE TDC STEP
+  // G_b = K_tdc N / (16 dC_b), recomputed all the time so that it follows band and ratio.
+  logic        divide_running;
+  logic        divide_done;
+  logic [20:0] quotient;
+  logic [11:0] normal_gain;
+
+  divide #(.NUMERATOR_BITS(21), .DENOMINATOR_BITS(14)) u_divide (
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .start       (!divide_running),
+    .numerator   (21'(tdc_constant) * 21'(ratio)),
+    .denominator ({band_slope, 4'b0}),
+    .done        (divide_done),
+    .quotient    (quotient)
+  );
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      normal_gain    <= 12'd128;
+      divide_running <= 1'b0;
+    end else begin
+      divide_running <= !divide_done;
+      if (divide_done)
+        normal_gain <= quotient > 21'd4095 ? 12'd4095 : (quotient == 21'd0 ? 12'd1 : quotient[11:0]);
+    end
+  end
+
+  assign gain = manual ? manual_gain : normal_gain;
 
   // GEARED TERMS IN Q6.20
-  assign proportional = gear ? product_wide <<< 9 : product_wide <<< 10;
-  assign increment    = gear ? product_wide <<< 4 : product_wide <<< 6;
+  logic [3:0]         alpha_shift;
+  logic [3:0]         beta_shift;
+  logic signed [20:0] product;               // G_b D, 8 fractional bits
+  logic signed [35:0] product_wide;
+  logic signed [35:0] proportional;
+  logic signed [35:0] increment;
+  logic signed [35:0] step_wide;
+
+  assign alpha_shift  = gear ? gain_track[3:0] : gain_acquire[3:0];
+  assign beta_shift   = gear ? gain_track[7:4] : gain_acquire[7:4];
+  assign product      = $signed({1'b0, gain}) * phase_error;
+  assign product_wide = {{15{product[20]}}, product} <<< 12;
+  assign proportional = product_wide >>> (walking ? 4'd4 : alpha_shift);
+  assign increment    = (hold || walking) ? 36'sd0 : product_wide >>> beta_shift;
+  assign step_wide    = step_valid ? {{22{step[13]}}, step} <<< 14 : 36'sd0;
 
   // INTEGRATOR
-  assign integrator_sum = $signed({8'b0, integrator}) + increment;
+  logic signed [35:0] integrator_sum;
+  logic signed [35:0] output_sum;
+  logic [25:0]        integrator_clamped;
+  logic [11:0]        word_clamped;
+
+  assign integrator_sum = $signed({10'b0, integrator}) + increment + step_wide;
 
   assign integrator_clamped = integrator_sum < 0        ? '0 :
                               integrator_sum > CODE_MAX ? CODE_MAX[25:0] :
                                                           integrator_sum[25:0];
 
   // OUTPUT WORD
-  assign output_sum = $signed({8'b0, integrator_clamped}) + proportional;
+  assign output_sum = $signed({10'b0, integrator_clamped}) + proportional
+                      + (walking ? {{22{walk[13]}}, walk} <<< 14 : 36'sd0);
 
   assign word_clamped = output_sum < 0        ? '0 :
                         output_sum > CODE_MAX ? CODE_MAX[25:14] :
                                                 output_sum[25:14];
 
+  assign integrator_code = integrator[25:8];
+
   // REGISTERS ON REF FALLING EDGE
   always_comb begin
     if (load) begin
-      word_next       = preset_code;
-      integrator_next = {preset_code, 14'b0};
+      word_next       = preset_code > 12'd4031 ? 12'd4031 : preset_code;
+      integrator_next = {word_next, 14'b0};
     end else if (run) begin
       word_next       = word_clamped;
       integrator_next = integrator_clamped;

@@ -10,7 +10,9 @@ BENCHES = ROOT / "tests" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 COSIM = ROOT / "benches" / "pll_cosim.sv"
 
-RTL_MODULES = ["pll_ctrl", "tdc_decode", "loop_filter", "dither", "therm_encode", "sequencer"]
+RTL_MODULES = ["pll_top", "regs", "tdc_decode", "loop_filter", "dither", "therm_encode", "sequencer",
+               "freq_count", "band_search", "tdc_cal", "lock_detect", "capture", "drift_track",
+               "ratio_step", "divide"]
 
 
 def compile_bench(top, folder, extra=()):
@@ -55,22 +57,22 @@ def test_rtl_has_no_initial_or_delay():
 
 
 def test_rtl_lint():
-    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl",
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "pll_top",
                              *map(str, RTL)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_rtl_synthesises_without_latches(tmp_path):
     report = tmp_path / "stat.txt"
-    script = (f"read_slang {' '.join(map(str, RTL))} --top pll_ctrl; synth -top pll_ctrl; "
+    script = (f"read_slang {' '.join(map(str, RTL))} --top pll_top; synth -top pll_top; "
               f"check -assert; tee -o {report} stat")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     text = report.read_text()
     assert "DLATCH" not in text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
-    # word 12, integrator 26, sequencer 17, handover 2, fb_clk registers 79
-    assert flops == 136, text
+    # band table 60 x 46 = 2760, fb_clk words and dither 86, the rest in the reference domain
+    assert flops == 4154, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 
@@ -103,6 +105,25 @@ def test_reset_outputs_known(tmp_path):
 
 def test_acquisition_gear_length(tmp_path):
     run_bench("tb_gear", tmp_path)
+
+
+def test_units(tmp_path):
+    run_bench("tb_units", tmp_path)
+
+
+def test_top_outputs_known_after_reset(tmp_path):
+    image = tmp_path / "reset.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+               str(BENCHES / "tb_reset_top.sv"), *map(str, RTL)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    code, output = run_image(image, tmp_path)
+    assert code == 0, output
+    samples = re.search(r"^reset_samples = (\d+)$", output, re.MULTILINE)
+    unknowns = re.search(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)
+    assert samples and unknowns, output
+    assert int(samples.group(1)) > 10000
+    assert int(unknowns.group(1)) == 0, output
 
 
 # CO-SIMULATION WRAPPER

@@ -45,16 +45,18 @@ package bench_pkg;
     return value < 0.0 ? 0.0 : (value > CODE_MAX ? CODE_MAX : value);
   endfunction
 
-  // One update of the PI filter in real numbers. The word comes back in 1/64 LSB.
+  // One update of the PI filter in real numbers. The word comes back in 1/64 LSB. A saturated
+  // TDC holds the integrator.
   task automatic filter_step(inout real integrator, input int error, input int gain,
-                             input bit tracking, output int word);
+                             input bit tracking, input bit saturated, output int word);
     real gain_real;
     real alpha;
     real beta;
     gain_real  = gain / 256.0;
     alpha      = tracking ? 1.0 / 8.0 : 1.0 / 4.0;
     beta       = tracking ? 1.0 / 256.0 : 1.0 / 64.0;
-    integrator = clamp_code(integrator + gain_real * beta * error);
+    if (!saturated)
+      integrator = clamp_code(integrator + gain_real * beta * error);
     word       = int'($floor(64.0 * clamp_code(gain_real * alpha * error + integrator)));
   endtask
 

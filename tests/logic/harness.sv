@@ -78,28 +78,45 @@ module harness #(
   end
 
   // DEVICE
-  pll_ctrl u_ctrl (
-    .ref_clk      (ref_clk),
-    .fb_clk       (fb_clk),
-    .rst_n        (rst_n),
-    .fallback     (fallback),
-    .therm_c      (therm_c),
-    .therm_f      (therm_f),
-    .preset_band  (preset_band),
-    .preset_code  (preset_code),
-    .preset_gain  (preset_gain),
-    .preset_div_m (preset_div_m),
-    .band         (band),
-    .fine         (fine),
-    .div_m        (div_m),
-    .ta_en        (ta_en)
+  // The registers are held at the harness presets, as the co-simulation wrapper holds them.
+  pll_top u_top (
+    .ref_clk   (ref_clk),
+    .fb_clk    (fb_clk),
+    .rst_n     (rst_n),
+    .therm_c   (therm_c),
+    .therm_f   (therm_f),
+    .reg_write (1'b0),
+    .reg_addr  (4'd0),
+    .reg_wdata (16'd0),
+    .reg_rdata (),
+    .band      (band),
+    .fine      (fine),
+    .div_m     (div_m),
+    .ta_en     (ta_en),
+    .locked    (),
+    .cal_fail  ()
   );
 
+  // Icarus follows a forced signal but evaluates a forced expression only once.
+  logic [2:0] held_ctrl;
+  logic [4:0] held_ratio;
+
+  assign held_ctrl  = {1'b1, fallback, 1'b1};
+  assign held_ratio = 5'd16 + {1'b0, preset_div_m, 1'b0};
+
+  initial begin
+    force u_top.u_regs.ctrl        = held_ctrl;
+    force u_top.u_regs.manual_band = preset_band;
+    force u_top.u_regs.manual_code = preset_code;
+    force u_top.u_regs.manual_gain = preset_gain;
+    force u_top.u_ratio.ratio      = held_ratio;
+  end
+
   // PROBES
-  assign word        = u_ctrl.word;
-  assign integrator  = u_ctrl.u_filter.integrator;
-  assign phase_error = u_ctrl.phase_error;
-  assign saturated   = u_ctrl.saturated;
-  assign gear        = u_ctrl.gear;
+  assign word        = u_top.word;
+  assign integrator  = u_top.u_filter.integrator;
+  assign phase_error = u_top.phase_error;
+  assign saturated   = u_top.saturated;
+  assign gear        = u_top.gear;
 
 endmodule

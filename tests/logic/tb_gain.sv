@@ -54,9 +54,13 @@ module tb_gain;
     real model_integrator;
     real proportional;
     real measured;
+    bit  tracking;
+    bit  saturated_now;
+    int  unsaturated;
 
     restart(31 * 64, 77);
     model_integrator = 31.0;
+    unsaturated = 0;
 
     for (int n = 1; n <= 63; n++) begin
       gain  = gains[n % 7];
@@ -65,7 +69,12 @@ module tb_gain;
       set_tdc(errors_c[n % 9], errors_f[n % 9]);
       next_update();
 
-      filter_step(model_integrator, error, gain, n > ACQUIRE_CYCLES, model_word);
+      // The acquisition gear lasts 24 unsaturated updates.
+      tracking = unsaturated >= ACQUIRE_CYCLES;
+      saturated_now = errors_c[n % 9] == 0 || errors_c[n % 9] == 8;
+      if (!saturated_now)
+        unsaturated++;
+      filter_step(model_integrator, error, gain, tracking, saturated_now, model_word);
       check(word == model_word, $sformatf("update %0d G_b %0d/256 D %0d: word %0d, expected %0d",
                                           n, gain, error, word, model_word));
       check(integrator_code() == model_integrator,
@@ -73,7 +82,7 @@ module tb_gain;
                       integrator_code(), model_integrator));
 
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
-      proportional = gain / 256.0 * error / (n > ACQUIRE_CYCLES ? 8.0 : 4.0);
+      proportional = gain / 256.0 * error / (tracking ? 8.0 : 4.0);
       measured = word / 64.0 - integrator_code();
       if (word > 0 && word < 4031)
         check(measured <= proportional && measured > proportional - 1.0 / 64.0,

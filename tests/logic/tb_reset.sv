@@ -34,7 +34,9 @@ module tb_reset;
           && fine == (63'h1 << preset_code[11:6]) - 63'h1,
           $sformatf("%s: band %0d div_m %0d fine code %0d are not the presets", when, band, div_m,
                     count_ones(fine)));
-    check(ta_en == !fallback, $sformatf("%s: ta_en %b with fallback %b", when, ta_en, fallback));
+    // The mode is a register, so the amplifier is on in reset whatever the held mode.
+    check(ta_en == (!rst_n || !fallback), $sformatf("%s: ta_en %b with fallback %b", when, ta_en,
+                                                    fallback));
   endtask
 
   initial begin

@@ -1,0 +1,512 @@
+// ADPLL loop logic between the TDC and the DCO, with its register port.
+module pll_top #(
+  parameter int DIV_M_LEAD = 1     // fb_clk edges by which div_m leads the new code
+) (
+  input  logic        ref_clk,
+  input  logic        fb_clk,
+  input  logic        rst_n,
+  input  logic [7:0]  therm_c,
+  input  logic [7:0]  therm_f,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [6:0]  band,
+  output logic [62:0] fine,
+  output logic [2:0]  div_m,
+  output logic        ta_en,
+  output logic        locked,
+  output logic        cal_fail
+);
+
+  localparam int TABLE_BITS = 6;
+
+  localparam logic [3:0] IDLE   = 4'd0;
+  localparam logic [3:0] SEARCH = 4'd1;
+  localparam logic [3:0] GAINS  = 4'd2;
+  localparam logic [3:0] SELECT = 4'd3;
+  localparam logic [3:0] LOCK   = 4'd6;
+  localparam logic [3:0] TRACK  = 4'd7;
+  localparam logic [3:0] FAIL   = 4'd8;
+
+  // REGISTERS
+  logic [2:0]  ctrl;
+  logic [4:0]  ratio;
+  logic        ratio_request;
+  logic        recalibrate;
+  logic [15:0] ratio_value;
+  logic [7:0]  gain_acquire;
+  logic [7:0]  gain_track;
+  logic [6:0]  manual_band;
+  logic [11:0] manual_code;
+  logic [11:0] manual_gain;
+  logic        lock_lost_clear;
+  logic        ratio_error_clear;
+  logic [15:0] status;
+  logic        lock_lost_flag;
+  logic        ratio_error_flag;
+
+  logic        enable;
+  logic        manual;
+  logic        fallback;
+
+  assign enable = ctrl[0];
+  assign manual = ctrl[2];
+
+  // LOOP SIGNALS
+  logic signed [7:0]  phase_error;
+  logic               saturated;
+  logic [3:0]         state;
+  logic               load;
+  logic               run;
+  logic               gear;
+  logic               phase_lock;
+  logic [11:0]        word;
+  logic [17:0]        integrator;         // Q6.12
+  logic [11:0]        gain;
+  logic [15:0]        tdc_constant;
+  logic [15:0]        step_fs;
+  logic [6:0]         band_word;
+  logic [2:0]         div_m_word;
+  logic [5:0]         code_held;          // fine code loaded by fb_clk
+
+  // TABLE SIGNALS
+  logic                  search_start;
+  logic                  search_busy;
+  logic                  search_gains;
+  logic                  search_done;
+  logic [6:0]            search_band;
+  logic [11:0]           search_code;
+  logic                  table_valid;
+  logic [6:0]            table_base;
+  logic [TABLE_BITS-1:0] table_size;
+  logic [TABLE_BITS-1:0] scan_index;
+  logic [11:0]           scan_start;
+  logic [9:0]            scan_slope;
+  logic [11:0]           present_start;
+  logic [9:0]            present_slope;
+  logic [11:0]           present_offset_up;
+  logic [11:0]           present_offset_down;
+  logic                  up_allowed;
+  logic                  down_allowed;
+
+  // COUNTER SIGNALS
+  logic        count_start;
+  logic [13:0] count_cycles;
+  logic        count_done;
+  logic [15:0] count;
+  logic        search_count_start;
+  logic [13:0] search_count_cycles;
+  logic        capture_count_start;
+  logic [13:0] capture_count_cycles;
+
+  // STEP SIGNALS
+  logic               select_start;
+  logic               ratio_busy;
+  logic               apply;
+  logic [6:0]         apply_band;
+  logic [11:0]        apply_code;
+  logic [2:0]         apply_div_m;
+  logic               code_apply;          // band and code of a ratio step
+  logic               select_fail;
+  logic               ratio_error;
+  logic               calibration_start;
+  logic               calibration_done;
+  logic               calibration_fail;
+  logic               walking;
+  logic signed [13:0] walk;
+  logic               lock_flag;
+  logic               lock_lost;
+  logic               hold;
+  logic               capture_step_valid;
+  logic signed [13:0] capture_step;
+  logic               switch_valid;
+  logic [6:0]         switch_band;
+  logic signed [13:0] switch_step;
+  logic               learn_valid;
+  logic               learn_up;
+  logic [6:0]         learn_band;
+  logic [11:0]        learn_offset;
+  logic [7:0]         switches;
+  logic [7:0]         rejects;
+
+  regs u_regs (
+    .ref_clk       (ref_clk),
+    .rst_n         (rst_n),
+    .reg_write     (reg_write),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .status        (status),
+    .tdc_step      (step_fs),
+    .loop_gain     ({4'd0, gain}),
+    .band          ({9'd0, band_word}),
+    .code          ({4'd0, integrator[17:6]}),
+    .table_range   ({2'd0, 6'(table_size), 1'b0, table_base}),
+    .drift         ({rejects, switches}),
+    .ctrl          (ctrl),
+    .recalibrate   (recalibrate),
+    .ratio         (ratio),
+    .ratio_request (ratio_request),
+    .ratio_value   (ratio_value),
+    .gain_acquire  (gain_acquire),
+    .gain_track    (gain_track),
+    .manual_band   (manual_band),
+    .manual_code   (manual_code),
+    .manual_gain   (manual_gain),
+    .lock_lost_clear   (lock_lost_clear),
+    .ratio_error_clear (ratio_error_clear)
+  );
+
+  // STATUS FLAGS
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_lost_flag   <= 1'b0;
+      ratio_error_flag <= 1'b0;
+    end else begin
+      lock_lost_flag   <= lock_lost || (lock_lost_flag && !lock_lost_clear);
+      ratio_error_flag <= ratio_error || (ratio_error_flag && !ratio_error_clear);
+    end
+  end
+
+  assign locked   = lock_flag && (state == LOCK || state == TRACK);
+  assign status   = {8'd0, state, ratio_error_flag, cal_fail, lock_lost_flag, locked};
+
+  // MODE
+  // The mode is taken on the falling edge, so the amplifier and the decoder change together
+  // for the conversion of the next rising edge.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      fallback <= 1'b0;
+    else
+      fallback <= ctrl[1];
+  end
+
+  assign ta_en = !fallback;
+
+  // PHASE ERROR
+  tdc_decode u_decode (
+    .fallback    (fallback),
+    .therm_c     (therm_c),
+    .therm_f     (therm_f),
+    .phase_error (phase_error),
+    .saturated   (saturated)
+  );
+
+  // SEQUENCE
+  sequencer u_sequencer (
+    .ref_clk           (ref_clk),
+    .rst_n             (rst_n),
+    .enable            (enable),
+    .manual            (manual),
+    .recalibrate       (recalibrate),
+    .search_busy       (search_busy),
+    .search_gains      (search_gains),
+    .search_done       (search_done),
+    .select_done       (apply),
+    .select_fail       (select_fail),
+    .calibration_done  (calibration_done),
+    .calibration_fail  (calibration_fail),
+    .locked            (lock_flag),
+    .lock_lost         (lock_lost),
+    .ratio_applied     (apply),
+    .saturated         (saturated),
+    .state             (state),
+    .start_search      (search_start),
+    .start_select      (select_start),
+    .start_calibration (calibration_start),
+    .load              (load),
+    .run               (run),
+    .gear              (gear),
+    .phase_lock        (phase_lock),
+    .cal_fail          (cal_fail)
+  );
+
+  // FREQUENCY COUNTER, SHARED BY THE BAND SEARCH AND CAPTURE
+  assign count_start  = search_busy ? search_count_start : capture_count_start;
+  assign count_cycles = search_busy ? search_count_cycles : capture_count_cycles;
+
+  freq_count u_count (
+    .ref_clk (ref_clk),
+    .fb_clk  (fb_clk),
+    .rst_n   (rst_n),
+    .start   (count_start),
+    .cycles  (count_cycles),
+    .done    (count_done),
+    .count   (count)
+  );
+
+  band_search #(.TABLE_BITS(TABLE_BITS)) u_search (
+    .ref_clk             (ref_clk),
+    .rst_n               (rst_n),
+    .start               (search_start),
+    .busy                (search_busy),
+    .gains               (search_gains),
+    .done                (search_done),
+    .band                (search_band),
+    .code                (search_code),
+    .count_start         (search_count_start),
+    .count_cycles        (search_count_cycles),
+    .count_done          (count_done && search_busy),
+    .count               (count),
+    .table_valid         (table_valid),
+    .table_base          (table_base),
+    .table_size          (table_size),
+    .scan_index          (scan_index),
+    .scan_start          (scan_start),
+    .scan_slope          (scan_slope),
+    .present_band        (band_word),
+    .present_start       (present_start),
+    .present_slope       (present_slope),
+    .present_offset_up   (present_offset_up),
+    .present_offset_down (present_offset_down),
+    .up_allowed          (up_allowed),
+    .down_allowed        (down_allowed),
+    .learn_valid         (learn_valid),
+    .learn_up            (learn_up),
+    .learn_band          (learn_band),
+    .learn_offset        (learn_offset)
+  );
+
+  ratio_step #(.TABLE_BITS(TABLE_BITS)) u_ratio (
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .request      (ratio_request),
+    .value        (ratio_value),
+    .configure    (state == IDLE),
+    .step_allowed (state == TRACK && lock_flag && table_valid && !manual),
+    .select       (select_start),
+    .code         (integrator[17:6]),
+    .scan_index   (scan_index),
+    .scan_start   (scan_start),
+    .scan_slope   (scan_slope),
+    .table_size   (table_size),
+    .table_base   (table_base),
+    .band_start   (present_start),
+    .band_slope   (present_slope),
+    .ratio        (ratio),
+    .busy         (ratio_busy),
+    .apply        (apply),
+    .apply_band   (apply_band),
+    .apply_code   (apply_code),
+    .apply_div_m  (apply_div_m),
+    .select_fail  (select_fail),
+    .ratio_error  (ratio_error)
+  );
+
+  tdc_cal u_calibration (
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .start        (calibration_start),
+    .phase_error  (phase_error),
+    .saturated    (saturated),
+    .applied_code (code_held),
+    .gain         (gain),
+    .ratio        (ratio),
+    .band_slope   (present_slope),
+    .walking      (walking),
+    .walk         (walk),
+    .done         (calibration_done),
+    .fail         (calibration_fail),
+    .tdc_constant (tdc_constant),
+    .step_fs      (step_fs)
+  );
+
+  lock_detect u_lock (
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .run         (phase_lock),
+    .fallback    (fallback),
+    .phase_error (phase_error),
+    .saturated   (saturated),
+    .locked      (lock_flag),
+    .lock_lost   (lock_lost)
+  );
+
+  capture u_capture (
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .run          (phase_lock && !search_busy),
+    .steer_enable (table_valid && !manual),
+    .saturated    (saturated),
+    .ratio        (ratio),
+    .band_slope   (present_slope),
+    .count_start  (capture_count_start),
+    .count_cycles (capture_count_cycles),
+    .count_done   (count_done && !search_busy),
+    .count        (count[11:0]),
+    .hold         (hold),
+    .step_valid   (capture_step_valid),
+    .step         (capture_step)
+  );
+
+  drift_track u_drift (
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .run          (state == TRACK && lock_flag && table_valid && !manual),
+    .cancel       (ratio_busy || apply || code_apply),
+    .integrator   (integrator),
+    .band         (band_word),
+    .up_allowed   (up_allowed),
+    .down_allowed (down_allowed),
+    .offset_up    (present_offset_up),
+    .offset_down  (present_offset_down),
+    .switch_valid (switch_valid),
+    .switch_band  (switch_band),
+    .step         (switch_step),
+    .learn_valid  (learn_valid),
+    .learn_up     (learn_up),
+    .learn_band   (learn_band),
+    .learn_offset (learn_offset),
+    .switches     (switches),
+    .rejects      (rejects)
+  );
+
+  // LOOP FILTER
+  logic        filter_load;
+  logic [11:0] preset_code;
+
+  assign filter_load = load || code_apply;
+
+  always_comb begin
+    if (code_apply)
+      preset_code = apply_code;
+    else if (state == SEARCH || state == GAINS)
+      preset_code = search_code;
+    else if (state == SELECT)
+      preset_code = word;
+    else
+      preset_code = manual_code;
+  end
+
+  loop_filter u_filter (
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .load            (filter_load),
+    .run             (run),
+    .hold            (hold),
+    .walking         (walking),
+    .gear            (gear),
+    .gain_acquire    (gain_acquire),
+    .gain_track      (gain_track),
+    .phase_error     (phase_error),
+    .preset_code     (preset_code),
+    .step_valid      (switch_valid || capture_step_valid),
+    .step            (switch_valid ? switch_step : capture_step),
+    .walk            (walk),
+    .manual          (manual),
+    .manual_gain     (manual_gain),
+    .tdc_constant    (tdc_constant),
+    .ratio           (ratio),
+    .band_slope      (present_slope),
+    .gain            (gain),
+    .word            (word),
+    .integrator_code (integrator)
+  );
+
+  // BAND AND DIVIDER WORDS
+  // Band, word and div_m are registered on falling edges, and the fb_clk domain takes them on
+  // its next rising edge. The divider latches div_m during a count for the count after it, so on
+  // a ratio step div_m goes out DIV_M_LEAD updates ahead of the band and code, and the new
+  // modulus and the new frequency start on the same fb_clk edge.
+  generate
+    if (DIV_M_LEAD == 0) begin : g_together
+      assign code_apply = apply;
+    end else begin : g_lead
+      logic apply_delayed;
+      always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+          apply_delayed <= 1'b0;
+        else
+          apply_delayed <= apply;
+      end
+      assign code_apply = apply_delayed;
+    end
+  endgenerate
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      band_word <= 7'd64;
+    else if (code_apply)
+      band_word <= apply_band;
+    else if (switch_valid)
+      band_word <= switch_band;
+    else if (state == SEARCH || state == GAINS)
+      band_word <= search_band;
+    else if (state == IDLE || state == FAIL)
+      band_word <= manual_band;
+  end
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      div_m_word <= 3'd2;
+    else if (apply)
+      div_m_word <= apply_div_m;
+    else if (state == SEARCH || state == GAINS)
+      div_m_word <= 3'd0;
+    else if (state == IDLE || state == FAIL)
+      div_m_word <= 3'((ratio - 5'd16) >> 1);
+  end
+
+  // FEEDBACK DOMAIN
+  logic        fb_started;
+  logic [5:0]  dither_code;
+  logic [62:0] fine_next;
+  logic [62:0] fine_held;
+  logic [6:0]  band_held;
+  logic [2:0]  div_m_held;
+  logic [62:0] fine_idle;
+
+  // The word, band and div_m cross without a synchroniser. In lock fb_clk rises half a
+  // reference period after the falling edge that registers them; during the search and
+  // capture the word changes only while the counter is idle. The applied code goes back to
+  // tdc_cal the same way, read on the falling edge half a period after fb_clk loads it.
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fb_started <= 1'b0;
+      fine_held  <= '0;
+      code_held  <= '0;
+      band_held  <= '0;
+      div_m_held <= '0;
+    end else begin
+      fb_started <= 1'b1;
+      fine_held  <= fine_next;
+      code_held  <= dither_code;
+      band_held  <= band_word;
+      div_m_held <= div_m_word;
+    end
+  end
+
+  dither u_dither (
+    .fb_clk (fb_clk),
+    .rst_n  (rst_n),
+    .enable (1'b1),
+    .word   (word),
+    .code   (dither_code)
+  );
+
+  therm_encode u_encode (
+    .code  (dither_code),
+    .therm (fine_next)
+  );
+
+  // OUTPUTS BEFORE FB_CLK RUNS
+  // The DCO runs before the loop takes over and fb_clk comes from it, so until the first fb_clk
+  // edge the outputs show the idle setting from the registers, or the loop's own words once the
+  // sequencer has left idle.
+  logic        idle_outputs;
+  logic [5:0]  start_code;
+
+  assign idle_outputs = state == IDLE;
+  assign start_code   = idle_outputs ? (manual_code > 12'd4031 ? 6'd62 : manual_code[11:6]) : word[11:6];
+
+  therm_encode u_idle_encode (
+    .code  (start_code),
+    .therm (fine_idle)
+  );
+
+  assign band  = fb_started ? band_held  : (idle_outputs ? manual_band : band_word);
+  assign fine  = fb_started ? fine_held  : fine_idle;
+  assign div_m = fb_started ? div_m_held : (idle_outputs ? 3'((ratio - 5'd16) >> 1) : div_m_word);
+
+endmodule
