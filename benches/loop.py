@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, measure, spice, tdc_bench  # noqa: E402
+from benches import dco_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -27,6 +27,7 @@ WINDOW_STEPS = 6
 HOLD_CYCLES = 10
 SETTLE_CYCLES = 60
 TX_CYCLES = 11
+AGREEMENT_CYCLES = 40
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
 LOOP_DELAY = 1
@@ -153,6 +154,7 @@ def judge_settle(folder, vdd, tdc):
     verdict = measure.settle_verdict(log["error"][cycles], phase[1:], WINDOW_STEPS, HOLD_CYCLES,
                                      1 / TARGET_HZ)
     verdict["cycles"] = int(np.count_nonzero(cycles))
+    verdict["phase_s"] = phase
     verdict["final_code"] = float(log["integrator"][-1])
     verdict["last_error_steps"] = int(log["error"][-1])
     verdict["limit_cycle_steps"] = measure.peak_to_peak_tail(log["error"][cycles], HOLD_CYCLES)
@@ -362,11 +364,30 @@ def main():
     print(f"tx10_cpu_s = {tx_cpu + prerun_cpu:.1f}")
     print(f"loop_wall_s = {time.time() - wall:.0f}")
     print(f"locked = {int(settle['locked'] and tx_ok)}")
+    sys.stdout.flush()
+
+    # model against the settling run on the same phase step, from this bench's own fits
+    cpu = spice.children_cpu()
+    step_s = 4 * tdc["tau_c_s"] / 2
+    fits = {"band": fit["band"], "f_center": fit["f_center"], "code_center": fit["code_center"],
+            "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
+            "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
+    model = model_bench.phase_step_response(base / "agreement", fits,
+                                            {"code": preset, "gain": gain, "phase_s": step_s},
+                                            cycles=AGREEMENT_CYCLES)
+    transistors = settle["phase_s"][1:AGREEMENT_CYCLES + 1]
+    agreement = measure.agreement_share(transistors, model, step_s)
+    np.savetxt(base / "agreement" / "phase_step.txt", np.column_stack([transistors, model]) * 1e12,
+               header="settling run (ps)  model (ps), one row a reference cycle", fmt="%.3f")
+    print(f"agreement_cpu_s = {spice.children_cpu() - cpu:.1f}")
+    print(f"agreement_pct = {100 * agreement:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, subprocess.CalledProcessError) as error:
+    except (BenchError, model_bench.BenchError, measure.MeasureError,
+            subprocess.CalledProcessError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -149,3 +149,16 @@ def peak_to_peak_tail(values, count):
     if not np.all(np.isfinite(tail)):
         raise MeasureError("non-finite value in the tail")
     return int(round(tail.max() - tail.min()))
+
+
+def agreement_share(reference, model, step):
+    """Largest |model - reference| over the samples, as a share of the step."""
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if reference.size == 0 or reference.shape != model.shape:
+        raise MeasureError(f"responses differ in length: {reference.size} and {model.size}")
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(model)):
+        raise MeasureError("non-finite sample in a response")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("no step to compare against")
+    return float(np.max(np.abs(model - reference)) / abs(step))

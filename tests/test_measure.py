@@ -147,3 +147,22 @@ def test_limit_cycle_needs_enough_cycles():
         measure.peak_to_peak_tail([1, 2, 3], 10)
     with pytest.raises(measure.MeasureError):
         measure.peak_to_peak_tail([1, float("nan"), 3], 3)
+
+
+def test_agreement_of_a_known_pair():
+    cycles = np.arange(40)
+    reference = 20e-12 * np.exp(-cycles / 5)
+    model = 20e-12 * np.exp(-cycles / 4)
+    expected = np.max(np.abs(model - reference)) / 20e-12
+    assert measure.agreement_share(reference, model, 20e-12) == pytest.approx(expected)
+    assert measure.agreement_share(model, reference, 20e-12) == pytest.approx(expected)
+    assert measure.agreement_share(reference, reference + 4e-12, -20e-12) == pytest.approx(0.2)
+
+
+def test_agreement_needs_matching_finite_responses():
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_share([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_share([1.0, float("nan")], [1.0, 2.0], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_share([1.0], [1.0], 0.0)
