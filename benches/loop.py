@@ -39,6 +39,9 @@ LOAD_F = 50e-15
 RESET_S = 0.3e-9
 SUPPLY_RAMP_S = 100e-12
 FIRST_EDGE_S = 1.0e-9
+# The receiver's coupling node rests near 0.1 vdd with its 1 Mohm bias, and from vdd / 2 it would
+# take about 30 reference cycles to get there.
+RECEIVER_START = 0.12
 CODE_LOW, CODE_HIGH = 8, 54
 
 # the ring's period moves with the time step, so the transistor runs use the DCO bench's step
@@ -97,7 +100,8 @@ CORE = ROOT / "spice" / "pll_core.sp"
 def deck_fields(header, netlist, vdd, edges, stop, step_s):
     return {"header": header, "netlist": netlist, "core": CORE, "control": CONTROL,
             "sources": sources(vdd, edges, stop, ramp=True), "stop": f"{stop:.4e}",
-            "step": f"{step_s * 1e12:.3g}p", "half_vdd": f"{vdd / 2}", "load": f"{LOAD_F}"}
+            "step": f"{step_s * 1e12:.3g}p", "receiver_start": f"{RECEIVER_START * vdd:.4f}",
+            "load": f"{LOAD_F}"}
 
 
 def sources(vdd, edges, stop, ramp=False):
@@ -164,17 +168,20 @@ def judge_settle(folder, vdd, tdc):
 
 # TEN-CYCLE RUN: EVERY BLOCK ON TRANSISTORS
 
-def logic_alone_deck(header, netlist, vdd, edges, stop):
+def logic_alone_deck(header, netlist, vdd, edges, stop, band, code):
     """DCO, divider and logic with the TDC reading lock, to find where the fb edges fall."""
-    startup = dco_bench.startup_ic(dco="xdco", divider="xdivider") + f" v(xrefrx.x)={vdd / 2}"
+    startup = (dco_bench.startup_ic(dco="xdco", divider="xdivider", div_m=DIV_M, band=band,
+                                    fine_units=int(round(code)))
+               + f" v(xrefrx.x)={RECEIVER_START * vdd:.4f}")
     return spice.fill("loop_prerun.sp", band=bus("band", 6), fine=bus("fine", 62),
                       div_m=bus("div_m", 2), startup=startup,
                       **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
 
-def tx10_deck(header, netlist, vdd, edges, stop):
-    startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider")
-               + f" v(xcore.xphase.xrefrx.x)={vdd / 2}")
+def tx10_deck(header, netlist, vdd, edges, stop, band, code):
+    startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider", div_m=DIV_M,
+                                    band=band, fine_units=int(round(code)))
+               + f" v(xcore.xphase.xrefrx.x)={RECEIVER_START * vdd:.4f}")
     return spice.fill("loop_tx10.sp", startup=startup,
                       **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
@@ -300,7 +307,7 @@ def main():
     prerun_stop = 3 * REFERENCE_S
     prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(3)]
     prerun_cpu = spice.run(tx_dir, "prerun", logic_alone_deck(header, netlist, vdd, prerun_edges,
-                                                               prerun_stop))
+                                                               prerun_stop, fit["band"], fit["code"]))
     time_s, (reference, feedback, clock) = measure.read_wrdata(
         tx_dir / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
     # the supply ramp can leave a crossing ahead of the first reference edge
@@ -339,7 +346,8 @@ def main():
         [cycle0 + cycle * REFERENCE_S + 2 * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
     edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
-    spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop))
+    spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, fit["band"],
+                                               fit["code"]))
     tx_process = spice.start(tx_dir, "tx10")
 
     settle_cpu = spice.wait(settle_process, settle_dir, "settle")

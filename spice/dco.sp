@@ -1,207 +1,314 @@
 .subckt dco vdd vss band6 band5 band4 band3 band2 band1 band0 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck
 
 * RING
-Npstarve_b pstack_b vss vdd vdd pmos_rvt l=40n nfin=24  $ always-on header: light starving, l=40n for flicker
-Npring_b ring_b ring_a pstack_b vdd pmos_rvt l=40n nfin=24  $ 24 fins: bank caps, not self load, set the period
-Nnring_b ring_b ring_a nstack_b vss nmos_rvt l=40n nfin=24  $ same fins as pull-up: balanced edges
-Nnstarve_b nstack_b vdd vss vss nmos_rvt l=40n nfin=24  $ always-on footer: mirror of the header
-Npstarve_c pstack_c vss vdd vdd pmos_rvt l=40n nfin=24  $ always-on header: light starving, l=40n for flicker
-Npring_c ring_c ring_b pstack_c vdd pmos_rvt l=40n nfin=24  $ 24 fins: bank caps, not self load, set the period
-Nnring_c ring_c ring_b nstack_c vss nmos_rvt l=40n nfin=24  $ same fins as pull-up: balanced edges
-Nnstarve_c nstack_c vdd vss vss nmos_rvt l=40n nfin=24  $ always-on footer: mirror of the header
-Npstarve_a pstack_a vss vdd vdd pmos_rvt l=40n nfin=24  $ always-on header: light starving, l=40n for flicker
-Npring_a ring_a ring_c pstack_a vdd pmos_rvt l=40n nfin=24  $ 24 fins: bank caps, not self load, set the period
-Nnring_a ring_a ring_c nstack_a vss nmos_rvt l=40n nfin=24  $ same fins as pull-up: balanced edges
-Nnstarve_a nstack_a vdd vss vss nmos_rvt l=40n nfin=24  $ always-on footer: mirror of the header
+* Every device is slvt, which spreads least in drive from ss_hot to ff_cold, so one bank covers
+* the corners. A 40 nm channel (flicker) is two 20 nm devices in series.
+Nphead1_a phead_a vss vdd vdd pmos_slvt l=20n nfin=240  $ header, gate at vss: always on, starves the stage lightly
+Nphead2_a pstack_a vss phead_a vdd pmos_slvt l=20n nfin=240  $ header, second half of the 40 nm channel
+Npring1_a pring_a ring_c pstack_a vdd pmos_slvt l=20n nfin=240  $ 240 fins: 1.5 mW at 5 GHz (tt), phase noise falls as power rises
+Npring2_a ring_a ring_c pring_a vdd pmos_slvt l=20n nfin=240  $ pull-up, second half of the 40 nm channel
+Nnring2_a ring_a ring_c nring_a vss nmos_slvt l=20n nfin=240  $ same fins as the pull-up: balanced edges
+Nnring1_a nring_a ring_c nstack_a vss nmos_slvt l=20n nfin=240  $ pull-down, second half of the 40 nm channel
+Nnfoot2_a nstack_a vdd nfoot_a vss nmos_slvt l=20n nfin=240  $ footer, gate at vdd: mirror of the header
+Nnfoot1_a nfoot_a vdd vss vss nmos_slvt l=20n nfin=240  $ footer, second half of the 40 nm channel
+Nphead1_b phead_b vss vdd vdd pmos_slvt l=20n nfin=240  $ header, gate at vss: always on, starves the stage lightly
+Nphead2_b pstack_b vss phead_b vdd pmos_slvt l=20n nfin=240  $ header, second half of the 40 nm channel
+Npring1_b pring_b ring_a pstack_b vdd pmos_slvt l=20n nfin=240  $ 240 fins: 1.5 mW at 5 GHz (tt), phase noise falls as power rises
+Npring2_b ring_b ring_a pring_b vdd pmos_slvt l=20n nfin=240  $ pull-up, second half of the 40 nm channel
+Nnring2_b ring_b ring_a nring_b vss nmos_slvt l=20n nfin=240  $ same fins as the pull-up: balanced edges
+Nnring1_b nring_b ring_a nstack_b vss nmos_slvt l=20n nfin=240  $ pull-down, second half of the 40 nm channel
+Nnfoot2_b nstack_b vdd nfoot_b vss nmos_slvt l=20n nfin=240  $ footer, gate at vdd: mirror of the header
+Nnfoot1_b nfoot_b vdd vss vss nmos_slvt l=20n nfin=240  $ footer, second half of the 40 nm channel
+Nphead1_c phead_c vss vdd vdd pmos_slvt l=20n nfin=240  $ header, gate at vss: always on, starves the stage lightly
+Nphead2_c pstack_c vss phead_c vdd pmos_slvt l=20n nfin=240  $ header, second half of the 40 nm channel
+Npring1_c pring_c ring_b pstack_c vdd pmos_slvt l=20n nfin=240  $ 240 fins: 1.5 mW at 5 GHz (tt), phase noise falls as power rises
+Npring2_c ring_c ring_b pring_c vdd pmos_slvt l=20n nfin=240  $ pull-up, second half of the 40 nm channel
+Nnring2_c ring_c ring_b nring_c vss nmos_slvt l=20n nfin=240  $ same fins as the pull-up: balanced edges
+Nnring1_c nring_c ring_b nstack_c vss nmos_slvt l=20n nfin=240  $ pull-down, second half of the 40 nm channel
+Nnfoot2_c nstack_c vdd nfoot_c vss nmos_slvt l=20n nfin=240  $ footer, gate at vdd: mirror of the header
+Nnfoot1_c nfoot_c vdd vss vss nmos_slvt l=20n nfin=240  $ footer, second half of the 40 nm channel
+
+* RANGE
+Cfixed_a ring_a vss {11e-15*cscale}  $ puts the fastest code near 6.8 GHz at ss_hot, so the bank spans only the corners' spread
+Cfixed_b ring_b vss {11e-15*cscale}  $ puts the fastest code near 6.8 GHz at ss_hot, so the bank spans only the corners' spread
+Cfixed_c ring_c vss {11e-15*cscale}  $ puts the fastest code near 6.8 GHz at ss_hot, so the bank spans only the corners' spread
 
 * BAND BANK
-Cband6_a ring_a tap_band6_a {14705e-18*cscale}  $ weight 64 band LSB on this node
-Nband6_a tap_band6_a band6 vdd vdd pmos_slvt l=20n nfin=44  $ 44 fins: on-resistance x cap well under one edge; set bit opens it
-Cband6_b ring_b tap_band6_b {14705e-18*cscale}  $ weight 64 band LSB on this node
-Nband6_b tap_band6_b band6 vdd vdd pmos_slvt l=20n nfin=44  $ 44 fins: on-resistance x cap well under one edge; set bit opens it
-Cband6_c ring_c tap_band6_c {14705e-18*cscale}  $ weight 64 band LSB on this node
-Nband6_c tap_band6_c band6 vdd vdd pmos_slvt l=20n nfin=44  $ 44 fins: on-resistance x cap well under one edge; set bit opens it
-Cband5_a ring_a tap_band5_a {7430e-18*cscale}  $ weight 32 band LSB on this node
-Nband5_a tap_band5_a band5 vdd vdd pmos_slvt l=20n nfin=22  $ 22 fins: on-resistance x cap well under one edge; set bit opens it
-Cband5_b ring_b tap_band5_b {7430e-18*cscale}  $ weight 32 band LSB on this node
-Nband5_b tap_band5_b band5 vdd vdd pmos_slvt l=20n nfin=22  $ 22 fins: on-resistance x cap well under one edge; set bit opens it
-Cband5_c ring_c tap_band5_c {7430e-18*cscale}  $ weight 32 band LSB on this node
-Nband5_c tap_band5_c band5 vdd vdd pmos_slvt l=20n nfin=22  $ 22 fins: on-resistance x cap well under one edge; set bit opens it
-Cband4_a ring_a tap_band4_a {3780e-18*cscale}  $ weight 16 band LSB on this node
-Nband4_a tap_band4_a band4 vdd vdd pmos_slvt l=20n nfin=11  $ 11 fins: on-resistance x cap well under one edge; set bit opens it
-Cband4_b ring_b tap_band4_b {3780e-18*cscale}  $ weight 16 band LSB on this node
-Nband4_b tap_band4_b band4 vdd vdd pmos_slvt l=20n nfin=11  $ 11 fins: on-resistance x cap well under one edge; set bit opens it
-Cband4_c ring_c tap_band4_c {3780e-18*cscale}  $ weight 16 band LSB on this node
-Nband4_c tap_band4_c band4 vdd vdd pmos_slvt l=20n nfin=11  $ 11 fins: on-resistance x cap well under one edge; set bit opens it
-Cband3_a ring_a tap_band3_a {1952e-18*cscale}  $ weight 8 band LSB on this node
-Nband3_a tap_band3_a band3 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: on-resistance x cap well under one edge; set bit opens it
-Cband3_b ring_b tap_band3_b {1952e-18*cscale}  $ weight 8 band LSB on this node
-Nband3_b tap_band3_b band3 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: on-resistance x cap well under one edge; set bit opens it
-Cband3_c ring_c tap_band3_c {1952e-18*cscale}  $ weight 8 band LSB on this node
-Nband3_c tap_band3_c band3 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: on-resistance x cap well under one edge; set bit opens it
-Cband2_a ring_a tap_band2_a {1036e-18*cscale}  $ weight 4 band LSB on this node
-Nband2_a tap_band2_a band2 vdd vdd pmos_slvt l=20n nfin=3  $ 3 fins: on-resistance x cap well under one edge; set bit opens it
-Cband2_b ring_b tap_band2_b {1036e-18*cscale}  $ weight 4 band LSB on this node
-Nband2_b tap_band2_b band2 vdd vdd pmos_slvt l=20n nfin=3  $ 3 fins: on-resistance x cap well under one edge; set bit opens it
-Cband2_c ring_c tap_band2_c {1036e-18*cscale}  $ weight 4 band LSB on this node
-Nband2_c tap_band2_c band2 vdd vdd pmos_slvt l=20n nfin=3  $ 3 fins: on-resistance x cap well under one edge; set bit opens it
-Cband1_a ring_a tap_band1_a {573e-18*cscale}  $ weight 2 band LSB on this node
-Nband1_a tap_band1_a band1 vdd vdd pmos_slvt l=20n nfin=2  $ 2 fins: on-resistance x cap well under one edge; set bit opens it
-Cband1_b ring_b tap_band1_b {573e-18*cscale}  $ weight 2 band LSB on this node
-Nband1_b tap_band1_b band1 vdd vdd pmos_slvt l=20n nfin=2  $ 2 fins: on-resistance x cap well under one edge; set bit opens it
-Cband1_c ring_c tap_band1_c {573e-18*cscale}  $ weight 2 band LSB on this node
-Nband1_c tap_band1_c band1 vdd vdd pmos_slvt l=20n nfin=2  $ 2 fins: on-resistance x cap well under one edge; set bit opens it
-Cband0_a ring_a tap_band0_a {335e-18*cscale}  $ weight 1 band LSB on this node
-Nband0_a tap_band0_a band0 vdd vdd pmos_slvt l=20n nfin=1  $ 1 fins: on-resistance x cap well under one edge; set bit opens it
-Cband0_b ring_b tap_band0_b {335e-18*cscale}  $ weight 1 band LSB on this node
-Nband0_b tap_band0_b band0 vdd vdd pmos_slvt l=20n nfin=1  $ 1 fins: on-resistance x cap well under one edge; set bit opens it
-Cband0_c ring_c tap_band0_c {335e-18*cscale}  $ weight 1 band LSB on this node
-Nband0_c tap_band0_c band0 vdd vdd pmos_slvt l=20n nfin=1  $ 1 fins: on-resistance x cap well under one edge; set bit opens it
+* A set bit turns its switch off and takes its capacitors out. Each capacitor is sized for its
+* weight with the off switch and the tap wire in series, so a band step is about 24 fine LSB.
+* Bits 0 and 1 also load their taps to vss, like the fine units, so that their weight moves as
+* little with the tap wire as the large bits' does.
+Cband6_a ring_a tap_band6_a {157.2e-15*cscale}  $ weight 64
+Nband6_a tap_band6_a band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband6_b ring_b tap_band6_b {157.2e-15*cscale}  $ weight 64
+Nband6_b tap_band6_b band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband6_c ring_c tap_band6_c {157.2e-15*cscale}  $ weight 64
+Nband6_c tap_band6_c band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband5_a ring_a tap_band5_a {78.64e-15*cscale}  $ weight 32
+Nband5_a tap_band5_a band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband5_b ring_b tap_band5_b {78.64e-15*cscale}  $ weight 32
+Nband5_b tap_band5_b band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband5_c ring_c tap_band5_c {78.64e-15*cscale}  $ weight 32
+Nband5_c tap_band5_c band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband4_a ring_a tap_band4_a {39.4e-15*cscale}  $ weight 16
+Nband4_a tap_band4_a band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband4_b ring_b tap_band4_b {39.4e-15*cscale}  $ weight 16
+Nband4_b tap_band4_b band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband4_c ring_c tap_band4_c {39.4e-15*cscale}  $ weight 16
+Nband4_c tap_band4_c band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband3_a ring_a tap_band3_a {19.78e-15*cscale}  $ weight 8
+Nband3_a tap_band3_a band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband3_b ring_b tap_band3_b {19.78e-15*cscale}  $ weight 8
+Nband3_b tap_band3_b band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband3_c ring_c tap_band3_c {19.78e-15*cscale}  $ weight 8
+Nband3_c tap_band3_c band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband2_a ring_a tap_band2_a {9.95e-15*cscale}  $ weight 4
+Nband2_a tap_band2_a band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband2_b ring_b tap_band2_b {9.95e-15*cscale}  $ weight 4
+Nband2_b tap_band2_b band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband2_c ring_c tap_band2_c {9.95e-15*cscale}  $ weight 4
+Nband2_c tap_band2_c band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
+Cband1_a ring_a tap_band1_a {8.71e-15*cscale}  $ weight 2
+Nband1_a tap_band1_a band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband1_a_tap tap_band1_a vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband1_b ring_b tap_band1_b {8.71e-15*cscale}  $ weight 2
+Nband1_b tap_band1_b band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband1_b_tap tap_band1_b vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband1_c ring_c tap_band1_c {8.71e-15*cscale}  $ weight 2
+Nband1_c tap_band1_c band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband1_c_tap tap_band1_c vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_a ring_a tap_band0_a {6.14e-15*cscale}  $ weight 1
+Nband0_a tap_band0_a band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband0_a_tap tap_band0_a vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_b ring_b tap_band0_b {6.14e-15*cscale}  $ weight 1
+Nband0_b tap_band0_b band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband0_b_tap tap_band0_b vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_c ring_c tap_band0_c {6.14e-15*cscale}  $ weight 1
+Nband0_c tap_band0_c band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
+Cband0_c_tap tap_band0_c vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
 
 * FINE BANK
-Cfine0 ring_a tap_fine0 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine0 tap_fine0 fine0 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine1 ring_b tap_fine1 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine1 tap_fine1 fine1 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine2 ring_c tap_fine2 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine2 tap_fine2 fine2 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine3 ring_a tap_fine3 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine3 tap_fine3 fine3 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine4 ring_b tap_fine4 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine4 tap_fine4 fine4 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine5 ring_c tap_fine5 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine5 tap_fine5 fine5 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine6 ring_a tap_fine6 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine6 tap_fine6 fine6 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine7 ring_b tap_fine7 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine7 tap_fine7 fine7 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine8 ring_c tap_fine8 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine8 tap_fine8 fine8 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine9 ring_a tap_fine9 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine9 tap_fine9 fine9 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine10 ring_b tap_fine10 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine10 tap_fine10 fine10 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine11 ring_c tap_fine11 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine11 tap_fine11 fine11 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine12 ring_a tap_fine12 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine12 tap_fine12 fine12 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine13 ring_b tap_fine13 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine13 tap_fine13 fine13 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine14 ring_c tap_fine14 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine14 tap_fine14 fine14 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine15 ring_a tap_fine15 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine15 tap_fine15 fine15 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine16 ring_b tap_fine16 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine16 tap_fine16 fine16 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine17 ring_c tap_fine17 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine17 tap_fine17 fine17 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine18 ring_a tap_fine18 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine18 tap_fine18 fine18 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine19 ring_b tap_fine19 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine19 tap_fine19 fine19 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine20 ring_c tap_fine20 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine20 tap_fine20 fine20 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine21 ring_a tap_fine21 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine21 tap_fine21 fine21 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine22 ring_b tap_fine22 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine22 tap_fine22 fine22 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine23 ring_c tap_fine23 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine23 tap_fine23 fine23 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine24 ring_a tap_fine24 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine24 tap_fine24 fine24 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine25 ring_b tap_fine25 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine25 tap_fine25 fine25 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine26 ring_c tap_fine26 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine26 tap_fine26 fine26 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine27 ring_a tap_fine27 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine27 tap_fine27 fine27 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine28 ring_b tap_fine28 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine28 tap_fine28 fine28 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine29 ring_c tap_fine29 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine29 tap_fine29 fine29 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine30 ring_a tap_fine30 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine30 tap_fine30 fine30 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine31 ring_b tap_fine31 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine31 tap_fine31 fine31 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine32 ring_c tap_fine32 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine32 tap_fine32 fine32 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine33 ring_a tap_fine33 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine33 tap_fine33 fine33 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine34 ring_b tap_fine34 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine34 tap_fine34 fine34 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine35 ring_c tap_fine35 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine35 tap_fine35 fine35 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine36 ring_a tap_fine36 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine36 tap_fine36 fine36 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine37 ring_b tap_fine37 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine37 tap_fine37 fine37 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine38 ring_c tap_fine38 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine38 tap_fine38 fine38 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine39 ring_a tap_fine39 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine39 tap_fine39 fine39 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine40 ring_b tap_fine40 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine40 tap_fine40 fine40 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine41 ring_c tap_fine41 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine41 tap_fine41 fine41 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine42 ring_a tap_fine42 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine42 tap_fine42 fine42 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine43 ring_b tap_fine43 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine43 tap_fine43 fine43 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine44 ring_c tap_fine44 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine44 tap_fine44 fine44 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine45 ring_a tap_fine45 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine45 tap_fine45 fine45 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine46 ring_b tap_fine46 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine46 tap_fine46 fine46 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine47 ring_c tap_fine47 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine47 tap_fine47 fine47 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine48 ring_a tap_fine48 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine48 tap_fine48 fine48 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine49 ring_b tap_fine49 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine49 tap_fine49 fine49 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine50 ring_c tap_fine50 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine50 tap_fine50 fine50 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine51 ring_a tap_fine51 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine51 tap_fine51 fine51 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine52 ring_b tap_fine52 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine52 tap_fine52 fine52 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine53 ring_c tap_fine53 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine53 tap_fine53 fine53 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine54 ring_a tap_fine54 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine54 tap_fine54 fine54 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine55 ring_b tap_fine55 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine55 tap_fine55 fine55 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine56 ring_c tap_fine56 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine56 tap_fine56 fine56 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine57 ring_a tap_fine57 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine57 tap_fine57 fine57 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine58 ring_b tap_fine58 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine58 tap_fine58 fine58 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine59 ring_c tap_fine59 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine59 tap_fine59 fine59 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine60 ring_a tap_fine60 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine60 tap_fine60 fine60 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine61 ring_b tap_fine61 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine61 tap_fine61 fine61 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
-Cfine62 ring_c tap_fine62 {79.5e-18*cscale}  $ one fine LSB with the tap's off capacitance
-Nfine62 tap_fine62 fine62 vdd vdd pmos_rvt l=20n nfin=1  $ smallest switch: least off capacitance left on the ring
+* One unit is 1/24 of a band step, 3.7 MHz at 5 GHz at ss_hot. With the switch off its capacitor
+* sees the 2 fF tap load in series, so a doubled tap wire moves the LSB by about 5%, where a bare
+* tap lost 25%. The units are spread evenly over the three ring nodes.
+Cfine0 ring_a tap_fine0 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine0_tap tap_fine0 vss {2e-15*cscale}  $ tap load
+Nfine0 tap_fine0 fine0 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine1 ring_b tap_fine1 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine1_tap tap_fine1 vss {2e-15*cscale}  $ tap load
+Nfine1 tap_fine1 fine1 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine2 ring_c tap_fine2 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine2_tap tap_fine2 vss {2e-15*cscale}  $ tap load
+Nfine2 tap_fine2 fine2 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine3 ring_a tap_fine3 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine3_tap tap_fine3 vss {2e-15*cscale}  $ tap load
+Nfine3 tap_fine3 fine3 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine4 ring_b tap_fine4 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine4_tap tap_fine4 vss {2e-15*cscale}  $ tap load
+Nfine4 tap_fine4 fine4 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine5 ring_c tap_fine5 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine5_tap tap_fine5 vss {2e-15*cscale}  $ tap load
+Nfine5 tap_fine5 fine5 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine6 ring_a tap_fine6 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine6_tap tap_fine6 vss {2e-15*cscale}  $ tap load
+Nfine6 tap_fine6 fine6 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine7 ring_b tap_fine7 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine7_tap tap_fine7 vss {2e-15*cscale}  $ tap load
+Nfine7 tap_fine7 fine7 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine8 ring_c tap_fine8 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine8_tap tap_fine8 vss {2e-15*cscale}  $ tap load
+Nfine8 tap_fine8 fine8 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine9 ring_a tap_fine9 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine9_tap tap_fine9 vss {2e-15*cscale}  $ tap load
+Nfine9 tap_fine9 fine9 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine10 ring_b tap_fine10 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine10_tap tap_fine10 vss {2e-15*cscale}  $ tap load
+Nfine10 tap_fine10 fine10 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine11 ring_c tap_fine11 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine11_tap tap_fine11 vss {2e-15*cscale}  $ tap load
+Nfine11 tap_fine11 fine11 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine12 ring_a tap_fine12 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine12_tap tap_fine12 vss {2e-15*cscale}  $ tap load
+Nfine12 tap_fine12 fine12 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine13 ring_b tap_fine13 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine13_tap tap_fine13 vss {2e-15*cscale}  $ tap load
+Nfine13 tap_fine13 fine13 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine14 ring_c tap_fine14 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine14_tap tap_fine14 vss {2e-15*cscale}  $ tap load
+Nfine14 tap_fine14 fine14 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine15 ring_a tap_fine15 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine15_tap tap_fine15 vss {2e-15*cscale}  $ tap load
+Nfine15 tap_fine15 fine15 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine16 ring_b tap_fine16 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine16_tap tap_fine16 vss {2e-15*cscale}  $ tap load
+Nfine16 tap_fine16 fine16 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine17 ring_c tap_fine17 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine17_tap tap_fine17 vss {2e-15*cscale}  $ tap load
+Nfine17 tap_fine17 fine17 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine18 ring_a tap_fine18 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine18_tap tap_fine18 vss {2e-15*cscale}  $ tap load
+Nfine18 tap_fine18 fine18 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine19 ring_b tap_fine19 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine19_tap tap_fine19 vss {2e-15*cscale}  $ tap load
+Nfine19 tap_fine19 fine19 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine20 ring_c tap_fine20 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine20_tap tap_fine20 vss {2e-15*cscale}  $ tap load
+Nfine20 tap_fine20 fine20 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine21 ring_a tap_fine21 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine21_tap tap_fine21 vss {2e-15*cscale}  $ tap load
+Nfine21 tap_fine21 fine21 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine22 ring_b tap_fine22 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine22_tap tap_fine22 vss {2e-15*cscale}  $ tap load
+Nfine22 tap_fine22 fine22 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine23 ring_c tap_fine23 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine23_tap tap_fine23 vss {2e-15*cscale}  $ tap load
+Nfine23 tap_fine23 fine23 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine24 ring_a tap_fine24 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine24_tap tap_fine24 vss {2e-15*cscale}  $ tap load
+Nfine24 tap_fine24 fine24 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine25 ring_b tap_fine25 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine25_tap tap_fine25 vss {2e-15*cscale}  $ tap load
+Nfine25 tap_fine25 fine25 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine26 ring_c tap_fine26 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine26_tap tap_fine26 vss {2e-15*cscale}  $ tap load
+Nfine26 tap_fine26 fine26 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine27 ring_a tap_fine27 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine27_tap tap_fine27 vss {2e-15*cscale}  $ tap load
+Nfine27 tap_fine27 fine27 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine28 ring_b tap_fine28 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine28_tap tap_fine28 vss {2e-15*cscale}  $ tap load
+Nfine28 tap_fine28 fine28 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine29 ring_c tap_fine29 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine29_tap tap_fine29 vss {2e-15*cscale}  $ tap load
+Nfine29 tap_fine29 fine29 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine30 ring_a tap_fine30 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine30_tap tap_fine30 vss {2e-15*cscale}  $ tap load
+Nfine30 tap_fine30 fine30 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine31 ring_b tap_fine31 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine31_tap tap_fine31 vss {2e-15*cscale}  $ tap load
+Nfine31 tap_fine31 fine31 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine32 ring_c tap_fine32 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine32_tap tap_fine32 vss {2e-15*cscale}  $ tap load
+Nfine32 tap_fine32 fine32 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine33 ring_a tap_fine33 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine33_tap tap_fine33 vss {2e-15*cscale}  $ tap load
+Nfine33 tap_fine33 fine33 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine34 ring_b tap_fine34 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine34_tap tap_fine34 vss {2e-15*cscale}  $ tap load
+Nfine34 tap_fine34 fine34 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine35 ring_c tap_fine35 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine35_tap tap_fine35 vss {2e-15*cscale}  $ tap load
+Nfine35 tap_fine35 fine35 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine36 ring_a tap_fine36 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine36_tap tap_fine36 vss {2e-15*cscale}  $ tap load
+Nfine36 tap_fine36 fine36 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine37 ring_b tap_fine37 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine37_tap tap_fine37 vss {2e-15*cscale}  $ tap load
+Nfine37 tap_fine37 fine37 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine38 ring_c tap_fine38 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine38_tap tap_fine38 vss {2e-15*cscale}  $ tap load
+Nfine38 tap_fine38 fine38 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine39 ring_a tap_fine39 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine39_tap tap_fine39 vss {2e-15*cscale}  $ tap load
+Nfine39 tap_fine39 fine39 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine40 ring_b tap_fine40 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine40_tap tap_fine40 vss {2e-15*cscale}  $ tap load
+Nfine40 tap_fine40 fine40 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine41 ring_c tap_fine41 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine41_tap tap_fine41 vss {2e-15*cscale}  $ tap load
+Nfine41 tap_fine41 fine41 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine42 ring_a tap_fine42 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine42_tap tap_fine42 vss {2e-15*cscale}  $ tap load
+Nfine42 tap_fine42 fine42 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine43 ring_b tap_fine43 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine43_tap tap_fine43 vss {2e-15*cscale}  $ tap load
+Nfine43 tap_fine43 fine43 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine44 ring_c tap_fine44 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine44_tap tap_fine44 vss {2e-15*cscale}  $ tap load
+Nfine44 tap_fine44 fine44 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine45 ring_a tap_fine45 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine45_tap tap_fine45 vss {2e-15*cscale}  $ tap load
+Nfine45 tap_fine45 fine45 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine46 ring_b tap_fine46 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine46_tap tap_fine46 vss {2e-15*cscale}  $ tap load
+Nfine46 tap_fine46 fine46 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine47 ring_c tap_fine47 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine47_tap tap_fine47 vss {2e-15*cscale}  $ tap load
+Nfine47 tap_fine47 fine47 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine48 ring_a tap_fine48 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine48_tap tap_fine48 vss {2e-15*cscale}  $ tap load
+Nfine48 tap_fine48 fine48 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine49 ring_b tap_fine49 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine49_tap tap_fine49 vss {2e-15*cscale}  $ tap load
+Nfine49 tap_fine49 fine49 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine50 ring_c tap_fine50 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine50_tap tap_fine50 vss {2e-15*cscale}  $ tap load
+Nfine50 tap_fine50 fine50 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine51 ring_a tap_fine51 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine51_tap tap_fine51 vss {2e-15*cscale}  $ tap load
+Nfine51 tap_fine51 fine51 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine52 ring_b tap_fine52 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine52_tap tap_fine52 vss {2e-15*cscale}  $ tap load
+Nfine52 tap_fine52 fine52 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine53 ring_c tap_fine53 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine53_tap tap_fine53 vss {2e-15*cscale}  $ tap load
+Nfine53 tap_fine53 fine53 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine54 ring_a tap_fine54 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine54_tap tap_fine54 vss {2e-15*cscale}  $ tap load
+Nfine54 tap_fine54 fine54 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine55 ring_b tap_fine55 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine55_tap tap_fine55 vss {2e-15*cscale}  $ tap load
+Nfine55 tap_fine55 fine55 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine56 ring_c tap_fine56 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine56_tap tap_fine56 vss {2e-15*cscale}  $ tap load
+Nfine56 tap_fine56 fine56 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine57 ring_a tap_fine57 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine57_tap tap_fine57 vss {2e-15*cscale}  $ tap load
+Nfine57 tap_fine57 fine57 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine58 ring_b tap_fine58 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine58_tap tap_fine58 vss {2e-15*cscale}  $ tap load
+Nfine58 tap_fine58 fine58 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine59 ring_c tap_fine59 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine59_tap tap_fine59 vss {2e-15*cscale}  $ tap load
+Nfine59 tap_fine59 fine59 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine60 ring_a tap_fine60 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine60_tap tap_fine60 vss {2e-15*cscale}  $ tap load
+Nfine60 tap_fine60 fine60 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine61 ring_b tap_fine61 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine61_tap tap_fine61 vss {2e-15*cscale}  $ tap load
+Nfine61 tap_fine61 fine61 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
+Cfine62 ring_c tap_fine62 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine62_tap tap_fine62 vss {2e-15*cscale}  $ tap load
+Nfine62 tap_fine62 fine62 vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: holds the tap against the ring through both capacitors
 
 * OUTPUT BUFFER
-Npck1 ck_pre ring_c vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: small against the ring node's 24-fin drive
-Nnck1 ck_pre ring_c vss vss nmos_rvt l=20n nfin=3  $ 3 fins: small against the ring node's 24-fin drive
-Npck2 ck ck_pre vdd vdd pmos_rvt l=20n nfin=10  $ 10 fins: outbuf input and divider clock at fanout of about 3
-Nnck2 ck ck_pre vss vss nmos_rvt l=20n nfin=10  $ 10 fins: outbuf input and divider clock at fanout of about 3
+Npck1 ck_pre ring_c vdd vdd pmos_slvt l=20n nfin=6  $ 6 fins: light load against the ring's 240-fin drive
+Nnck1 ck_pre ring_c vss vss nmos_slvt l=20n nfin=6  $ 6 fins: matched to the p device
+Npck2 ck ck_pre vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: outbuf input and divider clock
+Nnck2 ck ck_pre vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
 
 * WIRES
 Cw_ring_a ring_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
-Cw_ring_b ring_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
-Cw_ring_c ring_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_phead_a phead_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_pstack_a pstack_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
-Cw_pstack_b pstack_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
-Cw_pstack_c pstack_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_pring_a pring_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nring_a nring_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_nstack_a nstack_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nfoot_a nfoot_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_ring_b ring_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_phead_b phead_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_pstack_b pstack_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_pring_b pring_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nring_b nring_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_nstack_b nstack_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nfoot_b nfoot_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_ring_c ring_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_phead_c phead_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_pstack_c pstack_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_pring_c pring_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nring_c nring_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_nstack_c nstack_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_nfoot_c nfoot_c vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_tap_band6_a tap_band6_a vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_tap_band6_b tap_band6_b vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_tap_band6_c tap_band6_c vss {wire_ff*cscale*1e-15}  $ local wire estimate

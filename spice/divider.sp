@@ -15,15 +15,30 @@ Nn_halfbuf half half_q vss vss nmos_rvt l=20n nfin=4  $ 4 fins: clocks both flip
 Np_halffb half_fb half vdd vdd pmos_rvt l=20n nfin=2  $ feedback through the buffer: data moves only after the clock is high
 Nn_halffb half_fb half vss vss nmos_rvt l=20n nfin=2  $ feedback through the buffer: data moves only after the clock is high
 
+* PROGRAM LATCH
+* A cell reads its program bit only at clock edges inside its modulus pulse, and the mod0 and mod1
+* pulses lie inside the mod2 pulse. The bits pass while mod2 is low and are held while it is high, so
+* a div_m change lands whole on one count cycle (V10).
+Np_latch1 latch_open mod2 vdd vdd pmos_rvt l=20n nfin=1  $ minimum: one more gate on the dynamic mod2 node
+Nn_latch1 latch_open mod2 vss vss nmos_rvt l=20n nfin=1  $ minimum: one more gate on the dynamic mod2 node
+Np_latch2 latch_shut latch_open vdd vdd pmos_rvt l=20n nfin=2  $ static copy of mod2 for the pass gates
+Nn_latch2 latch_shut latch_open vss vss nmos_rvt l=20n nfin=2  $ static copy of mod2 for the pass gates
+Nn_pass0 div_m0 latch_open prog0 vss nmos_rvt l=20n nfin=1  $ pass gate: open while mod2 is low
+Np_pass0 div_m0 latch_shut prog0 vdd pmos_rvt l=20n nfin=1  $ pass gate: full swing with the n device
+Nn_pass1 div_m1 latch_open prog1 vss nmos_rvt l=20n nfin=1  $ pass gate: open while mod2 is low
+Np_pass1 div_m1 latch_shut prog1 vdd pmos_rvt l=20n nfin=1  $ pass gate: full swing with the n device
+Nn_pass2 div_m2 latch_open prog2 vss nmos_rvt l=20n nfin=1  $ pass gate: open while mod2 is low
+Np_pass2 div_m2 latch_shut prog2 vdd pmos_rvt l=20n nfin=1  $ pass gate: full swing with the n device
+
 * CELL 0 NEXT COUNT
 * Two gates between the count node and its flip-flop: the data must not move until the clock is
 * fully high, or the stage-1 stack dumps charge onto the held node and the count flips at ss_hot
 Np_next0a next0_pu out0 vdd vdd pmos_rvt l=20n nfin=2  $ toggle term of the and-or-invert
 Np_next0b next0_bar mod0 next0_pu vdd pmos_rvt l=20n nfin=2  $ swallow term, parallel with the program bit
-Np_next0c next0_bar div_m0 next0_pu vdd pmos_rvt l=20n nfin=2  $ program bit, parallel with the swallow term
+Np_next0c next0_bar prog0 next0_pu vdd pmos_rvt l=20n nfin=2  $ program bit, parallel with the swallow term
 Nn_next0a next0_bar out0 vss vss nmos_rvt l=20n nfin=2  $ toggle term
 Nn_next0b next0_bar mod0 next0_pd vss nmos_rvt l=20n nfin=2  $ swallow term in series with the program bit
-Nn_next0c next0_pd div_m0 vss vss nmos_rvt l=20n nfin=2  $ program bit
+Nn_next0c next0_pd prog0 vss vss nmos_rvt l=20n nfin=2  $ program bit
 Np_next0d next0 next0_bar vdd vdd pmos_rvt l=20n nfin=2  $ restores polarity and adds the delay
 Nn_next0d next0 next0_bar vss vss nmos_rvt l=20n nfin=2  $ restores polarity and adds the delay
 
@@ -63,10 +78,10 @@ Nn_mod0i mod0_hold mod0_eval vss vss nmos_rvt l=20n nfin=3  $ matches the clock 
 * CELL 1 NEXT COUNT
 Np_next1a next1_pu out1 vdd vdd pmos_rvt l=20n nfin=1  $ toggle term of the and-or-invert
 Np_next1b next1_bar mod1 next1_pu vdd pmos_rvt l=20n nfin=1  $ swallow term, parallel with the program bit
-Np_next1c next1_bar div_m1 next1_pu vdd pmos_rvt l=20n nfin=1  $ program bit, parallel with the swallow term
+Np_next1c next1_bar prog1 next1_pu vdd pmos_rvt l=20n nfin=1  $ program bit, parallel with the swallow term
 Nn_next1a next1_bar out1 vss vss nmos_rvt l=20n nfin=1  $ toggle term
 Nn_next1b next1_bar mod1 next1_pd vss nmos_rvt l=20n nfin=1  $ swallow term in series with the program bit
-Nn_next1c next1_pd div_m1 vss vss nmos_rvt l=20n nfin=1  $ program bit
+Nn_next1c next1_pd prog1 vss vss nmos_rvt l=20n nfin=1  $ program bit
 Np_next1d next1 next1_bar vdd vdd pmos_rvt l=20n nfin=1  $ restores polarity and adds the delay
 Nn_next1d next1 next1_bar vss vss nmos_rvt l=20n nfin=1  $ restores polarity and adds the delay
 
@@ -106,10 +121,10 @@ Nn_mod1i mod1_hold mod1_eval vss vss nmos_rvt l=20n nfin=2  $ matches the clock 
 * CELL 2 NEXT COUNT
 Np_next2a next2_pu out2 vdd vdd pmos_rvt l=20n nfin=1  $ toggle term of the and-or-invert
 Np_next2b next2_bar mod2 next2_pu vdd pmos_rvt l=20n nfin=1  $ swallow term, parallel with the program bit
-Np_next2c next2_bar div_m2 next2_pu vdd pmos_rvt l=20n nfin=1  $ program bit, parallel with the swallow term
+Np_next2c next2_bar prog2 next2_pu vdd pmos_rvt l=20n nfin=1  $ program bit, parallel with the swallow term
 Nn_next2a next2_bar out2 vss vss nmos_rvt l=20n nfin=1  $ toggle term
 Nn_next2b next2_bar mod2 next2_pd vss nmos_rvt l=20n nfin=1  $ swallow term in series with the program bit
-Nn_next2c next2_pd div_m2 vss vss nmos_rvt l=20n nfin=1  $ program bit
+Nn_next2c next2_pd prog2 vss vss nmos_rvt l=20n nfin=1  $ program bit
 Np_next2d next2 next2_bar vdd vdd pmos_rvt l=20n nfin=1  $ restores polarity and adds the delay
 Nn_next2d next2 next2_bar vss vss nmos_rvt l=20n nfin=1  $ restores polarity and adds the delay
 
@@ -144,6 +159,11 @@ Np_fb2 fb_clk fb_pre vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: drives the coarse 
 Nn_fb2 fb_clk fb_pre vss vss nmos_rvt l=20n nfin=6  $ 6 fins: drives the coarse line stop and the logic
 
 * WIRES
+Cw_latch_open latch_open vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_latch_shut latch_shut vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_prog0 prog0 vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_prog1 prog1 vss {wire_ff*cscale*1e-15}  $ local wire estimate
+Cw_prog2 prog2 vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_half_pu half_pu vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_half_pre half_pre vss {wire_ff*cscale*1e-15}  $ local wire estimate
 Cw_half_eval half_eval vss {wire_ff*cscale*1e-15}  $ local wire estimate

@@ -15,7 +15,7 @@ Xfit vdd 0 %CONTROL% fb_clk fitted_dco_divider
 
 * The whole TDC has no reliable operating point at ff_cold, so the run starts from a supply ramp
 * with the receiver's coupling node at its trip point.
-.ic v(xfit.phase)=0 v(xphase.xrefrx.x)=%HALF_VDD%
+.ic v(xfit.phase)=0 v(xphase.xrefrx.x)=%RECEIVER_START%
 .save v(ref_clk) v(fb_clk)
 .tran 1p %STOP% 0 %STEP% uic
 
