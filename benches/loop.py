@@ -39,8 +39,8 @@ LOAD_F = 50e-15
 RESET_S = 0.3e-9
 SUPPLY_RAMP_S = 100e-12
 FIRST_EDGE_S = 1.0e-9
-# The receiver's coupling node rests near 0.1 vdd with its 1 Mohm bias, and from vdd / 2 it would
-# take about 30 reference cycles to get there.
+# The reference starts low, so the receiver's coupling node starts at the level it has ahead of a
+# rising edge; from vdd / 2 its 1 Mohm bias would take about 30 reference cycles to get there.
 RECEIVER_START = 0.12
 CODE_LOW, CODE_HIGH = 8, 54
 
