@@ -1,176 +1,186 @@
-* UNIT CELLS
-* A NAND2-style pull-down with its pull-up gated in series. A plain NAND2 with its enable low
-* would drive the shared stage node high against the running cell, so the switched cells
-* tri-state instead. The stack nodes are shared diffusion inside the cell and carry no wire.
-.subckt time_amp_unit vdd vss in out en en_n
-Np1 out en_n pm vdd pmos_rvt l=20n nfin=2  $ 2 fins: always-on cell, sets the slow ring alone
-Np2 pm in vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: same as the enable device above it
-Nn1 out en nm vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p side
-Nn2 nm in vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p side
-.ends time_amp_unit
-
-* The running cells' stack nodes swing with the stage, so the fast ring carries seven more of
-* them than the slow one. Switched cells of twice the unit's fins bring the period ratio back
-* to 8 (8.15 at tt in a bare ring, 8.30 with doubled wires).
-.subckt time_amp_switched vdd vss in out en en_n
-Np1 out en_n pm vdd pmos_rvt l=20n nfin=4  $ 4 fins: twice the unit, see above
-Np2 pm in vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: twice the unit
-Nn1 out en nm vss nmos_rvt l=20n nfin=4  $ 4 fins: twice the unit
-Nn2 nm in vss vss nmos_rvt l=20n nfin=4  $ 4 fins: twice the unit
-.ends time_amp_switched
+* UNIT CELL
+* Tri-state inverter with its enable devices next to the rails. The input devices sit on the
+* stage node in both modes, so the stage carries the same drains and gates whichever mode. A
+* switched-off cell's stack node floats and shares charge with the stage node at each edge,
+* which leaves the slow-to-fast period ratio at 7.6 to 7.9 in a bare ring (4.6 with the enables
+* on the output side). The stack nodes are shared diffusion inside the cell and carry no wire.
+.subckt time_amp_cell vdd vss in out en en_n
+Np1 out in pm vdd pmos_rvt l=20n nfin=4  $ 4 fins: twice the enable device, so its stack node stays small against the stage node
+Np2 pm en_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: smallest enable that keeps sigma(dVth) at 18 mV
+Nn1 out in nm vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
+Nn2 nm en vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+.ends time_amp_cell
 
 * TIME AMPLIFIER
 .subckt time_amp vdd vss ta_en in_a in_b amp_a amp_b
 
 * ring A
-Xca10 vdd vss n3a n1a go_a vss time_amp_unit
-Xca11 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca12 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca13 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca14 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca15 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca16 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca17 vdd vss n3a n1a en1_a swn time_amp_switched
-Xca20 vdd vss n1a n2a vdd vss time_amp_unit
-Xca21 vdd vss n1a n2a sw swn time_amp_switched
-Xca22 vdd vss n1a n2a sw swn time_amp_switched
-Xca23 vdd vss n1a n2a sw swn time_amp_switched
-Xca24 vdd vss n1a n2a sw swn time_amp_switched
-Xca25 vdd vss n1a n2a sw swn time_amp_switched
-Xca26 vdd vss n1a n2a sw swn time_amp_switched
-Xca27 vdd vss n1a n2a sw swn time_amp_switched
-Xca30 vdd vss n2a n3a vdd vss time_amp_unit
-Xca31 vdd vss n2a n3a sw swn time_amp_switched
-Xca32 vdd vss n2a n3a sw swn time_amp_switched
-Xca33 vdd vss n2a n3a sw swn time_amp_switched
-Xca34 vdd vss n2a n3a sw swn time_amp_switched
-Xca35 vdd vss n2a n3a sw swn time_amp_switched
-Xca36 vdd vss n2a n3a sw swn time_amp_switched
-Xca37 vdd vss n2a n3a sw swn time_amp_switched
-Nra n1a go_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: holds the stopped ring at n1 high; the stage-1 pull-downs are off
+* Stage 1 is a NAND of n3 and go: its pull-downs wait for go, and a stopped ring parks with n1
+* high. Cell 0 of every stage always runs. Cells 1-7 of stage 1 run while nx is high and swn
+* low, those of stages 2 and 3 while sn is high and swn low.
+Xa10 vdd vss n3a n1a go_a vss time_amp_cell
+Xa11 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa12 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa13 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa14 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa15 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa16 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa17 vdd vss n3a n1a nx_a swn time_amp_cell
+Xa20 vdd vss n1a n2a vdd vss time_amp_cell
+Xa21 vdd vss n1a n2a sn swn time_amp_cell
+Xa22 vdd vss n1a n2a sn swn time_amp_cell
+Xa23 vdd vss n1a n2a sn swn time_amp_cell
+Xa24 vdd vss n1a n2a sn swn time_amp_cell
+Xa25 vdd vss n1a n2a sn swn time_amp_cell
+Xa26 vdd vss n1a n2a sn swn time_amp_cell
+Xa27 vdd vss n1a n2a sn swn time_amp_cell
+Xa30 vdd vss n2a n3a vdd vss time_amp_cell
+Xa31 vdd vss n2a n3a sn swn time_amp_cell
+Xa32 vdd vss n2a n3a sn swn time_amp_cell
+Xa33 vdd vss n2a n3a sn swn time_amp_cell
+Xa34 vdd vss n2a n3a sn swn time_amp_cell
+Xa35 vdd vss n2a n3a sn swn time_amp_cell
+Xa36 vdd vss n2a n3a sn swn time_amp_cell
+Xa37 vdd vss n2a n3a sn swn time_amp_cell
 Cw_n1a n1a vss {wire_ff*cscale*1e-15}
 Cw_n2a n2a vss {wire_ff*cscale*1e-15}
 Cw_n3a n3a vss {wire_ff*cscale*1e-15}
 
 * ring B
-Xcb10 vdd vss n3b n1b go_b vss time_amp_unit
-Xcb11 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb12 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb13 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb14 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb15 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb16 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb17 vdd vss n3b n1b en1_b swn time_amp_switched
-Xcb20 vdd vss n1b n2b vdd vss time_amp_unit
-Xcb21 vdd vss n1b n2b sw swn time_amp_switched
-Xcb22 vdd vss n1b n2b sw swn time_amp_switched
-Xcb23 vdd vss n1b n2b sw swn time_amp_switched
-Xcb24 vdd vss n1b n2b sw swn time_amp_switched
-Xcb25 vdd vss n1b n2b sw swn time_amp_switched
-Xcb26 vdd vss n1b n2b sw swn time_amp_switched
-Xcb27 vdd vss n1b n2b sw swn time_amp_switched
-Xcb30 vdd vss n2b n3b vdd vss time_amp_unit
-Xcb31 vdd vss n2b n3b sw swn time_amp_switched
-Xcb32 vdd vss n2b n3b sw swn time_amp_switched
-Xcb33 vdd vss n2b n3b sw swn time_amp_switched
-Xcb34 vdd vss n2b n3b sw swn time_amp_switched
-Xcb35 vdd vss n2b n3b sw swn time_amp_switched
-Xcb36 vdd vss n2b n3b sw swn time_amp_switched
-Xcb37 vdd vss n2b n3b sw swn time_amp_switched
-Nrb n1b go_b vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: holds the stopped ring at n1 high; the stage-1 pull-downs are off
+Xb10 vdd vss n3b n1b go_b vss time_amp_cell
+Xb11 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb12 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb13 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb14 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb15 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb16 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb17 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb20 vdd vss n1b n2b vdd vss time_amp_cell
+Xb21 vdd vss n1b n2b sn swn time_amp_cell
+Xb22 vdd vss n1b n2b sn swn time_amp_cell
+Xb23 vdd vss n1b n2b sn swn time_amp_cell
+Xb24 vdd vss n1b n2b sn swn time_amp_cell
+Xb25 vdd vss n1b n2b sn swn time_amp_cell
+Xb26 vdd vss n1b n2b sn swn time_amp_cell
+Xb27 vdd vss n1b n2b sn swn time_amp_cell
+Xb30 vdd vss n2b n3b vdd vss time_amp_cell
+Xb31 vdd vss n2b n3b sn swn time_amp_cell
+Xb32 vdd vss n2b n3b sn swn time_amp_cell
+Xb33 vdd vss n2b n3b sn swn time_amp_cell
+Xb34 vdd vss n2b n3b sn swn time_amp_cell
+Xb35 vdd vss n2b n3b sn swn time_amp_cell
+Xb36 vdd vss n2b n3b sn swn time_amp_cell
+Xb37 vdd vss n2b n3b sn swn time_amp_cell
 Cw_n1b n1b vss {wire_ff*cscale*1e-15}
 Cw_n2b n2b vss {wire_ff*cscale*1e-15}
 Cw_n3b n3b vss {wire_ff*cscale*1e-15}
 
 * ring starts
-* Each ring runs from its input's rising edge until amp_b. Ring B's path also needs in_a, so a
-* stop that comes first gives a zero residue; ring A's path has a matching on device.
-Nsa0 ra_n in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while in_a is low
-Nsa1 ra_n in_a ra_m vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node, fast start
-Nsa2 ra_m vdd st_m vss nmos_rvt l=20n nfin=2  $ 2 fins: always on, matches ring B's in_a device
-Nsb0 rb_n in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: same precharge as ring A
-Nsb1 rb_n in_b rb_m vss nmos_rvt l=20n nfin=2  $ 2 fins: same start path as ring A
-Nsb2 rb_m in_a st_m vss nmos_rvt l=20n nfin=2  $ 2 fins: ring B waits for in_a
-Nst st_m ta_en vss vss nmos_rvt l=20n nfin=16  $ 16 fins: shared mode foot, off in fallback; wide so one start does not slow the other
-Nga1 go_a1 ra_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of start and done, drives one cell and the reset
-Nga2 go_a amp_b go_a1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pair of the NOR
-Nga3 go_a ra_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
-Nga4 go_a amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
-Nea1 en1_a go_a sw vss nmos_rvt l=20n nfin=2  $ 2 fins: pass gate, stage 1 follows the common ramp on sw within ~2 ps
-Nea2 en1_a ra_n sw vdd pmos_rvt l=20n nfin=2  $ 2 fins: p half of the pass gate, passes the high level
-Nea3 en1_a ra_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds the stage-1 enable low while idle
-Ngb1 go_b1 rb_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of start and done, drives one cell and the reset
-Ngb2 go_b amp_b go_b1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pair of the NOR
-Ngb3 go_b rb_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
-Ngb4 go_b amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
-Neb1 en1_b go_b sw vss nmos_rvt l=20n nfin=2  $ 2 fins: same pass gate as ring A
-Neb2 en1_b rb_n sw vdd pmos_rvt l=20n nfin=2  $ 2 fins: same pass gate as ring A
-Neb3 en1_b rb_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds the stage-1 enable low while idle
-Cw_ra_n ra_n vss {wire_ff*cscale*1e-15}
+* Both start paths are the same circuit. r is precharged while in_a is low and held low for the
+* rest of the conversion, because in_b may fall before the rings stop.
+Nra0 r_a in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
+Nra1 r_a in_a ra_m vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
+Nra2 ra_m ta_en vss vss nmos_rvt l=20n nfin=2  $ 2 fins: mode foot, one a ring so one start never slows the other
+Nrb0 r_b in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: same precharge as ring A
+Nrb1 r_b in_b rb_m vss nmos_rvt l=20n nfin=2  $ 2 fins: same start device as ring A
+Nrb2 rb_m ta_en vss vss nmos_rvt l=20n nfin=2  $ 2 fins: same mode foot as ring A
+Nib vdd in_b vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: the six 1-fin precharge gates that in_a carries, so both inputs see one load
+Cw_r_a r_a vss {wire_ff*cscale*1e-15}
 Cw_ra_m ra_m vss {wire_ff*cscale*1e-15}
-Cw_rb_n rb_n vss {wire_ff*cscale*1e-15}
+Cw_r_b r_b vss {wire_ff*cscale*1e-15}
 Cw_rb_m rb_m vss {wire_ff*cscale*1e-15}
-Cw_st_m st_m vss {wire_ff*cscale*1e-15}
+Rra_m ra_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Rrb_m rb_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+
+* run enables
+* go is the NOR of r and the ring's own output, so each ring stops on its capture. nx is the NOR
+* of r and swz: stage 1's switched pull-downs are off while the ring is idle, which parks it, and
+* ramp off with the other enables once the switch has started. Both NORs share the r device.
+Nga1 ga1 r_a vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: shared NOR pull-up for go and nx
+Nga2 go_a amp_a ga1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: go pull-up, series pair
+Nga3 go_a r_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Nga4 go_a amp_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_a has left
+Nxa2 nx_a swz ga1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: nx pull-up, series pair
+Nxa3 nx_a swz vss vss nmos_rvt l=20n nfin=1  $ 1 fin: ramps nx down, one drive fin for 14 gate fins as on every enable line
+Nxa4 nx_a r_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds nx low while idle
+Ngb1 gb1 r_b vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: same NORs as ring A
+Ngb2 go_b amp_b gb1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: same NORs as ring A
+Ngb3 go_b r_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
+Ngb4 go_b amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
+Nxb2 nx_b swz gb1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: same NORs as ring A
+Nxb3 nx_b swz vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
+Nxb4 nx_b r_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
+Cw_ga1 ga1 vss {wire_ff*cscale*1e-15}
 Cw_go_a go_a vss {wire_ff*cscale*1e-15}
-Cw_go_a1 go_a1 vss {wire_ff*cscale*1e-15}
+Cw_nx_a nx_a vss {wire_ff*cscale*1e-15}
+Cw_gb1 gb1 vss {wire_ff*cscale*1e-15}
 Cw_go_b go_b vss {wire_ff*cscale*1e-15}
-Cw_go_b1 go_b1 vss {wire_ff*cscale*1e-15}
-Cw_en1_a en1_a vss {wire_ff*cscale*1e-15}
-Cw_en1_b en1_b vss {wire_ff*cscale*1e-15}
-Cinb in_b vss {0.72*cscale*1e-15}  $ 16 gate fins at 0.045 fF: in_b sees in_a's load, so both arrive with the same edge
-Rrbm rb_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Cw_nx_b nx_b vss {wire_ff*cscale*1e-15}
 
 * switch
-* Both rings are slowed by one common ramp of about 200 ps, several fast periods long, rather
-* than by a step. A step lands on each ring at a different point of its cycle and keeps only
-* part of the phase difference; over a slow ramp both rings follow the same frequency and keep it.
-* The 80 fF on sw and swn is there for the same reason: a weakly driven enable lets each ring
-* pull the other's phase.
-Nw0 swp in_a vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: precharge during the idle half period
-Nw1 swp n2b swm vss nmos_rvt l=20n nfin=2  $ 2 fins: discharges two small inverter gates in ~3 ps
-Nw2 swm in_a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched; no fight with the precharge
-Cwd n2a vss {0.09*cscale*1e-15}  $ 2 gate fins at 0.045 fF: gives ring A's n2 the detector load of ring B
-Nw3 swx swp vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the 16-fin ramp driver of sw; its speed is irrelevant against the ramp
-Nw4 swx swp vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
-Nw5 swn swp vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: ramps swn over ~200 ps (10-90%) into 80 fF and 168 gate fins
-Nw6 swn swp vss vss nmos_rvt l=20n nfin=2  $ 2 fins: resets swn within the idle half period
-Nw7 sw swx vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: resets sw and holds it while the pass gates charge the stage-1 enables
-Nw8 sw swx vss vss nmos_rvt l=20n nfin=8  $ 8 fins: ramps sw over ~220 ps (10-90%) into 80 fF and 168 gate fins, like swn
+* swp falls on ring B's first n2 rise, after its start has settled. swn, sn and both nx lines
+* then ramp over about 15 ps, each from a step through one drive fin for every 14 gate fins it
+* carries, and both rings see the same lines. Note that sn and nx start one inverter after swn
+* (3.5 ps at tt): while one half of the switched cells is off and the other on, a ring's edges
+* are slowed by an amount that depends on where the switch lands in its cycle, which bends the
+* transfer. With ideal lines from one ramp the same rings gave local gains of 7.0 to 8.5 at tt,
+* and 3 ps of lag on the n side gave 6.4 to 10.3.
+Nw0 swp in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
+Nw1 swp n2b vss vss nmos_rvt l=20n nfin=4  $ 4 fins: empties swp within the first n2b pulse, about 3 fast stage delays
+Cdn1a n1a vss {0.09*cscale*1e-15}  $ 2 gate fins at 0.045 fF: the arm device on n1b
+Nw2 swn swp vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: ramps swn over 86 gate fins
+Nw3 swn swp vss vss nmos_rvt l=20n nfin=4  $ 4 fins: resets swn in the idle phase
+Nw4 swz swp vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: complement of swp for sn and both nx
+Nw5 swz swp vss vss nmos_rvt l=20n nfin=1  $ 1 fin: resets swz in the idle phase
+Nw6 sn swz vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: resets sn in the idle phase
+Nw7 sn swz vss vss nmos_rvt l=20n nfin=4  $ 4 fins: ramps sn over 56 gate fins
 Cw_swp swp vss {wire_ff*cscale*1e-15}
-Cw_swm swm vss {wire_ff*cscale*1e-15}
-Cw_swx swx vss {wire_ff*cscale*1e-15}
 Cw_swn swn vss {wire_ff*cscale*1e-15}
-Cw_sw sw vss {wire_ff*cscale*1e-15}
-Csw sw vss {80*cscale*1e-15}  $ 80 fF: sets the ramp and swamps the rings' kicks on the common enable
-Cswn swn vss {80*cscale*1e-15}  $ 80 fF: same as on sw
-Nw9 arm sw vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: weak against the 4-fin n device, so arm rises late in the ramp of sw
-Nw10 arm sw vss vss nmos_rvt l=20n nfin=4  $ 4 fins: low trip point, see above
+Cw_swz swz vss {wire_ff*cscale*1e-15}
+Cw_sn sn vss {wire_ff*cscale*1e-15}
+
+* arm
+* arm rises in the first window of n1b and n2b both high once swn is up, that is on an n1b rise
+* taken in the slow mode. The capture below then takes the next n2 rise of each ring, so the
+* arm sits between ring edges at every corner for amplified gaps up to about T/2.
+Nm0 arm_n in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
+Nm1 arm_n n1b am1 vss nmos_rvt l=20n nfin=2  $ 2 fins: opens the window on the n1b rise
+Nm2 am1 n2b am2 vss nmos_rvt l=20n nfin=2  $ 2 fins: closes the window on the n2b fall
+Nm3 am2 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed only once the switch is up
+Nm4 arm arm_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the two capture feet
+Nm5 arm arm_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Ndn2a vss n2a vss vss nmos_rvt l=20n nfin=6  $ 6 fins: gate load on n2a equal to the switch and arm devices on n2b
+Cw_arm_n arm_n vss {wire_ff*cscale*1e-15}
+Cw_am1 am1 vss {wire_ff*cscale*1e-15}
+Cw_am2 am2 vss {wire_ff*cscale*1e-15}
 Cw_arm arm vss {wire_ff*cscale*1e-15}
-Rswm swm vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Ram1 am1 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Ram2 am2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * capture
-* Once arm is high, the first time n3 and n2 are both high marks an n2 rise taken in the slow
-* mode; ring A reaches it first by about 8 times the input gap.
-Nfa0 fire_a in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while in_a is low
-Nfa1 fire_a n2a fire_a1 vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
-Nfa2 fire_a1 n3a fire_a2 vss nmos_rvt l=20n nfin=2  $ 2 fins: window device
-Nfa3 fire_a2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed once both rings run slow
-Nfa4 amp_a fire_a vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: amp_b clocks 8 fine arbiters (40 fins); amp_a matched
-Nfa5 amp_a fire_a vss vss nmos_rvt l=20n nfin=6  $ 6 fins: matched to the p device
+* fire falls when n2 rises while n3 is still high, the first time after arm. amp_a and amp_b
+* drive the fine line's start and stop, which enter it through identical input stages, so both
+* outputs carry one load.
+Nfa0 fire_a in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
+Nfa1 fire_a n2a fa1 vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
+Nfa2 fa1 n3a fa2 vss nmos_rvt l=20n nfin=2  $ 2 fins: closes the window on the n3 fall
+Nfa3 fa2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed foot
+Nfa4 amp_a fire_a vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: a few ps edge into the fine line's input stage and the NOR
+Nfa5 amp_a fire_a vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
+Nfb0 fire_b in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: same capture as ring A
+Nfb1 fire_b n2b fb1 vss nmos_rvt l=20n nfin=2  $ 2 fins: same capture as ring A
+Nfb2 fb1 n3b fb2 vss nmos_rvt l=20n nfin=2  $ 2 fins: same capture as ring A
+Nfb3 fb2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: same capture as ring A
+Nfb4 amp_b fire_b vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: same output as ring A
+Nfb5 amp_b fire_b vss vss nmos_rvt l=20n nfin=8  $ 8 fins: same output as ring A
 Cw_fire_a fire_a vss {wire_ff*cscale*1e-15}
-Cw_fire_a1 fire_a1 vss {wire_ff*cscale*1e-15}
-Cw_fire_a2 fire_a2 vss {wire_ff*cscale*1e-15}
+Cw_fa1 fa1 vss {wire_ff*cscale*1e-15}
+Cw_fa2 fa2 vss {wire_ff*cscale*1e-15}
 Cw_amp_a amp_a vss {wire_ff*cscale*1e-15}
-Rfa fire_a2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack at DC
-Nfb0 fire_b in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while in_a is low
-Nfb1 fire_b n2b fire_b1 vss nmos_rvt l=20n nfin=2  $ 2 fins: timing device next to the node
-Nfb2 fire_b1 n3b fire_b2 vss nmos_rvt l=20n nfin=2  $ 2 fins: window device
-Nfb3 fire_b2 arm vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed once both rings run slow
-Nfb4 amp_b fire_b vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: amp_b clocks 8 fine arbiters (40 fins); amp_a matched
-Nfb5 amp_b fire_b vss vss nmos_rvt l=20n nfin=6  $ 6 fins: matched to the p device
 Cw_fire_b fire_b vss {wire_ff*cscale*1e-15}
-Cw_fire_b1 fire_b1 vss {wire_ff*cscale*1e-15}
-Cw_fire_b2 fire_b2 vss {wire_ff*cscale*1e-15}
+Cw_fb1 fb1 vss {wire_ff*cscale*1e-15}
+Cw_fb2 fb2 vss {wire_ff*cscale*1e-15}
 Cw_amp_b amp_b vss {wire_ff*cscale*1e-15}
-Rfb fire_b2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack at DC
+Rfa2 fa2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Rfb2 fb2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 .ends time_amp

@@ -1,0 +1,196 @@
+import numpy as np
+import pytest
+
+from benches import ta_bench
+
+PAIR = """* two inverters in a subcircuit, with an include and a continuation line
+.include inverter.sp
+
+.subckt pair vdd vss in out
+Xleft vdd vss in left_mid inverter
+Xright vdd vss left_mid
++ out inverter
+Nbig vss out vss vss nmos_rvt l=20n nfin=8  $ load
+Cw_out out vss {wire_ff*cscale*1e-15}
+.ends pair
+"""
+
+INVERTER = """.subckt inverter vdd vss in out
+Np1 out in vdd vdd pmos_rvt l=20n nfin=2  $ pull-up
+Nn1 out in vss vss nmos_rvt l=20n nfin=1  $ pull-down
+Cw_mid out vss {wire_ff*cscale*1e-15}
+.ends inverter
+"""
+
+
+def line(residues, slope, offset=20e-12):
+    residues = np.asarray(residues, dtype=float)
+    return residues, slope * residues + offset
+
+
+# GAIN ERROR
+
+def test_gain_of_eight_reads_zero():
+    residues, gaps = line([0.5e-12, 2e-12, 4e-12, 7e-12, 10e-12], 8.0)
+    error, slopes = ta_bench.gain_error([residues], [gaps])
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert slopes == pytest.approx(np.full(4, 8.0))
+
+
+def test_gain_of_four_reads_fifty_percent():
+    residues, gaps = line([0.5e-12, 2e-12, 4e-12], 4.0)
+    error, _ = ta_bench.gain_error([residues], [gaps])
+    assert error == pytest.approx(50.0)
+
+
+def test_gain_of_sixteen_reads_hundred_percent():
+    residues, gaps = line([0.5e-12, 2e-12, 4e-12], 16.0)
+    error, _ = ta_bench.gain_error([residues], [gaps])
+    assert error == pytest.approx(100.0)
+
+
+def test_local_slope_not_the_fit():
+    residues = np.array([0.0, 2e-12, 4e-12, 6e-12])
+    gaps = np.array([0.0, 16e-12, 34e-12, 48e-12])    # slopes 8, 9, 7
+    error, slopes = ta_bench.gain_error([residues], [gaps])
+    assert slopes == pytest.approx([8.0, 9.0, 7.0])
+    assert error == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_seed_is_picked_in_either_order(order):
+    mild = line([1e-12, 3e-12, 5e-12], 8.4)     # 5%
+    severe = line([1e-12, 3e-12, 5e-12], 7.2)   # 10%
+    seeds = [mild, severe]
+    residues = [seeds[index][0] for index in order]
+    gaps = [seeds[index][1] for index in order]
+    error, slopes = ta_bench.gain_error(residues, gaps)
+    assert error == pytest.approx(10.0)
+    assert slopes.min() == pytest.approx(7.2)
+    assert slopes.max() == pytest.approx(8.4)
+
+
+def test_worst_step_within_a_seed_in_either_order():
+    residues = np.array([0.0, 1e-12, 2e-12])
+    for steps in ([8.8, 7.6], [7.6, 8.8]):
+        gaps = np.concatenate([[0.0], np.cumsum(np.array(steps) * 1e-12)])
+        error, _ = ta_bench.gain_error([residues], [gaps])
+        assert error == pytest.approx(10.0)
+
+
+def test_offset_is_input_referred_and_signed():
+    residues, gaps = line([1e-12, 5e-12, 9e-12], 8.0, offset=16e-12)
+    assert ta_bench.input_offset([residues], [gaps]) == pytest.approx(2e-12)
+    residues, gaps = line([1e-12, 5e-12, 9e-12], 8.0, offset=-8e-12)
+    assert ta_bench.input_offset([residues], [gaps]) == pytest.approx(-1e-12)
+
+
+@pytest.mark.parametrize("residues, gaps", [
+    ([], []),
+    ([[]], [[]]),
+    ([[1e-12]], [[8e-12]]),
+    ([[1e-12, 2e-12]], [[8e-12]]),
+    ([[1e-12, 2e-12]], [[8e-12, np.nan]]),
+    ([[2e-12, 1e-12]], [[16e-12, 8e-12]]),
+    ([[1e-12, 1e-12]], [[8e-12, 8e-12]]),
+    ([[1e-12, 2e-12]], [[8e-12, 16e-12], [8e-12, 16e-12]]),
+])
+def test_empty_or_garbled_input_fails(residues, gaps):
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.gain_error(residues, gaps)
+
+
+def test_offset_of_nothing_fails():
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.input_offset([], [])
+
+
+# MISMATCH GENERATOR
+
+@pytest.fixture
+def cells(tmp_path):
+    (tmp_path / "inverter.sp").write_text(INVERTER)
+    (tmp_path / "pair.sp").write_text(PAIR)
+    return ta_bench.read_subcircuits(tmp_path / "pair.sp")
+
+
+def copy(cells, seed):
+    return ta_bench.mismatched_copy(cells, "pair", "pair_copy", np.random.default_rng(seed))
+
+
+def shifts(text):
+    values = {}
+    for text_line in text.splitlines():
+        words = text_line.split()
+        if words and words[0].startswith("N"):
+            found = [word for word in words if word.startswith("delvtrand=")]
+            assert len(found) == 1, text_line
+            values[words[0]] = float(found[0].split("=")[1])
+    return values
+
+
+def test_flat_copy_names_and_nodes(cells):
+    text = copy(cells, 1)
+    assert text.splitlines()[0] == ".subckt pair_copy vdd vss in out"
+    assert text.splitlines()[-1] == ".ends pair_copy"
+    assert "Nleft_p1 left_mid in vdd vdd pmos_rvt" in text
+    assert "Nright_n1 out left_mid vss vss nmos_rvt" in text
+    assert "Cleft_w_mid left_mid vss" in text
+    assert "Cw_out out vss" in text
+
+
+def test_every_transistor_gets_one_shift(cells):
+    text = copy(cells, 3)
+    values = shifts(text)
+    assert sorted(values) == ["Nbig", "Nleft_n1", "Nleft_p1", "Nright_n1", "Nright_p1"]
+    for text_line in text.splitlines():
+        if text_line.startswith(("C", "R")):
+            assert "delvtrand" not in text_line
+
+
+def test_fixed_seed_gives_the_same_values(cells):
+    assert shifts(copy(cells, 5)) == shifts(copy(cells, 5))
+    assert shifts(copy(cells, 5)) != shifts(copy(cells, 6))
+
+
+def test_sigma_scales_as_one_over_root_fins():
+    devices = [f"Nd{index} a b c d nmos_rvt l=20n nfin={fin}" for index in range(4000) for fin in (1, 4)]
+    lines = ta_bench.mismatch_lines(devices, np.random.default_rng(7))
+    values = {1: [], 4: []}
+    for text_line in lines:
+        fin = int(text_line.split("nfin=")[1].split()[0])
+        values[fin].append(float(text_line.split("delvtrand=")[1]))
+    assert np.std(values[1]) == pytest.approx(0.025, rel=0.05)
+    assert np.std(values[4]) == pytest.approx(0.0125, rel=0.05)
+    assert abs(np.mean(values[1])) < 0.025 * 4 / np.sqrt(4000)
+
+
+def test_device_without_fins_fails():
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.mismatch_lines(["Nx a b c d nmos_rvt l=20n"], np.random.default_rng(1))
+
+
+def test_second_shift_on_one_device_fails():
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.mismatch_lines(["Nx a b c d nmos_rvt l=20n nfin=2 delvtrand=0.01"],
+                                np.random.default_rng(1))
+
+
+def test_unknown_subcircuit_fails(cells):
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.flatten(cells, "nokit_cell")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(".subckt pair vdd vss in out\nXleft vdd vss in inverter\n.ends pair\n")
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.flatten(ta_bench.read_subcircuits(broken), "pair")
+    unended = tmp_path / "unended.sp"
+    unended.write_text(".subckt pair vdd vss in out\nNp1 out in vdd vdd pmos_rvt l=20n nfin=1\n")
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.read_subcircuits(unended)
+    missing = tmp_path / "missing.sp"
+    missing.write_text(".include nothing_here.sp\n")
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.read_subcircuits(missing)
