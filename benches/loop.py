@@ -49,8 +49,8 @@ OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
 # The settling run takes chgtol 1e-17 and lets the step grow to 20 ps while the TDC is idle: its
 # codes matched a run at 1e-18 and 6 ps, and 1e-16 moved two codes by one step (doc/datasheet.rst).
-# The ten-cycle run judges signs and counts only, so it takes 1e-16 at the ring's own step.
-DETECTOR_STEP_S = 2e-12
+# The ten-cycle run judges signs and counts only, so it takes 1e-16 at the ring's own step. The
+# detector fit uses the tdc bench's converged step.
 SETTLE_STEP_S = 20e-12
 
 
@@ -249,8 +249,7 @@ def fit_detector(folder, header, netlist):
     """TDC code against fb delay on transistors: the step and the delay that reads D = 0."""
     tau_c = tdc_bench.tau_c(folder, header, netlist)
     offsets = np.linspace(1.5, 7.0, 6) * tau_c
-    results, _ = tdc_bench.tdc_transient(folder, header, netlist, list(offsets),
-                                         tmax=DETECTOR_STEP_S)
+    results, _ = tdc_bench.tdc_transient(folder, header, netlist, list(offsets))
     coarse = np.array([result["nc"] for result in results])
     fine = np.array([result["nf"] for result in results])
     steps = AMPLIFIER_GAIN * (coarse - 4) + (fine - 4)

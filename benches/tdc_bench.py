@@ -1,232 +1,447 @@
+#!/usr/bin/env python3
 import os
-import resource
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-BENCH_DIR = os.path.dirname(os.path.abspath(__file__))
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-T_REF = 4e-9
-REF_START = 0.3e-9
-FB_HIGH = 300e-12
-FB_EDGE = 20e-12
-SAMPLE_AFTER = 2.0e-9
-HOLD_UNTIL = 2.3e-9
-COARSE_BITS = ["c%d" % k for k in range(7, -1, -1)]
-FINE_BITS = ["f%d" % k for k in range(7, -1, -1)]
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure, spice  # noqa: E402
+
+# CLOCKS
+REFERENCE_S = 4e-9
+REF_START_S = 0.3e-9
+FB_HIGH_S = 300e-12
+EDGE_S = 20e-12
+SAMPLE_AFTER_S = 1.4e-9     # the logic takes the TDC outputs here
+WINDOW_S = 2.3e-9           # a conversion's bits may move until this long after ref
+WARM_UP = 1                 # conversions before the first one that counts
+
+# RUN SETTINGS
+STEP_S = 20e-12             # largest step; the bench checks it against half the step and chgtol 1e-19
+CHGTOL = 1e-18
+SWEEP_LOW_BIN = 3           # sweep from boundary 3 to boundary 5, around thermometer 4
+SWEEP_HIGH_BIN = 5
+SWEEP_MARGIN = 0.1875       # of tau_c beyond each end boundary
+SWEEP_STEP = 1 / 16         # of tau_c, half a fine step
+SWEEP_RUNS = 2
+ARBITER_GAPS_PS = (0.1, 0.3, 1.0, 3.0, 10.0)
+
+COARSE_BITS = [f"c{bit}" for bit in range(7, -1, -1)]
+FINE_BITS = [f"f{bit}" for bit in range(7, -1, -1)]
+EDGES = ("fb_clk", "res_a", "res_b", "amp_a", "amp_b")
+FULL_CODE = 72
 
 
-def write_spiceinit(run_dir):
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
-        f.write("osdi %s\n" % OSDI)
+class BenchError(RuntimeError):
+    pass
 
 
-def _fill(template, run_dir, name, fields):
-    with open(os.path.join(BENCH_DIR, template)) as f:
-        text = f.read()
-    for key, value in fields.items():
-        text = text.replace("%" + key + "%", str(value))
-    path = os.path.join(run_dir, name)
-    with open(path, "w") as f:
-        f.write(text)
-    return path
+# CODE MEASURES
+
+def _transfer(delays, codes):
+    """Delays and codes as arrays, checked; delays must rise strictly."""
+    try:
+        delays = np.asarray(delays, dtype=float)
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"transfer is not numeric: {error}") from error
+    if delays.ndim != 1 or delays.shape != codes.shape or delays.size < 2:
+        raise BenchError("transfer needs two or more delays with one code each")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(codes))):
+        raise BenchError("transfer holds a value that is not finite")
+    if np.any(codes != np.round(codes)):
+        raise BenchError("a code is not an integer")
+    if np.any(np.diff(delays) <= 0):
+        raise BenchError("delays do not rise strictly")
+    return delays, codes.astype(int)
 
 
-def _cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def monotonic(delays, codes):
+    """1 when the code never falls as the delay grows, else 0."""
+    _, codes = _transfer(delays, codes)
+    return int(np.all(np.diff(codes) >= 0))
 
 
-def _run(run_dir, deck):
-    write_spiceinit(run_dir)
-    log = deck[:-3] + ".log"
-    proc = subprocess.run(["ngspice", "-b", os.path.basename(deck), "-o", os.path.basename(log)],
-                          cwd=run_dir, capture_output=True, text=True)
-    text = open(log).read() if os.path.exists(log) else ""
-    # ngspice exits 0 after an abort, so the log decides
-    bad = ("Error", "error:", "aborted", "Timestep too small", "timestep too small")
-    for line in text.splitlines():
-        if any(word in line for word in bad) and "measure" not in line:
-            raise RuntimeError("ngspice failed in %s: %s" % (deck, line.strip()))
-    if proc.returncode != 0:
-        raise RuntimeError("ngspice exit %d in %s" % (proc.returncode, deck))
-    return text
+def missing_codes(codes, saturated=(0, FULL_CODE)):
+    """Codes never seen between the lowest and highest unsaturated codes seen."""
+    _, codes = _transfer(np.arange(len(codes)), codes)
+    inside = sorted(set(codes.tolist()) - set(saturated))
+    if not inside:
+        raise BenchError("every code is saturated")
+    return sorted(set(range(inside[0], inside[-1] + 1)) - set(inside))
 
 
-def _read_data(path):
-    if not os.path.exists(path):
-        raise RuntimeError("no data from ngspice: %s" % path)
-    with open(path) as f:
-        names = f.readline().split()
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or len(table) < 10:
-        raise RuntimeError("empty data from ngspice: %s" % path)
-    return {name.replace("v(", "").replace(")", ""): table[:, k] for k, name in enumerate(names)}
+def code_edges(delays, codes, saturated=(0, FULL_CODE)):
+    """Delay at which the code first reaches c, for every c above the first code and up to the last.
+
+    Saturated samples are dropped. An edge lies halfway between the two samples around it.
+    """
+    delays, codes = _transfer(delays, codes)
+    keep = ~np.isin(codes, saturated)
+    delays, codes = delays[keep], codes[keep]
+    if delays.size < 2:
+        raise BenchError("fewer than two unsaturated samples")
+    edges = {}
+    for code in range(codes[0] + 1, codes.max() + 1):
+        index = int(np.argmax(codes >= code))
+        edges[code] = 0.5 * (delays[index - 1] + delays[index])
+    return edges
 
 
-def _crossings(t, v, level, rising=True):
-    above = v > level
-    if rising:
-        idx = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+def code_widths(delays, codes, saturated=(0, FULL_CODE)):
+    """Mean code width and each inner code's width against it.
+
+    Codes whose two edges both fall inside the sweep count; a code that never appears has width 0.
+    """
+    edges = code_edges(delays, codes, saturated)
+    inner = sorted(edges)[:-1]
+    if len(inner) < 2:
+        raise BenchError("fewer than two codes with both edges in the sweep")
+    widths = {code: edges[code + 1] - edges[code] for code in inner}
+    mean = (edges[inner[-1] + 1] - edges[inner[0]]) / len(inner)
+    if mean <= 0:
+        raise BenchError("code edges do not rise")
+    return mean, widths
 
 
-def _first_after(times, t0, t1=np.inf):
-    hits = times[(times >= t0) & (times < t1)]
-    return float(hits[0]) if len(hits) else None
+# RUN HELPERS
+
+def _pwl(points):
+    return " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points)
 
 
-def _vdd(header):
-    for line in open(header):
-        words = line.replace("=", " = ").split()
-        if len(words) >= 4 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[3])
-    raise RuntimeError("no vdd in %s" % header)
+def _first_after(edges, start, stop=np.inf):
+    inside = edges[(edges >= start) & (edges < stop)]
+    return float(inside[0]) if inside.size else None
 
 
-# EDGE CALIBRATION
-def _edges(run_dir, header, netlist, cycles):
-    """ref_clk rise times of every cycle and the fb source-to-pin delay, on transistors."""
-    fb_start = REF_START + 1e-9
-    data_path = os.path.join(run_dir, "tdc_edges.dat")
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    deck = _fill("tdc_edges.sp", run_dir, "tdc_edges.sp", {
-        "HEADER": header, "NETLIST": netlist, "REF_START": "%.6e" % REF_START,
-        "FB_START": "%.6e" % fb_start, "TSTOP": "%.6e" % (REF_START + cycles * T_REF + 0.2e-9),
-        "DATA": "tdc_edges.dat"})
-    _run(run_dir, deck)
-    d = _read_data(data_path)
-    half = _vdd(header) / 2
-    ref_rise = _crossings(d["time"], d["ref_clk"], half)
-    ref_rise = ref_rise[ref_rise > REF_START]
-    src = _crossings(d["time"], d["fb_src"], half)
-    pin = _crossings(d["time"], d["fb_clk"], half)
-    pin = pin[pin > src[0]] if len(src) else pin
-    if len(ref_rise) < cycles or not len(src) or not len(pin):
-        raise RuntimeError("edge calibration incomplete")
-    return ref_rise[:cycles], float(pin[0] - src[0])
+def _edges(folder, header, netlist, cycles):
+    """ref_clk rise of every cycle and the fb source-to-pin delay, on transistors."""
+    fb_start = REF_START_S + 1e-9
+    text = spice.fill("tdc_edges.sp", header=header, netlist=netlist, ref_start=f"{REF_START_S:.6e}",
+                      fb_start=f"{fb_start:.6e}", stop=f"{REF_START_S + cycles * REFERENCE_S + 0.2e-9:.6e}",
+                      data="tdc_edges.dat")
+    cpu = spice.run(folder, "tdc_edges", text)
+    time, (ref_clk, fb_source, fb_clk) = measure.read_wrdata(
+        Path(folder) / "tdc_edges.dat", ["v(ref_clk)", "v(fb_source)", "v(fb_clk)"])
+    half = spice.supply(header) / 2
+    ref_rise = measure.crossings(time, ref_clk, half)
+    ref_rise = ref_rise[ref_rise > REF_START_S]
+    source = measure.crossings(time, fb_source, half)
+    pin = measure.crossings(time, fb_clk, half)
+    if ref_rise.size < cycles or source.size == 0 or pin[pin > source[0]].size == 0:
+        raise BenchError(f"edge calibration in {folder} is incomplete")
+    return ref_rise[:cycles], float(pin[pin > source[0]][0] - source[0]), cpu
 
 
 # CONVERSIONS
-def tdc_transient(run_dir, header, netlist, offsets_s, ta_en=1, tmax=1e-12, fb_high=FB_HIGH):
-    """One transient over consecutive reference cycles: per conversion the codes and edge times, and the CPU seconds."""
-    os.makedirs(run_dir, exist_ok=True)
-    cpu_start = _cpu_children()
-    cycles = len(offsets_s)
-    ref_rise, fb_delay = _edges(run_dir, header, netlist, cycles)
 
+def write_transient(folder, name, header, netlist, offsets_s, ta_en=1, tmax=STEP_S, chgtol=CHGTOL,
+                    warm_up=WARM_UP):
+    """Deck for consecutive conversions, warm-up ones first; returns the plan for read_transient."""
+    offsets = [offsets_s[0]] * warm_up + list(offsets_s)
+    ref_rise, fb_delay, cpu = _edges(folder, header, netlist, len(offsets))
     points = [(0.0, 0.0)]
-    for k, offset in enumerate(offsets_s):
-        t50 = ref_rise[k] + offset - fb_delay
-        rise0 = t50 - FB_EDGE / 2
-        fall0 = rise0 + FB_EDGE + fb_high
-        if rise0 <= points[-1][0]:
-            raise RuntimeError("feedback edges overlap at conversion %d" % k)
-        points += [(rise0, 0.0), (rise0 + FB_EDGE, 1.0), (fall0, 1.0), (fall0 + FB_EDGE, 0.0)]
-    tstop = ref_rise[-1] + HOLD_UNTIL + 0.1e-9
-    pwl = " ".join("%.6e {vdd*%g}" % (t, v) for t, v in points)
+    for index, offset in enumerate(offsets):
+        rise = ref_rise[index] + offset - fb_delay - EDGE_S / 2
+        fall = rise + EDGE_S + FB_HIGH_S
+        if rise <= points[-1][0] or offset > REFERENCE_S / 2:
+            raise BenchError(f"feedback edges overlap at conversion {index}")
+        points += [(rise, 0.0), (rise + EDGE_S, 1.0), (fall, 1.0), (fall + EDGE_S, 0.0)]
+    stop = ref_rise[-1] + WINDOW_S + 0.1e-9
+    text = spice.fill("tdc_convert.sp", header=header, netlist=netlist, ref_start=f"{REF_START_S:.6e}",
+                      fb_pwl=_pwl(points), stop=f"{stop:.6e}", step=f"{tmax:.3e}", chgtol=f"{chgtol:.1e}",
+                      ta_en=int(ta_en), data=f"{name}.dat")
+    spice.write_deck(folder, name, text)
+    return {"offsets": offsets, "ref_rise": ref_rise, "warm_up": warm_up, "cpu": cpu}
 
-    data_path = os.path.join(run_dir, "tdc_convert.dat")
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    deck = _fill("tdc_convert.sp", run_dir, "tdc_convert.sp", {
-        "HEADER": header, "NETLIST": netlist, "REF_START": "%.6e" % REF_START,
-        "FB_PWL": pwl, "TSTOP": "%.6e" % tstop, "TMAX": "%.3e" % tmax,
-        "TA_EN": int(ta_en), "DATA": "tdc_convert.dat"})
-    _run(run_dir, deck)
-    cpu = _cpu_children() - cpu_start
-    d = _read_data(data_path)
-    t = d["time"]
-    half = _vdd(header) / 2
 
-    rises = {name: _crossings(t, d[name], half) for name in ("ref_clk", "fb_clk", "res_a", "res_b", "amp_a", "amp_b")}
+def read_transient(folder, name, header, plan):
+    """Codes, edge times and settling of every conversion after the warm-up ones."""
+    half = spice.supply(header) / 2
+    names = ["ref_clk", *EDGES, *COARSE_BITS, *FINE_BITS]
+    time, columns = measure.read_wrdata(Path(folder) / f"{name}.dat", [f"v({item})" for item in names])
+    wave = dict(zip(names, columns))
+    rises = {item: measure.crossings(time, wave[item], half) for item in ("ref_clk", *EDGES)}
+    switching = {item: np.sort(np.concatenate([measure.crossings(time, wave[item], half, True),
+                                                measure.crossings(time, wave[item], half, False)]))
+                 for item in COARSE_BITS + FINE_BITS}
     results = []
-    for k in range(cycles):
-        t_ref = _first_after(rises["ref_clk"], ref_rise[k] - 5e-12)
-        if t_ref is None:
-            raise RuntimeError("no ref_clk edge at conversion %d" % k)
-        t_sample = t_ref + SAMPLE_AFTER
-        bits = {}
-        for name in COARSE_BITS + FINE_BITS:
-            bits[name] = int(np.interp(t_sample, t, d[name]) > half)
-        window_end = t_ref + HOLD_UNTIL
+    for index, offset in enumerate(plan["offsets"]):
+        if index < plan["warm_up"]:
+            continue
+        t_ref = _first_after(rises["ref_clk"], plan["ref_rise"][index] - 5e-12)
+        if t_ref is None or t_ref > plan["ref_rise"][index] + 50e-12:
+            raise BenchError(f"no ref_clk edge at conversion {index} in {name}")
+        sample = t_ref + SAMPLE_AFTER_S
+        bits = {item: int(np.interp(sample, time, wave[item]) > half) for item in COARSE_BITS + FINE_BITS}
         settle = t_ref
-        for name in COARSE_BITS + FINE_BITS:
-            both = np.concatenate([_crossings(t, d[name], half, True), _crossings(t, d[name], half, False)])
-            inside = both[(both > t_ref - 0.5e-9) & (both <= window_end)]
-            if len(inside):
-                settle = max(settle, float(inside.max()))
-        edge = {name: _first_after(rises[name], t_ref - 0.1e-9, t_ref + 1.9e-9)
-                for name in ("fb_clk", "res_a", "res_b", "amp_a", "amp_b")}
+        for item in COARSE_BITS + FINE_BITS:
+            moves = switching[item][(switching[item] > t_ref - 0.5e-9) & (switching[item] <= t_ref + WINDOW_S)]
+            if moves.size:
+                settle = max(settle, float(moves[-1]))
+        edges = {item: _first_after(rises[item], t_ref - 0.1e-9, t_ref + 1.9e-9) for item in EDGES}
         results.append({
-            "offset": offsets_s[k],
-            "nc": sum(bits[name] for name in COARSE_BITS),
-            "nf": sum(bits[name] for name in FINE_BITS),
-            "therm_c": "".join(str(bits[name]) for name in COARSE_BITS),
-            "therm_f": "".join(str(bits[name]) for name in FINE_BITS),
+            "offset": offset,
+            "nc": sum(bits[item] for item in COARSE_BITS),
+            "nf": sum(bits[item] for item in FINE_BITS),
+            "therm_c": "".join(str(bits[item]) for item in COARSE_BITS),
+            "therm_f": "".join(str(bits[item]) for item in FINE_BITS),
             "t_ref": t_ref,
             "settle": settle - t_ref,
-            "edges": {name: (None if value is None else value - t_ref) for name, value in edge.items()},
+            "edges": {item: (None if value is None else value - t_ref) for item, value in edges.items()},
         })
-    return results, cpu
+    return results
 
 
-def tdc_convert(run_dir, header, netlist, offsets_s):
-    results, _ = tdc_transient(run_dir, header, netlist, offsets_s)
-    return [(r["nc"], r["nf"]) for r in results]
+def tdc_transient(folder, header, netlist, offsets_s, ta_en=1, tmax=STEP_S, chgtol=CHGTOL):
+    """One transient over consecutive reference cycles; per conversion the codes and edge times, and the CPU seconds."""
+    folder = spice.prepare(folder)
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    plan = write_transient(folder, "tdc_convert", header, netlist, offsets_s, ta_en, tmax, chgtol)
+    cpu = plan["cpu"] + spice.run(folder, "tdc_convert")
+    return read_transient(folder, "tdc_convert", header, plan), cpu
+
+
+def residue(result):
+    edges = result["edges"]
+    if edges["res_a"] is None or edges["res_b"] is None:
+        return None
+    return edges["res_b"] - edges["res_a"]
+
+
+def code(result):
+    return 8 * result["nc"] + result["nf"]
 
 
 # BUFFER DELAY
-def tau_c(run_dir, header, netlist):
-    os.makedirs(run_dir, exist_ok=True)
-    deck = _fill("tdc_tau.sp", run_dir, "tdc_tau.sp", {"HEADER": header, "NETLIST": netlist})
-    log = _run(run_dir, deck)
-    for line in log.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0] == "tau_c" and words[1] == "=":
-            if words[2] == "failed":
-                break
-            return float(words[2])
-    raise RuntimeError("tau_c measure missing in %s" % deck)
+
+def line_delays(folder, header, netlist):
+    """tau_c, the start pin to tap 1 delay and the stop pin to arbiter clock delay, and the CPU seconds."""
+    folder = spice.prepare(folder)
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    text = spice.fill("tdc_tau.sp", header=header, netlist=netlist, step="2e-12")
+    cpu = spice.run(folder, "tdc_tau", text)
+    values = spice.measures(folder, "tdc_tau", ["tau_c", "start_tap", "stop_clock"])
+    return values, cpu
 
 
-def _default_netlist(run_dir):
-    os.makedirs(run_dir, exist_ok=True)
-    path = os.path.join(run_dir, "tdc_cells.sp")
-    spice = os.path.join(os.path.dirname(BENCH_DIR), "spice")
-    with open(path, "w") as f:
-        for block in ("refrx", "coarse_line", "time_amp", "fine_line"):
-            f.write(".include %s\n" % os.path.join(spice, block + ".sp"))
-    return path
+def tau_c(folder, header, netlist):
+    values, _ = line_delays(folder, str(header), str(netlist))
+    return values["tau_c"]
+
+
+# ARBITER
+
+def arbiter_decision(folder, header, netlist, gaps_ps=ARBITER_GAPS_PS):
+    """Decision times at the stated gaps at the arbiter's inputs, and the CPU seconds.
+
+    A first run finds how far the gaps at the inputs sit from the gaps between the sources, and a
+    second run with the sources shifted by that much is the one reported.
+    """
+    first, cpu = _arbiter_run(Path(folder) / "pass1", header, netlist, gaps_ps, 0.0)
+    shift = float(np.median([item["gap_s"] - gap * 1e-12 for gap, item in first.items()]))
+    second, used = _arbiter_run(Path(folder) / "pass2", header, netlist, gaps_ps, shift)
+    return second, cpu + used
+
+
+def _arbiter_run(folder, header, netlist, gaps_ps, shift_s):
+    """Time from the stop at the arbiter to its settled bit, for each tap-to-stop gap of both signs.
+
+    Each arbiter first latches the opposite decision (a 30 ps gap of the other sign), so the bit
+    moves in the measured conversion. Positive gaps have the tap first. The time runs to the later of
+    the mutex outputs parting by 0.8 vdd and the held bit's last move.
+    """
+    folder = spice.prepare(folder)
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    gaps = [sign * gap for gap in gaps_ps for sign in (1, -1)]
+    first_stop, second_stop = 0.25e-9, 0.65e-9
+    lines = []
+    for index, gap in enumerate(gaps):
+        preset = -30.0 if gap > 0 else 30.0
+        tap_times = [first_stop - preset * 1e-12, second_stop - gap * 1e-12 + shift_s]
+        tap = []
+        stop = []
+        for tap_time, stop_time in zip(tap_times, [first_stop, second_stop]):
+            tap += [(tap_time - EDGE_S / 2, 0), (tap_time + EDGE_S / 2, 1), (tap_time + 0.3e-9, 1),
+                    (tap_time + 0.3e-9 + EDGE_S, 0)]
+            stop += [(stop_time - EDGE_S / 2, 0), (stop_time + EDGE_S / 2, 1), (stop_time + 0.3e-9, 1),
+                     (stop_time + 0.3e-9 + EDGE_S, 0)]
+        lines.append(f"Vt{index} tap_source{index} 0 pwl(0 0 {_pwl(tap)})")
+        lines.append(f"Vs{index} stop_source{index} 0 pwl(0 0 {_pwl(stop)})")
+        lines.append(f"Xu{index} vdd 0 tap_source{index} stop_source{index} tap{index} clk{index} "
+                     f"held{index} arbiter_cell")
+    probes = [f"v({kind}{index})" for index in range(len(gaps)) for kind in ("tap", "clk", "held")]
+    probes += [f"v(xu{index}.xarb.{node})" for index in range(len(gaps)) for node in ("pass_n", "stop_n")]
+    text = spice.fill("arbiter_decision.sp", header=header, netlist=netlist, cells="\n".join(lines),
+                      data="arbiter.dat", probes=" ".join(probes))
+    cpu = spice.run(folder, "arbiter_decision", text)
+    time, columns = measure.read_wrdata(folder / "arbiter.dat", probes)
+    vdd = spice.supply(header)
+    count = len(gaps)
+    decision = {}
+    for index, gap in enumerate(gaps):
+        tap, clock, held = columns[3 * index:3 * index + 3]
+        pass_n, stop_n = columns[3 * count + 2 * index:3 * count + 2 * index + 2]
+        tap_rise = _first_after(measure.crossings(time, tap, vdd / 2), second_stop - 0.1e-9)
+        clock_rise = _first_after(measure.crossings(time, clock, vdd / 2), second_stop - 0.1e-9)
+        if tap_rise is None or clock_rise is None:
+            raise BenchError(f"arbiter at gap {gap:+g} ps: no input edge")
+        # decided once the mutex outputs are 0.8 vdd apart, and settled once the held bit stops moving
+        split = np.abs(pass_n - stop_n)
+        after = time > second_stop - 0.1e-9
+        ends = measure.crossings(time[after], split[after], 0.8 * vdd)
+        moves = np.concatenate([measure.crossings(time, held, vdd / 2, True),
+                                measure.crossings(time, held, vdd / 2, False)])
+        moves = moves[moves > second_stop - 0.1e-9]
+        window = (time > clock_rise + 0.2e-9) & (time < clock_rise + 0.23e-9)
+        if not np.all(split[window] > 0.8 * vdd):
+            raise BenchError(f"arbiter at gap {gap:+g} ps is undecided 200 ps after the stop")
+        passed = bool(np.mean(pass_n[window]) < np.mean(stop_n[window]))
+        if int(held[-1] > vdd / 2) != int(passed):
+            raise BenchError(f"arbiter at gap {gap:+g} ps holds a bit against its mutex")
+        settled = max([clock_rise] + list(ends[:]) + list(moves))
+        decision[gap] = {"decision_s": float(settled - clock_rise), "gap_s": float(clock_rise - tap_rise),
+                         "passed": passed}
+    return decision, cpu
+
+
+# BENCH
+
+def sweep_offsets(delays):
+    """fb offsets over two whole coarse bins around thermometer 4, half a fine step apart."""
+    tau = delays["tau_c"]
+
+    def boundary(count):
+        return delays["start_tap"] + (count - 1) * tau - delays["stop_clock"]
+
+    low = boundary(SWEEP_LOW_BIN) - SWEEP_MARGIN * tau
+    high = boundary(SWEEP_HIGH_BIN) + SWEEP_MARGIN * tau
+    count = int(np.ceil((high - low) / (SWEEP_STEP * tau))) + 1
+    return low + np.arange(count) * SWEEP_STEP * tau
+
+
+def plan_sweep(folder, header, netlist, offsets, runs=SWEEP_RUNS):
+    """Decks for the sweep split into runs, and the convergence decks for two of its points."""
+    plans = {}
+    for index, chunk in enumerate(np.array_split(np.asarray(offsets), runs)):
+        sub = spice.prepare(Path(folder) / f"sweep{index}")
+        plans[f"sweep{index}"] = (sub, write_transient(sub, "tdc_convert", header, netlist, list(chunk)))
+    # a point just past the middle boundary and one mid-bin
+    middle = len(offsets) // 2
+    checks = [offsets[middle + 1], offsets[middle + 8 if middle + 8 < len(offsets) else middle - 8]]
+    for key, tmax, chgtol in (("half_step", STEP_S / 2, CHGTOL), ("tight_chgtol", STEP_S, CHGTOL / 10),
+                              ("reference", STEP_S, CHGTOL)):
+        sub = spice.prepare(Path(folder) / "convergence" / key)
+        plans[key] = (sub, write_transient(sub, "tdc_convert", header, netlist, checks, 1, tmax, chgtol))
+    return plans
+
+
+def run_plans(plans, header):
+    """Every planned run, two at a time; results by key and the CPU seconds."""
+    keys = list(plans)
+    cpu = sum(plans[key][1]["cpu"] for key in keys)
+    cpu += sum(spice.run_all([(plans[key][0], "tdc_convert") for key in keys], width=2))
+    return {key: read_transient(plans[key][0], "tdc_convert", header, plans[key][1]) for key in keys}, cpu
+
+
+def convergence(results):
+    """Largest residue and code differences of the check runs against the reference run."""
+    figures = {}
+    for key in ("half_step", "tight_chgtol"):
+        pairs = list(zip(results[key], results["reference"]))
+        if any(residue(new) is None or residue(old) is None for new, old in pairs):
+            raise BenchError(f"a convergence run ({key}) lost a residue edge")
+        figures[f"conv_{key}_residue_delta_ps"] = max(abs(residue(new) - residue(old)) for new, old in pairs) * 1e12
+        gaps = [(new["edges"]["amp_b"], new["edges"]["amp_a"], old["edges"]["amp_b"], old["edges"]["amp_a"])
+                for new, old in pairs]
+        if any(value is None for gap in gaps for value in gap):
+            raise BenchError(f"a convergence run ({key}) lost an amplifier edge")
+        figures[f"conv_{key}_gap_delta_ps"] = max(abs((a - b) - (c - d)) for a, b, c, d in gaps) * 1e12
+        figures[f"conv_{key}_code_delta"] = max(abs(code(new) - code(old)) for new, old in pairs)
+    return figures
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/tdc"))
+    if not header or not netlist:
+        sys.exit("tdc_bench.py runs under signoff: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    folder = spice.prepare(folder.resolve())
+    vdd = spice.supply(header)
+    cpu = 0.0
+
+    # line delays and arbiter
+    delays, used = line_delays(folder / "tau", header, netlist)
+    cpu += used
+    print(f"tau_c_ps = {delays['tau_c'] * 1e12:.3f}")
+    print(f"fine_step_design_ps = {delays['tau_c'] * 1e12 / 8:.3f}")
+    decision, used = arbiter_decision(folder / "arbiter", header, netlist)
+    cpu += used
+    for gap, item in decision.items():
+        label = f"{'m' if gap < 0 else ''}{abs(gap):g}".replace(".", "p")
+        print(f"arbiter_decision_ps_gap{label} = {item['decision_s'] * 1e12:.2f}")
+    print(f"arbiter_decision_max_ps = {max(item['decision_s'] for item in decision.values()) * 1e12:.2f}")
+
+    # transfer sweep and its convergence checks
+    offsets = sweep_offsets(delays)
+    plans = plan_sweep(folder, header, netlist, offsets)
+    runs, used = run_plans(plans, header)
+    cpu += used
+    results = [item for key in sorted(runs) if key.startswith("sweep") for item in runs[key]]
+    delays_s = np.array([item["offset"] for item in results])
+    codes = np.array([code(item) for item in results])
+    mean, widths = code_widths(delays_s, codes)
+    missing = missing_codes(codes)
+    print(f"fine_step_ps = {mean * 1e12:.3f}")
+    print(f"widest_code_steps = {max(widths.values()) / mean:.3f}")
+    print(f"narrowest_code_steps = {min(widths.values()) / mean:.3f}")
+    print(f"missing_codes = {len(missing)}")
+    print(f"monotonic = {monotonic(delays_s, codes)}")
+    print(f"sweep_points = {len(results)}")
+    print(f"settle_max_ps = {max(item['settle'] for item in results) * 1e12:.1f}")
+    with open(folder / "tdc_transfer.txt", "w") as handle:
+        handle.write("# offset_ps nc nf code residue_ps gap_ps therm_c therm_f settle_ps\n")
+        for item in results:
+            value = residue(item)
+            edges = item["edges"]
+            gap = (None if edges["amp_a"] is None or edges["amp_b"] is None
+                   else edges["amp_b"] - edges["amp_a"])
+            handle.write(f"{item['offset'] * 1e12:9.3f} {item['nc']} {item['nf']} {code(item):3d} "
+                         f"{'nan' if value is None else f'{value * 1e12:.3f}'} "
+                         f"{'nan' if gap is None else f'{gap * 1e12:.2f}'} {item['therm_c']} "
+                         f"{item['therm_f']} {item['settle'] * 1e12:.1f}\n")
+        handle.write("# code edges, ps: " + " ".join(f"{key}:{value * 1e12:.3f}"
+                                                     for key, value in code_edges(delays_s, codes).items()) + "\n")
+        handle.write(f"# missing codes: {missing}\n")
+    for key, value in convergence(runs).items():
+        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"tdc_cpu_s = {cpu:.1f}")
+
+    # amplifier under mismatch
+    # imported here so that a fault in the amplifier bench leaves tdc_transient usable by other benches
+    from benches import ta_bench
+    if not hasattr(ta_bench, "measure"):
+        print(f"cpu_s = {cpu:.1f}")
+        raise BenchError("ta_bench.measure is missing, so ta_gain_error_pct has no value")
+    amplifier = ta_bench.measure(str(folder / "amplifier"), header, netlist, vdd)
+    for key in ("gain_error_pct", "gain_min", "gain_max", "cpu_s"):
+        if key not in amplifier:
+            raise BenchError(f"ta_bench.measure gave no {key}")
+    print(f"ta_gain_error_pct = {amplifier['gain_error_pct']:.3f}")
+    print(f"ta_gain_min = {amplifier['gain_min']:.3f}")
+    print(f"ta_gain_max = {amplifier['gain_max']:.3f}")
+    cpu += amplifier["cpu_s"]
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: tdc_bench.py HEADER [RUN_DIR] [NETLIST]")
-    header = sys.argv[1]
-    run_dir = sys.argv[2] if len(sys.argv) > 2 else "/tmp/tdc_bench"
-    os.makedirs(run_dir, exist_ok=True)
-    netlist = sys.argv[3] if len(sys.argv) > 3 else _default_netlist(run_dir)
-
-    tau = tau_c(run_dir, header, netlist)
-    print("tau_c_ps = %.3f" % (tau * 1e12))
-
-    offsets = [tau * x for x in (-1.0, 0.5, 2.25, 3.5, 4.0, 4.25, 4.5, 4.75, 6.5, 9.5)]
-    results, cpu = tdc_transient(run_dir, header, netlist, offsets)
-    print("offset_ps   nc  nf  code  therm_c   therm_f   settle_ps  res_ps  amp_ps")
-    for r in results:
-        e = r["edges"]
-        res = (e["res_b"] - e["res_a"]) * 1e12 if e["res_a"] is not None and e["res_b"] is not None else float("nan")
-        amp = (e["amp_b"] - e["amp_a"]) * 1e12 if e["amp_a"] is not None and e["amp_b"] is not None else float("nan")
-        print("%9.2f  %3d %3d  %4d  %s  %s  %9.1f  %6.2f  %6.2f" % (
-            r["offset"] * 1e12, r["nc"], r["nf"], 8 * r["nc"] + r["nf"], r["therm_c"], r["therm_f"],
-            r["settle"] * 1e12, res, amp))
-    if cpu is not None:
-        print("cpu_s = %.1f" % cpu)
+    try:
+        main()
+    except (BenchError, spice.BenchError, measure.MeasureError) as error:
+        sys.exit(f"tdc bench failed: {error}")

@@ -1,49 +1,70 @@
 * BUFFER CELL
 .subckt coarse_line_buf vdd vss in mid out
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: tau_c 10.5 ps at tt against a tap load of one arbiter and one mux gate
-Nn1 mid in vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device for equal rise and fall
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: same drive as the first half so every tap edge has the same slope
-Nn2 out mid vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: tau_c about 12 ps at ss_hot with the 4-fin output half
+Nn1 mid in vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device for equal rise and fall
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: drives the next buffer, one arbiter and one mux gate (9 fins)
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
 Cw_mid mid vss {wire_ff*cscale*1e-15}
 Cw_out out vss {wire_ff*cscale*1e-15}
 .ends coarse_line_buf
 
 * ARBITER
-* True single-phase flip-flop sampling the inverted tap d on the rising clock. y is the sampled
-* d while clk is high and precharges high while clk is low; q_n is the held thermometer bit.
-.subckt coarse_line_arb vdd vss d clk y q_n
-Np1 a d vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: charges x within ~5 ps, which sets the setup time
-Np2 x clk a vdd pmos_rvt l=20n nfin=2  $ 2 fins: in series with the input device, same size
-Nn1 x d vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same input load on every tap
-Np3 y clk vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge has the whole low clock phase
-Nn2 y x b vss nmos_rvt l=20n nfin=1  $ 1 fin: light load on x, y still settles within 1 tau_c
-Nn3 b clk vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the evaluation device above it
-Np4 q_n y vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic in ~10 ps, ample before 1.4 ns
-Nn4 q_n clk c vss nmos_rvt l=20n nfin=1  $ 1 fin: output stack, off while clk is low so q_n holds
-Nn5 c y vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the clock device
-Rb b vss {1e9*rscale}  $ 1 Gohm bleed: defines the floating stack node at DC, 1 us time constant
-Rq q_n vss {1e9*rscale}  $ 1 Gohm bleed: defines the held output at DC, droop about 2 mV in 4 ns
-Cw_a a vss {wire_ff*cscale*1e-15}
-Cw_x x vss {wire_ff*cscale*1e-15}
-Cw_y y vss {wire_ff*cscale*1e-15}
-Cw_b b vss {wire_ff*cscale*1e-15}
-Cw_q_n q_n vss {wire_ff*cscale*1e-15}
-Cw_c c vss {wire_ff*cscale*1e-15}
+* A NAND mutex decides whether the tap or the stop rose first. Tap and stop enter through
+* identical gates, so the decision point sits at zero time difference at every corner and the
+* residue of a bin starts at zero. The latch is transparent while the stop is high and holds the
+* bit after it falls, because the mutex itself lets a still-high tap win once the stop has gone.
+.subckt coarse_line_arb vdd vss tap clk clk_n held open
+Nap1 pass_n tap vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: request pull-up, light load on the tap
+Nap2 pass_n stop_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: cross-coupled pull-up
+Nan1 pass_n stop_n pass_m vss nmos_rvt l=20n nfin=2  $ 2 fins: cross-coupled device next to the output for fast regeneration
+Nan2 pass_m tap vss vss nmos_rvt l=20n nfin=2  $ 2 fins: request device, series pair with the one above
+Nbp1 stop_n clk vdd vdd pmos_rvt l=20n nfin=1  $ mirror of the tap side, so the mutex has no offset
+Nbp2 stop_n pass_n vdd vdd pmos_rvt l=20n nfin=1  $ mirror of the tap side
+Nbn1 stop_n pass_n stop_m vss nmos_rvt l=20n nfin=2  $ mirror of the tap side
+Nbn2 stop_m clk vss vss nmos_rvt l=20n nfin=2  $ mirror of the tap side
+Nlp1 held_p pass_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: latch input, sets held within a few ps for the mux
+Nlp2 held clk_n held_p vdd pmos_rvt l=20n nfin=2  $ 2 fins: closes on the early inverted stop, ahead of the mutex's release
+Nln1 held clk held_n vss nmos_rvt l=20n nfin=2  $ 2 fins: latch input clock device
+Nln2 held_n pass_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: latch input
+Ndp vdd stop_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: dummy gate, gives stop_n the latch input load pass_n carries, so the mutex stays symmetric
+Ndn vss stop_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: dummy gate, see above
+Nop open held vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the keeper, a mux NOR and the output inverter
+Non open held vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Nkp1 keep_p open vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: keeper, on while the stop is low
+Nkp2 held clk keep_p vdd pmos_rvt l=20n nfin=1  $ 1 fin: keeper clock device
+Nkn1 held clk_n keep_n vss nmos_rvt l=20n nfin=1  $ 1 fin: keeper clock device
+Nkn2 keep_n open vss vss nmos_rvt l=20n nfin=1  $ 1 fin: keeper
+Cw_pass_n pass_n vss {wire_ff*cscale*1e-15}
+Cw_stop_n stop_n vss {wire_ff*cscale*1e-15}
+Cw_pass_m pass_m vss {wire_ff*cscale*1e-15}
+Cw_stop_m stop_m vss {wire_ff*cscale*1e-15}
+Cw_held held vss {wire_ff*cscale*1e-15}
+Cw_open open vss {wire_ff*cscale*1e-15}
+Rpm pass_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Rsm stop_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 .ends coarse_line_arb
 
 * COARSE LINE
 .subckt coarse_line vdd vss start stop therm_c7 therm_c6 therm_c5 therm_c4 therm_c3 therm_c2 therm_c1 therm_c0 res_a res_b
 
-* input buffers
+* input stages
+* The stop is tapered up to the 53 gate fins of the arbiter clocks, the residue path and the mux enable.
+* sm is the early inverted stop that closes the latches before the mutexes release.
 Xb0 vdd vss start m0 t0 coarse_line_buf
-Nsi1 sm stop vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: same input load as the start buffer
-Nsi2 sm stop vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
-Nsi3 sclk sm vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: drives 8 arbiter clocks (40 fins) with a ~5 ps edge
-Nsi4 sclk sm vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
+Nsi1 sx1 stop vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: same input load as the start buffer
+Nsi2 sx1 stop vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
+Nsi3 sx2 sx1 vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: taper by about 3
+Nsi4 sx2 sx1 vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
+Nsi5 sm sx2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: drives the sclk stage and 16 latch clock fins
+Nsi6 sm sx2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
+Nsi7 sclk sm vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: about 60 fins of load with a tap's edge rate
+Nsi8 sclk sm vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
+Cw_sx1 sx1 vss {wire_ff*cscale*1e-15}
+Cw_sx2 sx2 vss {wire_ff*cscale*1e-15}
 Cw_sm sm vss {wire_ff*cscale*1e-15}
 Cw_sclk sclk vss {wire_ff*cscale*1e-15}
 
-* delay line, taps 1-8 sampled, taps 5-13 feed the residue mux
+* delay line, taps 1-8 sampled, taps 6-14 feed the residue mux
 Xb1 vdd vss t0 m1 t1 coarse_line_buf
 Xb2 vdd vss t1 m2 t2 coarse_line_buf
 Xb3 vdd vss t2 m3 t3 coarse_line_buf
@@ -57,16 +78,35 @@ Xb10 vdd vss t9 m10 t10 coarse_line_buf
 Xb11 vdd vss t10 m11 t11 coarse_line_buf
 Xb12 vdd vss t11 m12 t12 coarse_line_buf
 Xb13 vdd vss t12 m13 t13 coarse_line_buf
+Xb14 vdd vss t13 m14 t14 coarse_line_buf
 
 * arbiters
-Xa1 vdd vss m1 sclk y1 therm_c0 coarse_line_arb
-Xa2 vdd vss m2 sclk y2 therm_c1 coarse_line_arb
-Xa3 vdd vss m3 sclk y3 therm_c2 coarse_line_arb
-Xa4 vdd vss m4 sclk y4 therm_c3 coarse_line_arb
-Xa5 vdd vss m5 sclk y5 therm_c4 coarse_line_arb
-Xa6 vdd vss m6 sclk y6 therm_c5 coarse_line_arb
-Xa7 vdd vss m7 sclk y7 therm_c6 coarse_line_arb
-Xa8 vdd vss m8 sclk y8 therm_c7 coarse_line_arb
+Xa1 vdd vss t1 sclk sm held1 open1 coarse_line_arb
+Xa2 vdd vss t2 sclk sm held2 open2 coarse_line_arb
+Xa3 vdd vss t3 sclk sm held3 open3 coarse_line_arb
+Xa4 vdd vss t4 sclk sm held4 open4 coarse_line_arb
+Xa5 vdd vss t5 sclk sm held5 open5 coarse_line_arb
+Xa6 vdd vss t6 sclk sm held6 open6 coarse_line_arb
+Xa7 vdd vss t7 sclk sm held7 open7 coarse_line_arb
+Xa8 vdd vss t8 sclk sm held8 open8 coarse_line_arb
+
+* thermometer outputs
+Nqp0 therm_c0 open1 vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic well inside 1.4 ns
+Nqn0 therm_c0 open1 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the p device
+Nqp1 therm_c1 open2 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn1 therm_c1 open2 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp2 therm_c2 open3 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn2 therm_c2 open3 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp3 therm_c3 open4 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn3 therm_c3 open4 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp4 therm_c4 open5 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn4 therm_c4 open5 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp5 therm_c5 open6 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn5 therm_c5 open6 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp6 therm_c6 open7 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn6 therm_c6 open7 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp7 therm_c7 open8 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn7 therm_c7 open8 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
 Cw_therm_c0 therm_c0 vss {wire_ff*cscale*1e-15}
 Cw_therm_c1 therm_c1 vss {wire_ff*cscale*1e-15}
 Cw_therm_c2 therm_c2 vss {wire_ff*cscale*1e-15}
@@ -77,101 +117,194 @@ Cw_therm_c6 therm_c6 vss {wire_ff*cscale*1e-15}
 Cw_therm_c7 therm_c7 vss {wire_ff*cscale*1e-15}
 
 * tap load balance
-* Taps 1-4 carry no mux gate and stages 9-13 no arbiter, so gate-equivalent capacitors give every
-* stage the same load.
-Cdt1 t1 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load on tap 1
-Cdt2 t2 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load on tap 2
-Cdt3 t3 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load on tap 3
-Cdt4 t4 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load on tap 4
-Cdm9 m9 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load on stage 9
-Cdm10 m10 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load on stage 10
-Cdm11 m11 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load on stage 11
-Cdm12 m12 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load on stage 12
-Cdm13 m13 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load on stage 13
+* Taps 1-5 carry no mux gate and stages 9-14 no arbiter, so dummy gates give every stage the same
+* load. Gates rather than capacitors, because a gate's capacitance does not follow cscale.
+Ndm1 vss t1 vss vss nmos_rvt l=20n nfin=2  $ dummy mux tap gate
+Ndm2 vss t2 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm3 vss t3 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm4 vss t4 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm5 vss t5 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Nda9p vdd t9 vdd vdd pmos_rvt l=20n nfin=1  $ dummy arbiter request gate, p side
+Nda9n vss t9 vss vss nmos_rvt l=20n nfin=2  $ dummy arbiter request gate, n side
+Nda10p vdd t10 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
+Nda10n vss t10 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
+Nda11p vdd t11 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
+Nda11n vss t11 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
+Nda12p vdd t12 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
+Nda12n vss t12 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
+Nda13p vdd t13 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
+Nda13n vss t13 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
+Nda14p vdd t14 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
+Nda14n vss t14 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
+Ndbp vdd t14 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, p side
+Ndbn vss t14 vss vss nmos_rvt l=20n nfin=3  $ dummy next-buffer gate, n side
 
-* residue mux, tap n+5 where n is the count
-* Path k conducts once tap k+5 rises if arbiter k+1 saw its tap not passed (y high while the
-* stop is high). The foot opens 2 tau_c after the stop clock, when every y has settled, and
-* at least 1.5 tau_c before the selected tap rises.
-Nmx0 za t5 ma0 vss nmos_rvt l=20n nfin=1  $ 1 fin: tap device next to the output for the fastest edge
-Nmy0 ma0 y1 fa vss nmos_rvt l=20n nfin=1  $ 1 fin: selection device
-Nmx1 za t6 ma1 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy1 ma1 y2 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx2 za t7 ma2 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy2 ma2 y3 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx3 za t8 ma3 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy3 ma3 y4 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx4 za t9 ma4 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy4 ma4 y5 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx5 za t10 ma5 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy5 ma5 y6 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx6 za t11 ma6 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy6 ma6 y7 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx7 za t12 ma7 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy7 ma7 y8 fa vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmx8 za t13 ma8 vss nmos_rvt l=20n nfin=1  $ same path as k = 0
-Nmy8 ma8 vdd fa vss nmos_rvt l=20n nfin=1  $ always selected: saturation at 8
-Nmf fa sfoot vss vss nmos_rvt l=20n nfin=4  $ 4 fins: shared foot, one path conducts at a time
-Nmp za t0 vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the low reference phase
-Nmo1 res_a za vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: ~4 ps edge into the amplifier's 0.8 fF input; a slow edge delays ring A's start
+* residue mux, tap n+6 where n is the count
+* Path k conducts once tap k+6 rises if the latched bits read exactly k passed taps and the
+* enable is up. The enable comes about 3 tau_c after the stop, once every arbiter away from the
+* boundary has latched (before that the latches still hold the previous conversion), and at
+* least 2 tau_c before the earliest selected tap. Only one selection device is on, it sits next
+* to za, and the tap devices go straight to ground, so za and zb see the same load at every count.
+* Each stack node is shared diffusion with no wire. za, zb and the stack nodes are all precharged
+* until the enable, so they float for the same time before the edge and a path selected anew
+* shares no charge with za.
+Nsp0a sel0_p0 held1 vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of the enable and the bits around tap k, settles within 1 tau_c
+Nsp0b sel0 sen_n sel0_p0 vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pull-up
+Nsn0a sel0 held1 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Nsn0b sel0 sen_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Cw_sel0 sel0 vss {wire_ff*cscale*1e-15}
+Nsp1a sel1_p0 open1 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 0
+Nsp1b sel1_p1 held2 sel1_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 0
+Nsp1c sel1 sen_n sel1_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 0
+Nsn1a sel1 open1 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Nsn1b sel1 held2 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Nsn1c sel1 sen_n vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
+Cw_sel1 sel1 vss {wire_ff*cscale*1e-15}
+Nsp2a sel2_p0 open2 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp2b sel2_p1 held3 sel2_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp2c sel2 sen_n sel2_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn2a sel2 open2 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn2b sel2 held3 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn2c sel2 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel2 sel2 vss {wire_ff*cscale*1e-15}
+Nsp3a sel3_p0 open3 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp3b sel3_p1 held4 sel3_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp3c sel3 sen_n sel3_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn3a sel3 open3 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn3b sel3 held4 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn3c sel3 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel3 sel3 vss {wire_ff*cscale*1e-15}
+Nsp4a sel4_p0 open4 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp4b sel4_p1 held5 sel4_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp4c sel4 sen_n sel4_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn4a sel4 open4 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn4b sel4 held5 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn4c sel4 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel4 sel4 vss {wire_ff*cscale*1e-15}
+Nsp5a sel5_p0 open5 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp5b sel5_p1 held6 sel5_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp5c sel5 sen_n sel5_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn5a sel5 open5 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn5b sel5 held6 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn5c sel5 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel5 sel5 vss {wire_ff*cscale*1e-15}
+Nsp6a sel6_p0 open6 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp6b sel6_p1 held7 sel6_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp6c sel6 sen_n sel6_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn6a sel6 open6 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn6b sel6 held7 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn6c sel6 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel6 sel6 vss {wire_ff*cscale*1e-15}
+Nsp7a sel7_p0 open7 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp7b sel7_p1 held8 sel7_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp7c sel7 sen_n sel7_p1 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn7a sel7 open7 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn7b sel7 held8 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn7c sel7 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel7 sel7 vss {wire_ff*cscale*1e-15}
+Nsp8a sel8_p0 open8 vdd vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsp8b sel8 sen_n sel8_p0 vdd pmos_rvt l=20n nfin=2  $ same as k = 1
+Nsn8a sel8 open8 vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Nsn8b sel8 sen_n vss vss nmos_rvt l=20n nfin=1  $ same as k = 1
+Cw_sel8 sel8 vss {wire_ff*cscale*1e-15}
+Nmy0 za sel0 ma0 vss nmos_rvt l=20n nfin=2  $ 2 fins: selection device next to the output, za falls in under 10 ps
+Nmx0 ma0 t6 vss vss nmos_rvt l=20n nfin=2  $ 2 fins: tap device, same as the selection device
+Nmq0 ma0 sen vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharges the stack node until the enable
+Nmy1 za sel1 ma1 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx1 ma1 t7 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq1 ma1 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy2 za sel2 ma2 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx2 ma2 t8 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq2 ma2 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy3 za sel3 ma3 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx3 ma3 t9 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq3 ma3 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy4 za sel4 ma4 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx4 ma4 t10 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq4 ma4 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy5 za sel5 ma5 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx5 ma5 t11 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq5 ma5 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy6 za sel6 ma6 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx6 ma6 t12 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq6 ma6 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy7 za sel7 ma7 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx7 ma7 t13 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq7 ma7 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmy8 za sel8 ma8 vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmx8 ma8 t14 vss vss nmos_rvt l=20n nfin=2  $ same path as k = 0
+Nmq8 ma8 sen vdd vdd pmos_rvt l=20n nfin=1  $ same path as k = 0
+Nmp za sen vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge until the enable
+Nmo1 res_a za vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: fast edge into the amplifier's input
 Nmo2 res_a za vss vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
-Rfa fa vss {1e9*rscale}  $ 1 Gohm bleed: defines the mux stack at DC while every path is off
 Cw_za za vss {wire_ff*cscale*1e-15}
-Cza za vss {0.19*cscale*1e-15}  $ sets the residue offset: a code edge starts near 1.7 ps of residue at tt
-Cw_fa fa vss {wire_ff*cscale*1e-15}
 Cw_res_a res_a vss {wire_ff*cscale*1e-15}
-Cw_ma0 ma0 vss {wire_ff*cscale*1e-15}
-Cw_ma1 ma1 vss {wire_ff*cscale*1e-15}
-Cw_ma2 ma2 vss {wire_ff*cscale*1e-15}
-Cw_ma3 ma3 vss {wire_ff*cscale*1e-15}
-Cw_ma4 ma4 vss {wire_ff*cscale*1e-15}
-Cw_ma5 ma5 vss {wire_ff*cscale*1e-15}
-Cw_ma6 ma6 vss {wire_ff*cscale*1e-15}
-Cw_ma7 ma7 vss {wire_ff*cscale*1e-15}
-Cw_ma8 ma8 vss {wire_ff*cscale*1e-15}
 
-* mux foot
-* The foot opens 2 tau_c after the stop clock, once every arbiter's y has settled; before that
-* the precharged y of a passed tap would let its path fire. It closes with the falling start
-* so the precharge never fights a path.
-Xsf vdd vss sclk sfm sfd coarse_line_buf
-Nfa1 sfn sfd vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NAND of the delayed stop and the start
-Nfa2 sfn t0 vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NAND of the delayed stop and the start
-Nfa3 sfn sfd sfs vss nmos_rvt l=20n nfin=2  $ 2 fins: series pair, about one buffer delay with the inverter
-Nfa4 sfs t0 vss vss nmos_rvt l=20n nfin=2  $ 2 fins: series pair
-Nfa5 sfoot sfn vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: drives both feet (8 fins)
-Nfa6 sfoot sfn vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
-Cw_sfn sfn vss {wire_ff*cscale*1e-15}
+* mux enable
+* A dynamic NAND of the delayed stop and the start, precharged while the start is low and held
+* by keepers, so the enable stays up after the stop falls and drops only with the falling start.
+* The residue edges then last until the start falls, as the amplifier needs.
+Xsf1 vdd vss sclk sfm1 sfd1 coarse_line_buf
+Xsf2 vdd vss sfd1 sfm2 sfd coarse_line_buf
+Nfa2 sen_n t0 vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: precharge, overrides the low keeper when the start falls
+Nfa3 sen_n sfd sfs vss nmos_rvt l=20n nfin=4  $ 4 fins: series pair, pulls down the nine NOR inputs (27 fins) within about 1 tau_c
+Nfa4 sfs t0 vss vss nmos_rvt l=20n nfin=4  $ 4 fins: series pair
+Nfk1 sen_n sen vss vss nmos_rvt l=20n nfin=1  $ 1 fin: low keeper, weak against the precharge
+Nfk2 sen_n sen vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: high keeper, weak against the pull-down pair
+Cw_sen_n sen_n vss {wire_ff*cscale*1e-15}
 Cw_sfs sfs vss {wire_ff*cscale*1e-15}
 Rsfs sfs vss {1e9*rscale}  $ 1 Gohm bleed: defines the NAND stack node at DC
-Cw_sfoot sfoot vss {wire_ff*cscale*1e-15}
+Nep sen sen_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the eleven precharge gates
+Nen sen sen_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Cw_sen sen vss {wire_ff*cscale*1e-15}
 
-* stop residue path, matched to tap 5 and one mux path
+* stop residue path, matched to taps 1-6 and one mux path
 Xs1 vdd vss sclk sm1 s1 coarse_line_buf
 Xs2 vdd vss s1 sm2 s2 coarse_line_buf
 Xs3 vdd vss s2 sm3 s3 coarse_line_buf
 Xs4 vdd vss s3 sm4 s4 coarse_line_buf
 Xs5 vdd vss s4 sm5 s5 coarse_line_buf
-Cdsm1 sm1 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load, as on the line
-Cdsm2 sm2 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load, as on the line
-Cdsm3 sm3 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load, as on the line
-Cdsm4 sm4 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load, as on the line
-Cdsm5 sm5 vss {0.135*cscale*1e-15}  $ 3 gate fins at 0.045 fF: arbiter input load, as on the line
-Cdt13 t13 vss {0.180*cscale*1e-15}  $ 4 gate fins at 0.045 fF: next-buffer load on the last tap
-Cds1 s1 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load, as on the line
-Cds2 s2 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load, as on the line
-Cds3 s3 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load, as on the line
-Cds4 s4 vss {0.045*cscale*1e-15}  $ 1 gate fin at 0.045 fF: mux gate load, as on the line
-Cds5 s5 vss {0.180*cscale*1e-15}  $ 4 gate fins at 0.045 fF: next-buffer load, as on the line
-Nnx zb s5 mb vss nmos_rvt l=20n nfin=1  $ replica of a mux tap device
-Nny mb vdd gb vss nmos_rvt l=20n nfin=1  $ replica of a selection device
-Nnf gb sfoot vss vss nmos_rvt l=20n nfin=4  $ replica of the shared foot
-Nnp zb sclk vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge while the stop is low
+Xs6 vdd vss s5 sm6 s6 coarse_line_buf
+Nds1p vdd s1 vdd vdd pmos_rvt l=20n nfin=1  $ dummy arbiter request gate, as on the line
+Nds1n vss s1 vss vss nmos_rvt l=20n nfin=2  $ dummy arbiter request gate, as on the line
+Nds1m vss s1 vss vss nmos_rvt l=20n nfin=2  $ dummy mux tap gate, as on the line
+Nds2p vdd s2 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
+Nds2n vss s2 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds2m vss s2 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds3p vdd s3 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
+Nds3n vss s3 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds3m vss s3 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds4p vdd s4 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
+Nds4n vss s4 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds4m vss s4 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds5p vdd s5 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
+Nds5n vss s5 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds5m vss s5 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds6p vdd s6 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
+Nds6n vss s6 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Ndsbp vdd s6 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, as on tap 6
+Ndsbn vss s6 vss vss nmos_rvt l=20n nfin=3  $ dummy next-buffer gate, as on tap 6
+Nrpa selr_p0 vss vdd vdd pmos_rvt l=20n nfin=2  $ replica of a selection NOR, so the selection gate droops alike when the path fires
+Nrpb selr_p1 vss selr_p0 vdd pmos_rvt l=20n nfin=2  $ replica NOR pull-up stack
+Nrpc selr sen_n selr_p1 vdd pmos_rvt l=20n nfin=2  $ replica NOR pull-up stack
+Nrna selr vss vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down, held off
+Nrnb selr vss vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down, held off
+Nrnc selr sen_n vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down
+Cw_selr selr vss {wire_ff*cscale*1e-15}
+Nny zb selr mb vss nmos_rvt l=20n nfin=2  $ replica of a selection device
+Nnx mb s6 vss vss nmos_rvt l=20n nfin=2  $ replica of a mux tap device
+Nnd1 zb vss vss vss nmos_rvt l=20n nfin=2  $ off selection device: zb carries the drains of the eight paths za has beside its own
+Nnd2 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd3 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd4 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd5 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd6 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd7 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd8 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnq mb sen vdd vdd pmos_rvt l=20n nfin=1  $ replica of a stack-node precharge
+Nnp zb sen vdd vdd pmos_rvt l=20n nfin=1  $ replica of the za precharge
 Nno1 res_b zb vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: same output stage as res_a
 Nno2 res_b zb vss vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
-Rgb gb vss {1e9*rscale}  $ 1 Gohm bleed: as on the mux foot
 Cw_zb zb vss {wire_ff*cscale*1e-15}
-Cw_mb mb vss {wire_ff*cscale*1e-15}
-Cw_gb gb vss {wire_ff*cscale*1e-15}
 Cw_res_b res_b vss {wire_ff*cscale*1e-15}
 .ends coarse_line

@@ -1,39 +1,82 @@
 * BUFFER CELL, replica of the coarse line's
 .subckt fine_line_buf vdd vss in mid out
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse buffer so the fine step tracks tau_c
-Nn1 mid in vss vss nmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse buffer
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse buffer
-Nn2 out mid vss vss nmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse buffer
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=3  $ replica of the coarse buffer, so the fine step tracks tau_c
+Nn1 mid in vss vss nmos_rvt l=20n nfin=3  $ replica of the coarse buffer, so the fine step tracks tau_c
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4  $ replica of the coarse buffer, so the fine step tracks tau_c
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4  $ replica of the coarse buffer, so the fine step tracks tau_c
 Cw_mid mid vss {wire_ff*cscale*1e-15}
 Cw_out out vss {wire_ff*cscale*1e-15}
-Cg out vss {0.05*cscale*1e-15}  $ stands for the mux gate each coarse tap carries
 .ends fine_line_buf
 
 * ARBITER, replica of the coarse line's
-.subckt fine_line_arb vdd vss d clk q_n
-Np1 a d vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse arbiter, same setup time
-Np2 x clk a vdd pmos_rvt l=20n nfin=2  $ 2 fins: replica of the coarse arbiter
-Nn1 x d vss vss nmos_rvt l=20n nfin=1  $ 1 fin: replica of the coarse arbiter
-Np3 y clk vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: replica of the coarse arbiter
-Nn2 y x b vss nmos_rvt l=20n nfin=1  $ 1 fin: replica of the coarse arbiter
-Nn3 b clk vss vss nmos_rvt l=20n nfin=1  $ 1 fin: replica of the coarse arbiter
-Np4 q_n y vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic
-Nn4 q_n clk c vss nmos_rvt l=20n nfin=1  $ 1 fin: output stack, q_n holds while clk is low
-Nn5 c y vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the clock device
-Rb b vss {1e9*rscale}  $ 1 Gohm bleed: defines the floating stack node at DC, 1 us time constant
-Rq q_n vss {1e9*rscale}  $ 1 Gohm bleed: defines the held output at DC, droop about 2 mV in 4 ns
-Cw_a a vss {wire_ff*cscale*1e-15}
-Cw_x x vss {wire_ff*cscale*1e-15}
-Cw_y y vss {wire_ff*cscale*1e-15}
-Cw_b b vss {wire_ff*cscale*1e-15}
-Cw_q_n q_n vss {wire_ff*cscale*1e-15}
-Cw_c c vss {wire_ff*cscale*1e-15}
-Cg y vss {0.05*cscale*1e-15}  $ stands for the mux gate on the coarse arbiter's y
+.subckt fine_line_arb vdd vss tap clk clk_n held open
+Nap1 pass_n tap vdd vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nap2 pass_n stop_n vdd vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nan1 pass_n stop_n pass_m vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nan2 pass_m tap vss vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nbp1 stop_n clk vdd vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nbp2 stop_n pass_n vdd vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nbn1 stop_n pass_n stop_m vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nbn2 stop_m clk vss vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nlp1 held_p pass_n vdd vdd pmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nlp2 held clk_n held_p vdd pmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nln1 held clk held_n vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nln2 held_n pass_n vss vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Ndp vdd stop_n vdd vdd pmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Ndn vss stop_n vss vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nop open held vdd vdd pmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Non open held vss vss nmos_rvt l=20n nfin=2  $ replica of the coarse arbiter
+Nkp1 keep_p open vdd vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nkp2 held clk keep_p vdd pmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nkn1 held clk_n keep_n vss nmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Nkn2 keep_n open vss vss nmos_rvt l=20n nfin=1  $ replica of the coarse arbiter
+Cw_pass_n pass_n vss {wire_ff*cscale*1e-15}
+Cw_stop_n stop_n vss {wire_ff*cscale*1e-15}
+Cw_pass_m pass_m vss {wire_ff*cscale*1e-15}
+Cw_stop_m stop_m vss {wire_ff*cscale*1e-15}
+Cw_held held vss {wire_ff*cscale*1e-15}
+Cw_open open vss {wire_ff*cscale*1e-15}
+Rpm pass_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
+Rsm stop_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 .ends fine_line_arb
 
 * FINE LINE
 .subckt fine_line vdd vss start stop therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
-Xb1 vdd vss start m1 t1 fine_line_buf
+
+* input stages
+* Start and stop pass through the same tapered chain as the coarse line's stop, into the same
+* load, so tap k is counted exactly when the stop lags the start by k tau_c.
+Nai1 ax1 start vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: as the coarse stop input
+Nai2 ax1 start vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
+Nai3 ax2 ax1 vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: as the coarse stop taper
+Nai4 ax2 ax1 vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
+Nai5 am ax2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: as the coarse stop taper
+Nai6 am ax2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
+Nai7 t0 am vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: as the coarse stop driver
+Nai8 t0 am vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
+Nadp vdd am vdd vdd pmos_rvt l=20n nfin=16  $ dummy gates: the 24 latch clock fins that sm carries on the stop side
+Nadn vss am vss vss nmos_rvt l=20n nfin=8  $ dummy gates, see above
+Natp vdd t0 vdd vdd pmos_rvt l=20n nfin=13  $ dummy gates: with the first buffer, the 48 arbiter clock fins sclk carries
+Natn vss t0 vss vss nmos_rvt l=20n nfin=29  $ dummy gates, see above
+Nsi1 sx1 stop vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: as the coarse stop input
+Nsi2 sx1 stop vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
+Nsi3 sx2 sx1 vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: as the coarse stop taper
+Nsi4 sx2 sx1 vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
+Nsi5 sm sx2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: as the coarse stop taper
+Nsi6 sm sx2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
+Nsi7 sclk sm vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: as the coarse stop driver
+Nsi8 sclk sm vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
+Cw_ax1 ax1 vss {wire_ff*cscale*1e-15}
+Cw_ax2 ax2 vss {wire_ff*cscale*1e-15}
+Cw_am am vss {wire_ff*cscale*1e-15}
+Cw_t0 t0 vss {wire_ff*cscale*1e-15}
+Cw_sx1 sx1 vss {wire_ff*cscale*1e-15}
+Cw_sx2 sx2 vss {wire_ff*cscale*1e-15}
+Cw_sm sm vss {wire_ff*cscale*1e-15}
+Cw_sclk sclk vss {wire_ff*cscale*1e-15}
+
+* delay line
+Xb1 vdd vss t0 m1 t1 fine_line_buf
 Xb2 vdd vss t1 m2 t2 fine_line_buf
 Xb3 vdd vss t2 m3 t3 fine_line_buf
 Xb4 vdd vss t3 m4 t4 fine_line_buf
@@ -41,14 +84,47 @@ Xb5 vdd vss t4 m5 t5 fine_line_buf
 Xb6 vdd vss t5 m6 t6 fine_line_buf
 Xb7 vdd vss t6 m7 t7 fine_line_buf
 Xb8 vdd vss t7 m8 t8 fine_line_buf
-Xa1 vdd vss m1 stop therm_f0 fine_line_arb
-Xa2 vdd vss m2 stop therm_f1 fine_line_arb
-Xa3 vdd vss m3 stop therm_f2 fine_line_arb
-Xa4 vdd vss m4 stop therm_f3 fine_line_arb
-Xa5 vdd vss m5 stop therm_f4 fine_line_arb
-Xa6 vdd vss m6 stop therm_f5 fine_line_arb
-Xa7 vdd vss m7 stop therm_f6 fine_line_arb
-Xa8 vdd vss m8 stop therm_f7 fine_line_arb
+
+* tap load balance
+* Every tap carries the mux gate of its coarse counterpart, and the last tap the next buffer.
+Ndm1 vss t1 vss vss nmos_rvt l=20n nfin=2  $ dummy mux tap gate, as on the coarse taps
+Ndm2 vss t2 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm3 vss t3 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm4 vss t4 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm5 vss t5 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm6 vss t6 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm7 vss t7 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm8 vss t8 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndbp vdd t8 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, p side
+Ndbn vss t8 vss vss nmos_rvt l=20n nfin=3  $ dummy next-buffer gate, n side
+
+* arbiters
+Xa1 vdd vss t1 sclk sm held1 open1 fine_line_arb
+Xa2 vdd vss t2 sclk sm held2 open2 fine_line_arb
+Xa3 vdd vss t3 sclk sm held3 open3 fine_line_arb
+Xa4 vdd vss t4 sclk sm held4 open4 fine_line_arb
+Xa5 vdd vss t5 sclk sm held5 open5 fine_line_arb
+Xa6 vdd vss t6 sclk sm held6 open6 fine_line_arb
+Xa7 vdd vss t7 sclk sm held7 open7 fine_line_arb
+Xa8 vdd vss t8 sclk sm held8 open8 fine_line_arb
+
+* thermometer outputs
+Nqp0 therm_f0 open1 vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic well inside 1.4 ns
+Nqn0 therm_f0 open1 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the p device
+Nqp1 therm_f1 open2 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn1 therm_f1 open2 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp2 therm_f2 open3 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn2 therm_f2 open3 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp3 therm_f3 open4 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn3 therm_f3 open4 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp4 therm_f4 open5 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn4 therm_f4 open5 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp5 therm_f5 open6 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn5 therm_f5 open6 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp6 therm_f6 open7 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn6 therm_f6 open7 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp7 therm_f7 open8 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn7 therm_f7 open8 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
 Cw_therm_f0 therm_f0 vss {wire_ff*cscale*1e-15}
 Cw_therm_f1 therm_f1 vss {wire_ff*cscale*1e-15}
 Cw_therm_f2 therm_f2 vss {wire_ff*cscale*1e-15}
