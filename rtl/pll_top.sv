@@ -448,6 +448,24 @@ module pll_top #(
       div_m_word <= 3'((ratio - 5'd16) >> 1);
   end
 
+  // IDLE OUTPUTS
+  // The DCO runs before the loop takes over and fb_clk comes from it. While the sequencer is idle
+  // the outputs show the idle setting from the registers, also once fb_clk runs, because the
+  // words registered on the falling edge still hold their reset values until the first one.
+  logic        idle_outputs;
+  logic [5:0]  start_code;
+  logic [2:0]  idle_div_m;
+  logic [62:0] fine_idle;
+
+  assign idle_outputs = state == IDLE;
+  assign idle_div_m   = 3'((ratio - 5'd16) >> 1);
+  assign start_code   = idle_outputs ? (manual_code > 12'd4031 ? 6'd62 : manual_code[11:6]) : word[11:6];
+
+  therm_encode u_idle_encode (
+    .code  (start_code),
+    .therm (fine_idle)
+  );
+
   // FEEDBACK DOMAIN
   logic        fb_started;
   logic [5:0]  dither_code;
@@ -455,7 +473,6 @@ module pll_top #(
   logic [62:0] fine_held;
   logic [6:0]  band_held;
   logic [2:0]  div_m_held;
-  logic [62:0] fine_idle;
 
   // The word, band and div_m cross without a synchroniser. In lock fb_clk rises half a
   // reference period after the falling edge that registers them; during the search and
@@ -470,10 +487,10 @@ module pll_top #(
       div_m_held <= '0;
     end else begin
       fb_started <= 1'b1;
-      fine_held  <= fine_next;
-      code_held  <= dither_code;
-      band_held  <= band_word;
-      div_m_held <= div_m_word;
+      fine_held  <= idle_outputs ? fine_idle : fine_next;
+      code_held  <= idle_outputs ? start_code : dither_code;
+      band_held  <= idle_outputs ? manual_band : band_word;
+      div_m_held <= idle_outputs ? idle_div_m : div_m_word;
     end
   end
 
@@ -490,23 +507,8 @@ module pll_top #(
     .therm (fine_next)
   );
 
-  // OUTPUTS BEFORE FB_CLK RUNS
-  // The DCO runs before the loop takes over and fb_clk comes from it, so until the first fb_clk
-  // edge the outputs show the idle setting from the registers, or the loop's own words once the
-  // sequencer has left idle.
-  logic        idle_outputs;
-  logic [5:0]  start_code;
-
-  assign idle_outputs = state == IDLE;
-  assign start_code   = idle_outputs ? (manual_code > 12'd4031 ? 6'd62 : manual_code[11:6]) : word[11:6];
-
-  therm_encode u_idle_encode (
-    .code  (start_code),
-    .therm (fine_idle)
-  );
-
   assign band  = fb_started ? band_held  : (idle_outputs ? manual_band : band_word);
   assign fine  = fb_started ? fine_held  : fine_idle;
-  assign div_m = fb_started ? div_m_held : (idle_outputs ? 3'((ratio - 5'd16) >> 1) : div_m_word);
+  assign div_m = fb_started ? div_m_held : (idle_outputs ? idle_div_m : div_m_word);
 
 endmodule
