@@ -8,7 +8,7 @@ Sign inversion of the DCO word
 ------------------------------
 
 ``tests/faults/word_sign.patch`` negates the phase error D into the loop filter, so the word moves away
-from lock. ``make fault-word-sign`` applies it to a copy of the committed tree and runs the loop bench at
+from lock. Since the logic was split into units the patch applies to ``rtl/pll_top.sv``. ``make fault-word-sign`` applies it to a copy of the committed tree and runs the loop bench at
 tt. It is not yet a ``[[fault]]`` entry of the sign-off configuration.
 
 Recorded run (loop bench at tt, transistors, on the commit that added the loop bench):
@@ -40,3 +40,20 @@ caught by the runs it was written for. On the clean tree ``locked`` is 0 only be
 misses its window (see the pending list).
 
 In ``tests/test_logic.py`` the same patch fails six logic tests on a copy, among them the word-sign test.
+
+Odd ratio accepted
+------------------
+
+``tests/faults/ratio_odd.patch`` keeps the ratio check's range of 16 to 24 but drops its even-ratio
+rule, the kind of slip a range comparison invites. It is the ``ratio_odd`` entry of the sign-off
+configuration and must fail ``logic_bench``. Applied to a copy of the working tree and run through
+``benches/logic_bench.py`` it gave ``failures = 6``: the write of 17 was taken without ratio_error, the
+next writes found the loop unlocked, and every later ratio step, mode change and relock case failed.
+
+Weak receiver output stage
+--------------------------
+
+``tests/faults/refrx_weak_output.patch`` leaves the receiver's output stage at the 3 fins of its first
+stage instead of 10. It is the ``refrx_weak_output`` entry and must fail ``refrx_edge``. Applied to a copy
+and run through the refrx bench it gave an edge of 22.2 ps at tt and 37.6 ps at ss_hot against 15 ps
+(the clean receiver gives 8.5 and 13.9 ps), and a delay of 42.0 ps at ss_hot against 40 ps.

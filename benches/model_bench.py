@@ -1,0 +1,931 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import dco_bench, measure, spice, tdc_bench  # noqa: E402
+from model import loop_response, parameters, response  # noqa: E402
+
+REFERENCE_HZ = 250e6
+REFERENCE_PS = 1e12 / REFERENCE_HZ
+TARGET_HZ = 5.0e9
+RATIOS = (16, 18, 20, 22, 24)
+RATIO = 20
+CODE_LOW, CODE_HIGH = 8, 54
+AMPLIFIER_GAIN = 8
+
+# DCO FITS
+DCO_STEP_S = dco_bench.MAX_STEP_S
+RATIO_STEP_S = 2.5e-12      # runs at both temperature ends, which give period ratios only
+SEGMENT_PERIODS = 11        # DCO periods a code is held
+SKIPPED_EDGES = 3           # ck edges dropped after each code change
+STARTUP_PERIODS = 8
+MEASURED_PERIODS = 6
+CONTROL_EDGE_S = 10e-12
+DIV_M = 2
+
+# rough tt periods that size the first runs of a corner, before any fit
+GUESS_TOP_S = 95e-12
+GUESS_BAND_S = 2.7e-12
+GUESS_FINE_S = 0.11e-12
+GUESS_SLOWDOWN = {"SS": 1.8, "FF": 0.8}
+
+# TDC FITS
+# The sweep holds one coarse period at half a fine step, starting a quarter of tau_c below the
+# boundary into thermometer 4, with a saturated conversion at each end, all in one transient
+# after the TDC bench's warm-up conversions.
+SWEEP_POINTS = 16
+SWEEP_START_BINS = -0.25
+SATURATED_BINS = (-1.0, 9.5)
+
+# LOOP DESIGN
+ALPHA, BETA, LOOP_DELAY = 1 / 8, 1 / 256, 1
+JITTER_LIMIT_PS = 5.0
+NOISE_SEED = 17
+
+# MODEL RUNS
+LOCK_TIMEOUT_NS = 12e6
+HOLD_NS = 20e3
+SINE_PS = 5.0
+SINE_FALLBACK_PS = 20.0
+SINE_MHZ = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 17, 20, 25, 30, 40)
+RATIO_DWELL_NS = 2000
+RATIO_SEQUENCE = (22, 24, 22, 20, 18, 16, 18, 20)
+SETTLE_TOLERANCE_HZ = 1e6
+SETTLE_AVERAGE_CYCLES = 8
+RAMP_NS = 1e6
+COUNT_ERROR_WINDOW = 8192
+PRESET_PERCENT = (0.2, 0.5, 1.0, 2.0)
+PRESET_NS = 30e3
+CAPTURE_MHZ = (5, 10, 20, 40, 80, 160)
+CAPTURE_NS = 20e3
+
+LOG_COLUMNS = ("time_ps", "error_ps", "locked", "cal_fail", "band", "fine", "div_m",
+               "temperature_c", "period_ps", "reference_ps")
+
+
+# ngspice CPU seconds of the DCO and TDC runs, added up as the runs finish
+CPU = {"dco": 0.0, "tdc": 0.0}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CORNER HEADERS
+
+def corner_header(folder, header, temperature_c=None, chgtol=False):
+    """Copy of the corner header with the temperature and charge tolerance set after it."""
+    text = Path(header).read_text()
+    extra = []
+    if temperature_c is not None:
+        extra.append(f".temp {temperature_c:g}")
+    if chgtol:
+        extra.append(".options chgtol=1e-18")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"header_{'fit' if temperature_c is None else f'{temperature_c:g}c'}.spice"
+    path = folder / name
+    path.write_text(text.rstrip("\n") + "\n" + "\n".join(extra) + "\n")
+    return path
+
+
+def header_temperature(header):
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".temp":
+            return float(fields[1])
+    raise BenchError(f"no .temp in {header}")
+
+
+# DCO CODE SEQUENCES
+
+def bus(prefix, high):
+    return " ".join(f"{prefix}{index}" for index in range(high, -1, -1))
+
+
+def control_lines(codes, starts, vdd):
+    """PWL sources that step the band and fine banks through codes at the given start times."""
+    def source(name, levels):
+        points = [f"0 {levels[0]:.4f}"]
+        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
+            if before != after:
+                points.append(f"{start:.6e} {before:.4f} {start + CONTROL_EDGE_S:.6e} {after:.4f}")
+        return f"V{name} {name} 0 PWL({' '.join(points)})"
+
+    lines = []
+    for bit in range(7):
+        lines.append(source(f"band{bit}", [vdd * ((band >> bit) & 1) for band, _ in codes]))
+    for unit in range(63):
+        lines.append(source(f"fine{unit}", [vdd * (unit < fine) for _, fine in codes]))
+    for bit in range(3):
+        lines.append(f"Vdiv_m{bit} div_m{bit} 0 {vdd * ((DIV_M >> bit) & 1):.4f}")
+    return "\n".join(lines)
+
+
+def code_deck(folder, name, header, netlist, codes, temperature_c, guesses_s, step_s):
+    vdd = spice.supply(header)
+    starts = [0.0]
+    for guess in guesses_s[:-1]:
+        starts.append(starts[-1] + SEGMENT_PERIODS * guess)
+    starts[1:] = [start + STARTUP_PERIODS * guesses_s[0] for start in starts[1:]]
+    stop = starts[-1] + SEGMENT_PERIODS * guesses_s[-1]
+    text = spice.fill("model_dco.sp", header=header, netlist=netlist, temperature=f"{temperature_c:g}",
+                      controls=control_lines(codes, starts, vdd), band_ports=bus("band", 6),
+                      fine_ports=bus("fine", 62),
+                      startup=dco_bench.startup_ic(dco="xdco", divider="xdivider"),
+                      step=f"{step_s:.3g}", stop=f"{stop:.6e}", data=f"{name}.txt")
+    spice.write_deck(folder, name, text)
+    return starts + [stop]
+
+
+def read_codes(folder, name, bounds, vdd):
+    """DCO period held in each code, and the fb delays and counts seen across the run."""
+    time_s, (clock, feedback, latch) = measure.read_wrdata(Path(folder) / f"{name}.txt",
+                                                           ["v(ck)", "v(fb_clk)", "v(xdivider.mod2)"])
+    clock_edges = measure.crossings(time_s, clock, vdd / 2)
+    periods = []
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = clock_edges[(clock_edges > start) & (clock_edges < stop)]
+        # The divide-by-2 loads alternate ck cycles differently, so an even count is averaged.
+        inside = inside[SKIPPED_EDGES + (STARTUP_PERIODS if index == 0 else 0):]
+        inside = inside[-(MEASURED_PERIODS + 1):]
+        if inside.size < MEASURED_PERIODS + 1:
+            raise BenchError(f"{name}: code {index} holds {inside.size} usable ck edges, "
+                             f"{MEASURED_PERIODS + 1} needed")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+
+    # fb delay after the ck edge that starts a count, and where the program latch closes (mod2
+    # rising) in DCO periods from that edge
+    feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
+    feedback_edges = feedback_edges[feedback_edges > bounds[1]]
+    closes = measure.crossings(time_s, latch, vdd / 2)
+    delays, reads = [], []
+    for edge, following in zip(feedback_edges, list(feedback_edges[1:]) + [np.inf]):
+        before = clock_edges[clock_edges < edge]
+        if not before.size:
+            continue
+        delays.append(edge - before[-1])
+        close = closes[(closes > edge) & (closes < following)]
+        after = clock_edges[clock_edges > before[-1]]
+        if close.size and after.size > 1:
+            reads.append((close[0] - before[-1]) / (after[1] - after[0]))
+    counts = measure.counts_between(clock_edges, feedback_edges) if feedback_edges.size > 1 else []
+    return np.array(periods), delays, list(counts), reads
+
+
+def guess_period(header, band, fine, table=None):
+    """Period estimate that sizes a code's run, from the fitted table once there is one."""
+    if table is not None:
+        return 1.25 * fit_period(table, band, fine)
+    text = Path(header).read_text().upper()
+    slowdown = next((factor for corner, factor in GUESS_SLOWDOWN.items() if f"_{corner}." in text), 1.0)
+    period = GUESS_TOP_S + (127 - band) * GUESS_BAND_S + (63 - fine) * GUESS_FINE_S
+    return 1.3 * slowdown * period
+
+
+def run_codes(folder, name, header, netlist, codes, temperature_c, table=None, step_s=DCO_STEP_S):
+    guesses = [guess_period(header, band, fine, table) for band, fine in codes]
+    bounds = code_deck(folder, name, header, netlist, codes, temperature_c, guesses, step_s)
+    CPU["dco"] += spice.run(folder, name)
+    return read_codes(folder, name, bounds, spice.supply(header))
+
+
+def load(table, band, fine):
+    """Switched load of a code, as the period it adds at the fast end of the range."""
+    total = table["fine_s"] * (63 - fine)
+    for bit in range(7):
+        if not (band >> bit) & 1:
+            total += table["band_s"][bit]
+    return total
+
+
+def fit_period(table, band, fine):
+    added = load(table, band, fine)
+    return table["top_s"] + added + table["curvature"] * added ** 2
+
+
+def band_for(table, frequency_hz, fine=31):
+    """Band whose period at the given fine code is nearest the target."""
+    periods = [fit_period(table, band, fine) for band in range(128)]
+    return int(np.argmin(np.abs(np.array(periods) - 1 / frequency_hz)))
+
+
+def code_for(table, band, frequency_hz):
+    """Fine code (fractional) that gives the frequency in the band."""
+    codes = np.linspace(0, 63, 6301)
+    periods = np.array([fit_period(table, band, code) for code in codes])
+    return float(codes[np.argmin(np.abs(periods - 1 / frequency_hz))])
+
+
+def lsb_hz(table, band, frequency_hz):
+    """Frequency step of one fine unit at the frequency in the band."""
+    added = load(table, band, code_for(table, band, frequency_hz))
+    return table["fine_s"] * (1 + 2 * table["curvature"] * added) * frequency_hz ** 2
+
+
+def solve_load(added_period, curvature):
+    """Load that adds the given period at the fast end: x + k x^2 = added."""
+    if abs(curvature) < 1e-3:
+        return added_period
+    return (-1 + np.sqrt(1 + 4 * curvature * added_period)) / (2 * curvature)
+
+
+def dco_table(top, bit_periods, fine_band, fine_ends, curvature):
+    """Band table for one curvature: bit loads from single cleared bits, fine load from the ends."""
+    table = {"top_s": top, "curvature": curvature,
+             "band_s": [solve_load(period - top, curvature) for period in bit_periods],
+             "fine_s": 0.0}
+    base = load(table, fine_band, 63)
+    spread = fine_ends[0] - fine_ends[1]
+    a, b = curvature * 63 ** 2, 63 * (1 + 2 * curvature * base)
+    table["fine_s"] = spread / b if abs(a) < 1e-30 else (-b + np.sqrt(b * b + 4 * a * spread)) / (2 * a)
+    return table
+
+
+def scaled_table(table, factor):
+    """The table with every period scaled, to size runs at another temperature."""
+    scaled = dict(table, top_s=table["top_s"] * factor, fine_s=table["fine_s"] * factor,
+                  curvature=table["curvature"] / factor)
+    scaled["band_s"] = [step * factor for step in table["band_s"]]
+    return scaled
+
+
+def fit_dco(top, bit_periods, fine_band, fine_ends, checks):
+    """Curvature that best predicts the check codes, from a scan of 4001 values."""
+    best = None
+    for curvature in np.linspace(-1e9, 1e9, 4001):
+        with np.errstate(invalid="ignore"):
+            table = dco_table(top, bit_periods, fine_band, fine_ends, curvature)
+        loads = np.array(table["band_s"] + [table["fine_s"]])
+        if not np.all(np.isfinite(loads)) or np.any(loads <= 0):
+            continue
+        errors = [measured - fit_period(table, band, fine) for measured, (band, fine) in checks]
+        cost = float(np.sum(np.square(errors)))
+        if best is None or cost < best[0]:
+            best = (cost, table, errors)
+    if best is None:
+        raise BenchError("no DCO table with positive loads fits the band runs")
+    _, table, errors = best
+    return table, [error / table["fine_s"] for error in errors]
+
+
+# TDC TABLE
+
+def tdc_table(offsets_s, coarse, fine, tau_c_s):
+    """Periodic code table from one swept coarse period: origin, swept count and segments."""
+    offsets_ps = np.asarray(offsets_s) * 1e12
+    coarse = np.asarray(coarse, dtype=int)
+    fine = np.asarray(fine, dtype=int)
+    tau_ps = tau_c_s * 1e12
+    moved = np.nonzero(coarse != coarse[0])[0]
+    if moved.size == 0:
+        raise BenchError(f"TDC sweep over one tau_c shows no coarse transition: {coarse.tolist()}")
+    first = moved[0]
+    origin_ps = (offsets_ps[first - 1] + offsets_ps[first]) / 2
+    origin_count = int(coarse[first])
+
+    samples = []
+    for offset, count, fine_count in zip(offsets_ps, coarse, fine):
+        if offset < origin_ps:
+            samples.append((offset + tau_ps - origin_ps, int(count) + 1 - origin_count, int(fine_count)))
+        else:
+            samples.append((offset - origin_ps, int(count) - origin_count, int(fine_count)))
+    samples = sorted(sample for sample in samples if 0 <= sample[0] < tau_ps)
+
+    segments = []
+    for index, (residue, offset_count, fine_count) in enumerate(samples):
+        start = 0.0 if index == 0 else (samples[index - 1][0] + residue) / 2
+        if segments and segments[-1][1:] == (offset_count, fine_count):
+            continue
+        segments.append((float(start), offset_count, fine_count))
+    return {"origin_ps": origin_ps, "origin_count": origin_count, "segments": segments,
+            "tau_ps": tau_ps}
+
+
+def tdc_code(table, offset_ps, low_fine=0, high_fine=8):
+    """The model's conversion (tdc_model.sv) at the fit temperature, for the bench's own checks."""
+    position = (offset_ps - table["origin_ps"]) / table["tau_ps"]
+    bin_index = int(np.floor(position))
+    residue = (position - bin_index) * table["tau_ps"]
+    segment = [item for item in table["segments"] if item[0] <= residue][-1]
+    count = table["origin_count"] + bin_index + segment[1]
+    if count <= 0:
+        return 0, low_fine
+    if count >= 8:
+        return 8, high_fine
+    return count, segment[2]
+
+
+def lock_offset(table):
+    """Centre of the offsets that read D = 0, or the middle of the gap where D changes sign."""
+    grid = table["origin_ps"] + np.arange(-4 * table["tau_ps"], 4 * table["tau_ps"], 0.01)
+    codes = np.array([AMPLIFIER_GAIN * (count - 4) + fine_count - 4
+                      for count, fine_count in (tdc_code(table, offset) for offset in grid)])
+    zero = grid[codes == 0]
+    if zero.size:
+        return float(zero.mean())
+    below, above = grid[codes < 0], grid[codes > 0]
+    if not below.size or not above.size:
+        raise BenchError("TDC table never changes sign")
+    return float((below.max() + above[above > below.max()].min()) / 2)
+
+
+# FITS
+
+def fit_blocks(base, header, netlist):
+    fit_c = header_temperature(header)
+    headers = {"fit": corner_header(base / "headers", header, chgtol=True),
+               0.0: corner_header(base / "headers", header, 0.0, chgtol=True),
+               100.0: corner_header(base / "headers", header, 100.0, chgtol=True)}
+    dco_dir, tdc_dir = base / "dco", base / "tdc"
+
+    # two ngspice runs side by side, or one on a machine already busy with others
+    width = 1 if os.getloadavg()[0] > os.cpu_count() else 2
+    pool = ThreadPoolExecutor(max_workers=width)
+
+    # band bits at the fast end, and tau_c for the sweep
+    table_codes = [(127, 63)] + [(127 - (1 << bit), 63) for bit in range(7)]
+    bits_job = pool.submit(run_codes, dco_dir / "bits", "bits", header, netlist, table_codes, fit_c)
+    line_job = pool.submit(tdc_bench.line_delays, tdc_dir / "tau_fit", str(headers["fit"]), str(netlist))
+    line, line_cpu = line_job.result()
+    CPU["tdc"] += line_cpu
+    tau_c = line["tau_c"]
+    periods, delays, counts, reads = bits_job.result()
+
+    top = periods[0]
+    if min(periods[1:]) <= top:
+        raise BenchError(f"a cleared band bit does not slow the DCO: {(periods * 1e12).round(2)}")
+
+    # fine ends at the 5.0 GHz band, and codes across the largest carries for the curvature
+    guess = dco_table(top, periods[1:], 127, (top * 1.07, top), 0.0)
+    band5 = band_for(guess, TARGET_HZ)
+    nearest16 = int(min(max(16 * round(band5 / 16), 16), 112))
+    check_codes = [(band5, 0), (band5, 63), (band5, 31), (63, 31), (64, 31),
+                   (nearest16 - 1, 31), (nearest16, 31)]
+    check_job = pool.submit(run_codes, dco_dir / "check", "check", header, netlist, check_codes, fit_c,
+                            guess)
+
+    # TDC sweep over one coarse period from the line's own boundary into thermometer 4
+    boundary = line["start_tap"] + 3 * tau_c - line["stop_clock"]
+    sweep = [boundary + (SWEEP_START_BINS + index / 16) * tau_c for index in range(SWEEP_POINTS)]
+    offsets = [tau_c * SATURATED_BINS[0]] + sweep + [tau_c * SATURATED_BINS[1]]
+    sweep_job = pool.submit(tdc_bench.tdc_transient, tdc_dir / "sweep", str(headers["fit"]),
+                            str(netlist), offsets)
+
+    check_periods, check_delays, check_counts, check_reads = check_job.result()
+    if check_periods[0] <= check_periods[1]:
+        raise BenchError("the fine bank does not raise the DCO frequency")
+    table, errors = fit_dco(top, periods[1:], band5, check_periods[:2],
+                            list(zip(check_periods[2:], check_codes[2:])))
+    band5 = band_for(table, TARGET_HZ)
+
+    # bands near each ratio at both ends of the temperature range
+    ratio_bands = [band_for(table, ratio * REFERENCE_HZ) for ratio in RATIOS]
+    temperature_jobs = {end: pool.submit(run_codes, dco_dir / f"t{end:g}", f"t{end:g}", header,
+                                         netlist, [(band, 31) for band in ratio_bands], end,
+                                         scaled_table(table, 1.15), RATIO_STEP_S)
+                        for end in (0.0, 100.0)}
+    tau_jobs = {end: pool.submit(tdc_bench.tau_c, tdc_dir / f"tau_{end:g}", str(headers[end]),
+                                 str(netlist)) for end in (0.0, 100.0)}
+
+    converted, sweep_cpu = sweep_job.result()
+    CPU["tdc"] += sweep_cpu
+    cold_periods = temperature_jobs[0.0].result()[0]
+    hot_periods = temperature_jobs[100.0].result()[0]
+    tau_ends = {end: job.result() for end, job in tau_jobs.items()}
+    pool.shutdown()
+
+    # temperature ratios against the period at the fit temperature, interpolated between the ends
+    at_fit = cold_periods + (hot_periods - cold_periods) * fit_c / 100.0
+    dco_temperature = {"ghz": [1e-9 / fit_period(table, band, 31) for band in ratio_bands],
+                       "cold": (cold_periods / at_fit).tolist(), "hot": (hot_periods / at_fit).tolist()}
+
+    # TDC table, saturation codes and settling
+    if len(converted) != len(offsets):
+        raise BenchError(f"TDC sweep gave {len(converted)} conversions for {len(offsets)} offsets")
+    low, swept, high = converted[0], converted[1:-1], converted[-1]
+    if low["nc"] != 0 or high["nc"] != 8:
+        raise BenchError(f"TDC does not saturate at {SATURATED_BINS} tau_c: nc {low['nc']} and {high['nc']}")
+    tdc = tdc_table([item["offset"] for item in swept], [item["nc"] for item in swept],
+                    [item["nf"] for item in swept], tau_c)
+    tdc["low_fine"], tdc["high_fine"] = low["nf"], high["nf"]
+    tdc["settle_ps"] = max(item["settle"] for item in converted) * 1e12
+    tdc["lock_ps"] = lock_offset(tdc)
+    tdc["codes"] = [(item["offset"] * 1e12, item["nc"], item["nf"]) for item in converted]
+
+    all_delays = delays + check_delays
+    all_counts = counts + check_counts
+    all_reads = reads + check_reads
+    if not all_delays or not all_reads:
+        raise BenchError("no fb_clk edge or program latch closing in the DCO runs")
+    return {
+        "fit_c": fit_c, "table": table, "band5": band5, "carry_errors_lsb": errors,
+        "ratio_bands": ratio_bands, "dco_temperature": dco_temperature,
+        "divider_delay_s": float(np.median(all_delays)), "divider_counts": all_counts,
+        "divider_latch_periods": 2 * (8 + DIV_M) - float(np.median(all_reads)),
+        "tau_c_s": tau_c, "tau_cold_s": tau_ends[0.0], "tau_hot_s": tau_ends[100.0], "tdc": tdc,
+    }
+
+
+def model_parameters(fit, jitter=(0.0, 0.0)):
+    table, tdc = fit["table"], fit["tdc"]
+    reference_ps, walk_ps = jitter
+    return {
+        "fit_temperature_c": fit["fit_c"],
+        "dco_top_period_ps": table["top_s"] * 1e12,
+        "dco_band_step_ps": [step * 1e12 for step in table["band_s"]],
+        "dco_fine_step_ps": table["fine_s"] * 1e12,
+        "dco_curvature_per_ps": table["curvature"] * 1e-12,
+        "dco_temperature_ghz": fit["dco_temperature"]["ghz"],
+        "dco_cold_ratio": fit["dco_temperature"]["cold"],
+        "dco_hot_ratio": fit["dco_temperature"]["hot"],
+        "dco_jitter_ps": walk_ps / np.sqrt(RATIO),
+        "divider_delay_ps": fit["divider_delay_s"] * 1e12,
+        "divider_latch_periods": fit["divider_latch_periods"],
+        "tdc_tau_c_ps": tdc["tau_ps"],
+        "tdc_tau_cold_ratio": fit["tau_cold_s"] / fit["tau_c_s"],
+        "tdc_tau_hot_ratio": fit["tau_hot_s"] / fit["tau_c_s"],
+        "tdc_origin_ps": tdc["origin_ps"],
+        "tdc_origin_count": tdc["origin_count"],
+        "tdc_lock_ps": tdc["lock_ps"],
+        "tdc_settle_ps": tdc["settle_ps"],
+        "tdc_saturation_fine": [tdc["low_fine"], tdc["high_fine"]],
+        "tdc_segment_count": len(tdc["segments"]),
+        "tdc_segments": [value for segment in tdc["segments"] for value in segment],
+        "reference_jitter_ps": reference_ps,
+    }
+
+
+# The divider's latch closes when mod2 rises, about 5.3 DCO periods before the end of a count in
+# the tt runs, and holds div_m for the next count. The loop bench's fits hold no such figure.
+LATCH_PERIODS = 5.3
+
+
+# MODEL BUILD AND RUNS
+
+def build_model(folder, rtl=ROOT / "rtl"):
+    folder = Path(folder)
+    # the parameter package goes first, ahead of the models that import it
+    package = ROOT / "model" / "model_params.sv"
+    sources = [str(package)] + sorted(str(path) for path in (ROOT / "model").glob("*.sv")
+                                      if path != package)
+    sources += sorted(str(path) for path in Path(rtl).glob("*.sv"))
+    obj = folder / "obj"
+    if obj.exists():
+        shutil.rmtree(obj)
+    result = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint",
+                             "-Wno-style", "-j", "2", "--top-module", "model_harness", "-Mdir",
+                             str(obj), *sources], capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"Verilator build failed, see {folder / 'build.log'}")
+    return obj / "Vmodel_harness"
+
+
+def run_model(binary, folder, name, params_path, lines):
+    folder = Path(folder)
+    scenario = folder / f"{name}.scn"
+    scenario.write_text("\n".join(lines + ["finish"]) + "\n")
+    log = folder / f"{name}.log"
+    result = subprocess.run([str(binary), f"+model_params={params_path}", f"+scenario={scenario}",
+                             f"+log={log}"], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise BenchError(f"model run {name} failed, see {folder / (name + '.out')}")
+    return read_log(log)
+
+
+def read_log(path):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if rows.shape[0] < 2 or rows.shape[1] != len(LOG_COLUMNS):
+        raise BenchError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns")
+    columns = {name: rows[:, index] for index, name in enumerate(LOG_COLUMNS)}
+    columns["time_s"] = columns["time_ps"] * 1e-12
+    return columns
+
+
+def cold_start(fallback=False, seed=0, temperature_c=None, count_error_hz=0.0):
+    lines = [f"seed {seed}"]
+    if temperature_c is not None:
+        lines.append(f"temperature {temperature_c:g}")
+    if count_error_hz:
+        lines.append(f"count_error {count_error_hz:.6g}")
+    # calibration takes milliseconds, so it is logged every 64th cycle
+    lines += ["log_every 64", "reset", f"write 1 {RATIO}", f"write 0 {3 if fallback else 1}",
+              f"wait_lock {LOCK_TIMEOUT_NS:g}", "log_every 1"]
+    if count_error_hz:
+        lines.append("count_error 0")
+    return lines
+
+
+def lock_verdict(log, locked_at_s):
+    """The flag never drops after the first lock, and no slip follows it."""
+    after = log["time_s"] >= locked_at_s
+    held = bool(log["locked"][after].all())
+    slipped = response.excursions(log["error_ps"][after], 1e12 / (RATIO * REFERENCE_HZ))
+    return held and not slipped
+
+
+def lock_start(log):
+    """Time of the first cycle with the lock flag set, or None."""
+    locked = np.nonzero(log["locked"] > 0)[0]
+    return float(log["time_s"][locked[0]]) if locked.size else None
+
+
+def window(log, start_s, stop_s):
+    inside = (log["time_s"] >= start_s) & (log["time_s"] < stop_s)
+    return {key: value[inside] for key, value in log.items()}
+
+
+def transfer(log, tones):
+    """|H| at each tone from the model's output phase (fb edge less the lock offset)."""
+    gains = []
+    for begin, end, frequency_mhz in tones:
+        inside = (log["time_s"] >= begin) & (log["time_s"] < end)
+        if np.count_nonzero(inside) < 16:
+            raise BenchError(f"tone {frequency_mhz} MHz has too few cycles")
+        output = log["error_ps"][inside] + log["reference_ps"][inside]
+        reference = log["reference_ps"][inside]
+        gain = abs(response.tone(log["time_s"][inside], output, frequency_mhz * 1e6)
+                   / response.tone(log["time_s"][inside], reference, frequency_mhz * 1e6))
+        gains.append(gain)
+    return np.array(gains)
+
+
+def sine_lines(amplitude_ps):
+    """Tones one after another, each settling for 1 us and measured over whole periods."""
+    lines, tones = [], []
+    for frequency_mhz in SINE_MHZ:
+        period_ns = 1e3 / frequency_mhz
+        measured_ns = period_ns * max(2, int(np.ceil(2000 / period_ns)))
+        lines += [f"sine {amplitude_ps:g} {frequency_mhz:g}", "wait_ns 1000", "mark",
+                  f"wait_ns {measured_ns:g}", "mark"]
+        tones.append(frequency_mhz)
+    return lines + ["sine 0 1"], tones
+
+
+def tone_windows(marks, tones):
+    if len(marks) != 2 * len(tones):
+        raise BenchError(f"{len(marks)} marks for {len(tones)} tones")
+    return [(marks[2 * index], marks[2 * index + 1], frequency)
+            for index, frequency in enumerate(tones)]
+
+
+def read_marks(folder, name):
+    text = (Path(folder) / f"{name}.out").read_text()
+    return [float(line.split()[1]) * 1e-12 for line in text.splitlines() if line.startswith("MARK ")]
+
+
+def ratio_steps(log, sequence):
+    """Settling time and slips of each ratio write, the part split into one window per write.
+
+    A write that never reaches div_m, or sets the wrong one, counts as a failed step that has not
+    settled by the next write.
+    """
+    cycles = log["time_s"]
+    frequency = 1e12 / log["period_ps"]
+    # each average looks forward from its cycle, so a window never reaches back before the step
+    average = response.moving_average(frequency, SETTLE_AVERAGE_CYCLES)
+    average_time = cycles[:average.size]
+    bounds = np.linspace(cycles[0], cycles[-1], len(sequence) + 1)
+    settle, slips, failed = [], 0, 0
+    for index, ratio in enumerate(sequence):
+        inside = np.nonzero((cycles >= bounds[index]) & (cycles < bounds[index + 1]))[0]
+        slips += response.excursions(log["error_ps"][inside], 1e12 / (ratio * REFERENCE_HZ))
+        div_m = log["div_m"][inside]
+        changed = np.nonzero((np.diff(div_m) != 0) & (2 * (8 + div_m[1:]) == ratio))[0]
+        if changed.size != 1:
+            failed += 1
+            settle.append(float(bounds[index + 1] - bounds[index]))
+            continue
+        begin = cycles[inside[changed[0] + 1]]
+        last = cycles[inside[-1]] - (SETTLE_AVERAGE_CYCLES - 1) / REFERENCE_HZ
+        window = (average_time >= begin) & (average_time <= last)
+        try:
+            settle.append(response.settle_time(average_time[window], average[window],
+                                               ratio * REFERENCE_HZ, SETTLE_TOLERANCE_HZ, begin))
+        except response.ResponseError:
+            # unsettled by the next write: the whole window is counted
+            settle.append(float(bounds[index + 1] - begin))
+    return settle, slips, failed
+
+
+# AGREEMENT WITH THE TRANSISTOR SETTLING RUN
+
+def loop_fit_parameters(params):
+    """Model parameters from the loop bench's fits: one band around the fitted code, a uniform
+    TDC of the fitted step centred on the fitted lock offset, no temperature change and no noise."""
+    fine_s = params["hz_per_lsb"] / params["f_center"] ** 2
+    band = int(params["band"])
+    cleared = [bit for bit in range(7) if not (band >> bit) & 1]
+    band_steps = [25 * fine_s * (1 << bit) for bit in range(7)]
+    top_s = 1 / params["f_center"] - sum(band_steps[bit] for bit in cleared) \
+        - (63 - params["code_center"]) * fine_s
+    if top_s <= 0:
+        scale = 0.5 / params["f_center"] / sum(band_steps[bit] for bit in cleared)
+        band_steps = [step * scale for step in band_steps]
+        top_s = 1 / params["f_center"] - sum(band_steps[bit] for bit in cleared) \
+            - (63 - params["code_center"]) * fine_s
+    step_ps = params["step_s"] * 1e12
+    tau_ps = params["tau_c_s"] * 1e12
+    segments = [(index * step_ps, 0, index) for index in range(9) if index * step_ps < tau_ps]
+    values = dict(parameters.NOMINAL)
+    values.update({
+        "fit_temperature_c": 25.0,
+        "dco_top_period_ps": top_s * 1e12,
+        "dco_band_step_ps": [step * 1e12 for step in band_steps],
+        "dco_fine_step_ps": fine_s * 1e12,
+        "dco_curvature_per_ps": 0.0,
+        "dco_cold_ratio": [1.0] * 5,
+        "dco_hot_ratio": [1.0] * 5,
+        "dco_jitter_ps": 0.0,
+        "divider_delay_ps": params["divider_delay_s"] * 1e12,
+        "divider_latch_periods": LATCH_PERIODS,
+        "tdc_tau_c_ps": tau_ps,
+        "tdc_tau_cold_ratio": 1.0,
+        "tdc_tau_hot_ratio": 1.0,
+        "tdc_origin_ps": params["lock_s"] * 1e12 - 4.5 * step_ps,
+        "tdc_origin_count": 4,
+        "tdc_lock_ps": params["lock_s"] * 1e12,
+        "tdc_saturation_fine": [0, 8],
+        "tdc_segment_count": len(segments),
+        "tdc_segments": [value for segment in segments for value in segment],
+        "reference_jitter_ps": 0.0,
+    })
+    return values
+
+
+def phase_step_response(folder, params, preset, cycles=40, rtl=ROOT / "rtl"):
+    """fb - ref less the lock offset (s) at each reference edge of the model in manual start.
+
+    params holds the loop bench's fits: band, f_center (Hz at code_center), code_center,
+    hz_per_lsb, step_s (TDC step), lock_s, tau_c_s and divider_delay_s. preset holds code (fine
+    code), gain (G_b) and phase_s, the error of the first edge. The first value belongs to the
+    reference edge that is placed phase_s late; the logic is enabled in manual start on that edge.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.txt"
+    parameters.write(params_path, loop_fit_parameters(params), "model from the loop bench's fits")
+    binary = build_model(folder, rtl)
+    lines = ["seed 0", "reset", f"write 1 {RATIO}", f"write 4 {int(params['band'])}",
+             f"write 5 {int(round(preset['code'] * 64))}", f"write 6 {int(round(preset['gain'] * 256))}",
+             "wait_ns 200", f"align {preset['phase_s'] * 1e12:.4f}", "write 0 5",
+             f"wait_ns {(cycles + 2) * REFERENCE_PS / 1000:g}"]
+    log = run_model(binary, folder, "phase_step", params_path, lines)
+    first = np.nonzero(log["time_s"] > aligned_edge(folder, "phase_step"))[0]
+    if first.size < cycles:
+        raise BenchError(f"phase step run holds {first.size} cycles after the step, {cycles} needed")
+    return log["error_ps"][first[:cycles]] * 1e-12
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    args = parser.parse_args()
+    if not args.header or not args.netlist:
+        raise SystemExit("model bench needs a corner header and a netlist")
+    header = Path(args.header).resolve()
+    netlist = Path(args.netlist).resolve()
+    base = Path(args.dir).resolve()
+    base.mkdir(parents=True, exist_ok=True)
+    wall = time.time()
+
+    # BLOCK FITS
+    fit = fit_blocks(base / "fits", header, netlist)
+    fit_cpu = spice.children_cpu()
+    table, tdc = fit["table"], fit["tdc"]
+    print(f"fit_temperature_c = {fit['fit_c']:g}")
+    print(f"fit_top_period_ps = {table['top_s'] * 1e12:.3f}")
+    print(f"fit_band_lsb_ps = {table['band_s'][0] * 1e12:.4f}")
+    print(f"fit_band_step_lsb = {table['band_s'][0] / table['fine_s']:.2f}")
+    print(f"fit_band_msb_ps = {table['band_s'][6] * 1e12:.3f}")
+    print(f"fit_curvature_per_ns = {table['curvature'] * 1e-9:.4f}")
+    print(f"fit_fine_lsb_mhz = {lsb_hz(table, fit['band5'], TARGET_HZ) / 1e6:.4f}")
+    print(f"fit_band_5ghz = {fit['band5']}")
+    print(f"fit_carry_error_lsb = {max(abs(error) for error in fit['carry_errors_lsb']):.2f}")
+    print(f"fit_ratio_bands = {' '.join(str(band) for band in fit['ratio_bands'])}")
+    dco_t = fit["dco_temperature"]
+    print(f"fit_dco_period_ppm_per_c = {(dco_t['hot'][2] - dco_t['cold'][2]) * 1e4:.1f}")
+    print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.2f}")
+    print(f"fit_divider_latch_periods = {fit['divider_latch_periods']:.2f}")
+    print(f"fit_divider_miscounts = {sum(count != 2 * (8 + DIV_M) for count in fit['divider_counts'])}")
+    print(f"fit_tau_c_ps = {fit['tau_c_s'] * 1e12:.3f}")
+    print(f"fit_tau_c_cold_ps = {fit['tau_cold_s'] * 1e12:.3f}")
+    print(f"fit_tau_c_hot_ps = {fit['tau_hot_s'] * 1e12:.3f}")
+    print(f"fit_tdc_origin_ps = {tdc['origin_ps']:.3f}")
+    print(f"fit_tdc_lock_ps = {tdc['lock_ps']:.3f}")
+    print(f"fit_tdc_segments = {len(tdc['segments'])}")
+    print(f"fit_tdc_fine_counts_seen = {len({fine for _, _, fine in tdc['codes'][1:-1]})}")
+    print(f"fit_tdc_settle_ps = {tdc['settle_ps']:.1f}")
+    print(f"fit_dco_cpu_s = {CPU['dco']:.1f}")
+    print(f"fit_tdc_sweep_cpu_s = {CPU['tdc']:.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    sys.stdout.flush()
+    (base / "fit_codes.txt").write_text("".join(f"{offset:.3f} {count} {fine}\n"
+                                                for offset, count, fine in tdc["codes"]))
+
+    # PARAMETER FILES
+    model_dir = base / "model"
+    model_dir.mkdir(exist_ok=True)
+    quiet = model_dir / "params.txt"
+    noisy = model_dir / "params_noise.txt"
+    jitter = response.noise_at_limit(JITTER_LIMIT_PS, ALPHA, BETA, LOOP_DELAY)
+    note = f"model bench fits at {os.environ.get('SIGNOFF_CORNER', 'this corner')}"
+    parameters.write(quiet, model_parameters(fit), note)
+    parameters.write(noisy, model_parameters(fit, jitter), note + ", phase noise at the jitter limit")
+
+    # MODEL
+    binary = build_model(model_dir)
+    figures, failures = run_scenarios(binary, model_dir, quiet, noisy, fit)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"model_cpu_s = {spice.children_cpu() - fit_cpu:.1f}")
+    print(f"model_wall_s = {time.time() - wall:.0f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def cold_figures(binary, folder, quiet, noisy, fit):
+    log = run_model(binary, folder, "cold", noisy, cold_start(seed=NOISE_SEED) + [f"wait_ns {HOLD_NS:g}"])
+    locked_at = lock_start(log)
+    if locked_at is None:
+        return {"cold_locked": 0}
+    hold = log["time_s"] >= locked_at
+    return {"cold_locked": int(lock_verdict(log, locked_at)),
+            "cold_lock_us": f"{locked_at * 1e6:.2f}",
+            "cold_phase_rms_ps": f"{np.std(log['error_ps'][hold]):.3f}"}
+
+
+def fallback_figures(binary, folder, quiet, noisy, fit):
+    log = run_model(binary, folder, "fallback", quiet, cold_start(fallback=True) + [f"wait_ns {HOLD_NS:g}"])
+    locked_at = lock_start(log)
+    return {"fallback_locked": 0 if locked_at is None else int(lock_verdict(log, locked_at))}
+
+
+def transfer_figures(binary, folder, quiet, noisy, fit):
+    figures = {}
+    for mode, fallback, amplitude in (("", False, SINE_PS), ("_fallback", True, SINE_FALLBACK_PS)):
+        lines, tones = sine_lines(amplitude)
+        name = f"transfer{mode}"
+        log = run_model(binary, folder, name, quiet,
+                        cold_start(fallback=fallback) + ["wait_ns 5000"] + lines)
+        if lock_start(log) is None:
+            raise BenchError(f"{name}: the model never locked, so there is no closed-loop transfer")
+        gains = transfer(log, tone_windows(read_marks(folder, name), tones))
+        (folder / f"{name}.txt").write_text("".join(f"{tone:g} {gain:.5f}\n"
+                                                    for tone, gain in zip(tones, gains)))
+        bandwidth, peaking = response.bandwidth_from_points(np.array(tones) * 1e6, gains)
+        figures[f"bandwidth{mode}_mhz"] = f"{bandwidth / 1e6:.3f}"
+        if not mode:
+            figures["peaking_db"] = f"{peaking:.3f}"
+    design_bandwidth, design_peaking = loop_response.bandwidth_and_peaking(ALPHA, BETA, LOOP_DELAY)
+    figures["bandwidth_z_mhz"] = f"{design_bandwidth / 1e6:.3f}"
+    figures["peaking_z_db"] = f"{design_peaking:.3f}"
+    return figures
+
+
+def ramp_figures(binary, folder, quiet, noisy, fit):
+    """Ratio steps at 0 C, a ramp to 100 C, ratio steps, a ramp back and ratio steps again."""
+    steps = []
+    for ratio in RATIO_SEQUENCE:
+        steps += [f"write 1 {ratio}", f"wait_ns {RATIO_DWELL_NS}"]
+    count_error_hz = RATIO * REFERENCE_HZ / COUNT_ERROR_WINDOW
+    lines = cold_start(temperature_c=0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
+    lines += steps + ["mark", f"ramp 100 {RAMP_NS:g}", "mark"] + steps
+    lines += ["mark", f"ramp 0 {RAMP_NS:g}", "mark"] + steps
+    log = run_model(binary, folder, "ramp", quiet, lines)
+    marks = read_marks(folder, "ramp")
+    if len(marks) != 5:
+        raise BenchError(f"ramp run gave {len(marks)} marks, 5 expected")
+    if lock_start(log) is None:
+        raise BenchError("ramp run: the model never locked at 0 C")
+
+    figures = {}
+    settle, slips, failed = [], 0, 0
+    for start, stop in ((marks[0], marks[1]), (marks[2], marks[3]), (marks[4], np.inf)):
+        part_settle, part_slips, part_failed = ratio_steps(window(log, start, stop), RATIO_SEQUENCE)
+        settle += part_settle
+        slips += part_slips
+        failed += part_failed
+    figures["ratio_settle_ns"] = f"{max(settle) * 1e9:.1f}"
+    figures["ratio_settle_after_ramps_ns"] = f"{max(settle[len(RATIO_SEQUENCE):]) * 1e9:.1f}"
+    figures["ratio_slips"] = slips
+    figures["ratio_steps_failed"] = failed
+
+    drops, worst, switches = 0, 0.0, []
+    for start, stop in ((marks[1], marks[2]), (marks[3], marks[4])):
+        part = window(log, start, stop)
+        drops += response.drops(part["locked"]) + int(not part["locked"][0])
+        worst = max(worst, float(np.max(np.abs(part["error_ps"]))))
+        switches.append(int(np.count_nonzero(np.diff(part["band"]))))
+    figures["ramp_lock_drops"] = drops
+    figures["ramp_phase_error_ps"] = f"{worst:.3f}"
+    figures["ramp_band_switches_up"] = switches[0]
+    figures["ramp_band_switches_down"] = switches[1]
+    return figures
+
+
+def aligned_edge(folder, name):
+    text = (Path(folder) / f"{name}.out").read_text()
+    aligned = [float(line.split()[1]) * 1e-12 for line in text.splitlines() if line.startswith("ALIGN ")]
+    if len(aligned) != 1:
+        raise BenchError(f"{name} did not report its aligned reference edge")
+    return aligned[0]
+
+
+def preset_figures(binary, folder, quiet, noisy, fit):
+    """Largest preset frequency error from which manual start locks with no slip, for both signs
+    of the error and with the first edge 2 tau_c early or late."""
+    band, table = fit["band5"], fit["table"]
+    code = code_for(table, band, TARGET_HZ)
+    lsb = lsb_hz(table, band, TARGET_HZ)
+    tau_ps = fit["tdc"]["tau_ps"]
+    gain = TARGET_HZ * tau_ps * 1e-12 / AMPLIFIER_GAIN / (REFERENCE_PS * 1e-12 * lsb)
+    captured = 0.0
+    for percent in PRESET_PERCENT:
+        for sign, phase_ps in ((1, 2 * tau_ps), (1, -2 * tau_ps), (-1, 2 * tau_ps), (-1, -2 * tau_ps)):
+            preset = code + sign * percent / 100 * TARGET_HZ / lsb
+            if not 0 <= preset <= 62:
+                return {"preset_range_mhz": f"{captured / 100 * TARGET_HZ / 1e6:.1f}"}
+            name = f"preset_{percent:g}_{'up' if sign > 0 else 'down'}_{'late' if phase_ps > 0 else 'early'}"
+            lines = ["seed 0", "reset", f"write 1 {RATIO}", f"write 4 {band}",
+                     f"write 5 {int(round(preset * 64))}", f"write 6 {int(round(gain * 256))}",
+                     "wait_ns 200", f"align {phase_ps:.3f}", "write 0 5", f"wait_ns {PRESET_NS:g}"]
+            log = run_model(binary, folder, name, quiet, lines)
+            after = window(log, aligned_edge(folder, name), np.inf)
+            last = after["time_s"] >= after["time_s"][-1] - 2e-6
+            slipped = response.excursions(after["error_ps"], 1e12 / TARGET_HZ)
+            if not after["locked"][last].all() or slipped:
+                return {"preset_range_mhz": f"{captured / 100 * TARGET_HZ / 1e6:.1f}"}
+        captured = percent
+    return {"preset_range_mhz": f"{captured / 100 * TARGET_HZ / 1e6:.1f}"}
+
+
+def capture_figures(binary, folder, quiet, noisy, fit):
+    """Largest DCO frequency step, up and down, after which the locked loop locks again within
+    the dwell, with its capture unit and band table from a cold start."""
+    lines = cold_start() + ["wait_ns 5000", "mark"]
+    for step_mhz in CAPTURE_MHZ:
+        for offset_mhz in (step_mhz, 0, -step_mhz, 0):
+            lines += [f"frequency_offset {offset_mhz * 1e6:g}", f"wait_ns {CAPTURE_NS:g}", "mark"]
+    log = run_model(binary, folder, "capture", quiet, lines)
+    marks = read_marks(folder, "capture")
+    if len(marks) != 1 + 4 * len(CAPTURE_MHZ):
+        raise BenchError(f"capture run gave {len(marks)} marks")
+    captured, slips = 0.0, 0
+    for index, step_mhz in enumerate(CAPTURE_MHZ):
+        relocked, step_slips = True, 0
+        for part in range(4):
+            start, stop = marks[1 + 4 * index + part - 1], marks[1 + 4 * index + part]
+            inside = window(log, start, stop)
+            last = inside["time_s"] >= stop - 2e-6
+            relocked &= bool(inside["locked"][last].all())
+            step_slips += response.excursions(inside["error_ps"], 1e12 / TARGET_HZ)
+        if not relocked:
+            break
+        captured, slips = step_mhz, step_slips
+    return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips}
+
+
+GROUPS = (cold_figures, fallback_figures, transfer_figures, ramp_figures, preset_figures,
+          capture_figures)
+
+
+def run_scenarios(binary, folder, quiet, noisy, fit):
+    """Figures of every group that ran, and the reasons of those that could not."""
+    figures, failures = {}, []
+    for group in GROUPS:
+        try:
+            figures.update(group(binary, folder, quiet, noisy, fit))
+        except (BenchError, response.ResponseError) as error:
+            failures.append(f"{group.__name__}: {error}")
+    return figures, failures
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.BenchError, measure.MeasureError, response.ResponseError,
+            parameters.ParameterError, RuntimeError, subprocess.CalledProcessError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+NOMINAL = CASES / "model_params_nominal.txt"
+MODELS = ["model_params.sv", "dco_model.sv", "divider_model.sv", "tdc_model.sv"]
+
+# nominal band 98 at fine 31: cleared band bits 0, 2, 3 and 4, and 32 fine units off
+PERIOD_98_31 = 94.0 + 3.5 + 14 + 28 + 56 + 32 * 0.14
+TAU_C = 10.5
+LOCK = 4 * TAU_C + 4.5 * TAU_C / 8
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_blocks")
+    sources = [str(ROOT / "model" / name) for name in MODELS] + [str(CASES / "model_blocks_top.sv")]
+    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                    "--top-module", "model_blocks_top", "-Mdir", str(folder), *sources],
+                   check=True, capture_output=True)
+    return folder / "Vmodel_blocks_top"
+
+
+def run(binary, params=NOMINAL, **plusargs):
+    arguments = [str(binary), f"+model_params={params}"]
+    arguments += [f"+{key}={value}" for key, value in plusargs.items()]
+    return subprocess.run(arguments, capture_output=True, text=True)
+
+
+def figures(binary, **plusargs):
+    result = run(binary, **plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = result.stdout
+    period = float(re.search(r"^PERIOD (\S+)", text, re.M).group(1))
+    feedback = [float(value) for value in re.search(r"^FB (\S+) (\S+)", text, re.M).groups()]
+    coarse, fine, lock = re.search(r"^CODE (\d+) (\d+) (\S+)", text, re.M).groups()
+    return {"period": period, "feedback": feedback, "coarse": int(coarse), "fine": int(fine),
+            "lock": float(lock)}
+
+
+# DCO
+
+def test_period_from_switched_capacitance(binary):
+    assert figures(binary)["period"] == pytest.approx(PERIOD_98_31, abs=1e-6)
+
+
+def test_band_and_fine_move_the_right_way(binary):
+    base = figures(binary)["period"]
+    assert figures(binary, band=99)["period"] == pytest.approx(base - 3.5, abs=1e-6)
+    assert figures(binary, fine=32)["period"] == pytest.approx(base - 0.14, abs=1e-6)
+
+
+@pytest.mark.parametrize("temperature, factor", [(100, 1.03), (0, 0.99), (62.5, 1.015)])
+def test_temperature_slope(binary, temperature, factor):
+    period = figures(binary, temperature=temperature)["period"]
+    assert period == pytest.approx(PERIOD_98_31 * factor, rel=1e-6)
+
+
+def test_period_grows_with_the_square_of_the_load(binary, tmp_path):
+    values = dict(parameters.NOMINAL, dco_curvature_per_ps=2e-4)
+    path = tmp_path / "curved.txt"
+    parameters.write(path, values, "nominal with curvature")
+    load = PERIOD_98_31 - 94.0
+    result = run(binary, params=path)
+    period = float(re.search(r"^PERIOD (\S+)", result.stdout, re.M).group(1))
+    assert period == pytest.approx(94.0 + load + 2e-4 * load ** 2, abs=1e-6)
+
+
+# DIVIDER
+
+@pytest.mark.parametrize("div_m, ratio", [(0, 16), (2, 20), (4, 24)])
+def test_divider_counts_the_ratio(binary, div_m, ratio):
+    feedback = figures(binary, div_m=div_m)["feedback"]
+    assert feedback == pytest.approx([ratio * PERIOD_98_31] * 2, abs=1e-3)
+
+
+def test_divider_step_counts_from_the_next_edge(binary):
+    # launched just after edge 3, a new div_m leaves the count from edge 3 alone
+    feedback = figures(binary, div_m=2, div_m_next=4)["feedback"]
+    assert feedback == pytest.approx([20 * PERIOD_98_31, 24 * PERIOD_98_31], abs=1e-3)
+
+
+# TDC
+
+def test_lock_offset_reads_code_zero(binary):
+    result = figures(binary, offset=LOCK)
+    assert (result["coarse"], result["fine"]) == (4, 4)
+    assert result["lock"] == pytest.approx(LOCK)
+
+
+def test_one_fine_step_late(binary):
+    result = figures(binary, offset=LOCK + TAU_C / 8)
+    assert (result["coarse"], result["fine"]) == (4, 5)
+
+
+def test_one_coarse_step_early(binary):
+    result = figures(binary, offset=LOCK - TAU_C)
+    assert (result["coarse"], result["fine"]) == (3, 4)
+
+
+@pytest.mark.parametrize("offset, code", [(-20.0, (0, 0)), (200.0, (8, 8))])
+def test_saturation(binary, offset, code):
+    result = figures(binary, offset=offset)
+    assert (result["coarse"], result["fine"]) == code
+
+
+def test_fallback_is_coarse_only(binary):
+    result = figures(binary, offset=LOCK, ta_en=0)
+    assert (result["coarse"], result["fine"]) == (4, 0)
+
+
+def test_tau_c_follows_temperature(binary):
+    # tau_c is 15% longer at 100 C, so the lock offset moves by as much
+    result = figures(binary, offset=LOCK * 1.15, temperature=100)
+    assert result["lock"] == pytest.approx(LOCK * 1.15)
+    assert (result["coarse"], result["fine"]) == (4, 4)
+
+
+# PARAMETER FILES
+
+@pytest.mark.parametrize("name", ["model_params_short.txt", "model_params_garbled.txt",
+                                  "model_params_missing_entry.txt"])
+def test_bad_parameter_file_stops_the_model(binary, name):
+    result = run(binary, params=CASES / name)
+    assert result.returncode != 0
+    assert "model_params" in result.stdout + result.stderr
+
+
+def test_missing_parameter_file_stops_the_model(binary, tmp_path):
+    result = run(binary, params=tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert "cannot open" in result.stdout + result.stderr
+
+
+def test_no_parameter_plusarg_stops_the_model(binary):
+    result = subprocess.run([str(binary)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no +model_params" in result.stdout + result.stderr
