@@ -3,7 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: setup test logic loop signoff clean fault-word-sign
+BENCH ?= loop
+
+.PHONY: setup test logic loop bench signoff clean fault-word-sign
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,6 +23,9 @@ logic: $(PY)
 # one bench at one corner while working
 loop: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+bench: $(PY)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 signoff: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/pll.toml

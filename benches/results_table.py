@@ -15,8 +15,11 @@ LOOP_RUNS = ("loop bench, transistors: settling run (refrx and TDC on transistor
              "DCO and divider fitted at the corner) and ten-cycle run (every block on transistors)")
 SOURCES = {
     "dco": "dco bench, transistors",
+    "divider_step_errors": "dco bench, transistors",
     "fine_step": "tdc bench, transistors",
     "ta_gain": "tdc bench, transistors",
+    "tdc": "tdc bench, transistors",
+    "refrx": "refrx bench, transistors",
     "lock_typical": LOOP_RUNS,
     "lock_every_corner": LOOP_RUNS,
     "power": "loop bench, ten-cycle run on transistors plus the synthesised logic",
@@ -33,9 +36,11 @@ def source(name):
     return "model bench, model"
 
 
-def rows_by_about(limits_path):
-    limits = tomllib.loads(limits_path.read_text())
-    return {spec["about"]: spec["name"] for spec in limits["spec"]}
+def rows_by_about(*paths):
+    rows = {}
+    for path in paths:
+        rows.update({spec["about"]: spec["name"] for spec in tomllib.loads(path.read_text()).get("spec", [])})
+    return rows
 
 
 def table(table_path, names):
@@ -65,7 +70,8 @@ def main():
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"{readme}: results markers missing")
-    body = table(Path(args.table), rows_by_about(ROOT / "signoff/pll.limits.toml"))
+    body = table(Path(args.table), rows_by_about(ROOT / "signoff/pll.limits.toml",
+                                                 ROOT / "signoff/pll.toml"))
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")

@@ -2,10 +2,12 @@ gruen-tile ADPLL datasheet
 ==========================
 
 gruen-tile multiplies a 250 MHz reference by N = 16 to 24 (4.0 to 6.0 GHz) for one tile of an
-accelerator. It runs from 0.7 V ±5% over 0 to 100 °C on the ASAP7 kit. This release is a first cut:
-every analog block exists as transistors and the loop closes at the typical corner, while calibration,
-lock detection and ratio stepping are still to come. Every figure below names its run and says whether
-it comes from transistors (pre-layout schematic) or from the model.
+accelerator. It runs from 0.7 V ±5% over 0 to 100 °C on the ASAP7 kit. Every analog block is a
+transistor-level subcircuit (pre-layout schematic), the loop logic is synthesisable SystemVerilog, and
+the loop's long behaviour comes from a real-number model fitted to the block benches at each corner.
+Every figure below names its run and says whether it comes from transistors or from the model. Rows
+that are not met yet are listed, with their causes, in ``signoff/pending`` and in the results table of
+the README.
 
 Pins
 ----
@@ -25,91 +27,301 @@ Pins
    * - ``rst_n``
      - in
      - asynchronous reset, active low
+   * - ``reg_write``, ``reg_addr[3:0]``, ``reg_wdata[15:0]``
+     - in
+     - register port, written on the rising edge of ref_clk
+   * - ``reg_rdata[15:0]``
+     - out
+     - register read data
+   * - ``locked``, ``cal_fail``
+     - out
+     - status, also in STATUS
    * - ``clk_out``
      - out
      - tile clock into a 50 fF load
 
-The presets that the register block will hold (band, fine word, loop gain G_b, div_m, mode) are read by
-the co-simulation wrapper from ``pll_preset.txt`` in this release.
-
-Operation
+Registers
 ---------
-
-After reset the DCO runs at the preset band and fine code. On the first falling edge of ref_clk the
-loop filter loads the preset word and its integrator, and the fb_clk domain takes over the DCO controls
-two fb_clk edges later. The filter then runs 24 reference cycles with α = 1/4 and β = 1/64 and goes on
-with α = 1/8 and β = 1/256. The TDC error D is taken on the falling edge of ref_clk and reaches the DCO
-on the next rising edge of fb_clk (loop delay d = 1). The fractional six bits of the word are dithered
-by a first-order sigma-delta modulator at the fb_clk rate.
-
-Loop bench
-----------
-
-The figures below come from the loop bench of the last whole sign-off run (``signoff run
-signoff/pll.toml``, all three corners) on transistors. The settling run has refrx and the whole TDC on
-transistors, the logic in Icarus and the DCO and divider as a behavioural model fitted at that corner.
-The ten-cycle run has every block on transistors.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Address
+     - Name
+     - Content
+     - Reset
+   * - 0
+     - CTRL
+     - [0] enable, [1] fallback (coarse line alone), [2] manual start, [3] recalibrate the TDC from
+       tracking (write 1, not stored)
+     - 0
+   * - 1
+     - RATIO
+     - [4:0] N; only 16, 18, 20, 22 and 24 reachable with a fine code in 8 to 54 are taken, any other
+       write sets ratio_error. A read gives the active ratio.
+     - 20
+   * - 2
+     - GAIN_ACQ
+     - [3:0] alpha shift, [7:4] beta shift of the acquisition gear (alpha = 2^-a, beta = 2^-b)
+     - 0x62
+   * - 3
+     - GAIN_TRACK
+     - the same for the tracking gear
+     - 0x83
+   * - 4
+     - MANUAL_BAND
+     - [6:0] band for manual start, idle and calibration failure
+     - 64
+   * - 5
+     - MANUAL_CODE
+     - [11:0] fine code, Q6.6, for the same
+     - 1984
+   * - 6
+     - MANUAL_GAIN
+     - [11:0] loop gain G_b, Q4.8, for manual start
+     - 128
+   * - 7
+     - STATUS
+     - [0] locked, [1] lock_lost (sticky, write 1 to clear), [2] cal_fail, [3] ratio_error (sticky, write
+       1 to clear), [7:4] sequencer state
+     - 0
+   * - 8
+     - TDC_STEP
+     - calibrated TDC step in fs, read only
+     - 1500
+   * - 9
+     - LOOP_GAIN
+     - G_b in use, Q4.8, read only
+     -
+   * - 10, 11
+     - BAND, CODE
+     - band word and integrator (Q6.6), read only
+     -
+   * - 12
+     - TABLE
+     - [6:0] first stored band, [13:8] band count, read only
+     -
+   * - 13
+     - DRIFT
+     - [7:0] drift band switches, [15:8] rejected relearns, read only
+     -
+
+The sequencer states are 0 idle, 1 band search, 2 band gains and offsets, 3 band select, 4 pre-lock, 5 TDC
+calibration, 6 lock (acquisition gear), 7 track and 8 calibration failed.
+
+Operation
+---------
+
+After reset the DCO runs at the idle setting of MANUAL_BAND and MANUAL_CODE. When CTRL.enable is set,
+band search counts fb_clk over 256 reference cycles to find the band for the target, then measures
+every band from 3.8 to 6.3 GHz at fine codes 0 and 62 over 2048 cycles, which gives each band's centre
+and gain K_b, and counts each neighbouring-band offset four times over 8192 cycles. A cold start to lock takes 5 to
+9 ms on the model (about 1.3 M reference cycles at tt on the logic bench's nominal model). The loop then locks with the measured gain, holds
+lock for 512 cycles and calibrates the TDC step with 128 short walks of +m and -m fine LSBs. The gain is
+normalised as G_b = Δf_out / (T_ref K_b), so the loop's response is set by alpha and beta alone.
+
+In lock the TDC error D is taken on the falling edge of ref_clk and reaches the DCO on the next rising
+edge of fb_clk (loop delay d = 1). The filter runs 24 cycles in the acquisition gear (alpha = 1/4,
+beta = 1/64) and then tracks (alpha = 1/8, beta = 1/256). The six fractional bits of the word are
+dithered by a first-order sigma-delta modulator at the fb_clk rate. Lock is declared when the mean of
+D over 32 cycles is inside ±6 fine steps (±1 coarse step in fallback) with no saturated cycle, and loss
+of lock trips after 4 saturated cycles in a row. Drift tracking moves the band by one when the fine
+code leaves 8 to 54 and adds the learned offset on the same fb_clk edge. A ratio write pre-steps band
+and code from the band table scaled by the present drift, and div_m goes out one update ahead of them
+because the divider latches it for the count after the current one. The logic must give div_m to the
+divider within 8 top-code DCO periods of fb_clk (0.68 ns at ff_cold). A mode change takes effect on one
+reference edge and leaves the code unchanged.
+
+With CTRL.manual set the sequencer skips calibration and starts phase lock from MANUAL_BAND,
+MANUAL_CODE and MANUAL_GAIN. The transistor loop runs start this way.
+
+Blocks on transistors
+---------------------
+
+Figures from each block's bench run at its corner (``signoff sim signoff/pll.toml BENCH --corner C``
+or the bench script with the same environment) on the committed netlists, transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
      - tt
      - ss_hot
      - ff_cold
-   * - Band for 5.0 GHz (DCO fit)
-     - 89
-     - 115
-     - 44
-   * - Fine LSB (DCO fit), MHz
-     - 2.77
-     - 4.92
-     - 1.57
-   * - Divider delay ck to fb_clk, ps
-     - 41.9
-     - 59.6
-     - 31.6
-   * - Coarse buffer delay τc, ps
-     - 10.5
-     - 15.1
-     - 7.8
-   * - TDC step from the code-against-delay fit, ps
-     - 1.28
-     - 2.35
-     - 0.96
-   * - Loop gain G_b
-     - 0.579
-     - 0.597
-     - 0.767
-   * - Settling run locked, no slip
-     - yes
-     - yes
-     - yes
-   * - Last cycle outside the ±6 window (settling run)
-     - 21
-     - 49
-     - 34
-   * - Ten-cycle run: miscounted cycles, sign, gap closed
-     - 0, right, yes
-     - 0, right, yes
-     - 0, right, yes
-   * - Analog power at 5.0 GHz (ten-cycle run, no logic), mW
-     - 0.40
-     - 0.32
-     - 0.52
-   * - CPU: fits, settling run, ten-cycle run, s
-     - 261, 845, 726
-     - 299, 774, 679
-     - 301, 978, 741
+   * - DCO lowest / highest frequency, GHz (dco)
+     - 2.43 / 9.35
+     - 1.565 / 6.84
+     - 3.598 / 11.78
+   * - Least band overlap / largest band step, fine LSB (dco)
+     - 37.4 / 24.6
+     - 37.6 / 24.4
+     - 37.6 / 24.4
+   * - Fine LSB at 5.0 GHz, MHz (dco)
+     - 2.45
+     - 3.70
+     - 1.58
+   * - Band gain at 5.0 GHz, MHz a band (dco)
+     - 58.5
+     - 88.4
+     - 38.4
+   * - DCO power at 5.0 GHz, mW (dco)
+     - 1.50
+     - 1.00
+     - 2.19
+   * - Output buffer duty, worst edge into 50 fF (dco)
+     - 49.3%, 9.2 ps
+     - 49.3%, 14.9 ps
+     - 49.3%, 6.3 ps
+   * - Divider miscounts at the top code, ratio-step errors (dco)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Divider delay ck to fb_clk, ps (dco)
+     - 41.6
+     - 59.2
+     - 31.4
+   * - Receiver delay / edge, ps (refrx, 40 cycles)
+     - 25.4 / 8.5
+     - 34.4 / 13.9
+     - 19.6 / 5.7
+   * - Receiver node x, lowest to highest, V (refrx)
+     - 0.024 to 0.676
+     - 0.028 to 0.637
+     - 0.017 to 0.718
+   * - Coarse buffer delay τc, ps (tdc)
+     - 8.86
+     - 12.34
+     - 6.81
+   * - Mean code width (fine step), ps (tdc)
+     - 1.07
+     - 1.59
+     - 0.83
+   * - Widest code over the mean, missing codes in 2.4 bins (tdc)
+     - 3.09, 2
+     - 2.92, 3
+     - 3.09, 2
+   * - Latest TDC bit after ref, ps (tdc; the logic reads at 1400)
+     - 743
+     - 993
+     - 579
+   * - Amplifier fast / slow ring period, ps, ratio (tdc, nominal)
+     - 44.1 / 345.1, 7.83
+     - 58.1 / 464.9, 8.00
+     - 35.4 / 274.6, 7.76
+   * - Amplifier fitted gain, local gain range (tdc, nominal)
+     - 7.59, 4.6 to 11.5
+     - 7.81, 5.6 to 11.3
+     - 7.09, 4.5 to 11.4
+   * - Amplifier gain error over seeds 1 to 8, % (tdc)
+     - 50.1
+     - 200.6
+     - 56.5
 
-The settling run starts with the DCO 2.5 MHz plus half an LSB fast and the fb edge two coarse steps
-late, and is judged over 60 reference cycles. In the plot below (tt) the TDC error comes to about -4
-fine steps after the gear change, because the tracking integrator removes the last of the frequency
-error slowly. That is inside the ±6 step window.
+The DCO and divider figures are from the dco bench runs of commit d046101, the receiver figures from
+the refrx bench of commit 6acf6bd, and the TDC and amplifier figures from the tdc bench and amplifier
+bench runs of commits c2a51ad and c156bd9 (the TDC sweep at tt, ss_hot and ff_cold on the cells as they
+stood in that work). The sign-off run's own figures for every row are in the README's results table.
 
-.. image:: plots/lock_tt.png
+The fine LSB is at most 3.70 MHz at 5 GHz at every corner, so the dither moves the phase by at most
+about 3 ps in one reference cycle and the noise budget carries the measured LSB. The band step stays
+under 30 LSB at every corner with the plan's wire loads. With the wire loads doubled it is 28.6 LSB at
+ss_hot and 30.8 LSB at ff_cold, where the overlap is still 31 LSB.
 
-The plot is made by ``benches/plot_loop.py`` from the tt folder of that run.
+Arbiter decision time at ss_hot, from the arbiter deck of the tdc bench (transistors):
 
-The power row is open: the analog blocks draw 0.40 mW at tt, but the logic has not been synthesised,
-so its power cannot be added yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Input gap, ps
+     - +0.1
+     - -0.1
+     - +0.3
+     - -0.3
+     - +1
+     - -1
+     - +3
+     - -3
+     - +10
+     - -10
+   * - Decision, ps
+     - 45.7
+     - 65.9
+     - 39.2
+     - 45.4
+     - 31.8
+     - 32.7
+     - 25.7
+     - 24.0
+     - 17.1
+     - 20.5
+
+The TDC is monotonic at every corner, but the last fine code of each coarse bin (8n+7) never occurs and
+the first (8n+0) is about 3 steps wide. The residue carries offsets of -0.35 ps from the replica path,
+-0.35 ps from the mux and -0.48 ps from the output stage and amplifier loads, and the amplifier's gain
+is near 9 in the whole chain. The amplifier's local gain spreads 4.6 to 11.5 because the n-side and
+p-side enable lines of the switched cells are skewed by one inverter delay. Both are open.
+
+Time step and tolerance
+-----------------------
+
+Every TDC deck runs with chgtol 1e-18 and a 20 ps largest step. The tdc bench reruns two conversions
+at half the step and at chgtol 1e-19 in each run, and at every corner the codes were unchanged, the
+residue moved under 0.05 ps and the amplified gap under 0.7 ps. The amplifier bench gave the same gaps
+within 0.1 ps at 1, 2, 4 and 8 ps largest steps and runs at 4 ps.
+
+The settling run was checked over its first 13 reference cycles at tt (transistor TDC, fitted
+oscillator, on the blocks of commit 0b4485a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol, largest step
+     - CPU, s
+     - D over cycles 1 to 13
+   * - default, 3 ps
+     - 231
+     - 28 22 22 16 8 3 -2 -6 -8 -4 -12 -12 -14
+   * - 1e-18, 6 ps
+     - 726
+     - 28 24 23 18 11 3 4 -7 -12 -13 -13 -13 -13
+   * - 1e-17, 6 ps
+     - 469
+     - 28 24 23 18 11 3 4 -7 -12 -13 -13 -13 -13
+   * - 1e-17, 20 ps
+     - 367
+     - 28 24 23 18 11 3 4 -7 -12 -13 -13 -13 -13
+   * - 1e-16, 20 ps
+     - 219
+     - 28 24 23 17 10 3 4 -7 -12 -13 -13 -13 -13
+
+The settling run takes 1e-17 and 20 ps. The ten-cycle run judges only counts and signs and takes 1e-16
+at the ring's own step of 1.5 ps.
+
+Model
+-----
+
+The model bench fits the DCO (band bits, fine ends and carries, with bands near all five ratios at 0 and
+100 °C), the divider (delay and latch point) and the TDC (one coarse bin at τc/16 and the saturation
+points) at its corner on transistors, writes the model's parameters and runs the real-number model
+around the unchanged logic in Verilator. The cold start runs with reference and DCO noise that give
+about 5 ps rms of phase error, the jitter limit. The model's z-domain check (``model/loop_response.py``)
+gives 7.80 MHz and 1.43 dB for the tracking gains at d = 1.
+
+MODEL_TABLE
+
+Loop on transistors
+-------------------
+
+LOOP_TABLE
+
+The settling run has the receiver and the whole TDC on transistors, the logic in Icarus and the DCO and
+divider as a behavioural model fitted at that corner. It starts with the DCO 2.5 MHz plus half an LSB
+fast and the fb edge two coarse steps late, and is judged over 60 reference cycles. The ten-cycle run
+has every block on transistors, starts in lock and delays the reference by 2 τc at cycle 1.
+
+LOCK_PLOT
+
+CPU time
+--------
+
+CPU_TABLE

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases
-through it by hand. A second reading of the plan and the specification added cases S1 to S3. Each row
-below gives the failing case, its severity, the fix taken and the test or run that covers it. A row whose
-test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``.
+through it by hand. A second reading of the plan and the specification added cases S1 to S3, and a
+review of the first closed loop on transistors added V1 to V11. Each row below gives the failing case,
+its severity, the fix taken and the test or run that covers it. A row whose test belongs to a part that
+is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,10 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - The settling run starts from the error that acquisition leaves (2.5 MHz plus half an LSB) with
        half the coarse range of phase error. The filter has an acquisition gear. Loss of lock is armed
        only after lock, and a capture unit steers frequency from short counts while D is saturated.
-     - Settling run of the loop bench at every corner (``settle_locked``, ``settle_slips``). The preset
-       sweep of +-0.2, +-0.5 and +-1% on the model, lock_detect and capture are not built yet.
+     - Settling run of the loop bench at every corner (``settle_locked``, ``settle_slips``). Logic bench
+       cases ``lock_loss`` and ``capture`` (1% frequency step, relock with capture steps). The model
+       bench prints ``preset_range_mhz``: manual-start presets of +-0.2% lock at tt but slip at ss_hot
+       and ff_cold, and +-0.5% fails at tt, because in manual start the capture unit is off. Open.
    * - R2
      - alpha f_ref / 2 pi is the crossover, not the -3 dB point, and the loop delay was left out. With
        alpha = 1/4 the bandwidth is 14.6 MHz at d = 0 and 21.7 MHz at d = 1, so bandwidth and peaking
@@ -34,28 +37,33 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
        7.8 MHz and 1.4 dB.
      - ``tests/test_loop_response.py`` checks H(z) against 14.6 MHz and 1.3 dB (alpha = 1/4, d = 0) and
        7.8 MHz (alpha = 1/8, d = 1). ``tests/test_logic.py`` checks that a TDC step reaches the DCO word
-       after exactly one cycle. Bandwidth on the model is not built yet.
+       after exactly one cycle, and the logic bench's ``r2_delay`` case does the same around the model.
+       ``bandwidth`` and ``peaking`` on the model with the RTL's timing at every corner.
    * - R3
      - With 1 ps steps and the real device counts the benches needed about 420 CPU minutes, and the
        ff_cold settling run alone took 44 minutes.
      - blocker
      - Each bench measures only what it needs. The settling run keeps the DCO and divider behavioural and
-       runs 40 reference cycles. The settling and ten-cycle runs of a corner run side by side.
-     - The loop bench prints the CPU time of its fits and of each run (``fit_cpu_s``, ``settle_cpu_s``,
-       ``tx10_cpu_s``).
+       runs 60 reference cycles. The settling and ten-cycle runs of a corner run side by side.
+     - Every bench prints ``cpu_s``, and the datasheet lists them. The tdc and model benches are over
+       their budgets (datasheet, CPU time), so the whole sign-off is over the 12,000 CPU-second aim.
+       Open.
    * - R4
      - With an integer fine code the proportional step is 0.16 LSB per TDC step, so inside the lock
        window the loop acts as a relay and limit-cycles beyond the window at ff.
      - major
      - First-order sigma-delta dither on 6 fractional bits of the word, in the fb_clk domain.
      - ``tests/test_logic.py``: the dither's average equals the fractional word within 1/64 LSB over 64
-       cycles. The 10,000-cycle hold on the model is not built yet.
+       cycles. The 10,000-cycle hold at ff with a 4 MHz LSB on the model is not run yet.
    * - R5
      - A one-way TDC calibration walk took the residual frequency error into the slope, so the step
        came out 37 to 50% off.
      - major
      - Walk +m then -m LSB and take half the difference of the fitted slopes.
-     - tdc_cal is not built yet.
+     - Logic bench cases ``r5_tau6_*`` and ``r5_tau13_*``: the model DCO preset +-2.44 MHz and +-1/2 LSB
+       at tau_c 6 and 13 ps, the calibrated step within 1.1% (sweeps of 12 recalibrations within 1%).
+       With phase noise at the jitter limit six recalibrations spread +0.8 to +16% on one seed; R5 is
+       stated noiseless, so that spread is printed, not judged.
    * - R6
      - Started in lock, the ten-cycle transistor run may never move the DCO word, and then shows no
        correction of either sign.
@@ -72,19 +80,22 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - major
      - Accept only 16 to 24 in steps of 2 when reachable with a code inside 8-54, cancel pending band
        work on a ratio step, reject relearned offsets more than 4 LSB from the table.
-     - Ratio register and drift tracking are not built yet.
+     - Logic bench ``illegal_ratio`` (writes 0, 14, 15, 17, 25, 26, 30, 31 leave ratio, div_m, band and
+       code unchanged and set ratio_error) and ``ratio_after_drift`` (a write 10 cycles after a drift
+       switch cancels the relearn). The planted fault ``ratio_odd`` must fail this bench.
    * - R8
      - y = G_b (alpha D + beta sum D) scales the integrator by G_b, so a mode change moved the code by
        4 LSB.
      - major
      - Integrator kept in DCO-code units: I += G_b beta D and y = G_b alpha D + I.
-     - ``tests/test_logic.py``: with D = 0 a change of G_b leaves the code unchanged. Mode changes on the
-       model are not built yet.
+     - ``tests/test_logic.py``: with D = 0 a change of G_b leaves the code unchanged. Logic bench
+       ``mode_change``: each way at codes 8.8, 31.8 and 54.2, integrator step under 0.002 LSB, lock held.
    * - R9
      - A model fitted at one temperature per corner makes no band switch in the ramps.
      - major
      - The model bench measures bands and tau_c at 0 and 100 C and interpolates.
-     - Model bench not built yet.
+     - The model bench measures the bands near all five ratios and tau_c at 0 and 100 C at its corner's
+       process and supply, and reports the band switches of each ramp (5 to 10 each way).
    * - R10
      - Six band bits with 42 LSB steps cover the corners only if f_ff / f_ss at one code is at most
        2.25, while the spread gives 2.5 to 2.7.
@@ -95,7 +106,8 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - A band offset two counts wrong kicks the phase by 24 to 26 ps at a drift switch.
      - major
      - Learn the offsets to neighbouring bands in lock from the settled integrator.
-     - Drift tracking is not built yet.
+     - Logic bench ``drift_switch`` (relearned 24.95 LSB against 25.00 in the table, 3.7 ps peak) and
+       the model bench's ramps (``ramp_phase``).
    * - R12
      - The TDC-to-word path must finish before ref falls, and the flow did not time it.
      - minor
@@ -108,7 +120,9 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - major
      - lock_detect is to declare lock when the mean of D over 32 cycles is inside the window and no
        cycle saturated. cold_start is to run with random phase noise at the jitter limit.
-     - lock_detect and the model are not built yet (pending row ``review_lock_window_noise``).
+     - lock_detect judges the 32-cycle mean. The model bench's cold start runs with reference and DCO
+       noise that give 4.9 to 5.2 ps rms of phase error (``cold_locked`` at every corner), and the
+       logic bench's ``noisy_lock`` holds lock for 4000 cycles at 4.97 ps rms.
    * - S2
      - A second drift move, or the first after a ratio step, uses the raw band table. One count over
        2048 cycles is 2.44 MHz, so a band difference can be 4.9 MHz wrong, a kick of about 24 ps against
@@ -116,7 +130,9 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - major
      - band_search is to measure each adjacent-band offset at the switching codes over at least 8192
        cycles before lock. The ramp is to cross three or more bands with worst-case count errors.
-     - Band search and drift tracking are not built yet (pending row ``review_band_offset_count``).
+     - band_search counts each adjacent-band offset four times over 8192 cycles. The model bench's ramps
+       cross 5 to 10 bands each way with even bands skewed +0.61 MHz and odd bands -0.61 MHz during the
+       search. The ramp fails at ss_hot (``ramp_phase``, pending), at a ratio step, not at a band switch.
    * - S3
      - A ratio change after the die has warmed pre-steps from the cold table scaled by the drift at
        5.0 GHz. An error above about 9.5 MHz saturates the TDC at ff_cold and sends the loop back to an
@@ -124,4 +140,83 @@ test belongs to a part that is not built yet says so, and the part stands in ``s
      - major
      - The model bench is to measure the bands around all five output frequencies at both ramp ends.
        ratio_settle and ratio_slips are to run after a ramp in each direction without recalibration.
-     - Ratio stepping and the model are not built yet (pending row ``review_ratio_after_ramp``).
+     - The model bench runs every one-step ratio change after the ramp each way (``ratio_settle``,
+       ``ratio_slips``). At ss_hot the step 22 to 24 after the ramp to 100 C loses lock, and at ff_cold
+       the 60-band table cannot hold the 65 bands of 3.8 to 6.3 GHz, so 22 and 24 are refused. Pending.
+   * - V1
+     - tt settling run: D stuck at -12 for 8 cycles while fb moved 3 ps, then alternating -4/+4: a limit
+       cycle across a TDC gap. The residue mux read undecided arbiters, the residue offset followed the
+       arbiters' setup time, the amplifier had its own offset, and its capture was armed at a fixed delay.
+     - blocker
+     - Mutex arbiters with latched bits, one-hot residue selection from the latched bits opened 3 tau_c
+       after the stop, a replica NOR and real dummy gates in the stop path (the 0.19 fF trim on za is
+       gone), identical start paths and loads in the amplifier, capture armed from ring B's own edges,
+       and one warm-up conversion in every bench.
+     - tdc bench at every corner: monotonic, but code 8n+7 never occurs and 8n+0 is about 3 steps wide
+       (residue offsets of -0.35, -0.35 and -0.48 ps and an amplifier gain near 9). Pending rows
+       ``tdc_missing_codes`` and ``tdc_widest_code``. The settling run prints
+       ``settle_limit_cycle_steps``.
+   * - V2
+     - The switched amplifier cells were twice the unit, so the gain of 8 rested on a balance of device
+       and parasitic capacitance.
+     - major
+     - Eight identical tri-state unit cells a stage with the enables next to the rails. The period ratio
+       is 7.76 to 8.00 at the three corners.
+     - ``ta_gain`` under seeds 1 to 8: 50 to 201%, from skew between the n-side and p-side enable lines
+       (ideal matched lines gave local gains of 7.0 to 8.5). Pending.
+   * - V3
+     - TSPC arbiters with no regeneration; a fine bit resolved 1.96 ns after ref.
+     - major
+     - Cross-coupled NAND mutex with tap and stop through identical gates, and a latch that holds the bit.
+     - Arbiter deck of the tdc bench at ss_hot: 17 to 66 ps for gaps of 10 to 0.1 ps. Every bit settles
+       within 993 ps of ref at ss_hot, against 1.4 ns.
+   * - V4
+     - tau_c was 15.1 ps at ss_hot against 13 ps.
+     - major
+     - Buffer cell at 3 and 4 fins.
+     - tdc bench: tau_c 12.34 ps at ss_hot and 6.81 ps at ff_cold, ``fine_step`` 1.59 ps at ss_hot.
+   * - V5
+     - Runs holding the TDC stopped with "timestep too small" at steps of 5 ps or more, and the residue
+       read about 0.4 ps short at the default chgtol.
+     - major
+     - chgtol 1e-18 in the TDC decks with a 20 ps largest step, 1e-17 and 20 ps in the settling run, 1e-16
+       in the ten-cycle run (it judges signs and counts). Cause in ``doc/failures.rst``.
+     - The tdc bench reruns two conversions at half the step and at chgtol 1e-19 in every run (codes
+       unchanged, residue within 0.05 ps). A 13-cycle settling study (datasheet) gave the same codes at
+       1e-17/20 ps as at 1e-18/6 ps.
+   * - V6
+     - DCO fine LSB 4.92 MHz at ss_hot against 4 MHz.
+     - minor
+     - Refitted fine bank: at most 3.70 MHz at 5 GHz (ss_hot). The LSB is brought down, so the dither
+       term of the noise budget uses the measured LSB.
+     - dco bench ``lsb_mhz_5g`` at every corner.
+   * - V7
+     - The benches named the kit's model path literally.
+     - minor
+     - ``benches/spice.py`` takes it from PDK_ROOT and fails without it.
+     - ``tests/test_spice.py`` (no PDK_ROOT, and a kit root named nokit, both fail).
+   * - V8
+     - DCO devices drawn at l=40n on a kit with one gate length.
+     - major
+     - Four-high stacks of 20 nm slvt devices, band plan refitted.
+     - dco bench rows ``dco_low``, ``dco_high``, ``dco_overlap`` at every corner.
+   * - V9
+     - refrx node x swung -0.23 to +0.97 V at ff_cold.
+     - major
+     - Rf 1 Mohm and 3 fF from x to ground, so Rf (Cc + Cx) is 4 to 8 reference periods.
+     - refrx bench over 40 cycles: x from 0.017 to 0.718 V at ff_cold. Rows ``refrx_delay`` and
+       ``refrx_edge``.
+   * - V10
+     - A new div_m landing 3 to 8 DCO periods after fb_clk miscounted one cycle.
+     - major
+     - A program latch in the divider passes div_m while mod2 is low and holds it while the cells read it.
+       A div_m sent on one fb_clk edge counts from the next, so the logic sends div_m one update ahead
+       of band and code. The logic must give div_m within 8 top-code DCO periods of fb_clk (0.68 ns at
+       ff_cold), which the flow's constraints will bound.
+     - dco bench ``divider_step_errors`` (every one-step change up and down, div_m 10 ps and 8 periods
+       after fb_clk): 0 at every corner.
+   * - V11
+     - Three ngspice runners, three edge-crossing helpers and three deck styles.
+     - minor
+     - One runner (``benches/spice.py``), one measure module, decks in ``benches/decks`` with %KEY% fields.
+     - Every bench after the change; ``tests/test_spice.py``.

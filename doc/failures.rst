@@ -17,6 +17,24 @@ Logic and co-simulation
   takes both steps as falling edges. Fix: one threshold at vdd/2.
 - **The logic's word stayed unknown in the first loop runs.** Cause: rst_n was low from time 0, so the
   logic never saw a falling edge of reset. Fix: the benches start rst_n high and pulse it low.
+- **The band search measured again and again.** Cause: its settle timer also served as a sub-step flag.
+  Fix: a separate stage register.
+- **TDC calibration walks started while the loop still rang and ended in cal_fail.** Fix: lock is held
+  for 512 cycles before the walks.
+- **The calibrated step spread -7 to +8% with the integrator's fraction.** Cause: the dither's phase
+  wander entered the slope fit. Fix: the fit regresses on the codes actually applied, read back from the
+  fb_clk domain.
+- **With DCO period jitter of 0.25 ps a single open-loop walk gave +42%.** Fix: 128 short shots with the
+  loop closed between them, and a weak proportional path during each walk so phase noise does not run
+  the TDC into saturation.
+- **The gain product was cut to 16 bits in a port expression.** Fix: explicit 21-bit casts.
+- **Ratio steps slipped by two output periods once the divider had its program latch.** Cause: div_m
+  sent with the new code counts from the next fb_clk edge. Fix: div_m goes out one update ahead of band
+  and code (``DIV_M_LEAD``).
+- **A manual start gave the DCO band 64 and code 0 for one fb_clk cycle.** Cause: the fb_clk domain took
+  the falling-edge words, still at their reset values, before the sequencer had left idle; the loop
+  bench then corrected its oscillator fit by up to 11% and placed a preset outside the fine range.
+  Fix: while idle the fb_clk domain loads the idle setting from the registers.
 
 Oscillator, divider and output buffer
 -------------------------------------
@@ -38,6 +56,26 @@ Oscillator, divider and output buffer
 - **The loop's first fit put the DCO 0.6% low.** Cause: the DCO bench reads the ring over its first
   cycles, while the ring in the loop has settled. Fix: the loop bench corrects the fit from a longer
   run of the DCO, divider and logic at the same code before it places the reference.
+- **The rvt ring reached only 6.07 GHz at ss_hot once its devices were stacked 20 nm pairs.** Fix: slvt
+  devices, which also have the smallest fast-to-slow spread (1.58 against 1.79 for rvt).
+- **Band steps of 45 LSB.** Cause: a 0.2 fF fine unit in series with its tap's wire and junction. Fix:
+  the unit is sized with the series parasitics included.
+- **Band steps of 42 LSB with doubled wires.** Cause: a bare fine tap lost 25% of its effect. Fix: a
+  tap capacitor on the fine units and band bits 0 and 1. With the 1-fin switch that left a fine LSB of
+  0.37 MHz, because the switch could not hold the tap, so those switches have 6 and 30 fins.
+- **The frequency drifted 1.7% over the first 15 to 20 cycles.** Cause: off taps start at DC and are
+  pumped down by their switches. Fix: the benches start the off taps near their running level.
+- **A quadratic period-against-capacitance fit left 6 LSB of error.** Fix: a cubic fit in the dco bench.
+- **The divider miscounted on a ratio step when div_m came 3 to 8 DCO periods after fb_clk.** Cause:
+  its cells read the program bits while they count. Fix: a program latch that holds div_m while the
+  cells read it.
+
+Receiver
+--------
+
+- **Node x swung -0.22 to 0.96 V at ff_cold.** Cause: Rf (Cc + Cx) of 2.9 to 4.1 ns, not long against
+  the period. Fix: Rf of 1 Mohm and 3 fF from x to ground.
+- **The output edge was 21 ps at ss_hot with the start buffer as load.** Fix: a 10-fin output stage.
 
 Phase detector
 --------------
@@ -71,19 +109,74 @@ Phase detector
   capture is armed from a low-trip inverter on sw, near the end of the ramp.
 - **An offset-trim capacitor on fire_a bent the gain (1 fF moved the gap by -30 ps, 3 fF lost amp_a).**
   Not kept.
-- **Runs holding the TDC stopped with "timestep too small" at its inputs.** Cause: not found. It appears
-  whenever the largest step is 5 ps or more and never at 3 ps. Fix taken: the settling run caps the
-  step at 3 ps, which sets its CPU time.
+- **Runs holding the TDC stopped with "timestep too small" at its inputs.** It was reproduced in the
+  receiver and input loads alone at the default chgtol, at 6 and 20 ps largest steps, at tt and
+  ff_cold, always at the end of a 20 ps reference edge ("trouble with node ref_in"). Cause, as far as
+  that reproduction shows: a chgtol of 1e-14 C is far above these nodes' charge, so the truncation-error
+  check lets the step run at its largest into the corner of the edge, where ref_in (200 ohm into the
+  20 fF coupling capacitor, about 4 ps) sees a step in slope that the trapezoidal rule cannot follow at
+  that step. Fix: chgtol of 1e-18 in the TDC decks, where the whole TDC now runs at a 20 ps largest step.
+- **The residue offset drifted 0.5 to 0.9 ps per code.** Cause: tap devices next to za, so each path
+  whose tap had passed loaded za. Fix: one-hot selection with the selection device next to za.
+- **The mux foot was loaded by a count-dependent number of paths.** Fix: no shared foot; the enable
+  gates the selection NORs.
+- **The selection arrived after the tap at ss_hot.** Fix: faster latch and inverter, and tap n+6.
+- **za was 1.3 to 1.9 ps slower than zb.** Cause: the selection gate droops through the NOR's pull-up
+  while the replica gate was tied high. Fix: a replica NOR.
+- **The replica path was 1 to 1.6 ps off the line at ss_hot.** Cause: gate-equivalent capacitors follow
+  cscale and real gates do not. Fix: real dummy gates.
+- **The residue edges and the amplifier were cut off 300 ps after the stop.** Cause: the enable followed
+  the stop. Fix: a dynamic NAND with keepers that drops only with the start.
+- **The mutex was unbalanced.** Cause: one side carried the latch's input load. Fix: dummy gates on the
+  other side.
+
+Time amplifier
+--------------
+
+- **Enables on the output side gave a period ratio of 4.6.** Cause: a running cell's stack node and
+  enable channel load the fast ring. Fix: enables next to the rails (7.76 to 8.00).
+- **The switch triggered on n2b and n1a together dragged over 100 ps.** Cause: the two are high
+  together for only one fast stage. Fix: trigger on n2b alone.
+- **A step switch gave slopes from 27 down to 1.2, and ramps of 20 to 80 fF gave 4.4 to 13.5.** Cause:
+  the transfer depends on where the switch lands in each ring's cycle and on skew between the enables.
+  Fix taken: every enable line is driven from a step with drive in proportion to its load. One
+  inverter of skew (3.5 ps) between the n-side and p-side lines remains, and it still gives local gains
+  of 4.6 to 11.5 (open, below).
+- **Stiffer lines, resistor-shaped ramps, a regenerative trigger and a swn passed from another node**
+  each moved the skew and none removed it (5.7 to 9.3, 5.8 to 8.1, 6.4 to 11.1, 3.9 to 12.8).
+- **An amp_a dummy load became wrong once the fine line loaded both inputs equally.** Fix: removed.
+
+Model
+-----
+
+- **The DCO period is not additive in the band bits (26.5 LSB at the 63/64 carry with a linear fit).**
+  Fix: a quadratic in the switched load, with its curvature fitted on the carries (4.6 to 10.2 LSB
+  left).
+- **The measured DCO period alternated cycle to cycle.** Cause: the ÷2 stage loads alternate ck cycles
+  differently. Fix: the fits average an even number of periods.
+- **The model read div_m in the same count and gave 24 slips on ratio steps.** Fix: the model follows the
+  divider's latch.
+- **The reference modulation was applied one edge late, and the step-response alignment was one dither
+  LSB off.** Fix: the reference samples its phase a quarter period after each fall, and the alignment
+  uses the period and modulus of the count in progress.
+
+Benches and simulator
+---------------------
+
+- **The settling run at chgtol 1e-18 cost about 3.5 times the CPU of the earlier run.** A 13-cycle study
+  at tt (datasheet) gave the same codes at 1e-17 with a 20 ps step, at half the CPU, and the settling
+  run takes that setting.
 
 Open
 ----
 
-- The time amplifier's transfer in the whole TDC is monotonic with a slope of 8.0 over residues of 2.5
-  to 10.6 ps at tt, but it carries a +17 ps offset, so the fine count runs from about 2 to 8 across a
-  coarse bin and one code per bin boundary is missing. On its own the amplifier's gain in 2 ps steps
-  runs from 6.8 to 9.8, not yet within ±4%. Only tt has been run since the change.
-- τc is 15.1 ps at ss_hot, against 13 ps. The buffers need about 15% more speed.
-- A fine arbiter can resolve late, crossing vdd/2 1.96 ns after ref, because it has no regeneration.
-- The lowest coarse bin at ss_hot gives a 28.7 ps residue, and the highest at tt reads about 12 ps low
-  (both seen before the amplifier change).
-- The DCO's fine LSB at ss_hot is about 4.75 MHz at 5 GHz, against 4 MHz.
+- The TDC misses code 8n+7 in every bin and 8n+0 is about 3 steps wide. The residue offsets listed above
+  (about -1.2 ps in all) and an amplifier gain near 9 leave the last fine code of a bin unreachable.
+- The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
+  seeds 1 to 8, from the n-side to p-side enable skew.
+- The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
+- The tdc bench costs 2,700 to 3,400 CPU seconds a corner and the model bench about 1,050, against 780
+  and 1,200 in the plan.
+- Logic: presets beyond +-0.2% slip in manual start; at ss_hot a ratio step after the ramp to 100 C
+  loses lock; at ff_cold the band table holds 60 bands where 3.8 to 6.3 GHz needs about 65. The logic
+  has 4154 flip-flops, 2760 of them in the band table.

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""RST tables of a sign-off run's bench figures by corner, for the datasheet."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+TABLES = {
+    "loop": [
+        ("fit_band", "Band for 5.0 GHz (DCO fit)"),
+        ("fit_lsb_mhz", "Fine LSB (DCO fit), MHz"),
+        ("fit_tau_c_ps", "Coarse buffer delay τc, ps"),
+        ("fit_tdc_step_ps", "TDC step from the code-against-delay fit, ps"),
+        ("fit_gain", "Loop gain G_b"),
+        ("settle_locked", "Settling run locked (1 yes)"),
+        ("settle_slips", "Settling run slips"),
+        ("settle_cycles", "Last cycle outside the ±6 window"),
+        ("settle_limit_cycle_steps", "Peak-to-peak D over the last 10 cycles, steps"),
+        ("tx10_count_errors", "Ten-cycle run: miscounted cycles"),
+        ("tx10_sign_ok", "Ten-cycle run: word moves with the right sign (1 yes)"),
+        ("tx10_gap_closed", "Ten-cycle run: gap closed by cycle 6 (1 yes)"),
+        ("tx10_analog_power_mw", "Analog power at 5.0 GHz (ten-cycle run, no logic), mW"),
+        ("agreement_pct", "Model against the settling run, % of the step"),
+    ],
+    "model": [
+        ("fit_band_5ghz", "Band for 5.0 GHz (fit)"),
+        ("fit_fine_lsb_mhz", "Fine LSB at 5.0 GHz (fit), MHz"),
+        ("fit_carry_error_lsb", "Largest carry error of the DCO fit, LSB"),
+        ("fit_dco_period_ppm_per_c", "DCO period against temperature, ppm/°C"),
+        ("fit_tau_c_ps", "τc at the corner, ps"),
+        ("cold_locked", "Cold start locked with noise at the jitter limit (1 yes)"),
+        ("fallback_locked", "Fallback locked (1 yes)"),
+        ("bandwidth_mhz", "Bandwidth, MHz"),
+        ("peaking_db", "Peaking, dB"),
+        ("bandwidth_fallback_mhz", "Fallback bandwidth, MHz"),
+        ("ratio_settle_ns", "Worst one-step ratio change to 1 MHz, ns"),
+        ("ratio_slips", "Slips over the ratio steps"),
+        ("ramp_lock_drops", "Lock-flag drops over the ramps"),
+        ("ramp_phase_error_ps", "Largest phase error over the ramps, ps"),
+        ("capture_range_mhz", "Capture range, MHz"),
+    ],
+}
+CPU_BENCHES = ("dco", "tdc", "refrx", "model", "loop", "logic")
+
+
+def read_figures(path):
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def number(value):
+    if value is None:
+        return "not printed"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+
+
+def rst(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", help="spec folder of a sign-off run (holds BENCH/CORNER/command.log)")
+    args = parser.parse_args()
+    spec = Path(args.run)
+    logs = {}
+    for log in spec.glob("*/*/command.log"):
+        logs[(log.parent.parent.name, log.parent.name)] = read_figures(log)
+    if not logs:
+        sys.exit(f"{spec}: no command.log found")
+
+    for bench, wanted in TABLES.items():
+        rows = [[label] + [number(logs.get((bench, corner), {}).get(name)) for corner in CORNERS]
+                for name, label in wanted]
+        print(f"{bench}:\n\n" + rst(["Figure", *CORNERS], rows) + "\n")
+
+    corners = sorted({corner for _, corner in logs}, key=lambda name: (name not in CORNERS, name))
+    rows = []
+    for bench in CPU_BENCHES:
+        cells = [number(logs.get((bench, corner), {}).get("cpu_s")) if (bench, corner) in logs else ""
+                 for corner in corners]
+        rows.append([bench] + cells)
+    total = sum(figures.get("cpu_s", 0.0) for figures in logs.values())
+    print("cpu:\n\n" + rst(["Bench", *corners], rows) + f"\n\ntotal cpu_s = {total:.0f}")
+
+
+if __name__ == "__main__":
+    main()

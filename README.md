@@ -9,8 +9,8 @@ reference rate. The oscillator is a three-stage inverter ring with a 7-bit band 
 thermometer fine bank.
 
 This is a pre-layout design. The analog blocks are hand-written SPICE subcircuits simulated in ngspice
-with the kit's BSIM-CMG models, the loop logic is synthesisable SystemVerilog, and the benches and the
-loop analysis are Python.
+with the kit's BSIM-CMG models, the loop logic is synthesisable SystemVerilog, the loop model is
+real-number SystemVerilog around that logic, and the benches and the loop analysis are Python.
 
 ## Block diagram
 
@@ -28,20 +28,24 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Block | File | Transistors |
 |---|---|---|
 | Reference receiver | spice/refrx.sp | 8 |
-| Coarse line with arbiters and residue select | spice/coarse_line.sp | 190 |
-| Switched ring-oscillator time amplifier | spice/time_amp.sp | 238 |
-| Fine line | spice/fine_line.sp | 104 |
-| DCO | spice/dco.sp | 100 |
-| Divider, TSPC ÷2 and three 2/3 cells | spice/divider.sp | 113 |
+| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 421 |
+| Switched ring-oscillator time amplifier | spice/time_amp.sp | 240 |
+| Fine line | spice/fine_line.sp | 238 |
+| DCO | spice/dco.sp | 112 |
+| Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | 136 flip-flops after Yosys |
+| Loop logic | rtl/*.sv | 4154 flip-flops (2760 in the band table) |
+| Loop model | model/*.sv | |
 
-The loop filter is a proportional-integral filter with its integrator in DCO-code units. The TDC word is
-decoded and filtered on the falling edge of ref_clk and reaches the DCO on the next rising edge of
-fb_clk, so the loop delay is d = 1 reference cycle. The acquisition gear (α = 1/4, β = 1/64) holds for
-24 cycles after handover, then the tracking gear (α = 1/8, β = 1/256) gives a 7.8 MHz bandwidth with
-1.4 dB of peaking in the z-domain analysis.
+The logic searches the band, measures each band's gain and the offsets between neighbouring bands,
+calibrates the TDC step and then locks with the loop gain normalised by those measurements. The loop
+filter is a proportional-integral filter with its integrator in DCO-code units. The TDC word is decoded
+and filtered on the falling edge of ref_clk and reaches the DCO on the next rising edge of fb_clk, so
+the loop delay is d = 1 reference cycle. The acquisition gear (α = 1/4, β = 1/64) holds for 24 cycles,
+then the tracking gear (α = 1/8, β = 1/256) gives a 7.8 MHz bandwidth with 1.4 dB of peaking in the
+z-domain analysis. Drift tracking moves the band as the die heats and cools, and a ratio write
+pre-steps band and code. Registers, operation and block figures are in ``doc/datasheet.rst``.
 
 ## Results
 
@@ -97,12 +101,15 @@ The tests:
     make test
 
 Both set up their own Python environment (`make setup`, pinned in requirements.txt) on a fresh machine.
-The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the whole sign-off.
+Any other bench runs at one corner as `make bench BENCH=tdc CORNER=ss_hot` (benches: dco, tdc, refrx,
+model, logic, loop). The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the
+whole sign-off.
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus link for d_cosim (ivlng),
-Icarus Verilog 13, Python 3.11, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
+Icarus Verilog 13, Verilator 5 (the model and the logic bench), Python 3.11, the ASAP7 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command.
 `signoff run signoff/pll.toml` judges every row of the specification at the typical, slow and fast
 corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows not met or not built yet are
 listed with their reasons in `signoff/pending`, and while any stands the verdict is SIGNOFF OPEN.
