@@ -43,12 +43,12 @@ def rows_by_about(*paths):
     return rows
 
 
-def table(table_path, names):
+def read_table(table_path, names):
+    """{row name: (limit, worst, unit, where, status)} of one signoff spec table."""
     lines = table_path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         raise ValueError(f"{table_path}: not a signoff spec table")
-    out = ["| Row | Limit | Worst | Unit | Where | Status | Run and source |",
-           "|---|---|---|---|---|---|---|"]
+    rows = {}
     for line in lines[2:]:
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
         if len(cells) != 8:
@@ -56,21 +56,59 @@ def table(table_path, names):
         about, limit, worst, unit, where, _, _, status = cells
         name = names.get(about.replace("\\|", "|"))
         if name is None:
-            raise ValueError(f"{table_path}: row {about!r} is not in the limits file")
+            raise ValueError(f"{table_path}: row {about!r} is not in the configuration")
+        rows[name] = (limit, worst, unit, where, status)
+    return rows
+
+
+def worse(first, second):
+    """The entry further from its limit's good side; a missed entry before a met one."""
+    missed = [entry for entry in (first, second) if entry[4].startswith("missed")]
+    if len(missed) == 1:
+        return missed[0]
+    limit = first[0]
+    value_first, value_second = float(first[1]), float(second[1])
+    if limit.startswith("at most"):
+        return first if value_first >= value_second else second
+    if limit.startswith("at least") and "at most" not in limit:
+        return first if value_first <= value_second else second
+    low, high = (float(number) for number in re.findall(r"[-0-9.]+", limit)[:2])
+    margin = lambda value: min(value - low, high - value)  # noqa: E731
+    return first if margin(value_first) <= margin(value_second) else second
+
+
+def table(table_paths, names):
+    """One results table from the spec tables of one or more signoff runs, worst entry a row."""
+    merged = {}
+    order = []
+    for path in table_paths:
+        for name, entry in read_table(path, names).items():
+            if name not in order:
+                order.append(name)
+            measured = not entry[4].startswith("not measured")
+            if name not in merged or (measured and merged[name][4].startswith("not measured")):
+                merged[name] = entry
+            elif measured:
+                merged[name] = worse(merged[name], entry)
+    out = ["| Row | Limit | Worst | Unit | Where | Status | Run and source |",
+           "|---|---|---|---|---|---|---|"]
+    for name in order:
+        limit, worst, unit, where, status = merged[name]
         out.append(f"| {name} | {limit} | {worst} | {unit} | {where} | {status} | {source(name)} |")
     return "\n".join(out)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--table", default=str(ROOT / "build/signoff/pll/spec/table.md"))
+    parser.add_argument("--table", nargs="+", default=[str(ROOT / "build/signoff/pll/spec/table.md")],
+                        help="spec tables of a whole run, or of bench runs that together cover it")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     args = parser.parse_args()
     readme = Path(args.readme)
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"{readme}: results markers missing")
-    body = table(Path(args.table), rows_by_about(ROOT / "signoff/pll.limits.toml",
+    body = table([Path(path) for path in args.table], rows_by_about(ROOT / "signoff/pll.limits.toml",
                                                  ROOT / "signoff/pll.toml"))
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)

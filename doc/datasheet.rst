@@ -138,8 +138,9 @@ MANUAL_CODE and MANUAL_GAIN. The transistor loop runs start this way.
 Blocks on transistors
 ---------------------
 
-Figures from each block's bench run at its corner (``signoff sim signoff/pll.toml BENCH --corner C``
-or the bench script with the same environment) on the committed netlists, transistors.
+Figures from the whole sign-off run on a clean clone of commit 40269b1 (dco, refrx and tdc benches,
+transistors), except the amplifier's periods and nominal gains, which come from amplifier bench runs
+(``benches/ta_bench.py``) on commit c156bd9, also transistors.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +194,21 @@ or the bench script with the same environment) on the committed netlists, transi
      - 12.34
      - 6.81
    * - Mean code width (fine step), ps (tdc)
-     - 1.07
-     - 1.59
-     - 0.83
-   * - Widest code over the mean, missing codes in 2.4 bins (tdc)
-     - 3.09, 2
-     - 2.92, 3
-     - 3.09, 2
+     - 1.078
+     - 1.502
+     - 0.829
+   * - Widest code over the mean (tdc)
+     - 1.54
+     - 2.05
+     - 2.05
+   * - Missing codes in 2.4 bins (tdc)
+     - 31, 39
+     - 23, 30, 31, 38, 39
+     - 31, 39
    * - Latest TDC bit after ref, ps (tdc; the logic reads at 1400)
-     - 743
-     - 993
-     - 579
+     - 474
+     - 649
+     - 371
    * - Amplifier fast / slow ring period, ps, ratio (tdc, nominal)
      - 44.1 / 345.1, 7.83
      - 58.1 / 464.9, 8.00
@@ -217,10 +222,8 @@ or the bench script with the same environment) on the committed netlists, transi
      - 200.6
      - 56.5
 
-The DCO and divider figures are from the dco bench runs of commit d046101, the receiver figures from
-the refrx bench of commit 6acf6bd, and the TDC and amplifier figures from the tdc bench and amplifier
-bench runs of commits c2a51ad and c156bd9 (the TDC sweep at tt, ss_hot and ff_cold on the cells as they
-stood in that work). The sign-off run's own figures for every row are in the README's results table.
+With the wire loads doubled (the same run, ss_hot) the fine step is 1.76 ps, the widest code 2.17
+steps, six codes are missing and the amplifier's gain error is 88.9%.
 
 The fine LSB is at most 3.70 MHz at 5 GHz at every corner, so the dither moves the phase by at most
 about 3 ps in one reference cycle and the noise budget carries the measured LSB. The band step stays
@@ -255,8 +258,8 @@ Arbiter decision time at ss_hot, from the arbiter deck of the tdc bench (transis
      - 17.1
      - 20.5
 
-The TDC is monotonic at every corner, but the last fine code of each coarse bin (8n+7) never occurs and
-the first (8n+0) is about 3 steps wide. The residue carries offsets of -0.35 ps from the replica path,
+The TDC is monotonic at every corner, but the last fine code of each coarse bin (8n+7) never occurs, at
+ss_hot 8n+6 and one more code go missing too, and the neighbouring codes are up to about 2 steps wide. The residue carries offsets of -0.35 ps from the replica path,
 -0.35 ps from the mux and -0.48 ps from the output stage and amplifier loads, and the amplifier's gain
 is near 9 in the whole chain. The amplifier's local gain spreads 4.6 to 11.5 because the n-side and
 p-side enable lines of the switched cells are skewed by one inverter delay. Both are open.
@@ -265,8 +268,9 @@ Time step and tolerance
 -----------------------
 
 Every TDC deck runs with chgtol 1e-18 and a 20 ps largest step. The tdc bench reruns two conversions
-at half the step and at chgtol 1e-19 in each run, and at every corner the codes were unchanged, the
-residue moved under 0.05 ps and the amplified gap under 0.7 ps. The amplifier bench gave the same gaps
+at half the step and at chgtol 1e-19 in each run. In the sign-off run of commit 40269b1 the codes were
+unchanged at every corner and the residue moved under 0.05 ps, while the amplified gap moved up to 3.4
+ps at ss_hot (about a quarter of a fine step at the fine line's input). The amplifier bench gave the same gaps
 within 0.1 ps at 1, 2, 4 and 8 ps largest steps and runs at 4 ps.
 
 The settling run was checked over its first 13 reference cycles at tt (transistor TDC, fitted
