@@ -39,8 +39,14 @@ def source(name):
 def rows_by_about(*paths):
     rows = {}
     for path in paths:
-        rows.update({spec["about"]: spec["name"] for spec in tomllib.loads(path.read_text()).get("spec", [])})
+        rows.update({spec["about"]: spec for spec in tomllib.loads(path.read_text()).get("spec", [])})
     return rows
+
+
+def limit_text(spec):
+    parts = [f"at least {spec['min']:g}"] if "min" in spec else []
+    parts += [f"at most {spec['max']:g}"] if "max" in spec else []
+    return ", ".join(parts)
 
 
 def read_table(table_path, names):
@@ -54,10 +60,10 @@ def read_table(table_path, names):
         if len(cells) != 8:
             raise ValueError(f"{table_path}: cannot read row {line!r}")
         about, limit, worst, unit, where, _, _, status = cells
-        name = names.get(about.replace("\\|", "|"))
-        if name is None:
+        spec = names.get(about.replace("\\|", "|"))
+        if spec is None:
             raise ValueError(f"{table_path}: row {about!r} is not in the configuration")
-        rows[name] = (limit, worst, unit, where, status)
+        rows[spec["name"]] = (limit, worst, unit, where, status)
     return rows
 
 
@@ -80,11 +86,8 @@ def worse(first, second):
 def table(table_paths, names):
     """One results table from the spec tables of one or more signoff runs, worst entry a row."""
     merged = {}
-    order = []
     for path in table_paths:
         for name, entry in read_table(path, names).items():
-            if name not in order:
-                order.append(name)
             measured = not entry[4].startswith("not measured")
             if name not in merged or (measured and merged[name][4].startswith("not measured")):
                 merged[name] = entry
@@ -92,8 +95,11 @@ def table(table_paths, names):
                 merged[name] = worse(merged[name], entry)
     out = ["| Row | Limit | Worst | Unit | Where | Status | Run and source |",
            "|---|---|---|---|---|---|---|"]
-    for name in order:
-        limit, worst, unit, where, status = merged[name]
+    for spec in names.values():
+        name = spec["name"]
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        limit, worst, unit, where, status = merged.get(
+            name, (limit_text(spec), "", spec.get("unit", ""), "", "not in these runs" + stretch))
         out.append(f"| {name} | {limit} | {worst} | {unit} | {where} | {status} | {source(name)} |")
     return "\n".join(out)
 

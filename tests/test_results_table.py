@@ -3,7 +3,8 @@ import pytest
 from benches import results_table
 
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-NAMES = {"fine step": "fine_step", "lock": "lock", "band": "bandwidth"}
+NAMES = {"fine step": {"name": "fine_step", "max": 2}, "lock": {"name": "lock", "min": 1},
+         "band": {"name": "bandwidth", "min": 5, "max": 15}}
 
 
 def write(tmp_path, name, rows):
