@@ -88,7 +88,8 @@ def main():
                 for name, label in wanted]
         print(f"{bench}:\n\n" + rst(["Figure", *CORNERS], rows) + "\n")
 
-    corners = sorted({corner for _, corner in logs}, key=lambda name: (name not in CORNERS, name))
+    corners = sorted({corner for _, corner in logs},
+                     key=lambda name: (CORNERS.index(name) if name in CORNERS else len(CORNERS), name))
     rows = []
     for bench in CPU_BENCHES:
         cells = [number(logs.get((bench, corner), {}).get("cpu_s")) if (bench, corner) in logs else ""

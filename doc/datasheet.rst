@@ -311,21 +311,157 @@ around the unchanged logic in Verilator. The cold start runs with reference and 
 about 5 ps rms of phase error, the jitter limit. The model's z-domain check (``model/loop_response.py``)
 gives 7.80 MHz and 1.43 dB for the tracking gains at d = 1.
 
-MODEL_TABLE
+Figures from ``signoff sim`` of the model bench at each corner on commit 40d8708 (model, fitted to
+transistor runs that the bench made at that corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band for 5.0 GHz (fit)
+     - 87
+     - 112
+     - 50
+   * - Fine LSB at 5.0 GHz (fit), MHz
+     - 2.41
+     - 3.69
+     - 1.56
+   * - Largest carry error of the DCO fit, LSB
+     - 4.59
+     - 10.2
+     - 7.52
+   * - DCO period against temperature, ppm/°C
+     - 824
+     - 776
+     - 863
+   * - τc at the corner, ps
+     - 8.86
+     - 12.3
+     - 6.81
+   * - Cold start locked with noise at the jitter limit (1 yes)
+     - 1
+     - 1
+     - 1
+   * - Fallback locked (1 yes)
+     - 1
+     - 1
+     - 1
+   * - Bandwidth, MHz
+     - 7.79
+     - 7.24
+     - 8.46
+   * - Peaking, dB
+     - 1.5
+     - 1.6
+     - 1.4
+   * - Fallback bandwidth, MHz
+     - 7.22
+     - 7.11
+     - 8.78
+   * - Worst one-step ratio change to 1 MHz, ns
+     - 72
+     - 2004
+     - 2004
+   * - Slips over the ratio steps
+     - 0
+     - 6
+     - 0
+   * - Lock-flag drops over the ramps
+     - 0
+     - 1
+     - 0
+   * - Largest phase error over the ramps, ps
+     - 10
+     - 478
+     - 9.69
+   * - Capture range, MHz
+     - 10
+     - 40
+     - 5
+
+At ss_hot the ratio step from 22 to 24 after the ramp to 100 °C loses lock and the loop stays unlocked
+until the ramp back, which gives the slips, the lock-flag drop and the 478 ps of phase error. At
+ff_cold the band table holds 60 bands where 3.8 to 6.3 GHz needs about 65, so ratios 22 and 24 are
+refused after warming and the ratio rows read unsettled (2004 ns is the end of the window). These rows
+stand in ``signoff/pending``.
 
 Loop on transistors
 -------------------
 
-LOOP_TABLE
+The loop bench was not completed in this release's runs. In the whole sign-off run of commit 40269b1
+it passed its 50-minute limit under the load of the other benches and was stopped; its fits had
+finished (band 87, 113 and 50 for 5.0 GHz at tt, ss_hot and ff_cold, fine LSB 2.46, 3.78 and 1.58
+MHz, TDC step from the fit 1.059, 1.492 and 0.832 ps, loop gain 0.537, 0.493 and 0.657, and the DCO,
+divider and logic run gave 5000.1, 5007.7 and 5000.2 MHz at the fitted code once the idle fix was in).
+The settling run, the ten-cycle run, ``settle_limit_cycle_steps`` and ``agreement_pct`` are to be
+reported from the next whole sign-off run.
 
 The settling run has the receiver and the whole TDC on transistors, the logic in Icarus and the DCO and
 divider as a behavioural model fitted at that corner. It starts with the DCO 2.5 MHz plus half an LSB
 fast and the fb edge two coarse steps late, and is judged over 60 reference cycles. The ten-cycle run
 has every block on transistors, starts in lock and delays the reference by 2 τc at cycle 1.
 
-LOCK_PLOT
+``doc/plots/lock_tt.png`` is the lock transient of the previous release (commit 26a8e6c, before the
+TDC, DCO and logic were reworked) and does not show this design.
+
+.. image:: plots/lock_tt.png
 
 CPU time
 --------
 
-CPU_TABLE
+Each bench prints its ngspice and model CPU seconds as ``cpu_s``. From the stopped sign-off run of
+commit 40269b1 (dco, tdc, refrx, logic) and the ``signoff sim`` runs of the model bench on commit 40d8708:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_cold_wire_ff_0.3
+     - ss_hot_wire_ff_0.3
+   * - dco
+     - 367
+     - 334
+     - 397
+     - 397
+     - 317
+   * - tdc
+     - 3731
+     - 3329
+     - 3949
+     - 
+     - 3312
+   * - refrx
+     - 10.5
+     - 8.4
+     - 9.7
+     - 
+     - 
+   * - model
+     - 1314
+     - 1259
+     - 1380
+     - 
+     - 
+   * - loop
+     - not printed
+     - not printed
+     - not printed
+     - 
+     - 
+   * - logic
+     - 78.7
+     - 
+     - 
+     - 
+     -
+
+The loop bench's fits took 588, 523 and 607 s (tt, ss_hot, ff_cold); its settling and ten-cycle runs
+were not completed in these runs. The whole sign-off comes to about 28,000 CPU seconds against an aim
+of 12,000, most of it in the tdc bench (about 47 s a conversion of the whole TDC, about 50 conversions a
+corner, and about 1,000 s for the amplifier's seeds).
