@@ -461,7 +461,11 @@ commit 40269b1 (dco, tdc, refrx, logic) and the ``signoff sim`` runs of the mode
      - 
      -
 
-The loop bench's fits took 588, 523 and 607 s (tt, ss_hot, ff_cold); its settling and ten-cycle runs
-were not completed in these runs. The whole sign-off comes to about 28,000 CPU seconds against an aim
-of 12,000, most of it in the tdc bench (about 47 s a conversion of the whole TDC, about 50 conversions a
-corner, and about 1,000 s for the amplifier's seeds).
+The loop bench's fits took 588, 523 and 607 s (tt, ss_hot, ff_cold). Its settling and ten-cycle runs
+were not completed in these runs: in the ``signoff sim`` runs on commit 40d8708 the settling run had
+done 15 to 21 of its 61 cycles after about 17 CPU minutes and the ten-cycle run 4 to 7 of its 12 cycles,
+which puts them near 3,600 and 2,500 CPU seconds a corner (an estimate from those partial runs). With
+them the whole sign-off comes to roughly 40,000 CPU seconds against an aim of 12,000: the loop bench
+about 20,000 and the tdc bench 14,300 (about 47 s a conversion of the whole TDC, about 50 conversions
+a corner, and about 1,000 s for the amplifier's seeds). The reworked TDC has about 900 devices against
+the plan's 600, which sets most of it.

@@ -175,8 +175,11 @@ Open
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
   seeds 1 to 8, from the n-side to p-side enable skew.
 - The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
-- The tdc bench costs 2,700 to 3,400 CPU seconds a corner and the model bench about 1,050, against 780
-  and 1,200 in the plan.
+- The tdc bench costs 3,300 to 3,950 CPU seconds a corner, the model bench about 1,300 and the loop
+  bench an estimated 6,700 (settling run about 3,600, ten-cycle run about 2,500), against 780, 1,200 and
+  2,160 in the plan. The whole sign-off needs roughly 40,000 CPU seconds and more than the 120 minutes
+  CI has, even on 8 cores. The reworked TDC's 900 devices (600 planned) and the chgtol the timing needs
+  set most of it.
 - Logic: presets beyond +-0.2% slip in manual start; at ss_hot a ratio step after the ramp to 100 C
   loses lock; at ff_cold the band table holds 60 bands where 3.8 to 6.3 GHz needs about 65. The logic
   has 4154 flip-flops, 2760 of them in the band table.
