@@ -166,7 +166,7 @@ def read_point(folder, name, vdd):
             "clk_out": clk_out, "start_s": start}
 
 
-def run_points(folder, header, netlist, vdd, points, width=2):
+def run_points(folder, header, netlist, vdd, points, width=spice.RUN_WIDTH):
     """Frequency of each (band, fine, expected period); a run too short for the count is rerun longer."""
     results = {}
     pending = list(points)

@@ -351,7 +351,7 @@ def fit_blocks(base, header, netlist):
     dco_dir, tdc_dir = base / "dco", base / "tdc"
 
     # two ngspice runs side by side, or one on a machine already busy with others
-    width = 1 if os.getloadavg()[0] > os.cpu_count() else 2
+    width = spice.RUN_WIDTH
     pool = ThreadPoolExecutor(max_workers=width)
 
     # band bits at the fast end, and tau_c for the sweep

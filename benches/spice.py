@@ -16,6 +16,9 @@ FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|simulation inter
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|failed)", re.MULTILINE)
 FIELD = re.compile(r"%([A-Z][A-Z0-9_]*)%")
 
+# signoff runs the benches of every corner side by side, so a bench runs one deck at a time
+RUN_WIDTH = 1
+
 
 class BenchError(RuntimeError):
     pass
@@ -99,7 +102,7 @@ def run(folder, name, text=None):
     return wait(start(folder, name), folder, name)
 
 
-def run_all(jobs, width=2):
+def run_all(jobs, width=RUN_WIDTH):
     """Run (folder, name) pairs, at most width at once; returns their CPU seconds in order."""
     jobs = list(jobs)
     cpu = [0.0] * len(jobs)

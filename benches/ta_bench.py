@@ -324,7 +324,7 @@ def measure_runs(folder, header, netlist, vdd, tau_c, seeds, step):
         mismatch = write_mismatch(folder, netlist, seed)
         write_run(folder, f"ta_seed{seed}", header, netlist, vdd, tau_c, step, mismatch)
         jobs.append(f"ta_seed{seed}")
-    cpu = spice.run_all([(folder, name) for name in jobs], width=2)
+    cpu = spice.run_all([(folder, name) for name in jobs], width=spice.RUN_WIDTH)
     results = {name: read_run(folder, name, vdd, starts) for name in jobs}
     return results, float(sum(cpu))
 

@@ -344,7 +344,7 @@ def run_plans(plans, header):
     """Every planned run, two at a time; results by key and the CPU seconds."""
     keys = list(plans)
     cpu = sum(plans[key][1]["cpu"] for key in keys)
-    cpu += sum(spice.run_all([(plans[key][0], "tdc_convert") for key in keys], width=2))
+    cpu += sum(spice.run_all([(plans[key][0], "tdc_convert") for key in keys], width=spice.RUN_WIDTH))
     return {key: read_transient(plans[key][0], "tdc_convert", header, plans[key][1]) for key in keys}, cpu
 
 

@@ -60,3 +60,15 @@ def test_supply_from_header(tmp_path):
     header.write_text(".param rscale=1.15\n")
     with pytest.raises(spice.BenchError):
         spice.supply(header)
+
+
+def test_run_all_one_at_a_time_and_in_order(tmp_path):
+    jobs = []
+    for index in range(3):
+        folder = tmp_path / f"run{index}"
+        spice.write_deck(folder, "divider", DIVIDER.replace("R1 in out 3k", f"R1 in out {index + 1}k"))
+        jobs.append((folder, "divider"))
+    cpu = spice.run_all(jobs, width=1)
+    assert len(cpu) == 3
+    ratios = [spice.measures(folder, name, ["ratio"])["ratio"] for folder, name in jobs]
+    assert ratios == pytest.approx([1 / 2, 1 / 3, 1 / 4], rel=1e-6)
