@@ -53,7 +53,7 @@ The table below is generated from the spec tables of `signoff sim` runs of every
 corner (tt, ss_hot and ff_cold, with the wire-load crossings the dco bench adds) on commit 40d8708,
 and the loop bench's rows are not in them because its runs did not finish. Later commits change the
 documents, the table generators, the pending list and the number of decks a bench runs at once, which
-leaves every figure as it was. A row's Status gives the sign-off
+leaves every simulated figure as it was. A row's Status gives the sign-off
 tool's word at the worst corner, and the sign-off tool calls every transistor figure "schematic",
 because nothing analog is drawn on this kit. The whole `signoff run` on a clean clone of commit
 40269b1 was stopped after its loop and model benches passed their time limits, which were then raised;
