@@ -42,7 +42,7 @@ LATE_LAUNCH_PERIODS = 8
 DIVIDER_STEP_S = 3e-12
 
 
-class BenchError(RuntimeError):
+class BenchError(spice.BenchError):
     pass
 
 

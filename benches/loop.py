@@ -394,7 +394,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model_bench.BenchError, measure.MeasureError,
-            subprocess.CalledProcessError) as error:
+    except (BenchError, measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -78,7 +78,7 @@ LOG_COLUMNS = ("time_ps", "error_ps", "locked", "cal_fail", "band", "fine", "div
 CPU = {"dco": 0.0, "tdc": 0.0}
 
 
-class BenchError(RuntimeError):
+class BenchError(spice.BenchError):
     pass
 
 

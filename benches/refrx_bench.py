@@ -19,7 +19,7 @@ STEP_S = 5e-12
 SETTLE_CYCLES = 20  # figures are taken after x has had several time constants to settle
 
 
-class BenchError(RuntimeError):
+class BenchError(spice.BenchError):
     pass
 
 

@@ -35,7 +35,7 @@ EDGES = ("fb_clk", "res_a", "res_b", "amp_a", "amp_b")
 FULL_CODE = 72
 
 
-class BenchError(RuntimeError):
+class BenchError(spice.BenchError):
     pass
 
 
