@@ -19,7 +19,7 @@ BENCHES = ROOT / "tests" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_params_nominal.txt"
 RUN_TIMEOUT_S = 600
 REPORTED = ("lock_cycles", "tdc_step_fs", "loop_gain_q8", "relock_cycles", "cold_start_phase_ps",
-            "capture_relock_cycles", "capture_steps")
+            "capture_relock_cycles", "capture_steps", "capture_gear_cycles")
 
 # RUNS
 # Each run is one process of the Verilator bench; a run that dies fails every case it holds.

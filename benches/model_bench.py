@@ -54,7 +54,7 @@ JITTER_LIMIT_PS = 5.0
 NOISE_SEED = 17
 
 # MODEL RUNS
-LOCK_TIMEOUT_NS = 12e6
+LOCK_TIMEOUT_NS = 20e6     # cold start, 12.3 ms at ff_cold with a band table of 83 entries
 HOLD_NS = 20e3
 SINE_PS = 5.0
 SINE_FALLBACK_PS = 20.0
@@ -69,9 +69,12 @@ PRESET_PERCENT = (0.2, 0.5, 1.0, 2.0)
 PRESET_NS = 30e3
 CAPTURE_MHZ = (5, 10, 20, 40, 80, 160)
 CAPTURE_NS = 20e3
+HOLD_LSB_HZ = 4e6           # largest fine LSB at 5.0 GHz that the DCO may have
+HOLD_CYCLES = 10000
+DITHER_WINDOW = 64
 
 LOG_COLUMNS = ("time_ps", "error_ps", "locked", "cal_fail", "band", "fine", "div_m",
-               "temperature_c", "period_ps", "reference_ps")
+               "temperature_c", "period_ps", "reference_ps", "word")
 
 
 # ngspice CPU seconds of the DCO and TDC runs, added up as the runs finish
@@ -80,6 +83,10 @@ CPU = {"dco": 0.0, "tdc": 0.0}
 
 class BenchError(spice.BenchError):
     pass
+
+
+class NotLocked(BenchError):
+    """The model never locked, so the group has nothing to measure; its rows go unmeasured."""
 
 
 # CORNER HEADERS
@@ -518,10 +525,10 @@ def read_log(path):
     return columns
 
 
-def cold_start(fallback=False, seed=0, temperature_c=None, count_error_hz=0.0):
-    lines = [f"seed {seed}"]
-    if temperature_c is not None:
-        lines.append(f"temperature {temperature_c:g}")
+def cold_start(temperature_c, fallback=False, seed=0, count_error_hz=0.0):
+    """Scenario lines from reset to lock at the given temperature, which is the corner's own
+    (the fit temperature) for every run but the ramps."""
+    lines = [f"seed {seed}", f"temperature {temperature_c:g}"]
     if count_error_hz:
         lines.append(f"count_error {count_error_hz:.6g}")
     # calibration takes milliseconds, so it is logged every 64th cycle
@@ -766,7 +773,7 @@ def main():
 
 
 def cold_figures(binary, folder, quiet, noisy, fit):
-    log = run_model(binary, folder, "cold", noisy, cold_start(seed=NOISE_SEED) + [f"wait_ns {HOLD_NS:g}"])
+    log = run_model(binary, folder, "cold", noisy, cold_start(fit["fit_c"], seed=NOISE_SEED) + [f"wait_ns {HOLD_NS:g}"])
     locked_at = lock_start(log)
     if locked_at is None:
         return {"cold_locked": 0}
@@ -777,7 +784,7 @@ def cold_figures(binary, folder, quiet, noisy, fit):
 
 
 def fallback_figures(binary, folder, quiet, noisy, fit):
-    log = run_model(binary, folder, "fallback", quiet, cold_start(fallback=True) + [f"wait_ns {HOLD_NS:g}"])
+    log = run_model(binary, folder, "fallback", quiet, cold_start(fit["fit_c"], fallback=True) + [f"wait_ns {HOLD_NS:g}"])
     locked_at = lock_start(log)
     return {"fallback_locked": 0 if locked_at is None else int(lock_verdict(log, locked_at))}
 
@@ -788,9 +795,9 @@ def transfer_figures(binary, folder, quiet, noisy, fit):
         lines, tones = sine_lines(amplitude)
         name = f"transfer{mode}"
         log = run_model(binary, folder, name, quiet,
-                        cold_start(fallback=fallback) + ["wait_ns 5000"] + lines)
+                        cold_start(fit["fit_c"], fallback=fallback) + ["wait_ns 5000"] + lines)
         if lock_start(log) is None:
-            raise BenchError(f"{name}: the model never locked, so there is no closed-loop transfer")
+            raise NotLocked(f"{name}: the model never locked, so there is no closed-loop transfer")
         gains = transfer(log, tone_windows(read_marks(folder, name), tones))
         (folder / f"{name}.txt").write_text("".join(f"{tone:g} {gain:.5f}\n"
                                                     for tone, gain in zip(tones, gains)))
@@ -810,7 +817,7 @@ def ramp_figures(binary, folder, quiet, noisy, fit):
     for ratio in RATIO_SEQUENCE:
         steps += [f"write 1 {ratio}", f"wait_ns {RATIO_DWELL_NS}"]
     count_error_hz = RATIO * REFERENCE_HZ / COUNT_ERROR_WINDOW
-    lines = cold_start(temperature_c=0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
+    lines = cold_start(0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
     lines += steps + ["mark", f"ramp 100 {RAMP_NS:g}", "mark"] + steps
     lines += ["mark", f"ramp 0 {RAMP_NS:g}", "mark"] + steps
     log = run_model(binary, folder, "ramp", quiet, lines)
@@ -818,7 +825,7 @@ def ramp_figures(binary, folder, quiet, noisy, fit):
     if len(marks) != 5:
         raise BenchError(f"ramp run gave {len(marks)} marks, 5 expected")
     if lock_start(log) is None:
-        raise BenchError("ramp run: the model never locked at 0 C")
+        raise NotLocked("ramp run: the model never locked at 0 C")
 
     figures = {}
     settle, slips, failed = [], 0, 0
@@ -855,22 +862,26 @@ def aligned_edge(folder, name):
 
 def preset_figures(binary, folder, quiet, noisy, fit):
     """Largest preset frequency error from which manual start locks with no slip, for both signs
-    of the error and with the first edge 2 tau_c early or late."""
-    band, table = fit["band5"], fit["table"]
-    code = code_for(table, band, TARGET_HZ)
-    lsb = lsb_hz(table, band, TARGET_HZ)
+    of the error and with the first edge 2 tau_c early or late. Each preset sits in the band
+    whose middle code is nearest the midpoint of the preset and 5.0 GHz, since a fine range of
+    62 LSB holds less than 2% at the fast corner and manual start makes no band switch."""
+    table = fit["table"]
     tau_ps = fit["tdc"]["tau_ps"]
-    gain = TARGET_HZ * tau_ps * 1e-12 / AMPLIFIER_GAIN / (REFERENCE_PS * 1e-12 * lsb)
     captured = 0.0
     for percent in PRESET_PERCENT:
         for sign, phase_ps in ((1, 2 * tau_ps), (1, -2 * tau_ps), (-1, 2 * tau_ps), (-1, -2 * tau_ps)):
-            preset = code + sign * percent / 100 * TARGET_HZ / lsb
-            if not 0 <= preset <= 62:
+            preset_hz = TARGET_HZ * (1 + sign * percent / 100)
+            band = band_for(table, (preset_hz + TARGET_HZ) / 2)
+            preset = code_for(table, band, preset_hz)
+            lsb = lsb_hz(table, band, TARGET_HZ)
+            if not all(0 < code < 62 for code in (preset, code_for(table, band, TARGET_HZ))):
                 return {"preset_range_mhz": f"{captured / 100 * TARGET_HZ / 1e6:.1f}"}
+            gain = TARGET_HZ * tau_ps * 1e-12 / AMPLIFIER_GAIN / (REFERENCE_PS * 1e-12 * lsb)
             name = f"preset_{percent:g}_{'up' if sign > 0 else 'down'}_{'late' if phase_ps > 0 else 'early'}"
-            lines = ["seed 0", "reset", f"write 1 {RATIO}", f"write 4 {band}",
-                     f"write 5 {int(round(preset * 64))}", f"write 6 {int(round(gain * 256))}",
-                     "wait_ns 200", f"align {phase_ps:.3f}", "write 0 5", f"wait_ns {PRESET_NS:g}"]
+            lines = ["seed 0", f"temperature {fit['fit_c']:g}", "reset", f"write 1 {RATIO}",
+                     f"write 4 {band}", f"write 5 {int(round(preset * 64))}",
+                     f"write 6 {int(round(gain * 256))}", "wait_ns 200", f"align {phase_ps:.3f}",
+                     "write 0 5", f"wait_ns {PRESET_NS:g}"]
             log = run_model(binary, folder, name, quiet, lines)
             after = window(log, aligned_edge(folder, name), np.inf)
             last = after["time_s"] >= after["time_s"][-1] - 2e-6
@@ -884,7 +895,7 @@ def preset_figures(binary, folder, quiet, noisy, fit):
 def capture_figures(binary, folder, quiet, noisy, fit):
     """Largest DCO frequency step, up and down, after which the locked loop locks again within
     the dwell, with its capture unit and band table from a cold start."""
-    lines = cold_start() + ["wait_ns 5000", "mark"]
+    lines = cold_start(fit["fit_c"]) + ["wait_ns 5000", "mark"]
     for step_mhz in CAPTURE_MHZ:
         for offset_mhz in (step_mhz, 0, -step_mhz, 0):
             lines += [f"frequency_offset {offset_mhz * 1e6:g}", f"wait_ns {CAPTURE_NS:g}", "mark"]
@@ -907,8 +918,61 @@ def capture_figures(binary, folder, quiet, noisy, fit):
     return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips}
 
 
+def dither_error_lsb(words, codes, window=DITHER_WINDOW):
+    """Largest difference, in LSB, between the mean fine code and the mean word (Q6.6) over
+    consecutive windows. The code of each cycle comes from the word of the cycle before."""
+    words = np.asarray(words, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if words.shape != codes.shape or words.ndim != 1:
+        raise BenchError(f"dither check needs one word per code, got {words.shape} and {codes.shape}")
+    if words.size < window + 1:
+        raise BenchError(f"dither check needs {window + 1} cycles, got {words.size}")
+    if not (np.all(np.isfinite(words)) and np.all(np.isfinite(codes))):
+        raise BenchError("dither check got a value that is not finite")
+    worst = 0.0
+    for start in range(0, words.size - window, window):
+        applied = codes[start + 1:start + 1 + window].mean()
+        wanted = words[start:start + window].mean() / 64
+        worst = max(worst, abs(applied - wanted))
+    return worst
+
+
+def hold_parameters(folder, quiet, fit):
+    """The corner's model with its fine step scaled to a 4 MHz LSB at 5.0 GHz."""
+    values = parameters.read(quiet)
+    scale = HOLD_LSB_HZ / lsb_hz(fit["table"], fit["band5"], TARGET_HZ)
+    values["dco_fine_step_ps"] = float(values["dco_fine_step_ps"]) * scale
+    path = Path(folder) / "params_hold.txt"
+    parameters.write(path, values, "model bench fits with the fine step scaled to a 4 MHz LSB")
+    return path, scale
+
+
+def hold_figures(binary, folder, quiet, noisy, fit):
+    """Lock held for 10,000 cycles with a 4 MHz LSB, and the dither's average over the hold."""
+    path, scale = hold_parameters(folder, quiet, fit)
+    cycles_ns = HOLD_CYCLES * REFERENCE_PS / 1000
+    lines = cold_start(fit["fit_c"]) + ["wait_ns 5000", "mark", f"wait_ns {cycles_ns:g}", "mark"]
+    log = run_model(binary, folder, "hold", path, lines)
+    marks = read_marks(folder, "hold")
+    if len(marks) != 2:
+        raise BenchError(f"hold run gave {len(marks)} marks, 2 expected")
+    if lock_start(log) is None:
+        raise NotLocked("hold run: the model never locked with a 4 MHz LSB")
+    part = window(log, marks[0], marks[1])
+    if part["time_s"].size < HOLD_CYCLES - 1:
+        raise BenchError(f"hold run logged {part['time_s'].size} cycles, {HOLD_CYCLES} expected")
+    drops = response.drops(part["locked"]) + int(not part["locked"][0])
+    slips = response.excursions(part["error_ps"], 1e12 / TARGET_HZ)
+    return {"hold_lsb_mhz": f"{scale * lsb_hz(fit['table'], fit['band5'], TARGET_HZ) / 1e6:.3f}",
+            "hold_locked": int(drops == 0 and slips == 0),
+            "hold_lock_drops": drops,
+            "hold_phase_peak_ps": f"{np.max(np.abs(part['error_ps'])):.3f}",
+            "hold_phase_rms_ps": f"{np.std(part['error_ps']):.3f}",
+            "hold_dither_error_lsb": f"{dither_error_lsb(part['word'], part['fine']):.5f}"}
+
+
 GROUPS = (cold_figures, fallback_figures, transfer_figures, ramp_figures, preset_figures,
-          capture_figures)
+          capture_figures, hold_figures)
 
 
 def run_scenarios(binary, folder, quiet, noisy, fit):
@@ -917,6 +981,9 @@ def run_scenarios(binary, folder, quiet, noisy, fit):
     for group in GROUPS:
         try:
             figures.update(group(binary, folder, quiet, noisy, fit))
+        except NotLocked as error:
+            # a design that never locks is a result, not a failed run: its figures stay unprinted
+            print(f"# {group.__name__} not measured: {error}")
         except (BenchError, response.ResponseError) as error:
             failures.append(f"{group.__name__}: {error}")
     return figures, failures

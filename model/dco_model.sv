@@ -51,9 +51,11 @@ module dco_model (
 
     if (top_period_ps <= 0.0 || fine_step_ps <= 0.0)
       $fatal(1, "dco_model: periods must be positive");
+    // Neighbouring ratios can share a band where the range has a gap, so equal points are taken
+    // and the interpolation below steps over them.
     for (int point = 1; point < TEMPERATURE_POINTS; point++)
-      if (temperature_ghz[point] <= temperature_ghz[point - 1])
-        $fatal(1, "dco_model: dco_temperature_ghz must rise");
+      if (temperature_ghz[point] < temperature_ghz[point - 1])
+        $fatal(1, "dco_model: dco_temperature_ghz must not fall");
     loaded = 1;
   end
 

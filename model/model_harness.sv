@@ -34,7 +34,8 @@ module model_harness;
 
   // CYCLE LOG
   // One line a reference cycle: time, phase error, locked, cal_fail, band, fine units, div_m,
-  // temperature, the DCO period and the phase of the reference edge the error belongs to.
+  // temperature, the DCO period, the phase of the reference edge the error belongs to and the
+  // word (Q6.6) just registered, which the fb_clk domain applies on its next edge.
   int log_file;
   int log_every = 1;
   int cycle = 0;
@@ -42,9 +43,9 @@ module model_harness;
   always @(negedge ref_clk) begin
     #1;
     if (log_file != 0 && cycle % log_every == 0)
-      $fdisplay(log_file, "%0d %.4f %0d %0d %0d %0d %0d %.4f %.6f %.4f", longint'($realtime),
+      $fdisplay(log_file, "%0d %.4f %0d %0d %0d %0d %0d %.4f %.6f %.4f %0d", longint'($realtime),
                 phase_error_ps, locked, cal_fail, band, $countones(fine), div_m, temperature_c,
-                u_loop.period_ps, applied_phase_ps);
+                u_loop.period_ps, applied_phase_ps, u_loop.u_logic.word);
     cycle++;
   end
 

@@ -1,7 +1,7 @@
-// Band search and band table: the bands from 3.8 to 6.3 GHz with their gains and offsets.
+// Band search and band table: the bands from 3.65 to 6.6 GHz with their gains and offsets.
 module band_search #(
-  parameter int TABLE_BITS = 6,
-  parameter int TABLE_SIZE = 60
+  parameter int TABLE_BITS = 7,
+  parameter int TABLE_SIZE = 96
 ) (
   input  logic                  ref_clk,
   input  logic                  rst_n,
@@ -40,9 +40,11 @@ module band_search #(
   input  logic [11:0]           learn_offset
 );
 
-  // At N = 16, 3.8 GHz gives 243.2 edges in 256 cycles and 6.3 GHz gives 403.2.
-  localparam logic [15:0] LOW_LIMIT    = 16'd243;
-  localparam logic [15:0] HIGH_LIMIT   = 16'd403;
+  // The DCO drifts by up to 8.7% from 0 to 100 C, so a table taken at one end of the range must
+  // still hold 4.0 and 6.0 GHz at the other. At N = 16, 3.65 GHz gives 233.6 edges in 256 cycles
+  // and 6.6 GHz gives 422.4.
+  localparam logic [15:0] LOW_LIMIT    = 16'd234;
+  localparam logic [15:0] HIGH_LIMIT   = 16'd422;
   localparam int          SEARCH_CYCLES = 256;
   localparam int          GAIN_CYCLES   = 2048;
   localparam int          OFFSET_CYCLES = 8192;
@@ -258,7 +260,7 @@ module band_search #(
           if (measured[0] <= HIGH_LIMIT)
             found <= trial;
           if (bit_index == 3'd0) begin
-            // The band found is the highest at or below 6.3 GHz, and the next one is the guard.
+            // The band found is the highest at or below 6.6 GHz, and the next one is the guard.
             if (measured[0] <= HIGH_LIMIT)
               found <= trial == 7'd127 ? trial : trial + 1'b1;
             else

@@ -13,7 +13,6 @@ module capture (
   input  logic               count_done,
   input  logic [11:0]        count,
 
-  output logic               hold,          // integrator frozen
   output logic               step_valid,
   output logic signed [13:0] step           // Q7.6
 );
@@ -40,7 +39,6 @@ module capture (
   logic [11:0]        error_magnitude;
   logic signed [12:0] error_total;
 
-  assign hold         = run && saturated;
   assign count_cycles = 14'(WINDOW_CYCLES);
   assign error_total  = error_sum + 13'(WINDOW_CYCLES) - 13'($signed({1'b0, count}));
   assign error_magnitude = error_sum[12] ? 12'(-error_sum) : error_sum[11:0];

@@ -4,7 +4,8 @@ module loop_filter (
   input  logic               rst_n,
   input  logic               load,          // take the preset word and integrator
   input  logic               run,
-  input  logic               hold,          // integrator frozen, proportional path on
+  input  logic               saturated,     // TDC saturated: saturation gear
+  input  logic               calibrated,    // G_b from a measured TDC step or the register
   input  logic               walking,       // integrator frozen, word = integrator + walk + G_b D / 16
   input  logic               gear,          // 0 acquisition, 1 tracking
   input  logic [7:0]         gain_acquire,  // [3:0] alpha shift, [7:4] beta shift
@@ -28,6 +29,32 @@ module loop_filter (
 );
 
   logic [25:0] integrator;    // Q6.20
+
+  // A saturated D only bounds the phase error. Once it has lasted SATURATION_CYCLES updates, the
+  // phase is walking out against the pull, and the pull rises to the whole TDC range a cycle while
+  // the integrator takes 1/8 of it, which stops a frequency error of 1% within about ten cycles.
+  // The delay keeps the gear off short saturations (sine peaks, noise), and it breaks the limit
+  // cycle that a full-range pull would otherwise start between the two saturated ends. Before the
+  // TDC step is measured, G_b may be twice too high (nominal step against tau_c = 6 ps), and the
+  // first phase lock starts from any phase, where integrating would only wind up, so until then
+  // the integrator is held while D is saturated and the pull keeps the gear's alpha.
+  localparam int         SATURATION_CYCLES      = 3;
+  localparam logic [3:0] SATURATION_ALPHA_SHIFT = 4'd0;
+  localparam logic [3:0] SATURATION_BETA_SHIFT  = 4'd3;
+
+  logic [1:0] saturated_run;      // earlier saturated updates in a row, up to 2
+  logic       saturation_gear;
+
+  assign saturation_gear = saturated && calibrated && saturated_run == 2'(SATURATION_CYCLES - 1);
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      saturated_run <= '0;
+    else if (!run || !saturated)
+      saturated_run <= '0;
+    else if (saturated_run != 2'(SATURATION_CYCLES - 1))
+      saturated_run <= saturated_run + 1'b1;
+  end
 
   logic [11:0] word_next;
   logic [25:0] integrator_next;
@@ -73,12 +100,14 @@ module loop_filter (
   logic signed [35:0] increment;
   logic signed [35:0] step_wide;
 
-  assign alpha_shift  = gear ? gain_track[3:0] : gain_acquire[3:0];
-  assign beta_shift   = gear ? gain_track[7:4] : gain_acquire[7:4];
+  assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
+                        : (gear ? gain_track[3:0] : gain_acquire[3:0]);
+  assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT
+                        : (gear ? gain_track[7:4] : gain_acquire[7:4]);
   assign product      = $signed({1'b0, gain}) * phase_error;
   assign product_wide = {{15{product[20]}}, product} <<< 12;
   assign proportional = product_wide >>> (walking ? 4'd4 : alpha_shift);
-  assign increment    = (hold || walking) ? 36'sd0 : product_wide >>> beta_shift;
+  assign increment    = walking || (saturated && !calibrated) ? 36'sd0 : product_wide >>> beta_shift;
   assign step_wide    = step_valid ? {{22{step[13]}}, step} <<< 14 : 36'sd0;
 
   // INTEGRATOR

@@ -19,7 +19,7 @@ module pll_top #(
   output logic        cal_fail
 );
 
-  localparam int TABLE_BITS = 6;
+  localparam int TABLE_BITS = 7;
 
   localparam logic [3:0] IDLE   = 4'd0;
   localparam logic [3:0] SEARCH = 4'd1;
@@ -117,7 +117,7 @@ module pll_top #(
   logic signed [13:0] walk;
   logic               lock_flag;
   logic               lock_lost;
-  logic               hold;
+  logic               saturation;
   logic               capture_step_valid;
   logic signed [13:0] capture_step;
   logic               switch_valid;
@@ -142,7 +142,7 @@ module pll_top #(
     .loop_gain     ({4'd0, gain}),
     .band          ({9'd0, band_word}),
     .code          ({4'd0, integrator[17:6]}),
-    .table_range   ({2'd0, 6'(table_size), 1'b0, table_base}),
+    .table_range   ({1'b0, 7'(table_size), 1'b0, table_base}),
     .drift         ({rejects, switches}),
     .ctrl          (ctrl),
     .recalibrate   (recalibrate),
@@ -335,7 +335,6 @@ module pll_top #(
     .count_cycles (capture_count_cycles),
     .count_done   (count_done && !search_busy),
     .count        (count[11:0]),
-    .hold         (hold),
     .step_valid   (capture_step_valid),
     .step         (capture_step)
   );
@@ -367,6 +366,17 @@ module pll_top #(
   logic [11:0] preset_code;
 
   assign filter_load = load || code_apply;
+  assign saturation  = phase_lock && saturated;
+
+  // STEP CALIBRATED
+  logic step_measured;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      step_measured <= 1'b0;
+    else if (calibration_done)
+      step_measured <= 1'b1;
+  end
 
   always_comb begin
     if (code_apply)
@@ -384,7 +394,8 @@ module pll_top #(
     .rst_n           (rst_n),
     .load            (filter_load),
     .run             (run),
-    .hold            (hold),
+    .saturated       (saturation),
+    .calibrated      (step_measured || manual),
     .walking         (walking),
     .gear            (gear),
     .gain_acquire    (gain_acquire),

@@ -1,6 +1,6 @@
 // Ratio register: takes a legal ratio and pre-steps band, code and div_m from the band table.
 module ratio_step #(
-  parameter int TABLE_BITS = 6
+  parameter int TABLE_BITS = 7
 ) (
   input  logic                  ref_clk,
   input  logic                  rst_n,

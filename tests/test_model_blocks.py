@@ -62,6 +62,26 @@ def test_temperature_slope(binary, temperature, factor):
     assert period == pytest.approx(PERIOD_98_31 * factor, rel=1e-6)
 
 
+def test_shared_temperature_points_are_stepped_over(binary, tmp_path):
+    # 5.0 GHz lies a third of the way from the shared 4.5 GHz point to 6 GHz
+    values = dict(parameters.NOMINAL, dco_temperature_ghz=[4.0, 4.5, 4.5, 4.5, 6.0],
+                  dco_hot_ratio=[1.01, 1.02, 1.02, 1.02, 1.05])
+    path = tmp_path / "shared.txt"
+    parameters.write(path, values, "nominal with three ratios on one band")
+    result = run(binary, params=path, temperature=100)
+    assert result.returncode == 0, result.stdout + result.stderr
+    period = float(re.search(r"^PERIOD (\S+)", result.stdout, re.M).group(1))
+    assert period == pytest.approx(PERIOD_98_31 * 1.03, rel=1e-4)
+
+
+def test_falling_temperature_points_stop_the_model(binary, tmp_path):
+    values = dict(parameters.NOMINAL, dco_temperature_ghz=[4.0, 4.5, 4.4, 5.5, 6.0])
+    path = tmp_path / "falling.txt"
+    parameters.write(path, values, "nominal with a falling point")
+    result = run(binary, params=path)
+    assert "must not fall" in result.stdout + result.stderr
+
+
 def test_period_grows_with_the_square_of_the_load(binary, tmp_path):
     values = dict(parameters.NOMINAL, dco_curvature_per_ps=2e-4)
     path = tmp_path / "curved.txt"

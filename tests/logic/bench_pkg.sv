@@ -47,16 +47,16 @@ package bench_pkg;
 
   // One update of the PI filter in real numbers. The word comes back in 1/64 LSB. A saturated
   // TDC holds the integrator.
+  // boosted: the third saturated update in a row or later, where the saturation gear acts
   task automatic filter_step(inout real integrator, input int error, input int gain,
-                             input bit tracking, input bit saturated, output int word);
+                             input bit tracking, input bit boosted, output int word);
     real gain_real;
     real alpha;
     real beta;
     gain_real  = gain / 256.0;
-    alpha      = tracking ? 1.0 / 8.0 : 1.0 / 4.0;
-    beta       = tracking ? 1.0 / 256.0 : 1.0 / 64.0;
-    if (!saturated)
-      integrator = clamp_code(integrator + gain_real * beta * error);
+    alpha      = boosted ? 1.0 : (tracking ? 1.0 / 8.0 : 1.0 / 4.0);
+    beta       = boosted ? 1.0 / 8.0 : (tracking ? 1.0 / 256.0 : 1.0 / 64.0);
+    integrator = clamp_code(integrator + gain_real * beta * error);
     word       = int'($floor(64.0 * clamp_code(gain_real * alpha * error + integrator)));
   endtask
 

@@ -46,8 +46,8 @@ module tb_gain;
   // PROPORTIONAL AND INTEGRAL TERMS AGAINST THE FORMULA
   task automatic formula_case();
     int  gains[7] = '{77, 128, 200, 256, 512, 77, 256};
-    int  errors_c[9] = '{4, 4, 5, 3, 4, 0, 8, 4, 4};
-    int  errors_f[9] = '{5, 3, 5, 0, 1, 0, 8, 6, 1};
+    int  errors_c[13] = '{4, 4, 5, 3, 4, 0, 8, 4, 8, 8, 8, 0, 4};
+    int  errors_f[13] = '{5, 3, 5, 0, 1, 0, 8, 6, 1, 8, 0, 0, 2};
     int  error;
     int  gain;
     int  model_word;
@@ -57,24 +57,27 @@ module tb_gain;
     bit  tracking;
     bit  saturated_now;
     int  unsaturated;
+    int  saturated_run;
 
     restart(31 * 64, 77);
     model_integrator = 31.0;
     unsaturated = 0;
+    saturated_run = 0;
 
     for (int n = 1; n <= 63; n++) begin
       gain  = gains[n % 7];
-      error = expected_error(errors_c[n % 9], errors_f[n % 9], 1'b0);
+      error = expected_error(errors_c[n % 13], errors_f[n % 13], 1'b0);
       preset_gain = 12'(gain);
-      set_tdc(errors_c[n % 9], errors_f[n % 9]);
+      set_tdc(errors_c[n % 13], errors_f[n % 13]);
       next_update();
 
       // The acquisition gear lasts 24 unsaturated updates.
       tracking = unsaturated >= ACQUIRE_CYCLES;
-      saturated_now = errors_c[n % 9] == 0 || errors_c[n % 9] == 8;
+      saturated_now = errors_c[n % 13] == 0 || errors_c[n % 13] == 8;
       if (!saturated_now)
         unsaturated++;
-      filter_step(model_integrator, error, gain, tracking, saturated_now, model_word);
+      saturated_run = saturated_now ? saturated_run + 1 : 0;
+      filter_step(model_integrator, error, gain, tracking, saturated_run >= 3, model_word);
       check(word == model_word, $sformatf("update %0d G_b %0d/256 D %0d: word %0d, expected %0d",
                                           n, gain, error, word, model_word));
       check(integrator_code() == model_integrator,
@@ -82,7 +85,7 @@ module tb_gain;
                       integrator_code(), model_integrator));
 
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
-      proportional = gain / 256.0 * error / (tracking ? 8.0 : 4.0);
+      proportional = gain / 256.0 * error / (saturated_run >= 3 ? 1.0 : (tracking ? 8.0 : 4.0));
       measured = word / 64.0 - integrator_code();
       if (word > 0 && word < 4031)
         check(measured <= proportional && measured > proportional - 1.0 / 64.0,

@@ -518,16 +518,20 @@ module tb_loop;
   endtask
 
   // R1: CAPTURE AFTER A FREQUENCY STEP
-  // A 25 C step moves the DCO by 1%, far beyond what the proportional path can pull in with the
-  // integrator frozen, so the loop must relock through the counts.
+  // A 25 C step moves the DCO by 1%, 40 ps of phase a cycle, beyond the TDC range in one cycle.
+  // The saturation gear must act and relock the loop within 1000 cycles. The counts of the
+  // capture unit resolve such a step only after hundreds of cycles, so they are printed, not
+  // required.
   task automatic case_capture();
     int  taken = 0;
     int  steps_before;
+    int  gear_before;
     real worst;
 
     begin_case("capture");
     write_register(STATUS, 2);
     steps_before = capture_steps;
+    gear_before = gear_cycles;
     temperature_c = 50.0;
     while (locked && taken < 100) begin
       @(negedge ref_clk);
@@ -537,9 +541,10 @@ module tb_loop;
     wait_lock(50000, taken);
     $display("capture_relock_cycles = %0d", taken);
     $display("capture_steps = %0d", capture_steps - steps_before);
-    check(locked && state == 4'(STATE_TRACK), $sformatf("no relock %0d cycles after a 1%% step",
-                                                         taken));
-    check(capture_steps > steps_before, "no capture step taken");
+    $display("capture_gear_cycles = %0d", gear_cycles - gear_before);
+    check(locked && state == 4'(STATE_TRACK) && taken <= 1000,
+          $sformatf("no relock %0d cycles after a 1%% step", taken));
+    check(gear_cycles > gear_before, "the saturation gear never acted");
     cycles(300);
     worst_phase(300, worst);
     check(worst < 20.0, $sformatf("phase error up to %.1f ps after relock", worst));
@@ -557,10 +562,14 @@ module tb_loop;
   endtask
 
   int capture_steps = 0;
+  int gear_cycles = 0;
 
-  always @(negedge ref_clk)
+  always @(negedge ref_clk) begin
     if (u_loop.u_logic.capture_step_valid)
       capture_steps++;
+    if (u_loop.u_logic.u_filter.saturation_gear)
+      gear_cycles++;
+  end
 
   // SAFE STATE AFTER A FAILED CALIBRATION
   task automatic expect_safe(input int limit);
