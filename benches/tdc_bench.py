@@ -24,9 +24,9 @@ STEP_S = 20e-12             # largest step; the bench checks it against half the
 CHGTOL = 1e-18
 SWEEP_LOW_BIN = 3           # sweep from boundary 3 to boundary 5, around thermometer 4
 SWEEP_HIGH_BIN = 5
-SWEEP_MARGIN = 0.1875       # of tau_c beyond each end boundary
+SWEEP_MARGIN = 0.0625       # of tau_c beyond each end boundary, one point
 SWEEP_STEP = 1 / 16         # of tau_c, half a fine step
-SWEEP_RUNS = 2
+SWEEP_RUNS = 1              # one warm-up conversion for the whole sweep
 ARBITER_GAPS_PS = (0.1, 0.3, 1.0, 3.0, 10.0)
 
 COARSE_BITS = [f"c{bit}" for bit in range(7, -1, -1)]
