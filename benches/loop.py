@@ -33,6 +33,7 @@ CHECK_CYCLE = 6
 LOOP_DELAY = 1
 
 ACQUISITION_LEFT_HZ = 2.5e6
+STEP_TAU_C = 2              # phase step, half the coarse range
 SOURCE_OHM = 200
 EDGE_S = 20e-12
 LOAD_F = 50e-15
@@ -134,14 +135,26 @@ def fitted_oscillator(fit, phase0, vdd):
     ])
 
 
+def first_fb_edge(target_s, period_s, idle_period_s):
+    """The first fb edge, inside the first idle period, from which whole periods reach the target."""
+    count = int(np.ceil((target_s - idle_period_s) / period_s))
+    first = target_s - count * period_s
+    if count < 0 or not 0 < first <= idle_period_s:
+        raise BenchError(f"no first fb edge inside {idle_period_s * 1e12:.1f} ps reaches the target")
+    return first
+
+
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     stop = FIRST_EDGE_S + (SETTLE_CYCLES + 1.5) * REFERENCE_S
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES + 2)]
 
-    # fb of cycle 1 lands half the coarse range late, at the preset frequency
+    # fb of cycle 1 lands half the coarse range late, at the preset frequency. The logic drives the
+    # fine bus from its first fb_clk edge on, so the oscillator runs at code 0 until then.
     preset_hz = fit["f_center"] + fit["hz_per_lsb"] * (preset_code - fit["code_center"])
-    target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + 4 * tdc["tau_c_s"] / 2
-    phase0 = (target * preset_hz / RATIO - 1.0) % 1.0
+    idle_hz = fit["f_center"] - fit["hz_per_lsb"] * fit["code_center"]
+    target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + STEP_TAU_C * tdc["tau_c_s"]
+    first_edge = first_fb_edge(target, RATIO / preset_hz, RATIO / idle_hz)
+    phase0 = first_edge * idle_hz / RATIO
     return spice.fill("loop_settle.sp", fitted=fitted_oscillator(fit, phase0, vdd),
                       **deck_fields(header, netlist, vdd, edges, stop, SETTLE_STEP_S))
 
@@ -342,7 +355,7 @@ def main():
     anchor = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S][0]
     cycle0 = anchor - tdc["lock_s"] - refrx_s - EDGE_S / 2
     edges = [cycle0 - REFERENCE_S, cycle0] + \
-        [cycle0 + cycle * REFERENCE_S + 2 * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
+        [cycle0 + cycle * REFERENCE_S + STEP_TAU_C * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
     edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
     spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, fit["band"],
@@ -375,14 +388,17 @@ def main():
 
     # model against the settling run on the same phase step, from this bench's own fits
     cpu = spice.children_cpu()
-    step_s = 4 * tdc["tau_c_s"] / 2
+    step_s = STEP_TAU_C * tdc["tau_c_s"]
     fits = {"band": fit["band"], "f_center": fit["f_center"], "code_center": fit["code_center"],
             "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
             "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
-    model = model_bench.phase_step_response(base / "agreement", fits,
-                                            {"code": preset, "gain": gain, "phase_s": step_s},
-                                            cycles=AGREEMENT_CYCLES)
+    # the model starts from the error the settling run measured on its first step edge
     transistors = settle["phase_s"][1:AGREEMENT_CYCLES + 1]
+    print(f"settle_step_ps = {transistors[0] * 1e12:.2f}")
+    print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
+    model = model_bench.phase_step_response(base / "agreement", fits,
+                                            {"code": preset, "gain": gain, "phase_s": transistors[0]},
+                                            cycles=AGREEMENT_CYCLES)
     agreement = measure.agreement_share(transistors, model, step_s)
     np.savetxt(base / "agreement" / "phase_step.txt", np.column_stack([transistors, model]) * 1e12,
                header="settling run (ps)  model (ps), one row a reference cycle", fmt="%.3f")
