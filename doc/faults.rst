@@ -57,3 +57,16 @@ Weak receiver output stage
 stage instead of 10. It is the ``refrx_weak_output`` entry and must fail ``refrx_edge``. Applied to a copy
 and run through the refrx bench it gave an edge of 22.2 ps at tt and 37.6 ps at ss_hot against 15 ps
 (the clean receiver gives 8.5 and 13.9 ps), and a delay of 42.0 ps at ss_hot against 40 ps.
+
+Doubled bit-6 band load
+-----------------------
+
+``tests/faults/dco_band6_load.patch`` enters the three bit-6 band capacitors as 314 fF, the fin count of
+their switches, instead of 157.2 fF. Every band below 64 then carries twice the bit-6 load, and a gap
+opens in the tuning range between band 63 and band 64. It is the ``dco_band6_load`` entry and must fail
+``cold_start``, a model row, through the model bench's own fits. Applied to a copy of the working tree
+and run through the model bench at ff_cold (where 5.0 GHz needs band 50, below the gap), the fits put
+band 63 at 3.69 GHz and band 64 at 5.61 GHz, three of the five ratios on band 64, and the model gave
+``cold_locked = 0`` and ``fallback_locked = 0``; the groups that need lock printed that they were not
+measured. The clean tree locks at every corner. At tt and ss_hot 5.0 GHz lies in bands above 64, which
+the patch leaves alone.
