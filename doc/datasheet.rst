@@ -114,7 +114,7 @@ Operation
 
 After reset the DCO runs at the idle setting of MANUAL_BAND and MANUAL_CODE. When CTRL.enable is set,
 band search counts fb_clk over 256 reference cycles to find the band for the target, then measures
-every band from 3.8 to 6.3 GHz at fine codes 0 and 62 over 2048 cycles, which gives each band's centre
+every band from 3.65 to 6.6 GHz (up to 96 bands) at fine codes 0 and 62 over 2048 cycles, which gives each band's centre
 and gain K_b, and counts each neighbouring-band offset four times over 8192 cycles. A cold start to lock takes 5 to
 9 ms on the model (about 1.3 M reference cycles at tt on the logic bench's nominal model). The loop then locks with the measured gain, holds
 lock for 512 cycles and calibrates the TDC step with 128 short walks of +m and -m fine LSBs. The gain is
@@ -125,7 +125,10 @@ edge of fb_clk (loop delay d = 1). The filter runs 24 cycles in the acquisition 
 beta = 1/64) and then tracks (alpha = 1/8, beta = 1/256). The six fractional bits of the word are
 dithered by a first-order sigma-delta modulator at the fb_clk rate. Lock is declared when the mean of
 D over 32 cycles is inside ±6 fine steps (±1 coarse step in fallback) with no saturated cycle, and loss
-of lock trips after 4 saturated cycles in a row. Drift tracking moves the band by one when the fine
+of lock trips after 4 saturated cycles in a row. Once the TDC step is calibrated (and in manual start),
+the third saturated update in a row switches the filter to a saturation gear that pulls by the whole
+TDC range a cycle and integrates at an eighth of it, so a pre-step error larger than the saturated
+pull is still walked out. Before calibration the integrator is held while D is saturated. Drift tracking moves the band by one when the fine
 code leaves 8 to 54 and adds the learned offset on the same fb_clk edge. A ratio write pre-steps band
 and code from the band table scaled by the present drift, and div_m goes out one update ahead of them
 because the divider latches it for the count after the current one. The logic must give div_m to the
@@ -401,7 +404,7 @@ reported from the next whole sign-off run.
 
 The settling run has the receiver and the whole TDC on transistors, the logic in Icarus and the DCO and
 divider as a behavioural model fitted at that corner. It starts with the DCO 2.5 MHz plus half an LSB
-fast and the fb edge two coarse steps late, and is judged over 60 reference cycles. The ten-cycle run
+fast and the fb edge two coarse steps late, and is judged over 45 reference cycles. The ten-cycle run
 has every block on transistors, starts in lock and delays the reference by 2 τc at cycle 1.
 
 ``doc/plots/lock_tt.png`` is the lock transient of the previous release (commit 26a8e6c, before the

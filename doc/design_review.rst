@@ -22,12 +22,15 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        (a slip) and the window is first held after 116 cycles.
      - blocker
      - The settling run starts from the error that acquisition leaves (2.5 MHz plus half an LSB) with
-       half the coarse range of phase error. The filter has an acquisition gear. Loss of lock is armed
-       only after lock, and a capture unit steers frequency from short counts while D is saturated.
+       half the coarse range of phase error. The filter has an acquisition gear and, once calibration
+       is done or in manual start, a saturation gear from the third saturated update in a row. Loss of
+       lock is armed only after lock, and a capture unit steers frequency from short counts while D is
+       saturated.
      - Settling run of the loop bench at every corner (``settle_locked``, ``settle_slips``). Logic bench
-       cases ``lock_loss`` and ``capture`` (1% frequency step, relock with capture steps). The model
-       bench prints ``preset_range_mhz``: manual-start presets of +-0.2% lock at tt but slip at ss_hot
-       and ff_cold, and +-0.5% fails at tt, because in manual start the capture unit is off. Open.
+       cases ``lock_loss`` and ``capture`` (1% frequency step, relock within 1000 cycles with the gear
+       acting). The model bench's ``preset_range_mhz`` is 50 MHz at tt, ss_hot and ff_cold: manual-start
+       presets of +-0.5% and +-1% with the first edge 2 tau_c early or late lock with no slip (model
+       bench runs on commit 8395a4c). A 2% preset slips at tt and ss_hot.
    * - R2
      - alpha f_ref / 2 pi is the crossover, not the -3 dB point, and the loop delay was left out. With
        alpha = 1/4 the bandwidth is 14.6 MHz at d = 0 and 21.7 MHz at d = 1, so bandwidth and peaking
@@ -44,7 +47,7 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        ff_cold settling run alone took 44 minutes.
      - blocker
      - Each bench measures only what it needs. The settling run keeps the DCO and divider behavioural and
-       runs 60 reference cycles. The settling and ten-cycle runs of a corner run side by side.
+       runs 45 reference cycles. The settling and ten-cycle runs of a corner run side by side.
      - Every bench prints ``cpu_s``, and the datasheet lists them. The tdc and model benches are over
        their budgets (datasheet, CPU time), so the whole sign-off is over the 12,000 CPU-second aim.
        Open.
@@ -54,7 +57,10 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - major
      - First-order sigma-delta dither on 6 fractional bits of the word, in the fb_clk domain.
      - ``tests/test_logic.py``: the dither's average equals the fractional word within 1/64 LSB over 64
-       cycles. The 10,000-cycle hold at ff with a 4 MHz LSB on the model is not run yet.
+       cycles. The model bench holds lock for 10,000 cycles with the fine step scaled to a 4 MHz LSB
+       at every corner (``hold_locked``, ``hold_dither_error_lsb``): no drop or slip, dither error
+       0.010 to 0.014 LSB in 64-cycle windows, phase 0.92 to 0.93 ps rms (model bench runs at tt, ss_hot
+       and ff_cold on commit 8395a4c).
    * - R5
      - A one-way TDC calibration walk took the residual frequency error into the slope, so the step
        came out 37 to 50% off.
@@ -141,8 +147,10 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - The model bench is to measure the bands around all five output frequencies at both ramp ends.
        ratio_settle and ratio_slips are to run after a ramp in each direction without recalibration.
      - The model bench runs every one-step ratio change after the ramp each way (``ratio_settle``,
-       ``ratio_slips``). At ss_hot the step 22 to 24 after the ramp to 100 C loses lock, and at ff_cold
-       the 60-band table cannot hold the 65 bands of 3.8 to 6.3 GHz, so 22 and 24 are refused. Pending.
+       ``ratio_slips``). The band table holds 96 entries over 3.65 to 6.6 GHz, and a saturation gear
+       pulls a pre-step error back once calibration is done. ratio_settle 76, 92 and 16 ns (tt, ss_hot,
+       ff_cold) with no slip (model bench runs on commit 8395a4c). After the hot ramp the ss_hot steps
+       still reach 30 to 47 ps of phase error, because one drift figure scales every band.
    * - V1
      - tt settling run: D stuck at -12 for 8 cycles while fb moved 3 ps, then alternating -4/+4: a limit
        cycle across a TDC gap. The residue mux read undecided arbiters, the residue offset followed the

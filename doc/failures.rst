@@ -36,6 +36,27 @@ Logic and co-simulation
   bench then corrected its oscillator fit by up to 11% and placed a preset outside the fine range.
   Fix: while idle the fb_clk domain loads the idle setting from the registers.
 
+- **The ratio step from 22 to 24 after the ramp to 100 C lost lock at ss_hot.** Cause: the DCO drifts
+  by a different share in each band (period ratio 0.9200 at 5.5 GHz and 0.9171 at 6.0 GHz between 0
+  and 100 C), so the pre-step scaled by one drift figure missed by about 20 MHz and the TDC saturated.
+  With the integrator frozen in saturation its 6 LSB error was larger than the saturated pull of 5.7
+  LSB, and the phase walked away for microseconds. Fix: a saturation gear (below).
+- **Ratios 22 and 24 were refused at ff_cold.** Cause: the 60-entry band table covered 3.8 to 6.3 GHz,
+  which at ff_cold needs 83 bands, and a table taken cold does not hold 6.0 GHz after the 8.7% warm
+  drift. Fix: 96 entries over 3.65 to 6.6 GHz (5817 flip-flops in the logic, 4416 of them in the table).
+- **Manual presets slipped at ss_hot and ff_cold.** Causes: the model bench ran every scenario at 25 C,
+  which put ss_hot 6% fast; a 1% preset did not fit in one band's fine range at ff_cold; and the
+  integrator froze while the TDC saturated. Fix: scenarios run at the corner's temperature, each
+  preset sits in a band that holds it and 5.0 GHz, and the saturation gear.
+- **A saturation gear acting from the first saturated update broke the cold start and the TDC
+  calibration case.** Cause: the first phase lock starts from any phase, the integrator wound up, and
+  before calibration the loop gain can be twice too high. Fix: the gear acts only after calibration
+  (or in manual start), on the third saturated update in a row. With two updates of delay the
+  fallback transfer at ff_cold read 31.5 MHz, because its 20 ps tones reach the coarse range.
+- **A 3% frequency step cannot relock**, with the earlier logic or this one. It needs about 43 LSB,
+  beyond the fine range, and drift tracking switches no band while unlocked. The capture case keeps its
+  1% step and requires relock within 1000 cycles with the gear acting.
+
 Oscillator, divider and output buffer
 -------------------------------------
 
@@ -163,6 +184,22 @@ Model
 Benches and simulator
 ---------------------
 
+- **The settling run started about 3.5 tau_c late instead of 2 tau_c, and its first two TDC
+  conversions saturated.** Cause: the logic drives the fine bus from its first fb_clk edge on, so the
+  fitted oscillator ran 31 LSB slow until then, and the placement assumed the preset code from time
+  zero (14 ps of extra phase at tt, 10 ps at ss_hot and ff_cold). In a run with an interim saturation
+  gear that acted on the second saturated update, the first cycles threw the tt run to D = -26, and it
+  held the lock window only from cycle 50. Fix: the
+  placement runs the oscillator at code 0 up to its first fb edge (17.85 ps against 17.71 ps in a
+  one-cycle check at tt), and the model in the agreement starts from the error measured on the settling
+  run's first step edge.
+- **Two planted DCO faults crashed the model bench instead of moving a row.** With the fixed load ten
+  times too large, the band-bit fit's run held no ck edge in its window; with the bit-6 load doubled,
+  three ratios shared band 64 at ff_cold and the DCO model stopped on "dco_temperature_ghz must rise".
+  A crash is no catch. Fix: the DCO model takes ratios that share a band, and a model that never locks
+  leaves the groups that need lock unmeasured (their rows fail as not measured) instead of failing the
+  bench.
+
 - **The settling run at chgtol 1e-18 cost about 3.5 times the CPU of the earlier run.** A 13-cycle study
   at tt (datasheet) gave the same codes at 1e-17 with a 20 ps step, at half the CPU, and the settling
   run takes that setting.
@@ -180,6 +217,7 @@ Open
   2,160 in the plan. The whole sign-off needs roughly 40,000 CPU seconds and more than the 120 minutes
   CI has, even on 8 cores. The reworked TDC's 900 devices (600 planned) and the chgtol the timing needs
   set most of it.
-- Logic: presets beyond +-0.2% slip in manual start; at ss_hot a ratio step after the ramp to 100 C
-  loses lock; at ff_cold the band table holds 60 bands where 3.8 to 6.3 GHz needs about 65. The logic
-  has 4154 flip-flops, 2760 of them in the band table.
+- Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
+  (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
+  phase error, because one drift figure scales the pre-step for every band. The logic has 5817
+  flip-flops, 4416 of them in the band table.
