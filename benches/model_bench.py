@@ -811,6 +811,17 @@ def transfer_figures(binary, folder, quiet, noisy, fit):
     return figures
 
 
+def marked_run(binary, folder, name, params_path, lines, count, condition):
+    """Log and marks of a run that must lock and leave count marks."""
+    log = run_model(binary, folder, name, params_path, lines)
+    marks = read_marks(folder, name)
+    if len(marks) != count:
+        raise BenchError(f"{name} run gave {len(marks)} marks, {count} expected")
+    if lock_start(log) is None:
+        raise NotLocked(f"{name} run: the model never locked {condition}")
+    return log, marks
+
+
 def ramp_figures(binary, folder, quiet, noisy, fit):
     """Ratio steps at 0 C, a ramp to 100 C, ratio steps, a ramp back and ratio steps again."""
     steps = []
@@ -820,12 +831,7 @@ def ramp_figures(binary, folder, quiet, noisy, fit):
     lines = cold_start(0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
     lines += steps + ["mark", f"ramp 100 {RAMP_NS:g}", "mark"] + steps
     lines += ["mark", f"ramp 0 {RAMP_NS:g}", "mark"] + steps
-    log = run_model(binary, folder, "ramp", quiet, lines)
-    marks = read_marks(folder, "ramp")
-    if len(marks) != 5:
-        raise BenchError(f"ramp run gave {len(marks)} marks, 5 expected")
-    if lock_start(log) is None:
-        raise NotLocked("ramp run: the model never locked at 0 C")
+    log, marks = marked_run(binary, folder, "ramp", quiet, lines, 5, "at 0 C")
 
     figures = {}
     settle, slips, failed = [], 0, 0
@@ -952,12 +958,7 @@ def hold_figures(binary, folder, quiet, noisy, fit):
     path, scale = hold_parameters(folder, quiet, fit)
     cycles_ns = HOLD_CYCLES * REFERENCE_PS / 1000
     lines = cold_start(fit["fit_c"]) + ["wait_ns 5000", "mark", f"wait_ns {cycles_ns:g}", "mark"]
-    log = run_model(binary, folder, "hold", path, lines)
-    marks = read_marks(folder, "hold")
-    if len(marks) != 2:
-        raise BenchError(f"hold run gave {len(marks)} marks, 2 expected")
-    if lock_start(log) is None:
-        raise NotLocked("hold run: the model never locked with a 4 MHz LSB")
+    log, marks = marked_run(binary, folder, "hold", path, lines, 2, "with a 4 MHz LSB")
     part = window(log, marks[0], marks[1])
     if part["time_s"].size < HOLD_CYCLES - 1:
         raise BenchError(f"hold run logged {part['time_s'].size} cycles, {HOLD_CYCLES} expected")
