@@ -24,6 +24,7 @@ TABLES = {
         ("tx10_sign_ok", "Ten-cycle run: word moves with the right sign (1 yes)"),
         ("tx10_gap_closed", "Ten-cycle run: gap closed by cycle 6 (1 yes)"),
         ("tx10_analog_power_mw", "Analog power at 5.0 GHz (ten-cycle run, no logic), mW"),
+        ("settle_step_ps", "Settling run: phase error on the step edge, ps"),
         ("agreement_pct", "Model against the settling run, % of the step"),
     ],
     "model": [
@@ -42,6 +43,8 @@ TABLES = {
         ("ramp_lock_drops", "Lock-flag drops over the ramps"),
         ("ramp_phase_error_ps", "Largest phase error over the ramps, ps"),
         ("capture_range_mhz", "Capture range, MHz"),
+        ("preset_range_mhz", "Largest manual preset that locks with no slip, MHz"),
+        ("hold_dither_error_lsb", "Dither error over a 10,000-cycle hold at a 4 MHz LSB, LSB"),
     ],
 }
 CPU_BENCHES = ("dco", "tdc", "refrx", "model", "loop", "logic")
