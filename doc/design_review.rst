@@ -160,18 +160,21 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        after the stop, a replica NOR and real dummy gates in the stop path (the 0.19 fF trim on za is
        gone), identical start paths and loads in the amplifier, capture armed from ring B's own edges,
        and one warm-up conversion in every bench.
-     - tdc bench at every corner: monotonic, but code 8n+7 never occurs and 8n+0 is about 3 steps wide
-       (residue offsets of -0.35, -0.35 and -0.48 ps and an amplifier gain near 9). Pending rows
-       ``tdc_missing_codes`` and ``tdc_widest_code``. The settling run prints
-       ``settle_limit_cycle_steps``.
+     - tdc bench in the sign-off run of commit 5270143: code 8n+7 never occurs and 8n+0 is up to 2 steps
+       wide (residue offsets of -0.35, -0.35 and -0.48 ps and an amplifier gain near 9), and at ss_hot one
+       point on a bin boundary reads code 39 between 29 and 32 (not monotonic). Pending rows
+       ``tdc_missing_codes``, ``tdc_widest_code`` and ``tdc_monotonic``. The settling runs of the same
+       sign-off lock at cycles 18, 19 and 21 (tt, ss_hot, ff_cold) with ``settle_limit_cycle_steps`` of
+       3, 1 and 2, and then sit at D = -4 (code 8n+0) rather than at 0.
    * - V2
      - The switched amplifier cells were twice the unit, so the gain of 8 rested on a balance of device
        and parasitic capacitance.
      - major
      - Eight identical tri-state unit cells a stage with the enables next to the rails. The period ratio
        is 7.76 to 8.00 at the three corners.
-     - ``ta_gain`` under seeds 1 to 8: 50 to 201%, from skew between the n-side and p-side enable lines
-       (ideal matched lines gave local gains of 7.0 to 8.5). Pending.
+     - ``ta_gain`` under seeds 1 to 8: 50.1, 200.6 and 56.5% (tt, ss_hot, ff_cold, sign-off run of commit
+       5270143), from skew between the n-side and p-side enable lines (ideal matched lines gave local
+       gains of 7.0 to 8.5). Pending after the attempts listed in ``doc/failures.rst``.
    * - V3
      - TSPC arbiters with no regeneration; a fine bit resolved 1.96 ns after ref.
      - major

@@ -204,14 +204,36 @@ Benches and simulator
   at tt (datasheet) gave the same codes at 1e-17 with a 20 ps step, at half the CPU, and the settling
   run takes that setting.
 
+- **The whole TDC costs about 36 CPU seconds a conversion, and solver settings do not move it.** A
+  deck of two and a half conversions at tt took 95 s for 4339 time points (1147 rejected) and 13311
+  iterations, 91% of it in device loading. A third of the points fall at the reference's falling edge
+  and a quarter at the fb edge's fall, when the lines and arbiters reset. KLU, abstol 1e-10 with vntol
+  1e-5, and a 5 ps largest step changed the count by under 3% or raised it; reltol 2e-3 and trtol 20
+  stopped at the supply ramp with "timestep too small". With the amplifier disabled the deck took 59 s.
+  The amplifier bench at a 20 ps largest step saved 7% against 4 ps and moved the gaps by up to 0.14
+  ps, so it keeps 4 ps.
+
 Open
 ----
 
+- At ss_hot a sweep point on the boundary of bins 3 and 4 read coarse 4 with fine 7 (code 39 between 29
+  and 32) in the sign-off run of commit 5270143, so the TDC is not monotonic there. Its bits settled 833
+  ps after ref against about 630 ps at the other points, and the residue came out at -16 ps, so the
+  residue mux took a later tap than the thermometer shows. The same grid, split into two runs with
+  their own warm-up conversions, read monotonic in the run of commit 40269b1, so the outcome at a
+  boundary depends on the conversions before it. The residue selection is still not safe against an
+  arbiter that resolves late.
 - The TDC misses code 8n+7 in every bin and 8n+0 is about 3 steps wide. The residue offsets listed above
   (about -1.2 ps in all) and an amplifier gain near 9 leave the last fine code of a bin unreachable.
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
   seeds 1 to 8, from the n-side to p-side enable skew.
 - The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
+- The agreement compares the settling run from its step edge (cycle 1) with a model whose step starts
+  there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too.
+  The transistor response therefore leads by one update: 26.9%, 19.1% and 31.0% (tt, ss_hot, ff_cold)
+  in the sign-off run of commit 5270143, and 16.9%, 26.3% and 15.6% for the same runs compared from
+  cycle 0 (post-processed). The comparison is to start at cycle 0, and the model's TDC is uniform where
+  the transistor TDC has missing codes.
 - The tdc bench costs 3,300 to 3,950 CPU seconds a corner, the model bench about 1,300 and the loop
   bench an estimated 6,700 (settling run about 3,600, ten-cycle run about 2,500), against 780, 1,200 and
   2,160 in the plan. The whole sign-off needs roughly 40,000 CPU seconds and more than the 120 minutes
