@@ -48,9 +48,9 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - blocker
      - Each bench measures only what it needs. The settling run keeps the DCO and divider behavioural and
        runs 45 reference cycles. The settling and ten-cycle runs of a corner run side by side.
-     - Every bench prints ``cpu_s``, and the datasheet lists them. The tdc and model benches are over
-       their budgets (datasheet, CPU time), so the whole sign-off is over the 12,000 CPU-second aim.
-       Open.
+     - Every bench prints ``cpu_s``, and the datasheet lists them. In the sign-off run of commit
+       5270143 the benches printed 29,231 CPU seconds (tdc, model and loop over their budgets), about
+       2.4 times the 12,000 CPU-second aim before the planted-fault reruns. Open.
    * - R4
      - With an integer fine code the proportional step is 0.16 LSB per TDC step, so inside the lock
        window the loop acts as a relay and limit-cycles beyond the window at ff.

@@ -234,11 +234,12 @@ Open
   in the sign-off run of commit 5270143, and 16.9%, 26.3% and 15.6% for the same runs compared from
   cycle 0 (post-processed). The comparison is to start at cycle 0, and the model's TDC is uniform where
   the transistor TDC has missing codes.
-- The tdc bench costs 3,300 to 3,950 CPU seconds a corner, the model bench about 1,300 and the loop
-  bench an estimated 6,700 (settling run about 3,600, ten-cycle run about 2,500), against 780, 1,200 and
-  2,160 in the plan. The whole sign-off needs roughly 40,000 CPU seconds and more than the 120 minutes
-  CI has, even on 8 cores. The reworked TDC's 900 devices (600 planned) and the chgtol the timing needs
-  set most of it.
+- In the sign-off run of commit 5270143 the tdc bench cost 2,400 to 2,900 CPU seconds a corner, the
+  model bench 1,090 to 1,240 and the loop bench 3,850 to 5,410, against 780, 1,200 and 2,160 in the
+  plan. The benches printed 29,231 CPU seconds, and the planted-fault reruns add about 3,500 (the model
+  bench at three corners), against an aim of 12,000. The spec checks took 4,255 s of wall time on 8
+  cores, so on 2 cores the run would take several hours. The TDC's 900 devices (600 planned), each bench
+  converting it many times, and the chgtol the timing needs set most of it.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
