@@ -537,7 +537,9 @@ Each bench prints its ngspice and model CPU seconds as ``cpu_s``. From the sign-
      - 
      - 
 
-The benches print 29231 CPU seconds in all, against an aim of 12,000. The whole TDC costs about 36 CPU
+The benches print 29231 CPU seconds in all, and the planted-fault reruns 3,196 more (the model bench at
+three corners for dco_band6_load, 3,075), against an aim of 12,000. The whole .ci/run took 106 minutes of
+wall time on 8 cores. The whole TDC costs about 36 CPU
 seconds a conversion (about 900 devices against the plan's 600), and the tdc, model and loop benches
 each convert it many times at every corner: the tdc bench about 45 conversions and the amplifier's
 eight seeds, the model bench about 19, and the loop bench 7 for its fit and 46 in the settling run,

@@ -236,8 +236,8 @@ Open
   the transistor TDC has missing codes.
 - In the sign-off run of commit 5270143 the tdc bench cost 2,400 to 2,900 CPU seconds a corner, the
   model bench 1,090 to 1,240 and the loop bench 3,850 to 5,410, against 780, 1,200 and 2,160 in the
-  plan. The benches printed 29,231 CPU seconds, and the planted-fault reruns add about 3,500 (the model
-  bench at three corners), against an aim of 12,000. The spec checks took 4,255 s of wall time on 8
+  plan. The benches printed 29,231 CPU seconds, and the planted-fault reruns add 3,196 (the model bench
+  at three corners, 3,075), against an aim of 12,000. The spec checks took 4,255 s of wall time on 8
   cores, so on 2 cores the run would take several hours. The TDC's 900 devices (600 planned), each bench
   converting it many times, and the chgtol the timing needs set most of it.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
