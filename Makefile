@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign
+.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -39,3 +39,52 @@ fault-word-sign: $(PY)
 	git archive HEAD | tar -xf - -C build/fault_word_sign
 	cd build/fault_word_sign && patch -p1 < tests/faults/word_sign.patch
 	cd build/fault_word_sign && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner tt
+
+# CROSSINGS
+CROSSINGS := build/crossings
+# case:corner:settings; the crossings the specification's ranges allow and CI does not run
+CROSSING_CASES := ss_cold:ss_hot:temp=0 \
+	ss_rc_low:ss_hot:rscale=0.85:cscale=0.85 \
+	ff_hot_low_vdd:ff_cold:vdd=0.665:temp=100 \
+	ff_rc_high:ff_cold:rscale=1.15:cscale=1.15
+
+# block benches once at each crossing, on a copy of HEAD, three sims side by side.
+# wire_ff is given at its corner value so that the doubled-wire rows share the one run. A sim that
+# misses a row exits non-zero; the table sorts misses from failed runs, so that status is not kept.
+crossings: $(PY)
+	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)/src
+	git rev-parse HEAD > $(CROSSINGS)/commit
+	git archive $$(cat $(CROSSINGS)/commit) | tar -x -C $(CROSSINGS)/src
+	printf '%s\n' $(CROSSING_CASES) | xargs -P 3 -I CASE sh -c '\
+		set -- $$(echo CASE | tr : " "); name=$$1; corner=$$2; shift 2; \
+		settings=""; for setting; do settings="$$settings --at $$setting"; done; \
+		cd $(CROSSINGS)/src && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 1 signoff/pll.toml refrx dco tdc \
+			--corner $$corner --at wire_ff=0.15 $$settings --out $(abspath $(CROSSINGS))/$$name \
+			> $(abspath $(CROSSINGS))/$$name.log 2>&1 || true'
+	$(PY) benches/crossings_table.py --config $(CROSSINGS)/src/signoff/pll.toml --commit $$(cat $(CROSSINGS)/commit) \
+		--output doc/crossings.rst \
+		$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$(firstword $(subst :, ,$(case))))
+
+# WIRE-LOAD MARGINS
+# The doubled-wire runs that CI does not make; the others come from a sign-off run given as SPEC.
+MARGINS := build/margins
+SPEC ?= build/signoff/pll/spec
+margins: $(PY)
+	mkdir -p $(MARGINS)
+	for run in tdc:tt tdc:ff_cold dco:tt; do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 1 signoff/pll.toml $$bench --corner $$corner \
+			--at wire_ff=0.30 --out $(MARGINS)/$${bench}_$${corner}_w30 > $(MARGINS)/$${bench}_$${corner}_w30.log 2>&1 & \
+	done; wait
+	$(PY) benches/margins_table.py --out doc/margins.rst --label $(SPEC)='the sign-off run' \
+		--label $(MARGINS)='runs outside CI' \
+		$(SPEC)/tdc/tt $(MARGINS)/tdc_tt_w30/spec/tdc/tt_wire_ff_0.3 \
+		$(SPEC)/tdc/ss_hot $(SPEC)/tdc/ss_hot_wire_ff_0.3 \
+		$(SPEC)/tdc/ff_cold $(MARGINS)/tdc_ff_cold_w30/spec/tdc/ff_cold_wire_ff_0.3 \
+		$(SPEC)/dco/tt $(MARGINS)/dco_tt_w30/spec/dco/tt_wire_ff_0.3 \
+		$(SPEC)/dco/ss_hot $(SPEC)/dco/ss_hot_wire_ff_0.3 \
+		$(SPEC)/dco/ff_cold $(SPEC)/dco/ff_cold_wire_ff_0.3
+
+# phase noise by source at tt, from a sign-off run's model bench
+noise-plot: $(PY)
+	$(PY) benches/plot_noise.py $(SPEC)/model/tt/noise_psd.txt doc/plots/phase_noise_tt.png

@@ -46,7 +46,28 @@ TABLES = {
         ("preset_range_mhz", "Largest manual preset that locks with no slip, MHz"),
         ("hold_dither_error_lsb", "Dither error over a 10,000-cycle hold at a 4 MHz LSB, LSB"),
     ],
+    "noise": [
+        ("dco_l_1mhz_dbc", "DCO phase noise at 1 MHz, free running, dBc/Hz"),
+        ("isf_rms", "DCO impulse sensitivity, rms"),
+        ("jitter_dco_ps", "Jitter from the DCO, ps"),
+        ("jitter_dither_ps", "Jitter from the dither, ps"),
+        ("jitter_tdc_q_ps", "Jitter from TDC quantisation, ps"),
+        ("jitter_tdc_noise_ps", "Jitter from TDC noise, ps"),
+        ("jitter_refrx_ps", "Jitter from receiver noise, ps"),
+        ("jitter_reference_ps", "Jitter from the reference, ps"),
+        ("jitter_random_ps", "Random jitter, all sources, ps"),
+        ("limit_cycle_ps", "Limit cycle of the noiseless model, ps"),
+        ("jitter_ps", "Jitter, amplifier mode (estimate), ps"),
+        ("jitter_tdc_q_fallback_ps", "Fallback: jitter from TDC quantisation, ps"),
+        ("limit_cycle_fallback_ps", "Fallback: limit cycle, ps"),
+        ("jitter_fallback_ps", "Jitter, fallback mode (estimate), ps"),
+        ("spur_dbc", "Largest limit-cycle line, amplifier mode, dBc"),
+        ("spur_mhz", "Offset of that line, MHz"),
+        ("noise_cpu_s", "CPU of the noise source runs, s"),
+    ],
 }
+# a table's name is its bench, or another name mapped to its bench here
+TABLE_BENCH = {"noise": "model"}
 CPU_BENCHES = ("dco", "tdc", "refrx", "model", "loop", "logic")
 
 
@@ -87,7 +108,8 @@ def main():
         sys.exit(f"{spec}: no command.log found")
 
     for bench, wanted in TABLES.items():
-        rows = [[label] + [number(logs.get((bench, corner), {}).get(name)) for corner in CORNERS]
+        source = TABLE_BENCH.get(bench, bench)
+        rows = [[label] + [number(logs.get((source, corner), {}).get(name)) for corner in CORNERS]
                 for name, label in wanted]
         print(f"{bench}:\n\n" + rst(["Figure", *CORNERS], rows) + "\n")
 

@@ -392,10 +392,12 @@ def main():
     fits = {"band": fit["band"], "f_center": fit["f_center"], "code_center": fit["code_center"],
             "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
             "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
-    # the model starts from the error the settling run measured on its first step edge
-    transistors = settle["phase_s"][1:AGREEMENT_CYCLES + 1]
-    print(f"settle_step_ps = {transistors[0] * 1e12:.2f}")
+    # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both
+    # responses start at cycle 0 and the model takes the error measured there.
+    transistors = settle["phase_s"][:AGREEMENT_CYCLES]
+    print(f"settle_step_ps = {settle['phase_s'][1] * 1e12:.2f}")
     print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
+    print(f"settle_first_error_ps = {transistors[0] * 1e12:.2f}")
     model = model_bench.phase_step_response(base / "agreement", fits,
                                             {"code": preset, "gain": gain, "phase_s": transistors[0]},
                                             cycles=AGREEMENT_CYCLES)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib
 import os
 import shutil
 import subprocess
@@ -14,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import dco_bench, measure, spice, tdc_bench  # noqa: E402
-from model import loop_response, parameters, response  # noqa: E402
+from model import loop_response, noise, parameters, response  # noqa: E402
 
 REFERENCE_HZ = 250e6
 REFERENCE_PS = 1e12 / REFERENCE_HZ
@@ -72,6 +73,16 @@ CAPTURE_NS = 20e3
 HOLD_LSB_HZ = 4e6           # largest fine LSB at 5.0 GHz that the DCO may have
 HOLD_CYCLES = 10000
 DITHER_WINDOW = 64
+
+# NOISE BUDGET
+# Every jitter the bench prints is an estimate: device noise from the noise sources' .noise and
+# ISF runs, quantisation and dither from the fits, carried through the loop's transfers. The
+# limit cycle comes from a noiseless model run in lock and is a deterministic part, added to the
+# random part in quadrature for jitter_ps. spur_dbc is the largest line of that limit cycle
+# from 1 MHz to f_ref / 2; a line at f_ref itself is zero in the model, which holds the word
+# for whole reference periods.
+NOISE_HOLD_CYCLES = 8192
+PLOT_BAND_HZ = (1e4, REFERENCE_HZ / 2)
 
 LOG_COLUMNS = ("time_ps", "error_ps", "locked", "cal_fail", "band", "fine", "div_m",
                "temperature_c", "period_ps", "reference_ps", "word")
@@ -760,12 +771,35 @@ def main():
     parameters.write(quiet, model_parameters(fit), note)
     parameters.write(noisy, model_parameters(fit, jitter), note + ", phase noise at the jitter limit")
 
-    # MODEL
+    # NOISE SOURCES AND MODEL
+    # The noise source runs go side by side with the model runs, which are Verilator and need no
+    # sources, to keep the bench's wall time.
+    (base / "noise").mkdir(exist_ok=True)
+    pool = ThreadPoolExecutor(max_workers=1)
+    sources_job = pool.submit(measure_sources, base / "noise", header, netlist, fit)
     binary = build_model(model_dir)
     figures, failures = run_scenarios(binary, model_dir, quiet, noisy, fit)
+    sources, noise_cpu, error = sources_job.result()
+    pool.shutdown()
+    if error:
+        # the rows that need no sources still print; the bench fails at its end
+        failures.append(f"noise sources: {error}")
+        print(f"# noise sources not measured: {error}")
+    else:
+        print(f"dco_l_1mhz_dbc = {sources['dco_l_1mhz_dbc']:.2f}")
+        print(f"dco_flicker_modelled = {int(sources['flicker_modelled'])}")
+        print(f"isf_rms = {sources['isf_rms']:.4f}")
+    print(f"noise_cpu_s = {noise_cpu:.1f}")
+    sys.stdout.flush()
+    try:
+        figures.update(noise_figures(binary, model_dir, quiet, fit, sources, base))
+    except NotLocked as error:
+        print(f"# noise_figures not measured: {error}")
+    except (BenchError, noise.NoiseError) as error:
+        failures.append(f"noise_figures: {error}")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"model_cpu_s = {spice.children_cpu() - fit_cpu:.1f}")
+    print(f"model_cpu_s = {spice.children_cpu() - fit_cpu - noise_cpu:.1f}")
     print(f"model_wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {spice.children_cpu():.1f}")
     if failures:
@@ -970,6 +1004,104 @@ def hold_figures(binary, folder, quiet, noisy, fit):
             "hold_phase_peak_ps": f"{np.max(np.abs(part['error_ps'])):.3f}",
             "hold_phase_rms_ps": f"{np.std(part['error_ps']):.3f}",
             "hold_dither_error_lsb": f"{dither_error_lsb(part['word'], part['fine']):.5f}"}
+
+
+# NOISE BUDGET
+
+def noise_module():
+    """The noise sources module, imported only when the bench runs, since it imports this one."""
+    try:
+        noise_sources = importlib.import_module("benches.noise_sources")
+    except ImportError as error:
+        raise BenchError(f"benches/noise_sources.py cannot be imported: {error}") from error
+    if not callable(getattr(noise_sources, "measure", None)):
+        raise BenchError("benches/noise_sources.py has no measure()")
+    return noise_sources
+
+
+def measure_sources(folder, header, netlist, fit):
+    """Noise sources, their ngspice CPU seconds and the error that stopped them, if any."""
+    try:
+        sources = noise.check_sources(noise_module().measure(folder, header, netlist, fit))
+    except (RuntimeError, OSError, ValueError, KeyError) as error:
+        return None, 0.0, f"{type(error).__name__}: {error}"
+    return sources, float(sources["cpu_s"]), None
+
+
+def tdc_quantisation(tdc, fallback=False):
+    """Step and rms error of the fitted TDC over two coarse periods around the lock point. In
+    fallback the decoder drops the fine count and scales the coarse count by 8."""
+    offsets = tdc["lock_ps"] + tdc["tau_ps"] * (np.arange(4000) / 2000 - 1)
+    codes = []
+    for offset in offsets:
+        count, fine_count = tdc_code(tdc, offset)
+        codes.append(AMPLIFIER_GAIN * (count - 4) + (0 if fallback else fine_count - 4))
+    return noise.quantisation(offsets * 1e-12, codes, tdc["tau_ps"] * 1e-12)
+
+
+def limit_cycle_run(binary, folder, quiet, fit, fallback):
+    """Output time error of the noiseless model over a locked hold, and the held dither error."""
+    name = "limit_cycle" + ("_fallback" if fallback else "")
+    cycles_ns = NOISE_HOLD_CYCLES * REFERENCE_PS / 1000
+    lines = cold_start(fit["fit_c"], fallback=fallback) + ["wait_ns 5000", "mark",
+                                                           f"wait_ns {cycles_ns:g}", "mark"]
+    log, marks = marked_run(binary, folder, name, quiet, lines, 2, "in the noiseless hold")
+    part = window(log, marks[0], marks[1])
+    if part["time_s"].size < NOISE_HOLD_CYCLES - 1:
+        raise BenchError(f"{name} logged {part['time_s'].size} cycles, "
+                         f"{NOISE_HOLD_CYCLES} expected")
+    if response.drops(part["locked"]) or not part["locked"][0]:
+        raise BenchError(f"{name}: the lock flag dropped in the noiseless hold")
+    spacing = np.diff(part["time_s"])
+    if np.max(np.abs(spacing * REFERENCE_HZ - 1)) > 0.01:
+        raise BenchError(f"{name}: the log is not one row per reference cycle")
+    cycle = noise.limit_cycle(part["error_ps"] * 1e-12)
+    # the code of each cycle comes from the word of the cycle before
+    held = part["fine"][1:] - part["word"][:-1] / 64
+    cycle["dither_rms_lsb"] = float(np.std(held))
+    return cycle
+
+
+def noise_figures(binary, folder, quiet, fit, sources, base):
+    """Jitter by source and in total for both modes, with the limit cycle and spur of the
+    noiseless model. Without the noise sources only the terms that need none are printed."""
+    loop = noise.loop_settings(ALPHA, BETA, LOOP_DELAY)
+    lsb = lsb_hz(fit["table"], fit["band5"], TARGET_HZ)
+    figures, modes = {}, {}
+    for suffix, fallback in (("", False), ("_fallback", True)):
+        step = tdc_quantisation(fit["tdc"], fallback)
+        cycle = limit_cycle_run(binary, folder, quiet, fit, fallback)
+        modes[suffix] = {"tdc_q_rms_s": step["rms_s"], "lsb_hz": lsb}
+        jitter = noise.budget(sources, modes[suffix], loop, cycle["rms_s"])
+        if sources is not None:
+            figures[f"jitter{suffix}_ps"] = f"{jitter['total'] * 1e12:.3f}"
+            figures[f"jitter_random{suffix}_ps"] = f"{jitter['random'] * 1e12:.3f}"
+        figures[f"limit_cycle{suffix}_ps"] = f"{cycle['rms_s'] * 1e12:.3f}"
+        figures[f"spur{suffix}_dbc"] = f"{cycle['spur_dbc']:.2f}"
+        figures[f"spur{suffix}_mhz"] = f"{cycle['spur_hz'] / 1e6:.3f}"
+        figures[f"noise_tdc_q{suffix}_rms_ps"] = f"{step['rms_s'] * 1e12:.3f}"
+        if fallback:
+            figures["jitter_tdc_q_fallback_ps"] = f"{jitter['tdc_q'] * 1e12:.3f}"
+            continue
+        for name in noise.SOURCE_NAMES:
+            if name in jitter:
+                figures[f"jitter_{name}_ps"] = f"{jitter[name] * 1e12:.3f}"
+        figures["noise_tdc_step_ps"] = f"{step['step_s'] * 1e12:.3f}"
+        figures["noise_tdc_widest_steps"] = f"{step['widest_steps']:.2f}"
+        figures["dither_held_rms_lsb"] = f"{cycle['dither_rms_lsb']:.4f}"
+        figures["noise_integration_error"] = f"{jitter['integration_error']:.1e}"
+
+    # spectra by source for the plot
+    if sources is not None:
+        frequency = noise.log_grid(*PLOT_BAND_HZ, points=801)
+        spectra = noise.output_spectra(frequency, sources, modes[""], loop)
+        spectra["total"] = sum(spectra[name] for name in noise.SOURCE_NAMES)
+        spectra["total_fallback"] = sum(noise.output_spectra(frequency, sources, modes["_fallback"],
+                                                             loop).values())
+        corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+        noise.write_spectra(base / "noise_psd.txt", frequency, spectra,
+                            f"model bench noise budget at {corner}, an estimate")
+    return figures
 
 
 GROUPS = (cold_figures, fallback_figures, transfer_figures, ramp_figures, preset_figures,

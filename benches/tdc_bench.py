@@ -436,6 +436,10 @@ def main():
     print(f"ta_gain_error_pct = {amplifier['gain_error_pct']:.3f}")
     print(f"ta_gain_min = {amplifier['gain_min']:.3f}")
     print(f"ta_gain_max = {amplifier['gain_max']:.3f}")
+    for key in ("fast_period_ps", "slow_period_ps"):
+        if key not in amplifier:
+            raise BenchError(f"ta_bench.measure gave no {key}")
+        print(f"ta_{key} = {amplifier[key]:.2f}")
     cpu += amplifier["cpu_s"]
     print(f"cpu_s = {cpu:.1f}")
 

@@ -181,6 +181,24 @@ Model
   LSB off.** Fix: the reference samples its phase a quarter period after each fall, and the alignment
   uses the period and modulus of the count in progress.
 
+Noise budget
+------------
+
+- **Three of 96 stage spectra at tt came out flat at 1.65e-17 A^2/Hz from 1 kHz to 100 GHz.** That is
+  4kT over 1 mohm, the drain-resistance noise of the pull-up, switched off at that bias point, reaching
+  the held node, and it would have read L(1 MHz) as -56 dBc/Hz. The same point 1 mV away gives the
+  level of its neighbours. Fix: a flat spectrum is run again with the output 1 mV higher, and a point
+  still flat fails the bench.
+- **.noise found no operating point for the whole coarse line, the whole start chain at ss_hot, several
+  copies in one deck, and the whole receiver at ff_cold.** Cause: the arbiters are bistable at mid
+  level. Fix: one deck a stage with its own loads only; other cells on the node appear as their input
+  devices with drain and source on the bulk.
+- **Gamma at phase 0 read about 30% low at ff_cold.** Cause: a ring crossing inside the first half of
+  a kick was counted before the kick. Fix: a kick counts from the start of its pulse.
+- **The linearity pairs read 13% and 31% error.** Cause: they sat on steep parts of the ISF, where the
+  drift of the period between the full and half kick moves the phase. Fix: the pairs sit near the
+  peaks of the ISF (phases 0.9 and 0.4).
+
 Benches and simulator
 ---------------------
 
