@@ -200,7 +200,9 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - minor
      - Refitted fine bank: at most 3.70 MHz at 5 GHz (ss_hot). The LSB is brought down, so the dither
        term of the noise budget uses the measured LSB.
-     - dco bench ``lsb_mhz_5g`` at every corner.
+     - dco bench ``lsb_mhz_5g`` at every corner. The model bench's ``jitter_dither_ps`` carries the
+       fitted LSB through the loop (0.46 ps at tt in a model bench run on the tree of commit 4e9ea14,
+       an estimate).
    * - V7
      - The benches named the kit's model path literally.
      - minor
@@ -231,3 +233,67 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - minor
      - One runner (``benches/spice.py``), one measure module, decks in ``benches/decks`` with %KEY% fields.
      - Every bench after the change; ``tests/test_spice.py``.
+
+Wire loads and crossings
+------------------------
+
+Doubled wire loads stand in for layout, and the block benches ran once at the crossings of the ranges
+(``make crossings``). Each case below is a margin or crossing that moved a figure past its limit or close
+to it. The figures are from the schematic on transistors, pre-layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Case
+     - Severity
+     - Action
+     - Test or run
+   * - W1
+     - At wire_ff 0.30 the TDC misses 4 codes at tt, ss_hot and ff_cold, and its widest code is 2.58,
+       2.07 and 2.50 steps against 2. At 0.15 tt and ff_cold met the widest code.
+     - major
+     - Not mended: the same residue offsets as ``tdc_missing_codes`` (V1). Listed as
+       ``margin_tdc_wire2x`` in ``signoff/pending``.
+     - ``doc/margins.rst``: tdc bench at tt and ff_cold with wire_ff 0.30 outside CI, and the ss_hot
+       row ``fine_step_wire2x`` run in CI.
+   * - W2
+     - The amplifier's wrap bound at wire_ff 0.30: the largest residue against 0.8 of the fast-ring
+       period.
+     - minor
+     - None needed: the margin stays 21.2 ps or more (ff_cold) at both wire loads.
+     - ``doc/margins.rst``, ring periods from the tdc bench's nominal amplifier run.
+   * - W3
+     - The fine step at ss_hot with wire_ff 0.30 is 1.849 ps against 2.0, 0.15 ps of margin.
+     - minor
+     - None taken; the row ``fine_step_wire2x`` is a stretch row run in CI.
+     - tdc bench at ss_hot with wire_ff 0.30 in CI.
+   * - W4
+     - The DCO at wire_ff 0.30: fmax 6.75 GHz at ss_hot, fmin 3.60 GHz at ff_cold, fine LSB at most
+       3.50 MHz.
+     - minor
+     - None needed.
+     - Rows ``dco_high_wire2x`` and ``dco_low_wire2x`` in CI, dco bench at tt with wire_ff 0.30 outside CI.
+   * - X1
+     - At three of the four crossings the TDC misses 1 or 2 codes, its widest code reaches 2.06 steps
+       (slow and cold), and the amplifier's gain error is 46 to 75%.
+     - major
+     - Not mended: the causes of ``tdc_missing_codes`` and ``ta_gain``. Listed as ``crossing_tdc`` in
+       ``signoff/pending``.
+     - ``make crossings``, ``doc/crossings.rst``.
+   * - X2
+     - With fast devices and R and C at 1.15 (ff, 0.735 V, 0 C) the amplifier's gap stops near one
+       fast-ring period (34 ps) once the residue passes about 4 ps and then reads -101 to -201 ps: 7
+       missing codes, a code that falls back, and a gain error of 3188%.
+     - blocker
+     - Not mended yet: the capture races a ring edge there. Listed as ``crossing_tdc_ff_rc_high`` in
+       ``signoff/pending``.
+     - ``make crossings`` (run ``ff_rc_high``), ``doc/crossings.rst``.
+   * - X3
+     - The DCO, divider, receiver and fine-step rows at the crossings.
+     - minor
+     - None needed: every such row is met, with the DCO spanning 1.69 to 7.51 GHz at slow and cold and
+       3.00 to 9.91 GHz at fast and hot with 0.665 V.
+     - ``make crossings``, ``doc/crossings.rst``.
+
