@@ -13,6 +13,8 @@ END = "<!-- end of results -->"
 
 LOOP_RUNS = ("loop bench, transistors: settling run (refrx and TDC on transistors, logic in Icarus, "
              "DCO and divider fitted at the corner) and ten-cycle run (every block on transistors)")
+NOISE_ESTIMATE = ("model bench, estimate: ISF and .noise of transistor runs at the corner, quantisation, "
+                  "dither and reference through the loop's transfers")
 SOURCES = {
     "dco": "dco bench, transistors",
     "divider_step_errors": "dco bench, transistors",
@@ -26,6 +28,8 @@ SOURCES = {
     "model_agreement": "loop bench, model against the settling run",
     "logic": "logic bench, RTL in Verilator and Icarus",
     "flow": "OpenROAD flow, routed logic",
+    "jitter": NOISE_ESTIMATE,
+    "spur": "model bench, estimate: largest line of the noiseless model's limit cycle",
 }
 
 

@@ -114,7 +114,10 @@ The tests:
 Both set up their own Python environment (`make setup`, pinned in requirements.txt) on a fresh machine.
 Any other bench runs at one corner as `make bench BENCH=tdc CORNER=ss_hot` (benches: dco, tdc, refrx,
 model, logic, loop). The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the
-whole sign-off.
+whole sign-off. Three targets run outside CI: `make crossings` runs the block benches at the crossings
+of the ranges (``doc/crossings.rst``), `make margins SPEC=<spec folder of a sign-off run>` adds the
+doubled-wire runs CI does not make (``doc/margins.rst``), and `make noise-plot SPEC=...` draws the phase
+noise by source at tt.
 
 ## Tools
 
