@@ -287,8 +287,10 @@ to it. The figures are from the schematic on transistors, pre-layout.
        fast-ring period (34 ps) once the residue passes about 4 ps and then reads -101 to -201 ps: 7
        missing codes, a code that falls back, and a gain error of 3188%.
      - blocker
-     - Not mended yet: the capture races a ring edge there. Listed as ``crossing_tdc_ff_rc_high`` in
-       ``signoff/pending``.
+     - Not mended yet. arm_n discharges in the stalled switch-over window and can stop at its
+       inverter's trip point, so ring A captures one slow period late. An arm from ring B's first n3
+       rise after the switch captures cleanly on the amplifier alone at four corners and waits for the
+       tdc, loop and model benches. Listed as ``crossing_tdc_ff_rc_high`` in ``signoff/pending``.
      - ``make crossings`` (run ``ff_rc_high``), ``doc/crossings.rst``.
    * - X3
      - The DCO, divider, receiver and fine-step rows at the crossings.

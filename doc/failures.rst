@@ -166,6 +166,25 @@ Time amplifier
 - **Stiffer lines, resistor-shaped ramps, a regenerative trigger and a swn passed from another node**
   each moved the skew and none removed it (5.7 to 9.3, 5.8 to 8.1, 6.4 to 11.1, 3.9 to 12.8).
 - **An amp_a dummy load became wrong once the fine line loaded both inputs equally.** Fix: removed.
+- **At ff, 0.735 V, 0 C with R and C at 1.15 (make crossings) the amplifier's gap slipped by one slow
+  period.** Cause: arm_n discharges in the first window with n1b, n2b and swn all high, which is the
+  stalled switch-over edge (n1b at 0.55 to 0.6 V, n2b falling). With no keeper arm_n can stop near its
+  inverter's trip point, so arm sits at 0.3 to 0.42 V for about 200 ps, ring A misses its n2a capture
+  and amp_a fires one slow period late (gaps of -101 to -214 ps). swn's wire load grows with cscale,
+  which shortens the window from 16.8 ps (ff_cold) to 15.2 ps. Amplifier-alone runs with the window
+  shifted put the margin near 1 ps at ff_cold and 2 to 3.7 ps at tt, and show the same half-level arm
+  at ss_hot, whose 200% gain error and non-monotonic point it may explain. Fix found, not yet applied:
+  arm from ring B's first n3 rise after swn (Nm1 on n3b in series with Nm3 on swn, Nm2 removed, dummy
+  gate loads moved to keep both rings equal; same device count). On the amplifier alone it captures
+  cleanly at ff_rc_high, ff_cold, tt and ss_hot (monotonic, seeds 1 and 2 at ff_rc_high and seed 1 at
+  ss_hot too) with 18 to 24 ps between arm and the leading n2a rise at the largest residue, and it
+  halves the captured gap range to about T/4 (72 ps at ff). The tdc, loop and model benches have not run
+  with it, and there was no time in this issue for a whole sign-off run after it, so it waits for the
+  next change of the TDC.
+- **The local gain falls from 11.3 to 11.8 near zero residue to 4.4 to 4.6 at the top of the residue
+  range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
+  while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
+  mode only in part. This comes from the switch-over ramp, not a race, and is open with ta_gain.
 
 Model
 -----
