@@ -789,6 +789,7 @@ def main():
         print(f"dco_l_1mhz_dbc = {sources['dco_l_1mhz_dbc']:.2f}")
         print(f"dco_flicker_modelled = {int(sources['flicker_modelled'])}")
         print(f"isf_rms = {sources['isf_rms']:.4f}")
+        print(f"noise_stage_spectra_replaced = {sources['stage_spectra_replaced']}")
     print(f"noise_cpu_s = {noise_cpu:.1f}")
     sys.stdout.flush()
     try:
@@ -1022,8 +1023,10 @@ def noise_module():
 def measure_sources(folder, header, netlist, fit):
     """Noise sources, their ngspice CPU seconds and the error that stopped them, if any."""
     try:
-        sources = noise.check_sources(noise_module().measure(folder, header, netlist, fit))
-    except (RuntimeError, OSError, ValueError, KeyError) as error:
+        measured = noise_module().measure(folder, header, netlist, fit)
+        sources = noise.check_sources(measured)
+        sources["stage_spectra_replaced"] = int(measured["stage_spectra_replaced"])
+    except (RuntimeError, OSError, ValueError, KeyError, TypeError) as error:
         return None, 0.0, f"{type(error).__name__}: {error}"
     return sources, float(sources["cpu_s"]), None
 

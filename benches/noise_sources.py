@@ -41,6 +41,7 @@ FLICKER_HZ = 1e4            # the 1/f part is read here
 WHITE_HZ = (3e8, 3e9)       # and the white part averaged over this band
 CAL_OHM = 10e3
 NUDGE_V = 1e-3
+MOST_REPLACED = 4            # spectra of the 2 x 48 that may take their neighbours' level
 
 
 class BenchError(spice.BenchError):
@@ -324,6 +325,23 @@ def flat(power):
     return bool(np.ptp(power) <= 1e-4 * np.max(power))
 
 
+def replace_flat(spectra, count):
+    """Give each flat spectrum the mean of the nearest sound spectra of its half on either side of
+    the cycle, in place; returns the (side, index) keys replaced."""
+    replaced = [key for key in sorted(spectra) if flat(spectra[key])]
+    if len(replaced) > MOST_REPLACED:
+        raise BenchError(f"{len(replaced)} stage noise spectra are flat after the 1 mV move, "
+                         f"at most {MOST_REPLACED} may take their neighbours' level")
+    for side, index in replaced:
+        sound = [step for step in range(1, count) if (side, (index + step) % count) not in replaced]
+        before = [step for step in range(1, count) if (side, (index - step) % count) not in replaced]
+        if not sound or not before:
+            raise BenchError(f"no sound stage noise spectrum of half {side} to stand in at point {index}")
+        spectra[(side, index)] = (spectra[(side, (index + sound[0]) % count)]
+                                  + spectra[(side, (index - before[0]) % count)]) / 2
+    return replaced
+
+
 def stage_deck(folder, name, header, netlist, points, tag=""):
     stage, _ = stage_netlist(netlist, KICKED_NODE)
     text = spice.fill("dco_stage_noise.sp", header=Path(header).resolve(), cal_ohm=f"{CAL_OHM:g}",
@@ -347,7 +365,8 @@ def run_stage_noise(folder, header, netlist, cycle):
     At a few bias points with a half off, .noise gave a spectrum flat at 4kT/(1 mOhm) from 1 kHz
     to 100 GHz, the drain resistance's noise reaching the held node through the off device.
     One millivolt away the same half gave the level of its neighbours, so those points are run
-    again with the output 1 mV higher; a point still flat fails the bench.
+    again with the output 1 mV higher. A spectrum still flat takes the mean of its nearest sound
+    neighbours on the cycle, and more than MOST_REPLACED such spectra fail the bench.
     """
     _, gate = stage_netlist(netlist, KICKED_NODE)
     if gate not in cycle["bias"]:
@@ -370,8 +389,7 @@ def run_stage_noise(folder, header, netlist, cycle):
         for index in moved:
             for side in "pn":
                 frequency, spectra[(side, index)] = read_spectrum(folder / f"noise_moved_{side}{index}.txt")
-                if flat(spectra[(side, index)]):
-                    raise BenchError(f"stage noise at bias point {index} ({side}) is flat, also 1 mV away")
+    replaced = replace_flat(spectra, len(inputs))
 
     white, flicker = {"p": [], "n": []}, {"p": [], "n": []}
     for index in range(len(inputs)):
@@ -381,7 +399,7 @@ def run_stage_noise(folder, header, netlist, cycle):
             flicker[side].append(coefficient)
     return {"white": {side: np.array(values) for side, values in white.items()},
             "flicker": {side: np.array(values) for side, values in flicker.items()},
-            "frequency": frequency, "spectra": spectra, "moved": moved, "cpu_s": cpu,
+            "frequency": frequency, "spectra": spectra, "moved": moved, "replaced": replaced, "cpu_s": cpu,
             "calibration_error": calibration_error}
 
 
@@ -715,7 +733,8 @@ def measure(folder, header, netlist, fit):
     figures.pop("isf_phases")
     figures.pop("isf_gamma")
     figures.update({"tdc_noise_rms_s": converter["jitter_s"], "refrx_noise_rms_s": receiver["jitter_s"],
-                    "flicker_modelled": card_has_flicker(header), "cpu_s": cpu})
+                    "flicker_modelled": card_has_flicker(header), "cpu_s": cpu,
+                    "stage_spectra_replaced": len(stage["replaced"])})
     return figures
 
 

@@ -265,12 +265,12 @@ Open
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
   seeds 1 to 8, from the n-side to p-side enable skew.
 - The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
-- The agreement compares the settling run from its step edge (cycle 1) with a model whose step starts
-  there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too.
-  The transistor response therefore leads by one update: 26.9%, 19.1% and 31.0% (tt, ss_hot, ff_cold)
-  in the sign-off run of commit 5270143, and 16.9%, 26.3% and 15.6% for the same runs compared from
-  cycle 0 (post-processed). The comparison is to start at cycle 0, and the model's TDC is uniform where
-  the transistor TDC has missing codes.
+- The agreement compared the settling run from its step edge (cycle 1) with a model whose step started
+  there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too, so
+  the transistor response led by one update (26.9%, 19.1% and 31.0% at tt, ss_hot and ff_cold in the
+  sign-off run of commit 5270143). Both now start at cycle 0 from the error measured there: 16.9%, 26.3%
+  and 15.6% in the sign-off run of commit bd9be53. ss_hot still misses, where the transistor TDC has
+  missing codes, a non-monotonic point and the amplifier's arm race, and the model's TDC is uniform.
 - In the sign-off run of commit 5270143 the tdc bench cost 2,400 to 2,900 CPU seconds a corner, the
   model bench 1,090 to 1,240 and the loop bench 3,850 to 5,410, against 780, 1,200 and 2,160 in the
   plan. The benches printed 29,231 CPU seconds, and the planted-fault reruns add 3,196 (the model bench

@@ -262,3 +262,34 @@ def test_flat_spectrum_is_flagged():
     frequency = np.logspace(3, 11, 41)
     assert not ns.flat(1e-22 * (1 + (frequency / 3e11) ** 2))
     assert not ns.flat(1e-22 + 1e-17 / frequency)
+
+
+# FLAT SPECTRA
+
+def sloped(level):
+    return level * (1 + 1e3 / np.logspace(3, 11, 9))
+
+
+def test_a_flat_spectrum_takes_the_mean_of_its_neighbours_across_the_cycle_end():
+    spectra = {(side, index): sloped(1e-22 * (index + 1)) for side in "pn" for index in range(48)}
+    spectra[("p", 47)] = np.full(9, 1.65e-17)
+    assert ns.replace_flat(spectra, 48) == [("p", 47)]
+    assert np.allclose(spectra[("p", 47)], (sloped(47e-22) + sloped(1e-22)) / 2)
+    assert np.allclose(spectra[("n", 47)], sloped(48e-22))
+
+
+def test_two_flat_neighbours_reach_past_each_other():
+    spectra = {("p", index): sloped(1e-22 * (index + 1)) for index in range(8)}
+    spectra[("p", 3)] = np.full(9, 1.65e-17)
+    spectra[("p", 4)] = np.full(9, 1.65e-17)
+    ns.replace_flat(spectra, 8)
+    assert np.allclose(spectra[("p", 3)], (sloped(6e-22) + sloped(3e-22)) / 2)
+    assert np.allclose(spectra[("p", 4)], spectra[("p", 3)])
+
+
+def test_too_many_flat_spectra_fail():
+    spectra = {("n", index): sloped(1e-22) for index in range(48)}
+    for index in range(ns.MOST_REPLACED + 1):
+        spectra[("n", index * 7)] = np.full(9, 1.65e-17)
+    with pytest.raises(ns.BenchError, match="flat"):
+        ns.replace_flat(spectra, 48)
