@@ -49,8 +49,8 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - Each bench measures only what it needs. The settling run keeps the DCO and divider behavioural and
        runs 45 reference cycles. The settling and ten-cycle runs of a corner run side by side.
      - Every bench prints ``cpu_s``, and the datasheet lists them. In the sign-off run of commit
-       5270143 the benches printed 29,231 CPU seconds (tdc, model and loop over their budgets), about
-       2.4 times the 12,000 CPU-second aim before the planted-fault reruns. Open.
+       bd9be53 the benches printed 28,092 CPU seconds (tdc, model and loop over their budgets), about
+       2.3 times the 12,000 CPU-second aim before the planted-fault reruns. Open.
    * - R4
      - With an integer fine code the proportional step is 0.16 LSB per TDC step, so inside the lock
        window the loop acts as a relay and limit-cycles beyond the window at ff.

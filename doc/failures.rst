@@ -212,6 +212,14 @@ Noise budget
   copies in one deck, and the whole receiver at ff_cold.** Cause: the arbiters are bistable at mid
   level. Fix: one deck a stage with its own loads only; other cells on the node appear as their input
   devices with drain and source on the bulk.
+- **The planted fault dco_band6_load stopped the model bench at tt and ss_hot instead of failing
+  cold_start.** In the sign-off run of commit bd9be53 one stage spectrum of the faulty DCO (bias point 47
+  at tt, 32 at ss_hot, pull-up half) was still flat 1 mV away, and the bench failed on it, so two of the
+  three runs gave no cold_start and the fault counted as not caught, although ff_cold read cold_locked
+  0. Fix: a spectrum still flat after the move takes the mean of its nearest sound neighbours on the
+  cycle, at most 4 of the 96, and the bench prints how many (``noise_stage_spectra_replaced``). Run
+  alone on the faulty netlists it replaced one spectrum at each corner and gave L(1 MHz) of -92.4 dBc/Hz
+  at tt and -89.7 at ss_hot.
 - **Gamma at phase 0 read about 30% low at ff_cold.** Cause: a ring crossing inside the first half of
   a kick was counted before the kick. Fix: a kick counts from the start of its pulse.
 - **The linearity pairs read 13% and 31% error.** Cause: they sat on steep parts of the ISF, where the
@@ -271,12 +279,13 @@ Open
   sign-off run of commit 5270143). Both now start at cycle 0 from the error measured there: 16.9%, 26.3%
   and 15.6% in the sign-off run of commit bd9be53. ss_hot still misses, where the transistor TDC has
   missing codes, a non-monotonic point and the amplifier's arm race, and the model's TDC is uniform.
-- In the sign-off run of commit 5270143 the tdc bench cost 2,400 to 2,900 CPU seconds a corner, the
-  model bench 1,090 to 1,240 and the loop bench 3,850 to 5,410, against 780, 1,200 and 2,160 in the
-  plan. The benches printed 29,231 CPU seconds, and the planted-fault reruns add 3,196 (the model bench
-  at three corners, 3,075), against an aim of 12,000. The spec checks took 4,255 s of wall time on 8
-  cores, so on 2 cores the run would take several hours. The TDC's 900 devices (600 planned), each bench
-  converting it many times, and the chgtol the timing needs set most of it.
+- In the sign-off run of commit bd9be53 the tdc bench cost 2,240 to 2,790 CPU seconds a corner, the
+  model bench 1,110 to 1,460 (the noise sources 125 to 211 of it) and the loop bench 3,510 to 4,990,
+  against 780, 1,200 and 2,160 in the plan. The benches printed 28,092 CPU seconds, and the
+  planted-fault reruns about 4,000 more, against an aim of 12,000. The spec checks took 4,379 s and the
+  faults 2,410 s of wall time on 8 cores, so on 2 cores the run would take several hours. The TDC's 900
+  devices (600 planned), each bench converting it many times, and the chgtol the timing needs set most
+  of it.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
