@@ -70,3 +70,9 @@ band 63 at 3.69 GHz and band 64 at 5.61 GHz, three of the five ratios on band 64
 ``cold_locked = 0`` and ``fallback_locked = 0``; the groups that need lock printed that they were not
 measured. The clean tree locks at every corner. At tt and ss_hot 5.0 GHz lies in bands above 64, which
 the patch leaves alone.
+
+In the sign-off run of commit bd9be53 this fault was not caught. ff_cold gave ``cold_locked = 0``, but at
+tt and ss_hot the model bench stopped in its noise sources on a stage spectrum of the faulty DCO that was
+still flat 1 mV away, so cold_start had no value there. Since commit d23408f such a spectrum takes its
+neighbours' level, and the patched model bench on a clean clone of that commit ran through at tt and
+ss_hot with ``cold_locked = 1`` and one spectrum replaced at each. At ff_cold it gave ``cold_locked = 0`` again. That faults run was stopped before signoff gave its verdict, because its clean baseline reruns the whole spec.
