@@ -24,12 +24,16 @@ class TableError(Exception):
 
 # RUN FOLDERS
 
-def read_figures(path):
-    """name -> text of every `name = number` line of a bench's command.log."""
+def read_text(path):
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text()
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from error
+
+
+def read_figures(path):
+    """name -> text of every `name = number` line of a bench's command.log."""
+    lines = read_text(path).splitlines()
     figures = {}
     for line in lines:
         if not line.strip() or line.lstrip().startswith("#"):
@@ -50,10 +54,7 @@ def read_figures(path):
 def setting(folder):
     """Corner name and wire_ff of a run, from the header signoff wrote into its folder."""
     path = Path(folder) / "header.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     first = text.splitlines()[0].split() if text.strip() else []
     if len(first) < 2 or first[0] != "*" or first[1] not in CORNERS:
         raise TableError(f"{path}: the first line names no known corner")
@@ -69,10 +70,7 @@ def setting(folder):
 
 def bench_kind(folder):
     path = Path(folder) / "command.log.cmd"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     kinds = [kind for kind in ("tdc", "dco") if f"benches/{kind}_bench.py" in text]
     if len(kinds) != 1:
         raise TableError(f"{path} is neither a tdc nor a dco bench run")
@@ -88,10 +86,7 @@ def figure(figures, name, folder):
 def largest_residue(folder):
     """Largest residue over the conversions the bench wrote to tdc_transfer.txt, in ps."""
     path = Path(folder) / "tdc_transfer.txt"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error}") from error
+    lines = read_text(path).splitlines()
     residues = []
     for line in lines:
         if not line.strip() or line.startswith("#"):

@@ -456,6 +456,14 @@ def fit_blocks(base, header, netlist):
     }
 
 
+def table_from_parameters(values):
+    """The DCO band table held in a parameter file that model_parameters wrote."""
+    return {"top_s": values["dco_top_period_ps"] * 1e-12,
+            "band_s": [step * 1e-12 for step in values["dco_band_step_ps"]],
+            "fine_s": values["dco_fine_step_ps"] * 1e-12,
+            "curvature": values["dco_curvature_per_ps"] * 1e12}
+
+
 def model_parameters(fit, jitter=(0.0, 0.0)):
     table, tdc = fit["table"], fit["tdc"]
     reference_ps, walk_ps = jitter

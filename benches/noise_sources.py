@@ -756,10 +756,7 @@ def write_isf(path, figures, isf):
 def fit_from_params(path):
     """The band table of an earlier model run's params.txt, for trying this bench alone."""
     values = parameters.read(path)
-    table = {"top_s": values["dco_top_period_ps"] * 1e-12,
-             "band_s": [step * 1e-12 for step in values["dco_band_step_ps"]],
-             "fine_s": values["dco_fine_step_ps"] * 1e-12,
-             "curvature": values["dco_curvature_per_ps"] * 1e12}
+    table = model_bench.table_from_parameters(values)
     return {"table": table, "band5": model_bench.band_for(table, TARGET_HZ),
             "fit_c": values["fit_temperature_c"], "tau_c_s": values["tdc_tau_c_ps"] * 1e-12,
             "tdc": {"lock_ps": values["tdc_lock_ps"]}}

@@ -68,10 +68,7 @@ def test_dither_rejects_bad_input(words, codes):
 
 def test_hold_parameters_give_a_4_mhz_lsb(tmp_path):
     values = parameters.read(NOMINAL)
-    table = {"top_s": values["dco_top_period_ps"] * 1e-12,
-             "band_s": [step * 1e-12 for step in values["dco_band_step_ps"]],
-             "fine_s": values["dco_fine_step_ps"] * 1e-12,
-             "curvature": values["dco_curvature_per_ps"] * 1e12}
+    table = model_bench.table_from_parameters(values)
     fit = {"table": table, "band5": model_bench.band_for(table, 5e9)}
     path, scale = model_bench.hold_parameters(tmp_path, NOMINAL, fit)
     scaled = parameters.read(path)
