@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -294,11 +295,14 @@ def main():
     wall = time.time()
 
     # block fits at this corner
+    # the oscillator and detector fits run side by side, in folders of their own
     cpu = spice.children_cpu()
-    fit = fit_oscillator(base / "dco", header, netlist)
-    divider = dco_bench.divider_check(base / "dco", header, netlist, fit["band"],
-                                      int(round(fit["code"])), DIV_M)
-    tdc = fit_detector(base / "tdc", header, netlist)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector_job = pool.submit(fit_detector, base / "tdc", header, netlist)
+        fit = fit_oscillator(base / "dco", header, netlist)
+        divider = dco_bench.divider_check(base / "dco", header, netlist, fit["band"],
+                                          int(round(fit["code"])), DIV_M)
+        tdc = detector_job.result()
     fit_cpu = spice.children_cpu() - cpu
     gain = TARGET_HZ * tdc["step_s"] / (REFERENCE_S * fit["hz_per_lsb"])
     print(f"fit_band = {fit['band']}")

@@ -48,6 +48,10 @@ GUESS_SLOWDOWN = {"SS": 1.8, "FF": 0.8}
 SWEEP_POINTS = 16
 SWEEP_START_BINS = -0.25
 SATURATED_BINS = (-1.0, 9.5)
+# The sweep runs as three transients side by side, each with its own warm-up conversion, so that
+# the bench's wall time is not one long serial run (a planted fault reruns it at every corner).
+SWEEP_CHUNKS = 3
+TDC_WIDTH = 3
 
 # LOOP DESIGN
 ALPHA, BETA, LOOP_DELAY = 1 / 8, 1 / 256, 1
@@ -368,14 +372,14 @@ def fit_blocks(base, header, netlist):
                100.0: corner_header(base / "headers", header, 100.0, chgtol=True)}
     dco_dir, tdc_dir = base / "dco", base / "tdc"
 
-    # two ngspice runs side by side, or one on a machine already busy with others
-    width = spice.RUN_WIDTH
-    pool = ThreadPoolExecutor(max_workers=width)
+    # the DCO chain one run at a time, the TDC runs side by side
+    pool = ThreadPoolExecutor(max_workers=spice.RUN_WIDTH)
+    tdc_pool = ThreadPoolExecutor(max_workers=TDC_WIDTH)
 
     # band bits at the fast end, and tau_c for the sweep
     table_codes = [(127, 63)] + [(127 - (1 << bit), 63) for bit in range(7)]
     bits_job = pool.submit(run_codes, dco_dir / "bits", "bits", header, netlist, table_codes, fit_c)
-    line_job = pool.submit(tdc_bench.line_delays, tdc_dir / "tau_fit", str(headers["fit"]), str(netlist))
+    line_job = tdc_pool.submit(tdc_bench.line_delays, tdc_dir / "tau_fit", str(headers["fit"]), str(netlist))
     line, line_cpu = line_job.result()
     CPU["tdc"] += line_cpu
     tau_c = line["tau_c"]
@@ -398,8 +402,9 @@ def fit_blocks(base, header, netlist):
     boundary = line["start_tap"] + 3 * tau_c - line["stop_clock"]
     sweep = [boundary + (SWEEP_START_BINS + index / 16) * tau_c for index in range(SWEEP_POINTS)]
     offsets = [tau_c * SATURATED_BINS[0]] + sweep + [tau_c * SATURATED_BINS[1]]
-    sweep_job = pool.submit(tdc_bench.tdc_transient, tdc_dir / "sweep", str(headers["fit"]),
-                            str(netlist), offsets)
+    chunks = [list(chunk) for chunk in np.array_split(np.asarray(offsets), SWEEP_CHUNKS)]
+    sweep_jobs = [tdc_pool.submit(tdc_bench.tdc_transient, tdc_dir / f"sweep{index}", str(headers["fit"]),
+                                  str(netlist), chunk) for index, chunk in enumerate(chunks)]
 
     check_periods, check_delays, check_counts, check_reads = check_job.result()
     if check_periods[0] <= check_periods[1]:
@@ -414,15 +419,19 @@ def fit_blocks(base, header, netlist):
                                          netlist, [(band, 31) for band in ratio_bands], end,
                                          scaled_table(table, 1.15), RATIO_STEP_S)
                         for end in (0.0, 100.0)}
-    tau_jobs = {end: pool.submit(tdc_bench.tau_c, tdc_dir / f"tau_{end:g}", str(headers[end]),
-                                 str(netlist)) for end in (0.0, 100.0)}
+    tau_jobs = {end: tdc_pool.submit(tdc_bench.tau_c, tdc_dir / f"tau_{end:g}", str(headers[end]),
+                                     str(netlist)) for end in (0.0, 100.0)}
 
-    converted, sweep_cpu = sweep_job.result()
-    CPU["tdc"] += sweep_cpu
+    converted = []
+    for job in sweep_jobs:
+        chunk, sweep_cpu = job.result()
+        converted += chunk
+        CPU["tdc"] += sweep_cpu
     cold_periods = temperature_jobs[0.0].result()[0]
     hot_periods = temperature_jobs[100.0].result()[0]
     tau_ends = {end: job.result() for end, job in tau_jobs.items()}
     pool.shutdown()
+    tdc_pool.shutdown()
 
     # temperature ratios against the period at the fit temperature, interpolated between the ends
     at_fit = cold_periods + (hot_periods - cold_periods) * fit_c / 100.0

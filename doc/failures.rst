@@ -258,6 +258,18 @@ Benches and simulator
   The amplifier bench at a 20 ps largest step saved 7% against 4 ps and moved the gaps by up to 0.14
   ps, so it keeps 4 ps.
 
+- **The landing CI of commit 0bed9d4 did not finish within its 120 minutes.** The whole .ci/run had
+  taken about 113 minutes here on a clean clone of bd9be53 (spec 4,379 s, faults 2,410 s). signoff
+  runs each planted fault with two job slots, and the model bench ran its fits one deck at a time, so
+  the dco_band6_load reruns took two rounds of about 20 minutes while most cores stood idle. Fix: the
+  model bench runs its TDC sweep as three transients side by side, each with its own warm-up
+  conversion, beside the DCO fits, and the loop bench runs its oscillator and detector fits side by
+  side. The CPU time is unchanged to within one warm-up conversion a chunk.
+- **A looser charge tolerance was tried for the TDC decks and not taken.** Five conversions at tt took
+  131 CPU seconds at chgtol 1e-17 against 219 at 1e-18, but the residues came out up to 0.17 ps short
+  and the amplified gaps up to 1.8 ps short, a sixth of a fine step. trtol 14 stopped at the supply
+  ramp with "timestep too small".
+
 Open
 ----
 

@@ -49,3 +49,18 @@ def test_a_garbled_table_fails(tmp_path):
         results_table.table([path], NAMES)
     with pytest.raises(ValueError):
         results_table.table([write(tmp_path, "c.md", ["unknown | at most 1 | 1 |  | tt | 1 | 1 | met"])], NAMES)
+
+
+def test_the_rst_table_holds_the_same_rows(tmp_path):
+    path = write(tmp_path, "a.md", ["fine step | at most 2 | 1.5 | ps | ss_hot | 1.5 | 1.5 | met on the schematic"])
+    text = results_table.rst_table([path], NAMES)
+    assert text.startswith(".. list-table::")
+    assert "   * - fine_step\n     - at most 2\n     - 1.5\n     - ps\n     - ss_hot" in text
+    assert text.count("   * - ") == 1 + len(NAMES)
+
+
+def test_missing_markers_fail(tmp_path):
+    page = tmp_path / "page.rst"
+    page.write_text("no markers here\n")
+    with pytest.raises(SystemExit):
+        results_table.replace_between(page, results_table.RST_BEGIN, results_table.RST_END, "x")
