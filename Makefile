@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot
+.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot mode-changes
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -88,3 +88,9 @@ margins: $(PY)
 # phase noise by source at tt, from a sign-off run's model bench
 noise-plot: $(PY)
 	$(PY) benches/plot_noise.py $(SPEC)/model/tt/noise_psd.txt doc/plots/phase_noise_tt.png
+
+# MODE CHANGES UNDER LOAD
+# ratio steps and amplifier-fallback switches on the model, from a sign-off run's model bench parameters
+LABEL ?= the sign-off run
+mode-changes: $(PY)
+	$(PY) benches/mode_changes.py $(SPEC) --out build/mode_changes --label '$(LABEL)'
