@@ -203,11 +203,12 @@ def check_ratio_settling(log, marks, results):
     """The ratio settling must agree with the model bench's own measure of the same windows."""
     sequence = [value for _, kind, value in CHANGES if kind == "ratio"]
     part = model_bench.window(log, marks[0], marks[len(sequence)])
-    settle, _, failed = model_bench.ratio_steps(part, sequence)
+    settle, _, failed = model_bench.ratio_steps(part, sequence, marks[:len(sequence)])
     if failed:
         raise BenchError(f"model_bench.ratio_steps counts {failed} failed ratio steps")
     for (name, kind, _), theirs in zip(CHANGES, settle):
-        ours = results[name]["settle_ns"]
+        # ratio_steps counts from the write, this page from the first cycle on the new modulus
+        ours = results[name]["settle_ns"] + results[name]["delay_ns"]
         if abs(ours - theirs * 1e9) > 2e9 / REFERENCE_HZ:
             raise BenchError(f"{name}: settling {ours:.1f} ns here, {theirs * 1e9:.1f} ns by ratio_steps")
 

@@ -625,29 +625,33 @@ def read_marks(folder, name):
     return [float(line.split()[1]) * 1e-12 for line in text.splitlines() if line.startswith("MARK ")]
 
 
-def ratio_steps(log, sequence):
-    """Settling time and slips of each ratio write, the part split into one window per write.
+def ratio_steps(log, sequence, writes):
+    """Settling time and slips of each ratio write, from the write's time to the next write.
 
-    A write that never reaches div_m, or sets the wrong one, counts as a failed step that has not
-    settled by the next write.
+    Settling counts from the write, so it holds the time the ratio register takes to pre-step
+    the band, code and div_m. A write that never reaches div_m, or sets the wrong one, counts as
+    a failed step that has not settled by the next write.
     """
+    if len(writes) != len(sequence):
+        raise BenchError(f"{len(writes)} write times for {len(sequence)} ratio writes")
     cycles = log["time_s"]
     frequency = 1e12 / log["period_ps"]
-    # each average looks forward from its cycle, so a window never reaches back before the step
+    # each average looks forward from its cycle, so a window never reaches back before the write
     average = response.moving_average(frequency, SETTLE_AVERAGE_CYCLES)
     average_time = cycles[:average.size]
-    bounds = np.linspace(cycles[0], cycles[-1], len(sequence) + 1)
+    ends = list(writes[1:]) + [cycles[-1] + 1 / REFERENCE_HZ]
     settle, slips, failed = [], 0, 0
-    for index, ratio in enumerate(sequence):
-        inside = np.nonzero((cycles >= bounds[index]) & (cycles < bounds[index + 1]))[0]
+    for ratio, begin, end in zip(sequence, writes, ends):
+        inside = np.nonzero((cycles >= begin) & (cycles < end))[0]
+        if inside.size < SETTLE_AVERAGE_CYCLES + 2:
+            raise BenchError(f"ratio write at {begin * 1e9:.1f} ns has {inside.size} logged cycles")
         slips += response.excursions(log["error_ps"][inside], 1e12 / (ratio * REFERENCE_HZ))
         div_m = log["div_m"][inside]
         changed = np.nonzero((np.diff(div_m) != 0) & (2 * (8 + div_m[1:]) == ratio))[0]
         if changed.size != 1:
             failed += 1
-            settle.append(float(bounds[index + 1] - bounds[index]))
+            settle.append(float(end - begin))
             continue
-        begin = cycles[inside[changed[0] + 1]]
         last = cycles[inside[-1]] - (SETTLE_AVERAGE_CYCLES - 1) / REFERENCE_HZ
         window = (average_time >= begin) & (average_time <= last)
         try:
@@ -655,8 +659,16 @@ def ratio_steps(log, sequence):
                                                ratio * REFERENCE_HZ, SETTLE_TOLERANCE_HZ, begin))
         except response.ResponseError:
             # unsettled by the next write: the whole window is counted
-            settle.append(float(bounds[index + 1] - begin))
+            settle.append(float(end - begin))
     return settle, slips, failed
+
+
+def ratio_lines(sequence):
+    """A mark just ahead of each ratio write, which gives the write's time."""
+    lines = []
+    for ratio in sequence:
+        lines += ["mark", f"write 1 {ratio}", f"wait_ns {RATIO_DWELL_NS}"]
+    return lines
 
 
 # AGREEMENT WITH THE TRANSISTOR SETTLING RUN
@@ -876,24 +888,28 @@ def marked_run(binary, folder, name, params_path, lines, count, condition):
 
 def ramp_figures(binary, folder, quiet, noisy, fit):
     """Ratio steps at 0 C, a ramp to 100 C, ratio steps, a ramp back and ratio steps again."""
-    steps = []
-    for ratio in RATIO_SEQUENCE:
-        steps += [f"write 1 {ratio}", f"wait_ns {RATIO_DWELL_NS}"]
+    count = len(RATIO_SEQUENCE)
+    steps = ratio_lines(RATIO_SEQUENCE)
     count_error_hz = RATIO * REFERENCE_HZ / COUNT_ERROR_WINDOW
     lines = cold_start(0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
     lines += steps + ["mark", f"ramp 100 {RAMP_NS:g}", "mark"] + steps
     lines += ["mark", f"ramp 0 {RAMP_NS:g}", "mark"] + steps
-    log, marks = marked_run(binary, folder, "ramp", quiet, lines, 5, "at 0 C")
+    log, all_marks = marked_run(binary, folder, "ramp", quiet, lines, 5 + 3 * count, "at 0 C")
 
+    # the marks of each group of steps: its start, one a write, and its end
+    groups = [all_marks[0:count + 2], all_marks[count + 2:2 * count + 4], all_marks[2 * count + 4:]]
+    marks = [groups[0][0], groups[0][-1], groups[1][0], groups[1][-1], groups[2][0]]
     figures = {}
     settle, slips, failed = [], 0, 0
-    for start, stop in ((marks[0], marks[1]), (marks[2], marks[3]), (marks[4], np.inf)):
-        part_settle, part_slips, part_failed = ratio_steps(window(log, start, stop), RATIO_SEQUENCE)
+    for group, stop in zip(groups, (marks[1], marks[3], np.inf)):
+        writes = group[1:count + 1]
+        part_settle, part_slips, part_failed = ratio_steps(window(log, group[0], stop),
+                                                           RATIO_SEQUENCE, writes)
         settle += part_settle
         slips += part_slips
         failed += part_failed
     figures["ratio_settle_ns"] = f"{max(settle) * 1e9:.1f}"
-    figures["ratio_settle_after_ramps_ns"] = f"{max(settle[len(RATIO_SEQUENCE):]) * 1e9:.1f}"
+    figures["ratio_settle_after_ramps_ns"] = f"{max(settle[count:]) * 1e9:.1f}"
     figures["ratio_slips"] = slips
     figures["ratio_steps_failed"] = failed
 

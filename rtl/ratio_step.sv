@@ -31,12 +31,21 @@ module ratio_step #(
 
   localparam int CODE_LOW  = 8 * 64;
   localparam int CODE_HIGH = 54 * 64;
+  localparam int BIT_BITS  = $clog2(TABLE_BITS);
+
+  // A step looks for its band among the entries around the point where the middle counts
+  // cross the target, which a binary search finds. Entries up to three either side of the
+  // crossing are compared, so a table whose counts step back near a carry still gives its
+  // closest band.
+  localparam int WINDOW_BELOW = 3;
+  localparam int WINDOW_ABOVE = 4;
 
   typedef enum logic [2:0] {
     IDLE,
     DRIFT,
     SCALE,
-    SCAN,
+    SEARCH,
+    WINDOW,
     CODE,
     SOLVE,
     FINISH
@@ -49,6 +58,12 @@ module ratio_step #(
   logic                  reachable;
   logic [19:0]           best_distance;
   logic [TABLE_BITS-1:0] best_index;
+  logic [TABLE_BITS-1:0] found;            // last entry whose middle count lies below the target
+  logic [TABLE_BITS-1:0] found_next;
+  logic [BIT_BITS-1:0]   search_bit;
+  logic [TABLE_BITS-1:0] window_last;
+  logic [TABLE_BITS:0]   window_top;
+  logic                  closer;
   logic [19:0]           scan_middle;
   logic [19:0]           scan_distance;
   logic [19:0]           best_start;
@@ -56,7 +71,7 @@ module ratio_step #(
 
   logic                  divide_start;
   logic [23:0]           divide_numerator;
-  logic [15:0]           divide_denominator;
+  logic [9:0]            divide_denominator;
   logic                  divide_done;
   logic [23:0]           quotient;
 
@@ -67,8 +82,13 @@ module ratio_step #(
   assign scan_distance = scan_middle > target_count ? scan_middle - target_count
                                                     : target_count - scan_middle;
   assign best_start    = {2'b0, scan_start, 6'b0};
+  assign closer        = scan_distance < best_distance;
 
-  divide #(.NUMERATOR_BITS(24), .DENOMINATOR_BITS(16)) u_divide (
+  assign found_next = scan_index < table_size && scan_middle < target_count ? scan_index : found;
+  assign window_top = (TABLE_BITS + 1)'(found_next) + (TABLE_BITS + 1)'(WINDOW_ABOVE);
+
+  // Four quotient bits a cycle keep the three divisions of a step short.
+  divide #(.NUMERATOR_BITS(24), .DENOMINATOR_BITS(10), .STEP_BITS(4)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -88,6 +108,9 @@ module ratio_step #(
       reachable          <= 1'b0;
       best_distance      <= '0;
       best_index         <= '0;
+      found              <= '0;
+      search_bit         <= '0;
+      window_last        <= '0;
       scan_index         <= '0;
       busy               <= 1'b0;
       apply              <= 1'b0;
@@ -118,9 +141,10 @@ module ratio_step #(
             target       <= ratio;
             target_count <= 20'({ratio, 13'b0});
             scan_index   <= '0;
+            window_last  <= table_size - 1'b1;
             best_distance <= '1;
             busy         <= 1'b1;
-            state        <= SCAN;
+            state        <= WINDOW;
           end else if (request) begin
             if (!legal) begin
               ratio_error <= 1'b1;
@@ -134,7 +158,7 @@ module ratio_step #(
               target             <= value[4:0];
               busy               <= 1'b1;
               divide_numerator   <= 24'(band_slope) * 24'(code);
-              divide_denominator <= 16'd62;
+              divide_denominator <= 10'd62;
               divide_start       <= 1'b1;
               state              <= DRIFT;
             end
@@ -145,29 +169,48 @@ module ratio_step #(
         DRIFT: begin
           if (divide_done) begin
             divide_numerator   <= 24'(target) * 24'({2'b0, band_start, 6'b0} + quotient[19:0]);
-            divide_denominator <= 16'(ratio);
+            divide_denominator <= 10'(ratio);
             divide_start       <= 1'b1;
             state              <= SCALE;
           end
         end
         SCALE: begin
           if (divide_done) begin
-            target_count  <= quotient[19:0];
-            scan_index    <= '0;
+            target_count <= quotient[19:0];
+            found        <= '0;
+            search_bit   <= BIT_BITS'(TABLE_BITS - 1);
+            scan_index   <= TABLE_BITS'(1) << (TABLE_BITS - 1);
+            state        <= SEARCH;
+          end
+        end
+
+        // CROSSING OF THE TARGET
+        // An entry past the end of the table counts as lying above the target.
+        SEARCH: begin
+          found <= found_next;
+          if (search_bit == '0) begin
+            scan_index    <= found_next > TABLE_BITS'(WINDOW_BELOW)
+                             ? found_next - TABLE_BITS'(WINDOW_BELOW) : '0;
+            window_last   <= window_top < (TABLE_BITS + 1)'(table_size) ? TABLE_BITS'(window_top)
+                                                                        : table_size - 1'b1;
             best_distance <= '1;
-            state         <= SCAN;
+            state         <= WINDOW;
+          end else begin
+            search_bit <= search_bit - 1'b1;
+            scan_index <= found_next | (TABLE_BITS'(1) << (search_bit - 1'b1));
           end
         end
 
         // BAND CLOSEST TO THE MIDDLE CODE
-        SCAN: begin
-          if (scan_distance < best_distance) begin
+        // A step compares the entries around the crossing, and a select the whole table.
+        WINDOW: begin
+          if (closer) begin
             best_distance <= scan_distance;
             best_index    <= scan_index;
           end
           scan_index <= scan_index + 1'b1;
-          if (scan_index == table_size - 1'b1) begin
-            scan_index <= best_index;
+          if (scan_index == window_last) begin
+            scan_index <= closer ? scan_index : best_index;
             state      <= CODE;
           end
         end
@@ -176,9 +219,10 @@ module ratio_step #(
         CODE: begin
           scan_index <= best_index;
           if (scan_index == best_index) begin
-            reachable          <= target_count >= best_start;
+            // The limit on the difference keeps its product with 62 inside 24 bits.
+            reachable          <= target_count >= best_start && target_count - best_start < 20'h40000;
             divide_numerator   <= 24'(target_count - best_start) * 24'd62;
-            divide_denominator <= 16'(scan_slope);
+            divide_denominator <= scan_slope;
             divide_start       <= 1'b1;
             state              <= SOLVE;
           end

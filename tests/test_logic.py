@@ -72,7 +72,7 @@ def test_rtl_synthesises_without_latches(tmp_path):
     assert "DLATCH" not in text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
     # band table 96 x 46 = 4416, fb_clk words and dither 86, the rest in the reference domain
-    assert flops == 5817, text
+    assert flops == 5826, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 
@@ -109,6 +109,11 @@ def test_acquisition_gear_length(tmp_path):
 
 def test_units(tmp_path):
     run_bench("tb_units", tmp_path)
+
+
+def test_ratio_step_band_choice(tmp_path):
+    output = run_bench("tb_ratio", tmp_path)
+    assert re.search(r"^ratio_step_cycles = \d+$", output, re.M), output
 
 
 def test_top_outputs_known_after_reset(tmp_path):
