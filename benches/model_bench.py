@@ -689,7 +689,9 @@ def loop_fit_parameters(params):
             - (63 - params["code_center"]) * fine_s
     step_ps = params["step_s"] * 1e12
     tau_ps = params["tau_c_s"] * 1e12
-    segments = [(index * step_ps, 0, index) for index in range(9) if index * step_ps < tau_ps]
+    # A step of exactly tau_c / 8 puts a ninth start on the bin's end within rounding, which the
+    # model refuses, so a start must clear the end by 1 fs.
+    segments = [(index * step_ps, 0, index) for index in range(9) if index * step_ps < tau_ps - 1e-3]
     values = dict(parameters.NOMINAL)
     values.update({
         "fit_temperature_c": 25.0,

@@ -173,14 +173,15 @@ Time amplifier
   and amp_a fires one slow period late (gaps of -101 to -214 ps). swn's wire load grows with cscale,
   which shortens the window from 16.8 ps (ff_cold) to 15.2 ps. Amplifier-alone runs with the window
   shifted put the margin near 1 ps at ff_cold and 2 to 3.7 ps at tt, and show the same half-level arm
-  at ss_hot, whose 200% gain error and non-monotonic point it may explain. Fix found, not yet applied:
-  arm from ring B's first n3 rise after swn (Nm1 on n3b in series with Nm3 on swn, Nm2 removed, dummy
-  gate loads moved to keep both rings equal; same device count). On the amplifier alone it captures
-  cleanly at ff_rc_high, ff_cold, tt and ss_hot (monotonic, seeds 1 and 2 at ff_rc_high and seed 1 at
-  ss_hot too) with 18 to 24 ps between arm and the leading n2a rise at the largest residue, and it
-  halves the captured gap range to about T/4 (72 ps at ff). The tdc, loop and model benches have not run
-  with it, and there was no time in this issue for a whole sign-off run after it, so it waits for the
-  next change of the TDC.
+  at ss_hot, whose 200% gain error and non-monotonic point it may explain. Fix: arm from ring B's
+  first n3 rise after swn (Nm1 on n3b in series with Nm3 on swn, Nm2 removed, dummy gate loads moved
+  to keep both rings equal; same device count). On the amplifier alone it captures cleanly at
+  ff_rc_high, ff_cold, tt and ss_hot (monotonic, seeds 1 and 2 at ff_rc_high and seed 1 at ss_hot too)
+  with 18 to 24 ps between arm and the leading n2a rise at the largest residue, and it halves the
+  captured gap range to about T/4 (72 ps at ff). In the tdc bench (runs on a copy of 0bed9d4 with the
+  fix) the ss_hot gain error fell from 200.6 to 42.4%, the widest code from 8.0 to 2.0 steps and the
+  missing codes from 3 to 2, and the sweep became monotonic. At ff_cold the gain error went from 56.5
+  to 52.2% with the codes unchanged, and at tt the widest code rose from 1.545 to 2.061 steps.
 - **The local gain falls from 11.3 to 11.8 near zero residue to 4.4 to 4.6 at the top of the residue
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
@@ -269,6 +270,19 @@ Benches and simulator
   131 CPU seconds at chgtol 1e-17 against 219 at 1e-18, but the residues came out up to 0.17 ps short
   and the amplified gaps up to 1.8 ps short, a sixth of a fine step. trtol 14 stopped at the supply
   ramp with "timestep too small".
+
+- **ratio_settle hid the ratio register's latency.** The model bench counted a ratio step's settling
+  from the cycle where div_m changed, which left out the 121 to 166 cycles (484 to 664 ns) that the
+  register took to work out the step: three bit-serial divisions and a scan of the whole band table.
+  From the write, the steps took 588 to 680 ns on the parameters of the sign-off run of commit bd9be53
+  (model). Fix: the bench counts from the write, and the register divides four bits a cycle and finds
+  the band by a binary search with a window of eight entries around the crossing, so a write reaches
+  the divider in 44 cycles (176 ns). The same parameters then gave 188 to 380 ns, the worst at ss_hot
+  after the hot ramp, where one 8-cycle average passes 1 MHz about 200 ns after the change.
+- **A code numerator in the ratio register could wrap.** The difference from the chosen band's start
+  times 62 was cast to 24 bits, so a target far above the band could wrap to a legal-looking code.
+  This was found by reading the RTL and was not seen in a run. Fix: a step is reachable only when the
+  difference is below 2^18.
 
 Open
 ----

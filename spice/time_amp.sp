@@ -127,7 +127,6 @@ Cw_nx_b nx_b vss {wire_ff*cscale*1e-15}
 * and 3 ps of lag on the n side gave 6.4 to 10.3.
 Nw0 swp in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
 Nw1 swp n2b vss vss nmos_rvt l=20n nfin=4  $ 4 fins: empties swp within the first n2b pulse, about 3 fast stage delays
-Cdn1a n1a vss {0.09*cscale*1e-15}  $ 2 gate fins at 0.045 fF: the arm device on n1b
 Nw2 swn swp vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: ramps swn over 86 gate fins
 Nw3 swn swp vss vss nmos_rvt l=20n nfin=4  $ 4 fins: resets swn in the idle phase
 Nw4 swz swp vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: complement of swp for sn and both nx
@@ -140,22 +139,21 @@ Cw_swz swz vss {wire_ff*cscale*1e-15}
 Cw_sn sn vss {wire_ff*cscale*1e-15}
 
 * arm
-* arm rises in the first window of n1b and n2b both high once swn is up, that is on an n1b rise
-* taken in the slow mode. The capture below then takes the next n2 rise of each ring, so the
-* arm sits between ring edges at every corner for amplified gaps up to about T/2.
+* arm rises on ring B's first n3 rise once swn is up, one slow stage after n2b has fallen, and
+* holds because n3b then stays high for half a slow period. The n1b rise at the switch is not
+* used: n1b and n2b stall near mid-rail there, and arm_n can stop at its inverter's trip point.
+* The capture below takes the next n2 rise of each ring, so gaps up to about T/4 are captured.
 Nm0 arm_n in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
-Nm1 arm_n n1b am1 vss nmos_rvt l=20n nfin=2  $ 2 fins: opens the window on the n1b rise
-Nm2 am1 n2b am2 vss nmos_rvt l=20n nfin=2  $ 2 fins: closes the window on the n2b fall
-Nm3 am2 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed only once the switch is up
+Nm1 arm_n n3b am1 vss nmos_rvt l=20n nfin=2  $ 2 fins: fires on the first n3b rise after the switch
+Nm3 am1 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed only once the switch is up
 Nm4 arm arm_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the two capture feet
 Nm5 arm arm_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
-Ndn2a vss n2a vss vss nmos_rvt l=20n nfin=6  $ 6 fins: gate load on n2a equal to the switch and arm devices on n2b
+Ndn2a vss n2a vss vss nmos_rvt l=20n nfin=4  $ 4 fins: gate load on n2a equal to the switch device on n2b
+Ndn3a vss n3a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: gate load on n3a equal to the arm device on n3b
 Cw_arm_n arm_n vss {wire_ff*cscale*1e-15}
 Cw_am1 am1 vss {wire_ff*cscale*1e-15}
-Cw_am2 am2 vss {wire_ff*cscale*1e-15}
 Cw_arm arm vss {wire_ff*cscale*1e-15}
 Ram1 am1 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
-Ram2 am2 vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * capture
 * fire falls when n2 rises while n3 is still high, the first time after arm. amp_a and amp_b

@@ -127,3 +127,13 @@ def test_loop_fit_model_reads_zero_at_the_lock_offset():
     assert model_bench.tdc_code(table, 40.0) == (4, 4)
     assert model_bench.tdc_code(table, 40.0 + 1.1) == (4, 5)
     assert model_bench.tdc_code(table, 40.0 - 1.1) == (4, 3)
+
+
+def test_loop_fit_model_with_a_step_of_exactly_an_eighth_bin():
+    # the ss_hot fit with the arm from n3b: 12.3434 ps over 8 steps of 1.542925 ps
+    values = model_bench.loop_fit_parameters(dict(LOOP_FIT, step_s=1.542925e-12, tau_c_s=12.3434e-12))
+    starts = values["tdc_segments"][0::3]
+    assert values["tdc_segment_count"] == 8
+    assert max(starts) < values["tdc_tau_c_ps"] - 1.0
+    values = model_bench.loop_fit_parameters(dict(LOOP_FIT, step_s=1.5e-12, tau_c_s=12.3434e-12))
+    assert values["tdc_segment_count"] == 9
