@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
+from benches import dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -295,6 +295,12 @@ def main():
     wall = time.time()
 
     # block fits at this corner
+    # The specification states power at the typical corner, where the logic's part comes from a
+    # synthesis to the typical library; it runs beside the fits.
+    power_pool = ThreadPoolExecutor(max_workers=1)
+    logic_power = (power_pool.submit(flow_bench.synthesis_power, base / "power")
+                   if os.environ.get("SIGNOFF_CORNER") == "tt" else None)
+
     # the oscillator and detector fits run side by side, in folders of their own
     cpu = spice.children_cpu()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -385,6 +391,12 @@ def main():
     print(f"tx10_sign_ok = {int(tx['sign_ok'])}")
     print(f"tx10_gap_closed = {int(tx['gap_closed'])}")
     print(f"tx10_analog_power_mw = {tx['analog_power_mw']:.3f}")
+    if logic_power is not None:
+        logic_mw, power_cpu = logic_power.result()
+        print(f"logic_power_mw = {logic_mw:.3f}")
+        print(f"logic_power_cpu_s = {power_cpu:.1f}")
+        print(f"power_mw = {tx['analog_power_mw'] + logic_mw:.3f}")
+    power_pool.shutdown()
     print(f"tx10_cpu_s = {tx_cpu + prerun_cpu:.1f}")
     print(f"loop_wall_s = {time.time() - wall:.0f}")
     print(f"locked = {int(settle['locked'] and tx_ok)}")

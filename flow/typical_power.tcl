@@ -1,0 +1,13 @@
+# POWER AT THE TYPICAL LIBRARY
+# Reads the routed database with its extracted parasitics. Every signal net but the clocks
+# switches 0.1 times a clock cycle.
+foreach library $::env(TYPICAL_LIB_FILES) {
+  read_liberty $library
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(SDC_FILE)
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+set_power_activity -global -activity 0.1
+report_power -digits 6 > $::env(REPORTS_DIR)/typical_power.rpt
