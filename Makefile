@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot mode-changes
+.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot mode-changes flow layout-png
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -94,3 +94,14 @@ noise-plot: $(PY)
 LABEL ?= the sign-off run
 mode-changes: $(PY)
 	$(PY) benches/mode_changes.py $(SPEC) --out build/mode_changes --label '$(LABEL)'
+
+# LOGIC FLOW
+# The stock OpenROAD flow on rtl/, outside CI: one run was stopped after 110 minutes (doc/failures.rst).
+FLOW_RUN ?= build/flow
+FLOW_CORES ?= 2
+flow: $(PY)
+	SIGNOFF_DIR=$(FLOW_RUN) FLOW_CORES=$(FLOW_CORES) $(PY) benches/flow_bench.py
+
+# routed logic as a picture, from a flow run
+layout-png:
+	$(PYTHON_EXE) benches/flow_layout_png.py $(FLOW_RUN)/orfs/results/asap7/pll_top/base/6_final.gds doc/plots/logic_layout.png

@@ -16,7 +16,7 @@ from benches import spice  # noqa: E402
 FLOW = ROOT / "flow"
 DESIGN = "pll_top"
 STAGE = Path("asap7") / DESIGN / "base"
-LIBRARY_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM"
+LIBRARY_DIR = Path("platforms") / "asap7" / "lib" / "NLDM"  # under $FLOW_HOME
 TYPICAL_LIBRARIES = ("asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
                      "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
                      "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")
@@ -201,7 +201,9 @@ def flow_figures(orfs):
 # needs the logic's power without the flow.
 
 def typical_libraries():
-    paths = [LIBRARY_DIR / name for name in TYPICAL_LIBRARIES]
+    if not os.environ.get("FLOW_HOME"):
+        raise BenchError("FLOW_HOME is not set, so the ASAP7 libraries cannot be found")
+    paths = [Path(os.environ["FLOW_HOME"]) / LIBRARY_DIR / name for name in TYPICAL_LIBRARIES]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"missing library {path}")

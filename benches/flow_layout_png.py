@@ -13,7 +13,9 @@ METALS = {(19, 0): 0x4060ff, (20, 0): 0xff4040, (30, 0): 0x40d040, (40, 0): 0xff
 
 
 def layer_properties():
-    path = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+    if not os.environ.get("FLOW_HOME"):
+        sys.exit("FLOW_HOME is not set, so the ASAP7 layer properties cannot be found")
+    path = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
     if not path.is_file():
         raise SystemExit(f"missing layer properties {path}")
     return path

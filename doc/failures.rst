@@ -299,6 +299,21 @@ Open
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
   seeds 1 to 8, from the n-side to p-side enable skew.
 - The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
+- Logic through the OpenROAD flow (flow/run_flow.sh on the RTL of commit 105a372, 3 cores, outside CI):
+  54,931 instances at global route, 5,817 flip-flops and 5,818 tie cells, because the only ASAP7 flop
+  with an asynchronous reset has both SETN and RESETN. The band table's 96 entries of 46 bits (4,416
+  flops, against 60 entries in the plan) set the flop count, the clock power and the routing time.
+  Detailed routing left 15,627 violations after its first pass and 2,700 after its second, about 28
+  minutes a pass at up to 14 GB, and the run was stopped after 110 minutes in the third pass, so the
+  flow cannot run in CI as the logic stands.
+- The TDC word misses its edge. therm_c and therm_f arrive at ref + 1.4 ns (R12) and the decode, the 12
+  by 8 multiply, the shifts and two clamped 36-bit adds of the loop filter have to reach the falling
+  ref_clk edge at 2 ns. After global route the slow corner (0.63 V with the 5% derate) missed by 3.59 ns
+  at 94 endpoints, worst from therm_f[1] to the filter's word. A missed path gives wrong words rather
+  than a longer loop delay, so the filter needs a pipeline stage with d = 2 designed in, or a word
+  taken on the next rising edge.
+- rst_n reaches the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
+  to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrains.
 - The agreement compared the settling run from its step edge (cycle 1) with a model whose step started
   there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too, so
   the transistor response led by one update (26.9%, 19.1% and 31.0% at tt, ss_hot and ff_cold in the

@@ -76,3 +76,14 @@ tt and ss_hot the model bench stopped in its noise sources on a stage spectrum o
 still flat 1 mV away, so cold_start had no value there. Since commit d23408f such a spectrum takes its
 neighbours' level, and the patched model bench on a clean clone of that commit ran through at tt and
 ss_hot with ``cold_locked = 1`` and one spectrum replaced at each. At ff_cold it gave ``cold_locked = 0`` again. That faults run was stopped before signoff gave its verdict, because its clean baseline reruns the whole spec.
+
+Router stopped early
+--------------------
+
+``tests/faults/route_stopped_early.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in
+``flow/config.mk``, a debugging setting left in the configuration, so detailed routing stops after its
+first two passes with their shorts and spacing faults in place. It must fail ``flow_route``. On the
+flow's small example (gcd) the same setting left 9 violations. It is not a ``[[fault]]`` entry yet,
+because the flow bench is not in the sign-off configuration (the logic's flow was stopped after 110
+minutes in its third routing pass, see ``doc/failures.rst``) and the clean flow has not routed without
+violations. ``fault_layout`` in ``signoff/pending`` holds it.

@@ -135,6 +135,12 @@ def test_flow_figures_missing_power_fails(tmp_path):
 
 
 def test_missing_library_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow_bench, "LIBRARY_DIR", tmp_path)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(BenchError, match="missing library"):
+        flow_bench.synthesis_power(tmp_path / "run")
+
+
+def test_unset_flow_home_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(BenchError, match="FLOW_HOME"):
         flow_bench.synthesis_power(tmp_path / "run")
