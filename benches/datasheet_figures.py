@@ -24,6 +24,8 @@ TABLES = {
         ("tx10_sign_ok", "Ten-cycle run: word moves with the right sign (1 yes)"),
         ("tx10_gap_closed", "Ten-cycle run: gap closed by cycle 6 (1 yes)"),
         ("tx10_analog_power_mw", "Analog power at 5.0 GHz (ten-cycle run, no logic), mW"),
+        ("logic_power_mw", "Logic power, synthesised at the typical library, 250 MHz, activity 0.1, mW (tt only)"),
+        ("power_mw", "Power at 5.0 GHz, analog and logic, mW (tt only)"),
         ("settle_step_ps", "Settling run: phase error on the step edge, ps"),
         ("agreement_pct", "Model against the settling run, % of the step"),
     ],

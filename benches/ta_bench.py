@@ -271,8 +271,17 @@ def read_run(folder, name, vdd, starts):
             for edges in (rise[node], fall[node]):
                 inside = edges[(edges > begin) & (edges < start + SLOT)]
                 slow.extend(np.diff(inside))
+    # Where the capture stops the rings within one slow period of the switch settling (ss_hot with
+    # doubled wire loads), the period is taken as twice the median spacing of opposite edges.
     if not slow:
-        raise BenchError(f"{name}: no two like ring edges after the switch")
+        for index, start in enumerate(starts):
+            begin = first_after(settled, start, start + SLOT)
+            for node in ("xta.n1a", "xta.n2a", "xta.n1b", "xta.n2b"):
+                edges = np.sort(np.concatenate([rise[node], fall[node]]))
+                inside = edges[(edges > begin) & (edges < start + SLOT)]
+                slow.extend(2 * np.diff(inside))
+    if not slow:
+        raise BenchError(f"{name}: no two ring edges after the switch")
     return conversions[1:], fast_period, float(np.median(slow))
 
 

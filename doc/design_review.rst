@@ -118,7 +118,10 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - The TDC-to-word path must finish before ref falls, and the flow did not time it.
      - minor
      - The flow's constraints give the TDC outputs an arrival of ref + 1.4 ns. The gains hold at d = 2.
-     - The flow is not built yet.
+     - flow/constraint.sdc sets that arrival. The flow run outside CI (make flow on the RTL of commit
+       105a372, stopped in detailed routing) missed it by 3.59 ns at the slow corner after global
+       route, from therm_f through the decode and the filter's multiply and adds to the falling edge,
+       so the word path is open (``flow_setup`` pending). d = 2 with a pipeline stage is the fix.
    * - S1
      - At ff_cold the +-6 step lock window is +-4.5 ps. At the 5 ps rms jitter limit about 37% of cycles
        fall outside it, so a 32-cycle run inside the window almost never happens and the lock flag does
@@ -148,9 +151,11 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        ratio_settle and ratio_slips are to run after a ramp in each direction without recalibration.
      - The model bench runs every one-step ratio change after the ramp each way (``ratio_settle``,
        ``ratio_slips``). The band table holds 96 entries over 3.65 to 6.6 GHz, and a saturation gear
-       pulls a pre-step error back once calibration is done. ratio_settle 76, 92 and 16 ns (tt, ss_hot,
-       ff_cold) with no slip (model bench runs on commit 8395a4c). After the hot ramp the ss_hot steps
-       still reach 30 to 47 ps of phase error, because one drift figure scales every band.
+       pulls a pre-step error back once calibration is done. ratio_settle is counted from the register
+       write; a write reaches the divider in 44 cycles, and the steps settled in 252, 380 and 188 ns
+       (tt, ss_hot, ff_cold) with no slip on the model parameters of the sign-off run of commit bd9be53
+       with the RTL of commit a6f3400. After the hot ramp the ss_hot steps still reach 30 to 47 ps of
+       phase error, because one drift figure scales every band.
    * - V1
      - tt settling run: D stuck at -12 for 8 cycles while fb moved 3 ps, then alternating -4/+4: a limit
        cycle across a TDC gap. The residue mux read undecided arbiters, the residue offset followed the

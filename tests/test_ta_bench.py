@@ -194,3 +194,52 @@ def test_garbled_netlist_fails(tmp_path):
     missing.write_text(".include nothing_here.sp\n")
     with pytest.raises(ta_bench.BenchError):
         ta_bench.read_subcircuits(missing)
+
+
+# RING PERIODS FROM A SYNTHETIC RUN
+
+def square(time, edges, start_high=False):
+    """0/1 wave that toggles at each edge time."""
+    level = np.full(time.shape, 1.0 if start_high else 0.0)
+    for edge in edges:
+        level = np.where(time >= edge, 1.0 - level, level)
+    return level
+
+
+def synthetic_run(path, slow_edges):
+    """One conversion: ring A runs fast (40 ps) before res_b, then the switch settles at 600 ps and
+    the ring nodes make the given edges (ps after 0) before the capture."""
+    ps = 1e-12
+    time = np.arange(0, 1600) * ps
+    waves = {
+        "res_a": square(time, [300 * ps]), "res_b": square(time, [450 * ps]),
+        "amp_a": square(time, [1000 * ps]), "amp_b": square(time, [1050 * ps]),
+        "xta.n1a": square(time, [(310 + 20 * k) * ps for k in range(6)] + [edge * ps for edge in slow_edges]),
+        "xta.n2a": square(time, [edge * ps for edge in slow_edges]),
+        "xta.n1b": np.zeros_like(time), "xta.n2b": np.zeros_like(time), "xta.nx_b": np.zeros_like(time),
+        "xta.swn": square(time, [600 * ps]), "xta.arm": square(time, [900 * ps]),
+        "xta.go_a": square(time, [305 * ps, 1100 * ps]), "xta.go_b": square(time, [455 * ps, 1110 * ps]),
+    }
+    names = [probe[2:-1] for probe in ta_bench.PROBES]
+    rows = np.column_stack([time] + [waves[name] for name in names])
+    header = "time " + " ".join(ta_bench.PROBES)
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_slow_period_from_like_edges(tmp_path):
+    synthetic_run(tmp_path / "run.dat", [650, 750, 850, 950])
+    _, fast, slow = ta_bench.read_run(tmp_path, "run", 1.0, [0.0])
+    assert fast == pytest.approx(40e-12, abs=1e-12)
+    assert slow == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_slow_period_from_opposite_edges_when_the_rings_stop_early(tmp_path):
+    synthetic_run(tmp_path / "run.dat", [650, 780])
+    _, _, slow = ta_bench.read_run(tmp_path, "run", 1.0, [0.0])
+    assert slow == pytest.approx(260e-12, abs=2e-12)
+
+
+def test_no_ring_edge_after_the_switch_fails(tmp_path):
+    synthetic_run(tmp_path / "run.dat", [650])
+    with pytest.raises(ta_bench.BenchError, match="no two ring edges"):
+        ta_bench.read_run(tmp_path, "run", 1.0, [0.0])

@@ -35,7 +35,7 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | 5817 flip-flops (4416 in the band table) |
+| Loop logic | rtl/*.sv | 5,826 flip-flops (4,416 in the band table) |
 | Loop model | model/*.sv | |
 
 The logic searches the band, measures each band's gain and the offsets between neighbouring bands,
@@ -115,13 +115,16 @@ model, logic, loop). The whole sign-off is `make signoff`, and `.ci/run` runs th
 whole sign-off. Three targets run outside CI: `make crossings` runs the block benches at the crossings
 of the ranges (``doc/crossings.rst``), `make margins SPEC=<spec folder of a sign-off run>` adds the
 doubled-wire runs CI does not make (``doc/margins.rst``), and `make noise-plot SPEC=...` draws the phase
-noise by source at tt.
+noise by source at tt. `make mode-changes SPEC=...` runs the ratio steps and mode switches on the model
+from a sign-off run's fits (``doc/mode_changes.rst``), and `make flow` takes the logic through the
+stock OpenROAD flow, which does not fit in CI yet (``doc/failures.rst``).
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus link for d_cosim (ivlng),
-Icarus Verilog 13, Verilator 5 (the model and the logic bench), Python 3.11, the ASAP7 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command.
+Icarus Verilog 13, Verilator 5 (the model and the logic bench), Yosys with read_slang and OpenSTA (the
+logic's power in the loop bench), Python 3.11, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME` (its ASAP7 libraries, and `make flow`), and `signoff`, the sign-off command.
 `signoff run signoff/pll.toml` judges every row of the specification at the typical, slow and fast
 corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows not met or not built yet are
 listed with their reasons in `signoff/pending`, and while any stands the verdict is SIGNOFF OPEN.
