@@ -181,7 +181,12 @@ Time amplifier
   captured gap range to about T/4 (72 ps at ff). In the tdc bench (runs on a copy of 0bed9d4 with the
   fix) the ss_hot gain error fell from 200.6 to 42.4%, the widest code from 8.0 to 2.0 steps and the
   missing codes from 3 to 2, and the sweep became monotonic. At ff_cold the gain error went from 56.5
-  to 52.2% with the codes unchanged, and at tt the widest code rose from 1.545 to 2.061 steps.
+  to 52.2% with the codes unchanged, and at tt the widest code rose from 1.545 to 2.061 steps. At the
+  ff_rc_high crossing the tdc bench on commit 20d3c11 read 2 missing codes, a widest code of 2.061
+  steps, a monotonic sweep and 53.3% gain error, against 7 codes and 3188% before. With doubled wire
+  loads at ss_hot the capture now stops the rings within one slow period of the switch, so the
+  amplifier bench's slow-period measure found no two like edges and stopped. The measure takes twice
+  the opposite-edge spacing there since commit f406fed.
 - **The local gain falls from 11.3 to 11.8 near zero residue to 4.4 to 4.6 at the top of the residue
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
