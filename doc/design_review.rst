@@ -152,9 +152,8 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - The model bench runs every one-step ratio change after the ramp each way (``ratio_settle``,
        ``ratio_slips``). The band table holds 96 entries over 3.65 to 6.6 GHz, and a saturation gear
        pulls a pre-step error back once calibration is done. ratio_settle is counted from the register
-       write; a write reaches the divider in 44 cycles, and the steps settled in 252, 380 and 188 ns
-       (tt, ss_hot, ff_cold) with no slip on the model parameters of the sign-off run of commit bd9be53
-       with the RTL of commit a6f3400. After the hot ramp the ss_hot steps still reach 30 to 47 ps of
+       write; a write reaches the divider in 44 cycles, and the steps settled in 248, 384 and 192 ns
+       (tt, ss_hot, ff_cold) with no slip (model bench in the sign-off run of commit bda5310). After the hot ramp the ss_hot steps still reach 30 to 47 ps of
        phase error, because one drift figure scales every band.
    * - V1
      - tt settling run: D stuck at -12 for 8 cycles while fb moved 3 ps, then alternating -4/+4: a limit

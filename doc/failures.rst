@@ -323,15 +323,16 @@ Open
   there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too, so
   the transistor response led by one update (26.9%, 19.1% and 31.0% at tt, ss_hot and ff_cold in the
   sign-off run of commit 5270143). Both now start at cycle 0 from the error measured there: 16.9%, 26.3%
-  and 15.6% in the sign-off run of commit bd9be53. ss_hot still misses, where the transistor TDC has
-  missing codes, a non-monotonic point and the amplifier's arm race, and the model's TDC is uniform.
-- In the sign-off run of commit bd9be53 the tdc bench cost 2,240 to 2,790 CPU seconds a corner, the
-  model bench 1,110 to 1,460 (the noise sources 125 to 211 of it) and the loop bench 3,510 to 4,990,
-  against 780, 1,200 and 2,160 in the plan. The benches printed 28,092 CPU seconds, and the
-  planted-fault reruns about 4,000 more, against an aim of 12,000. The spec checks took 4,379 s and the
-  faults 2,410 s of wall time on 8 cores, so on 2 cores the run would take several hours. The TDC's 900
-  devices (600 planned), each bench converting it many times, and the chgtol the timing needs set most
-  of it.
+  and 15.6% in the sign-off run of commit bd9be53, where ss_hot missed with a non-monotonic TDC and
+  the amplifier's arm race. With the amplifier armed from n3b the sign-off run of commit bda5310 gave
+  16.9%, 19.4% and 15.6%, so the row is met, with little margin at ss_hot, where the transistor TDC
+  still misses codes 8n+7 and the model's TDC is uniform.
+- In the sign-off run of commit bda5310 the tdc bench cost 2,930 to 3,500 CPU seconds a corner, the
+  model bench 1,620 to 1,890 and the loop bench 4,570 to 6,400, against 780, 1,200 and 2,160 in the
+  plan. The benches printed 33,472 CPU seconds (28,092 in the run of bd9be53, on a machine with less
+  else running), against an aim of 12,000, and the spec checks took 5,476 s of wall time on 8 cores.
+  The TDC's 900 devices (600 planned), each bench converting it many times, and the chgtol the timing
+  needs set most of it. The run cannot land in 120 minutes on 2 cores until the TDC shrinks.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
