@@ -261,25 +261,23 @@ def read_run(folder, name, vdd, starts):
     fast_period = float(np.median(np.diff(fast[1:])))
 
     # slow period: like edges of both rings once the switch has settled, until each ring parks
-    slow = []
     settled = waveform.crossings(time, waves["xta.swn"], 0.95 * vdd, True)
+    windows = []
     for index, start in enumerate(starts):
         begin = first_after(settled, start, start + SLOT)
         if begin is None:
             raise BenchError(f"{name}: the switch did not settle in conversion {index}")
-        for node in ("xta.n1a", "xta.n2a", "xta.n1b", "xta.n2b"):
-            for edges in (rise[node], fall[node]):
-                inside = edges[(edges > begin) & (edges < start + SLOT)]
-                slow.extend(np.diff(inside))
+        windows.append((begin, start + SLOT))
+    ring_nodes = ("xta.n1a", "xta.n2a", "xta.n1b", "xta.n2b")
+    slow = [step for begin, end in windows for node in ring_nodes for edges in (rise[node], fall[node])
+            for step in np.diff(edges[(edges > begin) & (edges < end)])]
     # Where the capture stops the rings within one slow period of the switch settling (ss_hot with
-    # doubled wire loads), the period is taken as twice the median spacing of opposite edges.
+    # doubled wire loads), the period is taken as twice the spacing of opposite edges.
     if not slow:
-        for index, start in enumerate(starts):
-            begin = first_after(settled, start, start + SLOT)
-            for node in ("xta.n1a", "xta.n2a", "xta.n1b", "xta.n2b"):
+        for begin, end in windows:
+            for node in ring_nodes:
                 edges = np.sort(np.concatenate([rise[node], fall[node]]))
-                inside = edges[(edges > begin) & (edges < start + SLOT)]
-                slow.extend(2 * np.diff(inside))
+                slow.extend(2 * np.diff(edges[(edges > begin) & (edges < end)]))
     if not slow:
         raise BenchError(f"{name}: no two ring edges after the switch")
     return conversions[1:], fast_period, float(np.median(slow))
