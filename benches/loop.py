@@ -26,9 +26,10 @@ AMPLIFIER_GAIN = 8
 
 WINDOW_STEPS = 6
 HOLD_CYCLES = 10
-SETTLE_CYCLES = 45
-TX_CYCLES = 11
+SETTLE_CYCLES = 40          # cycles 0 to 39: the agreement's 40 samples, the hold window in their tail
+TX_CYCLES = 10
 AGREEMENT_CYCLES = 40
+DETECTOR_POINTS = 4
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
 LOOP_DELAY = 1
@@ -49,11 +50,13 @@ CODE_LOW, CODE_HIGH = 8, 54
 # the ring's period moves with the time step, so the transistor runs use the DCO bench's step
 OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
-# The settling run takes chgtol 1e-17 and lets the step grow to 20 ps while the TDC is idle: its
-# codes matched a run at 1e-18 and 6 ps, and 1e-16 moved two codes by one step (doc/datasheet.rst).
-# The ten-cycle run judges signs and counts only, so it takes 1e-16 at the ring's own step. The
-# detector fit uses the tdc bench's converged step.
+# The settling run takes the tdc bench's converged chgtol of 1e-18 and lets the step grow to 20 ps
+# while the TDC is idle. The ten-cycle run judges signs and counts only, so it takes 1e-16 at the
+# ring's own step. Every loop deck sets xtrtol, because ngspice otherwise cuts trtol to 1 for the
+# whole circuit once it holds the logic's bridges (doc/datasheet.rst, time step and tolerance).
 SETTLE_STEP_S = 20e-12
+# the last cycle's D is logged on the falling reference edge, half a period after its rise
+LOG_MARGIN_S = 0.2e-9
 
 
 def compile_logic(folder):
@@ -146,8 +149,8 @@ def first_fb_edge(target_s, period_s, idle_period_s):
 
 
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
-    stop = FIRST_EDGE_S + (SETTLE_CYCLES + 1.5) * REFERENCE_S
-    edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES + 2)]
+    edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES)]
+    stop = edges[-1] + REFERENCE_S / 2 + LOG_MARGIN_S
 
     # fb of cycle 1 lands half the coarse range late, at the preset frequency. The logic drives the
     # fine bus from its first fb_clk edge on, so the oscillator runs at code 0 until then.
@@ -262,7 +265,7 @@ def fit_oscillator(folder, header, netlist):
 def fit_detector(folder, header, netlist):
     """TDC code against fb delay on transistors: the step and the delay that reads D = 0."""
     tau_c = tdc_bench.tau_c(folder, header, netlist)
-    offsets = np.linspace(1.5, 7.0, 6) * tau_c
+    offsets = np.linspace(1.5, 7.0, DETECTOR_POINTS) * tau_c
     results, _ = tdc_bench.tdc_transient(folder, header, netlist, list(offsets))
     coarse = np.array([result["nc"] for result in results])
     fine = np.array([result["nf"] for result in results])
@@ -411,6 +414,9 @@ def main():
     # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both
     # responses start at cycle 0 and the model takes the error measured there.
     transistors = settle["phase_s"][:AGREEMENT_CYCLES]
+    if transistors.size < AGREEMENT_CYCLES or not np.all(np.isfinite(transistors)):
+        raise BenchError(f"the settling run gave {transistors.size} paired cycles, "
+                         f"{AGREEMENT_CYCLES} needed")
     print(f"settle_step_ps = {settle['phase_s'][1] * 1e12:.2f}")
     print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
     print(f"settle_first_error_ps = {transistors[0] * 1e12:.2f}")

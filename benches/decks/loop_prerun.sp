@@ -23,6 +23,8 @@ Cload clk_out 0 %LOAD%
 .control
 set wr_singlescale
 set wr_vecnames
+* The logic's bridges make ngspice cut trtol to 1 for every device, which the TDC and ring do not need.
+set xtrtol=7
 run
 wrdata prerun_wave.txt v(ref_clk) v(fb_clk) v(ck)
 .endc

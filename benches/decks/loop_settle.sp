@@ -3,7 +3,7 @@
 .include %NETLIST%
 .include %CORE%
 * the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the operating point converge
-.options method=trap rshunt=1e9 chgtol=1e-17
+.options method=trap rshunt=1e9 chgtol=1e-18
 
 * SOURCES
 %SOURCES%
@@ -22,6 +22,8 @@ Xfit vdd 0 %CONTROL% fb_clk fitted_dco_divider
 .control
 set wr_singlescale
 set wr_vecnames
+* The logic's bridges make ngspice cut trtol to 1 for every device, which the TDC and ring do not need.
+set xtrtol=7
 run
 wrdata settle_wave.txt v(ref_clk) v(fb_clk)
 .endc

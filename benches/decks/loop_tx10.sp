@@ -19,6 +19,8 @@ Cload clk_out 0 %LOAD%
 .control
 set wr_singlescale
 set wr_vecnames
+* The logic's bridges make ngspice cut trtol to 1 for every device, which the TDC and ring do not need.
+set xtrtol=7
 run
 wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)
 .endc
