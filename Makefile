@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign crossings margins noise-plot mode-changes flow layout-png
+.PHONY: setup test logic loop bench signoff clean fault-word-sign convergence crossings margins noise-plot mode-changes flow layout-png
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,27 @@ fault-word-sign: $(PY)
 	git archive HEAD | tar -xf - -C build/fault_word_sign
 	cd build/fault_word_sign && patch -p1 < tests/faults/word_sign.patch
 	cd build/fault_word_sign && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner tt
+
+# TIME-STEP CONVERGENCE
+# The TDC decks' step and charge tolerance against half the step and a tenth of the tolerance, once
+# a corner outside CI. The corner header comes from a receiver bench run at that corner.
+CONVERGENCE := build/convergence
+CONVERGENCE_CORNERS ?= tt ss_hot ff_cold
+convergence: $(PY)
+	rm -rf $(CONVERGENCE) && mkdir -p $(CONVERGENCE)
+	for corner in $(CONVERGENCE_CORNERS); do \
+		PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml refrx --corner $$corner \
+			--out $(CONVERGENCE)/$$corner/header > $(CONVERGENCE)/$$corner.header.log 2>&1 || exit 1; \
+		cat spice/refrx.sp spice/coarse_line.sp spice/time_amp.sp spice/fine_line.sp > $(CONVERGENCE)/$$corner/cells.spice; \
+		$(PY) benches/convergence.py --header $(CONVERGENCE)/$$corner/header/spec/refrx/$$corner/header.spice \
+			--netlist $(CONVERGENCE)/$$corner/cells.spice --out $(CONVERGENCE)/$$corner/runs \
+			> $(CONVERGENCE)/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(CONVERGENCE_CORNERS); do \
+		grep -q '^cpu_s = ' $(CONVERGENCE)/$$corner.log || { echo "convergence study failed at $$corner"; exit 1; }; \
+	done
+	git rev-parse HEAD > $(CONVERGENCE)/commit
+	tail -n 12 $(CONVERGENCE)/*.log
 
 # CROSSINGS
 CROSSINGS := build/crossings

@@ -20,7 +20,7 @@ WINDOW_S = 2.3e-9           # a conversion's bits may move until this long after
 WARM_UP = 1                 # conversions before the first one that counts
 
 # RUN SETTINGS
-STEP_S = 20e-12             # largest step; the bench checks it against half the step and chgtol 1e-19
+STEP_S = 20e-12             # largest step, converged against half the step and chgtol 1e-19 (make convergence)
 CHGTOL = 1e-18
 SWEEP_LOW_BIN = 3           # sweep from boundary 3 to boundary 5, around thermometer 4
 SWEEP_HIGH_BIN = 5
@@ -325,44 +325,20 @@ def sweep_offsets(delays):
 
 
 def plan_sweep(folder, header, netlist, offsets, runs=SWEEP_RUNS):
-    """Decks for the sweep split into runs, and the convergence decks for two of its points."""
+    """Decks for the sweep split into runs."""
     plans = {}
     for index, chunk in enumerate(np.array_split(np.asarray(offsets), runs)):
         sub = spice.prepare(Path(folder) / f"sweep{index}")
         plans[f"sweep{index}"] = (sub, write_transient(sub, "tdc_convert", header, netlist, list(chunk)))
-    # a point just past the middle boundary and one mid-bin
-    middle = len(offsets) // 2
-    checks = [offsets[middle + 1], offsets[middle + 8 if middle + 8 < len(offsets) else middle - 8]]
-    for key, tmax, chgtol in (("half_step", STEP_S / 2, CHGTOL), ("tight_chgtol", STEP_S, CHGTOL / 10),
-                              ("reference", STEP_S, CHGTOL)):
-        sub = spice.prepare(Path(folder) / "convergence" / key)
-        plans[key] = (sub, write_transient(sub, "tdc_convert", header, netlist, checks, 1, tmax, chgtol))
     return plans
 
 
 def run_plans(plans, header):
-    """Every planned run, two at a time; results by key and the CPU seconds."""
+    """Every planned run, RUN_WIDTH at a time; results by key and the CPU seconds."""
     keys = list(plans)
     cpu = sum(plans[key][1]["cpu"] for key in keys)
     cpu += sum(spice.run_all([(plans[key][0], "tdc_convert") for key in keys], width=spice.RUN_WIDTH))
     return {key: read_transient(plans[key][0], "tdc_convert", header, plans[key][1]) for key in keys}, cpu
-
-
-def convergence(results):
-    """Largest residue and code differences of the check runs against the reference run."""
-    figures = {}
-    for key in ("half_step", "tight_chgtol"):
-        pairs = list(zip(results[key], results["reference"]))
-        if any(residue(new) is None or residue(old) is None for new, old in pairs):
-            raise BenchError(f"a convergence run ({key}) lost a residue edge")
-        figures[f"conv_{key}_residue_delta_ps"] = max(abs(residue(new) - residue(old)) for new, old in pairs) * 1e12
-        gaps = [(new["edges"]["amp_b"], new["edges"]["amp_a"], old["edges"]["amp_b"], old["edges"]["amp_a"])
-                for new, old in pairs]
-        if any(value is None for gap in gaps for value in gap):
-            raise BenchError(f"a convergence run ({key}) lost an amplifier edge")
-        figures[f"conv_{key}_gap_delta_ps"] = max(abs((a - b) - (c - d)) for a, b, c, d in gaps) * 1e12
-        figures[f"conv_{key}_code_delta"] = max(abs(code(new) - code(old)) for new, old in pairs)
-    return figures
 
 
 def main():
@@ -388,7 +364,7 @@ def main():
         print(f"arbiter_decision_ps_gap{label} = {item['decision_s'] * 1e12:.2f}")
     print(f"arbiter_decision_max_ps = {max(item['decision_s'] for item in decision.values()) * 1e12:.2f}")
 
-    # transfer sweep and its convergence checks
+    # transfer sweep
     offsets = sweep_offsets(delays)
     plans = plan_sweep(folder, header, netlist, offsets)
     runs, used = run_plans(plans, header)
@@ -419,8 +395,6 @@ def main():
         handle.write("# code edges, ps: " + " ".join(f"{key}:{value * 1e12:.3f}"
                                                      for key, value in code_edges(delays_s, codes).items()) + "\n")
         handle.write(f"# missing codes: {missing}\n")
-    for key, value in convergence(runs).items():
-        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"tdc_cpu_s = {cpu:.1f}")
 
     # amplifier under mismatch
