@@ -48,10 +48,11 @@ GUESS_SLOWDOWN = {"SS": 1.8, "FF": 0.8}
 SWEEP_POINTS = 16
 SWEEP_START_BINS = -0.25
 SATURATED_BINS = (-1.0, 9.5)
-# The sweep runs as three transients side by side, each with its own warm-up conversion, so that
-# the bench's wall time is not one long serial run (a planted fault reruns it at every corner).
-SWEEP_CHUNKS = 3
-TDC_WIDTH = 3
+# The sweep is one transient with one warm-up conversion, since each more chunk costs a warm-up
+# conversion and an edge run. It runs beside the DCO fits, and the tau_c runs at the temperature
+# ends beside it.
+SWEEP_CHUNKS = 1
+TDC_WIDTH = 2
 
 # LOOP DESIGN
 ALPHA, BETA, LOOP_DELAY = 1 / 8, 1 / 256, 1
