@@ -26,6 +26,13 @@ STEP = 4e-12                # largest step: gaps agree with a 1 ps run within 0.
 STOP_LIMIT = 1.2e-9
 AMPLIFIER = "time_amp"
 FINE_LINE = "fine_line"
+# The amplifier's outputs drive only the fine line's start and stop tapers, so the bench loads them
+# with those tapers alone, cut from the fine line's netlist; the line and its arbiters sit behind
+# them and cost most of the run.
+LOAD = "fine_line_input"
+LOAD_INPUTS = ("start", "stop")
+TAPER_STAGES = 4
+RAILS = ("vdd", "vss", "0")
 PROBES = ["v(res_a)", "v(res_b)", "v(amp_a)", "v(amp_b)", "v(xta.n1a)", "v(xta.n2a)",
           "v(xta.n1b)", "v(xta.n2b)", "v(xta.nx_b)", "v(xta.swn)", "v(xta.arm)",
           "v(xta.go_a)", "v(xta.go_b)"]
@@ -170,6 +177,50 @@ def mismatched_copy(cells, name, copy_name, rng):
     return "\n".join([f".subckt {copy_name} {' '.join(ports)}", *lines, f".ends {copy_name}", ""])
 
 
+# LOAD
+
+def taper_devices(devices, inputs=LOAD_INPUTS, stages=TAPER_STAGES):
+    """Inverters from the rails driven stage by stage from the inputs, with the gate dummies and
+    wire capacitors on their nets."""
+    rails = set(RAILS)
+    nets = {net.lower() for net in inputs}
+    current = set(nets)
+    transistors = [line.split() for line in devices if line[0].upper() == "N"]
+    for _ in range(stages):
+        driven = {words[1].lower() for words in transistors
+                  if words[2].lower() in current and words[3].lower() in rails and words[1].lower() not in rails}
+        current = driven - nets
+        if not current:
+            raise BenchError(f"the input taper ends after fewer than {stages} stages")
+        nets |= current
+    kept = []
+    for line in devices:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "N":
+            drain, gate, source = (word.lower() for word in words[1:4])
+            if gate in nets and {drain, source} <= nets | rails:
+                kept.append(line)
+        elif kind == "C":
+            ends = {word.lower() for word in words[1:3]}
+            if ends <= nets | rails and ends & nets:
+                kept.append(line)
+    return kept
+
+
+def load_copy(cells, name, copy_name, rng=None):
+    """The input tapers of one subcircuit as a subcircuit of its rails and inputs, mismatched if rng."""
+    ports = cells[name.lower()][0]
+    missing = [port for port in RAILS[:2] + LOAD_INPUTS if port not in ports]
+    if missing:
+        raise BenchError(f"{name} has no port {', '.join(missing)}")
+    lines = taper_devices(flatten(cells, name))
+    if rng is not None:
+        lines = mismatch_lines(lines, rng)
+    return "\n".join([f".subckt {copy_name} {' '.join(RAILS[:2] + LOAD_INPUTS)}", *lines,
+                      f".ends {copy_name}", ""])
+
+
 # DECK
 
 def pwl(times, duration):
@@ -194,28 +245,36 @@ def write_run(folder, name, header, netlist, vdd, tau_c, step, mismatch=None):
     drivers = mismatch["drivers"] if mismatch else ["", "", "", ""]
     text = spice.fill(
         "ta_convert.sp", header=header, netlist=netlist,
-        mismatch=f".include {mismatch['file']}" if mismatch else "",
+        cells=f".include {mismatch['file'] if mismatch else NOMINAL_FILE}",
         pwl_a=source_a, pwl_b=source_b,
         driver_a_p=drivers[0], driver_a_n=drivers[1], driver_b_p=drivers[2], driver_b_n=drivers[3],
         amplifier=mismatch["amplifier"] if mismatch else AMPLIFIER,
-        fine_line=mismatch["fine_line"] if mismatch else FINE_LINE,
+        load=mismatch["load"] if mismatch else LOAD,
         stop=f"{starts[-1] + SLOT:.6e}", step=f"{step:.3e}", data=f"{name}.dat")
     spice.write_deck(folder, name, text)
     return starts
 
 
+NOMINAL_FILE = "load_nominal.sp"
+
+
+def write_nominal(folder, netlist):
+    """The fine line's input tapers without mismatch, for the nominal run."""
+    (Path(folder) / NOMINAL_FILE).write_text(load_copy(read_subcircuits(netlist), FINE_LINE, LOAD))
+
+
 def write_mismatch(folder, netlist, seed):
-    """Flat mismatched copies of the amplifier and the fine line, and the driver shifts."""
+    """Flat mismatched copies of the amplifier and the fine line's input tapers, and the driver shifts."""
     cells = read_subcircuits(netlist)
     rng = np.random.default_rng(seed)
     amplifier = f"{AMPLIFIER}_seed{seed}"
-    fine_line = f"{FINE_LINE}_seed{seed}"
+    load = f"{LOAD}_seed{seed}"
     text = mismatched_copy(cells, AMPLIFIER, amplifier, rng)
-    text += mismatched_copy(cells, FINE_LINE, fine_line, rng)
+    text += load_copy(cells, FINE_LINE, load, rng)
     path = Path(folder) / f"mismatch_seed{seed}.sp"
     path.write_text(text)
     drivers = [f"delvtrand={rng.normal(0.0, SIGMA_VTH / 2.0):.6e}" for _ in range(4)]
-    return {"file": path.name, "amplifier": amplifier, "fine_line": fine_line, "drivers": drivers}
+    return {"file": path.name, "amplifier": amplifier, "load": load, "drivers": drivers}
 
 
 # WAVEFORM MEASURES
@@ -325,6 +384,7 @@ def measure_runs(folder, header, netlist, vdd, tau_c, seeds, step):
     """Nominal run and one run a seed, two at a time; returns per-run results and CPU seconds."""
     folder = spice.prepare(folder)
     jobs = []
+    write_nominal(folder, netlist)
     starts = write_run(folder, "ta_nominal", header, netlist, vdd, tau_c, step)
     jobs.append("ta_nominal")
     for seed in seeds:

@@ -243,3 +243,60 @@ def test_no_ring_edge_after_the_switch_fails(tmp_path):
     synthetic_run(tmp_path / "run.dat", [650])
     with pytest.raises(ta_bench.BenchError, match="no two ring edges"):
         ta_bench.read_run(tmp_path, "run", 1.0, [0.0])
+
+
+# LOAD
+
+LINE = """.subckt line vdd vss start stop q0 q1
+Xa1 vdd vss start a1 inverter
+Xa2 vdd vss a1 a2 inverter
+Xa3 vdd vss a2 a3 inverter
+Xa4 vdd vss a3 t0 inverter
+Xs1 vdd vss stop s1 inverter
+Xs2 vdd vss s1 s2 inverter
+Xs3 vdd vss s2 s3 inverter
+Xs4 vdd vss s3 sclk inverter
+Ndummy vdd a3 vdd vdd pmos_rvt l=20n nfin=6  $ gate load on a3
+Xb1 vdd vss t0 q0 inverter
+Nlatch q1 sclk held vss nmos_rvt l=20n nfin=2  $ clocked device, not a rail inverter
+Nheld held q0 vss vss nmos_rvt l=20n nfin=2
+Cw_a1 a1 vss {wire_ff*cscale*1e-15}
+Cw_held held vss {wire_ff*cscale*1e-15}
+.ends line
+"""
+
+
+@pytest.fixture
+def line_cells(tmp_path):
+    (tmp_path / "inverter.sp").write_text(INVERTER)
+    (tmp_path / "line.sp").write_text(".include inverter.sp\n" + LINE)
+    return ta_bench.read_subcircuits(tmp_path / "line.sp")
+
+
+def test_load_keeps_both_tapers_and_their_dummies(line_cells):
+    kept = ta_bench.taper_devices(ta_bench.flatten(line_cells, "line"))
+    names = {item.split()[0].lower() for item in kept}
+    # eight inverters of two devices and a wire each, the dummy and the wire on a1
+    assert {f"n{side}{stage}_{device}" for side in "as" for stage in range(1, 5) for device in ("p1", "n1")} <= names
+    assert "ndummy" in names and "cw_a1" in names
+    assert not names & {"nb1_p1", "nb1_n1", "nlatch", "nheld", "cw_held"}
+    assert len(kept) == 8 * 3 + 2
+
+
+def test_load_copy_has_rails_and_inputs_only(line_cells):
+    text = ta_bench.load_copy(line_cells, "line", "line_input")
+    assert text.splitlines()[0] == ".subckt line_input vdd vss start stop"
+    assert text.rstrip().endswith(".ends line_input")
+
+
+def test_mismatched_load_shifts_every_kept_transistor(line_cells):
+    text = ta_bench.load_copy(line_cells, "line", "line_input", np.random.default_rng(3))
+    transistors = [item for item in text.splitlines() if item.startswith("N")]
+    assert len(transistors) == 17
+    assert all("delvtrand=" in item for item in transistors)
+
+
+def test_taper_shorter_than_its_stages_fails(line_cells):
+    # past t0 the chain runs on through the buffer and the held device, then ends
+    with pytest.raises(ta_bench.BenchError):
+        ta_bench.taper_devices(ta_bench.flatten(line_cells, "line"), stages=8)

@@ -1,7 +1,7 @@
-* time amplifier conversions from a replica of the coarse line's output stage into the fine line
+* time amplifier conversions from a replica of the coarse line's output stage into the fine line's input tapers
 .include %HEADER%
 .include %NETLIST%
-%MISMATCH%
+%CELLS%
 .options method=trap chgtol=1e-18
 
 * SUPPLY
@@ -25,17 +25,9 @@ Nbo2 res_b zb 0 0 nmos_rvt l=20n nfin=4 %DRIVER_B_N%
 Cw_res_a res_a 0 {wire_ff*cscale*1e-15}
 Cw_res_b res_b 0 {wire_ff*cscale*1e-15}
 
-* AMPLIFIER AND FINE LINE
+* AMPLIFIER AND FINE LINE INPUTS
 Xta vdd 0 ta_en res_a res_b amp_a amp_b %AMPLIFIER%
-Xfl vdd 0 amp_a amp_b f7 f6 f5 f4 f3 f2 f1 f0 %FINE_LINE%
-Cf7 f7 0 1f
-Cf6 f6 0 1f
-Cf5 f5 0 1f
-Cf4 f4 0 1f
-Cf3 f3 0 1f
-Cf2 f2 0 1f
-Cf1 f1 0 1f
-Cf0 f0 0 1f
+Xfl vdd 0 amp_a amp_b %LOAD%
 
 .tran 1p %STOP% 0 %STEP% uic
 .control
