@@ -30,6 +30,7 @@ SETTLE_CYCLES = 40          # cycles 0 to 39: the agreement's 40 samples, the ho
 TX_CYCLES = 10
 AGREEMENT_CYCLES = 40
 DETECTOR_POINTS = 4
+PRERUN_CYCLES = 2
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
 LOOP_DELAY = 1
@@ -329,8 +330,9 @@ def main():
     # fb timing of the transistor DCO and divider with the logic alone
     tx_dir = base / "tx10"
     prepare(tx_dir, fit["band"], fit["code"], gain)
-    prerun_stop = 3 * REFERENCE_S
-    prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(3)]
+    # long enough for the first fb edge after FIRST_EDGE_S + REFERENCE_S, the ten-cycle run's anchor
+    prerun_stop = PRERUN_CYCLES * REFERENCE_S
+    prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(PRERUN_CYCLES)]
     prerun_cpu = spice.run(tx_dir, "prerun", logic_alone_deck(header, netlist, vdd, prerun_edges,
                                                                prerun_stop, fit["band"], fit["code"]))
     time_s, (reference, feedback, clock) = measure.read_wrdata(
@@ -365,7 +367,10 @@ def main():
 
     # ten-cycle run with the reference placed in lock, at the corrected code
     write_preset(tx_dir, fit["band"], fit["code"], gain)
-    anchor = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S][0]
+    late_feedback = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S]
+    if late_feedback.size == 0:
+        raise BenchError("the prerun holds no fb edge after its first reference cycle")
+    anchor = late_feedback[0]
     cycle0 = anchor - tdc["lock_s"] - refrx_s - EDGE_S / 2
     edges = [cycle0 - REFERENCE_S, cycle0] + \
         [cycle0 + cycle * REFERENCE_S + STEP_TAU_C * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
