@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign convergence crossings margins noise-plot mode-changes flow layout-png
+.PHONY: setup test logic loop bench signoff clean fault-word-sign convergence crossings margins noise-plot tuning-plot mode-changes flow layout-png
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -82,7 +82,7 @@ crossings: $(PY)
 		cd $(CROSSINGS)/src && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 1 signoff/pll.toml refrx dco tdc \
 			--corner $$corner --at wire_ff=0.15 $$settings --out $(abspath $(CROSSINGS))/$$name \
 			> $(abspath $(CROSSINGS))/$$name.log 2>&1 || true'
-	$(PY) benches/crossings_table.py --config $(CROSSINGS)/src/signoff/pll.toml --commit $$(cat $(CROSSINGS)/commit) \
+	$(PY) doc/crossings_table.py --config $(CROSSINGS)/src/signoff/pll.toml --commit $$(cat $(CROSSINGS)/commit) \
 		--output doc/crossings.rst \
 		$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$(firstword $(subst :, ,$(case))))
 
@@ -97,7 +97,7 @@ margins: $(PY)
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff sim -j 1 signoff/pll.toml $$bench --corner $$corner \
 			--at wire_ff=0.30 --out $(MARGINS)/$${bench}_$${corner}_w30 > $(MARGINS)/$${bench}_$${corner}_w30.log 2>&1 & \
 	done; wait
-	$(PY) benches/margins_table.py --out doc/margins.rst --label $(SPEC)='the sign-off run' \
+	$(PY) doc/margins_table.py --out doc/margins.rst --label $(SPEC)='the sign-off run' \
 		--label $(MARGINS)='runs outside CI' \
 		$(SPEC)/tdc/tt $(MARGINS)/tdc_tt_w30/spec/tdc/tt_wire_ff_0.3 \
 		$(SPEC)/tdc/ss_hot $(SPEC)/tdc/ss_hot_wire_ff_0.3 \
@@ -108,13 +108,17 @@ margins: $(PY)
 
 # phase noise by source at tt, from a sign-off run's model bench
 noise-plot: $(PY)
-	$(PY) benches/plot_noise.py $(SPEC)/model/tt/noise_psd.txt doc/plots/phase_noise_tt.png
+	$(PY) doc/plots/plot_noise.py $(SPEC)/model/tt/noise_psd.txt doc/plots/phase_noise_tt.png
+
+# DCO tuning curves at tt, from a sign-off run's dco bench
+tuning-plot: $(PY)
+	$(PY) doc/plots/plot_tuning.py $(SPEC)/dco/tt/dco_tuning.json --out doc/plots/dco_tuning.png
 
 # MODE CHANGES UNDER LOAD
 # ratio steps and amplifier-fallback switches on the model, from a sign-off run's model bench parameters
 LABEL ?= the sign-off run
 mode-changes: $(PY)
-	$(PY) benches/mode_changes.py $(SPEC) --out build/mode_changes --label '$(LABEL)'
+	$(PY) doc/mode_changes.py $(SPEC) --out build/mode_changes --label '$(LABEL)'
 
 # LOGIC FLOW
 # The stock OpenROAD flow on rtl/, outside CI: one run was stopped after 110 minutes (doc/failures.rst).
@@ -125,4 +129,4 @@ flow: $(PY)
 
 # routed logic as a picture, from a flow run
 layout-png:
-	$(PYTHON_EXE) benches/flow_layout_png.py $(FLOW_RUN)/orfs/results/asap7/pll_top/base/6_final.gds doc/plots/logic_layout.png
+	$(PYTHON_EXE) doc/plots/flow_layout_png.py $(FLOW_RUN)/orfs/results/asap7/pll_top/base/6_final.gds doc/plots/logic_layout.png

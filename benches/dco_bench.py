@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, plot_tuning, spice  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 # CODES AND PLAN
 BAND_BITS = 7
@@ -652,7 +652,6 @@ def main():
     data = tuning_data(params, {key: value["frequency_hz"] for key, value in results.items()}, corner)
     data |= {"counts": steps["counts"], "expected": steps["expected"]}
     (base / "dco_tuning.json").write_text(json.dumps(data, indent=1))
-    plot_tuning.plot(data, base / "dco_tuning.png")
     return 0
 
 

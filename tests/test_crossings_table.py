@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import crossings_table
+from doc import crossings_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = CASES / "crossings_config" / "signoff" / "pll.toml"

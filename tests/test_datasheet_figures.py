@@ -1,6 +1,6 @@
 import pytest
 
-from benches import datasheet_figures
+from doc import datasheet_figures
 
 
 def test_figures_of_a_log(tmp_path):

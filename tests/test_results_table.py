@@ -1,6 +1,6 @@
 import pytest
 
-from benches import results_table
+from doc import results_table
 
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 NAMES = {"fine step": {"name": "fine_step", "max": 2}, "lock": {"name": "lock", "min": 1},

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model import noise  # noqa: E402
 
 LABELS = {
@@ -55,7 +55,7 @@ def main():
     axes.set_title(args.title, fontsize=10)
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.text(0.99, 0.01, "benches/plot_noise.py", fontsize=6, ha="right", va="bottom",
+    figure.text(0.99, 0.01, "doc/plots/plot_noise.py", fontsize=6, ha="right", va="bottom",
                 color="0.5")
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Usage: $PYTHON_EXE benches/flow_layout_png.py FINAL_GDS [PNG], PNG by default doc/plots/logic_layout.png"""
+"""Usage: $PYTHON_EXE doc/plots/flow_layout_png.py FINAL_GDS [PNG], PNG by default doc/plots/logic_layout.png"""
 import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "doc" / "plots" / "logic_layout.png"
 SIZE_PX = 800
 # M1 to M9 drawing layers and their colours

@@ -41,7 +41,7 @@ def plot(data, path):
 def main():
     parser = argparse.ArgumentParser(description="doc plot of the DCO tuning curves from a dco bench run")
     parser.add_argument("data", help="dco_tuning.json written by the dco bench")
-    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "doc" / "plots" / "dco_tuning.png"))
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "dco_tuning.png"))
     args = parser.parse_args()
     data = json.loads(Path(args.data).read_text())
     plot(data, args.out)
