@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, model_bench, refrx_bench, spice  # noqa: E402
+from benches import block_fits, dco_bench, refrx_bench, spice  # noqa: E402
 from benches import measure as measure_module  # noqa: E402
 from model import oscillator_noise, parameters  # noqa: E402
 
@@ -137,7 +137,7 @@ def kick_shifts(edge_sets, period_s, kick_times, settle_s, knot_cycles=KNOT_CYCL
 # ISF RUNS
 
 def fine_units(fit):
-    code = model_bench.code_for(fit["table"], fit["band5"], TARGET_HZ)
+    code = block_fits.code_for(fit["table"], fit["band5"], TARGET_HZ)
     return int(min(max(round(code), 0), 63))
 
 
@@ -183,7 +183,7 @@ def run_isf(folder, header, netlist, fit):
     """Unkicked run, then the kicked run; returns the kicks' phases, shifts and the cycle."""
     vdd = spice.supply(header)
     band, fine = fit["band5"], fine_units(fit)
-    guess = model_bench.fit_period(fit["table"], band, fine)
+    guess = block_fits.fit_period(fit["table"], band, fine)
     cpu = 0.0
 
     isf_deck(folder, "isf_pre", header, netlist, band, fine, guess,
@@ -351,7 +351,7 @@ def stage_deck(folder, name, header, netlist, points, tag=""):
 
 def check_calibration(path, header):
     _, power = read_spectrum(path)
-    temperature = model_bench.header_temperature(header) + 273.15
+    temperature = block_fits.header_temperature(header) + 273.15
     expected = 4 * 1.380649e-23 * temperature / CAL_OHM
     error = float(np.max(np.abs(power / expected - 1)))
     if error > 0.01:
@@ -756,8 +756,8 @@ def write_isf(path, figures, isf):
 def fit_from_params(path):
     """The band table of an earlier model run's params.txt, for trying this bench alone."""
     values = parameters.read(path)
-    table = model_bench.table_from_parameters(values)
-    return {"table": table, "band5": model_bench.band_for(table, TARGET_HZ),
+    table = block_fits.table_from_parameters(values)
+    return {"table": table, "band5": block_fits.band_for(table, TARGET_HZ),
             "fit_c": values["fit_temperature_c"], "tau_c_s": values["tdc_tau_c_ps"] * 1e-12,
             "tdc": {"lock_ps": values["tdc_lock_ps"]}}
 
@@ -776,7 +776,7 @@ def main():
     if args.params:
         fit = fit_from_params(args.params)
     else:
-        fit = model_bench.fit_blocks(folder / "fits", header, netlist)
+        fit = block_fits.fit_blocks(folder / "fits", header, netlist)
     figures = measure(folder, header, netlist, fit)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, spice  # noqa: E402
+from benches import measure, spice, ta_bench  # noqa: E402
 
 # CLOCKS
 REFERENCE_S = 4e-9
@@ -398,21 +398,11 @@ def main():
     print(f"tdc_cpu_s = {cpu:.1f}")
 
     # amplifier under mismatch
-    # imported here so that a fault in the amplifier bench leaves tdc_transient usable by other benches
-    from benches import ta_bench
-    if not hasattr(ta_bench, "measure"):
-        print(f"cpu_s = {cpu:.1f}")
-        raise BenchError("ta_bench.measure is missing, so ta_gain_error_pct has no value")
     amplifier = ta_bench.measure(str(folder / "amplifier"), header, netlist, vdd)
-    for key in ("gain_error_pct", "gain_min", "gain_max", "cpu_s"):
-        if key not in amplifier:
-            raise BenchError(f"ta_bench.measure gave no {key}")
     print(f"ta_gain_error_pct = {amplifier['gain_error_pct']:.3f}")
     print(f"ta_gain_min = {amplifier['gain_min']:.3f}")
     print(f"ta_gain_max = {amplifier['gain_max']:.3f}")
     for key in ("fast_period_ps", "slow_period_ps"):
-        if key not in amplifier:
-            raise BenchError(f"ta_bench.measure gave no {key}")
         print(f"ta_{key} = {amplifier[key]:.2f}")
     cpu += amplifier["cpu_s"]
     print(f"cpu_s = {cpu:.1f}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import model_bench
+from benches import block_fits, model_bench
 
 PS = 1e-12
 TAU_C = 10.0 * PS
@@ -24,7 +24,7 @@ def sweep(origin_s=43.0 * PS, first_fine=0):
 # TDC TABLE
 
 def test_origin_and_steps_of_a_uniform_tdc():
-    table = model_bench.tdc_table(*sweep(), TAU_C)
+    table = block_fits.tdc_table(*sweep(), TAU_C)
     assert table["origin_count"] == 4
     assert table["origin_ps"] == pytest.approx(43.0, abs=10.0 / 32 + 0.01)
     assert [segment[2] for segment in table["segments"]] == list(range(8))
@@ -32,35 +32,35 @@ def test_origin_and_steps_of_a_uniform_tdc():
 
 
 def test_lock_offset_of_a_uniform_tdc():
-    table = model_bench.tdc_table(*sweep(), TAU_C)
-    assert model_bench.lock_offset(table) == pytest.approx(43.0 + 4.5 * 10.0 / 8, abs=10.0 / 16)
+    table = block_fits.tdc_table(*sweep(), TAU_C)
+    assert block_fits.lock_offset(table) == pytest.approx(43.0 + 4.5 * 10.0 / 8, abs=10.0 / 16)
 
 
 def test_lock_offset_moves_with_the_tdc():
-    early = model_bench.lock_offset(model_bench.tdc_table(*sweep(41.0 * PS), TAU_C))
-    late = model_bench.lock_offset(model_bench.tdc_table(*sweep(45.0 * PS), TAU_C))
+    early = block_fits.lock_offset(block_fits.tdc_table(*sweep(41.0 * PS), TAU_C))
+    late = block_fits.lock_offset(block_fits.tdc_table(*sweep(45.0 * PS), TAU_C))
     assert late - early == pytest.approx(4.0, abs=10.0 / 16)
 
 
 def test_table_reproduces_the_sweep():
     offsets, coarse, fine = sweep()
-    table = model_bench.tdc_table(offsets, coarse, fine, TAU_C)
+    table = block_fits.tdc_table(offsets, coarse, fine, TAU_C)
     for offset, count, fine_count in zip(offsets, coarse, fine):
-        assert model_bench.tdc_code(table, offset / PS) == (count, fine_count)
+        assert block_fits.tdc_code(table, offset / PS) == (count, fine_count)
 
 
 def test_fine_offset_keeps_its_gap():
     # a fine line that starts each bin at count 4 reads D = 0 only at the start of bin 4
-    table = model_bench.tdc_table(*sweep(first_fine=4), TAU_C)
-    codes = {model_bench.tdc_code(table, table["origin_ps"] + residue)[1]
+    table = block_fits.tdc_table(*sweep(first_fine=4), TAU_C)
+    codes = {block_fits.tdc_code(table, table["origin_ps"] + residue)[1]
              for residue in np.arange(0.05, 10.0, 0.1)}
     assert codes == {4, 5, 6, 7, 8}
 
 
 def test_sweep_without_a_coarse_step_fails():
     offsets = [4 * TAU_C + index * TAU_C / 32 for index in range(16)]
-    with pytest.raises(model_bench.BenchError):
-        model_bench.tdc_table(offsets, [4] * 16, list(range(16)), TAU_C)
+    with pytest.raises(block_fits.BenchError):
+        block_fits.tdc_table(offsets, [4] * 16, list(range(16)), TAU_C)
 
 
 # DCO TABLE
@@ -71,7 +71,7 @@ def known_table(curvature):
 
 
 def measured(table, codes):
-    return [model_bench.fit_period(table, band, fine) for band, fine in codes]
+    return [block_fits.fit_period(table, band, fine) for band, fine in codes]
 
 
 @pytest.mark.parametrize("curvature", [0.0, 2.4e8, -1.0e8])
@@ -80,7 +80,7 @@ def test_dco_fit_recovers_the_curvature(curvature):
     bits = measured(truth, [(127 - (1 << bit), 63) for bit in range(7)])
     ends = measured(truth, [(89, 0), (89, 63)])
     codes = [(89, 31), (63, 31), (64, 31), (95, 31), (96, 31)]
-    table, errors = model_bench.fit_dco(truth["top_s"], bits, 89, ends,
+    table, errors = block_fits.fit_dco(truth["top_s"], bits, 89, ends,
                                         list(zip(measured(truth, codes), codes)))
     assert table["curvature"] == pytest.approx(curvature, abs=1e6)
     assert table["fine_s"] == pytest.approx(0.1 * PS, rel=1e-3)
@@ -88,13 +88,13 @@ def test_dco_fit_recovers_the_curvature(curvature):
 
 
 def test_solve_load():
-    assert model_bench.solve_load(100 * PS + 2e8 * (100 * PS) ** 2, 2e8) == pytest.approx(100 * PS)
-    assert model_bench.solve_load(50 * PS, 0.0) == pytest.approx(50 * PS)
+    assert block_fits.solve_load(100 * PS + 2e8 * (100 * PS) ** 2, 2e8) == pytest.approx(100 * PS)
+    assert block_fits.solve_load(50 * PS, 0.0) == pytest.approx(50 * PS)
 
 
 def test_lsb_rises_with_curvature():
-    flat = model_bench.lsb_hz(known_table(0.0), 89, 5e9)
-    curved = model_bench.lsb_hz(known_table(2.4e8), 89, 5e9)
+    flat = block_fits.lsb_hz(known_table(0.0), 89, 5e9)
+    curved = block_fits.lsb_hz(known_table(2.4e8), 89, 5e9)
     assert flat == pytest.approx(0.1 * PS * 25e18, rel=1e-6)
     assert curved > flat
 
@@ -113,8 +113,8 @@ def table_of(values):
 
 def test_loop_fit_model_runs_at_the_fitted_frequency():
     table = table_of(model_bench.loop_fit_parameters(LOOP_FIT))
-    assert 1 / model_bench.fit_period(table, 87, 31) == pytest.approx(5.0e9, rel=1e-9)
-    slower = 1 / model_bench.fit_period(table, 87, 30)
+    assert 1 / block_fits.fit_period(table, 87, 31) == pytest.approx(5.0e9, rel=1e-9)
+    slower = 1 / block_fits.fit_period(table, 87, 30)
     assert 5.0e9 - slower == pytest.approx(2.4e6, rel=0.01)
 
 
@@ -124,9 +124,9 @@ def test_loop_fit_model_reads_zero_at_the_lock_offset():
     table = {"origin_ps": values["tdc_origin_ps"], "origin_count": values["tdc_origin_count"],
              "tau_ps": values["tdc_tau_c_ps"],
              "segments": [tuple(segments[index:index + 3]) for index in range(0, len(segments), 3)]}
-    assert model_bench.tdc_code(table, 40.0) == (4, 4)
-    assert model_bench.tdc_code(table, 40.0 + 1.1) == (4, 5)
-    assert model_bench.tdc_code(table, 40.0 - 1.1) == (4, 3)
+    assert block_fits.tdc_code(table, 40.0) == (4, 4)
+    assert block_fits.tdc_code(table, 40.0 + 1.1) == (4, 5)
+    assert block_fits.tdc_code(table, 40.0 - 1.1) == (4, 3)
 
 
 def test_loop_fit_model_with_a_step_of_exactly_an_eighth_bin():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model_bench
+from benches import block_fits, model_bench
 from model import parameters
 
 NOMINAL = Path(__file__).parent / "cases" / "model_params_nominal.txt"
@@ -68,11 +68,11 @@ def test_dither_rejects_bad_input(words, codes):
 
 def test_hold_parameters_give_a_4_mhz_lsb(tmp_path):
     values = parameters.read(NOMINAL)
-    table = model_bench.table_from_parameters(values)
-    fit = {"table": table, "band5": model_bench.band_for(table, 5e9)}
+    table = block_fits.table_from_parameters(values)
+    fit = {"table": table, "band5": block_fits.band_for(table, 5e9)}
     path, scale = model_bench.hold_parameters(tmp_path, NOMINAL, fit)
     scaled = parameters.read(path)
     table["fine_s"] = scaled["dco_fine_step_ps"] * 1e-12
-    assert model_bench.lsb_hz(table, fit["band5"], 5e9) == pytest.approx(4e6, rel=0.02)
+    assert block_fits.lsb_hz(table, fit["band5"], 5e9) == pytest.approx(4e6, rel=0.02)
     assert scaled["dco_band_step_ps"] == values["dco_band_step_ps"]
     assert scale == pytest.approx(scaled["dco_fine_step_ps"] / values["dco_fine_step_ps"])

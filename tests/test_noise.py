@@ -1,6 +1,4 @@
 import math
-import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -240,16 +238,6 @@ def test_missing_sources_fail():
     with pytest.raises(noise.NoiseError):
         noise.check_sources(None)
     assert noise.check_sources(sources())["flicker_modelled"] == 0.0
-
-
-def test_missing_sources_module_fails_the_bench(monkeypatch):
-    monkeypatch.setitem(sys.modules, "benches.noise_sources", None)
-    with pytest.raises(model_bench.BenchError, match="noise_sources"):
-        model_bench.noise_module()
-    empty = types.ModuleType("benches.noise_sources")
-    monkeypatch.setitem(sys.modules, "benches.noise_sources", empty)
-    with pytest.raises(model_bench.BenchError, match="measure"):
-        model_bench.noise_module()
 
 
 # TDC QUANTISATION
