@@ -13,6 +13,8 @@ Cw_out out vss {wire_ff*cscale*1e-15}
 * identical gates, so the decision point sits at zero time difference at every corner and the
 * residue of a bin starts at zero. The latch is transparent while the stop is high and holds the
 * bit after it falls, because the mutex itself lets a still-high tap win once the stop has gone.
+* held has no keeper. It floats for less than one reference period before the next stop opens
+* the latch again, and leakage moves it by at most 7 mV in that time, at ss_hot.
 .subckt coarse_line_arb vdd vss tap clk clk_n held open
 Nap1 pass_n tap vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: request pull-up, light load on the tap
 Nap2 pass_n stop_n vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: cross-coupled pull-up
@@ -23,17 +25,13 @@ Nbp2 stop_n pass_n vdd vdd pmos_rvt l=20n nfin=1  $ mirror of the tap side
 Nbn1 stop_n pass_n stop_m vss nmos_rvt l=20n nfin=2  $ mirror of the tap side
 Nbn2 stop_m clk vss vss nmos_rvt l=20n nfin=2  $ mirror of the tap side
 Nlp1 held_p pass_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: latch input, sets held within a few ps for the mux
-Nlp2 held clk_n held_p vdd pmos_rvt l=20n nfin=2  $ 2 fins: closes on the early inverted stop, ahead of the mutex's release
-Nln1 held clk held_n vss nmos_rvt l=20n nfin=2  $ 2 fins: latch input clock device
+Nlp2 held clk_n held_p vdd pmos_rvt l=20n nfin=2  $ 2 fins: closes on the early inverted stop, ahead of the mutex's release. Leaks 0.9 nA into a low held at ss_hot, 7 mV in 4 ns
+Nln1 held clk held_n vss nmos_rvt l=20n nfin=2  $ 2 fins: latch input clock device, leaks 0.3 nA out of a high held at ss_hot
 Nln2 held_n pass_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: latch input
 Ndp vdd stop_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: dummy gate, gives stop_n the latch input load pass_n carries, so the mutex stays symmetric
 Ndn vss stop_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: dummy gate, see above
-Nop open held vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the keeper, a mux NOR and the output inverter
+Nop open held vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives a mux NOR and the output inverter
 Non open held vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
-Nkp1 keep_p open vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: keeper, on while the stop is low
-Nkp2 held clk keep_p vdd pmos_rvt l=20n nfin=1  $ 1 fin: keeper clock device
-Nkn1 held clk_n keep_n vss nmos_rvt l=20n nfin=1  $ 1 fin: keeper clock device
-Nkn2 keep_n open vss vss nmos_rvt l=20n nfin=1  $ 1 fin: keeper
 Cw_pass_n pass_n vss {wire_ff*cscale*1e-15}
 Cw_stop_n stop_n vss {wire_ff*cscale*1e-15}
 Cw_pass_m pass_m vss {wire_ff*cscale*1e-15}
@@ -55,10 +53,12 @@ Nsi1 sx1 stop vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: same input load as the st
 Nsi2 sx1 stop vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
 Nsi3 sx2 sx1 vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: taper by about 3
 Nsi4 sx2 sx1 vss vss nmos_rvt l=20n nfin=8  $ 8 fins: matched to the p device
-Nsi5 sm sx2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: drives the sclk stage and 16 latch clock fins
+Nsi5 sm sx2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: drives the sclk stage, 16 latch clock fins and 3 dummy fins
 Nsi6 sm sx2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
 Nsi7 sclk sm vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: about 60 fins of load with a tap's edge rate
 Nsi8 sclk sm vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
+Nsdp vdd sclk vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: dummy gates, bring sclk to 60 fins of load
+Nsdn vss sm vss vss nmos_rvt l=20n nfin=3  $ 3 fins: dummy gates, set the stop-to-clock delay to 22.5 ps at tt
 Cw_sx1 sx1 vss {wire_ff*cscale*1e-15}
 Cw_sx2 sx2 vss {wire_ff*cscale*1e-15}
 Cw_sm sm vss {wire_ff*cscale*1e-15}
@@ -134,10 +134,8 @@ Nda12p vdd t12 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
 Nda12n vss t12 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
 Nda13p vdd t13 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
 Nda13n vss t13 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
-Nda14p vdd t14 vdd vdd pmos_rvt l=20n nfin=1  $ as on tap 9
-Nda14n vss t14 vss vss nmos_rvt l=20n nfin=2  $ as on tap 9
-Ndbp vdd t14 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, p side
-Ndbn vss t14 vss vss nmos_rvt l=20n nfin=3  $ dummy next-buffer gate, n side
+Nda14p vdd t14 vdd vdd pmos_rvt l=20n nfin=4  $ dummy arbiter request and next-buffer gates, p side (1 + 3 fins)
+Nda14n vss t14 vss vss nmos_rvt l=20n nfin=5  $ dummy arbiter request and next-buffer gates, n side (2 + 3 fins)
 
 * residue mux, tap n+6 where n is the count
 * Path k conducts once tap k+6 rises if the latched bits read exactly k passed taps and the
@@ -266,41 +264,26 @@ Xs4 vdd vss s3 sm4 s4 coarse_line_buf
 Xs5 vdd vss s4 sm5 s5 coarse_line_buf
 Xs6 vdd vss s5 sm6 s6 coarse_line_buf
 Nds1p vdd s1 vdd vdd pmos_rvt l=20n nfin=1  $ dummy arbiter request gate, as on the line
-Nds1n vss s1 vss vss nmos_rvt l=20n nfin=2  $ dummy arbiter request gate, as on the line
-Nds1m vss s1 vss vss nmos_rvt l=20n nfin=2  $ dummy mux tap gate, as on the line
+Nds1n vss s1 vss vss nmos_rvt l=20n nfin=4  $ dummy arbiter request and mux tap gates, as on the line (2 + 2 fins)
 Nds2p vdd s2 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
-Nds2n vss s2 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Nds2m vss s2 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds2n vss s2 vss vss nmos_rvt l=20n nfin=4  $ as on s1
 Nds3p vdd s3 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
-Nds3n vss s3 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Nds3m vss s3 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds3n vss s3 vss vss nmos_rvt l=20n nfin=4  $ as on s1
 Nds4p vdd s4 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
-Nds4n vss s4 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Nds4m vss s4 vss vss nmos_rvt l=20n nfin=2  $ as on s1
+Nds4n vss s4 vss vss nmos_rvt l=20n nfin=4  $ as on s1
 Nds5p vdd s5 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
-Nds5n vss s5 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Nds5m vss s5 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Nds6p vdd s6 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
-Nds6n vss s6 vss vss nmos_rvt l=20n nfin=2  $ as on s1
-Ndsbp vdd s6 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, as on tap 6
-Ndsbn vss s6 vss vss nmos_rvt l=20n nfin=3  $ dummy next-buffer gate, as on tap 6
+Nds5n vss s5 vss vss nmos_rvt l=20n nfin=4  $ as on s1
+Nds6p vdd s6 vdd vdd pmos_rvt l=20n nfin=4  $ dummy arbiter request and next-buffer gates, as on tap 6 (1 + 3 fins)
+Nds6n vss s6 vss vss nmos_rvt l=20n nfin=5  $ dummy arbiter request and next-buffer gates, as on tap 6 (2 + 3 fins)
 Nrpa selr_p0 vss vdd vdd pmos_rvt l=20n nfin=2  $ replica of a selection NOR, so the selection gate droops alike when the path fires
 Nrpb selr_p1 vss selr_p0 vdd pmos_rvt l=20n nfin=2  $ replica NOR pull-up stack
 Nrpc selr sen_n selr_p1 vdd pmos_rvt l=20n nfin=2  $ replica NOR pull-up stack
-Nrna selr vss vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down, held off
-Nrnb selr vss vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down, held off
+Nrna selr vss vss vss nmos_rvt l=20n nfin=2  $ replica of the two NOR pull-downs on the bits, held off (1 + 1 fin)
 Nrnc selr sen_n vss vss nmos_rvt l=20n nfin=1  $ replica NOR pull-down
 Cw_selr selr vss {wire_ff*cscale*1e-15}
 Nny zb selr mb vss nmos_rvt l=20n nfin=2  $ replica of a selection device
 Nnx mb s6 vss vss nmos_rvt l=20n nfin=2  $ replica of a mux tap device
-Nnd1 zb vss vss vss nmos_rvt l=20n nfin=2  $ off selection device: zb carries the drains of the eight paths za has beside its own
-Nnd2 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd3 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd4 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd5 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd6 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd7 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
-Nnd8 zb vss vss vss nmos_rvt l=20n nfin=2  $ as Nnd1
+Nnd zb vss vss vss nmos_rvt l=20n nfin=16  $ off selection devices: zb carries the drains of the eight paths za has beside its own (8 x 2 fins)
 Nnq mb sen vdd vdd pmos_rvt l=20n nfin=1  $ replica of a stack-node precharge
 Nnp zb sen vdd vdd pmos_rvt l=20n nfin=1  $ replica of the za precharge
 Nno1 res_b zb vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: same output stage as res_a

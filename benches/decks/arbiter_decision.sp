@@ -14,10 +14,8 @@ Xtap_load vdd vss tap tap_load_mid tap_load coarse_line_buf
 Xstop_load vdd vss clk stop_load_mid stop_load coarse_line_buf
 Ntap_mux vss tap vss vss nmos_rvt l=20n nfin=2
 Nstop_mux vss clk vss vss nmos_rvt l=20n nfin=2
-Ntap_clock_p vdd tap vdd vdd pmos_rvt l=20n nfin=1
 Ntap_clock_n vss tap vss vss nmos_rvt l=20n nfin=2
 Nmid_clock_p vdd tap_mid vdd vdd pmos_rvt l=20n nfin=2
-Nmid_clock_n vss tap_mid vss vss nmos_rvt l=20n nfin=1
 Xarb vdd vss tap clk clk_n held open coarse_line_arb
 Nheld_p vdd held vdd vdd pmos_rvt l=20n nfin=2
 Nheld_n vss held vss vss nmos_rvt l=20n nfin=1
