@@ -276,6 +276,31 @@ Benches and simulator
   and the amplified gaps up to 1.8 ps short, a sixth of a fine step. trtol 14 stopped at the supply
   ramp with "timestep too small".
 
+- **The loop decks ran at a seventh of the TDC decks' truncation tolerance.** ngspice cuts trtol from
+  7 to 1 for the whole circuit as soon as the netlist holds an XSPICE device, and the settling,
+  prerun and ten-cycle decks hold the logic's bridges and d_cosim (the log says "Reducing trtol to 1
+  for xspice 'A' devices"). So the settling run's TDC took more time points at chgtol 1e-17 than the
+  tdc bench's at 1e-18, and the 13-cycle study above was made at trtol 1 without our knowing it. Fix:
+  ``set xtrtol=7`` in every loop deck, and the settling run at the tdc bench's converged chgtol of
+  1e-18. On a five-cycle excerpt of the settling run at tt (the deck of the loop bench on commit
+  73891d5, rerun with each setting) the codes were the same as at trtol 1 and chgtol 1e-17, the
+  ref_clk edges moved under 0.03 ps and the time points fell by 24%. A 16 ns excerpt of the ten-cycle
+  run took 42% fewer time points, and the ring ran 66 ppm slower, which the prerun at the same
+  settings takes into the fit. The loop bench at tt then printed 1,979 CPU seconds against about
+  3,560, locked, with the same agreement of 16.9%.
+- **Looser solver settings for the TDC decks were tried again and not taken.** On nine conversions at
+  tt against a run at chgtol 1e-19 and a 5 ps step (decks of the tdc bench on commit 73891d5), chgtol
+  1e-18 moved the residues by at most 0.027 ps. chgtol 2e-18 took 12% fewer points and 3e-18 19%, with
+  the same codes at tt, but at ss_hot 2e-18 moved two codes next to a code edge by one and one
+  residue by 5.6 ps (the mux took the next tap), and at ff_cold 3e-18 stopped with "timestep too
+  small". 5e-18 and 1e-17 stopped the same way at tt. A 50 ps largest step saved 5% of the points
+  and no CPU time, and trap damping (xmu 0.45 and 0.4) added points. The ten-cycle excerpt at a 2 ps
+  largest step ran the ring 136 ppm slower and moved two codes by one, and at 2.5 and 3 ps it stopped
+  with "timestep too small". The TDC decks keep chgtol 1e-18 and 20 ps, and the ring decks 1.5 ps.
+- **The amplifier bench simulated the whole fine line as its load.** The amplifier's outputs drive
+  only the fine line's two input tapers, but the bench ran all 238 of its devices. Fix: the bench cuts
+  the tapers (20 devices) from the fine line's netlist and loads the amplifier with them. The nominal
+  run at tt took 22.8 CPU seconds against about 70, and its gaps moved by at most 0.14 ps.
 - **ratio_settle hid the ratio register's latency.** The model bench counted a ratio step's settling
   from the cycle where div_m changed, which left out the 121 to 166 cycles (484 to 664 ns) that the
   register took to work out the step: three bit-serial divisions and a scan of the whole band table.

@@ -28,9 +28,9 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Block | File | Transistors |
 |---|---|---|
 | Reference receiver | spice/refrx.sp | 8 |
-| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 421 |
+| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 374 |
 | Switched ring-oscillator time amplifier | spice/time_amp.sp | 240 |
-| Fine line | spice/fine_line.sp | 238 |
+| Fine line | spice/fine_line.sp | 175 |
 | DCO | spice/dco.sp | 112 |
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
@@ -117,7 +117,9 @@ The tests:
 Both set up their own Python environment (`make setup`, pinned in requirements.txt) on a fresh machine.
 Any other bench runs at one corner as `make bench BENCH=tdc CORNER=ss_hot` (benches: dco, tdc, refrx,
 model, logic, loop). The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the
-whole sign-off. Four targets run outside CI: `make crossings` runs the block benches at the crossings
+whole sign-off. These targets run outside CI: `make convergence` checks the TDC decks' largest step
+and charge tolerance at tt, ss_hot and ff_cold against half the step and a tenth of the tolerance
+(``doc/datasheet.rst``, time step and tolerance), `make crossings` runs the block benches at the crossings
 of the ranges (``doc/crossings.rst``), `make margins SPEC=<spec folder of a sign-off run>` adds the
 doubled-wire runs CI does not make (``doc/margins.rst``), `make noise-plot SPEC=...` draws the phase
 noise by source at tt, and `make tuning-plot SPEC=...` draws the DCO tuning curves at tt from the dco
