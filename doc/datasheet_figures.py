@@ -71,6 +71,22 @@ TABLES = {
 # a table's name is its bench, or another name mapped to its bench here
 TABLE_BENCH = {"noise": "model"}
 CPU_BENCHES = ("dco", "tdc", "refrx", "model", "loop", "logic")
+# bench, figure and label of each part; a figure pair is the first less the second
+CPU_PARTS = (
+    ("dco", "cpu_s", "dco: the whole bench"),
+    ("tdc", "tdc_cpu_s", "tdc: tau_c, arbiter decks and the 35-point sweep"),
+    ("tdc", ("cpu_s", "tdc_cpu_s"), "tdc: amplifier, nominal and seeds 1 to 8"),
+    ("refrx", "cpu_s", "refrx: the whole bench"),
+    ("model", "fit_dco_cpu_s", "model: DCO fits"),
+    ("model", "fit_tdc_sweep_cpu_s", "model: TDC sweep and tau_c"),
+    ("model", "noise_cpu_s", "model: noise sources"),
+    ("model", "model_cpu_s", "model: model runs"),
+    ("loop", "fit_cpu_s", "loop: fits, and the logic synthesis at tt"),
+    ("loop", "settle_cpu_s", "loop: settling run"),
+    ("loop", "tx10_cpu_s", "loop: ten-cycle run and its prerun"),
+    ("loop", "agreement_cpu_s", "loop: agreement"),
+    ("logic", "cpu_s", "logic: the whole bench"),
+)
 
 
 def read_figures(path):
@@ -80,6 +96,24 @@ def read_figures(path):
         if match:
             figures[match[1]] = float(match[2])
     return figures
+
+
+def part(figures, name):
+    """A figure, or the difference of a pair of figures; None when one is missing."""
+    if isinstance(name, tuple):
+        first, second = (figures.get(item) for item in name)
+        return None if first is None or second is None else first - second
+    return figures.get(name)
+
+
+def fault_runs(spec):
+    """cpu_s of each planted-fault rerun beside a spec folder, by fault and bench/corner."""
+    runs = {}
+    for log in sorted(spec.parent.glob("faults/*/run/spec/*/*/command.log")):
+        fault = log.parents[4].name
+        runs.setdefault(fault, {})[f"{log.parent.parent.name}/{log.parent.name}"] = \
+            read_figures(log).get("cpu_s")
+    return runs
 
 
 def number(value):
@@ -123,7 +157,24 @@ def main():
                  for corner in corners]
         rows.append([bench] + cells)
     total = sum(figures.get("cpu_s", 0.0) for figures in logs.values())
-    print("cpu:\n\n" + rst(["Bench", *corners], rows) + f"\n\ntotal cpu_s = {total:.0f}")
+    print("cpu:\n\n" + rst(["Bench", *corners], rows) + f"\n\ntotal cpu_s = {total:.0f}\n")
+
+    rows = [[label] + [number(part(logs[(bench, corner)], name)) if (bench, corner) in logs else ""
+                       for corner in corners]
+            for bench, name, label in CPU_PARTS]
+    print("cpu by part:\n\n" + rst(["Part", *corners], rows) + "\n")
+
+    faults = fault_runs(spec)
+    rows = []
+    for fault, runs in faults.items():
+        missing = [run for run, value in runs.items() if value is None]
+        if missing:
+            sys.exit(f"fault {fault}: no cpu_s in {', '.join(missing)}")
+        rows.append([fault, ", ".join(f"{run} {number(value)}" for run, value in runs.items()),
+                     number(sum(runs.values()))])
+    fault_total = sum(sum(runs.values()) for runs in faults.values())
+    print("fault reruns:\n\n" + rst(["Fault", "Runs, cpu_s", "Total"], rows)
+          + f"\n\nfault cpu_s = {fault_total:.0f}\nbenches and faults cpu_s = {total + fault_total:.0f}")
 
 
 if __name__ == "__main__":

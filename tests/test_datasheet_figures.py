@@ -20,3 +20,33 @@ def test_an_empty_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["datasheet_figures.py", str(tmp_path)])
     with pytest.raises(SystemExit):
         datasheet_figures.main()
+
+
+def test_a_part_is_a_figure_or_the_difference_of_two():
+    figures = {"cpu_s": 900.0, "tdc_cpu_s": 700.0}
+    assert datasheet_figures.part(figures, "tdc_cpu_s") == 700.0
+    assert datasheet_figures.part(figures, ("cpu_s", "tdc_cpu_s")) == 200.0
+    assert datasheet_figures.part(figures, ("cpu_s", "settle_cpu_s")) is None
+
+
+def test_fault_reruns_are_read_beside_the_spec_folder(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "dco" / "tt").mkdir(parents=True)
+    for corner, cpu in (("tt", 800.0), ("ff_cold", 950.5)):
+        folder = tmp_path / "faults" / "dco_band6_load" / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cold_locked = 1\ncpu_s = {cpu}\n")
+    runs = datasheet_figures.fault_runs(spec)
+    assert runs == {"dco_band6_load": {"model/ff_cold": 950.5, "model/tt": 800.0}}
+
+
+def test_a_fault_run_without_cpu_fails(tmp_path, monkeypatch):
+    spec = tmp_path / "spec"
+    (spec / "dco" / "tt").mkdir(parents=True)
+    (spec / "dco" / "tt" / "command.log").write_text("cpu_s = 10\n")
+    folder = tmp_path / "faults" / "ratio_odd" / "run" / "spec" / "logic" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("failures = 6\n")
+    monkeypatch.setattr("sys.argv", ["datasheet_figures.py", str(spec)])
+    with pytest.raises(SystemExit):
+        datasheet_figures.main()
