@@ -47,10 +47,13 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        ff_cold settling run alone took 44 minutes.
      - blocker
      - Each bench measures only what it needs. The settling run keeps the DCO and divider behavioural and
-       runs 45 reference cycles. The settling and ten-cycle runs of a corner run side by side.
-     - Every bench prints ``cpu_s``, and the datasheet lists them. In the sign-off run of commit
-       bd9be53 the benches printed 28,092 CPU seconds (tdc, model and loop over their budgets), about
-       2.3 times the 12,000 CPU-second aim before the planted-fault reruns. Open.
+       runs the 40 reference cycles that the agreement reads. The settling and ten-cycle runs of a
+       corner run side by side. The sign-off's CPU cut (review row T7) trimmed the lines, dropped the
+       in-bench convergence reruns and cut each bench's conversions to what its figures read.
+     - Every bench prints ``cpu_s``, and the datasheet's CPU section lists them by bench, part and
+       corner with the planted-fault reruns. In the sign-off run of commit bd9be53 the benches printed
+       28,092 CPU seconds; the figures after the cut are in the datasheet. Open until the whole
+       .ci/run is under 12,000 CPU seconds (``ci_cpu_budget`` in ``signoff/pending``).
    * - R4
      - With an integer fine code the proportional step is 0.16 LSB per TDC step, so inside the lock
        window the loop acts as a relay and limit-cycles beyond the window at ff.
@@ -194,11 +197,13 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - Runs holding the TDC stopped with "timestep too small" at steps of 5 ps or more, and the residue
        read about 0.4 ps short at the default chgtol.
      - major
-     - chgtol 1e-18 in the TDC decks with a 20 ps largest step, 1e-17 and 20 ps in the settling run, 1e-16
-       in the ten-cycle run (it judges signs and counts). Cause in ``doc/failures.rst``.
-     - The tdc bench reruns two conversions at half the step and at chgtol 1e-19 in every run (codes
-       unchanged, residue within 0.05 ps). A 13-cycle settling study (datasheet) gave the same codes at
-       1e-17/20 ps as at 1e-18/6 ps.
+     - chgtol 1e-18 in the TDC decks and in the settling run with a 20 ps largest step, 1e-16 in the
+       ten-cycle run (it judges signs and counts). Every loop deck sets xtrtol, since ngspice otherwise
+       cuts trtol to 1 for the whole circuit once it holds the logic's bridges. Causes in
+       ``doc/failures.rst``.
+     - ``make convergence`` reruns the TDC decks at half the step and at a tenth of chgtol, once a
+       corner outside CI (datasheet, time step and tolerance, names the run); the in-bench reruns
+       were dropped from the sign-off. Settling run CPU per corner in the datasheet's CPU section.
    * - V6
      - DCO fine LSB 4.92 MHz at ss_hot against 4 MHz.
      - minor
@@ -303,3 +308,97 @@ to it. The figures are from the schematic on transistors, pre-layout.
        3.00 to 9.91 GHz at fast and hot with 0.665 V.
      - ``make crossings``, ``doc/crossings.rst``.
 
+
+Review of the calibrating loop
+------------------------------
+
+The project as it stood after the logic, model, corner, noise and flow work was read once more, with
+one reader hunting faults between the blocks and a rerun of the whole sign-off on a clean clone. Rows
+T1 to T9 give what that reading found. A row that is still open names the part that is to close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The amplifier's local gain runs from about 11.5 near zero residue to 4.5 at tau_c at tt, and
+       4.2 to 12.2 under seeds 1 to 8 (errors of 42 to 52% at the three corners). The switch fires
+       from ring B's own n2b, sn and nx start one inverter after swn, stage 1's n-side enables are
+       separate lines per ring, and an off cell's stack node floats.
+     - blocker
+     - Open: the amplifier is to scale every switched current of both rings by one common factor at
+       each instant, from one switch node through matched drivers, with no floating node in an off
+       cell. ``ta_gain`` stands in ``signoff/pending``.
+     - tdc bench, ``ta_gain_error_pct`` at every corner, seeds 1 to 8.
+   * - T2
+     - The fine line covers exactly one coarse bin, so codes 8n+7 never occur and 8n+0 is up to 2.06
+       steps wide, and the amplifier's own 8% tolerance would move a bin's end by 0.64 step.
+     - major
+     - Open: redundancy between the steps, with more than one bin of fine range, the residue taken
+       correspondingly early and a fixed offset in the decode. ``tdc_missing_codes`` and
+       ``tdc_widest_code`` stand in ``signoff/pending``.
+     - tdc bench, ``missing_codes`` and ``widest_code_steps`` at every corner and at the crossings.
+   * - T3
+     - After global route the TDC word's path through decode, multiply and two clamped adds misses
+       the falling ref_clk edge by 3.59 ns at the slow corner, so the loop delay d = 1 that the RTL,
+       the model and the noise budget assume cannot be built.
+     - blocker
+     - Open: the word is to be registered and the gains designed for the resulting d in the
+       z-domain, in the RTL, the model, the noise budget and the benches together.
+     - ``flow_setup`` with the TDC arrival at ref + 1.4 ns; bandwidth and peaking on the model.
+   * - T4
+     - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
+       while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
+       1.53 under seeds.
+     - major
+     - Open, with T1 and T3: the tdc bench is to print the bandwidth and peaking that its own
+       amplifier slopes give through the z-domain loop.
+     - tdc bench, bandwidth and peaking under mismatch.
+   * - T5
+     - ``model_agreement`` compares the settling run with a uniform TDC at the fitted step, one band
+       and 25 C, not with the model whose figures sign the bandwidth, jitter, ramp and ratio rows.
+     - major
+     - Open: the loop bench is to compare the model bench's own model, with its parameters at the
+       corner, against the settling run. Meanwhile the uniform-TDC comparison reads 21.0% at ss_hot
+       (limit 20), and ``model_agreement`` stands in ``signoff/pending`` with its analysis.
+     - loop bench, ``agreement_pct`` at every corner.
+   * - T6
+     - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
+       2,700 routing violations after two passes and the logic's power is above the analog blocks'.
+     - blocker
+     - Open: a table sized by what the ratio steps and drift tracking use, at most 2,000 flip-flops in
+       all, with the flow then in CI.
+     - Synthesis flop count; ``flow_setup``, ``flow_hold`` and ``flow_route``.
+   * - T7
+     - The whole .ci/run took 100 to 113 minutes on 8 cores and 28,000 to 33,000 bench CPU seconds plus
+       3,000 to 4,500 in the fault reruns, so it cannot finish in 120 minutes on 2 cores.
+     - blocker
+     - Partly closed by the sign-off's CPU cut: the coarse and fine lines trimmed to 374 and 175
+       devices (797 in the TDC against 907), the convergence reruns moved out of CI into ``make
+       convergence``, xtrtol in the loop decks, the amplifier bench loaded by the fine line's input
+       tapers alone, the model bench's sweep in one transient, the settling run cut to the 40 cycles
+       the agreement reads and the prerun to 2 cycles. Open: the whole .ci/run is still over 12,000
+       CPU seconds (``ci_cpu_budget`` in ``signoff/pending``).
+     - Every bench's ``cpu_s`` at every corner and every fault rerun, in the datasheet's CPU section,
+       which names its run.
+   * - T8
+     - rst_n reaches the fb_clk domain without a synchroniser, and fb_clk runs faster than 250 MHz
+       during band search with no constraint for it.
+     - minor
+     - Open: a reset synchroniser in each clock domain and the search clock constrained at its fastest.
+     - Icarus reset test; flow constraints.
+   * - T9
+     - benches/ held about 7,000 lines in 22 files, benches beside documentation generators, plots and
+       margin tables, and model_bench.py and noise_sources.py imported each other.
+     - minor
+     - benches/ keeps the benches, their decks and the study ``benches/convergence.py``. The document
+       generators moved into doc/ and the plot scripts into doc/plots/. The block fits that the model
+       bench and the noise sources share live in ``benches/block_fits.py``, which both import plainly,
+       and the tdc bench imports the amplifier bench plainly. The dco bench writes its tuning data
+       and ``make tuning-plot`` draws the figure.
+     - ``make test``; every bench in the sign-off run that the datasheet's CPU section names.
