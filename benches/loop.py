@@ -153,13 +153,12 @@ def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES)]
     stop = edges[-1] + REFERENCE_S / 2 + LOG_MARGIN_S
 
-    # fb of cycle 1 lands half the coarse range late, at the preset frequency. The logic drives the
-    # fine bus from its first fb_clk edge on, so the oscillator runs at code 0 until then.
+    # fb of cycle 1 lands half the coarse range late, at the preset frequency, which the logic's
+    # idle outputs put on the fine bus from the start.
     preset_hz = fit["f_center"] + fit["hz_per_lsb"] * (preset_code - fit["code_center"])
-    idle_hz = fit["f_center"] - fit["hz_per_lsb"] * fit["code_center"]
     target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + STEP_TAU_C * tdc["tau_c_s"]
-    first_edge = first_fb_edge(target, RATIO / preset_hz, RATIO / idle_hz)
-    phase0 = first_edge * idle_hz / RATIO
+    first_edge = first_fb_edge(target, RATIO / preset_hz, RATIO / preset_hz)
+    phase0 = first_edge * preset_hz / RATIO
     return spice.fill("loop_settle.sp", fitted=fitted_oscillator(fit, phase0, vdd),
                       **deck_fields(header, netlist, vdd, edges, stop, SETTLE_STEP_S))
 
@@ -358,8 +357,12 @@ def main():
     feedback_edges = feedback_edges * measured_hz / TARGET_HZ
 
     # settling run from the error that acquisition leaves
+    # Acquisition counts to within 2.5 MHz and leaves the whole code nearest its count, so at worst
+    # it leaves 2.5 MHz plus half an LSB. The logic holds the preset's whole code on the bank until
+    # the loop runs, and the dither starts only then, so the preset is a whole code: the highest that
+    # acquisition can leave.
     settle_dir = base / "settle"
-    preset = fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5
+    preset = int(np.floor(fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5))
     prepare(settle_dir, fit["band"], preset, gain)
     spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, fit, tdc, preset,
                                                        refrx_s))
@@ -413,7 +416,10 @@ def main():
     # model against the settling run on the same phase step, from this bench's own fits
     cpu = spice.children_cpu()
     step_s = STEP_TAU_C * tdc["tau_c_s"]
-    fits = {"band": fit["band"], "f_center": fit["f_center"], "code_center": fit["code_center"],
+    # The model's DCO is linear in period, the fitted oscillator in frequency; they are made to
+    # agree where the loop runs, at the lock code, rather than at the fit's centre code.
+    lock_hz = fit["f_center"] + fit["hz_per_lsb"] * (fit["code"] - fit["code_center"])
+    fits = {"band": fit["band"], "f_center": lock_hz, "code_center": fit["code"],
             "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
             "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
     # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both

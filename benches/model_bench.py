@@ -318,7 +318,9 @@ def phase_step_response(folder, params, preset, cycles=40, rtl=ROOT / "rtl"):
     params holds the loop bench's fits: band, f_center (Hz at code_center), code_center,
     hz_per_lsb, step_s (TDC step), lock_s, tau_c_s and divider_delay_s. preset holds code (fine
     code), gain (G_b) and phase_s, the error of the first edge. The first value belongs to the
-    reference edge that is placed phase_s late; the logic is enabled in manual start on that edge.
+    reference edge that is placed phase_s late. The enable is written on the falling edge ahead of
+    it, so that the logic loads the preset on that edge's falling edge and runs from the next, as in
+    the settling run, whose logic holds manual start from reset.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -327,7 +329,7 @@ def phase_step_response(folder, params, preset, cycles=40, rtl=ROOT / "rtl"):
     binary = build_model(folder, rtl)
     lines = ["seed 0", "reset", f"write 1 {RATIO}", f"write 4 {int(params['band'])}",
              f"write 5 {int(round(preset['code'] * 64))}", f"write 6 {int(round(preset['gain'] * 256))}",
-             "wait_ns 200", f"align {preset['phase_s'] * 1e12:.4f}", "write 0 5",
+             "wait_ns 200", f"align_ahead {preset['phase_s'] * 1e12:.4f}", "write_aligned 0 5",
              f"wait_ns {(cycles + 2) * REFERENCE_PS / 1000:g}"]
     log = run_model(binary, folder, "phase_step", params_path, lines)
     first = np.nonzero(log["time_s"] > aligned_edge(folder, "phase_step"))[0]

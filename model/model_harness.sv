@@ -63,7 +63,12 @@ module model_harness;
     applied_phase_ps = reference_phase_ps;
   end
 
-  task automatic align(input real offset_ps);
+  // With ahead set, the edge is placed one fb edge later when the reference's falling edge ahead of
+  // the placed edge would come before the task returns, so that write_aligned can still use it.
+  real aligned_fall_ps = -1.0;      // falling reference edge just ahead of the placed edge
+
+  task automatic align(input real offset_ps, input bit ahead);
+    real fb_period_ps;
     real next_fb_ps;
     real target_ps;
     real edge_ps;
@@ -74,19 +79,43 @@ module model_harness;
     while (!placed) begin
       @(posedge fb_clk);
       #0.01;
-      next_fb_ps = $realtime - 0.01 + 2.0 * (8.0 + real'(u_loop.u_divider.program_bits)) * u_loop.period_ps;
+      fb_period_ps = 2.0 * (8.0 + real'(u_loop.u_divider.program_bits)) * u_loop.period_ps;
+      next_fb_ps = $realtime - 0.01 + fb_period_ps;
       target_ps = next_fb_ps - u_loop.lock_ps - offset_ps;
       sample_ps = reference_last_ps + 3000.0;
       if (sample_ps <= $realtime)
         sample_ps += 4000.0;
       edge_ps = sample_ps + 1000.0;
+      if (ahead && edge_ps - 2000.0 <= $realtime + 1.0) begin
+        // the next edge keeps its phase: the step waits until that edge has been sampled
+        target_ps += fb_period_ps;
+        #(sample_ps + 1.0 - $realtime);
+        sample_ps += 4000.0;
+        edge_ps += 4000.0;
+      end
       if (target_ps > sample_ps + 1.0) begin
         step_ps += target_ps - edge_ps;
         reference_phase_ps = step_ps;
+        aligned_fall_ps = edge_ps - 2000.0;
         placed = 1;
         $display("ALIGN %0d", longint'(target_ps));
       end
     end
+  endtask
+
+  // A register write raised on the falling edge just ahead of the edge align_ahead placed, so that
+  // the register holds it from that edge on, as when the logic starts from reset with it held.
+  task automatic write_aligned(input int address, input int data);
+    if (aligned_fall_ps < 0.0 || $realtime > aligned_fall_ps - 1.0)
+      $fatal(1, "model_harness: write_aligned needs an align_ahead whose falling edge is still ahead");
+    while ($realtime < aligned_fall_ps - 1.0)
+      @(negedge ref_clk);
+    reg_addr = 4'(address);
+    reg_wdata = 16'(data);
+    reg_write = 1'b1;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+    aligned_fall_ps = -1.0;
   endtask
 
   // REGISTER WRITES
@@ -189,7 +218,15 @@ module model_harness;
         end
         "align": begin
           fields = $fscanf(handle, "%f", value);
-          align(value);
+          align(value, 1'b0);
+        end
+        "align_ahead": begin
+          fields = $fscanf(handle, "%f", value);
+          align(value, 1'b1);
+        end
+        "write_aligned": begin
+          fields = $fscanf(handle, "%d %d", first, second) - 1;
+          write_aligned(first, second);
         end
         "frequency_offset": begin
           fields = $fscanf(handle, "%f", value);

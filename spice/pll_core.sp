@@ -13,7 +13,11 @@
 * 1-x-0 steps of a slow edge clocked the filter twice.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12
-.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"]
+* d_cosim holds its outputs back by its delay parameter, 1 ns unless set, which would put every
+* word on the banks 1 ns after the fb_clk edge that registers it. 10 ps is short against the half
+* period the crossing has; at 1 ps the ff_cold settling run stopped on a time step too small where
+* the bank moved on the fb_clk edge.
+.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10e-12
 Ain
 + [ref_clk fb_clk rst_n therm_c7 therm_c6 therm_c5 therm_c4 therm_c3 therm_c2 therm_c1 therm_c0
 + therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0]
