@@ -364,8 +364,9 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        and 25 C, not with the model whose figures sign the bandwidth, jitter, ramp and ratio rows.
      - major
      - Open: the loop bench is to compare the model bench's own model, with its parameters at the
-       corner, against the settling run. Meanwhile the uniform-TDC comparison reads 21.0% at ss_hot
-       (limit 20), and ``model_agreement`` stands in ``signoff/pending`` with its analysis.
+       corner, against the settling run. Meanwhile the uniform-TDC comparison, with the three
+       co-simulation faults behind its 21.0% at ss_hot mended (``doc/failures.rst``, model), reads
+       6.4%, 16.5% and 11.2% at tt, ss_hot and ff_cold (loop bench runs on commit ce96786).
      - loop bench, ``agreement_pct`` at every corner.
    * - T6
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left

@@ -35,6 +35,31 @@ Logic and co-simulation
   the falling-edge words, still at their reset values, before the sequencer had left idle; the loop
   bench then corrected its oscillator fit by up to 11% and placed a preset outside the fine range.
   Fix: while idle the fb_clk domain loads the idle setting from the registers.
+- **Every word of the logic reached the analog blocks 1 ns late in the loop decks.** Cause: d_cosim
+  holds its outputs back by its delay parameter, 1 ns unless set, and the deck set the bridges' delays
+  but not that one. In the settling run at ss_hot (loop bench run on commit a32d8d9) the fine bus moved
+  1.0 ns after each fb_clk edge, so a new word acted on three quarters of its first cycle, and the
+  oscillator ran at code 0 for the first 1.1 ns, which the bench's placement of the first fb edge had
+  taken as part of the logic. Found while tracing why the model's response led the settling run's by
+  half a cycle. Fix: a delay of 10 ps on the d_cosim model, and the first fb edge placed with the
+  preset's frequency from the start. At 1 ps the ff_cold settling run stopped at cycle 4 with a time
+  step too small, where the bank moved on the fb_clk edge; 10 ps and 100 ps both ran through.
+- **The settling run never started from the frequency error it was given.** Cause: its preset was a
+  fractional code (the lock code plus 2.5 MHz and half an LSB), but the logic puts only the whole code
+  on the bank while idle, and its dither starts from zero when the loop runs, so at ss_hot the bank
+  stayed at code 10 for the first two cycles against 10.97 asked. The model, whose dither had run
+  through the wait before the step, took code 11 in the second cycle. Fix: the preset is a whole
+  code, and both runs hold it until the loop acts. Rounded up (loop bench at ff_cold on the working
+  tree between commits 9b7d840 and ce96786), it left 2.7 codes of 1.58 MHz where acquisition leaves at most 2.1, and
+  the settling run was still outside the lock window by one step at cycle 39 (D at -6 and -7 while
+  the integrator walked a sixty-fourth of a code a cycle). The preset is now the highest whole code
+  that acquisition can leave: the lock code plus 2.5 MHz and half an LSB, rounded down.
+- **The model's phase-step run started its loop on cycle 1 or cycle 2, depending on where its fb
+  edges sat before the step.** Cause: the enable was written after the step was placed, through two
+  falling edges, and the falling edge ahead of the placed edge could already have passed. Fix: the
+  harness's ``align_ahead`` places the step one fb edge later in that case and ``write_aligned``
+  raises the enable on that falling edge, so the logic loads the preset on cycle 0 and runs from
+  cycle 1, as in the settling run (``tests/test_model_phase_step.py``, one case for each branch).
 
 - **The ratio step from 22 to 24 after the ramp to 100 C lost lock at ss_hot.** Cause: the DCO drifts
   by a different share in each band (period ratio 0.9200 at 5.5 GHz and 0.9171 at 6.0 GHz between 0
@@ -205,6 +230,22 @@ Model
 - **The reference modulation was applied one edge late, and the step-response alignment was one dither
   LSB off.** Fix: the reference samples its phase a quarter period after each fall, and the alignment
   uses the period and modulus of the count in progress.
+- **model_agreement missed at ss_hot after the line trim (20.9% in the sign-off rerun of commit
+  960756d, 21.0% in a loop bench run on commit a32d8d9, whose landing CI failed on it).** Earlier, the
+  agreement compared the settling run from its step edge (cycle 1) with a model whose step started
+  there, while the settling run's logic already acts on cycle 0 (26.9%, 19.1% and 31.0% at tt, ss_hot
+  and ff_cold in the sign-off run of commit 5270143); both then started at cycle 0 from the error
+  measured there (16.9%, 19.4% and 15.6% in the sign-off run of commit bda5310). After the trim the
+  largest difference, 5.2 ps at cycles 2 to 4, was the model's first correction landing about half a
+  cycle ahead of the settling run's. The settling run's response had not moved (over cycles 0 to 7
+  with the lines of commit 73891d5, chgtol 1e-17 and no xtrtol it changed by 0.04 ps at most), and
+  one try on the model alone, its period-linear DCO made tangent at the lock code instead of code 31,
+  gave 25.7% with its first correction a cycle late. Cause: three faults between the runs, each
+  noted under logic and co-simulation: d_cosim put every word on the banks 1 ns after the fb_clk
+  edge, the settling run's fractional preset was never on the bank, and the model's phase-step run
+  started its loop on cycle 1 or 2. Fix: those three, and the model's DCO tangent at the lock code.
+  Loop bench runs at tt, ss_hot and ff_cold on the tree of commit ce96786: 6.4%, 16.5% and 11.2%,
+  every corner locked.
 
 Noise budget
 ------------
@@ -328,7 +369,8 @@ Open
   (about -1.2 ps in all) and an amplifier gain near 9 leave the last fine code of a bin unreachable.
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under
   seeds 1 to 8, from the n-side to p-side enable skew.
-- The coarse line has 421 devices against a plan of 250, and the fine line 238 against 110.
+- The coarse line has 374 devices against a plan of 250, and the fine line 175 against 110 (421 and
+  238 before the trim of commit f297408).
 - Logic through the OpenROAD flow (flow/run_flow.sh on the RTL of commit 105a372, 3 cores, outside CI):
   54,931 instances at global route, 5,817 flip-flops and 5,818 tie cells, because the only ASAP7 flop
   with an asynchronous reset has both SETN and RESETN. The band table's 96 entries of 46 bits (4,416
@@ -344,14 +386,6 @@ Open
   taken on the next rising edge.
 - rst_n reaches the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
   to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrains.
-- The agreement compared the settling run from its step edge (cycle 1) with a model whose step started
-  there, but the settling run's logic already acts on cycle 0, whose fb edge is about 20 ps late too, so
-  the transistor response led by one update (26.9%, 19.1% and 31.0% at tt, ss_hot and ff_cold in the
-  sign-off run of commit 5270143). Both now start at cycle 0 from the error measured there: 16.9%, 26.3%
-  and 15.6% in the sign-off run of commit bd9be53, where ss_hot missed with a non-monotonic TDC and
-  the amplifier's arm race. With the amplifier armed from n3b the sign-off run of commit bda5310 gave
-  16.9%, 19.4% and 15.6%, so the row is met, with little margin at ss_hot, where the transistor TDC
-  still misses codes 8n+7 and the model's TDC is uniform.
 - In the sign-off run of commit bda5310 the tdc bench cost 2,930 to 3,500 CPU seconds a corner, the
   model bench 1,620 to 1,890 and the loop bench 4,570 to 6,400, against 780, 1,200 and 2,160 in the
   plan. The benches printed 33,472 CPU seconds (28,092 in the run of bd9be53, on a machine with less
