@@ -383,8 +383,9 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        devices (797 in the TDC against 907), the convergence reruns moved out of CI into ``make
        convergence``, xtrtol in the loop decks, the amplifier bench loaded by the fine line's input
        tapers alone, the model bench's sweep in one transient, the settling run cut to the 40 cycles
-       the agreement reads and the prerun to 2 cycles. Open: the whole .ci/run is still over 12,000
-       CPU seconds (``ci_cpu_budget`` in ``signoff/pending``).
+       the agreement reads and the prerun to 2 cycles. Open: the whole .ci/run of commit 262274a took
+       about 15,300 CPU seconds and 51.5 minutes on 8 cores, against 12,000 and 35
+       (``ci_cpu_budget`` in ``signoff/pending``).
      - Every bench's ``cpu_s`` at every corner and every fault rerun, in the datasheet's CPU section,
        which names its run.
    * - T8
@@ -402,4 +403,4 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        bench and the noise sources share live in ``benches/block_fits.py``, which both import plainly,
        and the tdc bench imports the amplifier bench plainly. The dco bench writes its tuning data
        and ``make tuning-plot`` draws the figure.
-     - ``make test``; every bench in the sign-off run that the datasheet's CPU section names.
+     - ``make test``; every bench in the sign-off run of commit 262274a, which the datasheet's CPU section names.

@@ -386,12 +386,18 @@ Open
   taken on the next rising edge.
 - rst_n reaches the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
   to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrains.
-- In the sign-off run of commit bda5310 the tdc bench cost 2,930 to 3,500 CPU seconds a corner, the
-  model bench 1,620 to 1,890 and the loop bench 4,570 to 6,400, against 780, 1,200 and 2,160 in the
-  plan. The benches printed 33,472 CPU seconds (28,092 in the run of bd9be53, on a machine with less
-  else running), against an aim of 12,000, and the spec checks took 5,476 s of wall time on 8 cores.
-  The TDC's 900 devices (600 planned), each bench converting it many times, and the chgtol the timing
-  needs set most of it. The run cannot land in 120 minutes on 2 cores until the TDC shrinks.
+- The sign-off's CPU (attempts recorded in the datasheet's CPU section and in the time-step notes
+  above): before the cut the sign-off rerun of commit 73891d5 printed 39,852 CPU seconds in the benches
+  and 5,285 in the fault reruns on a loaded machine (28,092 for the benches in the idle run of
+  bd9be53). The cut trimmed the lines to 797 TDC devices, moved the convergence reruns to ``make
+  convergence``, set xtrtol in the loop decks, made the model bench's sweep one transient and cut the
+  settling run to 40 cycles; solver settings that moved the residues or gaps (chgtol 1e-17 on the TDC
+  decks) were not taken. The .ci/run of commit 262274a on 8 idle cores printed 12,733 CPU seconds in
+  the benches and 2,472 in the fault reruns, and took 51.5 minutes: still over the 12,000 CPU seconds
+  and 35 minutes aimed at, and over 2 hours on 2 cores (``ci_cpu_budget``). What is left is the TDC
+  conversions themselves (about 20 to 28 CPU seconds each, a quarter of their time points in the reset
+  at the falling reference edge), the ten-cycle run's rings at a 1.5 ps step, and the model bench's
+  rerun at three corners for dco_band6_load.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
