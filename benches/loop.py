@@ -149,13 +149,18 @@ def first_fb_edge(target_s, period_s, idle_period_s):
     return first
 
 
+def fitted_hz(fit, code):
+    """The fitted oscillator's frequency at a fine code, linear in frequency."""
+    return fit["f_center"] + fit["hz_per_lsb"] * (code - fit["code_center"])
+
+
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES)]
     stop = edges[-1] + REFERENCE_S / 2 + LOG_MARGIN_S
 
     # fb of cycle 1 lands half the coarse range late, at the preset frequency, which the logic's
     # idle outputs put on the fine bus from the start.
-    preset_hz = fit["f_center"] + fit["hz_per_lsb"] * (preset_code - fit["code_center"])
+    preset_hz = fitted_hz(fit, preset_code)
     target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + STEP_TAU_C * tdc["tau_c_s"]
     first_edge = first_fb_edge(target, RATIO / preset_hz, RATIO / preset_hz)
     phase0 = first_edge * preset_hz / RATIO
@@ -418,7 +423,7 @@ def main():
     step_s = STEP_TAU_C * tdc["tau_c_s"]
     # The model's DCO is linear in period, the fitted oscillator in frequency; they are made to
     # agree where the loop runs, at the lock code, rather than at the fit's centre code.
-    lock_hz = fit["f_center"] + fit["hz_per_lsb"] * (fit["code"] - fit["code_center"])
+    lock_hz = fitted_hz(fit, fit["code"])
     fits = {"band": fit["band"], "f_center": lock_hz, "code_center": fit["code"],
             "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
             "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}

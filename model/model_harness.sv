@@ -110,22 +110,23 @@ module model_harness;
       $fatal(1, "model_harness: write_aligned needs an align_ahead whose falling edge is still ahead");
     while ($realtime < aligned_fall_ps - 1.0)
       @(negedge ref_clk);
-    reg_addr = 4'(address);
-    reg_wdata = 16'(data);
-    reg_write = 1'b1;
-    @(negedge ref_clk);
-    reg_write = 1'b0;
+    pulse_register(address, data);
     aligned_fall_ps = -1.0;
   endtask
 
   // REGISTER WRITES
-  task automatic write_register(input int address, input int data);
-    @(negedge ref_clk);
+  // raises reg_write now and drops it on the next falling reference edge
+  task automatic pulse_register(input int address, input int data);
     reg_addr = 4'(address);
     reg_wdata = 16'(data);
     reg_write = 1'b1;
     @(negedge ref_clk);
     reg_write = 1'b0;
+  endtask
+
+  task automatic write_register(input int address, input int data);
+    @(negedge ref_clk);
+    pulse_register(address, data);
   endtask
 
   // TEMPERATURE RAMP
