@@ -385,7 +385,10 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        tapers alone, the model bench's sweep in one transient, the settling run cut to the 40 cycles
        the agreement reads and the prerun to 2 cycles. Open: the whole .ci/run of commit 262274a took
        about 15,300 CPU seconds and 51.5 minutes on 8 cores, against 12,000 and 35
-       (``ci_cpu_budget`` in ``signoff/pending``).
+       (``ci_cpu_budget`` in ``signoff/pending``). A third attempt on commit c1f78bd (solver
+       settings, a 100 ps idle step) moved codes or stopped runs wherever it saved time; the profile
+       node by node leaves the TDC's devices and edges as the cost, so this row waits for a TDC of
+       about 40% fewer devices or edges, with the rebuild of the amplifier and the fine line.
      - Every bench's ``cpu_s`` at every corner and every fault rerun, in the datasheet's CPU section,
        which names its run.
    * - T8

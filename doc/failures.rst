@@ -338,6 +338,18 @@ Benches and simulator
   and no CPU time, and trap damping (xmu 0.45 and 0.4) added points. The ten-cycle excerpt at a 2 ps
   largest step ran the ring 136 ppm slower and moved two codes by one, and at 2.5 and 3 ps it stopped
   with "timestep too small". The TDC decks keep chgtol 1e-18 and 20 ps, and the ring decks 1.5 ps.
+- **A larger idle step and other solver settings were tried a third time and not taken.** After the
+  cut of commit 262274a the sign-off still cost about 15,300 CPU seconds. On nine conversions of the
+  tdc bench's deck at tt (commit c1f78bd), gear took twice the points at chgtol 1e-18 and at 1e-17
+  put the residues up to 0.14 ps and the gaps up to 1.33 ps from trap's; chgtol 1e-17 and 1e-16
+  stopped with "timestep too small" under trap, trap damping and rshunt alike, and itl4 changed
+  nothing. A 100 ps largest step cut 7% of the points, but the whole tdc bench at tt then moved 5 of
+  36 codes and read a fine step of 1.045 ps against 1.074 for no less CPU, and the loop bench read an
+  agreement of 16.4% against 6.4%: the lines' floating nodes carry the idle part's integration into
+  the next conversion. The decks keep chgtol 1e-18 and 20 ps. The profile node by node (datasheet,
+  CPU time) shows every active window held down by edges running along the lines, so the cost is
+  the TDC's devices times its edges, and the budget needs a TDC of about 480 devices or fewer edges a
+  conversion.
 - **The amplifier bench simulated the whole fine line as its load.** The amplifier's outputs drive
   only the fine line's two input tapers, but the bench ran all 238 of its devices. Fix: the bench cuts
   the tapers (20 devices) from the fine line's netlist and loads the amplifier with them. The nominal
@@ -397,7 +409,11 @@ Open
   and 35 minutes aimed at, and over 2 hours on 2 cores (``ci_cpu_budget``). What is left is the TDC
   conversions themselves (about 20 to 28 CPU seconds each, a quarter of their time points in the reset
   at the falling reference edge), the ten-cycle run's rings at a 1.5 ps step, and the model bench's
-  rerun at three corners for dco_band6_load.
+  rerun at three corners for dco_band6_load. A third attempt (solver settings and a 100 ps idle step, on commit
+  c1f78bd) moved the TDC's codes or stopped the runs wherever it saved time, and the profile node by
+  node puts the rest in the edges that run along the lines, so the budget stays out of reach until
+  the TDC has about 40% fewer devices or edges; that change belongs with the rebuild of the amplifier
+  and the fine line.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
