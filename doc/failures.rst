@@ -414,7 +414,8 @@ Open
   node puts the rest in the edges that run along the lines, so the budget stays out of reach until
   the TDC has about 40% fewer devices or edges; that change belongs with the rebuild of the amplifier
   and the fine line. The .ci/run of commit 54a471f, with the same benches, printed 12,269 and
-  3,263 CPU seconds and took 58.9 minutes.
+  3,263 CPU seconds and took 58.9 minutes. That of commit b84431a, again the same benches, printed 14,247 and 2,619
+  and took 57.5 minutes: the same decks spread by up to about 16% from run to run.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
