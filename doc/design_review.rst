@@ -384,9 +384,9 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        convergence``, xtrtol in the loop decks, the amplifier bench loaded by the fine line's input
        tapers alone, the model bench's sweep in one transient, the settling run cut to the 40 cycles
        the agreement reads and the prerun to 2 cycles. Open: the whole .ci/run of commit 54a471f took
-       about 15,600 CPU seconds and 58.9 minutes on 8 cores (that of 262274a 15,300 and 51.5, that of b84431a 16,900 and 57.5 on the same benches), against
-       12,000 and 35
-       (``ci_cpu_budget`` in ``signoff/pending``). A third attempt on commit c1f78bd (solver
+       about 15,600 CPU seconds and 58.9 minutes on 8 cores (that of 262274a 15,300 and 51.5, that of
+       b84431a 16,900 and 57.5 on the same benches), against 12,000 and 35 (``ci_cpu_budget`` in
+       ``signoff/pending``). A third attempt on commit c1f78bd (solver
        settings, a 100 ps idle step) moved codes or stopped runs wherever it saved time; the profile
        node by node leaves the TDC's devices and edges as the cost, so this row waits for a TDC of
        about 40% fewer devices or edges, with the rebuild of the amplifier and the fine line.

@@ -340,7 +340,7 @@ Benches and simulator
   with "timestep too small". The TDC decks keep chgtol 1e-18 and 20 ps, and the ring decks 1.5 ps.
 - **A larger idle step and other solver settings were tried a third time and not taken.** After the
   cut of commit 262274a the sign-off still cost about 15,300 CPU seconds. On nine conversions of the
-  tdc bench's deck at tt (commit c1f78bd), gear took twice the points at chgtol 1e-18 and at 1e-17
+  tdc bench's deck at tt (commit c1f78bd), gear took 1.6 times the points at chgtol 1e-18 and at 1e-17
   put the residues up to 0.14 ps and the gaps up to 1.33 ps from trap's; chgtol 1e-17 and 1e-16
   stopped with "timestep too small" under trap, trap damping and rshunt alike, and itl4 changed
   nothing. A 100 ps largest step cut 7% of the points, but the whole tdc bench at tt then moved 5 of
@@ -409,13 +409,12 @@ Open
   and 35 minutes aimed at, and over 2 hours on 2 cores (``ci_cpu_budget``). What is left is the TDC
   conversions themselves (about 20 to 28 CPU seconds each, a quarter of their time points in the reset
   at the falling reference edge), the ten-cycle run's rings at a 1.5 ps step, and the model bench's
-  rerun at three corners for dco_band6_load. A third attempt (solver settings and a 100 ps idle step, on commit
-  c1f78bd) moved the TDC's codes or stopped the runs wherever it saved time, and the profile node by
-  node puts the rest in the edges that run along the lines, so the budget stays out of reach until
-  the TDC has about 40% fewer devices or edges; that change belongs with the rebuild of the amplifier
-  and the fine line. The .ci/run of commit 54a471f, with the same benches, printed 12,269 and
-  3,263 CPU seconds and took 58.9 minutes. That of commit b84431a, again the same benches, printed 14,247 and 2,619
-  and took 57.5 minutes: the same decks spread by up to about 16% from run to run.
+  rerun at three corners for dco_band6_load. The third attempt (above, "A larger idle step and other
+  solver settings") leaves the budget out of reach until the TDC has about 40% fewer devices or
+  edges, which belongs with the rebuild of the amplifier and the fine line. The .ci/runs of commits
+  54a471f and b84431a, on the same benches, printed 12,269 and 14,247 CPU seconds in the benches and
+  3,263 and 2,619 in the fault reruns, and took 58.9 and 57.5 minutes: the same decks spread by up
+  to about 16% from run to run.
 - Logic: a 2% manual preset slips at tt and ss_hot and does not fit one band's fine range at ff_cold
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
