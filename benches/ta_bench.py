@@ -442,6 +442,8 @@ def summarize(results, seeds, tau_c, cpu):
         "nominal": [(conversion["residue"] * 1e12, conversion["gap"] * 1e12) for conversion in nominal],
         "seed_slopes": [[float(slope) for slope in np.diff(gap) / np.diff(residue)]
                         for residue, gap in zip(residues, gaps)],
+        "seed_transfers": [([value * 1e12 for value in residue], [value * 1e12 for value in gap])
+                           for residue, gap in zip(residues, gaps)],
         "tau_c_ps": tau_c * 1e12,
         "cpu_s": cpu,
     }

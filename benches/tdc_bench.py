@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, spice, ta_bench  # noqa: E402
+from model import loop_response  # noqa: E402
 
 # CLOCKS
 REFERENCE_S = 4e-9
@@ -28,6 +29,14 @@ SWEEP_MARGIN = 0.0625       # of tau_c beyond each end boundary, one point
 SWEEP_STEP = 1 / 16         # of tau_c, half a fine step
 SWEEP_RUNS = 1              # one warm-up conversion for the whole sweep
 ARBITER_GAPS_PS = (0.1, 0.3, 1.0, 3.0, 10.0)
+
+# LOOP UNDER MISMATCH
+LOOP_DELAY = 2              # reference cycles from the TDC word to the DCO, the RTL's registered word
+ALPHA = 1 / 8
+BETA = 1 / 256
+BIN_CODES = 8               # the decode weighs a coarse step as 8 fine codes
+LOCK_TAPS = (4, 5)          # fine taps that bound D = 0
+END_EXTENSION = 0.1         # of tau_c, how far an end segment of a gap curve may be extended
 
 COARSE_BITS = [f"c{bit}" for bit in range(7, -1, -1)]
 FINE_BITS = [f"f{bit}" for bit in range(7, -1, -1)]
@@ -309,6 +318,87 @@ def _arbiter_run(folder, header, netlist, gaps_ps, shift_s):
     return decision, cpu
 
 
+# LOOP GAIN AT THE LOCK POINT
+
+def _gap_curve(residues_ps, gaps_ps):
+    try:
+        residues = np.asarray(residues_ps, dtype=float)
+        gaps = np.asarray(gaps_ps, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"amplifier transfer is not numeric: {error}") from error
+    if residues.ndim != 1 or residues.shape != gaps.shape or residues.size < 2:
+        raise BenchError("amplifier transfer needs two or more residues with one gap each")
+    if not (np.all(np.isfinite(residues)) and np.all(np.isfinite(gaps))):
+        raise BenchError("amplifier transfer holds a value that is not finite")
+    if np.any(np.diff(residues) <= 0) or np.any(np.diff(gaps) <= 0):
+        raise BenchError("residues and gaps of an amplifier transfer must both rise strictly")
+    return residues, gaps
+
+
+def residue_at(residues_ps, gaps_ps, gap_ps, tau_ps):
+    """Residue at which the piecewise-linear gap curve reaches gap_ps.
+
+    The end segments may be extended by END_EXTENSION tau_c of residue, no further.
+    """
+    residues, gaps = _gap_curve(residues_ps, gaps_ps)
+    if gap_ps < gaps[0]:
+        residue = residues[0] + (gap_ps - gaps[0]) * (residues[1] - residues[0]) / (gaps[1] - gaps[0])
+    elif gap_ps > gaps[-1]:
+        residue = residues[-1] + (gap_ps - gaps[-1]) * (residues[-1] - residues[-2]) / (gaps[-1] - gaps[-2])
+    else:
+        return float(np.interp(gap_ps, gaps, residues))
+    if not residues[0] - END_EXTENSION * tau_ps <= residue <= residues[-1] + END_EXTENSION * tau_ps:
+        raise BenchError(f"a gap of {gap_ps:.2f} ps lies beyond the amplifier's measured residues")
+    return float(residue)
+
+
+def lock_gain_error(residues_ps, gaps_ps, tau_ps):
+    """Loop-gain error in lock from one amplifier transfer: (error, lock residue ps, local gain).
+
+    Fine tap k counts once the amplified gap reaches k tau_c, so D = 0 spans the residues over which
+    the gap runs from 4 to 5 tau_c, and the local gain is tau_c over that width. The calibration
+    walks about 2.4 coarse bins and every bin adds 8 codes whatever the amplifier's mean gain, so
+    it measures tau_c / 8 and the error is the local gain over 8.
+    """
+    if not (np.isfinite(tau_ps) and tau_ps > 0):
+        raise BenchError("tau_c must be a positive number")
+    low, high = (residue_at(residues_ps, gaps_ps, tap * tau_ps, tau_ps) for tap in LOCK_TAPS)
+    local = (LOCK_TAPS[1] - LOCK_TAPS[0]) * tau_ps / (high - low)
+    return local / BIN_CODES, 0.5 * (low + high), local
+
+
+def largest_root(alpha, beta, delay):
+    """Largest root magnitude of 1 + L(z), from z^d (z - 1)^2 + (alpha + beta) z - alpha."""
+    polynomial = np.zeros(delay + 3)
+    polynomial[:3] = (1.0, -2.0, 1.0)
+    polynomial[-2] += alpha + beta
+    polynomial[-1] -= alpha
+    return float(np.max(np.abs(np.roots(polynomial))))
+
+
+def mismatch_loop(transfers, tau_ps, delay=LOOP_DELAY, alpha=ALPHA, beta=BETA):
+    """Per-seed loop-gain error, bandwidth and peaking, and the worst over the seeds.
+
+    transfers holds one (residues_ps, gaps_ps) pair a seed; both gains scale by the seed's error.
+    """
+    if len(transfers) == 0:
+        raise BenchError("no amplifier transfers")
+    seeds = []
+    for residues, gaps in transfers:
+        error, residue, local = lock_gain_error(residues, gaps, tau_ps)
+        if largest_root(alpha * error, beta * error, delay) >= 1.0:
+            raise BenchError(f"the loop is unstable at a loop-gain error of {error:.3f}")
+        bandwidth, peaking = loop_response.bandwidth_and_peaking(alpha * error, beta * error, delay)
+        seeds.append({"error": error, "lock_residue_ps": residue, "local_gain": local,
+                      "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking})
+    return {
+        "seeds": seeds,
+        "bandwidth_min_mhz": min(seed["bandwidth_mhz"] for seed in seeds),
+        "bandwidth_max_mhz": max(seed["bandwidth_mhz"] for seed in seeds),
+        "peaking_max_db": max(seed["peaking_db"] for seed in seeds),
+    }
+
+
 # BENCH
 
 def sweep_offsets(delays):
@@ -405,6 +495,16 @@ def main():
     for key in ("fast_period_ps", "slow_period_ps"):
         print(f"ta_{key} = {amplifier[key]:.2f}")
     cpu += amplifier["cpu_s"]
+
+    # loop under mismatch, from the same seeds
+    loop = mismatch_loop(amplifier["seed_transfers"], amplifier["tau_c_ps"])
+    for seed, item in zip(ta_bench.SEEDS, loop["seeds"]):
+        print(f"# seed {seed}: lock residue {item['lock_residue_ps']:.2f} ps, local gain "
+              f"{item['local_gain']:.2f}, loop-gain error {item['error']:.3f}, "
+              f"{item['bandwidth_mhz']:.2f} MHz, {item['peaking_db']:.2f} dB")
+    print(f"bandwidth_mismatch_min_mhz = {loop['bandwidth_min_mhz']:.2f}")
+    print(f"bandwidth_mismatch_max_mhz = {loop['bandwidth_max_mhz']:.2f}")
+    print(f"peaking_mismatch_db = {loop['peaking_max_db']:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
