@@ -100,6 +100,17 @@ def test_empty_or_garbled_input_fails(residues, gaps):
         ta_bench.gain_error(residues, gaps)
 
 
+def test_seed_transfers_are_in_picoseconds_per_seed():
+    def run(slope):
+        return [{"residue": residue * 1e-12, "gap": slope * residue * 1e-12, "stop": 0.5e-9}
+                for residue in (1.0, 2.0, 3.0)], 40e-12, 320e-12
+
+    results = {"ta_nominal": run(8.0), "ta_seed1": run(6.0), "ta_seed2": run(10.0)}
+    summary = ta_bench.summarize(results, [1, 2], 9e-12, 0.0)
+    assert summary["seed_transfers"][0] == (pytest.approx([1.0, 2.0, 3.0]), pytest.approx([6.0, 12.0, 18.0]))
+    assert summary["seed_transfers"][1][1] == pytest.approx([10.0, 20.0, 30.0])
+
+
 def test_offset_of_nothing_fails():
     with pytest.raises(ta_bench.BenchError):
         ta_bench.input_offset([], [])

@@ -101,3 +101,114 @@ def test_empty_or_saturated_codes_raise():
 def test_too_few_codes_for_a_width_raise():
     with pytest.raises(tdc_bench.BenchError):
         tdc_bench.code_widths([0.0, 1.0, 2.0], [5, 5, 6])
+
+
+# LOOP GAIN AT THE LOCK POINT
+
+TAU = 8.0
+RESIDUES = np.linspace(0.3, 7.8, 7)
+
+
+def straight(gain, offset=0.0):
+    return RESIDUES.tolist(), (gain * RESIDUES + offset).tolist()
+
+
+def test_gain_of_eight_is_the_designed_loop():
+    loop = tdc_bench.mismatch_loop([straight(8.0)], TAU)
+    seed = loop["seeds"][0]
+    assert seed["error"] == pytest.approx(1.0)
+    assert seed["lock_residue_ps"] == pytest.approx(4.5)
+    # the z-domain loop at d = 2 with alpha = 1/8, beta = 1/256
+    assert loop["bandwidth_min_mhz"] == pytest.approx(9.50, abs=0.01)
+    assert loop["bandwidth_max_mhz"] == pytest.approx(9.50, abs=0.01)
+    assert loop["peaking_max_db"] == pytest.approx(1.64, abs=0.01)
+
+
+def test_delay_is_two_cycles():
+    assert tdc_bench.LOOP_DELAY == 2
+    at_one = tdc_bench.mismatch_loop([straight(8.0)], TAU, delay=1)
+    assert at_one["bandwidth_max_mhz"] < 9.3
+
+
+@pytest.mark.parametrize("gain, offset, error", [(16.0, 0.0, 2.0), (4.0, 10.0, 0.5), (11.0, 0.0, 1.375)])
+def test_error_is_the_local_gain_over_eight(gain, offset, error):
+    value, _, local = tdc_bench.lock_gain_error(*straight(gain, offset), TAU)
+    assert value == pytest.approx(error)
+    assert local == pytest.approx(gain)
+
+
+def test_offset_moves_the_lock_residue_by_its_sign():
+    # D = 0 is the middle of gaps 4 and 5 tau_c, 36 ps
+    _, early, _ = tdc_bench.lock_gain_error(*straight(8.0, 16.0), TAU)
+    _, late, _ = tdc_bench.lock_gain_error(*straight(8.0, -16.0), TAU)
+    assert early == pytest.approx(2.5)
+    assert late == pytest.approx(6.5)
+
+
+def test_local_gain_not_the_bin_average():
+    # gain 12 below 4 ps and 4 above: the bin averages 8 but D = 0 sits on the steep part
+    residues = [0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
+    gaps = [0.0, 12.0, 24.0, 36.0, 48.0, 56.0, 64.0]
+    error, residue, local = tdc_bench.lock_gain_error(residues, gaps, TAU)
+    assert local == pytest.approx(12.0)
+    assert error == pytest.approx(1.5)
+    assert residue == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_seeds_are_picked_in_either_order(order):
+    transfers = [straight(6.0), straight(11.0)]
+    low = tdc_bench.mismatch_loop([transfers[0]], TAU)
+    high = tdc_bench.mismatch_loop([transfers[1]], TAU)
+    loop = tdc_bench.mismatch_loop([transfers[index] for index in order], TAU)
+    assert low["bandwidth_min_mhz"] < high["bandwidth_min_mhz"]
+    assert low["peaking_max_db"] > high["peaking_max_db"]
+    assert loop["bandwidth_min_mhz"] == pytest.approx(low["bandwidth_min_mhz"])
+    assert loop["bandwidth_max_mhz"] == pytest.approx(high["bandwidth_max_mhz"])
+    assert loop["peaking_max_db"] == pytest.approx(low["peaking_max_db"])
+
+
+def test_end_segment_is_extended_a_little_only():
+    # 0.1 tau_c is 0.8 ps of residue here
+    residues, gaps = straight(8.0)
+    assert tdc_bench.residue_at(residues, gaps, gaps[0] - 4.0, TAU) == pytest.approx(residues[0] - 0.5)
+    assert tdc_bench.residue_at(residues, gaps, gaps[-1] + 4.0, TAU) == pytest.approx(residues[-1] + 0.5)
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.residue_at(residues, gaps, gaps[0] - 8.0, TAU)
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.residue_at(residues, gaps, gaps[-1] + 8.0, TAU)
+
+
+def test_largest_root_known_values():
+    # the saturation gear, alpha = 1 and beta = 1/8, at d = 1 and d = 2
+    assert tdc_bench.largest_root(1.0, 1 / 8, 1) == pytest.approx(1.07, abs=0.005)
+    assert tdc_bench.largest_root(1.0, 1 / 8, 2) == pytest.approx(1.21, abs=0.005)
+    assert tdc_bench.largest_root(1 / 8, 1 / 256, 2) < 1.0
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.mismatch_loop([straight(48.0)], TAU)
+
+
+@pytest.mark.parametrize("residues, gaps", [
+    ([], []),
+    ([1.0], [8.0]),
+    ([0.0, 4.0, 8.0], [0.0, 32.0]),
+    ([0.0, 4.0, 4.0], [0.0, 32.0, 64.0]),
+    ([0.0, 4.0, 8.0], [64.0, 32.0, 0.0]),
+    ([0.0, np.nan, 8.0], [0.0, 32.0, 64.0]),
+    ([0.0, 4.0, 8.0], ["0", "x", "64"]),
+    ([0.0, 1.0, 2.0], [0.0, 8.0, 16.0]),
+])
+def test_garbled_amplifier_transfer_fails(residues, gaps):
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.mismatch_loop([(residues, gaps)], TAU)
+
+
+def test_no_seed_or_no_tau_fails():
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.mismatch_loop([], TAU)
+    for tau in (0.0, -8.0, np.nan):
+        with pytest.raises(tdc_bench.BenchError):
+            tdc_bench.lock_gain_error(*straight(8.0), tau)
