@@ -356,9 +356,17 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
        1.53 under seeds.
      - major
-     - Open, with T1 and T3: the tdc bench is to print the bandwidth and peaking that its own
-       amplifier slopes give through the z-domain loop.
-     - tdc bench, bandwidth and peaking under mismatch.
+     - Rows printed. The tdc bench finds D = 0 on each seed's amplifier transfer (the gap from 4 to
+       5 tau_c), takes the local gain there over the 8 codes a bin that the calibration measures, and
+       runs alpha = 1/8 and beta = 1/256 scaled by it through the z-domain loop at d = 2. Loop-gain
+       errors of 0.70 to 1.38 at tt give 6.12 to 15.38 MHz and at most 2.02 dB (tdc bench at tt on
+       commit 6ca7d57, transistors), and the same code on the amplifier data of the sign-off run of
+       commit b84431a gives 6.61 to 13.30 MHz and 1.94 dB at ss_hot and 5.11 to 14.53 MHz and
+       2.24 dB at ff_cold. ``bandwidth_mismatch_min`` and ``peaking_mismatch`` are met, and
+       ``bandwidth_mismatch_max`` misses at tt from seed 7 and stands in ``signoff/pending``. The row
+       closes with the amplifier's rebuild (T1).
+     - tdc bench, ``bandwidth_mismatch_min_mhz``, ``bandwidth_mismatch_max_mhz`` and
+       ``peaking_mismatch_db`` at every corner, seeds 1 to 8.
    * - T5
      - ``model_agreement`` compares the settling run with a uniform TDC at the fitted step, one band
        and 25 C, not with the model whose figures sign the bandwidth, jitter, ramp and ratio rows.
