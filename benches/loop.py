@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -200,18 +201,94 @@ def logic_alone_deck(header, netlist, vdd, edges, stop, band, code):
                       **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
 
-def tx10_deck(header, netlist, vdd, edges, stop, band, code):
+def tx10_deck(header, netlist, vdd, edges, stop, band, code, core, meters):
     startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider", div_m=DIV_M,
                                     band=band, fine_units=int(round(code)))
                + f" v(xcore.xphase.xrefrx.x)={RECEIVER_START * vdd:.4f}")
-    return spice.fill("loop_tx10.sp", startup=startup,
-                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
+    fields = deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S)
+    fields["core"] = core
+    return spice.fill("loop_tx10.sp", startup=startup, meters=" ".join(meters.values()), **fields)
 
 
-def judge_tx10(folder, vdd, tdc, first_cycle_s):
+# SUPPLY METERS
+
+BLOCKS = ("refrx", "coarse_line", "time_amp", "fine_line", "dco", "divider", "outbuf")
+# The meters' sum may differ from the supply's power by the shunts on the top vdd node alone,
+# about a nanowatt, so a microwatt left over means a block that no meter sees.
+METER_RESIDUE_W = 1e-6
+
+
+def metered_core(text, top="xcore"):
+    """pll_core with each analog block fed from vdd through a 0 V source of its own.
+
+    Returns the netlist and the current vector of each block's source. Only the supply pin of
+    each block instance changes, so every signal between the blocks stays as it was.
+    """
+    lines = text.splitlines()
+    statements = []
+    start = 0
+    while start < len(lines):
+        end = start + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        statements.append(lines[start:end])
+        start = end
+
+    # instance path of every subcircuit, from where the next one up places it
+    parents = {}
+    subcircuit = None
+    for statement in statements:
+        tokens = " ".join(line.lstrip("+") for line in statement).split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            subcircuit = tokens[1].lower()
+        elif tokens[0].lower() == ".ends":
+            subcircuit = None
+        elif tokens[0][0] in "xX" and subcircuit is not None:
+            parents[tokens[-1].lower()] = (subcircuit, tokens[0].lower())
+
+    def path(name):
+        if name == "pll_core":
+            return top
+        if name not in parents:
+            raise BenchError(f"subcircuit {name} is never placed under pll_core")
+        parent, instance = parents[name]
+        return f"{path(parent)}.{instance}"
+
+    output = []
+    meters = {}
+    subcircuit = None
+    for statement in statements:
+        tokens = " ".join(line.lstrip("+") for line in statement).split()
+        if tokens and tokens[0].lower() == ".subckt":
+            subcircuit = tokens[1].lower()
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() in BLOCKS:
+            block = tokens[-1].lower()
+            if block in meters:
+                raise BenchError(f"{block} is placed more than once in the core")
+            if len(tokens) < 3 or tokens[1].lower() != "vdd":
+                raise BenchError(f"{tokens[0]} does not take vdd as its first pin")
+            source = f"Vpower_{block}"
+            output.append(f"{source} vdd vdd_{block} 0")
+            for index, line in enumerate(statement):
+                renamed = re.sub(r"(?<!\S)vdd(?!\S)", f"vdd_{block}", line, count=1,
+                                 flags=re.IGNORECASE)
+                if renamed != line:
+                    statement = statement[:index] + [renamed] + statement[index + 1:]
+                    break
+            meters[block] = f"i(v.{path(subcircuit)}.{source.lower()})"
+        output.extend(statement)
+    missing = [block for block in BLOCKS if block not in meters]
+    if missing:
+        raise BenchError(f"no instance of {missing} in the core")
+    return "\n".join(output) + "\n", {block: meters[block] for block in BLOCKS}
+
+
+def judge_tx10(folder, vdd, tdc, first_cycle_s, meters):
     names = ["v(xcore.ref_clk)", "v(xcore.fb_clk)", "v(xcore.ck)", "i(vsupply)"]
-    time_s, (reference, feedback, clock, current) = measure.read_wrdata(folder / "tx10_wave.txt",
-                                                                        names)
+    time_s, columns = measure.read_wrdata(folder / "tx10_wave.txt", names + list(meters.values()))
+    reference, feedback, clock, current = columns[:4]
     reference_edges = measure.crossings(time_s, reference, vdd / 2)
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
@@ -234,10 +311,12 @@ def judge_tx10(folder, vdd, tdc, first_cycle_s):
     sign_ok = measure.step_verdict(words, STEP_CYCLE, LOOP_DELAY, -1)
     closed = measure.gap_closed(phase, STEP_CYCLE, CHECK_CYCLE)
 
-    window = (time_s >= reference_edges[0]) & (time_s <= reference_edges[min(10, len(reference_edges) - 1)])
-    power_w = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+    stop = reference_edges[min(TX_CYCLES, len(reference_edges) - 1)]
+    power_w, block_w = measure.block_powers(time_s, current, dict(zip(meters, columns[4:])), vdd,
+                                            reference_edges[0], stop, METER_RESIDUE_W)
     return {"count_errors": count_errors, "sign_ok": sign_ok, "gap_closed": closed,
-            "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12}
+            "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12,
+            "block_power_mw": {block: watts * 1e3 for block, watts in block_w.items()}}
 
 
 # FITS
@@ -384,8 +463,10 @@ def main():
         [cycle0 + cycle * REFERENCE_S + STEP_TAU_C * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
     edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
+    core, meters = metered_core(CORE.read_text())
+    (tx_dir / "pll_core_metered.sp").write_text(core)
     spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, fit["band"],
-                                               fit["code"]))
+                                               fit["code"], tx_dir / "pll_core_metered.sp", meters))
     tx_process = spice.start(tx_dir, "tx10")
 
     settle_cpu = spice.wait(settle_process, settle_dir, "settle")
@@ -401,12 +482,15 @@ def main():
     print(f"settle_final_code = {settle['final_code']:.3f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
 
-    tx = judge_tx10(tx_dir, vdd, tdc, cycle0)
+    tx = judge_tx10(tx_dir, vdd, tdc, cycle0, meters)
     tx_ok = tx["count_errors"] == 0 and tx["sign_ok"] and tx["gap_closed"]
     print(f"tx10_count_errors = {tx['count_errors']}")
     print(f"tx10_sign_ok = {int(tx['sign_ok'])}")
     print(f"tx10_gap_closed = {int(tx['gap_closed'])}")
     print(f"tx10_analog_power_mw = {tx['analog_power_mw']:.3f}")
+    for block, milliwatts in tx["block_power_mw"].items():
+        print(f"power_{block}_mw = {milliwatts:.4f}")
+    print(f"power_analog_mw = {sum(tx['block_power_mw'].values()):.4f}")
     if logic_power is not None:
         logic_mw, power_cpu = logic_power.result()
         print(f"logic_power_mw = {logic_mw:.3f}")

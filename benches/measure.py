@@ -162,3 +162,39 @@ def agreement_share(reference, model, step):
     if step == 0 or not np.isfinite(step):
         raise MeasureError("no step to compare against")
     return float(np.max(np.abs(model - reference)) / abs(step))
+
+
+# SUPPLY POWER
+
+def average_power(time, current, vdd, start, stop):
+    """Mean of vdd times current over [start, stop]; current flows from the supply into the load."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape:
+        raise MeasureError("time and current differ in length")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or not stop > start:
+        raise MeasureError(f"fewer than two samples between {start:.4e} and {stop:.4e} s")
+    if not np.all(np.isfinite(current[window])):
+        raise MeasureError("non-finite current in the power window")
+    span = time[window][-1] - time[window][0]
+    return float(vdd * np.trapezoid(current[window], time[window]) / span)
+
+
+def block_powers(time, supply_current, meters, vdd, start, stop, residue_w):
+    """Each block's power from its own 0 V meter, checked against the supply it is fed from.
+
+    supply_current is the supply source's branch current, negative while it delivers power, and
+    each meter's current is positive into its block. The meters must account for the supply's
+    power to within residue_w, which catches a block left off the meters or a meter turned round.
+    """
+    if not meters:
+        raise MeasureError("no supply meters")
+    total = average_power(time, -np.asarray(supply_current, dtype=float), vdd, start, stop)
+    powers = {name: average_power(time, current, vdd, start, stop)
+              for name, current in meters.items()}
+    unmetered = total - sum(powers.values())
+    if abs(unmetered) > residue_w:
+        raise MeasureError(f"the meters miss {unmetered * 1e3:.4f} mW of the supply's "
+                           f"{total * 1e3:.4f} mW")
+    return total, powers

@@ -13,7 +13,7 @@ Xcore vdd 0 ref_in rst_n clk_out pll_core
 Cload clk_out 0 %LOAD%
 
 %STARTUP%
-.save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)
+.save v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply) %METERS%
 .tran 1p %STOP% 0 %STEP% uic
 
 .control
@@ -22,6 +22,6 @@ set wr_vecnames
 * The logic's bridges make ngspice cut trtol to 1 for every device, which the TDC and ring do not need.
 set xtrtol=7
 run
-wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply)
+wrdata tx10_wave.txt v(xcore.ref_clk) v(xcore.fb_clk) v(xcore.ck) i(vsupply) %METERS%
 .endc
 .end
