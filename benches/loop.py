@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
+from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -153,6 +153,11 @@ def first_fb_edge(target_s, period_s, idle_period_s):
 def fitted_hz(fit, code):
     """The fitted oscillator's frequency at a fine code, linear in frequency."""
     return fit["f_center"] + fit["hz_per_lsb"] * (code - fit["code_center"])
+
+
+def acquisition_preset(lock_code, hz_per_lsb):
+    """The highest whole code that acquisition can leave: 2.5 MHz and half an LSB above lock."""
+    return int(np.floor(lock_code + ACQUISITION_LEFT_HZ / hz_per_lsb + 0.5))
 
 
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
@@ -446,7 +451,7 @@ def main():
     # the loop runs, and the dither starts only then, so the preset is a whole code: the highest that
     # acquisition can leave.
     settle_dir = base / "settle"
-    preset = int(np.floor(fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5))
+    preset = acquisition_preset(fit["code"], fit["hz_per_lsb"])
     prepare(settle_dir, fit["band"], preset, gain)
     spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, fit, tdc, preset,
                                                        refrx_s))
@@ -502,15 +507,11 @@ def main():
     print(f"locked = {int(settle['locked'] and tx_ok)}")
     sys.stdout.flush()
 
-    # model against the settling run on the same phase step, from this bench's own fits
+    # The model that signs the bandwidth, jitter, ramp and ratio rows runs the settling run's phase
+    # step from the same acquisition error. Benches share no results, so its parameters come from
+    # the model bench's own fits at this corner, which repeat that bench's DCO and TDC runs.
     cpu = spice.children_cpu()
     step_s = STEP_TAU_C * tdc["tau_c_s"]
-    # The model's DCO is linear in period, the fitted oscillator in frequency; they are made to
-    # agree where the loop runs, at the lock code, rather than at the fit's centre code.
-    lock_hz = fitted_hz(fit, fit["code"])
-    fits = {"band": fit["band"], "f_center": lock_hz, "code_center": fit["code"],
-            "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
-            "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
     # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both
     # responses start at cycle 0 and the model takes the error measured there.
     transistors = settle["phase_s"][:AGREEMENT_CYCLES]
@@ -520,9 +521,18 @@ def main():
     print(f"settle_step_ps = {settle['phase_s'][1] * 1e12:.2f}")
     print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
     print(f"settle_first_error_ps = {transistors[0] * 1e12:.2f}")
-    model = model_bench.phase_step_response(base / "agreement", fits,
-                                            {"code": preset, "gain": gain, "phase_s": transistors[0]},
-                                            cycles=AGREEMENT_CYCLES)
+    sys.stdout.flush()
+    signed = block_fits.fit_blocks(base / "agreement" / "fits", header, netlist)
+    band = signed["band5"]
+    lsb = block_fits.lsb_hz(signed["table"], band, TARGET_HZ)
+    model_preset = {"band": band, "gain": model_bench.manual_gain(signed, band),
+                    "code": acquisition_preset(block_fits.code_for(signed["table"], band, TARGET_HZ), lsb),
+                    "phase_s": transistors[0]}
+    print(f"agreement_model_band = {band}")
+    print(f"agreement_model_preset = {model_preset['code']}")
+    print(f"agreement_model_gain = {model_preset['gain']:.4f}")
+    model = model_bench.phase_step_response(base / "agreement", model_bench.model_parameters(signed),
+                                            model_preset, cycles=AGREEMENT_CYCLES)
     agreement = measure.agreement_share(transistors, model, step_s)
     np.savetxt(base / "agreement" / "phase_step.txt", np.column_stack([transistors, model]) * 1e12,
                header="settling run (ps)  model (ps), one row a reference cycle", fmt="%.3f")

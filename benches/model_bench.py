@@ -312,30 +312,37 @@ def loop_fit_parameters(params):
     return values
 
 
-def phase_step_response(folder, params, preset, cycles=40, rtl=ROOT / "rtl"):
+def phase_step_response(folder, values, preset, cycles=40, rtl=ROOT / "rtl"):
     """fb - ref less the lock offset (s) at each reference edge of the model in manual start.
 
-    params holds the loop bench's fits: band, f_center (Hz at code_center), code_center,
-    hz_per_lsb, step_s (TDC step), lock_s, tau_c_s and divider_delay_s. preset holds code (fine
-    code), gain (G_b) and phase_s, the error of the first edge. The first value belongs to the
-    reference edge that is placed phase_s late. The enable is written on the falling edge ahead of
-    it, so that the logic loads the preset on that edge's falling edge and runs from the next, as in
-    the settling run, whose logic holds manual start from reset.
+    values is a full parameter set, either the model bench's own (model_parameters) or one built
+    from the loop bench's fits (loop_fit_parameters), and the run is at its fit temperature. preset
+    holds band, code (fine code), gain (G_b) and phase_s, the error of the first edge. The first
+    value belongs to the reference edge that is placed phase_s late. The enable is written on the
+    falling edge ahead of it, so that the logic loads the preset on that edge's falling edge and
+    runs from the next, as in the settling run, whose logic holds manual start from reset.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.txt"
-    parameters.write(params_path, loop_fit_parameters(params), "model from the loop bench's fits")
+    parameters.write(params_path, values, "model for the phase-step response")
     binary = build_model(folder, rtl)
-    lines = ["seed 0", "reset", f"write 1 {RATIO}", f"write 4 {int(params['band'])}",
-             f"write 5 {int(round(preset['code'] * 64))}", f"write 6 {int(round(preset['gain'] * 256))}",
-             "wait_ns 200", f"align_ahead {preset['phase_s'] * 1e12:.4f}", "write_aligned 0 5",
+    lines = ["seed 0", f"temperature {values['fit_temperature_c']:g}", "reset", f"write 1 {RATIO}",
+             f"write 4 {int(preset['band'])}", f"write 5 {int(round(preset['code'] * 64))}",
+             f"write 6 {int(round(preset['gain'] * 256))}", "wait_ns 200",
+             f"align_ahead {preset['phase_s'] * 1e12:.4f}", "write_aligned 0 5",
              f"wait_ns {(cycles + 2) * REFERENCE_PS / 1000:g}"]
     log = run_model(binary, folder, "phase_step", params_path, lines)
     first = np.nonzero(log["time_s"] > aligned_edge(folder, "phase_step"))[0]
     if first.size < cycles:
         raise BenchError(f"phase step run holds {first.size} cycles after the step, {cycles} needed")
     return log["error_ps"][first[:cycles]] * 1e-12
+
+
+def manual_gain(fit, band):
+    """G_b for manual start at 5.0 GHz in the band: the fine TDC step against the fine LSB."""
+    lsb = lsb_hz(fit["table"], band, TARGET_HZ)
+    return TARGET_HZ * fit["tdc"]["tau_ps"] * 1e-12 / AMPLIFIER_GAIN / (REFERENCE_PS * 1e-12 * lsb)
 
 
 # MAIN
@@ -545,10 +552,9 @@ def preset_figures(binary, folder, quiet, noisy, fit):
             preset_hz = TARGET_HZ * (1 + sign * percent / 100)
             band = band_for(table, (preset_hz + TARGET_HZ) / 2)
             preset = code_for(table, band, preset_hz)
-            lsb = lsb_hz(table, band, TARGET_HZ)
             if not all(0 < code < 62 for code in (preset, code_for(table, band, TARGET_HZ))):
                 return {"preset_range_mhz": f"{captured / 100 * TARGET_HZ / 1e6:.1f}"}
-            gain = TARGET_HZ * tau_ps * 1e-12 / AMPLIFIER_GAIN / (REFERENCE_PS * 1e-12 * lsb)
+            gain = manual_gain(fit, band)
             name = f"preset_{percent:g}_{'up' if sign > 0 else 'down'}_{'late' if phase_ps > 0 else 'early'}"
             lines = ["seed 0", f"temperature {fit['fit_c']:g}", "reset", f"write 1 {RATIO}",
                      f"write 4 {band}", f"write 5 {int(round(preset * 64))}",

@@ -16,8 +16,8 @@ FITS = {"band": 113, "code_center": 9.8, "hz_per_lsb": 3.78e6, "step_s": 1.54e-1
 
 def first_words(folder, offset_hz):
     fits = dict(FITS, f_center=5.0e9 + offset_hz)
-    model_bench.phase_step_response(folder, fits, {"code": PRESET_CODE, "gain": 0.5, "phase_s": 25e-12},
-                                    cycles=6)
+    preset = {"band": FITS["band"], "code": PRESET_CODE, "gain": 0.5, "phase_s": 25e-12}
+    model_bench.phase_step_response(folder, model_bench.loop_fit_parameters(fits), preset, cycles=6)
     log = model_bench.read_log(folder / "phase_step.log")
     after = log["time_s"] > model_bench.aligned_edge(folder, "phase_step")
     return log["word"][after][:3], log["error_ps"][after][:3]
