@@ -363,11 +363,14 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - ``model_agreement`` compares the settling run with a uniform TDC at the fitted step, one band
        and 25 C, not with the model whose figures sign the bandwidth, jitter, ramp and ratio rows.
      - major
-     - Open: the loop bench is to compare the model bench's own model, with its parameters at the
-       corner, against the settling run. Meanwhile the uniform-TDC comparison, with the three
-       co-simulation faults behind its 21.0% at ss_hot mended (``doc/failures.rst``, model), reads
-       6.4%, 16.5% and 11.2% at tt, ss_hot and ff_cold (loop bench runs on commit ce96786).
-     - loop bench, ``agreement_pct`` at every corner.
+     - The loop bench now runs the model bench's own fits at the corner (``fit_blocks``) and its
+       noiseless parameters (``model_parameters``), the same file that the model bench signs with,
+       and the model starts from the settling run's error with its own band, its own lock code plus
+       the acquisition error and its own gain. At tt this reads 11.6% against the 6.4% of the
+       uniform TDC, and the fits add 567 CPU seconds at tt (loop bench runs at tt on commits
+       5ce935a and 7ec36d7, transistors).
+     - loop bench, ``agreement_pct`` at every corner. ss_hot and ff_cold have not been run with
+       the signed model.
    * - T6
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
