@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
+from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -154,6 +155,11 @@ def fitted_hz(fit, code):
     return fit["f_center"] + fit["hz_per_lsb"] * (code - fit["code_center"])
 
 
+def acquisition_preset(lock_code, hz_per_lsb):
+    """The highest whole code that acquisition can leave: 2.5 MHz and half an LSB above lock."""
+    return int(np.floor(lock_code + ACQUISITION_LEFT_HZ / hz_per_lsb + 0.5))
+
+
 def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES)]
     stop = edges[-1] + REFERENCE_S / 2 + LOG_MARGIN_S
@@ -200,18 +206,94 @@ def logic_alone_deck(header, netlist, vdd, edges, stop, band, code):
                       **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
 
 
-def tx10_deck(header, netlist, vdd, edges, stop, band, code):
+def tx10_deck(header, netlist, vdd, edges, stop, band, code, core, meters):
     startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider", div_m=DIV_M,
                                     band=band, fine_units=int(round(code)))
                + f" v(xcore.xphase.xrefrx.x)={RECEIVER_START * vdd:.4f}")
-    return spice.fill("loop_tx10.sp", startup=startup,
-                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
+    fields = deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S)
+    fields["core"] = core
+    return spice.fill("loop_tx10.sp", startup=startup, meters=" ".join(meters.values()), **fields)
 
 
-def judge_tx10(folder, vdd, tdc, first_cycle_s):
+# SUPPLY METERS
+
+BLOCKS = ("refrx", "coarse_line", "time_amp", "fine_line", "dco", "divider", "outbuf")
+# The meters' sum may differ from the supply's power by the shunts on the top vdd node alone,
+# about a nanowatt, so a microwatt left over means a block that no meter sees.
+METER_RESIDUE_W = 1e-6
+
+
+def metered_core(text, top="xcore"):
+    """pll_core with each analog block fed from vdd through a 0 V source of its own.
+
+    Returns the netlist and the current vector of each block's source. Only the supply pin of
+    each block instance changes, so every signal between the blocks stays as it was.
+    """
+    lines = text.splitlines()
+    statements = []
+    start = 0
+    while start < len(lines):
+        end = start + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        statements.append(lines[start:end])
+        start = end
+
+    # instance path of every subcircuit, from where the next one up places it
+    parents = {}
+    subcircuit = None
+    for statement in statements:
+        tokens = " ".join(line.lstrip("+") for line in statement).split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            subcircuit = tokens[1].lower()
+        elif tokens[0].lower() == ".ends":
+            subcircuit = None
+        elif tokens[0][0] in "xX" and subcircuit is not None:
+            parents[tokens[-1].lower()] = (subcircuit, tokens[0].lower())
+
+    def path(name):
+        if name == "pll_core":
+            return top
+        if name not in parents:
+            raise BenchError(f"subcircuit {name} is never placed under pll_core")
+        parent, instance = parents[name]
+        return f"{path(parent)}.{instance}"
+
+    output = []
+    meters = {}
+    subcircuit = None
+    for statement in statements:
+        tokens = " ".join(line.lstrip("+") for line in statement).split()
+        if tokens and tokens[0].lower() == ".subckt":
+            subcircuit = tokens[1].lower()
+        if tokens and tokens[0][0] in "xX" and tokens[-1].lower() in BLOCKS:
+            block = tokens[-1].lower()
+            if block in meters:
+                raise BenchError(f"{block} is placed more than once in the core")
+            if len(tokens) < 3 or tokens[1].lower() != "vdd":
+                raise BenchError(f"{tokens[0]} does not take vdd as its first pin")
+            source = f"Vpower_{block}"
+            output.append(f"{source} vdd vdd_{block} 0")
+            for index, line in enumerate(statement):
+                renamed = re.sub(r"(?<!\S)vdd(?!\S)", f"vdd_{block}", line, count=1,
+                                 flags=re.IGNORECASE)
+                if renamed != line:
+                    statement = statement[:index] + [renamed] + statement[index + 1:]
+                    break
+            meters[block] = f"i(v.{path(subcircuit)}.{source.lower()})"
+        output.extend(statement)
+    missing = [block for block in BLOCKS if block not in meters]
+    if missing:
+        raise BenchError(f"no instance of {missing} in the core")
+    return "\n".join(output) + "\n", {block: meters[block] for block in BLOCKS}
+
+
+def judge_tx10(folder, vdd, tdc, first_cycle_s, meters):
     names = ["v(xcore.ref_clk)", "v(xcore.fb_clk)", "v(xcore.ck)", "i(vsupply)"]
-    time_s, (reference, feedback, clock, current) = measure.read_wrdata(folder / "tx10_wave.txt",
-                                                                        names)
+    time_s, columns = measure.read_wrdata(folder / "tx10_wave.txt", names + list(meters.values()))
+    reference, feedback, clock, current = columns[:4]
     reference_edges = measure.crossings(time_s, reference, vdd / 2)
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
@@ -234,10 +316,12 @@ def judge_tx10(folder, vdd, tdc, first_cycle_s):
     sign_ok = measure.step_verdict(words, STEP_CYCLE, LOOP_DELAY, -1)
     closed = measure.gap_closed(phase, STEP_CYCLE, CHECK_CYCLE)
 
-    window = (time_s >= reference_edges[0]) & (time_s <= reference_edges[min(10, len(reference_edges) - 1)])
-    power_w = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+    stop = reference_edges[min(TX_CYCLES, len(reference_edges) - 1)]
+    power_w, block_w = measure.block_powers(time_s, current, dict(zip(meters, columns[4:])), vdd,
+                                            reference_edges[0], stop, METER_RESIDUE_W)
     return {"count_errors": count_errors, "sign_ok": sign_ok, "gap_closed": closed,
-            "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12}
+            "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12,
+            "block_power_mw": {block: watts * 1e3 for block, watts in block_w.items()}}
 
 
 # FITS
@@ -367,7 +451,7 @@ def main():
     # the loop runs, and the dither starts only then, so the preset is a whole code: the highest that
     # acquisition can leave.
     settle_dir = base / "settle"
-    preset = int(np.floor(fit["code"] + ACQUISITION_LEFT_HZ / fit["hz_per_lsb"] + 0.5))
+    preset = acquisition_preset(fit["code"], fit["hz_per_lsb"])
     prepare(settle_dir, fit["band"], preset, gain)
     spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, fit, tdc, preset,
                                                        refrx_s))
@@ -384,8 +468,10 @@ def main():
         [cycle0 + cycle * REFERENCE_S + STEP_TAU_C * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
     edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
+    core, meters = metered_core(CORE.read_text())
+    (tx_dir / "pll_core_metered.sp").write_text(core)
     spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, fit["band"],
-                                               fit["code"]))
+                                               fit["code"], tx_dir / "pll_core_metered.sp", meters))
     tx_process = spice.start(tx_dir, "tx10")
 
     settle_cpu = spice.wait(settle_process, settle_dir, "settle")
@@ -401,12 +487,15 @@ def main():
     print(f"settle_final_code = {settle['final_code']:.3f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
 
-    tx = judge_tx10(tx_dir, vdd, tdc, cycle0)
+    tx = judge_tx10(tx_dir, vdd, tdc, cycle0, meters)
     tx_ok = tx["count_errors"] == 0 and tx["sign_ok"] and tx["gap_closed"]
     print(f"tx10_count_errors = {tx['count_errors']}")
     print(f"tx10_sign_ok = {int(tx['sign_ok'])}")
     print(f"tx10_gap_closed = {int(tx['gap_closed'])}")
     print(f"tx10_analog_power_mw = {tx['analog_power_mw']:.3f}")
+    for block, milliwatts in tx["block_power_mw"].items():
+        print(f"power_{block}_mw = {milliwatts:.4f}")
+    print(f"power_analog_mw = {sum(tx['block_power_mw'].values()):.4f}")
     if logic_power is not None:
         logic_mw, power_cpu = logic_power.result()
         print(f"logic_power_mw = {logic_mw:.3f}")
@@ -418,15 +507,11 @@ def main():
     print(f"locked = {int(settle['locked'] and tx_ok)}")
     sys.stdout.flush()
 
-    # model against the settling run on the same phase step, from this bench's own fits
+    # The model that signs the bandwidth, jitter, ramp and ratio rows runs the settling run's phase
+    # step from the same acquisition error. Benches share no results, so its parameters come from
+    # the model bench's own fits at this corner, which repeat that bench's DCO and TDC runs.
     cpu = spice.children_cpu()
     step_s = STEP_TAU_C * tdc["tau_c_s"]
-    # The model's DCO is linear in period, the fitted oscillator in frequency; they are made to
-    # agree where the loop runs, at the lock code, rather than at the fit's centre code.
-    lock_hz = fitted_hz(fit, fit["code"])
-    fits = {"band": fit["band"], "f_center": lock_hz, "code_center": fit["code"],
-            "hz_per_lsb": fit["hz_per_lsb"], "step_s": tdc["step_s"], "lock_s": tdc["lock_s"],
-            "tau_c_s": tdc["tau_c_s"], "divider_delay_s": divider["delay_s"]}
     # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both
     # responses start at cycle 0 and the model takes the error measured there.
     transistors = settle["phase_s"][:AGREEMENT_CYCLES]
@@ -436,9 +521,18 @@ def main():
     print(f"settle_step_ps = {settle['phase_s'][1] * 1e12:.2f}")
     print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
     print(f"settle_first_error_ps = {transistors[0] * 1e12:.2f}")
-    model = model_bench.phase_step_response(base / "agreement", fits,
-                                            {"code": preset, "gain": gain, "phase_s": transistors[0]},
-                                            cycles=AGREEMENT_CYCLES)
+    sys.stdout.flush()
+    signed = block_fits.fit_blocks(base / "agreement" / "fits", header, netlist)
+    band = signed["band5"]
+    lsb = block_fits.lsb_hz(signed["table"], band, TARGET_HZ)
+    model_preset = {"band": band, "gain": model_bench.manual_gain(signed, band),
+                    "code": acquisition_preset(block_fits.code_for(signed["table"], band, TARGET_HZ), lsb),
+                    "phase_s": transistors[0]}
+    print(f"agreement_model_band = {band}")
+    print(f"agreement_model_preset = {model_preset['code']}")
+    print(f"agreement_model_gain = {model_preset['gain']:.4f}")
+    model = model_bench.phase_step_response(base / "agreement", model_bench.model_parameters(signed),
+                                            model_preset, cycles=AGREEMENT_CYCLES)
     agreement = measure.agreement_share(transistors, model, step_s)
     np.savetxt(base / "agreement" / "phase_step.txt", np.column_stack([transistors, model]) * 1e12,
                header="settling run (ps)  model (ps), one row a reference cycle", fmt="%.3f")
