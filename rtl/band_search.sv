@@ -1,56 +1,70 @@
-// Band search and band table: the bands from 3.65 to 6.6 GHz with their gains and offsets.
-module band_search #(
-  parameter int TABLE_BITS = 7,
-  parameter int TABLE_SIZE = 96
-) (
-  input  logic                  ref_clk,
-  input  logic                  rst_n,
-  input  logic                  start,
-  output logic                  busy,
-  output logic                  gains,         // past the binary searches
-  output logic                  done,
+// Band search and band table: one entry for each legal ratio and one band offset for each carry level.
+module band_search (
+  input  logic         ref_clk,
+  input  logic         rst_n,
+  input  logic         start,
+  output logic         busy,
+  output logic         gains,         // past the binary searches
+  output logic         done,
 
-  output logic [6:0]            band,          // DCO setting while searching, divider at N = 16
-  output logic [11:0]           code,          // Q6.6
+  output logic [6:0]   band,          // DCO setting while searching, divider at N = 16
+  output logic [11:0]  code,          // Q6.6
 
-  output logic                  count_start,
-  output logic [13:0]           count_cycles,
-  input  logic                  count_done,
-  input  logic [15:0]           count,
+  output logic         count_start,
+  output logic [13:0]  count_cycles,
+  input  logic         count_done,
+  input  logic [15:0]  count,
 
-  output logic                  table_valid,
-  output logic [6:0]            table_base,
-  output logic [TABLE_BITS-1:0] table_size,
+  output logic         table_valid,
+  output logic [6:0]   table_base,    // low guard band
+  output logic [7:0]   table_size,    // bands from the low to the high guard band
 
-  input  logic [TABLE_BITS-1:0] scan_index,
-  output logic [11:0]           scan_start,
-  output logic [9:0]            scan_slope,
+  input  logic [2:0]   entry_index,   // (N - 16) / 2
+  output logic         entry_valid,
+  output logic [6:0]   entry_band,
+  output logic [11:0]  entry_code,    // Q6.6
+  output logic [9:0]   entry_slope,   // counts from code 0 to 62 over 2048 cycles at N = 16
 
-  input  logic [6:0]            present_band,
-  output logic [11:0]           present_start,
-  output logic [9:0]            present_slope,
-  output logic [11:0]           present_offset_up,
-  output logic [11:0]           present_offset_down,
-  output logic                  up_allowed,
-  output logic                  down_allowed,
+  input  logic [4:0]   ratio,
+  output logic [9:0]   present_slope,
 
-  input  logic                  learn_valid,
-  input  logic                  learn_up,
-  input  logic [6:0]            learn_band,
-  input  logic [11:0]           learn_offset
+  input  logic [6:0]   present_band,
+  output logic [11:0]  present_offset_up,
+  output logic [11:0]  present_offset_down,
+  output logic         up_allowed,
+  output logic         down_allowed,
+
+  input  logic [6:0]   walk_band,
+  output logic [11:0]  walk_offset_up,
+  output logic [11:0]  walk_offset_down,
+  output logic         walk_up_allowed,
+  output logic         walk_down_allowed,
+
+  input  logic         learn_valid,
+  input  logic         learn_up,
+  input  logic [6:0]   learn_band,    // lower band of the pair
+  input  logic [11:0]  learn_offset
 );
 
-  // The DCO drifts by up to 8.7% from 0 to 100 C, so a table taken at one end of the range must
+  // The DCO drifts by up to 8.7% from 0 to 100 C, so a range searched at one end of the range must
   // still hold 4.0 and 6.0 GHz at the other. At N = 16, 3.65 GHz gives 233.6 edges in 256 cycles
   // and 6.6 GHz gives 422.4.
-  localparam logic [15:0] LOW_LIMIT    = 16'd234;
-  localparam logic [15:0] HIGH_LIMIT   = 16'd422;
+  localparam logic [15:0] LOW_LIMIT     = 16'd234;
+  localparam logic [15:0] HIGH_LIMIT    = 16'd422;
   localparam int          SEARCH_CYCLES = 256;
   localparam int          GAIN_CYCLES   = 2048;
   localparam int          OFFSET_CYCLES = 8192;
   localparam int          SETTLE_CYCLES = 3;
   localparam int          CODE_LOW      = 8;
+  localparam int          CODE_MIDDLE   = 31;
   localparam int          CODE_HIGH     = 54;
+  localparam int          LEVELS        = 7;
+  localparam int          RATIOS        = 5;
+
+  // An entry whose code lands more than 12 fine codes from the middle moves to the neighbouring
+  // band once, which holds the code near the middle of its band.
+  localparam int          MOVE_UP_CODE   = (CODE_MIDDLE + 12) * 64;
+  localparam int          MOVE_DOWN_CODE = (CODE_MIDDLE - 12) * 64;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -58,54 +72,70 @@ module band_search #(
     COUNT,
     LOW,
     HIGH,
+    PAIR,
     GAIN,
     ESTIMATE,
     OFFSET,
     CORRECT,
+    RATIO_SEARCH,
+    RATIO_GAIN,
+    RATIO_CODE,
     FINISH
   } state_t;
 
   // TABLE
-  logic [11:0] start_table  [TABLE_SIZE];
-  logic [9:0]  slope_table  [TABLE_SIZE];
-  logic [11:0] up_table     [TABLE_SIZE];
-  logic [11:0] down_table   [TABLE_SIZE];
+  logic [11:0] up_table    [LEVELS];    // offset from band b to b + 1, Q6.6, by carry level of b
+  logic [11:0] down_table  [LEVELS];    // offset from band b + 1 to b
+  logic        level_valid [LEVELS];
+  logic        ratio_valid [RATIOS];
+  logic [6:0]  ratio_band  [RATIOS];
+  logic [11:0] ratio_code  [RATIOS];
+  logic [9:0]  ratio_slope [RATIOS];
 
-  state_t                state;
-  state_t                resume;
-  logic [2:0]            timer;
-  logic [1:0]            stage;
-  logic [2:0]            bit_index;
-  logic [6:0]            found;
-  logic [TABLE_BITS-1:0] entry;
-  logic [1:0]            phase;
-  logic [15:0]           measured [4];
-  logic [5:0]            estimate;
+  state_t      state;
+  state_t      resume;
+  logic [2:0]  timer;
+  logic [1:0]  stage;
+  logic [2:0]  bit_index;
+  logic [6:0]  found;
+  logic [6:0]  table_top;
+  logic [2:0]  level;
+  logic [2:0]  index;
+  logic [6:0]  lower;                   // lower band of the pair or the entry's band
+  logic        moved;
+  logic [1:0]  phase;
+  logic [15:0] measured [4];
+  logic [5:0]  estimate;
 
-  logic                  divide_start;
-  logic [23:0]           divide_numerator;
-  logic [9:0]            divide_denominator;
-  logic                  divide_done;
-  logic [23:0]           quotient;
-  logic                  correction_negative;
-  logic [6:0]            trial;
-  logic [7:0]            span;
+  logic        divide_start;
+  logic [23:0] divide_numerator;
+  logic [9:0]  divide_denominator;
+  logic        divide_done;
+  logic [23:0] quotient;
+  logic        correction_negative;
+  logic [6:0]  trial;
 
-  logic [11:0]           lower_start;      // counts of the band below the one measured last
-  logic [9:0]            lower_slope;
-  logic [11:0]           upper_start;
-  logic [9:0]            upper_slope;
-  logic [11:0]           band_start;
-  logic [9:0]            band_slope;
-  logic [TABLE_BITS-1:0] entry_below;
+  logic [11:0] lower_start;             // gain counts of the pair's lower band
+  logic [9:0]  lower_slope;
+  logic [11:0] upper_start;
+  logic [9:0]  upper_slope;
+  logic [11:0] band_start;
+  logic [9:0]  band_slope;
+  logic [15:0] ratio_target;            // edges in 256 cycles at N = 16 for the entry's ratio
+  logic [19:0] target_count;            // Q14.6, the same over 2048 cycles
+  logic [19:0] entry_start;
+  logic        reachable;
 
-  assign trial       = found | (7'd1 << bit_index);
-  assign entry_below = entry - 1'b1;
-  assign band_start  = measured[0] > 16'd4095 ? 12'd4095 : measured[0][11:0];
-  assign band_slope  = measured[1] <= measured[0] ? 10'd1
-                       : (measured[1] - measured[0] > 16'd1023 ? 10'd1023
-                          : 10'(measured[1] - measured[0]));
-  assign span  = 8'(found) + 8'd1 - 8'(table_base);
+  assign trial      = found | (7'd1 << bit_index);
+  assign table_top  = 7'(8'(table_base) + table_size - 8'd1);
+  assign band_start = measured[0] > 16'd4095 ? 12'd4095 : measured[0][11:0];
+  assign band_slope = measured[1] <= measured[0] ? 10'd1
+                      : (measured[1] - measured[0] > 16'd1023 ? 10'd1023
+                         : 10'(measured[1] - measured[0]));
+
+  assign ratio_target = 16'd256 + 16'(index) * 16'd32;
+  assign target_count = 20'({ratio_target, 10'b0} >> 1);
+  assign entry_start  = {2'b0, band_start, 6'b0};
 
   divide #(.NUMERATOR_BITS(24), .DENOMINATOR_BITS(10)) u_divide (
     .ref_clk     (ref_clk),
@@ -117,38 +147,89 @@ module band_search #(
     .quotient    (quotient)
   );
 
-  // READ PORTS
-  logic [TABLE_BITS-1:0] present_index;
-  logic [7:0]            present_offset;
-  logic                  present_in_table;
+  // CARRY LEVEL
+  // With a binary band bank the offset from b to b + 1 depends only on the lowest zero bit of b.
+  function automatic logic [2:0] carry_level(input logic [6:0] lower_band);
+    carry_level = 3'd6;
+    for (int k = 6; k >= 0; k--)
+      if (!lower_band[k])
+        carry_level = 3'(k);
+  endfunction
 
-  assign present_offset   = 8'(present_band) - 8'(table_base);
-  assign present_in_table = table_valid && present_band >= table_base && present_offset < 8'(table_size);
-  assign present_index    = present_in_table ? TABLE_BITS'(present_offset) : '0;
-  assign up_allowed       = present_in_table && present_offset + 8'd1 < 8'(table_size);
-  assign down_allowed     = present_in_table && present_index != '0;
+  function automatic logic in_range(input logic [7:0] lower_band);
+    return table_valid && lower_band >= 8'(table_base) && lower_band < 8'(table_top);
+  endfunction
+
+  // READ PORTS
+  logic [2:0] present_level_up;
+  logic [2:0] present_level_down;
+  logic [2:0] walk_level_up;
+  logic [2:0] walk_level_down;
+  logic [2:0] present_ratio;
+
+  assign present_level_up   = carry_level(present_band);
+  assign present_level_down = carry_level(present_band - 1'b1);
+  assign walk_level_up      = carry_level(walk_band);
+  assign walk_level_down    = carry_level(walk_band - 1'b1);
+  assign present_ratio      = 3'((ratio - 5'd16) >> 1);
+
+  assign present_offset_up   = up_table[present_level_up];
+  assign present_offset_down = down_table[present_level_down];
+  assign up_allowed          = in_range(8'(present_band)) && level_valid[present_level_up];
+  assign down_allowed        = present_band != '0 && in_range(8'(present_band) - 8'd1)
+                               && level_valid[present_level_down];
+
+  assign walk_offset_up    = up_table[walk_level_up];
+  assign walk_offset_down  = down_table[walk_level_down];
+  assign walk_up_allowed   = in_range(8'(walk_band)) && level_valid[walk_level_up];
+  assign walk_down_allowed = walk_band != '0 && in_range(8'(walk_band) - 8'd1)
+                             && level_valid[walk_level_down];
 
   always_comb begin
-    scan_start          = '0;
-    scan_slope          = '0;
-    present_start       = '0;
-    present_slope       = '0;
-    present_offset_up   = '0;
-    present_offset_down = '0;
-    for (int k = 0; k < TABLE_SIZE; k++) begin
-      if (scan_index == TABLE_BITS'(k)) begin
-        scan_start = start_table[k];
-        scan_slope = slope_table[k];
+    entry_valid   = 1'b0;
+    entry_band    = '0;
+    entry_code    = '0;
+    entry_slope   = '0;
+    present_slope = '0;
+    for (int k = 0; k < RATIOS; k++) begin
+      if (entry_index == 3'(k)) begin
+        entry_valid = table_valid && ratio_valid[k];
+        entry_band  = ratio_band[k];
+        entry_code  = ratio_code[k];
+        entry_slope = ratio_slope[k];
       end
-      if (present_index == TABLE_BITS'(k)) begin
-        present_start     = start_table[k];
-        present_slope     = slope_table[k];
-        present_offset_up = up_table[k];
-      end
-      if (present_index == TABLE_BITS'(k + 1))
-        present_offset_down = down_table[k];
+      if (present_ratio == 3'(k) && table_valid)
+        present_slope = ratio_slope[k];
     end
   end
+
+  // PAIR OF A CARRY LEVEL
+  // The pair nearest the middle of the searched range, or the next one up or down.
+  logic [7:0] middle_band;
+  logic [7:0] pair_step;
+  logic [7:0] pair_near;
+  logic [7:0] pair_above;
+  logic [7:0] pair_below;
+
+  assign middle_band = (8'(table_base) + 8'(table_top)) >> 1;
+  assign pair_step   = 8'd2 << level;
+  assign pair_near   = (middle_band & ~(pair_step - 8'd1)) | ((pair_step >> 1) - 8'd1);
+  assign pair_above  = pair_near + pair_step;
+  assign pair_below  = pair_near - pair_step;
+
+  // LAST STEP OF THE SEARCHES
+  logic [6:0] high_last;
+  logic [6:0] high_guard;
+  logic [6:0] ratio_last;
+  logic [6:0] ratio_found;
+  logic [6:0] gain_band;
+
+  assign high_last   = measured[0] <= HIGH_LIMIT ? trial : found;
+  assign high_guard  = high_last == 7'd127 ? high_last : high_last + 1'b1;
+  assign ratio_last  = measured[0] < ratio_target ? trial : found;
+  assign ratio_found = ratio_last < table_base ? table_base
+                       : (ratio_last > table_top ? table_top : ratio_last);
+  assign gain_band   = moved ? lower + 1'b1 : lower;
 
   // MEASUREMENT SEQUENCE
   // Every count first sets the DCO, lets the word reach the fb_clk domain, then counts.
@@ -162,6 +243,26 @@ module band_search #(
     state        <= SETTLE;
   endtask
 
+  task automatic next_ratio(input logic [2:0] next);
+    index     <= next;
+    found     <= '0;
+    bit_index <= 3'd6;
+    phase     <= '0;
+    measure(7'd64, 12'(CODE_MIDDLE) << 6, 14'(SEARCH_CYCLES), RATIO_SEARCH);
+  endtask
+
+  function automatic logic pair_fits(input logic [7:0] lower_band);
+    return lower_band[7] == 1'b0 && lower_band >= 8'(table_base) && lower_band < 8'(table_top);
+  endfunction
+
+  function automatic logic [11:0] offset_q6(input logic [5:0] whole, input logic negative,
+                                            input logic [23:0] correction);
+    logic signed [25:0] total;
+    total = $signed({14'd0, whole, 6'd0}) + (negative ? -$signed({2'b0, correction})
+                                                        : $signed({2'b0, correction}));
+    return total < 0 ? 12'd0 : (total > 26'sd4095 ? 12'd4095 : total[11:0]);
+  endfunction
+
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state               <= IDLE;
@@ -170,7 +271,10 @@ module band_search #(
       stage               <= '0;
       bit_index           <= '0;
       found               <= '0;
-      entry               <= '0;
+      level               <= '0;
+      index               <= '0;
+      lower               <= '0;
+      moved               <= 1'b0;
       phase               <= '0;
       estimate            <= '0;
       band                <= 7'd64;
@@ -187,17 +291,23 @@ module band_search #(
       divide_numerator    <= '0;
       divide_denominator  <= '0;
       correction_negative <= 1'b0;
+      reachable           <= 1'b0;
       lower_start         <= '0;
       lower_slope         <= '0;
       upper_start         <= '0;
       upper_slope         <= '0;
       for (int k = 0; k < 4; k++)
         measured[k] <= '0;
-      for (int k = 0; k < TABLE_SIZE; k++) begin
-        start_table[k] <= '0;
-        slope_table[k] <= '0;
+      for (int k = 0; k < LEVELS; k++) begin
         up_table[k]    <= '0;
         down_table[k]  <= '0;
+        level_valid[k] <= 1'b0;
+      end
+      for (int k = 0; k < RATIOS; k++) begin
+        ratio_valid[k] <= 1'b0;
+        ratio_band[k]  <= '0;
+        ratio_code[k]  <= '0;
+        ratio_slope[k] <= '0;
       end
     end else begin
       count_start  <= 1'b0;
@@ -205,12 +315,11 @@ module band_search #(
       done         <= 1'b0;
 
       // OFFSETS RELEARNED IN LOCK
-      if (learn_valid && table_valid && learn_band >= table_base
-          && 8'(learn_band) - 8'(table_base) < 8'(table_size)) begin
+      if (learn_valid && in_range(8'(learn_band))) begin
         if (learn_up)
-          up_table[TABLE_BITS'(learn_band - table_base)] <= learn_offset;
+          up_table[carry_level(learn_band)] <= learn_offset;
         else
-          down_table[TABLE_BITS'(learn_band - table_base)] <= learn_offset;
+          down_table[carry_level(learn_band)] <= learn_offset;
       end
 
       // A start in any state begins again, so a search left by a disable is restarted.
@@ -221,6 +330,10 @@ module band_search #(
         found       <= '0;
         bit_index   <= 3'd6;
         phase       <= '0;
+        for (int k = 0; k < LEVELS; k++)
+          level_valid[k] <= 1'b0;
+        for (int k = 0; k < RATIOS; k++)
+          ratio_valid[k] <= 1'b0;
         measure(7'd64, 12'd62 << 6, 14'(SEARCH_CYCLES), LOW);
       end else case (state)
         IDLE: ;
@@ -256,54 +369,66 @@ module band_search #(
         end
 
         // BINARY SEARCH FOR THE HIGH GUARD BAND AT CODE 0
+        // The band found is the highest at or below 6.6 GHz, and the next one is the guard.
         HIGH: begin
-          if (measured[0] <= HIGH_LIMIT)
-            found <= trial;
           if (bit_index == 3'd0) begin
-            // The band found is the highest at or below 6.6 GHz, and the next one is the guard.
-            if (measured[0] <= HIGH_LIMIT)
-              found <= trial == 7'd127 ? trial : trial + 1'b1;
-            else
-              found <= found == 7'd127 ? found : found + 1'b1;
-            entry <= '0;
-            phase <= '0;
-            stage <= '0;
-            gains <= 1'b1;
-            state <= GAIN;
+            table_size <= high_guard < table_base ? 8'd1
+                          : 8'(high_guard) + 8'd1 - 8'(table_base);
+            level      <= '0;
+            gains      <= 1'b1;
+            state      <= PAIR;
           end else begin
+            if (measured[0] <= HIGH_LIMIT)
+              found <= trial;
             bit_index <= bit_index - 1'b1;
             measure((measured[0] <= HIGH_LIMIT ? trial : found) | (7'd1 << (bit_index - 1'b1)),
                     12'd0, 14'(SEARCH_CYCLES), HIGH);
           end
         end
 
-        // GAIN OF EACH BAND FROM CODES 0 AND 62
-        // Each band's gain is measured just before the offsets to the band below it, so the
-        // offsets use the counts held here rather than further read ports on the table.
+        // ONE BAND PAIR OF EACH CARRY LEVEL
+        // table_valid is still low here, so in_range cannot be used.
+        PAIR: begin
+          phase <= '0;
+          stage <= '0;
+          moved <= 1'b0;
+          if (pair_fits(pair_near)) begin
+            lower <= 7'(pair_near);
+            state <= GAIN;
+          end else if (pair_fits(pair_above)) begin
+            lower <= 7'(pair_above);
+            state <= GAIN;
+          end else if (pair_fits(pair_below)) begin
+            lower <= 7'(pair_below);
+            state <= GAIN;
+          end else if (level == 3'(LEVELS - 1)) begin
+            next_ratio(3'd0);
+          end else begin
+            level <= level + 1'b1;
+          end
+        end
+
+        // GAIN COUNTS OF THE LOWER AND THE UPPER BAND AT CODES 0 AND 62
         GAIN: begin
           if (stage == 2'd0) begin
-            table_size <= span > 8'(TABLE_SIZE) ? TABLE_BITS'(TABLE_SIZE) : TABLE_BITS'(span);
-            stage      <= 2'd1;
-            phase      <= '0;
-            measure(table_base + 7'(entry), 12'd0, 14'(GAIN_CYCLES), GAIN);
-          end else if (phase == 2'd0) begin
+            stage <= 2'd1;
+            phase <= 2'd0;
+            measure(gain_band, 12'd0, 14'(GAIN_CYCLES), GAIN);
+          end else if (stage == 2'd1) begin
+            stage <= 2'd2;
             phase <= 2'd1;
-            measure(table_base + 7'(entry), 12'd62 << 6, 14'(GAIN_CYCLES), GAIN);
+            measure(gain_band, 12'd62 << 6, 14'(GAIN_CYCLES), GAIN);
+          end else if (!moved) begin
+            lower_start <= band_start;
+            lower_slope <= band_slope;
+            moved       <= 1'b1;
+            stage       <= '0;
           end else begin
-            start_table[entry] <= band_start;
-            slope_table[entry] <= band_slope;
-            lower_start        <= upper_start;
-            lower_slope        <= upper_slope;
-            upper_start        <= band_start;
-            upper_slope        <= band_slope;
-            phase              <= '0;
-            stage              <= '0;
-            if (entry != '0)
-              state <= ESTIMATE;
-            else if (table_size == TABLE_BITS'(1))
-              state <= FINISH;
-            else
-              entry <= entry + 1'b1;
+            upper_start <= band_start;
+            upper_slope <= band_slope;
+            moved       <= 1'b0;
+            stage       <= '0;
+            state       <= ESTIMATE;
           end
         end
 
@@ -329,21 +454,19 @@ module band_search #(
           case (phase)
             2'd0: if (stage == 2'd0) begin
                     stage <= 2'd1;
-                    measure(table_base + 7'(entry_below), 12'(CODE_HIGH) << 6, 14'(OFFSET_CYCLES),
-                            OFFSET);
+                    measure(lower, 12'(CODE_HIGH) << 6, 14'(OFFSET_CYCLES), OFFSET);
                   end else begin
                     phase <= 2'd1;
-                    measure(table_base + 7'(entry), 12'(6'(CODE_HIGH) - estimate) << 6,
-                            14'(OFFSET_CYCLES), OFFSET);
+                    measure(lower + 1'b1, 12'(6'(CODE_HIGH) - estimate) << 6, 14'(OFFSET_CYCLES),
+                            OFFSET);
                   end
             2'd1: begin
                     phase <= 2'd2;
-                    measure(table_base + 7'(entry), 12'(CODE_LOW) << 6, 14'(OFFSET_CYCLES), OFFSET);
+                    measure(lower + 1'b1, 12'(CODE_LOW) << 6, 14'(OFFSET_CYCLES), OFFSET);
                   end
             2'd2: begin
                     phase <= 2'd3;
-                    measure(table_base + 7'(entry_below), 12'(6'(CODE_LOW) + estimate) << 6,
-                            14'(OFFSET_CYCLES), OFFSET);
+                    measure(lower, 12'(6'(CODE_LOW) + estimate) << 6, 14'(OFFSET_CYCLES), OFFSET);
                   end
             default: begin
                     phase <= '0;
@@ -364,21 +487,86 @@ module band_search #(
             divide_denominator  <= upper_slope;
             divide_start        <= 1'b1;
           end else if (stage == 2'd1 && divide_done) begin
-            up_table[entry_below] <= offset_q6(estimate, correction_negative, quotient);
-            stage                 <= 2'd2;
-            correction_negative   <= measured[2] < measured[3];
-            divide_numerator      <= 24'(measured[2] < measured[3] ? 16'(measured[3] - measured[2])
-                                                                    : 16'(measured[2] - measured[3])) * 24'd992;
-            divide_denominator    <= lower_slope;
-            divide_start          <= 1'b1;
+            up_table[level]     <= offset_q6(estimate, correction_negative, quotient);
+            stage               <= 2'd2;
+            correction_negative <= measured[2] < measured[3];
+            divide_numerator    <= 24'(measured[2] < measured[3] ? 16'(measured[3] - measured[2])
+                                                                  : 16'(measured[2] - measured[3])) * 24'd992;
+            divide_denominator  <= lower_slope;
+            divide_start        <= 1'b1;
           end else if (stage == 2'd2 && divide_done) begin
-            down_table[entry_below] <= offset_q6(estimate, correction_negative, quotient);
-            stage                   <= '0;
-            if (entry == table_size - 1'b1) begin
-              state <= FINISH;
+            down_table[level]  <= offset_q6(estimate, correction_negative, quotient);
+            level_valid[level] <= 1'b1;
+            stage              <= '0;
+            if (level == 3'(LEVELS - 1)) begin
+              next_ratio(3'd0);
             end else begin
-              entry <= entry + 1'b1;
-              state <= GAIN;
+              level <= level + 1'b1;
+              state <= PAIR;
+            end
+          end
+        end
+
+        // BINARY SEARCH FOR EACH RATIO'S BAND AT THE MIDDLE CODE
+        // The band found is the highest whose middle code lies below the ratio.
+        RATIO_SEARCH: begin
+          if (measured[0] < ratio_target)
+            found <= trial;
+          if (bit_index == 3'd0) begin
+            lower <= ratio_found;
+            moved <= 1'b0;
+            phase <= '0;
+            measure(ratio_found, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
+          end else begin
+            bit_index <= bit_index - 1'b1;
+            measure((measured[0] < ratio_target ? trial : found) | (7'd1 << (bit_index - 1'b1)),
+                    12'(CODE_MIDDLE) << 6, 14'(SEARCH_CYCLES), RATIO_SEARCH);
+          end
+        end
+
+        // GAIN COUNTS OF THE ENTRY'S BAND
+        RATIO_GAIN: begin
+          if (phase == 2'd0) begin
+            phase <= 2'd1;
+            measure(lower, 12'd62 << 6, 14'(GAIN_CYCLES), RATIO_GAIN);
+          end else begin
+            phase <= '0;
+            stage <= '0;
+            state <= RATIO_CODE;
+          end
+        end
+
+        // CODE OF THE RATIO IN THAT BAND
+        // The limit on the difference keeps its product with 62 inside 24 bits.
+        RATIO_CODE: begin
+          if (stage == 2'd0) begin
+            stage              <= 2'd1;
+            reachable          <= target_count >= entry_start
+                                  && target_count - entry_start < 20'h40000;
+            divide_numerator   <= 24'(target_count - entry_start) * 24'd62;
+            divide_denominator <= band_slope;
+            divide_start       <= 1'b1;
+          end else if (divide_done) begin
+            stage <= '0;
+            if (!moved && reachable && quotient > 24'(MOVE_UP_CODE) && lower != table_top) begin
+              moved <= 1'b1;
+              lower <= lower + 1'b1;
+              measure(lower + 1'b1, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
+            end else if (!moved && (!reachable || quotient < 24'(MOVE_DOWN_CODE))
+                         && lower != table_base) begin
+              moved <= 1'b1;
+              lower <= lower - 1'b1;
+              measure(lower - 1'b1, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
+            end else begin
+              ratio_valid[index] <= reachable && quotient >= 24'(CODE_LOW * 64)
+                                    && quotient <= 24'(CODE_HIGH * 64);
+              ratio_band[index]  <= lower;
+              ratio_code[index]  <= quotient[11:0];
+              ratio_slope[index] <= band_slope;
+              if (index == 3'(RATIOS - 1))
+                state <= FINISH;
+              else
+                next_ratio(index + 1'b1);
             end
           end
         end
@@ -394,13 +582,5 @@ module band_search #(
       endcase
     end
   end
-
-  function automatic logic [11:0] offset_q6(input logic [5:0] whole, input logic negative,
-                                            input logic [23:0] correction);
-    logic signed [25:0] total;
-    total = $signed({14'd0, whole, 6'd0}) + (negative ? -$signed({2'b0, correction})
-                                                        : $signed({2'b0, correction}));
-    return total < 0 ? 12'd0 : (total > 26'sd4095 ? 12'd4095 : total[11:0]);
-  endfunction
 
 endmodule

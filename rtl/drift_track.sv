@@ -19,6 +19,7 @@ module drift_track (
   output logic               learn_up,      // offset from the lower band upwards
   output logic [6:0]         learn_band,    // lower band of the pair
   output logic [11:0]        learn_offset,  // Q6.6
+  output logic signed [13:0] learn_change,  // relearned minus table offset
   output logic [7:0]         switches,
   output logic [7:0]         rejects
 );
@@ -77,6 +78,7 @@ module drift_track (
       learn_up     <= 1'b0;
       learn_band   <= '0;
       learn_offset <= '0;
+      learn_change <= '0;
       switches     <= '0;
       rejects      <= '0;
     end else begin
@@ -147,6 +149,7 @@ module drift_track (
           learn_up     <= went_up;
           learn_band   <= lower_band;
           learn_offset <= 12'(learned_q6);
+          learn_change <= deviation;
         end
       end
     end

@@ -19,8 +19,6 @@ module pll_top #(
   output logic        cal_fail
 );
 
-  localparam int TABLE_BITS = 7;
-
   localparam logic [3:0] IDLE   = 4'd0;
   localparam logic [3:0] SEARCH = 4'd1;
   localparam logic [3:0] GAINS  = 4'd2;
@@ -71,24 +69,30 @@ module pll_top #(
   logic [5:0]         code_held;          // fine code loaded by fb_clk
 
   // TABLE SIGNALS
-  logic                  search_start;
-  logic                  search_busy;
-  logic                  search_gains;
-  logic                  search_done;
-  logic [6:0]            search_band;
-  logic [11:0]           search_code;
-  logic                  table_valid;
-  logic [6:0]            table_base;
-  logic [TABLE_BITS-1:0] table_size;
-  logic [TABLE_BITS-1:0] scan_index;
-  logic [11:0]           scan_start;
-  logic [9:0]            scan_slope;
-  logic [11:0]           present_start;
-  logic [9:0]            present_slope;
-  logic [11:0]           present_offset_up;
-  logic [11:0]           present_offset_down;
-  logic                  up_allowed;
-  logic                  down_allowed;
+  logic        search_start;
+  logic        search_busy;
+  logic        search_gains;
+  logic        search_done;
+  logic [6:0]  search_band;
+  logic [11:0] search_code;
+  logic        table_valid;
+  logic [6:0]  table_base;
+  logic [7:0]  table_size;
+  logic [2:0]  entry_index;
+  logic        entry_valid;
+  logic [6:0]  entry_band;
+  logic [11:0] entry_code;
+  logic [9:0]  entry_slope;
+  logic [9:0]  present_slope;
+  logic [11:0] present_offset_up;
+  logic [11:0] present_offset_down;
+  logic        up_allowed;
+  logic        down_allowed;
+  logic [6:0]  walk_band;
+  logic [11:0] walk_offset_up;
+  logic [11:0] walk_offset_down;
+  logic        walk_up_allowed;
+  logic        walk_down_allowed;
 
   // COUNTER SIGNALS
   logic        count_start;
@@ -127,6 +131,7 @@ module pll_top #(
   logic               learn_up;
   logic [6:0]         learn_band;
   logic [11:0]        learn_offset;
+  logic signed [13:0] learn_change;
   logic [7:0]         switches;
   logic [7:0]         rejects;
 
@@ -142,7 +147,7 @@ module pll_top #(
     .loop_gain     ({4'd0, gain}),
     .band          ({9'd0, band_word}),
     .code          ({4'd0, integrator[17:6]}),
-    .table_range   ({1'b0, 7'(table_size), 1'b0, table_base}),
+    .table_range   ({table_size, 1'b0, table_base}),
     .drift         ({rejects, switches}),
     .ctrl          (ctrl),
     .recalibrate   (recalibrate),
@@ -236,7 +241,7 @@ module pll_top #(
     .count   (count)
   );
 
-  band_search #(.TABLE_BITS(TABLE_BITS)) u_search (
+  band_search u_search (
     .ref_clk             (ref_clk),
     .rst_n               (rst_n),
     .start               (search_start),
@@ -252,46 +257,61 @@ module pll_top #(
     .table_valid         (table_valid),
     .table_base          (table_base),
     .table_size          (table_size),
-    .scan_index          (scan_index),
-    .scan_start          (scan_start),
-    .scan_slope          (scan_slope),
-    .present_band        (band_word),
-    .present_start       (present_start),
+    .entry_index         (entry_index),
+    .entry_valid         (entry_valid),
+    .entry_band          (entry_band),
+    .entry_code          (entry_code),
+    .entry_slope         (entry_slope),
+    .ratio               (ratio),
     .present_slope       (present_slope),
+    .present_band        (band_word),
     .present_offset_up   (present_offset_up),
     .present_offset_down (present_offset_down),
     .up_allowed          (up_allowed),
     .down_allowed        (down_allowed),
+    .walk_band           (walk_band),
+    .walk_offset_up      (walk_offset_up),
+    .walk_offset_down    (walk_offset_down),
+    .walk_up_allowed     (walk_up_allowed),
+    .walk_down_allowed   (walk_down_allowed),
     .learn_valid         (learn_valid),
     .learn_up            (learn_up),
     .learn_band          (learn_band),
     .learn_offset        (learn_offset)
   );
 
-  ratio_step #(.TABLE_BITS(TABLE_BITS)) u_ratio (
-    .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
-    .request      (ratio_request),
-    .value        (ratio_value),
-    .configure    (state == IDLE),
-    .step_allowed (state == TRACK && lock_flag && table_valid && !manual),
-    .select       (select_start),
-    .code         (integrator[17:6]),
-    .scan_index   (scan_index),
-    .scan_start   (scan_start),
-    .scan_slope   (scan_slope),
-    .table_size   (table_size),
-    .table_base   (table_base),
-    .band_start   (present_start),
-    .band_slope   (present_slope),
-    .ratio        (ratio),
-    .busy         (ratio_busy),
-    .apply        (apply),
-    .apply_band   (apply_band),
-    .apply_code   (apply_code),
-    .apply_div_m  (apply_div_m),
-    .select_fail  (select_fail),
-    .ratio_error  (ratio_error)
+  ratio_step u_ratio (
+    .ref_clk           (ref_clk),
+    .rst_n             (rst_n),
+    .request           (ratio_request),
+    .value             (ratio_value),
+    .configure         (state == IDLE),
+    .step_allowed      (state == TRACK && lock_flag && table_valid && !manual),
+    .select            (select_start),
+    .code              (integrator[17:6]),
+    .switch_valid      (switch_valid),
+    .switch_step       (switch_step),
+    .learn_valid       (learn_valid),
+    .learn_up          (learn_up),
+    .learn_change      (learn_change),
+    .entry_index       (entry_index),
+    .entry_valid       (entry_valid),
+    .entry_band        (entry_band),
+    .entry_code        (entry_code),
+    .entry_slope       (entry_slope),
+    .walk_band         (walk_band),
+    .walk_offset_up    (walk_offset_up),
+    .walk_offset_down  (walk_offset_down),
+    .walk_up_allowed   (walk_up_allowed),
+    .walk_down_allowed (walk_down_allowed),
+    .ratio             (ratio),
+    .busy              (ratio_busy),
+    .apply             (apply),
+    .apply_band        (apply_band),
+    .apply_code        (apply_code),
+    .apply_div_m       (apply_div_m),
+    .select_fail       (select_fail),
+    .ratio_error       (ratio_error)
   );
 
   tdc_cal u_calibration (
@@ -357,6 +377,7 @@ module pll_top #(
     .learn_up     (learn_up),
     .learn_band   (learn_band),
     .learn_offset (learn_offset),
+    .learn_change (learn_change),
     .switches     (switches),
     .rejects      (rejects)
   );

@@ -1,94 +1,84 @@
 // Ratio register: takes a legal ratio and pre-steps band, code and div_m from the band table.
-module ratio_step #(
-  parameter int TABLE_BITS = 7
-) (
-  input  logic                  ref_clk,
-  input  logic                  rst_n,
-  input  logic                  request,
-  input  logic [15:0]           value,
-  input  logic                  configure,     // sequencer idle: a legal value is simply stored
-  input  logic                  step_allowed,  // locked with a band table
-  input  logic                  select,        // first band and code for the present ratio
-  input  logic [11:0]           code,          // present integrator, Q6.6
+module ratio_step (
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               request,
+  input  logic [15:0]        value,
+  input  logic               configure,     // sequencer idle: a legal value is simply stored
+  input  logic               step_allowed,  // locked with a band table
+  input  logic               select,        // first band and code for the present ratio
+  input  logic [11:0]        code,          // present integrator, Q6.6
 
-  output logic [TABLE_BITS-1:0] scan_index,
-  input  logic [11:0]           scan_start,    // count at code 0 over 2048 cycles at N = 16
-  input  logic [9:0]            scan_slope,    // counts from code 0 to 62
-  input  logic [TABLE_BITS-1:0] table_size,
-  input  logic [6:0]            table_base,
-  input  logic [11:0]           band_start,
-  input  logic [9:0]            band_slope,
+  input  logic               switch_valid,  // drift band switch
+  input  logic signed [13:0] switch_step,   // Q7.6, added to the integrator
+  input  logic               learn_valid,
+  input  logic               learn_up,
+  input  logic signed [13:0] learn_change,  // relearned minus table offset, Q7.6
 
-  output logic [4:0]            ratio,
-  output logic                  busy,
-  output logic                  apply,         // band, code and div_m on this update
-  output logic [6:0]            apply_band,
-  output logic [11:0]           apply_code,
-  output logic [2:0]            apply_div_m,
-  output logic                  select_fail,
-  output logic                  ratio_error    // one cycle per refused write
+  output logic [2:0]         entry_index,
+  input  logic               entry_valid,
+  input  logic [6:0]         entry_band,
+  input  logic [11:0]        entry_code,
+  input  logic [9:0]         entry_slope,
+
+  output logic [6:0]         walk_band,
+  input  logic [11:0]        walk_offset_up,
+  input  logic [11:0]        walk_offset_down,
+  input  logic               walk_up_allowed,
+  input  logic               walk_down_allowed,
+
+  output logic [4:0]         ratio,
+  output logic               busy,
+  output logic               apply,         // band, code and div_m on this update
+  output logic [6:0]         apply_band,
+  output logic [11:0]        apply_code,
+  output logic [2:0]         apply_div_m,
+  output logic               select_fail,
+  output logic               ratio_error    // one cycle per refused write
 );
 
-  localparam int CODE_LOW  = 8 * 64;
-  localparam int CODE_HIGH = 54 * 64;
-  localparam int BIT_BITS  = $clog2(TABLE_BITS);
-
-  // A step looks for its band among the entries around the point where the middle counts
-  // cross the target, which a binary search finds. Entries up to three either side of the
-  // crossing are compared, so a table whose counts step back near a carry still gives its
-  // closest band.
-  localparam int WINDOW_BELOW = 3;
-  localparam int WINDOW_ABOVE = 4;
+  localparam logic signed [19:0] CODE_LOW  = 20'sd512;    // 8, Q6.6
+  localparam logic signed [19:0] CODE_HIGH = 20'sd3456;   // 54
 
   typedef enum logic [2:0] {
     IDLE,
-    DRIFT,
+    SELECT,
+    PRESENT,
+    TARGET,
     SCALE,
-    SEARCH,
-    WINDOW,
-    CODE,
-    SOLVE,
-    FINISH
+    WALK
   } state_t;
 
-  state_t                state;
-  logic [4:0]            target;
-  logic                  selecting;
-  logic [19:0]           target_count;     // Q14.6, count at N = 16 over 2048 cycles
-  logic                  reachable;
-  logic [19:0]           best_distance;
-  logic [TABLE_BITS-1:0] best_index;
-  logic [TABLE_BITS-1:0] found;            // last entry whose middle count lies below the target
-  logic [TABLE_BITS-1:0] found_next;
-  logic [BIT_BITS-1:0]   search_bit;
-  logic [TABLE_BITS-1:0] window_last;
-  logic [TABLE_BITS:0]   window_top;
-  logic                  closer;
-  logic [19:0]           scan_middle;
-  logic [19:0]           scan_distance;
-  logic [19:0]           best_start;
-  logic                  legal;
+  state_t             state;
+  logic [4:0]         target;
+  logic signed [19:0] moved;          // code moved by band switches since the entry, Q13.6
+  logic signed [19:0] walked;
+  logic signed [19:0] drift;          // present position from the present ratio's entry
+  logic signed [19:0] position;       // target's position in walk_band
+  logic [9:0]         present_slope;
+  logic [11:0]        target_code;
+  logic               negative;
+  logic               walked_up;
+  logic               walked_down;
+  logic               legal;
+  logic [15:0]        drift_size;
 
-  logic                  divide_start;
-  logic [23:0]           divide_numerator;
-  logic [9:0]            divide_denominator;
-  logic                  divide_done;
-  logic [23:0]           quotient;
+  logic               divide_start;
+  logic [31:0]        divide_numerator;
+  logic [15:0]        divide_denominator;
+  logic               divide_done;
+  logic [31:0]        quotient;
+  logic [16:0]        shift;
 
   assign legal = value[15:5] == 11'd0 && (value[4:0] == 5'd16 || value[4:0] == 5'd18
                  || value[4:0] == 5'd20 || value[4:0] == 5'd22 || value[4:0] == 5'd24);
 
-  assign scan_middle   = {2'b0, scan_start, 6'b0} + {5'b0, scan_slope, 5'b0};
-  assign scan_distance = scan_middle > target_count ? scan_middle - target_count
-                                                    : target_count - scan_middle;
-  assign best_start    = {2'b0, scan_start, 6'b0};
-  assign closer        = scan_distance < best_distance;
+  assign drift_size = drift < 0 ? (-drift > 20'sd65535 ? 16'hffff : 16'(-drift))
+                                : (drift > 20'sd65535 ? 16'hffff : 16'(drift));
+  assign shift      = quotient > 32'h1ffff ? 17'h1ffff : quotient[16:0];
 
-  assign found_next = scan_index < table_size && scan_middle < target_count ? scan_index : found;
-  assign window_top = (TABLE_BITS + 1)'(found_next) + (TABLE_BITS + 1)'(WINDOW_ABOVE);
-
-  // Four quotient bits a cycle keep the three divisions of a step short.
-  divide #(.NUMERATOR_BITS(24), .DENOMINATOR_BITS(10), .STEP_BITS(4)) u_divide (
+  // Four quotient bits a cycle keep the step short.
+  divide #(.NUMERATOR_BITS(32), .DENOMINATOR_BITS(16), .STEP_BITS(4)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -103,15 +93,17 @@ module ratio_step #(
       state              <= IDLE;
       ratio              <= 5'd20;
       target             <= 5'd20;
-      selecting          <= 1'b0;
-      target_count       <= '0;
-      reachable          <= 1'b0;
-      best_distance      <= '0;
-      best_index         <= '0;
-      found              <= '0;
-      search_bit         <= '0;
-      window_last        <= '0;
-      scan_index         <= '0;
+      moved              <= '0;
+      walked             <= '0;
+      drift              <= '0;
+      position           <= '0;
+      present_slope      <= '0;
+      target_code        <= '0;
+      negative           <= 1'b0;
+      walked_up          <= 1'b0;
+      walked_down        <= 1'b0;
+      entry_index        <= '0;
+      walk_band          <= '0;
       busy               <= 1'b0;
       apply              <= 1'b0;
       apply_band         <= '0;
@@ -128,6 +120,13 @@ module ratio_step #(
       ratio_error  <= 1'b0;
       divide_start <= 1'b0;
 
+      // BAND SWITCHES SINCE THE ENTRY
+      // A relearned offset also corrects the position, since the loop settled on the true one.
+      if (switch_valid)
+        moved <= moved - 20'(switch_step);
+      else if (learn_valid)
+        moved <= learn_up ? moved + 20'(learn_change) : moved - 20'(learn_change);
+
       // A write while a step is being worked out is refused.
       if (request && state != IDLE)
         ratio_error <= 1'b1;
@@ -137,14 +136,9 @@ module ratio_step #(
         IDLE: begin
           busy <= 1'b0;
           if (select) begin
-            selecting    <= 1'b1;
-            target       <= ratio;
-            target_count <= 20'({ratio, 13'b0});
-            scan_index   <= '0;
-            window_last  <= table_size - 1'b1;
-            best_distance <= '1;
-            busy         <= 1'b1;
-            state        <= WINDOW;
+            entry_index <= 3'((ratio - 5'd16) >> 1);
+            busy        <= 1'b1;
+            state       <= SELECT;
           end else if (request) begin
             if (!legal) begin
               ratio_error <= 1'b1;
@@ -153,99 +147,98 @@ module ratio_step #(
             end else if (!step_allowed) begin
               ratio_error <= 1'b1;
             end else begin
-              // Present count on the table at the present code, then scaled to the new ratio.
-              selecting          <= 1'b0;
-              target             <= value[4:0];
-              busy               <= 1'b1;
-              divide_numerator   <= 24'(band_slope) * 24'(code);
-              divide_denominator <= 10'd62;
-              divide_start       <= 1'b1;
-              state              <= DRIFT;
+              target      <= value[4:0];
+              entry_index <= 3'((ratio - 5'd16) >> 1);
+              busy        <= 1'b1;
+              state       <= PRESENT;
             end
           end
         end
 
-        // DRIFT SCALING
-        DRIFT: begin
-          if (divide_done) begin
-            divide_numerator   <= 24'(target) * 24'({2'b0, band_start, 6'b0} + quotient[19:0]);
-            divide_denominator <= 10'(ratio);
+        // FIRST BAND AND CODE
+        SELECT: begin
+          busy  <= 1'b0;
+          state <= IDLE;
+          if (entry_valid) begin
+            apply       <= 1'b1;
+            apply_band  <= entry_band;
+            apply_code  <= entry_code;
+            apply_div_m <= 3'((ratio - 5'd16) >> 1);
+            moved       <= '0;
+          end else begin
+            select_fail <= 1'b1;
+          end
+        end
+
+        // DRIFT FROM THE PRESENT ENTRY
+        PRESENT: begin
+          drift         <= $signed({8'd0, code}) + moved - $signed({8'd0, entry_code});
+          present_slope <= entry_slope;
+          entry_index   <= 3'((target - 5'd16) >> 1);
+          state         <= TARGET;
+        end
+
+        // DRIFT SCALED TO THE TARGET
+        // A drift of d codes at ratio r is d r K_r / (t K_t) codes at ratio t, with the gains K
+        // of the two entries, since the oscillator's frequency drifts by one factor at both.
+        TARGET: begin
+          if (!entry_valid) begin
+            ratio_error <= 1'b1;
+            state       <= IDLE;
+          end else begin
+            walk_band          <= entry_band;
+            target_code        <= entry_code;
+            negative           <= drift < 0;
+            divide_numerator   <= 32'(drift_size) * 32'(target) * 32'(present_slope)
+                                  + 32'((16'(ratio) * 16'(entry_slope)) >> 1);
+            divide_denominator <= 16'(ratio) * 16'(entry_slope);
             divide_start       <= 1'b1;
             state              <= SCALE;
           end
         end
         SCALE: begin
           if (divide_done) begin
-            target_count <= quotient[19:0];
-            found        <= '0;
-            search_bit   <= BIT_BITS'(TABLE_BITS - 1);
-            scan_index   <= TABLE_BITS'(1) << (TABLE_BITS - 1);
-            state        <= SEARCH;
+            position    <= negative ? $signed({8'd0, target_code}) - $signed({3'd0, shift})
+                                    : $signed({8'd0, target_code}) + $signed({3'd0, shift});
+            walked      <= '0;
+            walked_up   <= 1'b0;
+            walked_down <= 1'b0;
+            state       <= WALK;
           end
         end
 
-        // CROSSING OF THE TARGET
-        // An entry past the end of the table counts as lying above the target.
-        SEARCH: begin
-          found <= found_next;
-          if (search_bit == '0) begin
-            scan_index    <= found_next > TABLE_BITS'(WINDOW_BELOW)
-                             ? found_next - TABLE_BITS'(WINDOW_BELOW) : '0;
-            window_last   <= window_top < (TABLE_BITS + 1)'(table_size) ? TABLE_BITS'(window_top)
-                                                                        : table_size - 1'b1;
-            best_distance <= '1;
-            state         <= WINDOW;
+        // BAND BY BAND TO A CODE INSIDE 8 TO 54
+        // A walk never turns back, so an offset wider than the code range cannot make it loop.
+        WALK: begin
+          if (position > CODE_HIGH) begin
+            if (walk_up_allowed && !walked_down) begin
+              position  <= position - $signed({8'd0, walk_offset_up});
+              walked    <= walked + $signed({8'd0, walk_offset_up});
+              walk_band <= walk_band + 1'b1;
+              walked_up <= 1'b1;
+            end else begin
+              ratio_error <= 1'b1;
+              state       <= IDLE;
+            end
+          end else if (position < CODE_LOW) begin
+            if (walk_down_allowed && !walked_up) begin
+              position    <= position + $signed({8'd0, walk_offset_down});
+              walked      <= walked - $signed({8'd0, walk_offset_down});
+              walk_band   <= walk_band - 1'b1;
+              walked_down <= 1'b1;
+            end else begin
+              ratio_error <= 1'b1;
+              state       <= IDLE;
+            end
           end else begin
-            search_bit <= search_bit - 1'b1;
-            scan_index <= found_next | (TABLE_BITS'(1) << (search_bit - 1'b1));
-          end
-        end
-
-        // BAND CLOSEST TO THE MIDDLE CODE
-        // A step compares the entries around the crossing, and a select the whole table.
-        WINDOW: begin
-          if (closer) begin
-            best_distance <= scan_distance;
-            best_index    <= scan_index;
-          end
-          scan_index <= scan_index + 1'b1;
-          if (scan_index == window_last) begin
-            scan_index <= closer ? scan_index : best_index;
-            state      <= CODE;
-          end
-        end
-
-        // CODE IN THE CHOSEN BAND
-        CODE: begin
-          scan_index <= best_index;
-          if (scan_index == best_index) begin
-            // The limit on the difference keeps its product with 62 inside 24 bits.
-            reachable          <= target_count >= best_start && target_count - best_start < 20'h40000;
-            divide_numerator   <= 24'(target_count - best_start) * 24'd62;
-            divide_denominator <= scan_slope;
-            divide_start       <= 1'b1;
-            state              <= SOLVE;
-          end
-        end
-        SOLVE: begin
-          if (divide_done)
-            state <= FINISH;
-        end
-
-        // APPLY OR REFUSE
-        FINISH: begin
-          busy  <= 1'b0;
-          state <= IDLE;
-          if (reachable && quotient >= 24'(CODE_LOW) && quotient <= 24'(CODE_HIGH)) begin
-            apply      <= 1'b1;
-            apply_band <= table_base + 7'(best_index);
-            apply_code <= quotient[11:0];
+            apply       <= 1'b1;
+            apply_band  <= walk_band;
+            apply_code  <= position[11:0];
             apply_div_m <= 3'((target - 5'd16) >> 1);
-            ratio      <= target;
-          end else if (selecting) begin
-            select_fail <= 1'b1;
-          end else begin
-            ratio_error <= 1'b1;
+            ratio       <= target;
+            moved       <= walked;
+            busy        <= 1'b0;
+            state       <= IDLE;
           end
         end
         default: state <= IDLE;
