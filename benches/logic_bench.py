@@ -18,6 +18,7 @@ MODEL = [ROOT / "model" / name for name in
 BENCHES = ROOT / "tests" / "logic"
 NOMINAL = ROOT / "tests" / "cases" / "logic_params_nominal.txt"
 RUN_TIMEOUT_S = 600
+SYNTH_TIMEOUT_S = 600
 REPORTED = ("lock_cycles", "tdc_step_fs", "loop_gain_q8", "relock_cycles", "cold_start_phase_ps",
             "capture_relock_cycles", "capture_steps", "capture_gear_cycles")
 
@@ -146,6 +147,36 @@ def reset_test(folder):
     return int(found.group(1))
 
 
+# SYNTHESIS
+FLOP_CELL = re.compile(r"^\s*(\d+)\s+\$_(?:S?DFFE?|DFFSRE?|ALDFFE?)_\w+\s*$", re.M)
+
+
+def count_flops(text, top="pll_top"):
+    """Flip-flops in the top module's block of a Yosys stat report."""
+    block = re.search(rf"^=== {top} ===$(.*?)(?=^=== |\Z)", text, re.M | re.S)
+    if not block:
+        raise spice.BenchError(f"no statistics of {top} in the synthesis report")
+    if not re.search(r"^\s*\d+\s+cells\s*$", block.group(1), re.M):
+        raise spice.BenchError(f"no cell count for {top} in the synthesis report")
+    return sum(int(count) for count in FLOP_CELL.findall(block.group(1)))
+
+
+def synthesis_flops(folder):
+    report = folder / "synth_stat.txt"
+    report.unlink(missing_ok=True)
+    sources = " ".join(str(path) for path in RTL)
+    script = f"read_slang --top pll_top {sources}; synth -top pll_top -flatten; tee -o {report} stat"
+    try:
+        result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                                timeout=SYNTH_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise spice.BenchError(f"synthesis ran past {SYNTH_TIMEOUT_S} s") from error
+    (folder / "synth.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not report.exists():
+        raise spice.BenchError(f"synthesis failed, see {folder / 'synth.log'}")
+    return count_flops(report.read_text())
+
+
 # MAIN
 
 def main():
@@ -155,9 +186,11 @@ def main():
     binary = build(folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
+        flops = pool.submit(synthesis_flops, folder)
         jobs = [pool.submit(run_case, binary, folder, name, paths[variant], plusargs, cases)
                 for name, variant, plusargs, cases in RUNS]
         outcomes = [job.result() for job in jobs]
+        flops = flops.result()
 
     verdicts = {}
     for (name, _, _, _), (run_verdicts, figures, output) in zip(RUNS, outcomes):
@@ -175,6 +208,7 @@ def main():
         print(f"case_{case} = {verdict}")
     print(f"failures = {sum(verdicts.values())}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"flops = {flops}")
     print(f"cpu_s = {spice.children_cpu():.1f}")
 
 

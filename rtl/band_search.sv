@@ -23,10 +23,10 @@ module band_search (
   output logic         entry_valid,
   output logic [6:0]   entry_band,
   output logic [11:0]  entry_code,    // Q6.6
-  output logic [9:0]   entry_slope,   // counts from code 0 to 62 over 2048 cycles at N = 16
+  output logic [11:0]  entry_slope,   // counts from code 0 to 62 over 8192 cycles at N = 16
 
   input  logic [4:0]   ratio,
-  output logic [9:0]   present_slope,
+  output logic [9:0]   present_slope, // the same over 2048 cycles
 
   input  logic [6:0]   present_band,
   output logic [11:0]  present_offset_up,
@@ -90,7 +90,7 @@ module band_search (
   logic        ratio_valid [RATIOS];
   logic [6:0]  ratio_band  [RATIOS];
   logic [11:0] ratio_code  [RATIOS];
-  logic [9:0]  ratio_slope [RATIOS];
+  logic [11:0] ratio_slope [RATIOS];  // over 8192 cycles
 
   state_t      state;
   state_t      resume;
@@ -108,10 +108,10 @@ module band_search (
   logic [5:0]  estimate;
 
   logic        divide_start;
-  logic [23:0] divide_numerator;
-  logic [9:0]  divide_denominator;
+  logic [27:0] divide_numerator;
+  logic [11:0] divide_denominator;
   logic        divide_done;
-  logic [23:0] quotient;
+  logic [27:0] quotient;
   logic        correction_negative;
   logic [6:0]  trial;
 
@@ -122,8 +122,10 @@ module band_search (
   logic [11:0] band_start;
   logic [9:0]  band_slope;
   logic [15:0] ratio_target;            // edges in 256 cycles at N = 16 for the entry's ratio
-  logic [19:0] target_count;            // Q14.6, the same over 2048 cycles
-  logic [19:0] entry_start;
+  logic [15:0] target_count;            // the same over 8192 cycles
+  logic [15:0] entry_start;
+  logic [11:0] entry_gain;
+  logic [15:0] entry_span;
   logic        reachable;
 
   assign trial      = found | (7'd1 << bit_index);
@@ -134,10 +136,13 @@ module band_search (
                          : 10'(measured[1] - measured[0]));
 
   assign ratio_target = 16'd256 + 16'(index) * 16'd32;
-  assign target_count = 20'({ratio_target, 10'b0} >> 1);
-  assign entry_start  = {2'b0, band_start, 6'b0};
+  assign target_count = {ratio_target[10:0], 5'b0};
+  assign entry_start  = measured[0];
+  assign entry_span   = measured[1] > measured[0] ? measured[1] - measured[0] : 16'd0;
+  assign entry_gain   = entry_span == 16'd0 ? 12'd1 : (entry_span > 16'd4095 ? 12'd4095
+                                                       : entry_span[11:0]);
 
-  divide #(.NUMERATOR_BITS(24), .DENOMINATOR_BITS(10)) u_divide (
+  divide #(.NUMERATOR_BITS(28), .DENOMINATOR_BITS(12)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -199,7 +204,7 @@ module band_search (
         entry_slope = ratio_slope[k];
       end
       if (present_ratio == 3'(k) && table_valid)
-        present_slope = ratio_slope[k];
+        present_slope = 10'((13'(ratio_slope[k]) + 13'd2) >> 2);
     end
   end
 
@@ -256,11 +261,11 @@ module band_search (
   endfunction
 
   function automatic logic [11:0] offset_q6(input logic [5:0] whole, input logic negative,
-                                            input logic [23:0] correction);
-    logic signed [25:0] total;
-    total = $signed({14'd0, whole, 6'd0}) + (negative ? -$signed({2'b0, correction})
+                                            input logic [27:0] correction);
+    logic signed [29:0] total;
+    total = $signed({18'd0, whole, 6'd0}) + (negative ? -$signed({2'b0, correction})
                                                         : $signed({2'b0, correction}));
-    return total < 0 ? 12'd0 : (total > 26'sd4095 ? 12'd4095 : total[11:0]);
+    return total < 0 ? 12'd0 : (total > 30'sd4095 ? 12'd4095 : total[11:0]);
   endfunction
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -436,13 +441,13 @@ module band_search (
         ESTIMATE: begin
           if (stage == 2'd0) begin
             stage              <= 2'd1;
-            divide_numerator   <= 24'(upper_start > lower_start ? 12'(upper_start - lower_start)
-                                                                : 12'd0) * 24'd62
-                                  + 24'(lower_slope >> 1);
-            divide_denominator <= lower_slope;
+            divide_numerator   <= 28'(upper_start > lower_start ? 12'(upper_start - lower_start)
+                                                                : 12'd0) * 28'd62
+                                  + 28'(lower_slope >> 1);
+            divide_denominator <= 12'(lower_slope);
             divide_start       <= 1'b1;
           end else if (divide_done) begin
-            estimate <= quotient > 24'(CODE_HIGH) ? 6'(CODE_HIGH) : 6'(quotient);
+            estimate <= quotient > 28'(CODE_HIGH) ? 6'(CODE_HIGH) : 6'(quotient);
             phase    <= '0;
             state    <= OFFSET;
             stage    <= '0;
@@ -482,17 +487,17 @@ module band_search (
           if (stage == 2'd0) begin
             stage               <= 2'd1;
             correction_negative <= measured[1] < measured[0];
-            divide_numerator    <= 24'(measured[1] < measured[0] ? 16'(measured[0] - measured[1])
-                                                                  : 16'(measured[1] - measured[0])) * 24'd992;
-            divide_denominator  <= upper_slope;
+            divide_numerator    <= 28'(measured[1] < measured[0] ? 16'(measured[0] - measured[1])
+                                                                  : 16'(measured[1] - measured[0])) * 28'd992;
+            divide_denominator  <= 12'(upper_slope);
             divide_start        <= 1'b1;
           end else if (stage == 2'd1 && divide_done) begin
             up_table[level]     <= offset_q6(estimate, correction_negative, quotient);
             stage               <= 2'd2;
             correction_negative <= measured[2] < measured[3];
-            divide_numerator    <= 24'(measured[2] < measured[3] ? 16'(measured[3] - measured[2])
-                                                                  : 16'(measured[2] - measured[3])) * 24'd992;
-            divide_denominator  <= lower_slope;
+            divide_numerator    <= 28'(measured[2] < measured[3] ? 16'(measured[3] - measured[2])
+                                                                  : 16'(measured[2] - measured[3])) * 28'd992;
+            divide_denominator  <= 12'(lower_slope);
             divide_start        <= 1'b1;
           end else if (stage == 2'd2 && divide_done) begin
             down_table[level]  <= offset_q6(estimate, correction_negative, quotient);
@@ -516,7 +521,7 @@ module band_search (
             lower <= ratio_found;
             moved <= 1'b0;
             phase <= '0;
-            measure(ratio_found, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
+            measure(ratio_found, 12'd0, 14'(OFFSET_CYCLES), RATIO_GAIN);
           end else begin
             bit_index <= bit_index - 1'b1;
             measure((measured[0] < ratio_target ? trial : found) | (7'd1 << (bit_index - 1'b1)),
@@ -525,10 +530,11 @@ module band_search (
         end
 
         // GAIN COUNTS OF THE ENTRY'S BAND
+        // Four times the counts of the pairs, because the entry's gain scales every ratio step's drift.
         RATIO_GAIN: begin
           if (phase == 2'd0) begin
             phase <= 2'd1;
-            measure(lower, 12'd62 << 6, 14'(GAIN_CYCLES), RATIO_GAIN);
+            measure(lower, 12'd62 << 6, 14'(OFFSET_CYCLES), RATIO_GAIN);
           end else begin
             phase <= '0;
             stage <= '0;
@@ -537,32 +543,33 @@ module band_search (
         end
 
         // CODE OF THE RATIO IN THAT BAND
-        // The limit on the difference keeps its product with 62 inside 24 bits.
+        // The limit on the difference keeps its product with 62 x 64 inside 28 bits.
         RATIO_CODE: begin
           if (stage == 2'd0) begin
             stage              <= 2'd1;
             reachable          <= target_count >= entry_start
-                                  && target_count - entry_start < 20'h40000;
-            divide_numerator   <= 24'(target_count - entry_start) * 24'd62;
-            divide_denominator <= band_slope;
+                                  && target_count - entry_start < 16'h8000;
+            divide_numerator   <= 28'(target_count - entry_start) * 28'd3968
+                                  + 28'(entry_gain >> 1);
+            divide_denominator <= entry_gain;
             divide_start       <= 1'b1;
           end else if (divide_done) begin
             stage <= '0;
-            if (!moved && reachable && quotient > 24'(MOVE_UP_CODE) && lower != table_top) begin
+            if (!moved && reachable && quotient > 28'(MOVE_UP_CODE) && lower != table_top) begin
               moved <= 1'b1;
               lower <= lower + 1'b1;
-              measure(lower + 1'b1, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
-            end else if (!moved && (!reachable || quotient < 24'(MOVE_DOWN_CODE))
+              measure(lower + 1'b1, 12'd0, 14'(OFFSET_CYCLES), RATIO_GAIN);
+            end else if (!moved && (!reachable || quotient < 28'(MOVE_DOWN_CODE))
                          && lower != table_base) begin
               moved <= 1'b1;
               lower <= lower - 1'b1;
-              measure(lower - 1'b1, 12'd0, 14'(GAIN_CYCLES), RATIO_GAIN);
+              measure(lower - 1'b1, 12'd0, 14'(OFFSET_CYCLES), RATIO_GAIN);
             end else begin
-              ratio_valid[index] <= reachable && quotient >= 24'(CODE_LOW * 64)
-                                    && quotient <= 24'(CODE_HIGH * 64);
+              ratio_valid[index] <= reachable && quotient >= 28'(CODE_LOW * 64)
+                                    && quotient <= 28'(CODE_HIGH * 64);
               ratio_band[index]  <= lower;
               ratio_code[index]  <= quotient[11:0];
-              ratio_slope[index] <= band_slope;
+              ratio_slope[index] <= entry_gain;
               if (index == 3'(RATIOS - 1))
                 state <= FINISH;
               else

@@ -82,7 +82,7 @@ module pll_top #(
   logic        entry_valid;
   logic [6:0]  entry_band;
   logic [11:0] entry_code;
-  logic [9:0]  entry_slope;
+  logic [11:0] entry_slope;
   logic [9:0]  present_slope;
   logic [11:0] present_offset_up;
   logic [11:0] present_offset_down;

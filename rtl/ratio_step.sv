@@ -19,7 +19,7 @@ module ratio_step (
   input  logic               entry_valid,
   input  logic [6:0]         entry_band,
   input  logic [11:0]        entry_code,
-  input  logic [9:0]         entry_slope,
+  input  logic [11:0]        entry_slope,   // counts from code 0 to 62 over 8192 cycles
 
   output logic [6:0]         walk_band,
   input  logic [11:0]        walk_offset_up,
@@ -55,17 +55,17 @@ module ratio_step (
   logic signed [19:0] walked;
   logic signed [19:0] drift;          // present position from the present ratio's entry
   logic signed [19:0] position;       // target's position in walk_band
-  logic [9:0]         present_slope;
+  logic [11:0]        present_slope;
   logic [11:0]        target_code;
   logic               negative;
   logic               walked_up;
   logic               walked_down;
   logic               legal;
-  logic [15:0]        drift_size;
+  logic [14:0]        drift_size;
 
   logic               divide_start;
   logic [31:0]        divide_numerator;
-  logic [15:0]        divide_denominator;
+  logic [16:0]        divide_denominator;
   logic               divide_done;
   logic [31:0]        quotient;
   logic [16:0]        shift;
@@ -73,12 +73,12 @@ module ratio_step (
   assign legal = value[15:5] == 11'd0 && (value[4:0] == 5'd16 || value[4:0] == 5'd18
                  || value[4:0] == 5'd20 || value[4:0] == 5'd22 || value[4:0] == 5'd24);
 
-  assign drift_size = drift < 0 ? (-drift > 20'sd65535 ? 16'hffff : 16'(-drift))
-                                : (drift > 20'sd65535 ? 16'hffff : 16'(drift));
+  assign drift_size = drift < 0 ? (-drift > 20'sd32767 ? 15'h7fff : 15'(-drift))
+                                : (drift > 20'sd32767 ? 15'h7fff : 15'(drift));
   assign shift      = quotient > 32'h1ffff ? 17'h1ffff : quotient[16:0];
 
   // Four quotient bits a cycle keep the step short.
-  divide #(.NUMERATOR_BITS(32), .DENOMINATOR_BITS(16), .STEP_BITS(4)) u_divide (
+  divide #(.NUMERATOR_BITS(32), .DENOMINATOR_BITS(17), .STEP_BITS(4)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -190,8 +190,8 @@ module ratio_step (
             target_code        <= entry_code;
             negative           <= drift < 0;
             divide_numerator   <= 32'(drift_size) * 32'(target) * 32'(present_slope)
-                                  + 32'((16'(ratio) * 16'(entry_slope)) >> 1);
-            divide_denominator <= 16'(ratio) * 16'(entry_slope);
+                                  + 32'((17'(ratio) * 17'(entry_slope)) >> 1);
+            divide_denominator <= 17'(ratio) * 17'(entry_slope);
             divide_start       <= 1'b1;
             state              <= SCALE;
           end

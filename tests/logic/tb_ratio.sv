@@ -74,7 +74,7 @@ module tb_ratio;
     .entry_valid       (entry_index < 5 && entry_valid_of[entry_index]),
     .entry_band        (7'(entry_band_of[entry_index])),
     .entry_code        (12'(entry_code_of[entry_index])),
-    .entry_slope       (10'(entry_slope_of[entry_index])),
+    .entry_slope       (12'(entry_slope_of[entry_index])),
     .walk_band         (walk_band),
     .walk_offset_up    (12'(up_of[carry_level(walk_band)])),
     .walk_offset_down  (12'(down_of[carry_level(walk_band - 1)])),
@@ -108,7 +108,7 @@ module tb_ratio;
     for (int k = 0; k < 5; k++) begin
       entry_band_of[k]  = BASE + 3 + 6 * k;
       entry_code_of[k]  = (28 + 2 * k) * 64 + 9 * k;
-      entry_slope_of[k] = 60 + 12 * k;
+      entry_slope_of[k] = 240 + 48 * k + 3 * k * k;
       entry_valid_of[k] = 1'b1;
     end
     for (int k = 0; k < 7; k++) begin
@@ -138,8 +138,8 @@ module tb_ratio;
       return;
     drift = int'(code) + moved - entry_code_of[from_index];
     size_q6 = drift < 0 ? -drift : drift;
-    if (size_q6 > 65535)
-      size_q6 = 65535;
+    if (size_q6 > 32767)
+      size_q6 = 32767;
     shift = (longint'(size_q6) * target * entry_slope_of[from_index]
              + (from * entry_slope_of[to_index]) / 2) / (from * entry_slope_of[to_index]);
     if (shift > 'h1ffff)
