@@ -109,7 +109,7 @@ module band_search (
 
   logic        divide_start;
   logic [27:0] divide_numerator;
-  logic [11:0] divide_denominator;
+  logic [15:0] divide_denominator;
   logic        divide_done;
   logic [27:0] quotient;
   logic        correction_negative;
@@ -142,7 +142,7 @@ module band_search (
   assign entry_gain   = entry_span == 16'd0 ? 12'd1 : (entry_span > 16'd4095 ? 12'd4095
                                                        : entry_span[11:0]);
 
-  divide #(.NUMERATOR_BITS(28), .DENOMINATOR_BITS(12)) u_divide (
+  divide #(.NUMERATOR_BITS(28), .DENOMINATOR_BITS(16)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -444,7 +444,7 @@ module band_search (
             divide_numerator   <= 28'(upper_start > lower_start ? 12'(upper_start - lower_start)
                                                                 : 12'd0) * 28'd62
                                   + 28'(lower_slope >> 1);
-            divide_denominator <= 12'(lower_slope);
+            divide_denominator <= 16'(lower_slope);
             divide_start       <= 1'b1;
           end else if (divide_done) begin
             estimate <= quotient > 28'(CODE_HIGH) ? 6'(CODE_HIGH) : 6'(quotient);
@@ -489,7 +489,7 @@ module band_search (
             correction_negative <= measured[1] < measured[0];
             divide_numerator    <= 28'(measured[1] < measured[0] ? 16'(measured[0] - measured[1])
                                                                   : 16'(measured[1] - measured[0])) * 28'd992;
-            divide_denominator  <= 12'(upper_slope);
+            divide_denominator  <= 16'(upper_slope);
             divide_start        <= 1'b1;
           end else if (stage == 2'd1 && divide_done) begin
             up_table[level]     <= offset_q6(estimate, correction_negative, quotient);
@@ -497,7 +497,7 @@ module band_search (
             correction_negative <= measured[2] < measured[3];
             divide_numerator    <= 28'(measured[2] < measured[3] ? 16'(measured[3] - measured[2])
                                                                   : 16'(measured[2] - measured[3])) * 28'd992;
-            divide_denominator  <= 12'(lower_slope);
+            divide_denominator  <= 16'(lower_slope);
             divide_start        <= 1'b1;
           end else if (stage == 2'd2 && divide_done) begin
             down_table[level]  <= offset_q6(estimate, correction_negative, quotient);
@@ -543,7 +543,10 @@ module band_search (
         end
 
         // CODE OF THE RATIO IN THAT BAND
-        // The limit on the difference keeps its product with 62 x 64 inside 28 bits.
+        // The fine bank's load sets the period, so the code is interpolated in period rather than
+        // in count: c = 62 (T - m0) m1 / ((m1 - m0) T), in two divisions. Interpolating in count
+        // put the code up to 0.8 LSB low at ss_hot. The limit on the difference keeps its product
+        // with 62 x 64 inside 28 bits.
         RATIO_CODE: begin
           if (stage == 2'd0) begin
             stage              <= 2'd1;
@@ -551,9 +554,15 @@ module band_search (
                                   && target_count - entry_start < 16'h8000;
             divide_numerator   <= 28'(target_count - entry_start) * 28'd3968
                                   + 28'(entry_gain >> 1);
-            divide_denominator <= entry_gain;
+            divide_denominator <= 16'(entry_gain);
             divide_start       <= 1'b1;
-          end else if (divide_done) begin
+          end else if (stage == 2'd1 && divide_done) begin
+            stage              <= 2'd2;
+            divide_numerator   <= (quotient > 28'd4095 ? 28'd4095 : quotient) * 28'(measured[1])
+                                  + 28'(target_count >> 1);
+            divide_denominator <= target_count;
+            divide_start       <= 1'b1;
+          end else if (stage == 2'd2 && divide_done) begin
             stage <= '0;
             if (!moved && reachable && quotient > 28'(MOVE_UP_CODE) && lower != table_top) begin
               moved <= 1'b1;
