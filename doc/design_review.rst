@@ -372,9 +372,18 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
      - blocker
-     - Open: a table sized by what the ratio steps and drift tracking use, at most 2,000 flip-flops in
-       all, with the flow then in CI.
-     - Synthesis flop count; ``flow_setup``, ``flow_hold`` and ``flow_route``.
+     - Closed for the logic, open for the flow rows. The table now holds one entry per legal ratio
+       (band, code and K_b) and one offset pair per carry level of the binary band bank, 335
+       flip-flops, and the logic synthesises to 1,873 flip-flops against 5,826 (``logic_flops``, logic
+       bench on commit 22565dd, every case passed). The model bench on commit 22565dd meets all 13 of
+       its rows at tt, ss_hot and ff_cold, as the last sign-off run did: ratio_settle 148, 168 and
+       172 ns (248, 396 and 192 before), ramp_phase 10.1, 10.5 and 10.3 ps (10.2, 11.6 and 9.3), no
+       slips or lock drops, the same band switches on the ramps (one fewer down at tt) and a cold
+       start of 1.7 to 1.9 ms instead of 5.6 to 12.3 ms. The steps just after the ramp to 100 C land
+       up to 6 LSB from the locked code (3.3 before), with phase peaks up to 67 ps at ss_hot, inside
+       the slip limit. ``flow_setup``, ``flow_hold`` and ``flow_route`` stay open until the flow runs
+       in CI.
+     - Synthesis flop count (``logic_flops``); ``flow_setup``, ``flow_hold`` and ``flow_route``.
    * - T7
      - The whole .ci/run took 100 to 113 minutes on 8 cores and 28,000 to 33,000 bench CPU seconds plus
        3,000 to 4,500 in the fault reruns, so it cannot finish in 120 minutes on 2 cores.

@@ -69,6 +69,14 @@ Logic and co-simulation
 - **Ratios 22 and 24 were refused at ff_cold.** Cause: the 60-entry band table covered 3.8 to 6.3 GHz,
   which at ff_cold needs 83 bands, and a table taken cold does not hold 6.0 GHz after the 8.7% warm
   drift. Fix: 96 entries over 3.65 to 6.6 GHz (5817 flip-flops in the logic, 4416 of them in the table).
+- **With one table entry per ratio the fallback cold start at ss_hot never locked** (model bench,
+  commit c2616c3). Cause: the entry's code was interpolated in count between codes 0 and 62, while the
+  fine bank's load sets the period, so the code for 5.0 GHz came out 0.8 LSB low. After the first pull
+  the integrator sat 2.2 LSB low when the coarse-only TDC saturated, more than the saturated pull of 2
+  LSB, and before calibration the integrator is held in saturation, so the phase walked until the
+  pre-lock limit of 16,384 cycles ran out. Fix: the code is interpolated in period, c = 62 (T - m0) m1
+  / ((m1 - m0) T) with counts m0 and m1 at codes 0 and 62 and target T, which puts it about 0.1 LSB
+  from the locked code, and the same run locks 2.7 µs after the select (commit 22565dd).
 - **Manual presets slipped at ss_hot and ff_cold.** Causes: the model bench ran every scenario at 25 C,
   which put ss_hot 6% fast; a 1% preset did not fit in one band's fine range at ff_cold; and the
   integrator froze while the TDC saturated. Fix: scenarios run at the corner's temperature, each

@@ -1,4 +1,4 @@
-// Band search and band table: one entry for each legal ratio and one band offset for each carry level.
+// Band search and band table: an entry for each legal ratio and an offset pair for each carry level.
 module band_search (
   input  logic         ref_clk,
   input  logic         rst_n,

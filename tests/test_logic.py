@@ -71,9 +71,9 @@ def test_rtl_synthesises_without_latches(tmp_path):
     text = report.read_text()
     assert "DLATCH" not in text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
-    # band table 7 carry levels x 25 and 5 ratio entries x 30 = 325, fb_clk words and dither 86,
+    # band table 7 carry levels x 25 and 5 ratio entries x 32 = 335, fb_clk words and dither 86,
     # the rest in the reference domain
-    assert flops == 1865, text
+    assert flops == 1873, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 
