@@ -35,11 +35,11 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | 5,826 flip-flops (4,416 in the band table) |
+| Loop logic | rtl/*.sv | 1,873 flip-flops (335 in the band table) |
 | Loop model | model/*.sv | |
 
-The logic searches the band, measures each band's gain and the offsets between neighbouring bands,
-calibrates the TDC step and then locks with the loop gain normalised by those measurements. The loop
+The logic searches the band range, measures the band offset of each carry level of the binary band
+bank and a band, code and gain for each legal ratio, calibrates the TDC step and then locks with the loop gain normalised by those measurements. The loop
 filter is a proportional-integral filter with its integrator in DCO-code units. The TDC word is decoded
 and filtered on the falling edge of ref_clk and reaches the DCO on the next rising edge of fb_clk, so
 the loop delay is d = 1 reference cycle. The acquisition gear (α = 1/4, β = 1/64) holds for 24 cycles,
