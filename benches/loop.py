@@ -33,7 +33,7 @@ DETECTOR_POINTS = 6
 PRERUN_CYCLES = 2
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
-LOOP_DELAY = 1
+LOOP_DELAY = 2
 
 ACQUISITION_LEFT_HZ = 2.5e6
 STEP_TAU_C = 2              # phase step, half the coarse range

@@ -83,12 +83,13 @@ module pll_cosim (
   );
 
   // CONTROL LOG
-  // Each line gives D and the gear used at this falling edge, with the word and integrator it
-  // registers. They are read from the flops' inputs because the outputs change only after the
-  // edge. Every line is flushed since ngspice can end the run without closing the file.
+  // Each line gives the D of this cycle's conversion and the gear, with the word and integrator
+  // registered at this falling edge. They are read from the flops' inputs because the outputs
+  // change only after the edge. The word comes from the D of the cycle before (d = 2). Every line
+  // is flushed since ngspice can end the run without closing the file.
   always @(negedge ref_clk) begin
     if (rst_n === 1'b1) begin
-      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.phase_error, u_top.saturated,
+      $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.decoded_error, u_top.decoded_saturated,
                 u_top.u_filter.word_next, u_top.u_filter.integrator_next >> 14, u_top.gear);
       $fflush(log_file);
     end

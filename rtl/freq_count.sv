@@ -3,6 +3,7 @@ module freq_count (
   input  logic        ref_clk,
   input  logic        fb_clk,
   input  logic        rst_n,
+  input  logic        rst_fb_n,   // rst_n released in the fb_clk domain
   input  logic        start,
   input  logic [13:0] cycles,     // window W in reference cycles
   output logic        done,
@@ -66,8 +67,8 @@ module freq_count (
   logic window_sync;
   logic window_last;
 
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
       window_meta <= 1'b0;
       window_sync <= 1'b0;
       window_last <= 1'b0;

@@ -31,16 +31,17 @@ module loop_filter (
   logic [25:0] integrator;    // Q6.20
 
   // A saturated D only bounds the phase error. Once it has lasted SATURATION_CYCLES updates, the
-  // phase is walking out against the pull, and the pull rises to the whole TDC range a cycle while
-  // the integrator takes 1/8 of it, which stops a frequency error of 1% within about ten cycles.
-  // The delay keeps the gear off short saturations (sine peaks, noise), and it breaks the limit
-  // cycle that a full-range pull would otherwise start between the two saturated ends. Before the
+  // phase is walking out against the pull, and the pull rises to half the TDC range a cycle while
+  // the integrator takes 1/32 of it. The delay keeps the gear off short saturations (sine peaks,
+  // noise). With d = 2, two words of the gear are still in flight when D comes back into range,
+  // so a pull of half the range carries the phase about to D = 0, where a full-range pull (alpha
+  // 1, beta 1/8) carried it to the other saturated end and started a limit cycle. Before the
   // TDC step is measured, G_b may be twice too high (nominal step against tau_c = 6 ps), and the
   // first phase lock starts from any phase, where integrating would only wind up, so until then
   // the integrator is held while D is saturated and the pull keeps the gear's alpha.
   localparam int         SATURATION_CYCLES      = 3;
-  localparam logic [3:0] SATURATION_ALPHA_SHIFT = 4'd0;
-  localparam logic [3:0] SATURATION_BETA_SHIFT  = 4'd3;
+  localparam logic [3:0] SATURATION_ALPHA_SHIFT = 4'd1;
+  localparam logic [3:0] SATURATION_BETA_SHIFT  = 4'd5;
 
   logic [1:0] saturated_run;      // earlier saturated updates in a row, up to 2
   logic       saturation_gear;
@@ -146,8 +147,9 @@ module loop_filter (
     end
   end
 
-  // The word is taken on the falling edge, 0.6 ns after the TDC settles, and the fb_clk domain
-  // reads it on its next rising edge. In lock that leaves half a reference period either side.
+  // D arrives registered on a falling edge and the word is taken on the next one, a full period
+  // later, and the fb_clk domain reads it on its next rising edge. In lock that leaves half a
+  // reference period either side.
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       word       <= '0;

@@ -29,6 +29,33 @@ module pll_top #(
   localparam logic [3:0] TRACK  = 4'd7;
   localparam logic [3:0] FAIL   = 4'd8;
 
+  // RESET SYNCHRONISERS
+  // rst_n asserts asynchronously and is released through two flops in each clock domain. The
+  // ref_clk domain's pair runs on the falling edge, where most of that domain registers, and
+  // the register bank on the rising edge sees the release half a period later. fb_clk may be
+  // stopped at release, and its domain then stays in reset until two edges have run.
+  logic [1:0] ref_reset_sync;
+  logic [1:0] fb_reset_sync;
+  logic       rst_ref_n;
+  logic       rst_fb_n;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      ref_reset_sync <= '0;
+    else
+      ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+  end
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      fb_reset_sync <= '0;
+    else
+      fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+  end
+
+  assign rst_ref_n = ref_reset_sync[1];
+  assign rst_fb_n  = fb_reset_sync[1];
+
   // REGISTERS
   logic [2:0]  ctrl;
   logic [4:0]  ratio;
@@ -132,7 +159,7 @@ module pll_top #(
 
   regs u_regs (
     .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
+    .rst_n         (rst_ref_n),
     .reg_write     (reg_write),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
@@ -159,8 +186,8 @@ module pll_top #(
   );
 
   // STATUS FLAGS
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
       lock_lost_flag   <= 1'b0;
       ratio_error_flag <= 1'b0;
     end else begin
@@ -175,8 +202,8 @@ module pll_top #(
   // MODE
   // The mode is taken on the falling edge, so the amplifier and the decoder change together
   // for the conversion of the next rising edge.
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
       fallback <= 1'b0;
     else
       fallback <= ctrl[1];
@@ -185,18 +212,34 @@ module pll_top #(
   assign ta_en = !fallback;
 
   // PHASE ERROR
+  logic signed [7:0] decoded_error;
+  logic              decoded_saturated;
+
   tdc_decode u_decode (
     .fallback    (fallback),
     .therm_c     (therm_c),
     .therm_f     (therm_f),
-    .phase_error (phase_error),
-    .saturated   (saturated)
+    .phase_error (decoded_error),
+    .saturated   (decoded_saturated)
   );
+
+  // D and its flag are registered on the falling edge, 0.6 ns after the TDC settles, so that the
+  // multiply and the filter's clamped adds get a full period to the next falling edge. The loop
+  // delay is therefore d = 2, and every unit sees the same registered D.
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      phase_error <= '0;
+      saturated   <= 1'b0;
+    end else begin
+      phase_error <= decoded_error;
+      saturated   <= decoded_saturated;
+    end
+  end
 
   // SEQUENCE
   sequencer u_sequencer (
     .ref_clk           (ref_clk),
-    .rst_n             (rst_n),
+    .rst_n             (rst_ref_n),
     .enable            (enable),
     .manual            (manual),
     .recalibrate       (recalibrate),
@@ -229,7 +272,8 @@ module pll_top #(
   freq_count u_count (
     .ref_clk (ref_clk),
     .fb_clk  (fb_clk),
-    .rst_n   (rst_n),
+    .rst_n   (rst_ref_n),
+    .rst_fb_n (rst_fb_n),
     .start   (count_start),
     .cycles  (count_cycles),
     .done    (count_done),
@@ -238,7 +282,7 @@ module pll_top #(
 
   band_search #(.TABLE_BITS(TABLE_BITS)) u_search (
     .ref_clk             (ref_clk),
-    .rst_n               (rst_n),
+    .rst_n               (rst_ref_n),
     .start               (search_start),
     .busy                (search_busy),
     .gains               (search_gains),
@@ -270,7 +314,7 @@ module pll_top #(
 
   ratio_step #(.TABLE_BITS(TABLE_BITS)) u_ratio (
     .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_ref_n),
     .request      (ratio_request),
     .value        (ratio_value),
     .configure    (state == IDLE),
@@ -296,7 +340,7 @@ module pll_top #(
 
   tdc_cal u_calibration (
     .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_ref_n),
     .start        (calibration_start),
     .phase_error  (phase_error),
     .saturated    (saturated),
@@ -314,7 +358,7 @@ module pll_top #(
 
   lock_detect u_lock (
     .ref_clk     (ref_clk),
-    .rst_n       (rst_n),
+    .rst_n       (rst_ref_n),
     .run         (phase_lock),
     .fallback    (fallback),
     .phase_error (phase_error),
@@ -325,7 +369,7 @@ module pll_top #(
 
   capture u_capture (
     .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_ref_n),
     .run          (phase_lock && !search_busy),
     .steer_enable (table_valid && !manual),
     .saturated    (saturated),
@@ -341,7 +385,7 @@ module pll_top #(
 
   drift_track u_drift (
     .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_ref_n),
     .run          (state == TRACK && lock_flag && table_valid && !manual),
     .cancel       (ratio_busy || apply || code_apply),
     .integrator   (integrator),
@@ -371,8 +415,8 @@ module pll_top #(
   // STEP CALIBRATED
   logic step_measured;
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
       step_measured <= 1'b0;
     else if (calibration_done)
       step_measured <= 1'b1;
@@ -391,7 +435,7 @@ module pll_top #(
 
   loop_filter u_filter (
     .ref_clk         (ref_clk),
-    .rst_n           (rst_n),
+    .rst_n           (rst_ref_n),
     .load            (filter_load),
     .run             (run),
     .saturated       (saturation),
@@ -425,8 +469,8 @@ module pll_top #(
       assign code_apply = apply;
     end else begin : g_lead
       logic apply_delayed;
-      always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+      always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n)
           apply_delayed <= 1'b0;
         else
           apply_delayed <= apply;
@@ -435,8 +479,8 @@ module pll_top #(
     end
   endgenerate
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
       band_word <= 7'd64;
     else if (code_apply)
       band_word <= apply_band;
@@ -448,8 +492,8 @@ module pll_top #(
       band_word <= manual_band;
   end
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
       div_m_word <= 3'd2;
     else if (apply)
       div_m_word <= apply_div_m;
@@ -489,8 +533,8 @@ module pll_top #(
   // reference period after the falling edge that registers them; during the search and
   // capture the word changes only while the counter is idle. The applied code goes back to
   // tdc_cal the same way, read on the falling edge half a period after fb_clk loads it.
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
       fb_started <= 1'b0;
       fine_held  <= '0;
       code_held  <= '0;
@@ -507,7 +551,7 @@ module pll_top #(
 
   dither u_dither (
     .fb_clk (fb_clk),
-    .rst_n  (rst_n),
+    .rst_n  (rst_fb_n),
     .enable (1'b1),
     .word   (word),
     .code   (dither_code)

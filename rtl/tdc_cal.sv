@@ -58,7 +58,8 @@ module tdc_cal #(
   // DCO's phase noise from walking the TDC into saturation. Its codes are in the sums like the
   // walk's, so it does not bias the step. The loop is closed between shots and the sums of the
   // clean shots are added up.
-  logic [5:0]         code_before;       // code of the previous cycle, which set this D
+  logic [5:0]         code_applied;      // code loaded on the last fb_clk edge
+  logic [5:0]         code_before;       // code two cycles back, which set this registered D
   logic [11:0]        code_sum;
   logic [11:0]        code_sum_next;
   logic signed [15:0] shot_error;        // SD_minus - SD_plus of this shot
@@ -99,6 +100,7 @@ module tdc_cal #(
       last_bad     <= 1'b0;
       m_q6         <= '0;
       clean        <= 1'b1;
+      code_applied <= '0;
       code_before  <= '0;
       code_sum     <= '0;
       shot_error   <= '0;
@@ -113,7 +115,8 @@ module tdc_cal #(
       done         <= 1'b0;
       fail         <= 1'b0;
       divide_start <= 1'b0;
-      code_before  <= applied_code;
+      code_applied <= applied_code;
+      code_before  <= code_applied;
 
       case (state)
         IDLE: begin

@@ -165,6 +165,7 @@ module tb_units;
     .ref_clk (ref_clk),
     .fb_clk  (fb_clk),
     .rst_n   (rst_n),
+    .rst_fb_n (rst_n),
     .start   (count_start),
     .cycles  (count_cycles),
     .done    (count_done),
