@@ -33,6 +33,9 @@ RUNS = [
      ["r5_tau13_slow", "r5_tau13_fast", "r5_tau13_sweep"]),
     ("no_band", "slow_dco", ["+case=no_band"], ["no_band"]),
     ("noisy_lock", "noisy", ["+case=noisy", "+tau_c=6", "+seed=7"], ["noisy_lock"]),
+    ("gear_tau6", "tau6", ["+case=gear", "+tau_c=6", "+label=gear_tau6"], ["gear_tau6"]),
+    ("gear_tau8p9", "tau8p9", ["+case=gear", "+tau_c=8.9", "+label=gear_tau8p9"], ["gear_tau8p9"]),
+    ("gear_tau13", "tau13", ["+case=gear", "+tau_c=13", "+label=gear_tau13"], ["gear_tau13"]),
 ]
 
 
@@ -84,6 +87,7 @@ def write_parameters(folder):
     noisy["dco_jitter_ps"] = 0.25
     noisy["reference_jitter_ps"] = 4.0
     variants = {"nominal": nominal, "slow_dco": slow, "tau6": with_tau_c(nominal, 6.0),
+                "tau8p9": with_tau_c(nominal, 8.9),
                 "tau13": with_tau_c(nominal, 13.0), "noisy": noisy}
     paths = {}
     for name, values in variants.items():
@@ -166,7 +170,7 @@ def main():
             if line.startswith("FAIL "):
                 print(f"# {name}: {line}")
         for key, value in figures.items():
-            if key in REPORTED or key.startswith(("r5_", "noisy_")):
+            if key in REPORTED or key.startswith(("r5_", "noisy_", "gear_")):
                 print(f"{key} = {value}")
 
     unknowns = reset_test(folder)

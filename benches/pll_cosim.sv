@@ -88,7 +88,7 @@ module pll_cosim (
   // change only after the edge. The word comes from the D of the cycle before (d = 2). Every line
   // is flushed since ngspice can end the run without closing the file.
   always @(negedge ref_clk) begin
-    if (rst_n === 1'b1) begin
+    if (u_top.rst_ref_n === 1'b1) begin
       $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.decoded_error, u_top.decoded_saturated,
                 u_top.u_filter.word_next, u_top.u_filter.integrator_next >> 14, u_top.gear);
       $fflush(log_file);

@@ -71,8 +71,9 @@ def test_rtl_synthesises_without_latches(tmp_path):
     text = report.read_text()
     assert "DLATCH" not in text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
-    # band table 96 x 46 = 4416, fb_clk words and dither 86, the rest in the reference domain
-    assert flops == 5826, text
+    # band table 96 x 46 = 4416, fb_clk words, dither and reset synchroniser 88, the rest in the
+    # reference domain
+    assert flops == 5844, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 
@@ -83,7 +84,7 @@ def test_decode_every_code(tmp_path):
 
 
 @pytest.mark.parametrize("fb_offset", [40, 0, -40])
-def test_step_reaches_fine_after_one_cycle(tmp_path, fb_offset):
+def test_step_reaches_fine_after_two_cycles(tmp_path, fb_offset):
     run_bench("tb_delay", tmp_path, f"+fb_offset={fb_offset}")
 
 
@@ -222,11 +223,11 @@ quit
     assert band == [0, 1, 1, 0, 0, 1, 0]
     assert [values[f"{name}_late"] > 0.5 for name in ("div_m2", "div_m1", "div_m0", "ta_en")] \
         == [False, True, False, True]
-    # preset code 31 before handover, about 33 after 14 updates with D = 8
+    # preset code 31 before handover, about 34 after 12 updates with D = 8
     assert values["fine30_early"] > 0.5 and values["fine31_early"] < 0.5
     assert values["fine31_late"] > 0.5
 
     rows = [[int(value) for value in line.split()]
             for line in (tmp_path / "ctrl_log.txt").read_text().splitlines()]
-    assert len(rows) == 15
-    assert [tuple(row[3:]) for row in rows] == expected_log(2000, 200, 8, 15)
+    assert len(rows) == 13
+    assert [tuple(row[3:]) for row in rows] == expected_log(2000, 200, 8, 13)

@@ -30,7 +30,9 @@ task automatic set_tdc(input int ones_c, input int ones_f);
   tdc_f = therm8(ones_f);
 endtask
 
-// Reset with the given presets and stop just after the handover edge.
+// Reset with the given presets and stop just after the handover edge, the third falling edge
+// after the release because of the reset synchroniser. D is registered on the handover edge, so
+// a TDC code set before the restart acts from the first update.
 task automatic restart(input int code, input int gain);
   preset_code = 12'(code);
   preset_gain = 12'(gain);
@@ -38,7 +40,7 @@ task automatic restart(input int code, input int gain);
   rst_n = 1'b0;
   #100;
   rst_n = 1'b1;
-  @(negedge ref_clk);
+  repeat (3) @(negedge ref_clk);
   #100;
 endtask
 

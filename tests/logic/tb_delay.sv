@@ -23,24 +23,29 @@ module tb_delay;
     word_before = word;
     check(code_before == 31, $sformatf("code %0d before the step", code_before));
 
-    // The TDC shows the step in cycle k and the word takes it at ref falling of cycle k.
+    // The TDC shows the step in cycle k, D is registered at ref falling of cycle k and the word
+    // takes it at ref falling of cycle k + 1.
     fine_change = 0;
     set_tdc(ones_c, ones_f);
     next_update();
-    check(word != word_before, "word did not take the step at its falling edge");
+    check(phase_error == expected_error(ones_c, ones_f, 1'b0),
+          $sformatf("D %0d registered at the step's falling edge", phase_error));
+    check(word == word_before, "word moved at the step's own falling edge");
+    next_update();
+    check(word != word_before, "word did not take the step one falling edge later");
     check(fine_change == 0 && count_ones(fine) == code_before,
-          "fine moved within the step cycle (d = 0)");
+          "fine moved before the fb_clk edge of cycle k + 2");
 
-    // The fine bank must move exactly on the fb_clk rising edge of cycle k + 1.
+    // The fine bank must move exactly on the fb_clk rising edge of cycle k + 2 (loop delay d = 2).
     fb_edges.delete();
     next_update();
     check(fb_edges.size() == 1, $sformatf("%0d fb_clk edges in one cycle", fb_edges.size()));
-    check(fine_change != 0, "fine unchanged one cycle after the step (d = 2)");
+    check(fine_change != 0, "fine unchanged on the fb_clk edge of cycle k + 2");
     check(fine_change == fb_edges[0],
-          $sformatf("fine changed at %0t, fb_clk of cycle k + 1 rose at %0t", fine_change, fb_edges[0]));
+          $sformatf("fine changed at %0t, fb_clk of cycle k + 2 rose at %0t", fine_change, fb_edges[0]));
     check(count_ones(fine) == word[11:6] || count_ones(fine) == word[11:6] + 1,
-          $sformatf("fine code %0d for word %0d/64 (d = 2)", count_ones(fine), word));
-    check(count_ones(fine) != code_before, "fine code unchanged one cycle after the step (d = 2)");
+          $sformatf("fine code %0d for word %0d/64", count_ones(fine), word));
+    check(count_ones(fine) != code_before, "fine code unchanged two cycles after the step");
     set_tdc(4, 4);
   endtask
 

@@ -64,16 +64,18 @@ module tb_gain;
     unsaturated = 0;
     saturated_run = 0;
 
-    for (int n = 1; n <= 63; n++) begin
+    // D is registered a cycle before the filter uses it, so update n acts on the code set for
+    // update n - 1, and the first on the restart's D = 0.
+    for (int n = 1; n <= 64; n++) begin
       gain  = gains[n % 7];
-      error = expected_error(errors_c[n % 13], errors_f[n % 13], 1'b0);
+      error = n == 1 ? 0 : expected_error(errors_c[(n - 1) % 13], errors_f[(n - 1) % 13], 1'b0);
       preset_gain = 12'(gain);
       set_tdc(errors_c[n % 13], errors_f[n % 13]);
       next_update();
 
       // The acquisition gear lasts 24 unsaturated updates.
       tracking = unsaturated >= ACQUIRE_CYCLES;
-      saturated_now = errors_c[n % 13] == 0 || errors_c[n % 13] == 8;
+      saturated_now = n > 1 && (errors_c[(n - 1) % 13] == 0 || errors_c[(n - 1) % 13] == 8);
       if (!saturated_now)
         unsaturated++;
       saturated_run = saturated_now ? saturated_run + 1 : 0;
@@ -85,7 +87,7 @@ module tb_gain;
                       integrator_code(), model_integrator));
 
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
-      proportional = gain / 256.0 * error / (saturated_run >= 3 ? 1.0 : (tracking ? 8.0 : 4.0));
+      proportional = gain / 256.0 * error / (saturated_run >= 3 ? 2.0 : (tracking ? 8.0 : 4.0));
       measured = word / 64.0 - integrator_code();
       if (word > 0 && word < 4031)
         check(measured <= proportional && measured > proportional - 1.0 / 64.0,

@@ -15,10 +15,10 @@ module tb_gear;
     real expected;
     real proportional;
 
+    set_tdc(ones_c, ones_f);
     restart(31 * 64, gain);
     check(gear == 1'b0, "tracking gear at handover");
     check(integrator_code() == 31.0, $sformatf("integrator %f after handover", integrator_code()));
-    set_tdc(ones_c, ones_f);
     error = expected_error(ones_c, ones_f, 1'b0);
 
     for (int n = 1; n <= 40; n++) begin

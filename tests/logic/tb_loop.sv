@@ -571,6 +571,89 @@ module tb_loop;
       gear_cycles++;
   end
 
+  // SATURATION GEAR AT THE TDC STEP OF A CORNER
+  // Each start puts D into saturation: a 1 ns reference step and frequency steps of +1% and -1%.
+  // The loop must relock within 1000 cycles with the gear acting. A limit cycle across the
+  // gear's switching shows in the phase trace, so the trace is written out and judged: D may not
+  // swing from one saturated end to the other, the gear may act in at most three episodes, and
+  // once it has released for good the phase may not saturate again and must settle within 20 ps.
+  // Each cycle of the trace is printed: phase (ps), D, saturated, gear, locked.
+  task automatic gear_start(input string label, input string start);
+    int  taken = 0;
+    int  gear_total = 0;
+    int  episodes = 0;
+    int  flips = 0;
+    int  last_side = 0;
+    int  last_gear = -1;
+    int  resaturated = 0;
+    bit  gear_before = 1'b0;
+    real worst;
+
+    while (!(locked && state == 4'(STATE_TRACK) && taken > 10) && taken < 1000) begin
+      @(negedge ref_clk);
+      #1;
+      taken++;
+      $display("trace %s %s %0d %.3f %0d %0d %0d %0d", label, start, taken, phase_error_ps,
+               u_loop.u_logic.phase_error,
+                u_loop.u_logic.saturated, u_loop.u_logic.u_filter.saturation_gear, locked);
+      if (u_loop.u_logic.u_filter.saturation_gear) begin
+        gear_total++;
+        last_gear = taken;
+        if (!gear_before)
+          episodes++;
+      end
+      gear_before = u_loop.u_logic.u_filter.saturation_gear;
+      if (u_loop.u_logic.saturated) begin
+        if (last_side != 0 && (u_loop.u_logic.phase_error > 0 ? 1 : -1) != last_side)
+          flips++;
+        last_side = u_loop.u_logic.phase_error > 0 ? 1 : -1;
+        if (last_gear > 0 && taken > last_gear + 2)
+          resaturated++;
+      end
+    end
+    repeat (300) begin
+      @(negedge ref_clk);
+      if (u_loop.u_logic.saturated)
+        resaturated++;
+    end
+    worst_phase(300, worst);
+
+    $display("%s_%s_relock_cycles = %0d", label, start, taken);
+    $display("%s_%s_gear_cycles = %0d", label, start, gear_total);
+    $display("%s_%s_gear_episodes = %0d", label, start, episodes);
+    $display("%s_%s_side_flips = %0d", label, start, flips);
+    $display("%s_%s_settled_ps = %.2f", label, start, worst);
+    check(locked && state == 4'(STATE_TRACK) && taken < 1000,
+          $sformatf("%s: no relock within %0d cycles", start, taken));
+    check(gear_total > 0, $sformatf("%s: the saturation gear never acted", start));
+    check(flips == 0, $sformatf("%s: D swung %0d times between the saturated ends", start, flips));
+    check(episodes <= 3, $sformatf("%s: the gear acted in %0d episodes", start, episodes));
+    check(resaturated == 0, $sformatf("%s: D saturated on %0d cycles after the gear released", start,
+                                      resaturated));
+    check(worst < 20.0, $sformatf("%s: phase error up to %.1f ps after relock", start, worst));
+  endtask
+
+  task automatic case_gear(input string label);
+    int taken;
+
+    begin_case(label);
+    cold_start(20, taken);
+    check(locked && state == 4'(STATE_TRACK), $sformatf("no lock after %0d cycles", taken));
+    cycles(500);
+
+    write_register(STATUS, 2);
+    reference_phase_ps = reference_phase_ps + 1000.0;
+    gear_start(label, "phase");
+    cycles(200);
+    temperature_c = 50.0;
+    gear_start(label, "fast");
+    cycles(200);
+    temperature_c = 25.0;
+    gear_start(label, "slow");
+    check(!cal_fail, "cal_fail after a saturated start");
+    end_case();
+  endtask
+
   // SAFE STATE AFTER A FAILED CALIBRATION
   task automatic expect_safe(input int limit);
     int taken;
@@ -727,6 +810,7 @@ module tb_loop;
   // RUN
   initial begin
     string which;
+    string label;
     real   tau_c_ps;
 
     if (!$value$plusargs("case=%s", which))
@@ -752,6 +836,11 @@ module tb_loop;
       "no_band": case_no_band();
       "r5":      case_step(tau_c_ps);
       "noisy":   case_noisy(tau_c_ps);
+      "gear": begin
+        if (!$value$plusargs("label=%s", label))
+          $fatal(1, "tb_loop: no +label=NAME for the gear case");
+        case_gear(label);
+      end
       default: $fatal(1, "tb_loop: unknown case %s", which);
     endcase
 

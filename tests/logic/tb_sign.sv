@@ -13,8 +13,8 @@ module tb_sign;
     int total;
 
     fallback = mode;
-    restart(31 * 64, 128);
     set_tdc(ones_c, ones_f);
+    restart(31 * 64, 128);
     error = expected_error(ones_c, ones_f, mode);
 
     repeat (8) begin

@@ -197,6 +197,8 @@ module tb_units;
   logic signed [7:0]   calibration_error = '0;
   logic                calibration_saturated = 1'b0;
   logic [5:0]          applied_code = 6'd31;
+  logic signed [7:0]   decoded_error = '0;
+  logic                decoded_saturated = 1'b0;
   logic                walking;
   logic signed [13:0]  walk;
   logic                calibration_done;
@@ -242,6 +244,8 @@ module tb_units;
     int  code;
 
     phase = start;
+    decoded_error = '0;
+    decoded_saturated = 1'b0;
     rest = 31.0 + fraction;
     accumulator = 0.0;
     code = 31;
@@ -272,14 +276,18 @@ module tb_units;
       end
       #50;
       applied_code = 6'(code);
+      // D reaches the unit a cycle after its conversion, as from pll_top's register
+      calibration_saturated = decoded_saturated;
+      calibration_error = decoded_error;
       rounded = int'($floor(phase + 0.5));
-      calibration_saturated = rounded > 31 || rounded < -31;
-      calibration_error = 8'(rounded > 36 ? 36 : (rounded < -36 ? -36 : rounded));
+      decoded_saturated = rounded > 31 || rounded < -31;
+      decoded_error = 8'(rounded > 36 ? 36 : (rounded < -36 ? -36 : rounded));
       @(negedge ref_clk);
       #100;
     end
     #100;
     calibration_saturated = 1'b0;
+    calibration_error = '0;
     expected = gain * 111.0 / 20.0 * 4096.0;
     if (expect_fail)
       check(calibration_failed && !calibration_passed,
