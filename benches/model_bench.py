@@ -31,7 +31,10 @@ NOISE_SEED = 17
 LOCK_TIMEOUT_NS = 20e6     # cold start, 12.3 ms at ff_cold with a band table of 83 entries
 HOLD_NS = 20e3
 SINE_PS = 5.0
-SINE_FALLBACK_PS = 20.0
+# The fallback tones are two coarse steps at the corner's tau_c. At d = 2 the error transfer peaks at
+# 1.37, so the error stays inside the coarse range of +-4 tau_c and the saturation gear stays off,
+# and the quantiser sees the same amplitude in steps at every corner.
+SINE_FALLBACK_STEPS = 2.0
 SINE_MHZ = (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 17, 20, 25, 30, 40)
 RATIO_DWELL_NS = 2000
 RATIO_SEQUENCE = (22, 24, 22, 20, 18, 16, 18, 20)
@@ -453,7 +456,8 @@ def fallback_figures(binary, folder, quiet, noisy, fit):
 
 def transfer_figures(binary, folder, quiet, noisy, fit):
     figures = {}
-    for mode, fallback, amplitude in (("", False, SINE_PS), ("_fallback", True, SINE_FALLBACK_PS)):
+    fallback_ps = SINE_FALLBACK_STEPS * fit["tau_c_s"] * 1e12
+    for mode, fallback, amplitude in (("", False, SINE_PS), ("_fallback", True, fallback_ps)):
         lines, tones = sine_lines(amplitude)
         name = f"transfer{mode}"
         log = run_model(binary, folder, name, quiet,
@@ -467,6 +471,7 @@ def transfer_figures(binary, folder, quiet, noisy, fit):
         figures[f"bandwidth{mode}_mhz"] = f"{bandwidth / 1e6:.3f}"
         if not mode:
             figures["peaking_db"] = f"{peaking:.3f}"
+    figures["sine_fallback_ps"] = f"{fallback_ps:.2f}"
     design_bandwidth, design_peaking = loop_response.bandwidth_and_peaking(ALPHA, BETA, LOOP_DELAY)
     figures["bandwidth_z_mhz"] = f"{design_bandwidth / 1e6:.3f}"
     figures["peaking_z_db"] = f"{design_peaking:.3f}"
