@@ -58,6 +58,11 @@ module pll_cosim (
     force u_top.u_regs.manual_gain = held_gain;
     force u_top.u_ratio.ratio      = held_ratio;
 
+    // The runs start phase lock on the first reference edges after reset and have no cycles to
+    // spare, so both reset synchronisers follow rst_n here. The Icarus reset test covers them.
+    force u_top.rst_ref_n = rst_n;
+    force u_top.rst_fb_n  = rst_n;
+
     log_file = $fopen("ctrl_log.txt", "w");
     if (log_file == 0)
       $fatal(1, "cannot write ctrl_log.txt");
@@ -88,7 +93,7 @@ module pll_cosim (
   // change only after the edge. The word comes from the D of the cycle before (d = 2). Every line
   // is flushed since ngspice can end the run without closing the file.
   always @(negedge ref_clk) begin
-    if (u_top.rst_ref_n === 1'b1) begin
+    if (rst_n === 1'b1) begin
       $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.decoded_error, u_top.decoded_saturated,
                 u_top.u_filter.word_next, u_top.u_filter.integrator_next >> 14, u_top.gear);
       $fflush(log_file);

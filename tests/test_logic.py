@@ -223,11 +223,11 @@ quit
     assert band == [0, 1, 1, 0, 0, 1, 0]
     assert [values[f"{name}_late"] > 0.5 for name in ("div_m2", "div_m1", "div_m0", "ta_en")] \
         == [False, True, False, True]
-    # preset code 31 before handover, about 34 after 12 updates with D = 8
+    # preset code 31 before handover, about 33 after 14 updates with D = 8
     assert values["fine30_early"] > 0.5 and values["fine31_early"] < 0.5
     assert values["fine31_late"] > 0.5
 
     rows = [[int(value) for value in line.split()]
             for line in (tmp_path / "ctrl_log.txt").read_text().splitlines()]
-    assert len(rows) == 13
-    assert [tuple(row[3:]) for row in rows] == expected_log(2000, 200, 8, 13)
+    assert len(rows) == 15
+    assert [tuple(row[3:]) for row in rows] == expected_log(2000, 200, 8, 15)

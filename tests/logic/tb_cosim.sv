@@ -42,8 +42,7 @@ module tb_cosim;
     rst_n = 1'b0;
     #(3 * REF_PERIOD + 500);
     rst_n = 1'b1;
-    // two falling edges in the reset synchroniser, then one logged line a cycle
-    repeat (cycles + 2) @(negedge ref_clk);
+    repeat (cycles) @(negedge ref_clk);
     #100;
     check(!$isunknown(fine) && !$isunknown(band) && !$isunknown(div_m) && !$isunknown(ta_en),
           "unknown output");
