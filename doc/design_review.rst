@@ -348,9 +348,21 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        the falling ref_clk edge by 3.59 ns at the slow corner, so the loop delay d = 1 that the RTL,
        the model and the noise budget assume cannot be built.
      - blocker
-     - Open: the word is to be registered and the gains designed for the resulting d in the
-       z-domain, in the RTL, the model, the noise budget and the benches together.
-     - ``flow_setup`` with the TDC arrival at ref + 1.4 ns; bandwidth and peaking on the model.
+     - Partly closed. D and the saturation flag are registered on the falling edge after the decode, so
+       the multiply and the clamped adds have a whole period to the word's falling edge, and d = 2 in
+       the RTL, the model bench, the noise budget, the loop bench and the tests alike. The tracking and
+       acquisition gains keep their values: 9.50 MHz and 1.64 dB, and 25.2 MHz and 3.51 dB for 24
+       cycles, in the z-domain at d = 2. The saturation gear, which never relocked at d = 2 with alpha =
+       1 and beta = 1/8, now pulls by half the TDC range with beta = 1/32 (largest linearised pole
+       0.969), and tdc_cal pairs each D with the code two cycles back. ``flow_setup`` stays open in
+       ``signoff/pending`` until the flow runs on this RTL.
+     - Model bench runs at tt, ss_hot and ff_cold on commits 1661d88, a0ce9c2 and 2351adf (model):
+       bandwidth 9.55, 8.68 and 9.98 MHz and peaking 1.58, 1.67 and 1.60 dB against 9.50 MHz and 1.64 dB
+       in the z-domain, so the bench's model has the RTL's delay. FALLBACKTEXT Loop bench at tt on
+       commit 0afdef2 (transistors): locked, settled in 13 cycles with no slip and 2 steps peak to peak
+       in the tail, the ten-cycle run with no count error and the word's sign right within d + 1 cycles,
+       model_agreement 16.4% (6.4% at d = 1), 1,762 CPU seconds. Logic bench gear cases ``gear_tau6``,
+       ``gear_tau8p9`` and ``gear_tau13``. ``flow_setup`` not run.
    * - T4
      - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
@@ -396,8 +408,16 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - rst_n reaches the fb_clk domain without a synchroniser, and fb_clk runs faster than 250 MHz
        during band search with no constraint for it.
      - minor
-     - Open: a reset synchroniser in each clock domain and the search clock constrained at its fastest.
-     - Icarus reset test; flow constraints.
+     - rst_n asserts asynchronously and is released through two flops in each domain: on the falling
+       ref_clk edge for the reference domain (the register bank on the rising edge sees the release
+       half a period later) and on fb_clk for the feedback domain, the counter's fb side included. The
+       constraints add a second clock on fb_clk at 1,350 ps, the divider's output at N = 16 with the
+       DCO at its highest frequency (11.78 GHz at ff_cold), exclusive with the in-lock clock and
+       asynchronous to ref_clk. The rst_n port is a false path, since it only clears the synchronisers.
+     - Icarus reset test (``tests/logic/tb_reset_top.sv``, no unknown output) in ``make test`` and the
+       logic bench. The transistor runs start phase lock on the first reference edges, so their
+       co-simulation wrapper lets both synchronisers follow rst_n. The constraints are read by OpenSTA after synthesis to the slow library; the flow
+       itself has not run with them.
    * - T9
      - benches/ held about 7,000 lines in 22 files, benches beside documentation generators, plots and
        margin tables, and model_bench.py and noise_sources.py imported each other.

@@ -78,6 +78,24 @@ Logic and co-simulation
   before calibration the loop gain can be twice too high. Fix: the gear acts only after calibration
   (or in manual start), on the third saturated update in a row. With two updates of delay the
   fallback transfer at ff_cold read 31.5 MHz, because its 20 ps tones reach the coarse range.
+- **At d = 2 the saturation gear of alpha = 1 and beta = 1/8 never relocked.** With D registered ahead
+  of the filter (the TDC word's timing, below), the logic bench's ``lock_loss`` case stayed unlocked for
+  20,000 cycles after a 1 ns reference step and ``capture`` for 50,000 after a 1% frequency step (logic
+  bench on the RTL of commit 1661d88 with the gear set back to alpha = 1 and beta = 1/8). Cause: two of
+  the gear's words are still in flight when D comes back into the TDC range, and a pull of the whole
+  range carries the phase to the other saturated end, where the gear starts again. Its linearised pole
+  is at 1.21 at d = 2 (1.07 at d = 1). Fix: the gear pulls by half the range and integrates at 1/32
+  (pole 0.969). The same cases then relock in 95 and 96 cycles, and the gear cases at τc = 6, 8.9 and 13
+  ps relock in at most 165 cycles with each excursion past the range at most a third of the one before.
+- **At d = 2 the fallback bandwidth at ff_cold read 19.0 MHz.** The error transfer peaks at 1.37 at d = 2
+  against 1.20 at d = 1, so the 20 ps fallback tones drove the error past the coarse range of about
+  ±27 ps at ff_cold (τc = 6.8 ps), the saturation gear acted and the gain between 7 and 14 MHz read
+  about 2 (model bench run at ff_cold on commit 2351adf). Fix: the fallback tones are two coarse steps
+  at the corner's τc (13.6, 17.7 and 24.7 ps at ff_cold, tt and ss_hot), which keeps the error inside
+  the range and gives the quantiser the same amplitude in steps at every corner. A fixed 14 ps read
+  9.47, 9.50 and 7.10 MHz at ff_cold, tt and ss_hot in scratch runs of the bench's transfer on the
+  fitted models of the commit 1661d88, a0ce9c2 and 2351adf runs, the last low because 14 ps is about
+  one coarse step at ss_hot.
 - **A 3% frequency step cannot relock**, with the earlier logic or this one. It needs about 43 LSB,
   beyond the fine range, and drift tracking switches no band while unlocked. The capture case keeps its
   1% step and requires relock within 1000 cycles with the gear acting.
@@ -390,14 +408,21 @@ Open
   Detailed routing left 15,627 violations after its first pass and 2,700 after its second, about 28
   minutes a pass at up to 14 GB, and the run was stopped after 110 minutes in the third pass, so the
   flow cannot run in CI as the logic stands.
-- The TDC word misses its edge. therm_c and therm_f arrive at ref + 1.4 ns (R12) and the decode, the 12
-  by 8 multiply, the shifts and two clamped 36-bit adds of the loop filter have to reach the falling
+- The TDC word missed its edge. therm_c and therm_f arrive at ref + 1.4 ns (R12) and the decode, the 12
+  by 8 multiply, the shifts and two clamped 36-bit adds of the loop filter had to reach the falling
   ref_clk edge at 2 ns. After global route the slow corner (0.63 V with the 5% derate) missed by 3.59 ns
-  at 94 endpoints, worst from therm_f[1] to the filter's word. A missed path gives wrong words rather
-  than a longer loop delay, so the filter needs a pipeline stage with d = 2 designed in, or a word
-  taken on the next rising edge.
-- rst_n reaches the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
-  to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrains.
+  at 94 endpoints, worst from therm_f[1] to the filter's word. Fix: D and the saturation flag are
+  registered after the decode and the loop is designed for d = 2 (design review T3). After synthesis to
+  the slow library with no wires and ideal clocks (Yosys and OpenSTA on the RTL of commit 2351adf, not a
+  bench), the decode reaches the D register with 3 ps to spare and the filter reaches the word with 96
+  ps, so both are still close and the flow has not run on this RTL. The same check shows a path from
+  the register bank, the only flops on the rising edge, to the filter's word with half a period, 2.0
+  ns late, which the flow's worst path had hidden.
+- rst_n reached the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
+  to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrained. Fix: a reset
+  synchroniser in each clock domain and a second clock on fb_clk at 1,350 ps (design review T8). The
+  DCO ports miss their 680 ps window by 20 ps in the same synthesis check, under the in-lock clock and
+  the search clock alike, because the output buffers are not sized there.
 - The sign-off's CPU (attempts recorded in the datasheet's CPU section and in the time-step notes
   above): before the cut the sign-off rerun of commit 73891d5 printed 39,852 CPU seconds in the benches
   and 5,285 in the fault reruns on a loaded machine (28,092 for the benches in the idle run of

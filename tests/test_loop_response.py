@@ -35,3 +35,22 @@ def test_unity_at_low_frequency():
 def test_zero_gain_raises():
     with pytest.raises(ValueError):
         bandwidth_and_peaking(0.0, 0.0, 1)
+
+
+def test_tracking_gains_at_the_rtl_delay():
+    bandwidth, peaking = bandwidth_and_peaking(1 / 8, 1 / 256, 2)
+    assert bandwidth == pytest.approx(9.50e6, abs=0.05e6)
+    assert peaking == pytest.approx(1.64, abs=0.05)
+
+
+def largest_pole(alpha, beta, delay):
+    # 1 + L(z) = 0 times z^d (z - 1)^2
+    characteristic = np.polyadd(np.polymul([1, -2, 1], [1] + [0] * delay), [alpha + beta, -alpha])
+    return max(abs(np.roots(characteristic)))
+
+
+def test_saturation_gear_poles():
+    assert largest_pole(1, 1 / 8, 1) == pytest.approx(1.068, abs=0.002)
+    assert largest_pole(1, 1 / 8, 2) == pytest.approx(1.214, abs=0.002)
+    assert largest_pole(1 / 2, 1 / 32, 2) == pytest.approx(0.969, abs=0.002)
+    assert largest_pole(1 / 8, 1 / 256, 2) < 1 and largest_pole(1 / 4, 1 / 64, 2) < 1

@@ -41,11 +41,11 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 The logic searches the band, measures each band's gain and the offsets between neighbouring bands,
 calibrates the TDC step and then locks with the loop gain normalised by those measurements. The loop
 filter is a proportional-integral filter with its integrator in DCO-code units. The TDC word is decoded
-and filtered on the falling edge of ref_clk and reaches the DCO on the next rising edge of fb_clk, so
-the loop delay is d = 1 reference cycle. The acquisition gear (α = 1/4, β = 1/64) holds for 24 cycles,
-then the tracking gear (α = 1/8, β = 1/256) gives a 7.8 MHz bandwidth with 1.4 dB of peaking in the
-z-domain analysis. After calibration, three saturated updates in a row switch the filter to a saturation
-gear that pulls by the whole TDC range. Drift tracking moves the band as the die heats and cools, and a ratio write
+and registered on the falling edge of ref_clk, filtered into the word on the next falling edge and
+reaches the DCO on the following rising edge of fb_clk, so the loop delay is d = 2 reference cycles. The
+acquisition gear (α = 1/4, β = 1/64) holds for 24 cycles, then the tracking gear (α = 1/8, β = 1/256)
+gives a 9.5 MHz bandwidth with 1.6 dB of peaking in the z-domain analysis. After calibration, three
+saturated updates in a row switch the filter to a saturation gear that pulls by half the TDC range. Drift tracking moves the band as the die heats and cools, and a ratio write
 pre-steps band and code. Registers, operation and block figures are in ``doc/datasheet.rst``.
 
 ## Results
