@@ -71,9 +71,9 @@ def test_rtl_synthesises_without_latches(tmp_path):
     text = report.read_text()
     assert "DLATCH" not in text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
-    # band table 7 carry levels x 25 and 5 ratio entries x 32 = 335, fb_clk words and dither 86,
-    # the rest in the reference domain
-    assert flops == 1873, text
+    # band table 7 carry levels x 25 and 5 ratio entries x 32 = 335, fb_clk words, dither and reset
+    # synchroniser 88, the rest in the reference domain
+    assert flops == 1891, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 
@@ -84,7 +84,7 @@ def test_decode_every_code(tmp_path):
 
 
 @pytest.mark.parametrize("fb_offset", [40, 0, -40])
-def test_step_reaches_fine_after_one_cycle(tmp_path, fb_offset):
+def test_step_reaches_fine_after_two_cycles(tmp_path, fb_offset):
     run_bench("tb_delay", tmp_path, f"+fb_offset={fb_offset}")
 
 
