@@ -22,6 +22,7 @@ TYPICAL_LIBRARIES = ("asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_IN
                      "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")
 DONT_USE = ("*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*")
 CORNERS = ("slow", "fast")
+LOCK_PERIOD_PS = 4000.0
 ACTIVITY = 0.1               # toggles of every signal net a clock cycle, as in flow/typical_power.tcl
 SYNTH_TIMEOUT_S = 900
 
@@ -235,6 +236,8 @@ def synthesis_power(folder):
         f"read_verilog {netlist}\n"
         f"link_design {DESIGN}\n"
         f"read_sdc {FLOW / 'constraint.sdc'}\n"
+        # in lock at 5.0 GHz fb_clk runs at the reference rate, not at the search rate it is timed at
+        f"create_clock -name fb_clk -period {LOCK_PERIOD_PS} [get_ports fb_clk]\n"
         f"set_power_activity -global -activity {ACTIVITY}\n"
         f"report_power -digits 6 > {folder / 'synth_power.rpt'}\n")
     environment = dict(os.environ, TMPDIR="/tmp")
