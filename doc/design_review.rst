@@ -358,11 +358,14 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        ``signoff/pending`` until the flow runs on this RTL.
      - Model bench runs at tt, ss_hot and ff_cold on commits 1661d88, a0ce9c2 and 2351adf (model):
        bandwidth 9.55, 8.68 and 9.98 MHz and peaking 1.58, 1.67 and 1.60 dB against 9.50 MHz and 1.64 dB
-       in the z-domain, so the bench's model has the RTL's delay. FALLBACKTEXT Loop bench at tt on
-       commit 0afdef2 (transistors): locked, settled in 13 cycles with no slip and 2 steps peak to peak
-       in the tail, the ten-cycle run with no count error and the word's sign right within d + 1 cycles,
-       model_agreement 16.4% (6.4% at d = 1), 1,762 CPU seconds. Logic bench gear cases ``gear_tau6``,
-       ``gear_tau8p9`` and ``gear_tau13``. ``flow_setup`` not run.
+       in the z-domain, so the bench's model has the RTL's delay. At 20 ps the fallback tones took the
+       error past the coarse range at ff_cold (19.04 MHz), so they are now two coarse steps at the
+       corner's τc, and the reruns on commits 1f1ce23, 94c5cac and 0afdef2 read 8.86, 7.84 and 8.99 MHz
+       with every model row met. Loop bench at tt on commit 0afdef2 (transistors): locked, settled in 13
+       cycles with no slip and 2 steps peak to peak in the tail, the ten-cycle run with no count error
+       and the word's sign right within d + 1 cycles, model_agreement 16.4% (6.4% at d = 1), 1,762 CPU
+       seconds. Logic bench on commit 1f1ce23: every case met, the gear cases ``gear_tau6``,
+       ``gear_tau8p9`` and ``gear_tau13`` among them. ``flow_setup`` not run.
    * - T4
      - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to

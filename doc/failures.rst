@@ -92,7 +92,8 @@ Logic and co-simulation
   ±27 ps at ff_cold (τc = 6.8 ps), the saturation gear acted and the gain between 7 and 14 MHz read
   about 2 (model bench run at ff_cold on commit 2351adf). Fix: the fallback tones are two coarse steps
   at the corner's τc (13.6, 17.7 and 24.7 ps at ff_cold, tt and ss_hot), which keeps the error inside
-  the range and gives the quantiser the same amplitude in steps at every corner. A fixed 14 ps read
+  the range and gives the quantiser the same amplitude in steps at every corner (8.99 MHz at ff_cold in
+  the rerun on commit 0afdef2). A fixed 14 ps read
   9.47, 9.50 and 7.10 MHz at ff_cold, tt and ss_hot in scratch runs of the bench's transfer on the
   fitted models of the commit 1661d88, a0ce9c2 and 2351adf runs, the last low because 14 ps is about
   one coarse step at ss_hot.
