@@ -36,11 +36,12 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        alpha = 1/4 the bandwidth is 14.6 MHz at d = 0 and 21.7 MHz at d = 1, so bandwidth and peaking
        fail.
      - blocker
-     - Tracking gains alpha = 1/8 and beta = 1/256 designed in the z-domain with the RTL's delay d = 1:
-       7.8 MHz and 1.4 dB.
-     - ``tests/test_loop_response.py`` checks H(z) against 14.6 MHz and 1.3 dB (alpha = 1/4, d = 0) and
-       7.8 MHz (alpha = 1/8, d = 1). ``tests/test_logic.py`` checks that a TDC step reaches the DCO word
-       after exactly one cycle, and the logic bench's ``r2_delay`` case does the same around the model.
+     - Tracking gains alpha = 1/8 and beta = 1/256 designed in the z-domain with the RTL's delay, d = 2
+       since the D register of T3: 9.5 MHz and 1.6 dB (7.8 MHz and 1.4 dB at the earlier d = 1).
+     - ``tests/test_loop_response.py`` checks H(z) against 14.6 MHz and 1.3 dB (alpha = 1/4, d = 0),
+       7.8 MHz (alpha = 1/8, d = 1) and 9.50 MHz and 1.64 dB (alpha = 1/8, d = 2). ``tb_delay`` checks
+       that a TDC step reaches the fine code two cycles later, and the logic bench's ``r2_delay`` case
+       does the same around the model.
        ``bandwidth`` and ``peaking`` on the model with the RTL's timing at every corner.
    * - R3
      - With 1 ps steps and the real device counts the benches needed about 420 CPU minutes, and the
