@@ -29,6 +29,9 @@ module loop_filter (
 );
 
   logic [25:0] integrator;    // Q6.20
+  logic [7:0]  acquire_shifts;
+  logic [7:0]  track_shifts;
+  logic        calibrated_held;
 
   // A saturated D only bounds the phase error. Once it has lasted SATURATION_CYCLES updates, the
   // phase is walking out against the pull, and the pull rises to half the TDC range a cycle while
@@ -46,7 +49,7 @@ module loop_filter (
   logic [1:0] saturated_run;      // earlier saturated updates in a row, up to 2
   logic       saturation_gear;
 
-  assign saturation_gear = saturated && calibrated && saturated_run == 2'(SATURATION_CYCLES - 1);
+  assign saturation_gear = saturated && calibrated_held && saturated_run == 2'(SATURATION_CYCLES - 1);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -90,7 +93,22 @@ module loop_filter (
     end
   end
 
-  assign gain = manual ? manual_gain : normal_gain;
+  // SETTINGS ON THE FALLING EDGE
+  // The register bank and CTRL.manual change on rising edges. They are taken on a falling edge
+  // here so that the multiply and the adds see only falling-edge registers and get a whole period.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain            <= 12'd128;
+      acquire_shifts  <= 8'h62;
+      track_shifts    <= 8'h83;
+      calibrated_held <= 1'b0;
+    end else begin
+      gain            <= manual ? manual_gain : normal_gain;
+      acquire_shifts  <= gain_acquire;
+      track_shifts    <= gain_track;
+      calibrated_held <= calibrated;
+    end
+  end
 
   // GEARED TERMS IN Q6.20
   logic [3:0]         alpha_shift;
@@ -102,13 +120,13 @@ module loop_filter (
   logic signed [35:0] step_wide;
 
   assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
-                        : (gear ? gain_track[3:0] : gain_acquire[3:0]);
+                        : (gear ? track_shifts[3:0] : acquire_shifts[3:0]);
   assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT
-                        : (gear ? gain_track[7:4] : gain_acquire[7:4]);
+                        : (gear ? track_shifts[7:4] : acquire_shifts[7:4]);
   assign product      = $signed({1'b0, gain}) * phase_error;
   assign product_wide = {{15{product[20]}}, product} <<< 12;
   assign proportional = product_wide >>> (walking ? 4'd4 : alpha_shift);
-  assign increment    = walking || (saturated && !calibrated) ? 36'sd0 : product_wide >>> beta_shift;
+  assign increment    = walking || (saturated && !calibrated_held) ? 36'sd0 : product_wide >>> beta_shift;
   assign step_wide    = step_valid ? {{22{step[13]}}, step} <<< 14 : 36'sd0;
 
   // INTEGRATOR
@@ -124,7 +142,10 @@ module loop_filter (
                                                           integrator_sum[25:0];
 
   // OUTPUT WORD
-  assign output_sum = $signed({10'b0, integrator_clamped}) + proportional
+  // The word is summed beside the integrator rather than after its clamp, which takes one
+  // carry chain and one compare off the path from D. The two differ only while the integrator
+  // sits on a rail of the code range.
+  assign output_sum = $signed({10'b0, integrator}) + increment + step_wide + proportional
                       + (walking ? {{22{walk[13]}}, walk} <<< 14 : 36'sd0);
 
   assign word_clamped = output_sum < 0        ? '0 :

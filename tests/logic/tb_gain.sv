@@ -64,12 +64,12 @@ module tb_gain;
     unsaturated = 0;
     saturated_run = 0;
 
-    // D is registered a cycle before the filter uses it, so update n acts on the code set for
-    // update n - 1, and the first on the restart's D = 0.
+    // D and G_b are registered a cycle before the filter uses them, so update n acts on the code
+    // and gain set for update n - 1, and the first on the restart's D = 0 and G_b.
     for (int n = 1; n <= 64; n++) begin
-      gain  = gains[n % 7];
+      gain  = n == 1 ? 77 : gains[(n - 1) % 7];
       error = n == 1 ? 0 : expected_error(errors_c[(n - 1) % 13], errors_f[(n - 1) % 13], 1'b0);
-      preset_gain = 12'(gain);
+      preset_gain = 12'(gains[n % 7]);
       set_tdc(errors_c[n % 13], errors_f[n % 13]);
       next_update();
 
