@@ -355,8 +355,7 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        acquisition gains keep their values: 9.50 MHz and 1.64 dB, and 25.2 MHz and 3.51 dB for 24
        cycles, in the z-domain at d = 2. The saturation gear, which never relocked at d = 2 with alpha =
        1 and beta = 1/8, now pulls by half the TDC range with beta = 1/32 (largest linearised pole
-       0.969), and tdc_cal pairs each D with the code two cycles back. ``flow_setup`` stays open in
-       ``signoff/pending`` until the flow runs on this RTL.
+       0.969), and tdc_cal pairs each D with the code two cycles back.
      - Model bench runs at tt, ss_hot and ff_cold on commits 1661d88, a0ce9c2 and 2351adf (model):
        bandwidth 9.55, 8.68 and 9.98 MHz and peaking 1.58, 1.67 and 1.60 dB against 9.50 MHz and 1.64 dB
        in the z-domain, so the bench's model has the RTL's delay. At 20 ps the fallback tones took the
@@ -366,7 +365,12 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        cycles with no slip and 2 steps peak to peak in the tail, the ten-cycle run with no count error
        and the word's sign right within d + 1 cycles, model_agreement 16.4% (6.4% at d = 1), 1,762 CPU
        seconds. Logic bench on commit 1f1ce23: every case met, the gear cases ``gear_tau6``,
-       ``gear_tau8p9`` and ``gear_tau13`` among them. ``flow_setup`` not run.
+       ``gear_tau8p9`` and ``gear_tau13`` among them. ``make flow`` outside CI: on commit 159f465 the
+       routed slow corner missed by 2.41 ns from the rising-edge register bank to the filter's word;
+       commit f9dcb6a takes those settings on the falling edge and sums the word beside the
+       integrator, and after global route the path from D to the word has +0.29 ns at the slow corner.
+       ``flow_setup`` stays pending on the register read port (-0.78 ns) and the ratio step's divider
+       (-0.13 ns).
    * - T4
      - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
@@ -403,7 +407,8 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        (band, code and K_b) and one offset pair per carry level of the binary band bank, 335
        flip-flops, and the logic synthesises to 1,873 flip-flops against 5,826 (``logic_flops``, logic
        bench on commit 22565dd, every case passed), 1,891 with the D register and reset synchronisers
-       of T3 and T8. The model bench on commit 22565dd meets all 13 of
+       of T3 and T8 and 1,920 with the filter's falling-edge settings (commit f9dcb6a). The model bench
+       on commit 22565dd meets all 13 of
        its rows at tt, ss_hot and ff_cold, as the last sign-off run did: ratio_settle 148, 168 and
        172 ns (248, 396 and 192 before), ramp_phase 10.1, 10.5 and 10.3 ps (10.2, 11.6 and 9.3), no
        slips or lock drops, the same band switches on the ramps (one fewer down at tt) and a cold
@@ -436,13 +441,14 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - rst_n asserts asynchronously and is released through two flops in each domain: on the falling
        ref_clk edge for the reference domain (the register bank on the rising edge sees the release
        half a period later) and on fb_clk for the feedback domain, the counter's fb side included. The
-       constraints add a second clock on fb_clk at 1,350 ps, the divider's output at N = 16 with the
-       DCO at its highest frequency (11.78 GHz at ff_cold), exclusive with the in-lock clock and
-       asynchronous to ref_clk. The rst_n port is a false path, since it only clears the synchronisers.
+       constraints time fb_clk at 1,350 ps, the divider's output at N = 16 with the DCO at its highest
+       frequency (11.78 GHz at ff_cold). A second clock on the port stopped clock tree synthesis
+       (CTS-0114), so the in-lock crossings are bounded by set_max_delay at half a period less the coarse
+       range and the jitter. The rst_n port is a false path, since it only clears the synchronisers.
      - Icarus reset test (``tests/logic/tb_reset_top.sv``, no unknown output) in ``make test`` and the
        logic bench. The transistor runs start phase lock on the first reference edges, so their
-       co-simulation wrapper lets both synchronisers follow rst_n. The constraints are read by OpenSTA after synthesis to the slow library; the flow
-       itself has not run with them.
+       co-simulation wrapper lets both synchronisers follow rst_n. ``make flow`` on commit 159f465
+       (outside CI) ran through clock tree synthesis and routing with these constraints.
    * - T9
      - benches/ held about 7,000 lines in 22 files, benches beside documentation generators, plots and
        margin tables, and model_bench.py and noise_sources.py imported each other.

@@ -415,23 +415,43 @@ Open
   with an asynchronous reset has both SETN and RESETN. The band table's 96 entries of 46 bits (4,416
   flops, against 60 entries in the plan) set the flop count, the clock power and the routing time.
   Detailed routing left 15,627 violations after its first pass and 2,700 after its second, about 28
-  minutes a pass at up to 14 GB, and the run was stopped after 110 minutes in the third pass, so the
-  flow cannot run in CI as the logic stands.
+  minutes a pass at up to 14 GB, and the run was stopped after 110 minutes in the third pass. Fix: the
+  table sized by its use (design review T6). With 1,891 flip-flops and 24,015 instances the flow routed
+  with no violation after seven passes in 34 minutes of detailed routing on 2 cores (commit 159f465).
 - The TDC word missed its edge. therm_c and therm_f arrive at ref + 1.4 ns (R12) and the decode, the 12
   by 8 multiply, the shifts and two clamped 36-bit adds of the loop filter had to reach the falling
   ref_clk edge at 2 ns. After global route the slow corner (0.63 V with the 5% derate) missed by 3.59 ns
   at 94 endpoints, worst from therm_f[1] to the filter's word. Fix: D and the saturation flag are
-  registered after the decode and the loop is designed for d = 2 (design review T3). After synthesis to
-  the slow library with no wires and ideal clocks (Yosys and OpenSTA on the RTL of commit 2351adf, not a
-  bench), the decode reaches the D register with 3 ps to spare and the filter reaches the word with 96
-  ps, so both are still close and the flow has not run on this RTL. The same check shows a path from
-  the register bank, the only flops on the rising edge, to the filter's word with half a period, 2.0
-  ns late, which the flow's worst path had hidden.
+  registered after the decode and the loop is designed for d = 2 (design review T3). The routed run of
+  ``make flow`` on commit 159f465 then missed by 2.41 ns at the slow corner from the register bank, the
+  only flops on the rising edge, to the filter's word with half a period, and by 0.60 ns from D to the
+  word with a whole period after global route. Fix: the filter takes G_b, its gear shifts and the
+  calibrated flag on the falling edge, and sums the word beside the integrator instead of after its
+  clamp (commit f9dcb6a). After global route on that logic D reaches the word with 0.29 ns to spare.
+  Still open: the register read port misses by 0.78 ns against its 1 ns output budget and the ratio
+  step's divider by 0.13 ns. The change moved the model's fallback limit cycle at tt from 1.27 to
+  2.23 ps and jitter_fallback from 1.72 to 2.52 ps (model bench at tt on commits 159f465 and f9dcb6a),
+  with every row met; the cause was not found.
+- At d = 2 the ten-cycle run at ff_cold stopped with "timestep too small" 68 ps after the delayed
+  reference edge (loop bench at ff_cold on commit f9dcb6a; the same deck without the per-block supply
+  sources stopped at the same instant, 11.435 ns). Fix: the ten-cycle deck's chgtol tightened from 1e-16
+  to 1e-17; the deck then ran past that instant, as it did with gear integration.
+- The settling run against the model that signs the rows (design review T5) read 29.6% at ss_hot
+  (loop bench on commit f9dcb6a; 15.9% at tt). The model starts from its own band and lock code with the
+  nominal acquisition error, and its phase falls 2.3 ps in the first cycle where the settling run's
+  falls 0.4 ps, so the model leads by about a cycle. Open: ``model_agreement`` stands in
+  ``signoff/pending`` until the model starts from the settling run's measured frequency error.
+- A second clock on fb_clk for the band search stopped clock tree synthesis with CTS-0114 ("overlaps a
+  previous clock"): OpenROAD builds one tree a net and takes one clock a net. Fix: fb_clk itself is
+  timed at the search rate and the in-lock crossings are bounded by set_max_delay. The same second
+  clock had raised the loop bench's logic power to 5.96 mW, because the power scripts counted the fb_clk
+  domain at both rates; they now put fb_clk back at 250 MHz.
+- The routed run's last step stopped in ``flow/final_checks.tcl``: this OpenSTA times corners as
+  scenes and its report_worst_slack takes no corner (STA-0562). Fix: the worst slack of a corner is
+  read from report_checks on its scene.
 - rst_n reached the fb_clk registers with no synchroniser (timed as a false path), and fb_clk runs up
   to f_DCO / 16 during the band search, faster than the 250 MHz the flow constrained. Fix: a reset
-  synchroniser in each clock domain and a second clock on fb_clk at 1,350 ps (design review T8). The
-  DCO ports miss their 680 ps window by 20 ps in the same synthesis check, under the in-lock clock and
-  the search clock alike, because the output buffers are not sized there.
+  synchroniser in each clock domain and fb_clk timed at 1,350 ps (design review T8).
 - The sign-off's CPU (attempts recorded in the datasheet's CPU section and in the time-step notes
   above): before the cut the sign-off rerun of commit 73891d5 printed 39,852 CPU seconds in the benches
   and 5,285 in the fault reruns on a loaded machine (28,092 for the benches in the idle run of

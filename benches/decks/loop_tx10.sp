@@ -3,7 +3,9 @@
 .include %NETLIST%
 .include %CORE%
 * the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the operating point converge
-.options method=trap rshunt=1e9 chgtol=1e-16
+* At chgtol 1e-16 the ff_cold run stopped with "timestep too small" 68 ps after the delayed
+* reference edge; 1e-17 passes it
+.options method=trap rshunt=1e9 chgtol=1e-17
 
 * SOURCES
 %SOURCES%

@@ -35,7 +35,7 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | 1,891 flip-flops (335 in the band table) |
+| Loop logic | rtl/*.sv | 1,920 flip-flops (335 in the band table) |
 | Loop model | model/*.sv | |
 
 The logic searches the band range, measures the band offset of each carry level of the binary band bank
