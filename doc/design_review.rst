@@ -397,8 +397,11 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        the acquisition error and its own gain. At tt this reads 11.6% against the 6.4% of the
        uniform TDC, and the fits add 567 CPU seconds at tt (loop bench runs at tt on commits
        5ce935a and 7ec36d7, transistors).
-     - loop bench, ``agreement_pct`` at every corner. ss_hot and ff_cold have not been run with
-       the signed model.
+     - loop bench, ``agreement_pct`` at every corner. With d = 2 (commit f9dcb6a) it reads 15.9% at
+       tt and 29.6% at ss_hot: the model starts with the nominal acquisition error (its phase falls
+       2.3 ps in the first cycle) where the settling run at ss_hot starts with about 0.5 MHz (0.4 ps),
+       so ``model_agreement`` stands in ``signoff/pending`` until the model starts from the settling
+       run's measured frequency error. The sign-off run below gives every corner.
    * - T6
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
