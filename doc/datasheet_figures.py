@@ -84,7 +84,7 @@ CPU_PARTS = (
     ("loop", "fit_cpu_s", "loop: fits, and the logic synthesis at tt"),
     ("loop", "settle_cpu_s", "loop: settling run"),
     ("loop", "tx10_cpu_s", "loop: ten-cycle run and its prerun"),
-    ("loop", "agreement_cpu_s", "loop: agreement"),
+    ("loop", "agreement_cpu_s", "loop: agreement, with the model bench's fits at the corner"),
     ("logic", "cpu_s", "logic: the whole bench"),
 )
 
