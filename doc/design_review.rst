@@ -401,7 +401,8 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        tt and 29.6% at ss_hot: the model starts with the nominal acquisition error (its phase falls
        2.3 ps in the first cycle) where the settling run at ss_hot starts with about 0.5 MHz (0.4 ps),
        so ``model_agreement`` stands in ``signoff/pending`` until the model starts from the settling
-       run's measured frequency error. The sign-off run below gives every corner.
+       run's measured frequency error. The sign-off run of commit 601411a reads 15.9%, 29.6% and
+       23.7% at tt, ss_hot and ff_cold.
    * - T6
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
