@@ -33,10 +33,10 @@ FIRST_GUESS_S = 150e-12
 BOTTOM_TO_TOP = 4.5     # period ratio of the slowest to the fastest code, for run lengths only
 NOMINAL_BAND_LSB = 24   # fine units in one band step, for run lengths and the fit's start
 CURVE_DEGREE = 3
-# start levels of the off bank taps (tap_ic)
-TAP_HIGH = "{vdd+0.1}"
-TAP_LOW_BAND = "{0.1+0.05*vdd}"
-LOADED_TAP_BITS = (0, 1)
+# share of the ring's swing that an off tap follows, for its start level (tap_ic)
+BAND_TAP_FOLLOW = (0.4, 0.55, 0.85, 0.85, 0.85, 0.85, 0.85)
+FINE_TAP_FOLLOW = 0.3
+BARE_TAP_LEVEL = 0.05   # V, where a keeper leaves a bare band tap against the swing
 EARLY_LAUNCH_S = 10e-12
 LATE_LAUNCH_PERIODS = 8
 DIVIDER_STEP_S = 3e-12
@@ -98,23 +98,24 @@ def startup_ic(dco="xdco", divider="xdivider", div_m=None, band=None, fine_units
 
 
 def tap_ic(band, fine_units, dco="xdco"):
-    """Start values of the bank taps whose switches are off, near where the running ring leaves them.
+    """Start values of the bank taps whose switches are off, where the running ring leaves them.
 
-    A tap with its own capacitor to vss (fine units, band bits 0 and 1) swings little and stays near
-    vdd, where its switch left it. A bare tap swings with its ring node and is pumped down by its
-    switch until its top sits a little above vdd; from a DC start that takes tens of cycles and
-    moves the frequency by up to 2% meanwhile. Those taps start low on ring_a and ring_c, which start
-    low, and high on ring_b.
+    An off tap sits near vss, held there by its keeper or tie. The ring starts with ring_a and ring_c
+    low and ring_b high, and each tap follows its node's move to mid-supply by a share of the swing,
+    so the taps start that share of vdd / 2 below vss on ring_a and ring_c and above it on ring_b.
     """
     nodes = {}
-    low = {"a": True, "b": False, "c": True}
+    sign = {"a": "-", "b": "", "c": "-"}
     for bit in range(BAND_BITS):
         if (band >> bit) & 1:
             for node in "abc":
-                level = "{vdd}" if bit in LOADED_TAP_BITS else TAP_LOW_BAND if low[node] else TAP_HIGH
+                level = f"{{{sign[node]}{BAND_TAP_FOLLOW[bit]}*vdd/2}}"
+                if bit > 1:
+                    level = f"{{{BARE_TAP_LEVEL}{sign[node] or '+'}{BAND_TAP_FOLLOW[bit]}*vdd/2}}"
                 nodes[f"{dco}.tap_band{bit}_{node}"] = level
     for unit in range(fine_units):
-        nodes[f"{dco}.tap_fine{unit}"] = "{vdd}"
+        node = "abc"[unit % 3]
+        nodes[f"{dco}.tap_fine{unit}"] = f"{{{sign[node]}{FINE_TAP_FOLLOW}*vdd/2}}"
     if not nodes:
         return ""
     return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
