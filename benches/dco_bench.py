@@ -24,7 +24,8 @@ LOAD_DIV_M = 2          # divider load at M = 10 in the frequency runs
 RATIOS = [2 * (8 + div_m) for div_m in range(5)]
 
 # RUN SETTINGS
-SETTLE_RISES = 2        # ck rising edges skipped after start-up
+SETTLE_RISES = 2        # ck rising edges skipped after start-up in the divider runs
+READ_START_S = 3e-9     # the ring is read only from here on, once its off taps have settled
 FREQ_RISES = 8          # ck periods averaged for the frequency
 MAX_STEP_S = 1.5e-12
 STEPS_PER_CYCLE = 130
@@ -40,6 +41,15 @@ BARE_TAP_LEVEL = 0.05   # V, where a keeper leaves a bare band tap against the s
 EARLY_LAUNCH_S = 10e-12
 LATE_LAUNCH_PERIODS = 8
 DIVIDER_STEP_S = 3e-12
+
+# SETTLING RUN
+SETTLE_STEP_AT_S = 6e-9     # band step to the next band up
+SETTLE_STOP_S = 12e-9
+SETTLE_WINDOW_RISES = 8     # even, so the divider's alternate long and short periods cancel
+SETTLE_REFERENCE_S = 2e-9   # end of each segment that gives its settled frequency
+SETTLE_TOLERANCE_LSB = 0.1
+SETTLE_EDGE_S = 20e-12
+SETTLE_TIMES_S = (1e-9, 2e-9, 3e-9)
 
 
 class BenchError(spice.BenchError):
@@ -133,7 +143,7 @@ def run_step(period_s):
 
 def point_job(folder, name, header, netlist, band, fine_units, period_s):
     """Writes one DCO run sized for the expected period; returns the (folder, name) job."""
-    stop = (SETTLE_RISES + FREQ_RISES + 2.5) * period_s
+    stop = READ_START_S + (FREQ_RISES + 2.5) * period_s
     step = run_step(period_s)
     text = spice.fill("dco_freq.sp", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                       controls=control_sources(band, fine_units, LOAD_DIV_M),
@@ -144,12 +154,20 @@ def point_job(folder, name, header, netlist, band, fine_units, period_s):
     return Path(folder), name
 
 
-def clock_frequency(edges):
-    """Mean frequency over FREQ_RISES periods after SETTLE_RISES edges; None when too few."""
+def read_edges(edges, start_s=READ_START_S):
+    """The FREQ_RISES + 1 ck edges read for the frequency, the first at or after start_s; None when too few."""
     edges = np.asarray(edges)
-    if edges.size < SETTLE_RISES + FREQ_RISES + 1:
+    edges = edges[edges >= start_s]
+    if edges.size < FREQ_RISES + 1:
         return None
-    used = edges[SETTLE_RISES:SETTLE_RISES + FREQ_RISES + 1]
+    return edges[:FREQ_RISES + 1]
+
+
+def clock_frequency(edges, start_s=READ_START_S):
+    """Mean frequency over FREQ_RISES periods from start_s on; None when too few edges."""
+    used = read_edges(edges, start_s)
+    if used is None:
+        return None
     return FREQ_RISES / (used[-1] - used[0])
 
 
@@ -160,7 +178,8 @@ def read_point(folder, name, vdd):
     frequency = clock_frequency(edges)
     if frequency is None:
         return {"frequency_hz": None, "edges": edges}
-    start, stop = edges[SETTLE_RISES], edges[SETTLE_RISES + FREQ_RISES]
+    used = read_edges(edges)
+    start, stop = used[0], used[-1]
     window = (time_s >= start) & (time_s <= stop)
     power = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
     return {"frequency_hz": frequency, "power_w": power, "edges": edges, "time": time_s,
@@ -181,7 +200,8 @@ def run_points(folder, header, netlist, vdd, points, width=spice.RUN_WIDTH):
             result = read_point(job_folder, name, vdd)
             if result["frequency_hz"] is None:
                 edges = result["edges"]
-                seen = np.mean(np.diff(edges[1:])) if edges.size >= 3 else 3 * period
+                late = edges[edges >= READ_START_S / 2]
+                seen = np.mean(np.diff(late)) if late.size >= 2 else 3 * period
                 retry.append((band, fine, 1.3 * max(seen, period)))
             else:
                 results[(band, fine)] = result
@@ -192,7 +212,7 @@ def run_points(folder, header, netlist, vdd, points, width=spice.RUN_WIDTH):
 
 
 def dco_frequency(run_dir, header, netlist, band, fine_units):
-    """Frequency of one code in Hz, with the outbuf and divider loads."""
+    """Frequency of one code in Hz, with the outbuf and divider loads, read from READ_START_S on."""
     vdd = spice.supply(header)
     results, _ = run_points(Path(run_dir), header, netlist, vdd,
                             [(band, fine_units, 1.3 * FIRST_GUESS_S)], width=1)
@@ -352,6 +372,84 @@ def judge_divider_steps(path, vdd, values, late_s):
             "fb_high_s": float(np.mean(high)), "fb_period_s": float(np.mean(np.diff(edges[1:]))),
             "latch_close_periods": float(min(close_after)), "late_launch_periods": late_s / period,
             "top_hz": 1 / period}
+
+
+# SETTLING
+
+def step_sources(band, next_band, fine_units, step_s):
+    """Controls at one code that step the band to next_band at step_s with real edges."""
+    lines = []
+    for line in control_sources(band, fine_units, LOAD_DIV_M).splitlines():
+        name = line.split()[0]
+        if name.startswith("Vband"):
+            bit = int(name[len("Vband"):])
+            before = "vdd" if (band >> bit) & 1 else "0"
+            after = "vdd" if (next_band >> bit) & 1 else "0"
+            if before != after:
+                line = (f"Vband{bit} band{bit} 0 PWL(0 {{{before}}} {step_s:.4g} {{{before}}} "
+                        f"{step_s + SETTLE_EDGE_S:.4g} {{{after}}})")
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def settle_run(folder, header, netlist, vdd, band, fine_units, period_s):
+    """ck edges of one run from start at (band, fine_units), stepped to band + 1 at SETTLE_STEP_AT_S."""
+    if not 0 <= band < TOP_BAND:
+        raise BenchError(f"no band above {band} to step to")
+    step = run_step(period_s)
+    text = spice.fill("dco_freq.sp", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                      controls=step_sources(band, band + 1, fine_units, SETTLE_STEP_AT_S),
+                      band_ports=band_ports(), fine_ports=fine_ports(),
+                      startup=startup_ic(band=band, fine_units=fine_units),
+                      step=f"{step:.4g}", stop=f"{SETTLE_STOP_S:.4g}", data="settle.txt")
+    cpu = spice.run(folder, "settle", text)
+    time_s, (ck,) = measure.read_wrdata(Path(folder) / "settle.txt", ["v(ck)"])
+    return measure.crossings(time_s, ck, vdd / 2), cpu
+
+
+def window_frequencies(edges, rises=SETTLE_WINDOW_RISES):
+    """Frequency over each run of `rises` periods, one window a period, and the window's end."""
+    edges = np.asarray(edges, dtype=float)
+    if rises < 2 or rises % 2 or edges.size < rises + 1 or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"settling needs rising edge times in order and an even window, got {edges.size}")
+    return rises / (edges[rises:] - edges[:-rises]), edges[rises:]
+
+
+def segment_settling(edges, begin_s, end_s, lsb_hz, times_s=SETTLE_TIMES_S):
+    """Frequency error in LSB against the segment's settled end, and the time to settle within tolerance.
+
+    Windows lie wholly inside begin_s..end_s. The settled frequency is the mean over an even
+    number of periods in the last SETTLE_REFERENCE_S. Times count from begin_s. The settling time
+    is the middle of the last window off by more than SETTLE_TOLERANCE_LSB (0 when none is), and
+    settled_from_s is the start of the window after it, from which every window is within tolerance.
+    The error at a time is that of the window centred nearest it.
+    """
+    if not np.isfinite(lsb_hz) or lsb_hz <= 0:
+        raise BenchError(f"settling needs a positive LSB, got {lsb_hz}")
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= begin_s) & (edges <= end_s)]
+    frequency, ends = window_frequencies(edges)
+    starts = edges[:-SETTLE_WINDOW_RISES]
+    last = edges[edges >= end_s - SETTLE_REFERENCE_S]
+    periods = 2 * ((last.size - 1) // 2)
+    if periods < 2 or last.size == edges.size:
+        raise BenchError("segment too short for a settled reference")
+    reference_hz = periods / (last[periods] - last[0])
+    error = (frequency - reference_hz) / lsb_hz
+    off = np.nonzero(np.abs(error) > SETTLE_TOLERANCE_LSB)[0]
+    settle_s = float((starts[off[-1]] + ends[off[-1]]) / 2 - begin_s) if off.size else 0.0
+    settled_from_s = float(starts[off[-1] + 1] - begin_s) if off.size else 0.0
+    if off.size and ends[off[-1]] > end_s - SETTLE_REFERENCE_S:
+        raise BenchError("frequency is not settled before the reference window")
+    at = {}
+    middles = (starts + ends) / 2 - begin_s
+    for moment in times_s:
+        nearest = int(np.argmin(np.abs(middles - moment)))
+        if abs(middles[nearest] - moment) > 1 / frequency[nearest]:
+            raise BenchError(f"no window is centred {moment * 1e9:g} ns into the segment")
+        at[moment] = float(error[nearest])
+    return {"settle_s": settle_s, "settled_from_s": settled_from_s, "error_lsb": at,
+            "reference_hz": float(reference_hz)}
 
 
 # BAND MODEL
@@ -612,6 +710,18 @@ def main():
     buffer = outbuf_figures(low if abs(low["frequency_hz"] - TARGET_HZ) < abs(high["frequency_hz"] - TARGET_HZ)
                             else high, vdd)
 
+    # settling from start and after a band step, at the 5 GHz band
+    lsb_centre = (high["frequency_hz"] - low["frequency_hz"]) / FINE_TOP
+    settle_fine = FINE_TOP // 2
+    settle_edges, used = settle_run(base / "settle", header, netlist, vdd, centre, settle_fine,
+                                    1 / model_frequency(params, centre, settle_fine))
+    cpu += used
+    from_start = segment_settling(settle_edges, 0.0, SETTLE_STEP_AT_S, lsb_centre)
+    after_step = segment_settling(settle_edges, SETTLE_STEP_AT_S, SETTLE_STOP_S, lsb_centre)
+    if from_start["settled_from_s"] > READ_START_S:
+        raise BenchError(f"ring is within {SETTLE_TOLERANCE_LSB} LSB only from "
+                         f"{from_start['settled_from_s'] * 1e9:.2f} ns, after it is read ({READ_START_S * 1e9:g} ns)")
+
     # divider at the highest code
     steps = divider_steps(base / "divider", header, netlist, vdd, top)
     cpu += steps["cpu_s"]
@@ -646,6 +756,13 @@ def main():
     report("divider_late_launch_periods", steps["late_launch_periods"])
     for bit, weight in enumerate(final["weights"]):
         report(f"band_weight{bit}_lsb", float(weight))
+    report("dco_settle_start_ns", from_start["settle_s"] * 1e9)
+    report("dco_settle_step_ns", after_step["settle_s"] * 1e9)
+    for moment in SETTLE_TIMES_S:
+        label = f"{moment * 1e9:g}ns"
+        report(f"dco_settle_start_{label}_lsb", from_start["error_lsb"][moment])
+        report(f"dco_settle_step_{label}_lsb", after_step["error_lsb"][moment])
+    report("dco_settle_read_ns", READ_START_S * 1e9)
     report("dco_runs", len(results))
     report("cpu_s", cpu, 5)
     report("wall_s", time.time() - wall, 5)

@@ -149,11 +149,108 @@ def test_step_schedule_splits_each_change_to_one_machine():
 
 # FREQUENCY
 
-def test_clock_frequency_of_known_edges():
-    needed = dco_bench.SETTLE_RISES + dco_bench.FREQ_RISES + 1
-    edges = np.arange(needed + 3) * 200e-12 + 7e-12
+def test_clock_frequency_is_read_after_the_start():
+    early = np.arange(0.0, dco_bench.READ_START_S, 250e-12)
+    late = dco_bench.READ_START_S + 3e-12 + np.arange(dco_bench.FREQ_RISES + 3) * 200e-12
+    edges = np.concatenate([early, late])
     assert dco_bench.clock_frequency(edges) == pytest.approx(5e9)
-    assert dco_bench.clock_frequency(edges[:needed - 1]) is None
+    assert dco_bench.clock_frequency(edges[:early.size + dco_bench.FREQ_RISES]) is None
+
+
+# SETTLING
+
+LSB_HZ = 3e6
+
+
+def settling_edges(start_hz, start_tau_s, step_hz, step_tau_s, f0=5.0e9, f1=5.07e9, dt=0.2e-12):
+    """Rising edges of a clock at f0 + start_hz e^(-t/tau), then at f1 + step_hz e^(-(t-t_step)/tau)."""
+    time = np.arange(0.0, dco_bench.SETTLE_STOP_S, dt)
+    after = time >= dco_bench.SETTLE_STEP_AT_S
+    frequency = np.where(after, f1 + step_hz * np.exp(-(time - dco_bench.SETTLE_STEP_AT_S) / step_tau_s),
+                         f0 + start_hz * np.exp(-time / start_tau_s))
+    phase = np.cumsum(frequency) * dt
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, time)
+
+
+def settle_time(amplitude_hz, tau_s):
+    return tau_s * np.log(abs(amplitude_hz) / (dco_bench.SETTLE_TOLERANCE_LSB * LSB_HZ))
+
+
+def test_settling_of_known_exponentials():
+    edges = settling_edges(-12e6, 0.5e-9, 6e6, 0.3e-9)
+    start = dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    step = dco_bench.segment_settling(edges, dco_bench.SETTLE_STEP_AT_S, dco_bench.SETTLE_STOP_S, LSB_HZ)
+    window_s = dco_bench.SETTLE_WINDOW_RISES / 5e9
+    assert start["settle_s"] == pytest.approx(settle_time(12e6, 0.5e-9), abs=0.3 * window_s)
+    assert step["settle_s"] == pytest.approx(settle_time(6e6, 0.3e-9), abs=0.3 * window_s)
+    assert start["settled_from_s"] == pytest.approx(start["settle_s"] - window_s / 2, abs=0.3e-9)
+    assert start["reference_hz"] == pytest.approx(5.0e9, rel=1e-5)
+    assert step["reference_hz"] == pytest.approx(5.07e9, rel=1e-5)
+
+    # the window centred nearest t holds the exponential's mean over that window
+    rises = dco_bench.SETTLE_WINDOW_RISES
+    middles = (edges[rises:] + edges[:-rises]) / 2
+    for moment, value in start["error_lsb"].items():
+        index = int(np.argmin(np.abs(middles - moment)))
+        begin, end = edges[index], edges[index + rises]
+        mean = -12e6 * 0.5e-9 * (np.exp(-begin / 0.5e-9) - np.exp(-end / 0.5e-9)) / (end - begin)
+        assert value == pytest.approx(mean / LSB_HZ, rel=0.02, abs=0.005)
+    assert start["error_lsb"][1e-9] < -0.5
+
+
+def test_settling_keeps_the_sign_and_scales_with_the_lsb():
+    edges = settling_edges(8e6, 0.5e-9, -8e6, 0.5e-9)
+    start = dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    step = dco_bench.segment_settling(edges, dco_bench.SETTLE_STEP_AT_S, dco_bench.SETTLE_STOP_S, LSB_HZ)
+    assert start["error_lsb"][1e-9] > 0 > step["error_lsb"][1e-9]
+    wide = dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, 2 * LSB_HZ)
+    assert wide["error_lsb"][1e-9] == pytest.approx(start["error_lsb"][1e-9] / 2)
+    assert wide["settle_s"] < start["settle_s"]
+
+
+def test_settled_clock_reads_zero():
+    edges = settling_edges(0.0, 1e-9, 0.0, 1e-9)
+    start = dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    assert start["settle_s"] == 0.0
+    assert all(abs(value) < 0.01 for value in start["error_lsb"].values())
+
+
+def test_settling_that_never_ends_fails():
+    edges = settling_edges(-12e6, 4e-9, 0.0, 1e-9)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+
+
+def test_settling_rejects_garbled_input():
+    edges = settling_edges(-12e6, 0.5e-9, 6e6, 0.3e-9)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, 0.0)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling(edges, 0.0, dco_bench.SETTLE_STEP_AT_S, float("nan"))
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling(edges[::-1], 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling(edges[:5], 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.segment_settling([], 0.0, dco_bench.SETTLE_STEP_AT_S, LSB_HZ)
+    with pytest.raises(dco_bench.BenchError):
+        dco_bench.window_frequencies(edges, rises=3)
+
+
+def test_band_step_source_moves_only_the_changed_bits():
+    text = dco_bench.step_sources(0b0110011, 0b0110100, 31, 6e-9)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    for bit in (0, 1, 2):
+        assert "PWL" in lines[f"Vband{bit}"]
+    for bit in (3, 4, 5, 6):
+        assert "PWL" not in lines[f"Vband{bit}"]
+    # bit 0 was set and clears, bit 2 was clear and sets
+    assert lines["Vband0"].split("PWL(")[1].split()[1] == "{vdd}"
+    assert lines["Vband0"].rstrip(")").split()[-1] == "{0}"
+    assert lines["Vband2"].split("PWL(")[1].split()[1] == "{0}"
+    assert lines["Vband2"].rstrip(")").split()[-1] == "{vdd}"
+    assert sum("PWL" in line for line in text.splitlines()) == 3
 
 
 # OUTPUT BUFFER AND DIVIDER DELAY
