@@ -35,82 +35,84 @@ Cfixed_c ring_c vss {11e-15*cscale}  $ puts the fastest code near 6.8 GHz at ss_
 
 * BAND BANK
 * A set bit turns its switch off and takes its capacitors out. Each capacitor is sized for its
-* weight with the off switch and the tap wire in series, so a band step is about 24 fine LSB.
+* weight with the off switch, its keeper and the tap wire, so a band step is about 24 fine LSB. The
+* keepers leave a share of each small bit's capacitor in circuit when it is off, so the bits were
+* trimmed by up to 3.5% from the weights the dco bench fitted at tt and ff_cold.
 * Bits 0 and 1 also load their taps to vss, like the fine units, so that their weight moves as
 * little with the tap wire as the large bits' does.
 * An off switch would leave its tap floating, and the ring's swing would pump it through the switch
 * for several ns after start-up or a band change, moving the frequency by about 2 LSB. A keeper on
 * the band bit ties every off tap to vss instead, which keeps the tap's top below vdd, where the
 * switch stays off.
-Cband6_a ring_a tap_band6_a {157.2e-15*cscale}  $ weight 64
+Cband6_a ring_a tap_band6_a {162.5e-15*cscale}  $ weight 64
 Nband6_a tap_band6_a band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band6_a tap_band6_a band6 vss vss nmos_slvt l=20n nfin=2  $ keeper: 2 fins, about 3 kohm, settle the tap in about 0.5 ns
-Cband6_b ring_b tap_band6_b {157.2e-15*cscale}  $ weight 64
+Cband6_b ring_b tap_band6_b {162.5e-15*cscale}  $ weight 64
 Nband6_b tap_band6_b band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band6_b tap_band6_b band6 vss vss nmos_slvt l=20n nfin=2  $ keeper: 2 fins, about 3 kohm, settle the tap in about 0.5 ns
-Cband6_c ring_c tap_band6_c {157.2e-15*cscale}  $ weight 64
+Cband6_c ring_c tap_band6_c {162.5e-15*cscale}  $ weight 64
 Nband6_c tap_band6_c band6 vdd vdd pmos_slvt l=20n nfin=314  $ 314 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band6_c tap_band6_c band6 vss vss nmos_slvt l=20n nfin=2  $ keeper: 2 fins, about 3 kohm, settle the tap in about 0.5 ns
-Cband5_a ring_a tap_band5_a {78.64e-15*cscale}  $ weight 32
+Cband5_a ring_a tap_band5_a {80.92e-15*cscale}  $ weight 32
 Nband5_a tap_band5_a band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band5_a tap_band5_a band5 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.5 ns
-Cband5_b ring_b tap_band5_b {78.64e-15*cscale}  $ weight 32
+Cband5_b ring_b tap_band5_b {80.92e-15*cscale}  $ weight 32
 Nband5_b tap_band5_b band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band5_b tap_band5_b band5 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.5 ns
-Cband5_c ring_c tap_band5_c {78.64e-15*cscale}  $ weight 32
+Cband5_c ring_c tap_band5_c {80.92e-15*cscale}  $ weight 32
 Nband5_c tap_band5_c band5 vdd vdd pmos_slvt l=20n nfin=157  $ 157 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band5_c tap_band5_c band5 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.5 ns
-Cband4_a ring_a tap_band4_a {39.4e-15*cscale}  $ weight 16
+Cband4_a ring_a tap_band4_a {39.36e-15*cscale}  $ weight 16
 Nband4_a tap_band4_a band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band4_a tap_band4_a band4 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.3 ns
-Cband4_b ring_b tap_band4_b {39.4e-15*cscale}  $ weight 16
+Cband4_b ring_b tap_band4_b {39.36e-15*cscale}  $ weight 16
 Nband4_b tap_band4_b band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band4_b tap_band4_b band4 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.3 ns
-Cband4_c ring_c tap_band4_c {39.4e-15*cscale}  $ weight 16
+Cband4_c ring_c tap_band4_c {39.36e-15*cscale}  $ weight 16
 Nband4_c tap_band4_c band4 vdd vdd pmos_slvt l=20n nfin=79  $ 79 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band4_c tap_band4_c band4 vss vss nmos_slvt l=20n nfin=1  $ keeper: 1 fin, about 6 kohm, settles the tap in about 0.3 ns
-Cband3_a ring_a tap_band3_a {19.78e-15*cscale}  $ weight 8
+Cband3_a ring_a tap_band3_a {19.50e-15*cscale}  $ weight 8
 Nband3_a tap_band3_a band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band3_a tap_band3_a band3 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, about 5 times the capacitor's impedance at 5 GHz
-Cband3_b ring_b tap_band3_b {19.78e-15*cscale}  $ weight 8
+Cband3_b ring_b tap_band3_b {19.50e-15*cscale}  $ weight 8
 Nband3_b tap_band3_b band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band3_b tap_band3_b band3 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, about 5 times the capacitor's impedance at 5 GHz
-Cband3_c ring_c tap_band3_c {19.78e-15*cscale}  $ weight 8
+Cband3_c ring_c tap_band3_c {19.50e-15*cscale}  $ weight 8
 Nband3_c tap_band3_c band3 vdd vdd pmos_slvt l=20n nfin=40  $ 40 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band3_c tap_band3_c band3 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, about 5 times the capacitor's impedance at 5 GHz
-Cband2_a ring_a tap_band2_a {9.95e-15*cscale}  $ weight 4
+Cband2_a ring_a tap_band2_a {10.03e-15*cscale}  $ weight 4
 Nband2_a tap_band2_a band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band2_a tap_band2_a band2 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, 2 to 3 times the capacitor's impedance at 5 GHz
-Cband2_b ring_b tap_band2_b {9.95e-15*cscale}  $ weight 4
+Cband2_b ring_b tap_band2_b {10.03e-15*cscale}  $ weight 4
 Nband2_b tap_band2_b band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band2_b tap_band2_b band2 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, 2 to 3 times the capacitor's impedance at 5 GHz
-Cband2_c ring_c tap_band2_c {9.95e-15*cscale}  $ weight 4
+Cband2_c ring_c tap_band2_c {10.03e-15*cscale}  $ weight 4
 Nband2_c tap_band2_c band2 vdd vdd pmos_slvt l=20n nfin=20  $ 20 fins: about 0.5 fF a fin, switch RC under 2 ps
 Nkeep_band2_c tap_band2_c band2 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, the weakest device, 2 to 3 times the capacitor's impedance at 5 GHz
-Cband1_a ring_a tap_band1_a {8.71e-15*cscale}  $ weight 2
+Cband1_a ring_a tap_band1_a {8.52e-15*cscale}  $ weight 2
 Nband1_a tap_band1_a band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band1_a tap_band1_a band1 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband1_a_tap tap_band1_a vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
-Cband1_b ring_b tap_band1_b {8.71e-15*cscale}  $ weight 2
+Cband1_a_tap tap_band1_a vss {6.50e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband1_b ring_b tap_band1_b {8.52e-15*cscale}  $ weight 2
 Nband1_b tap_band1_b band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band1_b tap_band1_b band1 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband1_b_tap tap_band1_b vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
-Cband1_c ring_c tap_band1_c {8.71e-15*cscale}  $ weight 2
+Cband1_b_tap tap_band1_b vss {6.50e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband1_c ring_c tap_band1_c {8.52e-15*cscale}  $ weight 2
 Nband1_c tap_band1_c band1 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band1_c tap_band1_c band1 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband1_c_tap tap_band1_c vss {6.65e-15*cscale}  $ tap load: the tap wire is a small part of it
-Cband0_a ring_a tap_band0_a {6.14e-15*cscale}  $ weight 1
+Cband1_c_tap tap_band1_c vss {6.50e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_a ring_a tap_band0_a {5.96e-15*cscale}  $ weight 1
 Nband0_a tap_band0_a band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band0_a tap_band0_a band0 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband0_a_tap tap_band0_a vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
-Cband0_b ring_b tap_band0_b {6.14e-15*cscale}  $ weight 1
+Cband0_a_tap tap_band0_a vss {8.88e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_b ring_b tap_band0_b {5.96e-15*cscale}  $ weight 1
 Nband0_b tap_band0_b band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band0_b tap_band0_b band0 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband0_b_tap tap_band0_b vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
-Cband0_c ring_c tap_band0_c {6.14e-15*cscale}  $ weight 1
+Cband0_b_tap tap_band0_b vss {8.88e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_c ring_c tap_band0_c {5.96e-15*cscale}  $ weight 1
 Nband0_c tap_band0_c band0 vdd vdd pmos_slvt l=20n nfin=30  $ 30 fins: switch RC under 2 ps with the tap load
 Nkeep_band0_c tap_band0_c band0 vss vss nmos_sram l=20n nfin=1  $ keeper: sram fin, about twice the tap load's impedance at 5 GHz, so the weight moves little
-Cband0_c_tap tap_band0_c vss {9.14e-15*cscale}  $ tap load: the tap wire is a small part of it
+Cband0_c_tap tap_band0_c vss {8.88e-15*cscale}  $ tap load: the tap wire is a small part of it
 
 * FINE BANK
 * One unit is 1/24 of a band step, 3.7 MHz at 5 GHz at ss_hot. With the switch off its capacitor
@@ -120,255 +122,255 @@ Cband0_c_tap tap_band0_c vss {9.14e-15*cscale}  $ tap load: the tap wire is a sm
 * out the LSB, so each off tap is held near vss by the leakage of an off device instead. The rvt
 * switch leaks far less than the slvt tie, and a tap near vss lies far from the switch's turn-on,
 * where its capacitance does not depend on the level.
-Cfine0 ring_a tap_fine0 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine0 ring_a tap_fine0 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine0_tap tap_fine0 vss {2e-15*cscale}  $ tap load
 Nfine0 tap_fine0 fine0 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine0 tap_fine0 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine1 ring_b tap_fine1 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine1 ring_b tap_fine1 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine1_tap tap_fine1 vss {2e-15*cscale}  $ tap load
 Nfine1 tap_fine1 fine1 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine1 tap_fine1 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine2 ring_c tap_fine2 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine2 ring_c tap_fine2 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine2_tap tap_fine2 vss {2e-15*cscale}  $ tap load
 Nfine2 tap_fine2 fine2 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine2 tap_fine2 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine3 ring_a tap_fine3 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine3 ring_a tap_fine3 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine3_tap tap_fine3 vss {2e-15*cscale}  $ tap load
 Nfine3 tap_fine3 fine3 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine3 tap_fine3 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine4 ring_b tap_fine4 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine4 ring_b tap_fine4 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine4_tap tap_fine4 vss {2e-15*cscale}  $ tap load
 Nfine4 tap_fine4 fine4 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine4 tap_fine4 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine5 ring_c tap_fine5 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine5 ring_c tap_fine5 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine5_tap tap_fine5 vss {2e-15*cscale}  $ tap load
 Nfine5 tap_fine5 fine5 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine5 tap_fine5 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine6 ring_a tap_fine6 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine6 ring_a tap_fine6 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine6_tap tap_fine6 vss {2e-15*cscale}  $ tap load
 Nfine6 tap_fine6 fine6 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine6 tap_fine6 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine7 ring_b tap_fine7 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine7 ring_b tap_fine7 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine7_tap tap_fine7 vss {2e-15*cscale}  $ tap load
 Nfine7 tap_fine7 fine7 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine7 tap_fine7 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine8 ring_c tap_fine8 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine8 ring_c tap_fine8 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine8_tap tap_fine8 vss {2e-15*cscale}  $ tap load
 Nfine8 tap_fine8 fine8 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine8 tap_fine8 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine9 ring_a tap_fine9 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine9 ring_a tap_fine9 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine9_tap tap_fine9 vss {2e-15*cscale}  $ tap load
 Nfine9 tap_fine9 fine9 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine9 tap_fine9 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine10 ring_b tap_fine10 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine10 ring_b tap_fine10 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine10_tap tap_fine10 vss {2e-15*cscale}  $ tap load
 Nfine10 tap_fine10 fine10 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine10 tap_fine10 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine11 ring_c tap_fine11 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine11 ring_c tap_fine11 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine11_tap tap_fine11 vss {2e-15*cscale}  $ tap load
 Nfine11 tap_fine11 fine11 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine11 tap_fine11 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine12 ring_a tap_fine12 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine12 ring_a tap_fine12 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine12_tap tap_fine12 vss {2e-15*cscale}  $ tap load
 Nfine12 tap_fine12 fine12 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine12 tap_fine12 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine13 ring_b tap_fine13 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine13 ring_b tap_fine13 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine13_tap tap_fine13 vss {2e-15*cscale}  $ tap load
 Nfine13 tap_fine13 fine13 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine13 tap_fine13 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine14 ring_c tap_fine14 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine14 ring_c tap_fine14 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine14_tap tap_fine14 vss {2e-15*cscale}  $ tap load
 Nfine14 tap_fine14 fine14 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine14 tap_fine14 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine15 ring_a tap_fine15 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine15 ring_a tap_fine15 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine15_tap tap_fine15 vss {2e-15*cscale}  $ tap load
 Nfine15 tap_fine15 fine15 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine15 tap_fine15 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine16 ring_b tap_fine16 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine16 ring_b tap_fine16 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine16_tap tap_fine16 vss {2e-15*cscale}  $ tap load
 Nfine16 tap_fine16 fine16 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine16 tap_fine16 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine17 ring_c tap_fine17 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine17 ring_c tap_fine17 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine17_tap tap_fine17 vss {2e-15*cscale}  $ tap load
 Nfine17 tap_fine17 fine17 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine17 tap_fine17 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine18 ring_a tap_fine18 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine18 ring_a tap_fine18 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine18_tap tap_fine18 vss {2e-15*cscale}  $ tap load
 Nfine18 tap_fine18 fine18 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine18 tap_fine18 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine19 ring_b tap_fine19 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine19 ring_b tap_fine19 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine19_tap tap_fine19 vss {2e-15*cscale}  $ tap load
 Nfine19 tap_fine19 fine19 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine19 tap_fine19 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine20 ring_c tap_fine20 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine20 ring_c tap_fine20 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine20_tap tap_fine20 vss {2e-15*cscale}  $ tap load
 Nfine20 tap_fine20 fine20 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine20 tap_fine20 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine21 ring_a tap_fine21 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine21 ring_a tap_fine21 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine21_tap tap_fine21 vss {2e-15*cscale}  $ tap load
 Nfine21 tap_fine21 fine21 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine21 tap_fine21 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine22 ring_b tap_fine22 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine22 ring_b tap_fine22 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine22_tap tap_fine22 vss {2e-15*cscale}  $ tap load
 Nfine22 tap_fine22 fine22 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine22 tap_fine22 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine23 ring_c tap_fine23 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine23 ring_c tap_fine23 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine23_tap tap_fine23 vss {2e-15*cscale}  $ tap load
 Nfine23 tap_fine23 fine23 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine23 tap_fine23 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine24 ring_a tap_fine24 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine24 ring_a tap_fine24 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine24_tap tap_fine24 vss {2e-15*cscale}  $ tap load
 Nfine24 tap_fine24 fine24 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine24 tap_fine24 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine25 ring_b tap_fine25 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine25 ring_b tap_fine25 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine25_tap tap_fine25 vss {2e-15*cscale}  $ tap load
 Nfine25 tap_fine25 fine25 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine25 tap_fine25 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine26 ring_c tap_fine26 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine26 ring_c tap_fine26 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine26_tap tap_fine26 vss {2e-15*cscale}  $ tap load
 Nfine26 tap_fine26 fine26 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine26 tap_fine26 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine27 ring_a tap_fine27 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine27 ring_a tap_fine27 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine27_tap tap_fine27 vss {2e-15*cscale}  $ tap load
 Nfine27 tap_fine27 fine27 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine27 tap_fine27 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine28 ring_b tap_fine28 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine28 ring_b tap_fine28 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine28_tap tap_fine28 vss {2e-15*cscale}  $ tap load
 Nfine28 tap_fine28 fine28 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine28 tap_fine28 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine29 ring_c tap_fine29 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine29 ring_c tap_fine29 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine29_tap tap_fine29 vss {2e-15*cscale}  $ tap load
 Nfine29 tap_fine29 fine29 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine29 tap_fine29 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine30 ring_a tap_fine30 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine30 ring_a tap_fine30 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine30_tap tap_fine30 vss {2e-15*cscale}  $ tap load
 Nfine30 tap_fine30 fine30 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine30 tap_fine30 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine31 ring_b tap_fine31 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine31 ring_b tap_fine31 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine31_tap tap_fine31 vss {2e-15*cscale}  $ tap load
 Nfine31 tap_fine31 fine31 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine31 tap_fine31 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine32 ring_c tap_fine32 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine32 ring_c tap_fine32 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine32_tap tap_fine32 vss {2e-15*cscale}  $ tap load
 Nfine32 tap_fine32 fine32 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine32 tap_fine32 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine33 ring_a tap_fine33 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine33 ring_a tap_fine33 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine33_tap tap_fine33 vss {2e-15*cscale}  $ tap load
 Nfine33 tap_fine33 fine33 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine33 tap_fine33 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine34 ring_b tap_fine34 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine34 ring_b tap_fine34 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine34_tap tap_fine34 vss {2e-15*cscale}  $ tap load
 Nfine34 tap_fine34 fine34 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine34 tap_fine34 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine35 ring_c tap_fine35 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine35 ring_c tap_fine35 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine35_tap tap_fine35 vss {2e-15*cscale}  $ tap load
 Nfine35 tap_fine35 fine35 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine35 tap_fine35 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine36 ring_a tap_fine36 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine36 ring_a tap_fine36 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine36_tap tap_fine36 vss {2e-15*cscale}  $ tap load
 Nfine36 tap_fine36 fine36 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine36 tap_fine36 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine37 ring_b tap_fine37 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine37 ring_b tap_fine37 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine37_tap tap_fine37 vss {2e-15*cscale}  $ tap load
 Nfine37 tap_fine37 fine37 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine37 tap_fine37 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine38 ring_c tap_fine38 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine38 ring_c tap_fine38 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine38_tap tap_fine38 vss {2e-15*cscale}  $ tap load
 Nfine38 tap_fine38 fine38 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine38 tap_fine38 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine39 ring_a tap_fine39 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine39 ring_a tap_fine39 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine39_tap tap_fine39 vss {2e-15*cscale}  $ tap load
 Nfine39 tap_fine39 fine39 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine39 tap_fine39 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine40 ring_b tap_fine40 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine40 ring_b tap_fine40 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine40_tap tap_fine40 vss {2e-15*cscale}  $ tap load
 Nfine40 tap_fine40 fine40 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine40 tap_fine40 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine41 ring_c tap_fine41 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine41 ring_c tap_fine41 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine41_tap tap_fine41 vss {2e-15*cscale}  $ tap load
 Nfine41 tap_fine41 fine41 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine41 tap_fine41 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine42 ring_a tap_fine42 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine42 ring_a tap_fine42 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine42_tap tap_fine42 vss {2e-15*cscale}  $ tap load
 Nfine42 tap_fine42 fine42 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine42 tap_fine42 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine43 ring_b tap_fine43 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine43 ring_b tap_fine43 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine43_tap tap_fine43 vss {2e-15*cscale}  $ tap load
 Nfine43 tap_fine43 fine43 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine43 tap_fine43 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine44 ring_c tap_fine44 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine44 ring_c tap_fine44 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine44_tap tap_fine44 vss {2e-15*cscale}  $ tap load
 Nfine44 tap_fine44 fine44 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine44 tap_fine44 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine45 ring_a tap_fine45 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine45 ring_a tap_fine45 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine45_tap tap_fine45 vss {2e-15*cscale}  $ tap load
 Nfine45 tap_fine45 fine45 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine45 tap_fine45 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine46 ring_b tap_fine46 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine46 ring_b tap_fine46 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine46_tap tap_fine46 vss {2e-15*cscale}  $ tap load
 Nfine46 tap_fine46 fine46 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine46 tap_fine46 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine47 ring_c tap_fine47 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine47 ring_c tap_fine47 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine47_tap tap_fine47 vss {2e-15*cscale}  $ tap load
 Nfine47 tap_fine47 fine47 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine47 tap_fine47 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine48 ring_a tap_fine48 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine48 ring_a tap_fine48 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine48_tap tap_fine48 vss {2e-15*cscale}  $ tap load
 Nfine48 tap_fine48 fine48 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine48 tap_fine48 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine49 ring_b tap_fine49 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine49 ring_b tap_fine49 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine49_tap tap_fine49 vss {2e-15*cscale}  $ tap load
 Nfine49 tap_fine49 fine49 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine49 tap_fine49 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine50 ring_c tap_fine50 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine50 ring_c tap_fine50 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine50_tap tap_fine50 vss {2e-15*cscale}  $ tap load
 Nfine50 tap_fine50 fine50 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine50 tap_fine50 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine51 ring_a tap_fine51 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine51 ring_a tap_fine51 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine51_tap tap_fine51 vss {2e-15*cscale}  $ tap load
 Nfine51 tap_fine51 fine51 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine51 tap_fine51 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine52 ring_b tap_fine52 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine52 ring_b tap_fine52 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine52_tap tap_fine52 vss {2e-15*cscale}  $ tap load
 Nfine52 tap_fine52 fine52 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine52 tap_fine52 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine53 ring_c tap_fine53 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine53 ring_c tap_fine53 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine53_tap tap_fine53 vss {2e-15*cscale}  $ tap load
 Nfine53 tap_fine53 fine53 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine53 tap_fine53 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine54 ring_a tap_fine54 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine54 ring_a tap_fine54 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine54_tap tap_fine54 vss {2e-15*cscale}  $ tap load
 Nfine54 tap_fine54 fine54 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine54 tap_fine54 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine55 ring_b tap_fine55 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine55 ring_b tap_fine55 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine55_tap tap_fine55 vss {2e-15*cscale}  $ tap load
 Nfine55 tap_fine55 fine55 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine55 tap_fine55 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine56 ring_c tap_fine56 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine56 ring_c tap_fine56 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine56_tap tap_fine56 vss {2e-15*cscale}  $ tap load
 Nfine56 tap_fine56 fine56 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine56 tap_fine56 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine57 ring_a tap_fine57 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine57 ring_a tap_fine57 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine57_tap tap_fine57 vss {2e-15*cscale}  $ tap load
 Nfine57 tap_fine57 fine57 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine57 tap_fine57 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine58 ring_b tap_fine58 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine58 ring_b tap_fine58 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine58_tap tap_fine58 vss {2e-15*cscale}  $ tap load
 Nfine58 tap_fine58 fine58 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine58 tap_fine58 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine59 ring_c tap_fine59 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine59 ring_c tap_fine59 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine59_tap tap_fine59 vss {2e-15*cscale}  $ tap load
 Nfine59 tap_fine59 fine59 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine59 tap_fine59 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine60 ring_a tap_fine60 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine60 ring_a tap_fine60 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine60_tap tap_fine60 vss {2e-15*cscale}  $ tap load
 Nfine60 tap_fine60 fine60 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine60 tap_fine60 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine61 ring_b tap_fine61 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine61 ring_b tap_fine61 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine61_tap tap_fine61 vss {2e-15*cscale}  $ tap load
 Nfine61 tap_fine61 fine61 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine61 tap_fine61 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
-Cfine62 ring_c tap_fine62 {976e-18*cscale}  $ one fine LSB with the tap load in series
+Cfine62 ring_c tap_fine62 {1040e-18*cscale}  $ one fine LSB with the tap load in series
 Cfine62_tap tap_fine62 vss {2e-15*cscale}  $ tap load
 Nfine62 tap_fine62 fine62 vdd vdd pmos_rvt l=20n nfin=6  $ 6 rvt fins: holds the tap against the ring, and leaks far less than its tie
 Ntie_fine62 tap_fine62 vss vss vss nmos_slvt l=20n nfin=1  $ tie: one off slvt fin outleaks the switch at every corner
