@@ -463,3 +463,36 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        and the tdc bench imports the amplifier bench plainly. The dco bench writes its tuning data
        and ``make tuning-plot`` draws the figure.
      - ``make test``; every bench in the sign-off run of commit 262274a, which the datasheet's CPU section names.
+
+The loop at d = 2 was read once more, with the whole sign-off rerun on a clean clone of commit 42dd242
+and the blocks probed where the loop rests on them. Rows U1 to U6 give what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U5
+     - At a fixed code the ring's frequency moved by about 2 LSB over its first 10 to 15 ns from the DC
+       operating point (ss_hot, band 113, code 12: 4,998 MHz in the first 2 ns and 5,006 MHz from 10 ns
+       on; tt: 6 MHz, 2.4 LSB, by 14 ns). The dco bench read every point within its first 8.2 ns and
+       the loop bench's prerun over 4 to 8 ns, so the fitted frequencies, the LSB and the ten-cycle
+       preset carried up to 2 LSB of start-up error. The taps of the off switches in the band and fine
+       banks floated, and the ring's swing pumped each one down through its off switch (ss_hot:
+       tap_band0_a 0.643 to 0.598 V and tap_fine5 0.664 to 0.618 V over 4 to 6 ns).
+     - major
+     - An NMOS keeper on each band bit ties its off taps to vss (1 sram fin on bits 0 to 3, 1 and 2 slvt
+       fins on bits 4 to 6), and an off slvt tie holds each off fine tap near vss against its switch,
+       now rvt. The taps stay below vdd, where the switches do not conduct. The band capacitors were
+       trimmed and the fine unit raised to 1.04 fF, which brings the band step back under 30 LSB. The
+       DCO has 196 devices. The dco bench reads every point from 3 ns on and stops if its settling run
+       at the 5 GHz band is not within 0.1 LSB by then.
+     - dco bench at tt, ss_hot and ff_cold on commit 53e438a (schematic, transistors): settled within
+       0.1 LSB 0.9 to 2.8 ns after start and 0.9 to 1.6 ns after a band step, every dco row met, band
+       step at most 29.2 LSB. A 16 ns run at ss_hot, band 113, code 12, from the bench's start is within
+       0.1 LSB from 2.4 ns and 0.05 LSB at 4 ns, where the floating taps took 6.5 ns and were still
+       0.59 LSB off at 4 ns.

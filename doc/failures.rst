@@ -138,6 +138,17 @@ Oscillator, divider and output buffer
   0.37 MHz, because the switch could not hold the tap, so those switches have 6 and 30 fins.
 - **The frequency drifted 1.7% over the first 15 to 20 cycles.** Cause: off taps start at DC and are
   pumped down by their switches. Fix: the benches start the off taps near their running level.
+- **At a fixed code the ring still moved by about 2 LSB over its first 10 to 15 ns.** Cause: the taps of
+  the off switches in the band and fine banks floated. The ring's swing lifted each tap's top above vdd,
+  where its off switch conducts, so the switch pumped the tap down by about 45 mV over 4 to 6 ns at
+  ss_hot, and the bank's capacitance followed the tap's level. Starting the taps near their running
+  level in the benches could not remove it, and a unit switched off in the loop met the same drift.
+  Fix: an NMOS keeper on each band bit ties its off taps to vss, and each off fine tap is held near vss
+  by an off slvt tie that outleaks its switch, now rvt. A keeper strong enough to settle a 1 fF unit in
+  a few ns would ground it at 5 GHz and take out the LSB. The keepers raised the band weights by about
+  13% against the LSB (band step 36 LSB at ff_cold), so the band capacitors were trimmed bit by bit and
+  the fine unit raised from 0.976 to 1.04 fF. The dco bench now reads the ring from 3 ns on and prints
+  its settling (design review U5).
 - **A quadratic period-against-capacitance fit left 6 LSB of error.** Fix: a cubic fit in the dco bench.
 - **The divider miscounted on a ratio step when div_m came 3 to 8 DCO periods after fb_clk.** Cause:
   its cells read the program bits while they count. Fix: a program latch that holds div_m while the
