@@ -319,3 +319,57 @@ def test_reference_source_has_a_rise_per_cycle():
     rises = [time for (time, level), (_, previous) in zip(points[1:], points[:-1]) if level > previous]
     assert len(rises) == 4
     assert np.diff(rises) == pytest.approx(np.full(3, 4e-9))
+
+
+# CODE RUNS
+
+def test_a_change_is_slow_when_it_sets_a_bit_or_raises_the_fine_code():
+    assert not dco_bench.slow_change((0b1011, 40), (0b1001, 40))
+    assert not dco_bench.slow_change((0b1011, 40), (0b1011, 0))
+    assert dco_bench.slow_change((0b1001, 40), (0b1011, 40))
+    assert dco_bench.slow_change((0b1011, 0), (0b1011, 40))
+    assert dco_bench.slow_change((0b0111, 62), (0b1000, 0))
+
+
+def test_code_order_takes_fast_changes_first():
+    codes = [(80, 0), (64, 0), (81, 0), (87, 62), (81, 62), (79, 62)]
+    order = dco_bench.code_order(codes)
+    assert sorted(order) == sorted(codes)
+    assert order[:5] == [(87, 62), (81, 62), (81, 0), (80, 0), (64, 0)]
+    slow = [dco_bench.slow_change(before, after) for before, after in zip(order[:-1], order[1:])]
+    assert slow == [False, False, False, False, True]
+
+
+def test_code_plan_waits_longer_after_a_slow_change():
+    codes = [(127, 63), (126, 62), (125, 62)]
+    plan = dco_bench.code_plan(codes, [100e-12] * 3)
+    hold = (dco_bench.FREQ_RISES + 2.5) * 100e-12
+    assert plan[0] == pytest.approx((0.0, dco_bench.READ_START_S, dco_bench.READ_START_S + hold))
+    assert plan[1][1] - plan[1][0] == pytest.approx(dco_bench.FAST_SETTLE_S)
+    assert plan[2][1] - plan[2][0] == pytest.approx(dco_bench.CODE_SETTLE_S)
+    assert plan[1][0] == plan[0][2] and plan[2][0] == plan[1][2]
+
+
+def test_code_sources_step_only_the_changed_controls():
+    text = dco_bench.code_sources([(0b0000011, 2), (0b0000001, 1)], [0.0, 4e-9])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vband1"].split("PWL(")[1].split()[1] == "{vdd}"
+    assert lines["Vband1"].rstrip(")").split()[-1] == "{0}"
+    assert "PWL" not in lines["Vband0"] and "PWL" not in lines["Vband2"]
+    assert "PWL" in lines["Vfine1"] and "PWL" not in lines["Vfine0"] and "PWL" not in lines["Vfine2"]
+    with pytest.raises(ValueError):
+        dco_bench.code_sources([(128, 0)], [0.0])
+
+
+def test_read_drift_of_a_rising_clock():
+    half = dco_bench.FREQ_RISES // 2
+    edges = np.concatenate([np.arange(half) * 200e-12, half * 200e-12 + np.arange(half + 1) * 100e-12])
+    assert dco_bench.read_drift(edges) == pytest.approx(10e9 - 5e9)
+    assert dco_bench.read_drift(edges[::-1] * -1) == pytest.approx(5e9 - 10e9)
+    assert dco_bench.read_drift(np.arange(dco_bench.FREQ_RISES + 1) * 200e-12) == pytest.approx(0.0, abs=1.0)
+
+
+def test_clock_frequency_stops_at_the_end_of_the_hold():
+    edges = np.arange(40) * 200e-12
+    assert dco_bench.clock_frequency(edges, 0.0, 1.5e-9) is None
+    assert dco_bench.clock_frequency(edges, 0.0, 1.6e-9) == pytest.approx(5e9)
