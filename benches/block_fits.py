@@ -17,8 +17,10 @@ AMPLIFIER_GAIN = 8
 # DCO FITS
 DCO_STEP_S = dco_bench.MAX_STEP_S
 RATIO_STEP_S = 2.5e-12      # runs at both temperature ends, which give period ratios only
+SEGMENT_PERIODS = 11        # DCO periods a code is held
+SKIPPED_EDGES = 3           # ck edges dropped after each code change
+STARTUP_PERIODS = 8
 MEASURED_PERIODS = 6
-SPARE_PERIODS = 3           # DCO periods a code is held past its read start, beyond those measured
 CONTROL_EDGE_S = 10e-12
 DIV_M = 2
 
@@ -101,39 +103,31 @@ def control_lines(codes, starts, vdd):
 
 
 def code_deck(folder, name, header, netlist, codes, temperature_c, guesses_s, step_s):
-    """Deck that holds each code until its bank has settled and then for its measured periods."""
     vdd = spice.supply(header)
-    plan = []
-    start = 0.0
-    for index, (code, guess) in enumerate(zip(codes, guesses_s)):
-        if index == 0:
-            read = dco_bench.READ_START_S
-        elif dco_bench.slow_change(codes[index - 1], code):
-            read = start + dco_bench.CODE_SETTLE_S
-        else:
-            read = start + dco_bench.FAST_SETTLE_S
-        stop = read + (MEASURED_PERIODS + SPARE_PERIODS) * guess
-        plan.append((start, read, stop))
-        start = stop
+    starts = [0.0]
+    for guess in guesses_s[:-1]:
+        starts.append(starts[-1] + SEGMENT_PERIODS * guess)
+    starts[1:] = [start + STARTUP_PERIODS * guesses_s[0] for start in starts[1:]]
+    stop = starts[-1] + SEGMENT_PERIODS * guesses_s[-1]
     text = spice.fill("model_dco.sp", header=header, netlist=netlist, temperature=f"{temperature_c:g}",
-                      controls=control_lines(codes, [begin for begin, _, _ in plan], vdd),
-                      band_ports=bus("band", 6), fine_ports=bus("fine", 62),
-                      startup=dco_bench.startup_ic(dco="xdco", divider="xdivider", band=codes[0][0],
-                                                   fine_units=codes[0][1]),
-                      step=f"{step_s:.3g}", stop=f"{plan[-1][2]:.6e}", data=f"{name}.txt")
+                      controls=control_lines(codes, starts, vdd), band_ports=bus("band", 6),
+                      fine_ports=bus("fine", 62),
+                      startup=dco_bench.startup_ic(dco="xdco", divider="xdivider"),
+                      step=f"{step_s:.3g}", stop=f"{stop:.6e}", data=f"{name}.txt")
     spice.write_deck(folder, name, text)
-    return plan
+    return starts + [stop]
 
 
-def read_codes(folder, name, plan, vdd):
+def read_codes(folder, name, bounds, vdd):
     """DCO period held in each code, and the fb delays and counts seen across the run."""
     time_s, (clock, feedback, latch) = measure.read_wrdata(Path(folder) / f"{name}.txt",
                                                            ["v(ck)", "v(fb_clk)", "v(xdivider.mod2)"])
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
     periods = []
-    for index, (_, read, stop) in enumerate(plan):
-        inside = clock_edges[(clock_edges >= read) & (clock_edges < stop)]
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        inside = clock_edges[(clock_edges > start) & (clock_edges < stop)]
         # The divide-by-2 loads alternate ck cycles differently, so an even count is averaged.
+        inside = inside[SKIPPED_EDGES + (STARTUP_PERIODS if index == 0 else 0):]
         inside = inside[-(MEASURED_PERIODS + 1):]
         if inside.size < MEASURED_PERIODS + 1:
             raise BenchError(f"{name}: code {index} holds {inside.size} usable ck edges, "
@@ -143,7 +137,7 @@ def read_codes(folder, name, plan, vdd):
     # fb delay after the ck edge that starts a count, and where the program latch closes (mod2
     # rising) in DCO periods from that edge
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
-    feedback_edges = feedback_edges[feedback_edges > plan[0][2]]
+    feedback_edges = feedback_edges[feedback_edges > bounds[1]]
     closes = measure.crossings(time_s, latch, vdd / 2)
     delays, reads = [], []
     for edge, following in zip(feedback_edges, list(feedback_edges[1:]) + [np.inf]):
@@ -170,14 +164,10 @@ def guess_period(header, band, fine, table=None):
 
 
 def run_codes(folder, name, header, netlist, codes, temperature_c, table=None, step_s=DCO_STEP_S):
-    """Period of each code, in the order given; the run holds them in the order that settles fastest."""
-    order = dco_bench.code_order(codes)
-    guesses = [guess_period(header, band, fine, table) for band, fine in order]
-    plan = code_deck(folder, name, header, netlist, order, temperature_c, guesses, step_s)
+    guesses = [guess_period(header, band, fine, table) for band, fine in codes]
+    bounds = code_deck(folder, name, header, netlist, codes, temperature_c, guesses, step_s)
     CPU["dco"] += spice.run(folder, name)
-    periods, delays, counts, reads = read_codes(folder, name, plan, spice.supply(header))
-    held = dict(zip(order, periods))
-    return np.array([held[code] for code in codes]), delays, counts, reads
+    return read_codes(folder, name, bounds, spice.supply(header))
 
 
 # DCO TABLE
