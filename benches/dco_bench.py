@@ -26,14 +26,6 @@ RATIOS = [2 * (8 + div_m) for div_m in range(5)]
 # RUN SETTINGS
 SETTLE_RISES = 2        # ck rising edges skipped after start-up in the divider runs
 READ_START_S = 3e-9     # the ring is read only from here on, once its off taps have settled
-# A code change that only clears band bits and lowers the fine code ties the new off taps to vdd
-# through the on switches, and the ring is within 0.05 LSB of its new frequency in the first
-# window read after it. One that sets a band bit or raises the fine code leaves taps to settle on
-# their keepers and ties (1.1 to 2.1 ns at tt), so the read waits longer.
-FAST_SETTLE_S = 0.3e-9
-CODE_SETTLE_S = 2e-9
-READ_DRIFT_LSB = 0.1    # largest frequency change between the halves of a read
-CODE_EDGE_S = 20e-12
 FREQ_RISES = 8          # ck periods averaged for the frequency
 MAX_STEP_S = 1.5e-12
 STEPS_PER_CYCLE = 130
@@ -149,153 +141,74 @@ def run_step(period_s):
     return min(SLOW_STEP_S, max(MAX_STEP_S, period_s / STEPS_PER_CYCLE))
 
 
-def slow_change(before, after):
-    """True when a code change sets a band bit or raises the fine code."""
-    return bool(after[0] & ~before[0]) or after[1] > before[1]
-
-
-def code_order(codes):
-    """Codes in run order: from the most set band bits down, taking a fast change wherever one exists."""
-    left = sorted(dict.fromkeys(codes), key=lambda code: (-bin(code[0]).count("1"), -code[1], -code[0]))
-    order = [left.pop(0)]
-    while left:
-        fast = [code for code in left if not slow_change(order[-1], code)]
-        following = (fast or left)[0]
-        left.remove(following)
-        order.append(following)
-    return order
-
-
-def code_plan(codes, periods):
-    """Start, read start and end of each code's hold in one run; the first code is read from READ_START_S."""
-    plan = []
-    start = 0.0
-    for index, (code, period) in enumerate(zip(codes, periods)):
-        if index == 0:
-            read = READ_START_S
-        else:
-            read = start + (CODE_SETTLE_S if slow_change(codes[index - 1], code) else FAST_SETTLE_S)
-        end = read + (FREQ_RISES + 2.5) * period
-        plan.append((start, read, end))
-        start = end
-    return plan
-
-
-def code_sources(codes, starts, div_m=LOAD_DIV_M):
-    """Controls that step through codes at the given start times with real edges."""
-    def source(name, levels):
-        if all(level == levels[0] for level in levels):
-            return f"V{name} {name} 0 {{{levels[0]}}}"
-        points = [f"0 {{{levels[0]}}}"]
-        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
-            if before != after:
-                points.append(f"{start:.6g} {{{before}}} {start + CODE_EDGE_S:.6g} {{{after}}}")
-        return f"V{name} {name} 0 PWL({' '.join(points)})"
-
-    for band, fine_units in codes:
-        if not 0 <= band <= TOP_BAND or not 0 <= fine_units <= FINE_UNITS:
-            raise ValueError(f"code out of range: band={band} fine={fine_units}")
-    lines = [source(f"band{bit}", ["vdd" if (band >> bit) & 1 else "0" for band, _ in codes])
-             for bit in range(BAND_BITS)]
-    lines += [source(f"fine{unit}", ["vdd" if unit < fine else "0" for _, fine in codes])
-              for unit in range(FINE_UNITS)]
-    lines += [f"Vdiv_m{bit} div_m{bit} 0 {'{vdd}' if (div_m >> bit) & 1 else '0'}" for bit in range(3)]
-    return "\n".join(lines)
-
-
-def codes_job(folder, name, header, netlist, points):
-    """Writes one DCO run through (band, fine, expected period) points in order; returns the job and plan."""
-    codes = [(band, fine) for band, fine, _ in points]
-    plan = code_plan(codes, [period for _, _, period in points])
-    step = min(run_step(period) for _, _, period in points)
-    text = spice.fill("dco_freq.sp", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                      controls=code_sources(codes, [start for start, _, _ in plan]),
-                      band_ports=band_ports(), fine_ports=fine_ports(),
-                      startup=startup_ic(band=codes[0][0], fine_units=codes[0][1]),
-                      step=f"{step:.4g}", stop=f"{plan[-1][2]:.4g}", data=f"{name}.txt")
-    spice.write_deck(folder, name, text)
-    return (Path(folder), name), plan
-
-
 def point_job(folder, name, header, netlist, band, fine_units, period_s):
-    """Writes one DCO run of a single code sized for the expected period; returns the (folder, name) job."""
-    job, _ = codes_job(folder, name, header, netlist, [(band, fine_units, period_s)])
-    return job
+    """Writes one DCO run sized for the expected period; returns the (folder, name) job."""
+    stop = READ_START_S + (FREQ_RISES + 2.5) * period_s
+    step = run_step(period_s)
+    text = spice.fill("dco_freq.sp", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                      controls=control_sources(band, fine_units, LOAD_DIV_M),
+                      band_ports=band_ports(), fine_ports=fine_ports(),
+                      startup=startup_ic(band=band, fine_units=fine_units),
+                      step=f"{step:.4g}", stop=f"{stop:.4g}", data=f"{name}.txt")
+    spice.write_deck(folder, name, text)
+    return Path(folder), name
 
 
-def read_edges(edges, start_s=READ_START_S, stop_s=np.inf):
+def read_edges(edges, start_s=READ_START_S):
     """The FREQ_RISES + 1 ck edges read for the frequency, the first at or after start_s; None when too few."""
     edges = np.asarray(edges)
-    edges = edges[(edges >= start_s) & (edges <= stop_s)]
+    edges = edges[edges >= start_s]
     if edges.size < FREQ_RISES + 1:
         return None
     return edges[:FREQ_RISES + 1]
 
 
-def clock_frequency(edges, start_s=READ_START_S, stop_s=np.inf):
+def clock_frequency(edges, start_s=READ_START_S):
     """Mean frequency over FREQ_RISES periods from start_s on; None when too few edges."""
-    used = read_edges(edges, start_s, stop_s)
+    used = read_edges(edges, start_s)
     if used is None:
         return None
     return FREQ_RISES / (used[-1] - used[0])
 
 
-def read_drift(used):
-    """Frequency of the second half of a read less that of the first, in Hz."""
-    half = FREQ_RISES // 2
-    return half / (used[-1] - used[half]) - half / (used[half] - used[0])
-
-
-def read_codes(folder, name, vdd, plan):
-    """Frequency, power and read drift of each code held in one run; None frequency when too few edges."""
+def read_point(folder, name, vdd):
     time_s, (ck, _, clk_out, current) = measure.read_wrdata(
         Path(folder) / f"{name}.txt", ["v(ck)", "v(fb_clk)", "v(clk_out)", "i(vdco)"])
     edges = measure.crossings(time_s, ck, vdd / 2)
-    results = []
-    for start, read, end in plan:
-        used = read_edges(edges, read, end)
-        if used is None:
-            results.append({"frequency_hz": None, "edges": edges[(edges >= start) & (edges <= end)]})
-            continue
-        window = (time_s >= used[0]) & (time_s <= used[-1])
-        power = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
-        results.append({"frequency_hz": FREQ_RISES / (used[-1] - used[0]), "power_w": power,
-                        "drift_hz": read_drift(used), "edges": edges, "time": time_s,
-                        "clk_out": clk_out, "start_s": used[0], "stop_s": used[-1]})
-    return results
-
-
-def read_point(folder, name, vdd):
-    """Frequency of a single-code run read from READ_START_S on."""
-    return read_codes(folder, name, vdd, [(0.0, READ_START_S, np.inf)])[0]
+    frequency = clock_frequency(edges)
+    if frequency is None:
+        return {"frequency_hz": None, "edges": edges}
+    used = read_edges(edges)
+    start, stop = used[0], used[-1]
+    window = (time_s >= start) & (time_s <= stop)
+    power = -vdd * np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+    return {"frequency_hz": frequency, "power_w": power, "edges": edges, "time": time_s,
+            "clk_out": clk_out, "start_s": start}
 
 
 def run_points(folder, header, netlist, vdd, points, width=spice.RUN_WIDTH):
-    """Frequency of each (band, fine, expected period), all codes of a call in one run; a code held too
-    short for the count is rerun longer."""
+    """Frequency of each (band, fine, expected period); a run too short for the count is rerun longer."""
     results = {}
-    guesses = {(band, fine): period for band, fine, period in points}
-    pending = code_order(list(guesses))
+    pending = list(points)
     cpu = 0.0
-    for attempt in range(3):
-        name = "b" + "_".join(f"{band}f{fine}" for band, fine in pending[:2]) + f"_n{len(pending)}_{attempt}"
-        job, plan = codes_job(folder, name, header, netlist,
-                              [(band, fine, guesses[(band, fine)]) for band, fine in pending])
-        cpu += sum(spice.run_all([job], width))
+    for _ in range(3):
+        jobs = [point_job(folder, f"b{band}_f{fine}", header, netlist, band, fine, period)
+                for band, fine, period in pending]
+        cpu += sum(spice.run_all(jobs, width))
         retry = []
-        for code, result, (start, read, end) in zip(pending, read_codes(*job, vdd, plan), plan):
+        for (band, fine, period), (job_folder, name) in zip(pending, jobs):
+            result = read_point(job_folder, name, vdd)
             if result["frequency_hz"] is None:
                 edges = result["edges"]
-                late = edges[edges >= read - FAST_SETTLE_S]
-                seen = np.mean(np.diff(late)) if late.size >= 2 else 3 * guesses[code]
-                guesses[code] = 1.3 * max(seen, guesses[code])
-                retry.append(code)
+                late = edges[edges >= READ_START_S / 2]
+                seen = np.mean(np.diff(late)) if late.size >= 2 else 3 * period
+                retry.append((band, fine, 1.3 * max(seen, period)))
             else:
-                results[code] = result
+                results[(band, fine)] = result
         if not retry:
             return results, cpu
         pending = retry
-    raise BenchError(f"ring gave too few ck edges at {pending}")
+    raise BenchError(f"ring gave too few ck edges at {[(band, fine) for band, fine, _ in pending]}")
 
 
 def dco_frequency(run_dir, header, netlist, band, fine_units):
@@ -697,7 +610,7 @@ def outbuf_figures(result, vdd):
     high_up = measure.crossings(time_s, clock, 0.9 * vdd)
     high_down = measure.crossings(time_s, clock, 0.9 * vdd, rising=False)
     low_down = measure.crossings(time_s, clock, 0.1 * vdd, rising=False)
-    rises = rises[(rises > start) & (rises <= result.get("stop_s", np.inf))]
+    rises = rises[rises > start]
     if rises.size < 4:
         raise BenchError("outbuf gave too few clk_out edges")
     duties, rise_times, fall_times = [], [], []
@@ -808,15 +721,6 @@ def main():
     if from_start["settled_from_s"] > READ_START_S:
         raise BenchError(f"ring is within {SETTLE_TOLERANCE_LSB} LSB only from "
                          f"{from_start['settled_from_s'] * 1e9:.2f} ns, after it is read ({READ_START_S * 1e9:g} ns)")
-    if after_step["settled_from_s"] > CODE_SETTLE_S:
-        raise BenchError(f"ring is within {SETTLE_TOLERANCE_LSB} LSB only {after_step['settled_from_s'] * 1e9:.2f} ns "
-                         f"after a band step, after it is read ({CODE_SETTLE_S * 1e9:g} ns)")
-
-    # every read flat within READ_DRIFT_LSB, or the ring was read while settling
-    drift_lsb = {key: result["drift_hz"] / model_lsb(params, *key) for key, result in results.items()}
-    drifting = {key: round(value, 3) for key, value in drift_lsb.items() if abs(value) > READ_DRIFT_LSB}
-    if drifting:
-        raise BenchError(f"frequency drifts by more than {READ_DRIFT_LSB} LSB within the read at {drifting}")
 
     # divider at the highest code
     steps = divider_steps(base / "divider", header, netlist, vdd, top)
@@ -859,8 +763,6 @@ def main():
         report(f"dco_settle_start_{label}_lsb", from_start["error_lsb"][moment])
         report(f"dco_settle_step_{label}_lsb", after_step["error_lsb"][moment])
     report("dco_settle_read_ns", READ_START_S * 1e9)
-    report("dco_settle_code_read_ns", CODE_SETTLE_S * 1e9)
-    report("dco_read_drift_lsb_max", float(max(abs(value) for value in drift_lsb.values())))
     report("dco_runs", len(results))
     report("cpu_s", cpu, 5)
     report("wall_s", time.time() - wall, 5)
