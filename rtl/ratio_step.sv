@@ -77,8 +77,8 @@ module ratio_step (
                                 : (drift > 20'sd32767 ? 15'h7fff : 15'(drift));
   assign shift      = quotient > 32'h1ffff ? 17'h1ffff : quotient[16:0];
 
-  // Four quotient bits a cycle keep the step short.
-  divide #(.NUMERATOR_BITS(32), .DENOMINATOR_BITS(17), .STEP_BITS(4)) u_divide (
+  // Two quotient bits a cycle; four missed setup at the slow corner.
+  divide #(.NUMERATOR_BITS(32), .DENOMINATOR_BITS(17), .STEP_BITS(2)) u_divide (
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -179,7 +179,7 @@ module ratio_step (
         end
 
         // DRIFT SCALED TO THE TARGET
-        // A drift of d codes at ratio r is d r K_r / (t K_t) codes at ratio t, with the gains K
+        // A drift of d codes at ratio r is d t K_r / (r K_t) codes at ratio t, with the gains K
         // of the two entries, since the oscillator's frequency drifts by one factor at both.
         TARGET: begin
           if (!entry_valid) begin

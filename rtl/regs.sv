@@ -81,24 +81,30 @@ module regs (
   end
 
   // READS
-  always_comb begin
-    case (reg_addr)
-      CTRL:        reg_rdata = {13'd0, ctrl};
-      RATIO:       reg_rdata = {11'd0, ratio};
-      GAIN_ACQ:    reg_rdata = {8'd0, gain_acquire};
-      GAIN_TRACK:  reg_rdata = {8'd0, gain_track};
-      MANUAL_BAND: reg_rdata = {9'd0, manual_band};
-      MANUAL_CODE: reg_rdata = {4'd0, manual_code};
-      MANUAL_GAIN: reg_rdata = {4'd0, manual_gain};
-      STATUS:      reg_rdata = status;
-      TDC_STEP:    reg_rdata = tdc_step;
-      LOOP_GAIN:   reg_rdata = loop_gain;
-      BAND:        reg_rdata = band;
-      CODE:        reg_rdata = code;
-      TABLE_RANGE: reg_rdata = table_range;
-      DRIFT:       reg_rdata = drift;
-      default:     reg_rdata = 16'd0;
-    endcase
+  // The read data is registered on the rising edge, so a read returns the register addressed at
+  // the rising edge before, and the port's output budget sees only a flop.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (reg_addr)
+        CTRL:        reg_rdata <= {13'd0, ctrl};
+        RATIO:       reg_rdata <= {11'd0, ratio};
+        GAIN_ACQ:    reg_rdata <= {8'd0, gain_acquire};
+        GAIN_TRACK:  reg_rdata <= {8'd0, gain_track};
+        MANUAL_BAND: reg_rdata <= {9'd0, manual_band};
+        MANUAL_CODE: reg_rdata <= {4'd0, manual_code};
+        MANUAL_GAIN: reg_rdata <= {4'd0, manual_gain};
+        STATUS:      reg_rdata <= status;
+        TDC_STEP:    reg_rdata <= tdc_step;
+        LOOP_GAIN:   reg_rdata <= loop_gain;
+        BAND:        reg_rdata <= band;
+        CODE:        reg_rdata <= code;
+        TABLE_RANGE: reg_rdata <= table_range;
+        DRIFT:       reg_rdata <= drift;
+        default:     reg_rdata <= 16'd0;
+      endcase
+    end
   end
 
 endmodule

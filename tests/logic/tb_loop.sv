@@ -90,9 +90,11 @@ module tb_loop;
     reg_write = 1'b0;
   endtask
 
+  // The read data is registered on the rising edge after the address.
   task automatic read_register(input int address, output int data);
     @(negedge ref_clk);
     reg_addr = 4'(address);
+    @(posedge ref_clk);
     #10;
     data = int'(reg_rdata);
   endtask

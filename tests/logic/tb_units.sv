@@ -347,6 +347,7 @@ module tb_units;
   task automatic read_case(input int address, input int expected);
     @(negedge ref_clk);
     reg_addr = 4'(address);
+    @(posedge ref_clk);
     #100;
     check(reg_rdata == 16'(expected), $sformatf("register %0d reads 0x%04x, expected 0x%04x", address,
                                                 reg_rdata, expected));
@@ -370,6 +371,17 @@ module tb_units;
                              'h0102, 0, 0};
     for (int address = 0; address < 16; address++)
       read_case(address, reset_values[address]);
+
+    // READ LATENCY
+    // A new address shows on reg_rdata only from the next rising edge.
+    read_case(8, 1312);
+    @(negedge ref_clk);
+    reg_addr = 4'd10;
+    #100;
+    check(reg_rdata == 16'd1312, $sformatf("read data 0x%04x before the rising edge", reg_rdata));
+    @(posedge ref_clk);
+    #100;
+    check(reg_rdata == 16'd98, $sformatf("read data 0x%04x after the rising edge", reg_rdata));
     write_case(0, 16'hffff);
     read_case(0, 7);
     write_case(2, 16'h1234);
