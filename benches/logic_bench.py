@@ -33,6 +33,7 @@ RUNS = [
     ("r5_tau13", "tau13", ["+case=r5", "+tau_c=13"],
      ["r5_tau13_slow", "r5_tau13_fast", "r5_tau13_sweep"]),
     ("no_band", "slow_dco", ["+case=no_band"], ["no_band"]),
+    ("crossing", "nominal", ["+case=crossing"], ["crossing_start", "crossing_early", "crossing_late"]),
     ("noisy_lock", "noisy", ["+case=noisy", "+tau_c=6", "+seed=7"], ["noisy_lock"]),
     ("gear_tau6", "tau6", ["+case=gear", "+tau_c=6", "+label=gear_tau6"], ["gear_tau6"]),
     ("gear_tau8p9", "tau8p9", ["+case=gear", "+tau_c=8.9", "+label=gear_tau8p9"], ["gear_tau8p9"]),
@@ -203,7 +204,7 @@ def main():
             if line.startswith("FAIL "):
                 print(f"# {name}: {line}")
         for key, value in figures.items():
-            if key in REPORTED or key.startswith(("r5_", "noisy_", "gear_")):
+            if key in REPORTED or key.startswith(("r5_", "noisy_", "gear_", "crossing_")):
                 print(f"{key} = {value}")
 
     unknowns = reset_test(folder)

@@ -19,21 +19,34 @@ set_clock_transition 20.0 [all_clocks]
 
 # CROSSINGS
 # In lock the fb_clk edge sits 0 to 8 coarse steps of at most 13 ps after ref_clk. The band, word
-# and div_m words leave on the falling ref_clk edge and fb_clk takes them half a period later; the
-# applied code goes back to tdc_cal the same way. Each direction gets half a period less the coarse
-# range and the jitter. During the search these words change only while the counter is idle, and
-# the counter's window and count pass through two flops, so no count depends on them there.
+# and div_m words leave on the falling ref_clk edge and fb_clk takes them directly. The logic keeps
+# that direct path only while the fb_clk edge lies between the rising edge and the next falling
+# one, or at most a few cycles' slip before the rising edge, so the falling-edge words get a
+# bound well under half a period: an edge as far as 0.75 ns ahead of the rising edge then still
+# finds them settled. The testbench's crossing model mixes old and new bits over the same bound.
+# The applied code goes back to tdc_cal half a period after fb_clk loads it, which is used in lock
+# only and gets half a period less the coarse range and the jitter.
 set fb_range 104.0
+set direct_budget 1200.0
 set half_budget [expr {$period / 2 - $fb_range - $jitter}]
-set_max_delay $half_budget -fall_from [get_clocks ref_clk] -to [get_clocks fb_clk]
+set_max_delay $direct_budget -fall_from [get_clocks ref_clk] -to [get_clocks fb_clk]
 set_max_delay $half_budget -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 set_min_delay 0.0 -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 set_min_delay 0.0 -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 
-# The register bank and the ports timed on the rising ref_clk edge reach the fb_clk registers
-# only through the idle selection. It acts before lock, while fb_clk runs with no phase relation
-# to ref_clk, so these paths are false.
-set_false_path -rise_from [get_clocks ref_clk] -to [get_clocks fb_clk]
+# Out of lock the words cross through a toggle handshake. The offered words hold still from the
+# offer until the fb_clk side takes them, at least two fb_clk edges after the toggle, so their own
+# bound is one fb_clk period. The toggles and the mode enter the other domain through two flops.
+set_max_delay $search_period -from [get_cells {*_offered*}] -to [get_clocks fb_clk]
+
+# After a late slip the handshake takes over through a copy of the mode on the rising ref_clk
+# edge, which changes while the fb_clk edge sits near the falling edge. It gets the direct bound.
+set_max_delay $direct_budget -from [get_cells {wrap_rise*}] -to [get_clocks fb_clk]
+
+# The register bank on the rising ref_clk edge reaches the fb_clk registers only through the idle
+# selection. It acts before lock, while fb_clk runs with no phase relation to ref_clk, so these
+# paths are false. The read port, also on the rising edge, goes only to the ports.
+set_false_path -from [get_cells {u_regs.*}] -to [get_clocks fb_clk]
 
 # DERATE
 # 5% on every cell and net delay, at both corners.

@@ -94,6 +94,7 @@ module pll_top #(
   logic [6:0]         band_word;
   logic [2:0]         div_m_word;
   logic [5:0]         code_held;          // fine code loaded by fb_clk
+  logic               wrap;               // late D turned early, see WORD CROSSING
 
   // TABLE SIGNALS
   logic        search_start;
@@ -458,7 +459,7 @@ module pll_top #(
     .ref_clk         (ref_clk),
     .rst_n           (rst_ref_n),
     .load            (filter_load),
-    .run             (run),
+    .run             (run && !wrap),
     .saturated       (saturation),
     .calibrated      (step_measured || manual),
     .walking         (walking),
@@ -542,6 +543,107 @@ module pll_top #(
     .therm (fine_idle)
   );
 
+  // WORD CROSSING
+  // In lock the fb_clk edge sits inside the TDC range, half a period after the falling edge that
+  // registers word, band and div_m, and the fb_clk domain takes them directly. That stays safe for
+  // any edge between the rising edge and the next falling one, which a D saturated late shows,
+  // since the TDC pairs each reference edge with the fb_clk edge nearest it within half a period.
+  // An edge behind a D saturated early can reach the falling edge, so from the fourth such
+  // conversion in a row the words cross through a toggle handshake instead, and it stays while D
+  // stays saturated. Each offered set holds still until the fb_clk side has taken it and the
+  // taken toggle is back through two flops. Shorter saturations keep the direct path, because the
+  // handshake's delay breaks the saturation gear's recovery.
+  //
+  // An edge slipping late past the falling edge turns a late D into an early one at once. The
+  // filter then holds its word for that update and the handshake takes over through a rising-edge
+  // copy of the mode, which that edge cannot meet mid-change; only the edge that crossed took a
+  // changing word. After such a slip the handshake stays until D has been in range twice in a
+  // row, so the later slips of the same loss of lock are covered.
+  localparam int HOLD_SATURATIONS = 4;
+
+  logic        early_now;
+  logic        late_now;
+  logic        in_range_now;
+  logic [1:0]  early_run;           // earlier early saturations in a row, up to 3
+  logic        late_before;
+  logic        in_range_before;
+  logic        slipped;
+  logic        hold_next;
+  logic        crossing_hold;
+  logic        wrap_hold;           // handshake entered through a wrap
+  logic        wrap_rise;           // the same on the rising edge
+  logic        offer;
+  logic [1:0]  taken_sync;
+  logic        taken;               // fb domain
+  logic [11:0] word_offered;
+  logic [6:0]  band_offered;
+  logic [2:0]  div_m_offered;
+
+  // The coarse line alone tells the saturated ends, which keeps the decode off the path into the
+  // filter's hold.
+  assign early_now    = run && therm_c == 8'h00;
+  assign late_now     = run && therm_c == 8'hff;
+  assign in_range_now = run && !early_now && !late_now;
+  assign wrap         = early_now && late_before && !crossing_hold;
+  assign hold_next    = (crossing_hold || wrap || (early_now && early_run == 2'(HOLD_SATURATIONS - 1)))
+                        && (early_now || late_now || (slipped && in_range_now && !in_range_before));
+
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      early_run       <= '0;
+      late_before     <= 1'b0;
+      in_range_before <= 1'b0;
+      slipped         <= 1'b0;
+      crossing_hold   <= 1'b0;
+      wrap_hold       <= 1'b0;
+      offer           <= 1'b0;
+      taken_sync      <= '0;
+      word_offered    <= '0;
+      band_offered    <= '0;
+      div_m_offered   <= '0;
+    end else begin
+      if (!early_now)
+        early_run <= '0;
+      else if (early_run != 2'(HOLD_SATURATIONS - 1))
+        early_run <= early_run + 1'b1;
+      late_before     <= late_now;
+      in_range_before <= in_range_now;
+      slipped         <= (slipped || wrap) && hold_next;
+      crossing_hold   <= hold_next;
+      wrap_hold       <= (wrap_hold || wrap) && hold_next;
+      taken_sync      <= {taken_sync[0], taken};
+      if (crossing_hold && taken_sync[1] == offer) begin
+        word_offered  <= word;
+        band_offered  <= band_word;
+        div_m_offered <= div_m_word;
+        offer         <= !offer;
+      end
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      wrap_rise <= 1'b0;
+    else
+      wrap_rise <= wrap_hold;
+  end
+
+  // Everything the fb_clk registers take from the falling edge, in one bus.
+  logic [45:0] to_fb;
+  logic        hold_in;
+  logic        offer_in;
+  logic [11:0] word_offered_in;
+  logic [6:0]  band_offered_in;
+  logic [2:0]  div_m_offered_in;
+  logic [11:0] word_in;
+  logic [6:0]  band_in;
+  logic [2:0]  div_m_in;
+
+  assign to_fb = {crossing_hold, offer, word_offered, band_offered, div_m_offered, word, band_word,
+                  div_m_word};
+  assign {hold_in, offer_in, word_offered_in, band_offered_in, div_m_offered_in, word_in, band_in,
+          div_m_in} = to_fb;
+
   // FEEDBACK DOMAIN
   logic        fb_started;
   logic [5:0]  dither_code;
@@ -549,11 +651,28 @@ module pll_top #(
   logic [62:0] fine_held;
   logic [6:0]  band_held;
   logic [2:0]  div_m_held;
+  logic [1:0]  hold_sync;
+  logic [1:0]  offer_sync;
+  logic [11:0] word_taken;
+  logic        direct;
+  logic        take;
+  logic [11:0] word_applied;
+  logic [6:0]  band_applied;
+  logic [2:0]  div_m_applied;
 
-  // The word, band and div_m cross without a synchroniser. In lock fb_clk rises half a
-  // reference period after the falling edge that registers them; during the search and
-  // capture the word changes only while the counter is idle. The applied code goes back to
-  // tdc_cal the same way, read on the falling edge half a period after fb_clk loads it.
+  // The handshake takes over through two flops or, after a wrap, through the rising-edge copy,
+  // and the direct path comes back on the first fb_clk edge after crossing_hold falls. It falls
+  // only half a period after a conversion that found the edge inside the TDC range, so the raw
+  // bit is as safe to take there as the words, and it masks the other two while they change.
+  assign direct = !((hold_sync[1] || wrap_rise) && hold_in);
+  assign take   = offer_sync[1] != taken;
+
+  assign word_applied  = direct ? word_in : (take ? word_offered_in : word_taken);
+  assign band_applied  = direct ? band_in : (take ? band_offered_in : band_held);
+  assign div_m_applied = direct ? div_m_in : (take ? div_m_offered_in : div_m_held);
+
+  // The applied code goes back to tdc_cal without a synchroniser, read on the falling edge half a
+  // period after fb_clk loads it. Only the walks use it, and they run in lock.
   always_ff @(posedge fb_clk or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       fb_started <= 1'b0;
@@ -561,12 +680,20 @@ module pll_top #(
       code_held  <= '0;
       band_held  <= '0;
       div_m_held <= '0;
+      hold_sync  <= '0;
+      offer_sync <= '0;
+      taken      <= 1'b0;
+      word_taken <= '0;
     end else begin
       fb_started <= 1'b1;
       fine_held  <= idle_outputs ? fine_idle : fine_next;
       code_held  <= idle_outputs ? start_code : dither_code;
-      band_held  <= idle_outputs ? manual_band : band_word;
-      div_m_held <= idle_outputs ? idle_div_m : div_m_word;
+      band_held  <= idle_outputs ? manual_band : band_applied;
+      div_m_held <= idle_outputs ? idle_div_m : div_m_applied;
+      hold_sync  <= {hold_sync[0], hold_in};
+      offer_sync <= {offer_sync[0], offer_in};
+      taken      <= offer_sync[1];
+      word_taken <= word_applied;
     end
   end
 
@@ -574,7 +701,7 @@ module pll_top #(
     .fb_clk (fb_clk),
     .rst_n  (rst_fb_n),
     .enable (1'b1),
-    .word   (word),
+    .word   (word_applied),
     .code   (dither_code)
   );
 

@@ -56,6 +56,7 @@ module tb_gain;
     real measured;
     bit  tracking;
     bit  saturated_now;
+    bit  slipped;
     int  unsaturated;
     int  saturated_run;
 
@@ -73,13 +74,17 @@ module tb_gain;
       set_tdc(errors_c[n % 13], errors_f[n % 13]);
       next_update();
 
-      // The acquisition gear lasts 24 unsaturated updates.
+      // The acquisition gear lasts 24 unsaturated updates. A late saturated code followed by an
+      // early one is an fb_clk edge slipping past the falling edge: the word crossing holds the
+      // filter for that update, and the saturation gear's count starts again.
       tracking = unsaturated >= ACQUIRE_CYCLES;
       saturated_now = n > 1 && (errors_c[(n - 1) % 13] == 0 || errors_c[(n - 1) % 13] == 8);
+      slipped = n > 1 && errors_c[n % 13] == 0 && errors_c[(n - 1) % 13] == 8;
       if (!saturated_now)
         unsaturated++;
-      saturated_run = saturated_now ? saturated_run + 1 : 0;
-      filter_step(model_integrator, error, gain, tracking, saturated_run >= 3, model_word);
+      saturated_run = saturated_now && !slipped ? saturated_run + 1 : 0;
+      if (!slipped)
+        filter_step(model_integrator, error, gain, tracking, saturated_run >= 3, model_word);
       check(word == model_word, $sformatf("update %0d G_b %0d/256 D %0d: word %0d, expected %0d",
                                           n, gain, error, word, model_word));
       check(integrator_code() == model_integrator,
@@ -89,7 +94,7 @@ module tb_gain;
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
       proportional = gain / 256.0 * error / (saturated_run >= 3 ? 2.0 : (tracking ? 8.0 : 4.0));
       measured = word / 64.0 - integrator_code();
-      if (word > 0 && word < 4031)
+      if (word > 0 && word < 4031 && !slipped)
         check(measured <= proportional && measured > proportional - 1.0 / 64.0,
               $sformatf("update %0d G_b %0d/256 D %0d: proportional %f, expected %f", n, gain,
                         error, measured, proportional));

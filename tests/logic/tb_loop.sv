@@ -673,6 +673,212 @@ module tb_loop;
     end_case();
   endtask
 
+  // U4: WORD CROSSING OUT OF LOCK
+  // The RTL hands every fb_clk flop the new word from the falling edge on. With crossing_model
+  // set, each changed bit of the bus into the fb_clk domain arrives instead at its own random time
+  // up to the constraints' bound after the falling edge, so an fb_clk edge inside that window
+  // takes old and new bits mixed, as a flop at an unrelated phase would.
+  localparam real CROSSING_BOUND_PS = 1200.0;   // ref_clk fall to fb_clk in flow/constraint.sdc
+  localparam real CROSSING_STEP_PS  = 20.0;
+  localparam int  CROSSING_BITS     = 46;
+  localparam int  DIRECT_BITS       = 22;       // word, band and div_m at the bus's low end
+  localparam int  HISTORY           = 12;       // reference cycles of words a handshake can hold
+
+  bit                       crossing_model = 1'b0;
+  logic [CROSSING_BITS-1:0] crossing_view;
+  logic [CROSSING_BITS-1:0] crossing_target;
+  bit                       crossing_mixing = 1'b0;
+  int unsigned              crossing_random = 32'h2545f491;
+
+  function automatic real crossing_arrival();
+    crossing_random ^= crossing_random << 13;
+    crossing_random ^= crossing_random >> 17;
+    crossing_random ^= crossing_random << 5;
+    return CROSSING_BOUND_PS * real'(crossing_random % 1000) / 1000.0;
+  endfunction
+
+  always @(negedge ref_clk) begin
+    logic [CROSSING_BITS-1:0] old_bits;
+    logic [CROSSING_BITS-1:0] new_bits;
+    real arrival [CROSSING_BITS];
+    real elapsed;
+    if (crossing_model) begin
+      old_bits = u_loop.u_logic.to_fb;
+      #1;
+      new_bits = u_loop.u_logic.to_fb;
+      if (new_bits != old_bits) begin
+        foreach (arrival[k])
+          arrival[k] = crossing_arrival();
+        crossing_view = old_bits;
+        crossing_target = new_bits;
+        force u_loop.u_logic.to_fb = crossing_view;
+        crossing_mixing = 1'b1;
+        for (elapsed = 1.0; elapsed < CROSSING_BOUND_PS; elapsed += CROSSING_STEP_PS) begin
+          foreach (arrival[k])
+            if (arrival[k] <= elapsed)
+              crossing_view[k] = new_bits[k];
+          #(CROSSING_STEP_PS);
+        end
+        release u_loop.u_logic.to_fb;
+        crossing_mixing = 1'b0;
+      end
+    end
+  end
+
+  // WORDS ON THE REFERENCE SIDE
+  int word_history[$];
+  int band_history[$];
+  int div_m_history[$];
+
+  always @(negedge ref_clk) begin
+    #2;
+    word_history.push_back(int'(u_loop.u_logic.word));
+    band_history.push_back(int'(u_loop.u_logic.band_word));
+    div_m_history.push_back(int'(u_loop.u_logic.div_m_word));
+    if (word_history.size() > HISTORY + 1) begin
+      void'(word_history.pop_front());
+      void'(band_history.pop_front());
+      void'(div_m_history.pop_front());
+    end
+  end
+
+  // LOADS ON THE FB_CLK SIDE
+  // A direct load must take one of the two words on either side of the falling edge before it,
+  // and a load through the handshake a word that the reference side held in the last HISTORY
+  // cycles. The applied code, band and div_m must then come from such words; the dither adds at
+  // most one code to the word's whole part.
+  bit  crossing_watch = 1'b0;
+  int  crossing_loads = 0;
+  int  crossing_direct = 0;
+  int  crossing_mixed = 0;
+  int  crossing_mixed_direct = 0;
+  int  crossing_bad = 0;
+  int  crossing_bins [8];
+  real fall_ps = 0.0;
+
+  always @(negedge ref_clk)
+    fall_ps = $realtime;
+
+  function automatic bit in_history(input int queue[$], input int value, input int last);
+    for (int k = queue.size() - last; k < queue.size(); k++)
+      if (k >= 0 && queue[k] == value)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  always @(posedge fb_clk) begin
+    int  applied;
+    int  code;
+    bit  direct;
+    bit  mixed;
+    bit  word_found;
+    bit  code_found;
+    if (crossing_watch) begin
+      applied = int'(u_loop.u_logic.u_dither.word);
+      direct  = u_loop.u_logic.direct;
+      mixed   = crossing_mixing && crossing_view[DIRECT_BITS-1:0] != crossing_target[DIRECT_BITS-1:0];
+      crossing_bins[int'(($realtime - fall_ps) / 500.0) % 8]++;
+      #1;
+      crossing_loads++;
+      if (direct)
+        crossing_direct++;
+      if (mixed)
+        crossing_mixed++;
+      if (mixed && direct)
+        crossing_mixed_direct++;
+      code = $countones(fine);
+      word_found = in_history(word_history, applied, direct ? 2 : HISTORY + 1);
+      code_found = 1'b0;
+      foreach (word_history[k])
+        if (code == word_history[k] / 64 || code == word_history[k] / 64 + 1)
+          code_found = 1'b1;
+      if ($test$plusargs("crossing_trace"))
+        $display("xtrace %0d %.1f %0d %0d %0d %0d %0d %0d %0d %0d", longint'($realtime / 1000.0),
+                 phase_error_ps, u_loop.u_logic.phase_error, u_loop.u_logic.saturated, direct,
+                 applied, code, band, locked, mixed);
+      if (!(word_found && code_found && in_history(band_history, int'(band), HISTORY + 1)
+            && in_history(div_m_history, int'(div_m), HISTORY + 1))) begin
+        crossing_bad++;
+        if (crossing_bad <= 5)
+          $display("crossing load at %0d ns: direct %0d word 0x%03x code %0d band %0d div_m %0d, words %p",
+                   longint'($realtime / 1000.0), direct, applied, code, band, div_m, word_history);
+      end
+    end
+  end
+
+  // A supply step moves the DCO by 2.5% for 200 cycles, beyond what the loop can hold, so lock
+  // is lost and fb_clk slips through every phase of the reference while the saturation gear
+  // moves the word each cycle. The loop must relock once the step is gone. A fast DCO slips the
+  // fb_clk edge early, where the handshake takes every load near the falling edge. A slow one
+  // slips it late, across the falling edge, and the one edge that crosses it first takes the
+  // direct word; only that load may fall inside the window, and only it may carry a mixed word.
+  task automatic crossing_slip(input string label, input real step, input int direct_allowed);
+    int  taken;
+    int  visited = 0;
+    real worst;
+
+    begin_case(label);
+    write_register(STATUS, 2);
+    crossing_loads = 0;
+    crossing_direct = 0;
+    crossing_mixed = 0;
+    crossing_mixed_direct = 0;
+    crossing_bad = 0;
+    foreach (crossing_bins[k])
+      crossing_bins[k] = 0;
+    crossing_model = 1'b1;
+    cycles(HISTORY + 2);
+    crossing_watch = 1'b1;
+
+    u_loop.u_dco.offset_hz = step * 5.0e9;
+    taken = 0;
+    while (locked && taken < 200) begin
+      @(negedge ref_clk);
+      taken++;
+    end
+    check(!locked, $sformatf("lock held through a %.1f%% supply step", 100.0 * step));
+    cycles(200 - taken);
+    u_loop.u_dco.offset_hz = 0.0;
+    wait_lock(20000, taken);
+    $display("%s_relock_cycles = %0d", label, taken);
+    check(locked && state == 4'(STATE_TRACK), $sformatf("no relock %0d cycles after the step", taken));
+    cycles(300);
+    worst_phase(300, worst);
+    check(worst < 20.0, $sformatf("phase error up to %.1f ps after relock", worst));
+    crossing_watch = 1'b0;
+    crossing_model = 1'b0;
+
+    foreach (crossing_bins[k])
+      if (crossing_bins[k] > 0)
+        visited++;
+    $display("%s_loads = %0d", label, crossing_loads);
+    $display("%s_direct_loads = %0d", label, crossing_direct);
+    $display("%s_window_loads = %0d", label, crossing_mixed);
+    $display("%s_window_direct_loads = %0d", label, crossing_mixed_direct);
+    $display("%s_phases = %0d", label, visited);
+    $display("%s_bad_loads = %0d", label, crossing_bad);
+    check(visited == 8, $sformatf("fb_clk visited %0d of 8 phases", visited));
+    check(crossing_mixed >= 20, $sformatf("only %0d loads inside the crossing window", crossing_mixed));
+    check(crossing_mixed_direct <= direct_allowed,
+          $sformatf("%0d direct loads inside the crossing window", crossing_mixed_direct));
+    check(crossing_bad <= crossing_mixed_direct,
+          $sformatf("%0d loads outside the words on either side", crossing_bad));
+    end_case();
+  endtask
+
+  task automatic case_crossing();
+    int taken;
+
+    begin_case("crossing_start");
+    cold_start(20, taken);
+    check(locked && state == 4'(STATE_TRACK), $sformatf("no lock after %0d cycles", taken));
+    cycles(500);
+    end_case();
+    crossing_slip("crossing_early", 0.025, 0);
+    cycles(1000);
+    crossing_slip("crossing_late", -0.025, 1);
+  endtask
+
   // SAFE STATE AFTER A FAILED CALIBRATION
   task automatic expect_safe(input int limit);
     int taken;
@@ -853,6 +1059,7 @@ module tb_loop;
         case_tdc_fail();
       end
       "no_band": case_no_band();
+      "crossing": case_crossing();
       "r5":      case_step(tau_c_ps);
       "noisy":   case_noisy(tau_c_ps);
       "gear": begin
