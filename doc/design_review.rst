@@ -463,3 +463,33 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        and the tdc bench imports the amplifier bench plainly. The dco bench writes its tuning data
        and ``make tuning-plot`` draws the figure.
      - ``make test``; every bench in the sign-off run of commit 262274a, which the datasheet's CPU section names.
+   * - U4
+     - word, band and div_m reach the fb_clk domain with no synchroniser, which is safe only in lock.
+       After calibration a loss of lock runs the saturation gear while fb_clk slips through every
+       phase, and an integrator carry sampled mid-change (0x7FF to 0x800) loads any code for one
+       period, a phase kick of up to about 94 ps at ss_hot.
+     - major
+     - In lock, and while D is saturated late, the fb_clk domain still takes the words directly
+       (d = 2): the TDC pairs each reference edge with the fb_clk edge nearest it within half a
+       period, so a late edge lies before the next falling edge. From the fourth early-saturated
+       conversion in a row the words cross through a toggle handshake with two flops each way, the
+       offered set held until it is taken, and the handshake stays while D is saturated; the direct
+       path returns on the first fb_clk edge after D is in range. An edge slipping late past the
+       falling edge turns D early at once, and the handshake then takes over through a rising-edge
+       copy of the mode while the filter holds its word for that update; after such a slip it stays
+       until D is in range twice in a row. The direct words are bounded at 1,200 ps, which keeps the
+       direct path safe out of lock up to about 3% of frequency error, and the offered words at one
+       fb_clk period. A handshake on every long saturation broke the saturation gear's cases, so
+       the late side keeps the direct path. Open: the one edge that crosses the falling edge in a
+       late slip, and a reference phase step into the first 1.2 ns after the falling edge (up to six
+       direct loads); ``flow_setup`` misses by 0.053 ns on this crossing.
+     - Logic bench cases ``crossing_early`` and ``crossing_late`` (commit c4fee39): a 2.5% supply step
+       for 200 cycles each way, with a crossing model that lets every changed bit of the falling-edge
+       bus arrive at its own random time up to the 1,200 ps bound. fb_clk visits all 8 phases, 57 and
+       77 loads fall inside the window, none of them direct in the early slip and one in the late
+       one, no load carries a code, band or div_m outside the words on either side, and the loop
+       relocks in 254 and 222 cycles. The fb_clk side of commit 42dd242, given the same bus and the
+       registered read port, fails both: 35 and 97 direct loads in the window, 27 and 62 of them
+       outside the words on either side. Every other logic bench case passes; ``lock_loss``
+       relocks in 127 cycles against 95. ``make flow`` on commit c4fee39, outside CI (datasheet,
+       Logic implementation).

@@ -108,6 +108,30 @@ Logic and co-simulation
 - **A 3% frequency step cannot relock**, with the earlier logic or this one. It needs about 43 LSB,
   beyond the fine range, and drift tracking switches no band while unlocked. The capture case keeps its
   1% step and requires relock within 1000 cycles with the gear acting.
+- **A word handshake from the first saturated conversion started a limit cycle across the TDC range**
+  (design review U4). In the logic bench's crossing case, a 2.5% supply step for 200 cycles, the loop
+  did not relock in 20,000 cycles: the phase swung about ±50 ps with a period of about 12 cycles,
+  saturating at each end, because the handshake's words are 3 to 10 cycles old as D comes back into
+  range. Fix: the handshake only from the fourth saturated conversion in a row, and the direct path
+  back on the first fb_clk edge after D is in range, through the raw mode bit, which changes only half
+  a period after a conversion that found the edge in range.
+- **A handshake on every long saturation broke the saturation gear's recovery.** From the fourth
+  saturated conversion of either sign, ``gear_tau6`` acted in 4 episodes after the 1 ns phase step
+  (3 allowed), ``gear_tau8p9`` saturated after the gear's last cycle, and ``lock_loss`` took 127 cycles
+  against 95. In scratch runs the word held back an ideal 1, 2 or 3 cycles during saturation already
+  failed ``gear_tau13`` at 1; a handshake for late saturations after 8, 12, 16 or 24 of them still
+  failed ``gear_tau6``, and an offered word advanced by its last step over the handshake's age failed
+  most gear cases. Fix: the direct path is safe for any fb_clk edge between the rising edge and the next
+  falling one, which a D saturated late shows, so only early saturations take the handshake. An edge
+  slipping late past the falling edge turns D early at once; the handshake then takes over through a
+  copy of the mode on the rising edge, the filter holds its word for that update, and the handshake
+  stays until D has been in range twice in a row. Every logic bench case passes (commit c4fee39).
+- **The synthesised netlist missed the first crossing bound and the filter's hold.** With the direct
+  words bounded at 1,000 ps the word-to-fine path read 1,147 ps on the flow's synthesis netlist at the
+  slow library, before any repair, and the hold taken from the full decode missed the 0.6 ns the TDC
+  word leaves by 351 ps. Fix: a 1,200 ps bound, which still keeps the direct path safe out of lock up
+  to about 3% of frequency error, and the saturated ends read from the coarse line alone (+88 ps on
+  the same netlist).
 
 Oscillator, divider and output buffer
 -------------------------------------
@@ -397,6 +421,13 @@ Benches and simulator
 Open
 ----
 
+- Word crossing (design review U4): when the fb_clk edge slips late past the falling ref_clk edge, that
+  one edge still takes the direct word, possibly mid-change (one load per loss of lock;
+  ``crossing_late`` reads one load in the window, and no code outside the words on either side in
+  that run). A reference phase step that puts the fb_clk edge within 1.2 ns after the falling edge
+  leaves up to six direct loads before the fourth early conversion and the synchronisers hand over.
+  No phase information finer than the TDC's sign exists out of range, and any delay in the
+  saturated loop breaks the saturation gear's recovery as it is designed now.
 - At ss_hot a sweep point on the boundary of bins 3 and 4 read coarse 4 with fine 7 (code 39 between 29
   and 32) in the sign-off run of commit 5270143, so the TDC is not monotonic there. Its bits settled 833
   ps after ref against about 630 ps at the other points, and the residue came out at -16 ps, so the
