@@ -491,5 +491,11 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        relocks in 254 and 222 cycles. The fb_clk side of commit 42dd242, given the same bus and the
        registered read port, fails both: 35 and 97 direct loads in the window, 27 and 62 of them
        outside the words on either side. Every other logic bench case passes; ``lock_loss``
-       relocks in 127 cycles against 95. ``make flow`` on commit c4fee39, outside CI (datasheet,
-       Logic implementation).
+       relocks in 127 cycles against 95. The model bench at tt on commit c4fee39 meets its 13 rows
+       (bandwidth 9.75 MHz and peaking 1.61 dB against 9.47 and 1.59 in the sign-off run of commit
+       601411a, ratio settling 176 ns against 144 with the divider's 8 more cycles). With the
+       crossing switched off in tracking, a scratch copy gives a transfer log identical to the
+       commit's, and with it switched off altogether one identical to commit 42dd242's, so the
+       bandwidth moved with the cold start, whose first phase lock now takes the handshake, not with
+       the loop in lock. ``make flow`` on commit c4fee39, outside CI (datasheet, Logic
+       implementation).
