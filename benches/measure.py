@@ -101,6 +101,45 @@ def read_ctrl_log(path):
     }
 
 
+def read_code_log(path):
+    """Rows of the logic's code_log.txt: time_ps band code, one at each falling fb_clk edge."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 3:
+                    raise MeasureError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
+                rows.append([int(field) for field in fields])
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    table = np.array(rows)
+    return {"time": table[:, 0] * 1e-12, "band": table[:, 1], "code": table[:, 2]}
+
+
+def period_values(edges, times, values):
+    """The value logged inside each interval [edges[k], edges[k + 1]); an interval must hold
+    one value, logged once or more."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("fewer than two edges, or edges out of order")
+    result = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = values[(times >= start) & (times < stop)]
+        if inside.size == 0:
+            raise MeasureError(f"no code logged between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        if np.any(inside != inside[0]):
+            raise MeasureError(f"two codes logged between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        result.append(inside[0])
+    return np.array(result)
+
+
 # VERDICTS
 
 def settle_verdict(tdc_error, phase_error, window_steps, hold_cycles, slip_s):
@@ -118,13 +157,22 @@ def settle_verdict(tdc_error, phase_error, window_steps, hold_cycles, slip_s):
 
 
 def step_verdict(word, step_cycle, delay, expected_sign):
-    """The word moves with the expected sign within delay + 1 cycles of the step."""
+    """The word's first move once D of the step cycle reaches it has the expected sign.
+
+    word[k] is registered on the falling edge of cycle k and carries D(k - delay + 1), so at d = 2
+    word[step_cycle] still comes from the cycle before the step. The moves are taken from the word
+    just ahead of the first one that carries D(step_cycle), up to delay + 1 cycles after the step.
+    """
     word = np.asarray(word, dtype=float)
+    first = step_cycle + delay - 1
     last = step_cycle + delay + 1
-    if word.size <= last or step_cycle < 1:
+    if delay < 1 or first < 1 or word.size <= last:
         raise MeasureError("word log does not reach the end of the step window")
-    moves = word[step_cycle:last + 1] - word[step_cycle - 1]
-    return bool(np.any(np.sign(moves) == expected_sign))
+    if not np.all(np.isfinite(word[first - 1:last + 1])):
+        raise MeasureError("non-finite word in the step window")
+    moves = word[first:last + 1] - word[first - 1]
+    moved = np.nonzero(moves)[0]
+    return bool(moved.size and np.sign(moves[moved[0]]) == expected_sign)
 
 
 def gap_closed(phase_error, step_cycle, check_cycle):

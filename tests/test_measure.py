@@ -93,6 +93,42 @@ def test_step_verdict_too_late():
     assert not measure.step_verdict(late, 1, 1, -1)
 
 
+# At d = 2 word[1] carries D(0) and word[2] the first D of the step at cycle 1.
+
+def test_step_verdict_pre_step_move_of_the_wrong_sign():
+    # D(0) late moves word[1] up; the step then pulls the word down
+    words = [31.0, 31.25, 30.5, 30.25, 30.2, 30.2, 30.2]
+    assert measure.step_verdict(words, 1, 2, -1)
+    assert not measure.step_verdict(words, 1, 2, +1)
+
+
+def test_step_verdict_ignores_a_pre_step_move_of_the_right_sign():
+    # a turned-round D: D(0) moves word[1] down, and the step's D pushes the word up
+    words = [31.0, 30.75, 31.5, 31.75, 31.8, 31.8, 31.8]
+    assert not measure.step_verdict(words, 1, 2, -1)
+    assert measure.step_verdict(words, 1, 2, +1)
+
+
+def test_step_verdict_judges_the_first_move():
+    # down first, then back up past the base: the first move decides
+    words = [31.0, 31.0, 30.9, 31.5, 31.8, 31.8]
+    assert measure.step_verdict(words, 1, 2, -1)
+    assert not measure.step_verdict(words, 1, 2, +1)
+
+
+def test_step_verdict_with_no_move_fails():
+    words = [31.0, 31.25, 31.25, 31.25, 31.25, 31.25]
+    assert not measure.step_verdict(words, 1, 2, -1)
+    assert not measure.step_verdict(words, 1, 2, +1)
+
+
+def test_step_verdict_needs_the_whole_window():
+    with pytest.raises(measure.MeasureError):
+        measure.step_verdict([31.0, 31.0, 30.5, 30.2], 1, 2, -1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_verdict([31.0, 31.0, float("nan"), 30.2, 30.2], 1, 2, -1)
+
+
 def test_gap_closed_both_signs():
     assert measure.gap_closed([0, -18e-12, -15e-12, -12e-12, -9e-12, -7e-12, -5e-12], 1, 6)
     assert measure.gap_closed([0, 18e-12, 15e-12, 12e-12, 9e-12, 7e-12, 5e-12], 1, 6)
@@ -106,6 +142,44 @@ def test_read_ctrl_log(tmp_path):
     assert list(log["error"]) == [3, -2]
     assert log["word"][0] == pytest.approx(31.0)
     assert log["time"][1] == pytest.approx(6e-9)
+
+
+def test_read_code_log(tmp_path):
+    path = tmp_path / "code_log.txt"
+    path.write_text("2100 113 10\n6100 113 11\n")
+    log = measure.read_code_log(path)
+    assert list(log["code"]) == [10, 11] and list(log["band"]) == [113, 113]
+    assert log["time"][1] == pytest.approx(6.1e-9)
+
+
+@pytest.mark.parametrize("name", ["code_log_garbled.txt", "code_log_short_row.txt"])
+def test_read_code_log_rejects_bad_rows(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_code_log(f"tests/cases/{name}")
+
+
+def test_read_code_log_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_code_log(tmp_path / "absent.txt")
+
+
+def test_period_values_of_each_interval():
+    edges = np.array([0.0, 4e-9, 8e-9, 12e-9])
+    times = np.array([-1e-9, 2e-9, 6e-9, 10e-9, 14e-9])
+    values = np.array([9, 10, 11, 10, 12])
+    assert list(measure.period_values(edges, times, values)) == [10, 11, 10]
+    # a line on an edge belongs to the interval that it starts
+    assert list(measure.period_values(edges, np.array([0.0, 4e-9, 8e-9]), values[:3])) == [9, 10, 11]
+
+
+def test_period_values_fail_on_a_gap_or_two_values():
+    edges = np.array([0.0, 4e-9, 8e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period_values(edges, np.array([2e-9]), np.array([10]))
+    with pytest.raises(measure.MeasureError):
+        measure.period_values(edges, np.array([1e-9, 3e-9, 6e-9]), np.array([10, 11, 10]))
+    with pytest.raises(measure.MeasureError):
+        measure.period_values(edges[::-1], np.array([2e-9, 6e-9]), np.array([10, 10]))
 
 
 @pytest.mark.parametrize("name", ["ctrl_log_garbled.txt", "ctrl_log_short_row.txt"])
