@@ -5,7 +5,7 @@ CORNER ?= tt
 
 BENCH ?= loop
 
-.PHONY: setup test logic loop bench signoff clean fault-word-sign convergence crossings margins noise-plot tuning-plot mode-changes flow layout-png
+.PHONY: setup test logic loop bench signoff clean fault-word-sign convergence crossings margins lock-plot noise-plot tuning-plot mode-changes flow layout-png
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -20,12 +20,24 @@ test: $(PY)
 logic: $(PY)
 	$(PY) -m pytest -q tests/test_logic.py
 
-# one bench at one corner while working
-loop: $(PY)
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
+# BENCH RUNS WHILE WORKING
+# signoff sim prints a bench's figures only when it ends, so the benches' own logs are followed
+# while it runs, and the recipe returns signoff's exit code. It takes benches, corners (commas
+# between them) and out from the shell.
+SIM_OUT ?= build/signoff/pll
+FOLLOW_SIM = logs=""; \
+	for corner in $$(echo "$$corners" | tr , ' '); do for bench in $$benches; do \
+		logs="$$logs $$out/spec/$$bench/$$corner/command.log"; done; done; \
+	rm -rf "$$out"; \
+	PATH=$(abspath $(VENV))/bin:$$PATH PYTHONUNBUFFERED=1 \
+		signoff sim signoff/pll.toml $$benches --corner "$$corners" --out "$$out" & sim=$$!; \
+	tail -q -n +1 -F --pid=$$sim $$logs 2>/dev/null; \
+	wait $$sim
 
-bench: $(PY)
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+# one bench at one corner while working
+loop: BENCH = loop
+loop bench: $(PY)
+	@benches='$(BENCH)'; corners='$(CORNER)'; out='$(SIM_OUT)'; $(FOLLOW_SIM)
 
 signoff: $(PY)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/pll.toml
@@ -38,7 +50,7 @@ fault-word-sign: $(PY)
 	rm -rf build/fault_word_sign && mkdir -p build/fault_word_sign
 	git archive HEAD | tar -xf - -C build/fault_word_sign
 	cd build/fault_word_sign && patch -p1 < tests/faults/word_sign.patch
-	cd build/fault_word_sign && PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/pll.toml loop --corner tt
+	@cd build/fault_word_sign && benches=loop; corners=tt; out=build/signoff/pll; $(FOLLOW_SIM)
 
 # TIME-STEP CONVERGENCE
 # The TDC decks' step and charge tolerance against half the step and a tenth of the tolerance, once
@@ -105,6 +117,10 @@ margins: $(PY)
 		$(SPEC)/dco/tt $(MARGINS)/dco_tt_w30/spec/dco/tt_wire_ff_0.3 \
 		$(SPEC)/dco/ss_hot $(SPEC)/dco/ss_hot_wire_ff_0.3 \
 		$(SPEC)/dco/ff_cold $(SPEC)/dco/ff_cold_wire_ff_0.3
+
+# lock transients at tt, from a loop bench run (the sign-off's or make loop's)
+lock-plot: $(PY)
+	$(PY) doc/plots/plot_loop.py $(SPEC)/loop/tt doc/plots/lock_tt.png
 
 # phase noise by source at tt, from a sign-off run's model bench
 noise-plot: $(PY)
