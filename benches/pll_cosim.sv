@@ -14,6 +14,7 @@ module pll_cosim (
 );
 
   integer      log_file;
+  integer      code_file;
   logic [2:0]  held_ctrl;
   logic [6:0]  held_band;
   logic [11:0] held_code;
@@ -66,6 +67,9 @@ module pll_cosim (
     log_file = $fopen("ctrl_log.txt", "w");
     if (log_file == 0)
       $fatal(1, "cannot write ctrl_log.txt");
+    code_file = $fopen("code_log.txt", "w");
+    if (code_file == 0)
+      $fatal(1, "cannot write code_log.txt");
   end
 
   // LOOP LOGIC
@@ -97,6 +101,16 @@ module pll_cosim (
       $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, u_top.decoded_error, u_top.decoded_saturated,
                 u_top.u_filter.word_next, u_top.u_filter.integrator_next >> 14, u_top.gear);
       $fflush(log_file);
+    end
+  end
+
+  // APPLIED CODE LOG
+  // The banks take band and fine on the rising fb_clk edge, so the falling edge reads the code that
+  // the oscillator runs at for the whole period.
+  always @(negedge fb_clk) begin
+    if (rst_n === 1'b1) begin
+      $fdisplay(code_file, "%0d %0d %0d", $time, band, $countones({fine_high, fine_low}));
+      $fflush(code_file);
     end
   end
 
