@@ -320,7 +320,8 @@ def phase_step_response(folder, values, preset, cycles=40, rtl=ROOT / "rtl"):
 
     values is a full parameter set, either the model bench's own (model_parameters) or one built
     from the loop bench's fits (loop_fit_parameters), and the run is at its fit temperature. preset
-    holds band, code (fine code), gain (G_b) and phase_s, the error of the first edge. The first
+    holds band, code (fine code), gain (G_b) and phase_s, the error of the first edge, and may hold
+    offset_hz, a frequency offset of the model's DCO at every code for the whole run. The first
     value belongs to the reference edge that is placed phase_s late. The enable is written on the
     falling edge ahead of it, so that the logic loads the preset on that edge's falling edge and
     runs from the next, as in the settling run, whose logic holds manual start from reset.
@@ -330,7 +331,8 @@ def phase_step_response(folder, values, preset, cycles=40, rtl=ROOT / "rtl"):
     params_path = folder / "params.txt"
     parameters.write(params_path, values, "model for the phase-step response")
     binary = build_model(folder, rtl)
-    lines = ["seed 0", f"temperature {values['fit_temperature_c']:g}", "reset", f"write 1 {RATIO}",
+    lines = ["seed 0", f"temperature {values['fit_temperature_c']:g}",
+             f"frequency_offset {preset.get('offset_hz', 0.0):.6g}", "reset", f"write 1 {RATIO}",
              f"write 4 {int(preset['band'])}", f"write 5 {int(round(preset['code'] * 64))}",
              f"write 6 {int(round(preset['gain'] * 256))}", "wait_ns 200",
              f"align_ahead {preset['phase_s'] * 1e12:.4f}", "write_aligned 0 5",

@@ -32,3 +32,20 @@ def test_preset_on_cycle_0_and_the_loop_from_cycle_1(tmp_path, offset_hz):
     # cycle 0 registers the preset, cycle 1 the first correction of a late fb edge (word up)
     assert words[0] == PRESET_CODE * 64
     assert words[1] > PRESET_CODE * 64 + 32
+
+
+def first_errors(folder, offset_hz):
+    fits = dict(FITS, f_center=5.0e9)
+    preset = {"band": FITS["band"], "code": PRESET_CODE, "gain": 0.5, "phase_s": 25e-12,
+              "offset_hz": offset_hz}
+    return model_bench.phase_step_response(folder, model_bench.loop_fit_parameters(fits), preset,
+                                           cycles=4) * 1e12
+
+
+def test_oscillator_offset_moves_the_first_cycles(tmp_path):
+    plain = first_errors(tmp_path / "plain", 0.0)
+    fast = first_errors(tmp_path / "fast", 2.0e6)
+    # cycles 0 to 2 run at the preset: 2 MHz fast takes 20 / 5.0 GHz * 2 MHz / 5.0 GHz = 1.6 ps a cycle
+    assert fast[0] == pytest.approx(plain[0], abs=0.01)
+    assert fast[1] - plain[1] == pytest.approx(-1.6, abs=0.05)
+    assert fast[2] - plain[2] == pytest.approx(-3.2, abs=0.1)
