@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Loop bench: DCO and TDC fits on transistors, the settling run and the ten-cycle transistor run."""
+"""Loop bench: block fits on transistors, the settling run, the ten-cycle transistor run and the
+settling run against the signed model."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -15,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
+from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -30,11 +32,20 @@ HOLD_CYCLES = 10
 SETTLE_CYCLES = 40          # cycles 0 to 39: the agreement's 40 samples, the hold window in their tail
 TX_CYCLES = 10
 AGREEMENT_CYCLES = 40
-DETECTOR_POINTS = 6
-PRERUN_CYCLES = 2
 STEP_CYCLE = 1
 CHECK_CYCLE = 6
 LOOP_DELAY = 2
+
+# RING PRERUNS
+# The ring moves by up to about 2 LSB over its first 10 ns from the DC start, so the preruns read
+# it from the first fb edge after RING_SETTLE_S, over whole fb periods at a whole code, and the
+# ten-cycle run takes that edge as its cycle 0. The two halves of the reading must agree to within
+# SETTLED_LSB, or the ring has not settled.
+RING_SETTLE_S = 12e-9
+FREQUENCY_PERIODS = 4
+SETTLED_LSB = 0.15
+FREQUENCY_RUNS = 2
+PRERUN_EDGES = 2            # reference edges of the frequency prerun, for the receiver's delay
 
 ACQUISITION_LEFT_HZ = 2.5e6
 STEP_TAU_C = 2              # phase step, half the coarse range
@@ -75,10 +86,18 @@ def prepare(folder, band, code, gain):
     write_preset(folder, band, code, gain)
 
 
+def code_q6(code):
+    return int(round(code * 64))
+
+
+def held_code(code):
+    """The whole code that the logic puts on the bank from a preset until its loop runs."""
+    return code_q6(code) // 64
+
+
 def write_preset(folder, band, code, gain):
-    code_q6 = int(round(code * 64))
     gain_q8 = int(round(gain * 256))
-    (folder / "pll_preset.txt").write_text(f"{band} {code_q6} {gain_q8} {DIV_M} 0\n")
+    (folder / "pll_preset.txt").write_text(f"{band} {code_q6(code)} {gain_q8} {DIV_M} 0\n")
 
 
 # SOURCES
@@ -104,35 +123,66 @@ CONTROL = f"{bus('band', 6)} {bus('fine', 62)} {bus('div_m', 2)}"
 CORE = ROOT / "spice" / "pll_core.sp"
 
 
-def deck_fields(header, netlist, vdd, edges, stop, step_s):
+def deck_fields(header, netlist, vdd, edges, stop, step_s, release_s=RESET_S):
     return {"header": header, "netlist": netlist, "core": CORE, "control": CONTROL,
-            "sources": sources(vdd, edges, stop, ramp=True), "stop": f"{stop:.4e}",
+            "sources": sources(vdd, edges, stop, ramp=True, release_s=release_s),
+            "stop": f"{stop:.4e}",
             "step": f"{step_s * 1e12:.3g}p", "receiver_start": f"{RECEIVER_START * vdd:.4f}",
             "load": f"{LOAD_F}"}
 
 
-def sources(vdd, edges, stop, ramp=False):
+def sources(vdd, edges, stop, ramp=False, release_s=RESET_S):
     # the logic sees reset only on a falling edge, so rst_n starts high
     supply = f"PWL(0 0 {SUPPLY_RAMP_S:.3e} {vdd})" if ramp else f"{vdd}"
+    if release_s < RESET_S:
+        raise BenchError(f"reset released at {release_s * 1e9:.3f} ns, before its pulse ends")
     return "\n".join([
         f"Vsupply vdd 0 {supply}",
         f"Vreference ref_source 0 PWL({reference_pwl(edges, stop, vdd)})",
         f"Rreference ref_source ref_in {SOURCE_OHM}",
-        f"Vreset rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 {RESET_S:.3e} 0 {RESET_S + 20e-12:.3e} {vdd})",
+        f"Vreset rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 {release_s:.3e} 0 {release_s + 20e-12:.3e} {vdd})",
         "",
     ])
 
 
+# OSCILLATOR LAW
+# The settling run's DCO is the signed model's band table in the fitted band, shifted by what the
+# transistor ring in the loop decks reads against it near the lock code.
+
+def oscillator_law(table, band, offset_hz):
+    """Period law of one band of the DCO table (block_fits), with a frequency offset."""
+    band_load = sum(table["band_s"][bit] for bit in range(7) if not (band >> bit) & 1)
+    return {"top_s": table["top_s"], "band_load_s": band_load, "fine_s": table["fine_s"],
+            "curvature": table["curvature"], "offset_hz": offset_hz}
+
+
+def law_hz(law, code):
+    """Frequency at a fine code, as the DCO model (dco_model.sv) gives it plus the offset."""
+    load = law["band_load_s"] + law["fine_s"] * (63 - code)
+    return 1 / (law["top_s"] + load + law["curvature"] * load ** 2) + law["offset_hz"]
+
+
+def law_code(law, frequency_hz):
+    """Fractional fine code at which the law gives the frequency."""
+    codes = np.linspace(0, 63, 6301)
+    return float(codes[np.argmin(np.abs(law_hz(law, codes) - frequency_hz))])
+
+
+def law_lsb_hz(law, code):
+    return law_hz(law, code + 0.5) - law_hz(law, code - 0.5)
+
+
 # SETTLING RUN: TRANSISTOR REFRX AND TDC, LOGIC, FITTED DCO AND DIVIDER
 
-def fitted_oscillator(fit, phase0, vdd):
-    """Behavioural DCO and divider fitted at this corner; a phase integrator counts fb cycles."""
+def fitted_oscillator(law, phase0, vdd):
+    """Behavioural DCO and divider on the law; a phase integrator counts fb cycles."""
     count = " + ".join(f"v(fine{index})" for index in range(63))
+    load = f"({law['band_load_s']:.9e} + {law['fine_s']:.9e} * (63 - v(count)))"
     return "\n".join([
         f".subckt fitted_dco_divider vdd vss {CONTROL} fb_clk",
         f"Bcount count vss V = ({count}) / {vdd}",
-        f"Bphase vss phase I = 1e-9 * ({fit['f_center']:.6e} + {fit['hz_per_lsb']:.6e}"
-        f" * (v(count) - {fit['code_center']})) / {RATIO}",
+        f"Bphase vss phase I = 1e-9 * (1 / ({law['top_s']:.9e} + {load} + {law['curvature']:.9e}"
+        f" * {load} * {load}) + {law['offset_hz']:.6e}) / {RATIO}",
         "Cphase phase vss 1e-9",
         f"Bedge edge vss V = {vdd / 2} * (1 + tanh(90 * sin(2 * pi * (v(phase) - {phase0:.9f}))))",
         f"Rsource edge fb_clk {SOURCE_OHM}",
@@ -150,27 +200,22 @@ def first_fb_edge(target_s, period_s, idle_period_s):
     return first
 
 
-def fitted_hz(fit, code):
-    """The fitted oscillator's frequency at a fine code, linear in frequency."""
-    return fit["f_center"] + fit["hz_per_lsb"] * (code - fit["code_center"])
-
-
 def acquisition_preset(lock_code, hz_per_lsb):
     """The highest whole code that acquisition can leave: 2.5 MHz and half an LSB above lock."""
     return int(np.floor(lock_code + ACQUISITION_LEFT_HZ / hz_per_lsb + 0.5))
 
 
-def settle_deck(header, netlist, vdd, fit, tdc, preset_code, refrx_s):
+def settle_deck(header, netlist, vdd, law, tdc, preset_code, refrx_s):
     edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(SETTLE_CYCLES)]
     stop = edges[-1] + REFERENCE_S / 2 + LOG_MARGIN_S
 
     # fb of cycle 1 lands half the coarse range late, at the preset frequency, which the logic's
     # idle outputs put on the fine bus from the start.
-    preset_hz = fitted_hz(fit, preset_code)
+    preset_hz = law_hz(law, preset_code)
     target = edges[1] + EDGE_S / 2 + refrx_s + tdc["lock_s"] + STEP_TAU_C * tdc["tau_c_s"]
     first_edge = first_fb_edge(target, RATIO / preset_hz, RATIO / preset_hz)
     phase0 = first_edge * preset_hz / RATIO
-    return spice.fill("loop_settle.sp", fitted=fitted_oscillator(fit, phase0, vdd),
+    return spice.fill("loop_settle.sp", fitted=fitted_oscillator(law, phase0, vdd),
                       **deck_fields(header, netlist, vdd, edges, stop, SETTLE_STEP_S))
 
 
@@ -191,28 +236,102 @@ def judge_settle(folder, vdd, tdc):
     verdict["last_error_steps"] = int(log["error"][-1])
     verdict["limit_cycle_steps"] = measure.peak_to_peak_tail(log["error"][cycles], HOLD_CYCLES)
     verdict["error_steps"] = log["error"][cycles]
+    verdict["feedback_edges"] = feedback_edges
     return verdict
 
 
-# TEN-CYCLE RUN: EVERY BLOCK ON TRANSISTORS
+def preset_frequency(folder, feedback_edges, band, preset_code):
+    """Mean frequency over the fb periods that ran at the preset, up to the first other code."""
+    codes = measure.read_code_log(folder / "code_log.txt")
+    before = np.nonzero(feedback_edges < codes["time"][0])[0]
+    edges = feedback_edges[before[-1] if before.size else 0:]
+    applied = measure.period_values(edges, codes["time"], codes["code"])
+    bands = measure.period_values(edges, codes["time"], codes["band"])
+    other = np.nonzero((applied != preset_code) | (bands != band))[0]
+    periods = int(other[0]) if other.size else applied.size
+    if periods < 1:
+        raise BenchError(f"the settling run's first fb period ran at code {applied[0]}, "
+                         f"not at the preset {preset_code}")
+    return RATIO * periods / (edges[periods] - edges[0]), periods
 
-def logic_alone_deck(header, netlist, vdd, edges, stop, band, code):
+
+# RING PRERUNS AND TEN-CYCLE RUN: THE DCO AND DIVIDER ON TRANSISTORS
+
+def lead_in(cycle0_s):
+    """Reference edges ahead of cycle 0 from FIRST_EDGE_S on, and the reset release ahead of
+    cycle -1, in the low half of the reference between its edges.
+
+    The receiver settles on the reference, but with the logic held in reset the bank holds the
+    preset's whole code and the dither waits, so the loop starts on cycle -1 as from a reset."""
+    count = int(np.floor((cycle0_s - FIRST_EDGE_S) / REFERENCE_S))
+    if count < 1:
+        raise BenchError(f"cycle 0 at {cycle0_s * 1e9:.2f} ns leaves no cycle -1")
+    return ([cycle0_s - cycle * REFERENCE_S for cycle in range(count, 0, -1)],
+            cycle0_s - 1.25 * REFERENCE_S)
+
+
+def logic_alone_deck(header, netlist, vdd, edges, stop, band, code, release_s=RESET_S):
     """DCO, divider and logic with the TDC reading lock, to find where the fb edges fall."""
     startup = (dco_bench.startup_ic(dco="xdco", divider="xdivider", div_m=DIV_M, band=band,
-                                    fine_units=int(round(code)))
+                                    fine_units=held_code(code))
                + f" v(xrefrx.x)={RECEIVER_START * vdd:.4f}")
     return spice.fill("loop_prerun.sp", band=bus("band", 6), fine=bus("fine", 62),
                       div_m=bus("div_m", 2), startup=startup,
-                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S))
+                      **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S, release_s))
 
 
-def tx10_deck(header, netlist, vdd, edges, stop, band, code, core, meters):
+def tx10_deck(header, netlist, vdd, edges, stop, band, code, core, meters, release_s):
     startup = (dco_bench.startup_ic(dco="xcore.xdco", divider="xcore.xdivider", div_m=DIV_M,
-                                    band=band, fine_units=int(round(code)))
+                                    band=band, fine_units=held_code(code))
                + f" v(xcore.xphase.xrefrx.x)={RECEIVER_START * vdd:.4f}")
-    fields = deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S)
+    fields = deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S, release_s)
     fields["core"] = core
     return spice.fill("loop_tx10.sp", startup=startup, meters=" ".join(meters.values()), **fields)
+
+
+def read_prerun(folder, vdd):
+    """Receiver delay of the first edge, and the ck and fb edges of a prerun."""
+    time_s, (reference, feedback, clock) = measure.read_wrdata(
+        folder / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
+    # the supply ramp can leave a crossing ahead of the first reference edge
+    reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    return (reference_edges[reference_edges > 0.5 * FIRST_EDGE_S],
+            measure.crossings(time_s, feedback, vdd / 2), measure.crossings(time_s, clock, vdd / 2))
+
+
+def receiver_delay(reference_edges, source_edge_s):
+    """ref_clk's crossing after the source edge's midpoint."""
+    later = reference_edges[reference_edges > source_edge_s]
+    if later.size == 0:
+        raise BenchError("no ref_clk edge after the reference's first edge")
+    delay = later[0] - (source_edge_s + EDGE_S / 2)
+    if not 0 < delay < 100e-12:
+        raise BenchError(f"receiver delay of {delay * 1e12:.1f} ps is not a delay")
+    return delay
+
+
+def ring_reading(folder, feedback_edges, clock_edges, band, periods, lsb_hz):
+    """The ring's frequency over whole fb periods from the first fb edge after RING_SETTLE_S, with
+    the codes that the logic applied in them; both halves of the reading must agree."""
+    edges = feedback_edges[feedback_edges > RING_SETTLE_S][:periods + 1]
+    if edges.size < periods + 1:
+        raise BenchError(f"the prerun holds {edges.size} fb edges after "
+                         f"{RING_SETTLE_S * 1e9:g} ns, {periods + 1} needed")
+    counts = measure.counts_between(clock_edges, edges)
+    if np.any(counts != RATIO):
+        raise BenchError(f"the divider counted {counts.tolist()} ck periods, {RATIO} expected")
+    log = measure.read_code_log(folder / "code_log.txt")
+    if np.any(measure.period_values(edges, log["time"], log["band"]) != band):
+        raise BenchError(f"the prerun's band left {band}")
+    applied = measure.period_values(edges, log["time"], log["code"])
+    frequency = RATIO / np.diff(edges)
+    half = periods // 2
+    drift = frequency[half:].mean() - frequency[:half].mean()
+    if abs(drift) > SETTLED_LSB * lsb_hz:
+        raise BenchError(f"the ring moved {drift / 1e6:.3f} MHz between the halves of its reading "
+                         f"from {edges[0] * 1e9:.2f} ns, so it has not settled")
+    return {"hz": RATIO * periods / (edges[-1] - edges[0]), "drift_hz": drift, "codes": applied,
+            "edges": edges, "period_hz": frequency}
 
 
 # SUPPLY METERS
@@ -294,26 +413,32 @@ def judge_tx10(folder, vdd, tdc, first_cycle_s, meters):
     names = ["v(xcore.ref_clk)", "v(xcore.fb_clk)", "v(xcore.ck)", "i(vsupply)"]
     time_s, columns = measure.read_wrdata(folder / "tx10_wave.txt", names + list(meters.values()))
     reference, feedback, clock, current = columns[:4]
-    reference_edges = measure.crossings(time_s, reference, vdd / 2)
+    all_reference = measure.crossings(time_s, reference, vdd / 2)
+    all_reference = all_reference[all_reference > 0.5 * FIRST_EDGE_S]
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
 
     # cycle 0 is the last undelayed reference edge
-    reference_edges = reference_edges[reference_edges > first_cycle_s - REFERENCE_S / 4]
+    reference_edges = all_reference[all_reference > first_cycle_s - REFERENCE_S / 4]
     phase = measure.pair_edges(reference_edges, feedback_edges, REFERENCE_S / 2)
     counted = feedback_edges[(feedback_edges > reference_edges[0] - REFERENCE_S / 2)]
     counts = measure.counts_between(clock_edges, counted[:TX_CYCLES + 1])
     count_errors = int(np.count_nonzero(counts != RATIO))
 
-    # word taken on the falling edge of each cycle
+    # D and the word taken on the falling edge of each cycle, from cycle -1, where the logic starts
     log = measure.read_ctrl_log(folder / "ctrl_log.txt")
-    words = []
-    for edge in reference_edges[:CHECK_CYCLE + 1]:
+    logged = all_reference[all_reference > first_cycle_s - 1.25 * REFERENCE_S]
+    words, errors = [], []
+    for edge in logged:
         later = np.nonzero(log["time"] > edge)[0]
         if later.size == 0:
-            raise measure.MeasureError("logic log ends before the check cycle")
+            break
         words.append(log["word"][later[0]])
-    sign_ok = measure.step_verdict(words, STEP_CYCLE, LOOP_DELAY, -1)
+        errors.append(int(log["error"][later[0]]))
+    first = logged.size - reference_edges.size
+    if first != 1 or len(words) < first + CHECK_CYCLE + 1:
+        raise measure.MeasureError("logic log ends before the check cycle")
+    sign_ok = measure.step_verdict(words[first:], STEP_CYCLE, LOOP_DELAY, -1)
     closed = measure.gap_closed(phase, STEP_CYCLE, CHECK_CYCLE)
 
     stop = reference_edges[min(TX_CYCLES, len(reference_edges) - 1)]
@@ -321,55 +446,33 @@ def judge_tx10(folder, vdd, tdc, first_cycle_s, meters):
                                             reference_edges[0], stop, METER_RESIDUE_W)
     return {"count_errors": count_errors, "sign_ok": sign_ok, "gap_closed": closed,
             "analog_power_mw": power_w * 1e3, "phase_ps": phase * 1e12,
+            "error_steps": errors, "first_cycle": -first,
             "block_power_mw": {block: watts * 1e3 for block, watts in block_w.items()}}
 
 
 # FITS
 
-def fit_oscillator(folder, header, netlist):
-    """Band for the target at mid code, then the fine-code slope around it."""
-    low, high = 0, 127
-    while low < high:
-        middle = (low + high) // 2
-        if dco_bench.dco_frequency(folder, header, netlist, middle, 31) < TARGET_HZ:
-            low = middle + 1
-        else:
-            high = middle
-    for band in (low, low - 1, low + 1):
-        if not 0 <= band <= 127:
-            continue
-        f_low = dco_bench.dco_frequency(folder, header, netlist, band, 16)
-        f_high = dco_bench.dco_frequency(folder, header, netlist, band, 47)
-        hz_per_lsb = (f_high - f_low) / 31
-        if hz_per_lsb <= 0:
-            raise BenchError(f"fine bank does not raise frequency at band {band}")
-        code = 16 + (TARGET_HZ - f_low) / hz_per_lsb
-        if CODE_LOW <= code <= CODE_HIGH:
-            f_center = dco_bench.dco_frequency(folder, header, netlist, band, 31)
-            return {"band": band, "code": code, "hz_per_lsb": hz_per_lsb,
-                    "f_center": f_center, "code_center": 31}
-    raise BenchError("no band reaches the target with a fine code inside 8-54")
-
-
-def fit_detector(folder, header, netlist):
-    """TDC code against fb delay on transistors: the step and the delay that reads D = 0."""
-    tau_c = tdc_bench.tau_c(folder, header, netlist)
-    offsets = np.linspace(1.5, 7.0, DETECTOR_POINTS) * tau_c
-    results, _ = tdc_bench.tdc_transient(folder, header, netlist, list(offsets))
-    coarse = np.array([result["nc"] for result in results])
-    fine = np.array([result["nf"] for result in results])
-    steps = AMPLIFIER_GAIN * (coarse - 4) + (fine - 4)
+def detector_step(codes):
+    """Mean TDC step (s) from a straight line through the unsaturated points of the fits' sweep,
+    given as (offset ps, coarse count, fine count)."""
+    offsets = np.array([offset for offset, _, _ in codes]) * 1e-12
+    coarse = np.array([count for _, count, _ in codes])
+    fine = np.array([count for _, _, count in codes])
     usable = (coarse > 0) & (coarse < 8)
     if np.count_nonzero(usable) < 3:
-        raise BenchError(f"TDC transfer has fewer than three unsaturated points: {list(steps)}")
-    slope, intercept = np.polyfit(offsets[usable], steps[usable], 1)
+        raise BenchError("TDC sweep has fewer than three unsaturated points")
+    steps = AMPLIFIER_GAIN * (coarse - 4) + (fine - 4)
+    slope = np.polyfit(offsets[usable], steps[usable], 1)[0]
     if slope <= 0:
         raise BenchError("TDC code does not rise with fb delay")
-    return {"tau_c_s": tau_c, "step_s": 1 / slope, "lock_s": -intercept / slope,
-            "codes": list(zip(coarse.tolist(), fine.tolist()))}
+    return 1 / slope
 
 
 # MAIN
+
+def print_series(name, values, fmt="{:d}"):
+    print(f"# {name}: " + " ".join(fmt.format(value) for value in values))
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -380,98 +483,140 @@ def main():
     args = parser.parse_args()
     if not args.header or not args.netlist:
         raise SystemExit("loop bench needs a corner header and a netlist")
+    # each line reaches the bench's log as it is printed
+    sys.stdout.reconfigure(line_buffering=True)
     header = Path(args.header).resolve()
     netlist = Path(args.netlist).resolve()
     base = Path(args.dir).resolve()
+    base.mkdir(parents=True, exist_ok=True)
     vdd = args.vdd
     wall = time.time()
 
-    # block fits at this corner
+    # BLOCK FITS
     # The specification states power at the typical corner, where the logic's part comes from a
     # synthesis to the typical library; it runs beside the fits.
     power_pool = ThreadPoolExecutor(max_workers=1)
     logic_power = (power_pool.submit(flow_bench.synthesis_power, base / "power")
                    if os.environ.get("SIGNOFF_CORNER") == "tt" else None)
 
-    # the oscillator and detector fits run side by side, in folders of their own
+    # The settling run's oscillator and its TDC figures come from the fits that build the model
+    # which signs the rows, so the blocks are measured once. Benches share no results, so these
+    # repeat the model bench's own fits at this corner.
     cpu = spice.children_cpu()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        detector_job = pool.submit(fit_detector, base / "tdc", header, netlist)
-        fit = fit_oscillator(base / "dco", header, netlist)
-        divider = dco_bench.divider_check(base / "dco", header, netlist, fit["band"],
-                                          int(round(fit["code"])), DIV_M)
-        tdc = detector_job.result()
+    signed = block_fits.fit_blocks(base / "fits", header, netlist)
     fit_cpu = spice.children_cpu() - cpu
-    gain = TARGET_HZ * tdc["step_s"] / (REFERENCE_S * fit["hz_per_lsb"])
-    print(f"fit_band = {fit['band']}")
-    print(f"fit_code = {fit['code']:.3f}")
-    print(f"fit_lsb_mhz = {fit['hz_per_lsb'] / 1e6:.4f}")
-    print(f"fit_divider_delay_ps = {divider['delay_s'] * 1e12:.2f}")
-    print(f"fit_divider_count = {divider['count']}")
+    band, table = signed["band5"], signed["table"]
+    lsb = block_fits.lsb_hz(table, band, TARGET_HZ)
+    law = oscillator_law(table, band, 0.0)
+    fit_code = law_code(law, TARGET_HZ)
+    tdc = {"tau_c_s": signed["tau_c_s"], "lock_s": signed["tdc"]["lock_ps"] * 1e-12,
+           "step_s": detector_step(signed["tdc"]["codes"])}
+    gain = model_bench.manual_gain(signed, band)
+    print(f"fit_band = {band}")
+    print(f"fit_code = {fit_code:.3f}")
+    print(f"fit_lsb_mhz = {lsb / 1e6:.4f}")
+    print(f"fit_divider_delay_ps = {signed['divider_delay_s'] * 1e12:.2f}")
+    print(f"fit_divider_miscounts = {sum(count != RATIO for count in signed['divider_counts'])}")
     print(f"fit_tau_c_ps = {tdc['tau_c_s'] * 1e12:.3f}")
     print(f"fit_tdc_step_ps = {tdc['step_s'] * 1e12:.3f}")
     print(f"fit_tdc_lock_ps = {tdc['lock_s'] * 1e12:.2f}")
     print(f"fit_gain = {gain:.4f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
-    sys.stdout.flush()
 
-    # fb timing of the transistor DCO and divider with the logic alone
-    tx_dir = base / "tx10"
-    prepare(tx_dir, fit["band"], fit["code"], gain)
-    # long enough for the first fb edge after FIRST_EDGE_S + REFERENCE_S, the ten-cycle run's anchor
-    prerun_stop = PRERUN_CYCLES * REFERENCE_S
-    prerun_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(PRERUN_CYCLES)]
-    prerun_cpu = spice.run(tx_dir, "prerun", logic_alone_deck(header, netlist, vdd, prerun_edges,
-                                                               prerun_stop, fit["band"], fit["code"]))
-    time_s, (reference, feedback, clock) = measure.read_wrdata(
-        tx_dir / "prerun_wave.txt", ["v(ref_clk)", "v(fb_clk)", "v(ck)"])
-    # the supply ramp can leave a crossing ahead of the first reference edge
-    reference_edges = measure.crossings(time_s, reference, vdd / 2)
-    reference_edges = reference_edges[reference_edges > FIRST_EDGE_S]
-    refrx_s = reference_edges[0] - (FIRST_EDGE_S + EDGE_S / 2)
-    if not 0 < refrx_s < 100e-12:
-        raise BenchError(f"receiver delay of {refrx_s * 1e12:.1f} ps is not a delay")
-    feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
-    clock_edges = measure.crossings(time_s, clock, vdd / 2)
-    late = clock_edges[clock_edges > REFERENCE_S]
-    measured_hz = (late.size - 1) / (late[-1] - late[0])
+    # RING FREQUENCY AT A WHOLE CODE
+    # With a whole code the dither adds nothing, so every fb period of the reading runs at the code.
+    # The table can sit several LSB off the ring in the loop decks, so a second reading is taken at
+    # the whole code nearest the corrected lock code, where the table's slope no longer matters.
+    prerun_cpu = 0.0
+    whole = int(round(fit_code))
+    for run in range(FREQUENCY_RUNS):
+        frequency_dir = base / f"prerun{run}"
+        prepare(frequency_dir, band, whole, gain)
+        frequency_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(PRERUN_EDGES)]
+        frequency_stop = RING_SETTLE_S + (FREQUENCY_PERIODS + 1.25) * REFERENCE_S
+        prerun_cpu += spice.run(frequency_dir, "prerun", logic_alone_deck(
+            header, netlist, vdd, frequency_edges, frequency_stop, band, whole))
+        reference_edges, feedback_edges, clock_edges = read_prerun(frequency_dir, vdd)
+        if run == 0:
+            refrx_s = receiver_delay(reference_edges, FIRST_EDGE_S)
+        reading = ring_reading(frequency_dir, feedback_edges, clock_edges, band, FREQUENCY_PERIODS,
+                               lsb)
+        if np.any(reading["codes"] != whole):
+            raise BenchError(f"the prerun applied codes {sorted(set(reading['codes'].tolist()))}, "
+                             f"not {whole}")
+        np.savetxt(frequency_dir / "ring_frequency.txt",
+                   np.column_stack([reading["edges"][:-1] * 1e9, reading["period_hz"] / 1e6]),
+                   header=f"fb period start (ns)  DCO frequency (MHz), band {band} code {whole}",
+                   fmt="%.4f")
+        law = oscillator_law(table, band, reading["hz"] - law_hz(oscillator_law(table, band, 0.0),
+                                                                 whole))
+        lock_code = law_code(law, TARGET_HZ)
+        print(f"fit_prerun{run}_code = {whole}")
+        print(f"fit_prerun{run}_mhz = {reading['hz'] / 1e6:.3f}")
+        print(f"fit_prerun{run}_drift_mhz = {reading['drift_hz'] / 1e6:.3f}")
+        print(f"fit_prerun{run}_offset_mhz = {law['offset_hz'] / 1e6:.3f}")
+        if int(round(lock_code)) == whole:
+            break
+        whole = int(round(lock_code))
+    if not CODE_LOW <= lock_code <= CODE_HIGH:
+        raise BenchError(f"the ring reaches 5.0 GHz at code {lock_code:.2f}, outside "
+                         f"{CODE_LOW}-{CODE_HIGH}")
     print(f"fit_refrx_ps = {refrx_s * 1e12:.2f}")
-    print(f"fit_prerun_mhz = {measured_hz / 1e6:.2f}")
-    sys.stdout.flush()
+    print(f"fit_lock_code = {lock_code:.3f}")
 
-    # The DCO bench reads the ring over its first cycles, and the ring in the loop settles a
-    # little slower, so the fit takes its offset from this longer run at the same code.
-    fit["f_center"] += measured_hz - TARGET_HZ
-    fit["code"] -= (measured_hz - TARGET_HZ) / fit["hz_per_lsb"]
-    feedback_edges = feedback_edges * measured_hz / TARGET_HZ
-
-    # settling run from the error that acquisition leaves
+    # SETTLING RUN FROM THE ERROR THAT ACQUISITION LEAVES
     # Acquisition counts to within 2.5 MHz and leaves the whole code nearest its count, so at worst
     # it leaves 2.5 MHz plus half an LSB. The logic holds the preset's whole code on the bank until
     # the loop runs, and the dither starts only then, so the preset is a whole code: the highest that
     # acquisition can leave.
     settle_dir = base / "settle"
-    preset = acquisition_preset(fit["code"], fit["hz_per_lsb"])
-    prepare(settle_dir, fit["band"], preset, gain)
-    spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, fit, tdc, preset,
+    preset = acquisition_preset(lock_code, law_lsb_hz(law, lock_code))
+    prepare(settle_dir, band, preset, gain)
+    spice.write_deck(settle_dir, "settle", settle_deck(header, netlist, vdd, law, tdc, preset,
                                                        refrx_s))
     settle_process = spice.start(settle_dir, "settle")
 
-    # ten-cycle run with the reference placed in lock, at the corrected code
-    write_preset(tx_dir, fit["band"], fit["code"], gain)
-    late_feedback = feedback_edges[feedback_edges > FIRST_EDGE_S + REFERENCE_S]
-    if late_feedback.size == 0:
-        raise BenchError("the prerun holds no fb edge after its first reference cycle")
-    anchor = late_feedback[0]
-    cycle0 = anchor - tdc["lock_s"] - refrx_s - EDGE_S / 2
-    edges = [cycle0 - REFERENCE_S, cycle0] + \
+    # ANCHOR PRERUN AT THE CORRECTED CODE
+    # It has the ten-cycle run's reference edges up to cycle 0 and its reset, so the logic enters
+    # its loop between the same fb edges and the dither applies the same codes. Cycle 0 is placed
+    # on the last frequency prerun's first settled fb edge.
+    anchor_dir = base / "anchor"
+    prepare(anchor_dir, band, lock_code, gain)
+    planned = reading["edges"][0] - tdc["lock_s"] - refrx_s - EDGE_S / 2
+    lead_edges, release_s = lead_in(planned)
+    anchor_edges = lead_edges + [planned + cycle * REFERENCE_S for cycle in range(CHECK_CYCLE + 1)]
+    anchor_stop = anchor_edges[-1] + REFERENCE_S / 2
+    prerun_cpu += spice.run(anchor_dir, "prerun", logic_alone_deck(
+        header, netlist, vdd, anchor_edges, anchor_stop, band, lock_code, release_s))
+    reference_edges, feedback_edges, clock_edges = read_prerun(anchor_dir, vdd)
+    anchor_refrx_s = receiver_delay(reference_edges, planned)
+    reference_edges = reference_edges[reference_edges > planned]
+    anchor_phase = measure.pair_edges(reference_edges, feedback_edges, REFERENCE_S / 4)
+    if anchor_phase.size < CHECK_CYCLE + 1 or not np.all(np.isfinite(anchor_phase[:CHECK_CYCLE + 1])):
+        raise BenchError("the anchor prerun has no fb edge near a reference edge of cycles 0 to "
+                         f"{CHECK_CYCLE}")
+    anchor = reference_edges[0] + anchor_phase[0]
+    anchor_fb = reference_edges[:CHECK_CYCLE + 1] + anchor_phase[:CHECK_CYCLE + 1]
+    log = measure.read_code_log(anchor_dir / "code_log.txt")
+    anchor_codes = measure.period_values(anchor_fb, log["time"], log["code"])
+    anchor_hz = RATIO * CHECK_CYCLE / (anchor_fb[-1] - anchor_fb[0])
+    print(f"tx10_refrx_ps = {anchor_refrx_s * 1e12:.2f}")
+    print(f"tx10_prerun_code = {anchor_codes.mean():.3f}")
+    print(f"tx10_prerun_offset_mhz = {(anchor_hz - TARGET_HZ) / 1e6:.3f}")
+    print(f"tx10_prerun_drift_ps = {(anchor_phase[CHECK_CYCLE] - anchor_phase[0]) * 1e12:.2f}")
+
+    # TEN-CYCLE RUN FROM THE ANCHOR, THE REFERENCE PLACED IN LOCK
+    tx_dir = base / "tx10"
+    prepare(tx_dir, band, lock_code, gain)
+    cycle0 = anchor - tdc["lock_s"] - anchor_refrx_s - EDGE_S / 2
+    lead_edges, release_s = lead_in(cycle0)
+    edges = lead_edges + [cycle0] + \
         [cycle0 + cycle * REFERENCE_S + STEP_TAU_C * tdc["tau_c_s"] for cycle in range(1, TX_CYCLES + 2)]
-    edges = [edge for edge in edges if edge > 0.1e-9]
     tx_stop = cycle0 + (TX_CYCLES + 0.5) * REFERENCE_S
     core, meters = metered_core(CORE.read_text())
     (tx_dir / "pll_core_metered.sp").write_text(core)
-    spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, fit["band"],
-                                               fit["code"], tx_dir / "pll_core_metered.sp", meters))
+    spice.write_deck(tx_dir, "tx10", tx10_deck(header, netlist, vdd, edges, tx_stop, band, lock_code,
+                                               tx_dir / "pll_core_metered.sp", meters, release_s))
     tx_process = spice.start(tx_dir, "tx10")
 
     settle_cpu = spice.wait(settle_process, settle_dir, "settle")
@@ -484,11 +629,16 @@ def main():
     print(f"settle_limit_cycle_steps = {settle['limit_cycle_steps']}")
     (settle_dir / "settle_error_steps.txt").write_text(
         " ".join(str(int(value)) for value in settle["error_steps"]) + "\n")
+    print_series("settle D by cycle from cycle 1", settle["error_steps"])
     print(f"settle_final_code = {settle['final_code']:.3f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
 
     tx = judge_tx10(tx_dir, vdd, tdc, cycle0, meters)
     tx_ok = tx["count_errors"] == 0 and tx["sign_ok"] and tx["gap_closed"]
+    print_series(f"tx10 D by cycle from cycle {tx['first_cycle']}", tx["error_steps"])
+    tx10_phase_ps = tx["phase_ps"] - tdc["lock_s"] * 1e12
+    print_series("tx10 fb - ref_clk less the lock offset by cycle from cycle 0 (ps)", tx10_phase_ps,
+                 "{:.2f}")
     print(f"tx10_count_errors = {tx['count_errors']}")
     print(f"tx10_sign_ok = {int(tx['sign_ok'])}")
     print(f"tx10_gap_closed = {int(tx['gap_closed'])}")
@@ -502,14 +652,16 @@ def main():
         print(f"logic_power_cpu_s = {power_cpu:.1f}")
         print(f"power_mw = {tx['analog_power_mw'] + logic_mw:.3f}")
     power_pool.shutdown()
+    print(f"prerun_cpu_s = {prerun_cpu:.1f}")
     print(f"tx10_cpu_s = {tx_cpu + prerun_cpu:.1f}")
     print(f"loop_wall_s = {time.time() - wall:.0f}")
     print(f"locked = {int(settle['locked'] and tx_ok)}")
-    sys.stdout.flush()
 
-    # The model that signs the bandwidth, jitter, ramp and ratio rows runs the settling run's phase
-    # step from the same acquisition error. Benches share no results, so its parameters come from
-    # the model bench's own fits at this corner, which repeat that bench's DCO and TDC runs.
+    # AGREEMENT WITH THE SIGNED MODEL
+    # The model that signs the bandwidth, jitter, ramp and ratio rows runs the settling run's
+    # phase step from the same band, whole code and gain. Its DCO is the law without the prerun's
+    # offset, so it is given the frequency difference that the settling run measured at the preset
+    # as an oscillator offset; a fractional code would start the model's dither from the first edge.
     cpu = spice.children_cpu()
     step_s = STEP_TAU_C * tdc["tau_c_s"]
     # The logic already acts on the fb edge of cycle 0, ahead of the step edge of cycle 1, so both
@@ -518,19 +670,20 @@ def main():
     if transistors.size < AGREEMENT_CYCLES or not np.all(np.isfinite(transistors)):
         raise BenchError(f"the settling run gave {transistors.size} paired cycles, "
                          f"{AGREEMENT_CYCLES} needed")
+    settle_hz, preset_periods = preset_frequency(settle_dir, settle["feedback_edges"], band, preset)
+    if abs(settle_hz - law_hz(law, preset)) > 0.25 * lsb:
+        raise BenchError(f"the settling run's oscillator ran at {settle_hz / 1e6:.3f} MHz at its "
+                         f"preset, {law_hz(law, preset) / 1e6:.3f} MHz expected")
+    model_offset = settle_hz - law_hz(oscillator_law(table, band, 0.0), preset)
     print(f"settle_step_ps = {settle['phase_s'][1] * 1e12:.2f}")
     print(f"settle_step_target_ps = {step_s * 1e12:.2f}")
     print(f"settle_first_error_ps = {transistors[0] * 1e12:.2f}")
-    sys.stdout.flush()
-    signed = block_fits.fit_blocks(base / "agreement" / "fits", header, netlist)
-    band = signed["band5"]
-    lsb = block_fits.lsb_hz(signed["table"], band, TARGET_HZ)
-    model_preset = {"band": band, "gain": model_bench.manual_gain(signed, band),
-                    "code": acquisition_preset(block_fits.code_for(signed["table"], band, TARGET_HZ), lsb),
-                    "phase_s": transistors[0]}
-    print(f"agreement_model_band = {band}")
-    print(f"agreement_model_preset = {model_preset['code']}")
-    print(f"agreement_model_gain = {model_preset['gain']:.4f}")
+    print(f"settle_preset = {preset}")
+    print(f"settle_preset_offset_mhz = {(settle_hz - TARGET_HZ) / 1e6:.3f}")
+    print(f"settle_preset_periods = {preset_periods}")
+    model_preset = {"band": band, "code": preset, "gain": gain, "phase_s": transistors[0],
+                    "offset_hz": model_offset}
+    print(f"agreement_model_offset_mhz = {model_offset / 1e6:.3f}")
     model = model_bench.phase_step_response(base / "agreement", model_bench.model_parameters(signed),
                                             model_preset, cycles=AGREEMENT_CYCLES)
     agreement = measure.agreement_share(transistors, model, step_s)
@@ -538,6 +691,18 @@ def main():
                header="settling run (ps)  model (ps), one row a reference cycle", fmt="%.3f")
     print(f"agreement_cpu_s = {spice.children_cpu() - cpu:.1f}")
     print(f"agreement_pct = {100 * agreement:.1f}")
+
+    # the lock plot's data (doc/plots/plot_loop.py)
+    (base / "lock_response.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "step_cycle": STEP_CYCLE,
+        "check_cycle": CHECK_CYCLE, "window_steps": WINDOW_STEPS, "step_ps": step_s * 1e12,
+        "settle_error_steps": [int(value) for value in settle["error_steps"]],
+        "settle_error_first_cycle": 1,
+        "settle_phase_ps": (transistors * 1e12).round(3).tolist(),
+        "model_phase_ps": (np.asarray(model) * 1e12).round(3).tolist(),
+        "tx10_phase_ps": tx10_phase_ps.round(3).tolist(),
+        "tx10_error_steps": tx["error_steps"], "tx10_error_first_cycle": tx["first_cycle"],
+    }, indent=1) + "\n")
     print(f"cpu_s = {spice.children_cpu():.1f}")
 
 
