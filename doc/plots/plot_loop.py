@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop bench run: TDC error and phase error per reference cycle."""
+"""Lock transients of a loop bench run: the settling run against the signed model, and the
+ten-cycle run, by reference cycle."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -11,48 +13,74 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches import measure  # noqa: E402
+KEYS = ("step_cycle", "check_cycle", "window_steps", "step_ps", "settle_error_steps",
+        "settle_error_first_cycle", "settle_phase_ps", "model_phase_ps", "tx10_phase_ps",
+        "tx10_error_steps", "tx10_error_first_cycle")
 
 
-def phase_per_cycle(wave, names, vdd):
-    time, (reference, feedback) = measure.read_wrdata(wave, names)
-    # the supply ramp can leave a crossing ahead of the first reference edge
-    reference_edges = measure.crossings(time, reference, vdd / 2)
-    reference_edges = reference_edges[reference_edges > 0.5e-9]
-    feedback_edges = measure.crossings(time, feedback, vdd / 2)
-    return measure.pair_edges(reference_edges, feedback_edges, 2e-9)
+def read_response(run):
+    path = Path(run) / "lock_response.json"
+    try:
+        response = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{path}: {error}")
+    missing = [key for key in KEYS if key not in response]
+    if missing:
+        raise SystemExit(f"{path}: missing {missing}")
+    if len(response["settle_phase_ps"]) != len(response["model_phase_ps"]):
+        raise SystemExit(f"{path}: the settling run and the model differ in length")
+    return response
+
+
+def cycles(first, values):
+    return np.arange(first, first + len(values))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="loop bench folder of one corner (holds settle/ and tx10/)")
+    parser.add_argument("run", help="loop bench folder of one corner (holds lock_response.json)")
     parser.add_argument("output")
-    parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
-    run = Path(args.run)
+    response = read_response(args.run)
+    window = response["window_steps"]
 
-    settle_log = measure.read_ctrl_log(run / "settle" / "ctrl_log.txt")
-    settle_phase = phase_per_cycle(run / "settle" / "settle_wave.txt", ["v(ref_clk)", "v(fb_clk)"],
-                                   args.vdd)
-    tx_phase = phase_per_cycle(run / "tx10" / "tx10_wave.txt", ["v(xcore.ref_clk)", "v(xcore.fb_clk)"],
-                               args.vdd)
+    figure, (agreement, errors, tx10) = plt.subplots(3, 1, figsize=(6.4, 7.2))
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=False)
-    top.plot(np.arange(settle_log["error"].size), settle_log["error"], "o-", ms=3, label="D (fine steps)")
-    top.axhspan(-6, 6, color="0.9", label="lock window")
-    top.set_ylabel("TDC error D")
-    top.set_title(args.title or "settling run")
-    top.legend(loc="upper right", fontsize=8)
-    bottom.plot(np.arange(settle_phase.size), settle_phase * 1e12, "o-", ms=3, label="settling run")
-    bottom.plot(np.arange(tx_phase.size), tx_phase * 1e12, "s-", ms=3, label="ten-cycle run")
-    bottom.set_xlabel("reference cycle")
-    bottom.set_ylabel("fb - ref_clk (ps)")
-    bottom.legend(loc="upper right", fontsize=8)
+    # SETTLING RUN AGAINST THE MODEL
+    settle = response["settle_phase_ps"]
+    agreement.plot(cycles(0, settle), settle, "o-", ms=3,
+                   label="settling run (TDC on transistors, fitted DCO)")
+    agreement.plot(cycles(0, settle), response["model_phase_ps"], "s--", ms=3,
+                   label="signed model, same start")
+    agreement.axhline(0, color="0.6", lw=0.8)
+    agreement.set_ylabel("fb - ref less lock (ps)")
+    agreement.set_title(args.title or "phase step of 2 tau_c")
+    agreement.legend(loc="upper right", fontsize=8)
+
+    # TDC ERROR
+    errors.axhspan(-window, window, color="0.9", label=f"lock window ±{window}")
+    errors.plot(cycles(response["settle_error_first_cycle"], response["settle_error_steps"]),
+                response["settle_error_steps"], "o-", ms=3, label="settling run")
+    errors.plot(cycles(response["tx10_error_first_cycle"], response["tx10_error_steps"]),
+                response["tx10_error_steps"], "s-", ms=3, label="ten-cycle run")
+    errors.set_ylabel("TDC error D (steps)")
+    errors.legend(loc="upper right", fontsize=8)
+
+    # TEN-CYCLE RUN
+    tx10_phase = response["tx10_phase_ps"]
+    tx10.plot(cycles(0, tx10_phase), tx10_phase, "s-", ms=3, color="C1",
+              label="ten-cycle run, every block on transistors")
+    tx10.axvline(response["step_cycle"], color="0.6", lw=0.8, ls=":")
+    tx10.axvline(response["check_cycle"], color="0.6", lw=0.8, ls="--", label="gap check")
+    tx10.axhline(0, color="0.6", lw=0.8)
+    tx10.set_xlabel("reference cycle")
+    tx10.set_ylabel("fb - ref less lock (ps)")
+    tx10.legend(loc="upper right", fontsize=8)
+
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    figure.savefig(args.output, dpi=80)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
