@@ -37,11 +37,12 @@ CHECK_CYCLE = 6
 LOOP_DELAY = 2
 
 # RING PRERUNS
-# The ring moves by up to about 2 LSB over its first 10 ns from the DC start, so the preruns read
-# it from the first fb edge after RING_SETTLE_S, over whole fb periods at a whole code, and the
-# ten-cycle run takes that edge as its cycle 0. The two halves of the reading must agree to within
-# SETTLED_LSB, or the ring has not settled.
-RING_SETTLE_S = 12e-9
+# The preruns read the ring from the first fb edge after RING_SETTLE_S, over whole fb periods at a
+# whole code, and the ten-cycle run takes that edge as its cycle 0. The two halves of the reading
+# must agree to within SETTLED_LSB, or the ring has not settled. With its off taps held, the ring
+# is within about 0.05 LSB from its first whole fb period at 3 ns; with floating taps it moved by
+# 1.5 LSB over its first 12 ns at ss_hot, which the check catches from 8 ns.
+RING_SETTLE_S = 8e-9
 FREQUENCY_PERIODS = 4
 SETTLED_LSB = 0.15
 FREQUENCY_RUNS = 2
