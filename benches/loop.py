@@ -503,6 +503,7 @@ def main():
     # The settling run's oscillator and its TDC figures come from the fits that build the model
     # which signs the rows, so the blocks are measured once. Benches share no results, so these
     # repeat the model bench's own fits at this corner.
+    print(f"# block fits at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
     cpu = spice.children_cpu()
     signed = block_fits.fit_blocks(base / "fits", header, netlist)
     fit_cpu = spice.children_cpu() - cpu
