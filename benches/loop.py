@@ -65,10 +65,15 @@ CODE_LOW, CODE_HIGH = 8, 54
 OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 
 # The settling run takes the tdc bench's converged chgtol of 1e-18 and lets the step grow to 20 ps
-# while the TDC is idle. The ten-cycle run judges signs and counts only, so it takes 1e-16 at the
-# ring's own step. Every loop deck sets xtrtol, because ngspice otherwise cuts trtol to 1 for the
-# whole circuit once it holds the logic's bridges (doc/datasheet.rst, time step and tolerance).
+# while the TDC is idle. The ten-cycle run judges signs and counts only and runs at the ring's own
+# step, at 1e-17, which its ff_cold run needs. The anchor prerun takes the same chgtol, since it
+# must give the ten-cycle run's fb edges: at 1e-16 they came 0.2 to 0.6 ps later over cycles 0 to 7
+# at ss_hot. The frequency preruns keep 1e-16, 20 ppm from 1e-17. Every loop deck sets xtrtol,
+# because ngspice otherwise cuts trtol to 1 for the whole circuit once it holds the logic's bridges
+# (doc/datasheet.rst, time step and tolerance).
 SETTLE_STEP_S = 20e-12
+FREQUENCY_CHGTOL = 1e-16
+TX10_CHGTOL = 1e-17
 # the last cycle's D is logged on the falling reference edge, half a period after its rise
 LOG_MARGIN_S = 0.2e-9
 
@@ -271,13 +276,13 @@ def lead_in(cycle0_s):
             cycle0_s - 1.25 * REFERENCE_S)
 
 
-def logic_alone_deck(header, netlist, vdd, edges, stop, band, code, release_s=RESET_S):
+def logic_alone_deck(header, netlist, vdd, edges, stop, band, code, chgtol, release_s=RESET_S):
     """DCO, divider and logic with the TDC reading lock, to find where the fb edges fall."""
     startup = (dco_bench.startup_ic(dco="xdco", divider="xdivider", div_m=DIV_M, band=band,
                                     fine_units=held_code(code))
                + f" v(xrefrx.x)={RECEIVER_START * vdd:.4f}")
     return spice.fill("loop_prerun.sp", band=bus("band", 6), fine=bus("fine", 62),
-                      div_m=bus("div_m", 2), startup=startup,
+                      div_m=bus("div_m", 2), startup=startup, chgtol=f"{chgtol:g}",
                       **deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S, release_s))
 
 
@@ -287,7 +292,8 @@ def tx10_deck(header, netlist, vdd, edges, stop, band, code, core, meters, relea
                + f" v(xcore.xphase.xrefrx.x)={RECEIVER_START * vdd:.4f}")
     fields = deck_fields(header, netlist, vdd, edges, stop, OSCILLATOR_STEP_S, release_s)
     fields["core"] = core
-    return spice.fill("loop_tx10.sp", startup=startup, meters=" ".join(meters.values()), **fields)
+    return spice.fill("loop_tx10.sp", startup=startup, meters=" ".join(meters.values()),
+                      chgtol=f"{TX10_CHGTOL:g}", **fields)
 
 
 def read_prerun(folder, vdd):
@@ -537,7 +543,7 @@ def main():
         frequency_edges = [FIRST_EDGE_S + cycle * REFERENCE_S for cycle in range(PRERUN_EDGES)]
         frequency_stop = RING_SETTLE_S + (FREQUENCY_PERIODS + 1.25) * REFERENCE_S
         prerun_cpu += spice.run(frequency_dir, "prerun", logic_alone_deck(
-            header, netlist, vdd, frequency_edges, frequency_stop, band, whole))
+            header, netlist, vdd, frequency_edges, frequency_stop, band, whole, FREQUENCY_CHGTOL))
         reference_edges, feedback_edges, clock_edges = read_prerun(frequency_dir, vdd)
         if run == 0:
             refrx_s = receiver_delay(reference_edges, FIRST_EDGE_S)
@@ -589,7 +595,7 @@ def main():
     anchor_edges = lead_edges + [planned + cycle * REFERENCE_S for cycle in range(CHECK_CYCLE + 1)]
     anchor_stop = anchor_edges[-1] + REFERENCE_S / 2
     prerun_cpu += spice.run(anchor_dir, "prerun", logic_alone_deck(
-        header, netlist, vdd, anchor_edges, anchor_stop, band, lock_code, release_s))
+        header, netlist, vdd, anchor_edges, anchor_stop, band, lock_code, TX10_CHGTOL, release_s))
     reference_edges, feedback_edges, clock_edges = read_prerun(anchor_dir, vdd)
     anchor_refrx_s = receiver_delay(reference_edges, planned)
     reference_edges = reference_edges[reference_edges > planned]

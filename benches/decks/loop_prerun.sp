@@ -3,7 +3,7 @@
 .include %NETLIST%
 .include %CORE%
 * the dynamic nodes of the divider float at DC, so the shunt lets the operating point converge
-.options method=trap rshunt=1e9 chgtol=1e-16
+.options method=trap rshunt=1e9 chgtol=%CHGTOL%
 
 * SOURCES
 %SOURCES%

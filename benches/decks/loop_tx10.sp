@@ -5,7 +5,7 @@
 * the dynamic nodes of the divider and arbiters float at DC, so the shunt lets the operating point converge
 * At chgtol 1e-16 the ff_cold run stopped with "timestep too small" 68 ps after the delayed
 * reference edge; 1e-17 passes it
-.options method=trap rshunt=1e9 chgtol=1e-17
+.options method=trap rshunt=1e9 chgtol=%CHGTOL%
 
 * SOURCES
 %SOURCES%
