@@ -76,7 +76,7 @@ def main():
     tx10.axhline(0, color="0.6", lw=0.8)
     tx10.set_xlabel("reference cycle")
     tx10.set_ylabel("fb - ref less lock (ps)")
-    tx10.legend(loc="upper right", fontsize=8)
+    tx10.legend(loc="lower right", fontsize=8)
 
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
