@@ -627,19 +627,14 @@ def main():
                                                tx_dir / "pll_core_metered.sp", meters, release_s))
     tx_process = spice.start(tx_dir, "tx10")
 
-    settle_cpu = spice.wait(settle_process, settle_dir, "settle")
+    # A settling run that the loop drives away can stop on a time step too small; the ten-cycle
+    # run is still judged before the bench fails on it.
+    try:
+        settle_cpu = spice.wait(settle_process, settle_dir, "settle")
+        settle_failure = None
+    except BenchError as error:
+        settle_failure = error
     tx_cpu = spice.wait(tx_process, tx_dir, "tx10")
-
-    settle = judge_settle(settle_dir, vdd, tdc)
-    print(f"settle_locked = {int(settle['locked'])}")
-    print(f"settle_slips = {int(settle['slipped'])}")
-    print(f"settle_cycles = {settle['settle_cycle']}")
-    print(f"settle_limit_cycle_steps = {settle['limit_cycle_steps']}")
-    (settle_dir / "settle_error_steps.txt").write_text(
-        " ".join(str(int(value)) for value in settle["error_steps"]) + "\n")
-    print_series("settle D by cycle from cycle 1", settle["error_steps"])
-    print(f"settle_final_code = {settle['final_code']:.3f}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
 
     tx = judge_tx10(tx_dir, vdd, tdc, cycle0, meters)
     tx_ok = tx["count_errors"] == 0 and tx["sign_ok"] and tx["gap_closed"]
@@ -663,6 +658,19 @@ def main():
     print(f"prerun_cpu_s = {prerun_cpu:.1f}")
     print(f"tx10_cpu_s = {tx_cpu + prerun_cpu:.1f}")
     print(f"loop_wall_s = {time.time() - wall:.0f}")
+    if settle_failure is not None:
+        raise settle_failure
+
+    settle = judge_settle(settle_dir, vdd, tdc)
+    print(f"settle_locked = {int(settle['locked'])}")
+    print(f"settle_slips = {int(settle['slipped'])}")
+    print(f"settle_cycles = {settle['settle_cycle']}")
+    print(f"settle_limit_cycle_steps = {settle['limit_cycle_steps']}")
+    (settle_dir / "settle_error_steps.txt").write_text(
+        " ".join(str(int(value)) for value in settle["error_steps"]) + "\n")
+    print_series("settle D by cycle from cycle 1", settle["error_steps"])
+    print(f"settle_final_code = {settle['final_code']:.3f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"locked = {int(settle['locked'] and tx_ok)}")
 
     # AGREEMENT WITH THE SIGNED MODEL

@@ -394,6 +394,46 @@ Benches and simulator
   This was found by reading the RTL and was not seen in a run. Fix: a step is reachable only when the
   difference is below 2^18.
 
+- **The ten-cycle run at d = 2 did not start in lock.** In the sign-off run of commit 601411a its D at
+  ss_hot read 0, 2, -15, -17, -22, -20 from cycle -1, so the gap grew for two cycles after the step
+  before the first correction arrived, and at cycle 6 it had not closed. Cause: the prerun lasted two
+  reference cycles and read the ring from 4 to 8 ns, where it was still settling from its DC start
+  (floating off taps, design review U5; a prerun of 33 ns at band 113, code 10 read 4,992.8 MHz over
+  3.2 to 7.2 ns and 4,998.3 MHz from 15 ns), and it read it at the floor of the fractional preset,
+  because the logic holds the preset's whole code until its loop runs. Fix: the ring is read at whole codes over four fb
+  periods after 8 ns with the applied codes logged, and the ten-cycle run starts from an anchor prerun
+  at the corrected code (design review U1). A run with the floating taps still in place (loop bench on
+  commit 26cb089 at ss_hot, outside signoff with a receiver bench's corner header) then read D of -2,
+  -1, -16, -15, -16, -12, -7, -3 and closed the gap.
+- **The model's DCO table sits 23 to 53 MHz above the ring in the loop's deck.** At band 108, code 37
+  (ss_hot), band 82, code 21 (tt) and band 46, code 25 (ff_cold), where the table gives 5.0 GHz, the
+  frequency prerun read 4,970.5, 4,947.1 and 4,976.6 MHz (loop bench on commit 0ea7c09). A correction
+  from that one reading moved the code by 9 to 23 LSB on the table's slope and left up to 1 MHz. Fix: a second frequency prerun at the corrected whole
+  code, which moved the offset by 0.0 to 1.0 MHz. Open: the table's offset itself, which the model
+  bench's presets share.
+- **The receiver's first edges after a long idle reference came 4.8 ps early.** With the reference held
+  low up to cycle -1 at about 11 ns, the receiver's coupling node drifts up through its 1 Mohm bias, so
+  at ss_hot the edge of cycle 0 came 22.4 ps after the source against 27.2 ps for a first edge at 1
+  ns, and the delay grew back by 3.2 ps over the next six cycles, which the TDC reads as phase. Fix:
+  the anchor prerun and the ten-cycle run run the reference from 1 ns and hold the logic in reset until
+  the low half of the reference ahead of cycle -1. The delay at cycle 0 is then within 1.3 ps of the
+  first edge's at every corner, and it still grows by 1.1 to 1.7 ps over cycles 0 to 6 (loop bench on
+  commit 0ea7c09), from the receiver's own start.
+- **The model agreement read 29.6% at ss_hot at d = 2.** Cause: the settling run and the model started
+  from presets computed from two lock codes (the loop bench's own DCO fit, band 113, and the model's
+  table, band 112) and floored separately, so their phase fell 0.4 and 2.3 ps in the first cycle.
+  Fix: one set of block fits for both, the settling run's DCO on the model's table shifted by the
+  prerun's reading, one band, whole code and gain, and the settling run's measured frequency difference
+  at the preset as the model's oscillator offset (design review U2).
+- **The ten-cycle sign verdict could pass a turned-round word.** It compared words[step .. step + d +
+  1] with words[step - 1], and at d = 2 words[step] still carries D(step - 1), so with D(0) = +2 and
+  the word-sign fault the pre-step word moved the "right" way. Fix: the window starts at the first word
+  that carries D(step) and the first move is judged (design review U3).
+- **make loop printed nothing for about 35 minutes.** Cause: ``signoff sim`` prints a bench's figures
+  only when it ends, and the bench's block-buffered output reached its command.log in pieces. Fix: the
+  Makefile follows the command.log of each bench and corner while ``signoff sim`` runs and returns its
+  exit code, the benches run with PYTHONUNBUFFERED, and the loop bench line-buffers its output.
+
 Open
 ----
 
@@ -436,11 +476,6 @@ Open
   reference edge (loop bench at ff_cold on commit f9dcb6a; the same deck without the per-block supply
   sources stopped at the same instant, 11.435 ns). Fix: the ten-cycle deck's chgtol tightened from 1e-16
   to 1e-17; the deck then ran past that instant, as it did with gear integration.
-- The settling run against the model that signs the rows (design review T5) read 29.6% at ss_hot
-  (loop bench on commit f9dcb6a; 15.9% at tt). The model starts from its own band and lock code with the
-  nominal acquisition error, and its phase falls 2.3 ps in the first cycle where the settling run's
-  falls 0.4 ps, so the model leads by about a cycle. Open: ``model_agreement`` stands in
-  ``signoff/pending`` until the model starts from the settling run's measured frequency error.
 - A second clock on fb_clk for the band search stopped clock tree synthesis with CTS-0114 ("overlaps a
   previous clock"): OpenROAD builds one tree a net and takes one clock a net. Fix: fb_clk itself is
   timed at the search rate and the in-lock crossings are bounded by set_max_delay. The same second
