@@ -46,7 +46,13 @@ module regs (
   localparam logic [3:0] DRIFT       = 4'd13;
 
   // WRITES
-  // A RATIO write goes to ratio_step, which decides whether it is taken.
+  // A RATIO write goes to ratio_step, which decides whether it is taken. No legal ratio sets a bit
+  // above bit 4, so those bits are kept as one flag that ratio_step sees on each of them.
+  logic       ratio_upper;
+  logic [4:0] ratio_lower;
+
+  assign ratio_value = {{11{ratio_upper}}, ratio_lower};
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       ctrl          <= 3'd0;
@@ -56,7 +62,8 @@ module regs (
       manual_code   <= 12'd1984;
       manual_gain   <= 12'd128;
       ratio_request <= 1'b0;
-      ratio_value   <= 16'd0;
+      ratio_upper   <= 1'b0;
+      ratio_lower   <= 5'd0;
       recalibrate   <= 1'b0;
       lock_lost_clear   <= 1'b0;
       ratio_error_clear <= 1'b0;
@@ -68,7 +75,7 @@ module regs (
       if (reg_write) begin
         case (reg_addr)
           CTRL:        ctrl         <= reg_wdata[2:0];
-          RATIO:       ratio_value  <= reg_wdata;
+          RATIO:       {ratio_upper, ratio_lower} <= {reg_wdata[15:5] != 11'd0, reg_wdata[4:0]};
           GAIN_ACQ:    gain_acquire <= reg_wdata[7:0];
           GAIN_TRACK:  gain_track   <= reg_wdata[7:0];
           MANUAL_BAND: manual_band  <= reg_wdata[6:0];
