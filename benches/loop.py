@@ -68,7 +68,7 @@ OSCILLATOR_STEP_S = dco_bench.MAX_STEP_S
 # while the TDC is idle. The ten-cycle run judges signs and counts only and runs at the ring's own
 # step, at 1e-17, which its ff_cold run needs. The anchor prerun takes the same chgtol, since it
 # must give the ten-cycle run's fb edges: at 1e-16 they came 0.2 to 0.6 ps later over cycles 0 to 7
-# at ss_hot. The frequency preruns keep 1e-16, 20 ppm from 1e-17. Every loop deck sets xtrtol,
+# at ss_hot. The frequency preruns keep 1e-16, 13 ppm from 1e-17. Every loop deck sets xtrtol,
 # because ngspice otherwise cuts trtol to 1 for the whole circuit once it holds the logic's bridges
 # (doc/datasheet.rst, time step and tolerance).
 SETTLE_STEP_S = 20e-12

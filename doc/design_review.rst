@@ -402,7 +402,7 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        2.3 ps in the first cycle) where the settling run at ss_hot starts with about 0.5 MHz (0.4 ps),
        so ``model_agreement`` stands in ``signoff/pending`` until the model starts from the settling
        run's measured frequency error. The sign-off run of commit 601411a reads 15.9%, 29.6% and
-       23.7% at tt, ss_hot and ff_cold.
+       23.7% at tt, ss_hot and ff_cold; U2 brings it to 15.1, 15.5 and 11.3%.
    * - T6
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
@@ -463,3 +463,70 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        and the tdc bench imports the amplifier bench plainly. The dco bench writes its tuning data
        and ``make tuning-plot`` draws the figure.
      - ``make test``; every bench in the sign-off run of commit 262274a, which the datasheet's CPU section names.
+
+
+Review of the loop at d = 2
+---------------------------
+
+The project at the loop delay d = 2 was read once more, with a rerun of the whole sign-off on a clean
+clone of commit 42dd242 and runs of the DCO alone at a fixed code for 40 to 60 ns. Two rows that had
+been met, ``lock_every_corner`` and ``model_agreement``, stood in ``signoff/pending`` at d = 2. Rows U1
+to U6 give what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The ten-cycle run did not start in lock. At ss_hot its D read 0, 2, -15, -17, -22, -20 from
+       cycle -1: the gap grew by 7 steps after the 2 τc step, before the first correction could arrive
+       at d = 2, so the oscillator was off frequency. The prerun lasted two reference cycles and read
+       the ring from 4 to 8 ns, while the ring was still settling (U5) and while the bank held the
+       floor of the preset, since the dither starts only when the loop runs. At d = 1 four corrected
+       cycles hid the drift by cycle 6; at d = 2 three do not.
+     - blocker (``lock_every_corner``)
+     - Frequency preruns read the ring at whole codes over four fb periods from the first fb edge
+       after 8 ns, with the band and code on the banks logged in every period, and the bench fails
+       when the two halves of a reading differ by more than 0.15 LSB. A second reading at the
+       corrected whole code takes out the table's slope, since the model's table sits 23 to 53 MHz
+       above the ring. An anchor prerun at the corrected code with the ten-cycle run's reference,
+       reset and chgtol places cycle 0, and both run the reference from 1 ns with the logic held in
+       reset until cycle -1, so that the receiver has settled. The gap-closed judgement is unchanged.
+     - Loop bench on commit 0ea7c09 at tt, ss_hot and ff_cold (transistors, the DCO with the held
+       taps of U5): ``locked`` 1 at each; ten-cycle D from cycle -1 of -3 -2 -18 -18 -17 -12 -8 -4 at
+       tt, -1 -1 -17 -17 -15 -12 -7 -4 at ss_hot and -3 -4 -20 -19 -19 -14 -9 -4 at ff_cold, no
+       count error, the word down first, and the fb edge at -0.8, -3.5 and 0.2 ps from lock at cycle
+       6. ``lock_every_corner`` is off the pending list. The acquisition gear still overshoots to D of
+       +7 by cycle 9 at d = 2 (U6).
+   * - U2
+     - The settling run and the model started from presets computed from two lock codes and floored
+       separately: the loop bench's own DCO fit put 5.0 GHz in band 113 at ss_hot and the model's
+       table in band 112. Their phase fell 0.4 and 2.3 ps in the first cycle, which in the z-domain
+       at d = 2 gives 8.3 ps at cycle 6, 33% of the step; the sign-off run of commit 601411a read
+       29.6%. A fractional model code would start the model's dither from the first edge, where the
+       settling run's whole code has none.
+     - major (``model_agreement``)
+     - One set of block fits (``block_fits``) gives the settling run's DCO (the model's band table in
+       its band, shifted by the frequency prerun's reading), the TDC's lock offset and τc, and the
+       model. Both start from the same band, whole code and gain, and the frequency difference that
+       the settling run measures over its fb periods at the preset, against the table at that code,
+       is the model's oscillator offset for the whole run. The loop bench fits once a corner.
+     - ``agreement_pct`` 15.1, 15.5 and 11.3% at tt, ss_hot and ff_cold in the same runs of commit
+       0ea7c09 (15.9, 29.6 and 23.7% before); the largest differences are the dither's one-LSB phase
+       step taken a cycle apart in the tail. ``model_agreement`` is off the pending list.
+   * - U3
+     - The ten-cycle sign verdict compared words[step .. step + d + 1] with words[step - 1], but at
+       d = 2 words[step] still carries D(step - 1). With D(0) = +2 (U1) and the word-sign fault
+       applied, that pre-step word moves the "right" way and the verdict passes without the step
+       having been seen.
+     - major (a planted fault can pass)
+     - The window starts at the first word that carries D(step), words[step + d - 1], against the word
+       ahead of it, and the first non-zero move is judged. A settling run that stops under the fault
+       no longer ends the bench before the ten-cycle run is judged.
+     - ``tests/test_measure.py``: pre-step moves of either sign at d = 2, a first move that turns
+       back, and no move. ``make fault-word-sign`` on commit d9b74cb at tt: FAULT_RESULT.
