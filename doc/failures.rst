@@ -550,3 +550,26 @@ Open
   (R1 asks for 1%, which is met). After the hot ramp the ss_hot ratio steps still reach 30 to 47 ps of
   phase error, because one drift figure scales the pre-step for every band. The logic has 5817
   flip-flops, 4416 of them in the band table.
+
+Loop at d = 2
+-------------
+
+- **The saturation gear for d = 2 and the word crossing out of lock failed together.** Each passed the
+  logic bench on its own branch (commits bdff092 and c4fee39), but merged, the cases ``gear_tau6``
+  and ``gear_tau8p9`` (an excursion past the TDC range did not halve, the gear acted in 4 episodes)
+  and ``crossing_early`` (only 14 loads inside the crossing window) failed. Cause: the crossing's
+  handshake holds the words from the fourth early saturation in a row, which delays the pulls that
+  the new gear starts from the first saturated update. Fix: not yet made; the crossing landed with
+  the earlier gear, and the gear waits to be designed with the crossing (``review_gears_d2``).
+- **Merged, the logic had 2,003 flip-flops, over the 2,000 of ``logic_flops``.** Cause: the handshake's
+  offered words and the registered read port (67) on top of the gear's 15. The RATIO write is now kept
+  as five bits and one flag for the upper bits, which no legal ratio sets, so ratio_step sees the same
+  value; the landed logic has 1,977.
+- **The model bench's DCO fits read a code within the band keepers' settling.** Each code is held 11
+  periods and read after 3 edges, about 0.6 to 2 ns after a change, while a change that sets a band
+  bit settles within 0.1 LSB only after 1.2 to 2.7 ns at tt (one 34.5 ns transient on the DCO of
+  commit 53e438a). A fit that waits for it (3 ns from start, 2 ns after a slow change, codes in the
+  order that settles fastest) was written but not run, and the dco bench that shared its helpers
+  stopped on a read-flatness check dominated by edge-timing noise, so both were reverted. The loop
+  bench does not rest on this: it reads the ring settled in its preruns and carries the measured
+  offset into the settling run and the model.
