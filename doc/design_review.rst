@@ -529,4 +529,7 @@ to U6 give what that reading found.
        ahead of it, and the first non-zero move is judged. A settling run that stops under the fault
        no longer ends the bench before the ten-cycle run is judged.
      - ``tests/test_measure.py``: pre-step moves of either sign at d = 2, a first move that turns
-       back, and no move. ``make fault-word-sign`` on commit d9b74cb at tt: FAULT_RESULT.
+       back, and no move. ``make fault-word-sign`` on commit d9b74cb at tt: ``tx10_sign_ok`` 0 and
+       ``tx10_gap_closed`` 0 (D from cycle -1: -3 -2 -18 -20 -22 -25 -31 -36, saturated from cycle
+       6), and the bench exits 1 because the settling run, saturated from cycle 6 (D of +28 from
+       cycle 8), stopped on a time step too small at 61 ns, so the lock rows go unmeasured.

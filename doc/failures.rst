@@ -428,7 +428,11 @@ Benches and simulator
 - **The ten-cycle sign verdict could pass a turned-round word.** It compared words[step .. step + d +
   1] with words[step - 1], and at d = 2 words[step] still carries D(step - 1), so with D(0) = +2 and
   the word-sign fault the pre-step word moved the "right" way. Fix: the window starts at the first word
-  that carries D(step) and the first move is judged (design review U3).
+  that carries D(step) and the first move is judged (design review U3). Under the fault the settling
+  run, saturated from cycle 6, stopped on a time step too small at 61 ns (``make fault-word-sign``
+  on commit 23b05d9), and the bench failed before it judged the ten-cycle run. Fix: the ten-cycle run
+  is judged and printed first and the bench fails after it (on commit d9b74cb it read
+  ``tx10_sign_ok`` 0 and ``tx10_gap_closed`` 0).
 - **make loop printed nothing for about 35 minutes.** Cause: ``signoff sim`` prints a bench's figures
   only when it ends, and the bench's block-buffered output reached its command.log in pieces. Fix: the
   Makefile follows the command.log of each bench and corner while ``signoff sim`` runs and returns its
