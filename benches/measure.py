@@ -72,8 +72,8 @@ def pair_edges(reference_edges, feedback_edges, window):
 
 # LOGIC LOG
 
-def read_ctrl_log(path):
-    """Rows of the logic's ctrl_log.txt: time_ps D saturated word_q6 integrator_q6 gear."""
+def read_integer_table(path, width):
+    """Whitespace-separated integer rows of a logic log, each of exactly width fields."""
     rows = []
     try:
         with open(path) as handle:
@@ -81,16 +81,19 @@ def read_ctrl_log(path):
                 fields = line.split()
                 if not fields:
                     continue
-                if len(fields) != 6:
-                    raise MeasureError(f"{path}:{number}: expected 6 fields, got {len(fields)}")
+                if len(fields) != width:
+                    raise MeasureError(f"{path}:{number}: expected {width} fields, got {len(fields)}")
                 rows.append([int(field) for field in fields])
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    except ValueError as error:
+    except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from error
     if not rows:
         raise MeasureError(f"{path}: empty")
-    table = np.array(rows)
+    return np.array(rows)
+
+
+def read_ctrl_log(path):
+    """Rows of the logic's ctrl_log.txt: time_ps D saturated word_q6 integrator_q6 gear."""
+    table = read_integer_table(path, 6)
     return {
         "time": table[:, 0] * 1e-12,
         "error": table[:, 1],
@@ -103,21 +106,7 @@ def read_ctrl_log(path):
 
 def read_code_log(path):
     """Rows of the logic's code_log.txt: time_ps band code, one at each falling fb_clk edge."""
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 3:
-                    raise MeasureError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
-                rows.append([int(field) for field in fields])
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if not rows:
-        raise MeasureError(f"{path}: empty")
-    table = np.array(rows)
+    table = read_integer_table(path, 3)
     return {"time": table[:, 0] * 1e-12, "band": table[:, 1], "code": table[:, 2]}
 
 
