@@ -99,7 +99,7 @@ module loop_filter (
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       gain            <= 12'd128;
-      acquire_shifts  <= 8'h62;
+      acquire_shifts  <= 8'h52;
       track_shifts    <= 8'h83;
       calibrated_held <= 1'b0;
     end else begin
@@ -119,10 +119,17 @@ module loop_filter (
   logic signed [35:0] increment;
   logic signed [35:0] step_wide;
 
+  // Before the TDC step is measured, G_b may be twice too high and the calibration's walks relock
+  // under reference noise, so the acquisition gear integrates at half its beta until then.
+  logic [3:0] acquire_beta_shift;
+
+  assign acquire_beta_shift = calibrated_held || acquire_shifts[7:4] == 4'hf ? acquire_shifts[7:4]
+                              : acquire_shifts[7:4] + 4'd1;
+
   assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
                         : (gear ? track_shifts[3:0] : acquire_shifts[3:0]);
   assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT
-                        : (gear ? track_shifts[7:4] : acquire_shifts[7:4]);
+                        : (gear ? track_shifts[7:4] : acquire_beta_shift);
   assign product      = $signed({1'b0, gain}) * phase_error;
   assign product_wide = {{15{product[20]}}, product} <<< 12;
   assign proportional = product_wide >>> (walking ? 4'd4 : alpha_shift);

@@ -56,7 +56,7 @@ module regs (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       ctrl          <= 3'd0;
-      gain_acquire  <= 8'h62;
+      gain_acquire  <= 8'h52;
       gain_track    <= 8'h83;
       manual_band   <= 7'd64;
       manual_code   <= 12'd1984;

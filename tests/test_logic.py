@@ -142,7 +142,7 @@ def expected_log(code_q6, gain_q8, error, updates):
     lines = [(code_q6, code_q6, 0)]
     for n in range(1, updates):
         tracking = n > 24
-        beta = Fraction(1, 256) if tracking else Fraction(1, 64)
+        beta = Fraction(1, 256) if tracking else Fraction(1, 32)
         alpha = Fraction(1, 8) if tracking else Fraction(1, 4)
         integrator = min(max(integrator + gain * beta * error, 0), Fraction(4031, 64))
         word = min(max(gain * alpha * error + integrator, 0), Fraction(4031, 64))

@@ -55,7 +55,7 @@ package bench_pkg;
     real beta;
     gain_real  = gain / 256.0;
     alpha      = boosted ? 1.0 / 2.0 : (tracking ? 1.0 / 8.0 : 1.0 / 4.0);
-    beta       = boosted ? 1.0 / 32.0 : (tracking ? 1.0 / 256.0 : 1.0 / 64.0);
+    beta       = boosted ? 1.0 / 32.0 : (tracking ? 1.0 / 256.0 : 1.0 / 32.0);
     integrator = clamp_code(integrator + gain_real * beta * error);
     word       = int'($floor(64.0 * clamp_code(gain_real * alpha * error + integrator)));
   endtask

@@ -25,11 +25,11 @@ module tb_gear;
       previous = integrator_code();
       next_update();
       increment = integrator_code() - previous;
-      expected = gain / 256.0 * error / (n <= ACQUIRE_CYCLES ? 64.0 : 256.0);
+      expected = gain / 256.0 * error / (n <= ACQUIRE_CYCLES ? 32.0 : 256.0);
       check(increment == expected, $sformatf("G_b %0d/256 D %0d update %0d: integrator increment %e, expected %e",
                                         gain, error, n, increment, expected));
       check(increment != 0.0, $sformatf("G_b %0d/256 D %0d update %0d: no integrator increment", gain, error, n));
-      if (increment == gain / 256.0 * error / 64.0)
+      if (increment == gain / 256.0 * error / 32.0)
         acquisition_updates++;
 
       proportional = word / 64.0 - integrator_code();

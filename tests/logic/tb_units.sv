@@ -367,7 +367,7 @@ module tb_units;
   always @(posedge ref_clk) if (recalibrate) recalibrations++;
 
   task automatic register_cases();
-    int reset_values[16] = '{0, 22, 'h62, 'h83, 64, 1984, 128, 'h00a5, 1312, 122, 98, 1984, 'h2350,
+    int reset_values[16] = '{0, 22, 'h52, 'h83, 64, 1984, 128, 'h00a5, 1312, 122, 98, 1984, 'h2350,
                              'h0102, 0, 0};
     for (int address = 0; address < 16; address++)
       read_case(address, reset_values[address]);
