@@ -577,3 +577,20 @@ Loop at d = 2
   stopped on a read-flatness check dominated by edge-timing noise, so both were reverted. The loop
   bench does not rest on this: it reads the ring settled in its preruns and carries the measured
   offset into the settling run and the model.
+- **The landing sign-off of commit b67ab70 lost lock at tt.** The settling run's D fell to -15 in the
+  acquisition gear and then sat between -1 and -4 for twenty cycles in the tracking gear, while the
+  integrator still had about 0.2 LSB of the preset's 1.14 LSB error to take out at a 256th of G_b D a
+  cycle. On that tail the phase ramped to -4.6 ps, where the TDC's code table jumps from -4 to -7
+  (the uneven amplifier gain behind ``tdc_missing_codes``), and the -7 in cycle 32 left the ±6 window
+  of the last ten cycles (loop bench at tt in the landing run and on b67ab70 outside CI, transistors
+  with the behavioural oscillator of the settling run). The model's response had the same tail. Cause:
+  the acquisition gear (alpha 1/4, beta 1/64) has its slowest pole at 0.921 at d = 2, so it hands a
+  frequency error to the tracking gear (0.956) after its 24 cycles. Fix: beta 1/32 in the acquisition
+  gear once the TDC step is calibrated (a double pole at 0.860, 0.935 to 0.939 for loop gains of
+  0.5 to 1.53). The same run at tt then settles in 13 cycles with D between -1 and 2 over the last
+  ten (commit 9b1cc78).
+- **Beta 1/32 before calibration failed the logic bench's noisy cold start.** With tau_c = 6 ps, G_b
+  is twice the calibrated value until the TDC step is measured, and the calibration's relocks run in
+  the acquisition gear, where beta 1/32 at that gain puts a pole at 1.002. The calibration dropped 64
+  saturated shots and failed (``noisy_lock``). Fix: until the step is calibrated the acquisition gear
+  integrates at half its beta (1/64, pole 0.969 at twice the gain), as it did before.

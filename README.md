@@ -43,7 +43,7 @@ and a band, code and gain for each legal ratio, calibrates the TDC step and then
 gain normalised by those measurements. The loop filter is a proportional-integral filter with its
 integrator in DCO-code units. The TDC word is decoded and registered on the falling edge of ref_clk,
 filtered into the word on the next falling edge and reaches the DCO on the following rising edge of
-fb_clk, so the loop delay is d = 2 reference cycles. The acquisition gear (α = 1/4, β = 1/64) holds for
+fb_clk, so the loop delay is d = 2 reference cycles. The acquisition gear (α = 1/4, β = 1/32 once the TDC step is calibrated) holds for
 24 cycles, then the tracking gear (α = 1/8, β = 1/256) gives a 9.5 MHz bandwidth with 1.6 dB of peaking
 in the z-domain analysis. After calibration, three saturated updates in a row switch the filter to a
 saturation gear that pulls by half the TDC range. Drift tracking moves the band as the die heats and
