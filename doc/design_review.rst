@@ -558,6 +558,14 @@ to U6 give what that reading found.
        count error, the word down first, and the fb edge at -0.8, -3.5 and 0.2 ps from lock at cycle
        6. ``lock_every_corner`` is off the pending list. The acquisition gear still overshoots to D of
        +7 by cycle 9 at d = 2 (U6).
+     - The landing sign-off of commit b67ab70 missed lock at tt: the settling run's tail sat between
+       -1 and -4 in the tracking gear and touched the TDC code table's jump from -4 to -7 in cycle 32
+       (doc/failures.rst). With the acquisition gear's beta at 1/32 once the TDC step is known (commit
+       9b1cc78, loop bench at tt, ss_hot and ff_cold, transistors): ``locked`` 1 at each, settled in
+       13 cycles with D within ±2 over the last ten, no slip, ``agreement_pct`` 17.1, 15.9 and 13.0%,
+       ten-cycle runs with no count error, the word down first and the gap closed. The ten-cycle runs
+       now overshoot to D of +12, +9 and +10 by cycle 9 (fb edge 17.2, 17.5 and 13.7 ps late at cycle
+       10), the faster integrator's price on a pure phase step.
    * - U2
      - The settling run and the model started from presets computed from two lock codes and floored
        separately: the loop bench's own DCO fit put 5.0 GHz in band 113 at ss_hot and the model's
