@@ -558,7 +558,8 @@ to U6 give what that reading found.
        count error, the word down first, and the fb edge at -0.8, -3.5 and 0.2 ps from lock at cycle
        6. ``lock_every_corner`` is off the pending list. The acquisition gear still overshoots to D of
        +7 by cycle 9 at d = 2 (U6).
-     - The landing sign-off of commit b67ab70 missed lock at tt: the settling run's tail sat between
+
+       The landing sign-off of commit b67ab70 missed lock at tt: the settling run's tail sat between
        -1 and -4 in the tracking gear and touched the TDC code table's jump from -4 to -7 in cycle 32
        (doc/failures.rst). With the acquisition gear's beta at 1/32 once the TDC step is known (commit
        9b1cc78, loop bench at tt, ss_hot and ff_cold, transistors): ``locked`` 1 at each, settled in
