@@ -306,7 +306,8 @@ def table(runs, command, labels=None):
 
     by_number = sorted((number, key) for key, number in numbers.items())
     lines += [textwrap.fill(footnote_text(runs[key], labels), WIDTH, initial_indent=f".. [{number}] ",
-                            subsequent_indent="   ") for number, key in by_number]
+                            subsequent_indent="   ", break_on_hyphens=False, break_long_words=False)
+              for number, key in by_number]
     lines.append("")
     return "\n".join(lines)
 

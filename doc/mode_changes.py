@@ -295,7 +295,8 @@ def rst(corners, label, command, loaded=True):
         code = results["amplifier_fallback"]["code_lsb"]
         lines += [corner, "-" * len(corner), ""]
         lines += textwrap.wrap(f"Run folder ``{folder}``. The mode changes are made at integrator "
-                               f"code {code:.2f}.", width) + [""]
+                               f"code {code:.2f}.", width, break_on_hyphens=False,
+                               break_long_words=False) + [""]
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Change", "     - Peak phase error, ps", "     - Held peak, ps",
                   "     - Takes effect, ns", "     - Settling, ns", "     - Code step, LSB",
