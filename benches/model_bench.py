@@ -585,22 +585,34 @@ def capture_figures(binary, folder, quiet, noisy, fit):
         for offset_mhz in (step_mhz, 0, -step_mhz, 0):
             lines += [f"frequency_offset {offset_mhz * 1e6:g}", f"wait_ns {CAPTURE_NS:g}", "mark"]
     log = run_model(binary, folder, "capture", quiet, lines)
-    marks = read_marks(folder, "capture")
-    if len(marks) != 1 + 4 * len(CAPTURE_MHZ):
-        raise BenchError(f"capture run gave {len(marks)} marks")
-    captured, slips = 0.0, 0
-    for index, step_mhz in enumerate(CAPTURE_MHZ):
+    return capture_result(log, read_marks(folder, "capture"), CAPTURE_MHZ)
+
+
+def capture_result(log, marks, steps_mhz):
+    """Capture range, the slips at that step, and the largest step that relocks with no slip.
+    Each step holds four parts (up, back, down, back), each ending at a mark; a step relocks when
+    the lock flag holds over the last 2 us of every part, and the range ends at the first step
+    that does not."""
+    if len(marks) != 1 + 4 * len(steps_mhz):
+        raise BenchError(f"capture run gave {len(marks)} marks for {len(steps_mhz)} steps")
+    captured, slips, clean = 0.0, 0, 0.0
+    for index, step_mhz in enumerate(steps_mhz):
         relocked, step_slips = True, 0
         for part in range(4):
             start, stop = marks[1 + 4 * index + part - 1], marks[1 + 4 * index + part]
             inside = window(log, start, stop)
+            if inside["time_s"].size == 0:
+                raise BenchError(f"capture step {step_mhz:g} MHz has no logged cycle in part {part}")
             last = inside["time_s"] >= stop - 2e-6
             relocked &= bool(inside["locked"][last].all())
             step_slips += response.excursions(inside["error_ps"], 1e12 / TARGET_HZ)
         if not relocked:
             break
         captured, slips = step_mhz, step_slips
-    return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips}
+        if step_slips == 0:
+            clean = step_mhz
+    return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips,
+            "capture_clean_mhz": f"{clean:g}"}
 
 
 def dither_error_lsb(words, codes, window=DITHER_WINDOW):

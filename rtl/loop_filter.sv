@@ -33,31 +33,85 @@ module loop_filter (
   logic [7:0]  track_shifts;
   logic        calibrated_held;
 
-  // A saturated D only bounds the phase error. Once it has lasted SATURATION_CYCLES updates, the
-  // phase is walking out against the pull, and the pull rises to half the TDC range a cycle while
-  // the integrator takes 1/32 of it. The delay keeps the gear off short saturations (sine peaks,
-  // noise). With d = 2, two words of the gear are still in flight when D comes back into range,
-  // so a pull of half the range carries the phase about to D = 0, where a full-range pull (alpha
-  // 1, beta 1/8) carried it to the other saturated end and started a limit cycle. Before the
-  // TDC step is measured, G_b may be twice too high (nominal step against tau_c = 6 ps), and the
-  // first phase lock starts from any phase, where integrating would only wind up, so until then
-  // the integrator is held while D is saturated and the pull keeps the gear's alpha.
-  localparam int         SATURATION_CYCLES      = 3;
-  localparam logic [3:0] SATURATION_ALPHA_SHIFT = 4'd1;
-  localparam logic [3:0] SATURATION_BETA_SHIFT  = 4'd5;
+  // SATURATION GEAR
+  // A saturated D only bounds the phase error, so from the first saturated update the filter pulls
+  // by half the TDC range a cycle and the integrator takes 1/32 of it. Before the TDC step is
+  // measured G_b may be twice too high and the first phase lock starts from any phase, so until
+  // then the gear is off and the integrator is held while D is saturated.
+  //
+  // At d = 2 a phase that enters saturation faster than that pull walks on for three cycles before
+  // any word can stop it, so after such an entry the first saturated update pulls by twice the
+  // range and the second by the range, each putting 5/16 of the range into the integrator. Both
+  // words are still in flight when a fast phase comes back, and a pull that strong held any longer
+  // carries it to the other end of the range, so the boost is armed again only after QUIET_CYCLES
+  // unsaturated updates. The entry speed is taken from the jump into saturation or from the step
+  // of the two updates before it, whichever is larger. A larger boost into the integrator turns a
+  // phase step of 1 ns into a frequency error that no longer halves its next excursion.
+  localparam logic [3:0]        SATURATION_ALPHA_SHIFT = 4'd1;
+  localparam logic [3:0]        SATURATION_BETA_SHIFT  = 4'd5;
+  localparam int                BOOST_STEPS            = 10;      // into the integrator, fine steps
+  localparam logic signed [8:0] FAST_STEPS             = 9'sd16;   // a cycle, the gear's own pull
+  localparam int                QUIET_CYCLES           = 16;
 
-  logic [1:0] saturated_run;      // earlier saturated updates in a row, up to 2
-  logic       saturation_gear;
+  logic              saturation_gear;
+  logic              boost;
+  logic              boost_second;        // the next saturated update takes the second boost
+  logic              boost_armed;
+  logic [3:0]        quiet_count;
+  logic              previous_saturated;
+  logic signed [7:0] previous_error;
+  logic              rise_up;             // the last update moved D up by FAST_STEPS or more
+  logic              rise_down;
+  logic signed [7:0] clean_error;
+  logic signed [8:0] error_step;
+  logic              fast_entry;
 
-  assign saturation_gear = saturated && calibrated_held && saturated_run == 2'(SATURATION_CYCLES - 1);
+  // A saturated D carries whatever the fine line read with the coarse line off its end, so the
+  // filter takes +-32 steps instead.
+  assign clean_error = saturated ? (phase_error[7] ? -8'sd32 : 8'sd32) : phase_error;
+  assign error_step  = 9'(clean_error) - 9'(previous_error);
+  assign fast_entry  = !previous_saturated
+                       && (phase_error[7] ? (error_step <= -FAST_STEPS || rise_down)
+                                          : (error_step >= FAST_STEPS || rise_up));
+
+  assign saturation_gear = saturated && calibrated_held;
+  assign boost           = saturation_gear && ((fast_entry && boost_armed) || boost_second);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      saturated_run <= '0;
-    else if (!run || !saturated)
-      saturated_run <= '0;
-    else if (saturated_run != 2'(SATURATION_CYCLES - 1))
-      saturated_run <= saturated_run + 1'b1;
+    if (!rst_n) begin
+      boost_second       <= 1'b0;
+      boost_armed        <= 1'b1;
+      quiet_count        <= '0;
+      previous_saturated <= 1'b0;
+      previous_error     <= '0;
+      rise_up            <= 1'b0;
+      rise_down          <= 1'b0;
+    end else if (!run) begin
+      boost_second       <= 1'b0;
+      boost_armed        <= 1'b1;
+      quiet_count        <= '0;
+      previous_saturated <= 1'b0;
+      previous_error     <= '0;
+      rise_up            <= 1'b0;
+      rise_down          <= 1'b0;
+    end else begin
+      boost_second       <= boost && !boost_second;
+      previous_saturated <= saturated;
+      previous_error     <= clean_error;
+      rise_up            <= !saturated && !previous_saturated && error_step >= FAST_STEPS;
+      rise_down          <= !saturated && !previous_saturated && error_step <= -FAST_STEPS;
+
+      // BOOST ARMED AFTER A QUIET SPELL
+      if (saturated) begin
+        quiet_count <= '0;
+        if (boost)
+          boost_armed <= 1'b0;
+      end else if (quiet_count == 4'(QUIET_CYCLES - 1)) begin
+        boost_armed <= 1'b1;
+      end else begin
+        quiet_count <= quiet_count + 1'b1;
+      end
+    end
   end
 
   logic [11:0] word_next;
@@ -114,19 +168,37 @@ module loop_filter (
   logic [3:0]         alpha_shift;
   logic [3:0]         beta_shift;
   logic signed [20:0] product;               // G_b D, 8 fractional bits
+  logic signed [20:0] saturated_product;     // G_b times +-32 steps
   logic signed [35:0] product_wide;
   logic signed [35:0] proportional;
   logic signed [35:0] increment;
   logic signed [35:0] step_wide;
+  logic signed [35:0] boost_pull;
+  logic signed [35:0] boost_increment;
 
   assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
                         : (gear ? track_shifts[3:0] : acquire_shifts[3:0]);
   assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT
                         : (gear ? track_shifts[7:4] : acquire_shifts[7:4]);
-  assign product      = $signed({1'b0, gain}) * phase_error;
+
+  // The saturated product comes from the gain register, off the path through the multiply.
+  assign saturated_product = phase_error[7] ? -$signed({4'b0, gain, 5'b0}) : $signed({4'b0, gain, 5'b0});
+  assign product      = saturated ? saturated_product : $signed({1'b0, gain}) * phase_error;
   assign product_wide = {{15{product[20]}}, product} <<< 12;
-  assign proportional = product_wide >>> (walking ? 4'd4 : alpha_shift);
-  assign increment    = walking || (saturated && !calibrated_held) ? 36'sd0 : product_wide >>> beta_shift;
+
+  // The boosted terms are multiples of G_b alone, so they also stay off the path through the
+  // multiply.
+  logic signed [35:0] boost_pull_size;
+  logic signed [35:0] boost_increment_size;
+
+  assign boost_pull_size      = $signed({24'b0, gain}) <<< (boost_second ? 17 : 18);
+  assign boost_increment_size = ($signed({24'b0, gain}) * 36'(BOOST_STEPS)) <<< 12;
+  assign boost_pull           = phase_error[7] ? -boost_pull_size : boost_pull_size;
+  assign boost_increment      = phase_error[7] ? -boost_increment_size : boost_increment_size;
+
+  assign proportional = boost ? boost_pull : product_wide >>> (walking ? 4'd4 : alpha_shift);
+  assign increment    = walking || (saturated && !calibrated_held) ? 36'sd0
+                        : (boost ? boost_increment : product_wide >>> beta_shift);
   assign step_wide    = step_valid ? {{22{step[13]}}, step} <<< 14 : 36'sd0;
 
   // INTEGRATOR

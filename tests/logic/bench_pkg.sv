@@ -45,17 +45,24 @@ package bench_pkg;
     return value < 0.0 ? 0.0 : (value > CODE_MAX ? CODE_MAX : value);
   endfunction
 
-  // One update of the PI filter in real numbers. The word comes back in 1/64 LSB. A saturated
-  // TDC holds the integrator.
-  // boosted: the third saturated update in a row or later, where the saturation gear acts
+  // One update of the PI filter in real numbers. The word comes back in 1/64 LSB.
+  // gear: 0 acquisition or tracking, 1 saturation gear, 2 and 3 the first and second boosted
+  // updates after a fast entry into saturation. A saturated error must be given as +-32.
   task automatic filter_step(inout real integrator, input int error, input int gain,
-                             input bit tracking, input bit boosted, output int word);
+                             input bit tracking, input int gear, output int word);
     real gain_real;
     real alpha;
     real beta;
     gain_real  = gain / 256.0;
-    alpha      = boosted ? 1.0 / 2.0 : (tracking ? 1.0 / 8.0 : 1.0 / 4.0);
-    beta       = boosted ? 1.0 / 32.0 : (tracking ? 1.0 / 256.0 : 1.0 / 64.0);
+    case (gear)
+      1:       begin alpha = 1.0 / 2.0; beta = 1.0 / 32.0; end
+      2:       begin alpha = 2.0;       beta = 10.0 / 32.0; end
+      3:       begin alpha = 1.0;       beta = 10.0 / 32.0; end
+      default: begin
+        alpha = tracking ? 1.0 / 8.0 : 1.0 / 4.0;
+        beta  = tracking ? 1.0 / 256.0 : 1.0 / 64.0;
+      end
+    endcase
     integrator = clamp_code(integrator + gain_real * beta * error);
     word       = int'($floor(64.0 * clamp_code(gain_real * alpha * error + integrator)));
   endtask

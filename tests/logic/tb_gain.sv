@@ -58,12 +58,29 @@ module tb_gain;
     bit  saturated_now;
     bit  slipped;
     int  unsaturated;
-    int  saturated_run;
+    int  filter_gear;
+    int  previous_error;
+    bit  previous_saturated;
+    bit  rise_up;
+    bit  rise_down;
+    bit  armed;
+    bit  second;
+    bit  fast;
+    bit  valid;
+    int  quiet;
+    real alpha;
 
     restart(31 * 64, 77);
     model_integrator = 31.0;
     unsaturated = 0;
-    saturated_run = 0;
+    previous_error = 0;
+    previous_saturated = 1'b0;
+    rise_up = 1'b0;
+    rise_down = 1'b0;
+    armed = 1'b1;
+    second = 1'b0;
+    quiet = 0;
+    valid = 1'b1;
 
     // D and G_b are registered a cycle before the filter uses them, so update n acts on the code
     // and gain set for update n - 1, and the first on the restart's D = 0 and G_b.
@@ -82,9 +99,42 @@ module tb_gain;
       slipped = n > 1 && errors_c[n % 13] == 0 && errors_c[(n - 1) % 13] == 8;
       if (!saturated_now)
         unsaturated++;
-      saturated_run = saturated_now && !slipped ? saturated_run + 1 : 0;
-      if (!slipped)
-        filter_step(model_integrator, error, gain, tracking, saturated_run >= 3, model_word);
+      // Manual start counts as calibrated, so every saturated update takes the saturation gear,
+      // with +-32 steps for D. A fast entry after 16 quiet updates takes the two boosts. A slip
+      // stops the filter for one update, which clears the gear's state.
+      if (slipped) begin
+        valid = 1'b0;
+        previous_error = 0;
+        previous_saturated = 1'b0;
+        rise_up = 1'b0;
+        rise_down = 1'b0;
+        armed = 1'b1;
+        second = 1'b0;
+        quiet = 0;
+        filter_gear = 0;
+      end else begin
+        if (saturated_now)
+          error = error < 0 ? -32 : 32;
+        fast = valid && !previous_saturated && (error < 0 ? (error - previous_error <= -16 || rise_down)
+                                                          : (error - previous_error >= 16 || rise_up));
+        filter_gear = !saturated_now ? 0 : (second ? 3 : (fast && armed ? 2 : 1));
+        rise_up = valid && !saturated_now && !previous_saturated && error - previous_error >= 16;
+        rise_down = valid && !saturated_now && !previous_saturated && error - previous_error <= -16;
+        second = filter_gear == 2;
+        if (saturated_now) begin
+          quiet = 0;
+          if (filter_gear >= 2)
+            armed = 1'b0;
+        end else if (quiet == 15) begin
+          armed = 1'b1;
+        end else begin
+          quiet++;
+        end
+        valid = 1'b1;
+        previous_error = error;
+        previous_saturated = saturated_now;
+        filter_step(model_integrator, error, gain, tracking, filter_gear, model_word);
+      end
       check(word == model_word, $sformatf("update %0d G_b %0d/256 D %0d: word %0d, expected %0d",
                                           n, gain, error, word, model_word));
       check(integrator_code() == model_integrator,
@@ -92,7 +142,9 @@ module tb_gain;
                       integrator_code(), model_integrator));
 
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
-      proportional = gain / 256.0 * error / (saturated_run >= 3 ? 2.0 : (tracking ? 8.0 : 4.0));
+      alpha = filter_gear == 1 ? 0.5 : (filter_gear == 2 ? 2.0 : (filter_gear == 3 ? 1.0
+              : (tracking ? 0.125 : 0.25)));
+      proportional = gain / 256.0 * error * alpha;
       measured = word / 64.0 - integrator_code();
       if (word > 0 && word < 4031 && !slipped)
         check(measured <= proportional && measured > proportional - 1.0 / 64.0,
