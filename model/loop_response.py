@@ -34,6 +34,39 @@ def bandwidth_and_peaking(alpha, beta, delay, reference_hz=REFERENCE_HZ, points=
     return bandwidth, max(0.0, float(magnitude_db.max()))
 
 
+def largest_pole(alpha, beta, delay):
+    """Largest closed-loop pole magnitude, from z^d (z - 1)^2 + (alpha + beta) z - alpha = 0."""
+    characteristic = np.polyadd(np.polymul([1, -2, 1], [1] + [0] * delay), [alpha + beta, -alpha])
+    return float(max(abs(np.roots(characteristic))))
+
+
+# SATURATION GEAR AS A DESCRIBING FUNCTION
+# Inside the TDC range of +-R the filter sees D, beyond it +-R with the saturation gear's gains.
+# For a sine of amplitude A > R each path of the filter sees the clipped part with its linear gain
+# and the part beyond R as a relay of height R with a dead zone of R, at the gear's extra gain.
+
+def clipped_gain(amplitude):
+    """Describing function of a unit-slope saturation at 1, amplitude in units of the range."""
+    ratio = 1.0 / amplitude
+    return 2 / np.pi * (np.arcsin(ratio) + ratio * np.sqrt(1 - ratio * ratio))
+
+
+def relay_gain(amplitude):
+    """Describing function of a relay of height 1 with a dead zone of 1, amplitude in ranges."""
+    return 4 / (np.pi * amplitude) * np.sqrt(1 - 1 / amplitude ** 2)
+
+
+def gear_describing_pole(linear, gear, delay, amplitudes=np.linspace(1.001, 30, 3000)):
+    """Largest pole of the loop linearised with each path's describing function, over the sine
+    amplitudes (in units of the range); a value under 1 predicts no limit cycle at the range."""
+    worst = 0.0
+    for amplitude in amplitudes:
+        alpha = linear[0] * clipped_gain(amplitude) + (gear[0] - linear[0]) * relay_gain(amplitude)
+        beta = linear[1] * clipped_gain(amplitude) + (gear[1] - linear[1]) * relay_gain(amplitude)
+        worst = max(worst, largest_pole(alpha, beta, delay))
+    return worst
+
+
 if __name__ == "__main__":
     for alpha, beta in ((1 / 4, 1 / 64), (1 / 8, 1 / 256)):
         for delay in (0, 1, 2):

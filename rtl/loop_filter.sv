@@ -58,6 +58,7 @@ module loop_filter (
   logic              boost_second;        // the next saturated update takes the second boost
   logic              boost_armed;
   logic [3:0]        quiet_count;
+  logic              previous_valid;      // the last update ran, so the step below is a step
   logic              previous_saturated;
   logic signed [7:0] previous_error;
   logic              rise_up;             // the last update moved D up by FAST_STEPS or more
@@ -70,7 +71,7 @@ module loop_filter (
   // filter takes +-32 steps instead.
   assign clean_error = saturated ? (phase_error[7] ? -8'sd32 : 8'sd32) : phase_error;
   assign error_step  = 9'(clean_error) - 9'(previous_error);
-  assign fast_entry  = !previous_saturated
+  assign fast_entry  = previous_valid && !previous_saturated
                        && (phase_error[7] ? (error_step <= -FAST_STEPS || rise_down)
                                           : (error_step >= FAST_STEPS || rise_up));
 
@@ -82,6 +83,7 @@ module loop_filter (
       boost_second       <= 1'b0;
       boost_armed        <= 1'b1;
       quiet_count        <= '0;
+      previous_valid     <= 1'b0;
       previous_saturated <= 1'b0;
       previous_error     <= '0;
       rise_up            <= 1'b0;
@@ -90,16 +92,20 @@ module loop_filter (
       boost_second       <= 1'b0;
       boost_armed        <= 1'b1;
       quiet_count        <= '0;
+      previous_valid     <= 1'b0;
       previous_saturated <= 1'b0;
       previous_error     <= '0;
       rise_up            <= 1'b0;
       rise_down          <= 1'b0;
     end else begin
       boost_second       <= boost && !boost_second;
+      previous_valid     <= 1'b1;
       previous_saturated <= saturated;
       previous_error     <= clean_error;
-      rise_up            <= !saturated && !previous_saturated && error_step >= FAST_STEPS;
-      rise_down          <= !saturated && !previous_saturated && error_step <= -FAST_STEPS;
+      rise_up            <= previous_valid && !saturated && !previous_saturated
+                            && error_step >= FAST_STEPS;
+      rise_down          <= previous_valid && !saturated && !previous_saturated
+                            && error_step <= -FAST_STEPS;
 
       // BOOST ARMED AFTER A QUIET SPELL
       if (saturated) begin

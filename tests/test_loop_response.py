@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.loop_response import bandwidth_and_peaking, closed_loop
+from model.loop_response import (bandwidth_and_peaking, clipped_gain, closed_loop, gear_describing_pole,
+                                 largest_pole, relay_gain)
 
 
 def test_acquisition_gains_without_delay():
@@ -43,14 +44,39 @@ def test_tracking_gains_at_the_rtl_delay():
     assert peaking == pytest.approx(1.64, abs=0.05)
 
 
-def largest_pole(alpha, beta, delay):
-    # 1 + L(z) = 0 times z^d (z - 1)^2
-    characteristic = np.polyadd(np.polymul([1, -2, 1], [1] + [0] * delay), [alpha + beta, -alpha])
-    return max(abs(np.roots(characteristic)))
-
-
 def test_saturation_gear_poles():
     assert largest_pole(1, 1 / 8, 1) == pytest.approx(1.068, abs=0.002)
     assert largest_pole(1, 1 / 8, 2) == pytest.approx(1.214, abs=0.002)
     assert largest_pole(1 / 2, 1 / 32, 2) == pytest.approx(0.969, abs=0.002)
     assert largest_pole(1 / 8, 1 / 256, 2) < 1 and largest_pole(1 / 4, 1 / 64, 2) < 1
+
+
+def test_acquisition_gains_at_the_rtl_delay():
+    bandwidth, peaking = bandwidth_and_peaking(1 / 4, 1 / 64, 2)
+    assert bandwidth == pytest.approx(25.2e6, abs=0.1e6)
+    assert peaking == pytest.approx(3.51, abs=0.05)
+    assert largest_pole(1 / 4, 1 / 64, 2) == pytest.approx(0.921, abs=0.002)
+    assert largest_pole(1 / 4, 1 / 128, 2) == pytest.approx(0.965, abs=0.002)
+
+
+def test_fallback_gear_proposed():
+    bandwidth, peaking = bandwidth_and_peaking(1 / 8, 1 / 1024, 2)
+    assert bandwidth == pytest.approx(8.31e6, abs=0.05e6)
+    assert peaking == pytest.approx(0.46, abs=0.05)
+
+
+def test_describing_functions_at_twice_the_range():
+    assert clipped_gain(2.0) == pytest.approx(0.6090, abs=1e-4)
+    assert relay_gain(2.0) == pytest.approx(0.5513, abs=1e-4)
+    assert clipped_gain(1.0) == pytest.approx(1.0)
+    assert relay_gain(1.0) == pytest.approx(0.0)
+    assert clipped_gain(10.0) < clipped_gain(2.0) and relay_gain(10.0) < relay_gain(2.0)
+
+
+def test_saturation_gear_describing_poles():
+    tracking, acquisition = (1 / 8, 1 / 256), (1 / 4, 1 / 64)
+    for linear in (tracking, acquisition):
+        assert gear_describing_pole(linear, (1 / 2, 1 / 32), 2) == pytest.approx(0.990, abs=0.002)
+        assert gear_describing_pole(linear, (1, 1 / 8), 2) > 1.07
+        assert gear_describing_pole(linear, (2, 10 / 32), 2) > 1.3
+    assert gear_describing_pole(tracking, (1 / 2, 1 / 32), 1) < 1
