@@ -5,6 +5,7 @@ module loop_filter (
   input  logic               load,          // take the preset word and integrator
   input  logic               run,
   input  logic               saturated,     // TDC saturated: saturation gear
+  input  logic               handshake,     // words cross through the handshake
   input  logic               calibrated,    // G_b from a measured TDC step or the register
   input  logic               walking,       // integrator frozen, word = integrator + walk + G_b D / 16
   input  logic               gear,          // 0 acquisition, 1 tracking
@@ -184,7 +185,7 @@ module loop_filter (
 
   assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
                         : (gear ? track_shifts[3:0] : acquire_shifts[3:0]);
-  assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT
+  assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT + 4'(handshake)
                         : (gear ? track_shifts[7:4] : acquire_shifts[7:4]);
 
   // The saturated product comes from the gain register, off the path through the multiply.

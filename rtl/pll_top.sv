@@ -95,6 +95,7 @@ module pll_top #(
   logic [2:0]         div_m_word;
   logic [5:0]         code_held;          // fine code loaded by fb_clk
   logic               wrap;               // late D turned early, see WORD CROSSING
+  logic               crossing_hold;      // words cross through the handshake
 
   // TABLE SIGNALS
   logic        search_start;
@@ -461,6 +462,7 @@ module pll_top #(
     .load            (filter_load),
     .run             (run && !wrap),
     .saturated       (saturation),
+    .handshake       (crossing_hold),
     .calibrated      (step_measured || manual),
     .walking         (walking),
     .gear            (gear),
@@ -569,7 +571,6 @@ module pll_top #(
   logic        in_range_before;
   logic        slipped;
   logic        hold_next;
-  logic        crossing_hold;
   logic        wrap_hold;           // handshake entered through a wrap
   logic        wrap_rise;           // the same on the rising edge
   logic        offer;
@@ -586,7 +587,7 @@ module pll_top #(
   assign in_range_now = run && !early_now && !late_now;
   assign wrap         = early_now && late_before && !crossing_hold;
   assign hold_next    = (crossing_hold || wrap || (early_now && early_run == 2'(HOLD_SATURATIONS - 1)))
-                        && (early_now || late_now || (slipped && in_range_now && !in_range_before));
+                        && (early_now || (late_now && (slipped || wrap)) || (slipped && in_range_now && !in_range_before));
 
   always_ff @(negedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
