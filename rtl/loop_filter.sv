@@ -6,6 +6,7 @@ module loop_filter (
   input  logic               run,
   input  logic               saturated,     // TDC saturated: saturation gear
   input  logic               handshake,     // words cross through the handshake
+  input  logic               fallback,      // D in whole coarse steps
   input  logic               calibrated,    // G_b from a measured TDC step or the register
   input  logic               walking,       // integrator frozen, word = integrator + walk + G_b D / 16
   input  logic               gear,          // 0 acquisition, 1 tracking
@@ -183,10 +184,18 @@ module loop_filter (
   logic signed [35:0] boost_pull;
   logic signed [35:0] boost_increment;
 
+  // FALLBACK GEAR
+  // In fallback D moves in whole coarse steps, eight fine ones, and each step of the integrator
+  // sets the size of the limit cycle across them, so tracking there integrates a quarter as fast.
+  logic [3:0] track_beta_shift;
+
+  assign track_beta_shift = !fallback ? track_shifts[7:4]
+                            : (track_shifts[7:4] > 4'd13 ? 4'd15 : track_shifts[7:4] + 4'd2);
+
   assign alpha_shift  = saturation_gear ? SATURATION_ALPHA_SHIFT
                         : (gear ? track_shifts[3:0] : acquire_shifts[3:0]);
   assign beta_shift   = saturation_gear ? SATURATION_BETA_SHIFT + 4'(handshake)
-                        : (gear ? track_shifts[7:4] : acquire_shifts[7:4]);
+                        : (gear ? track_beta_shift : acquire_shifts[7:4]);
 
   // The saturated product comes from the gain register, off the path through the multiply.
   assign saturated_product = phase_error[7] ? -$signed({4'b0, gain, 5'b0}) : $signed({4'b0, gain, 5'b0});

@@ -463,6 +463,7 @@ module pll_top #(
     .run             (run && !wrap),
     .saturated       (saturation),
     .handshake       (crossing_hold),
+    .fallback        (fallback),
     .calibrated      (step_measured || manual),
     .walking         (walking),
     .gear            (gear),
@@ -657,6 +658,7 @@ module pll_top #(
   logic [11:0] word_taken;
   logic        direct;
   logic        take;
+  logic [11:0] word_handshake;
   logic [11:0] word_applied;
   logic [6:0]  band_applied;
   logic [2:0]  div_m_applied;
@@ -668,7 +670,7 @@ module pll_top #(
   assign direct = !((hold_sync[1] || wrap_rise) && hold_in);
   assign take   = offer_sync[1] != taken;
 
-  assign word_applied  = direct ? word_in : (take ? word_offered_in : word_taken);
+  assign word_handshake = take ? word_offered_in : word_taken;
   assign band_applied  = direct ? band_in : (take ? band_offered_in : band_held);
   assign div_m_applied = direct ? div_m_in : (take ? div_m_offered_in : div_m_held);
 
@@ -699,16 +701,15 @@ module pll_top #(
   end
 
   dither u_dither (
-    .fb_clk (fb_clk),
-    .rst_n  (rst_fb_n),
-    .enable (1'b1),
-    .word   (word_applied),
-    .code   (dither_code)
-  );
-
-  therm_encode u_encode (
-    .code  (dither_code),
-    .therm (fine_next)
+    .fb_clk      (fb_clk),
+    .rst_n       (rst_fb_n),
+    .enable      (1'b1),
+    .word_direct (word_in),
+    .word_held   (word_handshake),
+    .direct      (direct),
+    .word        (word_applied),
+    .code        (dither_code),
+    .therm       (fine_next)
   );
 
   assign band  = fb_started ? band_held  : (idle_outputs ? manual_band : band_word);

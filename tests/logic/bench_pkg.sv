@@ -47,7 +47,8 @@ package bench_pkg;
 
   // One update of the PI filter in real numbers. The word comes back in 1/64 LSB.
   // gear: 0 acquisition or tracking, 1 saturation gear, 2 and 3 the first and second boosted
-  // updates after a fast entry into saturation. A saturated error must be given as +-32.
+  // updates after a fast entry into saturation, 4 the saturation gear while the word crossing's
+  // handshake holds. A saturated error must be given as +-32.
   task automatic filter_step(inout real integrator, input int error, input int gain,
                              input bit tracking, input int gear, output int word);
     real gain_real;
@@ -56,6 +57,7 @@ package bench_pkg;
     gain_real  = gain / 256.0;
     case (gear)
       1:       begin alpha = 1.0 / 2.0; beta = 1.0 / 32.0; end
+      4:       begin alpha = 1.0 / 2.0; beta = 1.0 / 64.0; end
       2:       begin alpha = 2.0;       beta = 10.0 / 32.0; end
       3:       begin alpha = 1.0;       beta = 10.0 / 32.0; end
       default: begin

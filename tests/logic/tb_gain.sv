@@ -67,6 +67,15 @@ module tb_gain;
     bit  second;
     bit  fast;
     bit  valid;
+    bit  hold;
+    bit  hold_used;
+    bit  hold_next;
+    bit  hold_slipped;
+    bit  early;
+    bit  late;
+    bit  late_before;
+    bit  in_range_before;
+    int  early_run;
     int  quiet;
     real alpha;
 
@@ -81,6 +90,11 @@ module tb_gain;
     second = 1'b0;
     quiet = 0;
     valid = 1'b1;
+    hold = 1'b0;
+    hold_slipped = 1'b0;
+    late_before = 1'b0;
+    in_range_before = 1'b1;
+    early_run = 0;
 
     // D and G_b are registered a cycle before the filter uses them, so update n acts on the code
     // and gain set for update n - 1, and the first on the restart's D = 0 and G_b.
@@ -96,9 +110,23 @@ module tb_gain;
       // filter for that update, and the saturation gear's count starts again.
       tracking = unsaturated >= ACQUIRE_CYCLES;
       saturated_now = n > 1 && (errors_c[(n - 1) % 13] == 0 || errors_c[(n - 1) % 13] == 8);
-      slipped = n > 1 && errors_c[n % 13] == 0 && errors_c[(n - 1) % 13] == 8;
+      slipped = n > 1 && errors_c[n % 13] == 0 && errors_c[(n - 1) % 13] == 8 && !hold;
       if (!saturated_now)
         unsaturated++;
+
+      // The word crossing's handshake, from the coarse code on the update's own edge. The filter
+      // sees the flag of the edge before.
+      early = errors_c[n % 13] == 0;
+      late = errors_c[n % 13] == 8;
+      hold_used = hold;
+      hold_next = (hold || slipped || (early && early_run == 3))
+                  && (early || (late && (hold_slipped || slipped))
+                      || (hold_slipped && !early && !late && !in_range_before));
+      hold_slipped = (hold_slipped || slipped) && hold_next;
+      early_run = early ? (early_run == 3 ? 3 : early_run + 1) : 0;
+      late_before = late;
+      in_range_before = !early && !late;
+      hold = hold_next;
       // Manual start counts as calibrated, so every saturated update takes the saturation gear,
       // with +-32 steps for D. A fast entry after 16 quiet updates takes the two boosts. A slip
       // stops the filter for one update, which clears the gear's state.
@@ -117,13 +145,13 @@ module tb_gain;
           error = error < 0 ? -32 : 32;
         fast = valid && !previous_saturated && (error < 0 ? (error - previous_error <= -16 || rise_down)
                                                           : (error - previous_error >= 16 || rise_up));
-        filter_gear = !saturated_now ? 0 : (second ? 3 : (fast && armed ? 2 : 1));
+        filter_gear = !saturated_now ? 0 : (second ? 3 : (fast && armed ? 2 : (hold_used ? 4 : 1)));
         rise_up = valid && !saturated_now && !previous_saturated && error - previous_error >= 16;
         rise_down = valid && !saturated_now && !previous_saturated && error - previous_error <= -16;
         second = filter_gear == 2;
         if (saturated_now) begin
           quiet = 0;
-          if (filter_gear >= 2)
+          if (filter_gear == 2 || filter_gear == 3)
             armed = 1'b0;
         end else if (quiet == 15) begin
           armed = 1'b1;
@@ -142,7 +170,7 @@ module tb_gain;
                       integrator_code(), model_integrator));
 
       // The word is rounded down, so its proportional part lies within one LSB/64 below G_b alpha D.
-      alpha = filter_gear == 1 ? 0.5 : (filter_gear == 2 ? 2.0 : (filter_gear == 3 ? 1.0
+      alpha = filter_gear == 1 || filter_gear == 4 ? 0.5 : (filter_gear == 2 ? 2.0 : (filter_gear == 3 ? 1.0
               : (tracking ? 0.125 : 0.25)));
       proportional = gain / 256.0 * error * alpha;
       measured = word / 64.0 - integrator_code();
