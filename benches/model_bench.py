@@ -24,6 +24,7 @@ CODE_LOW, CODE_HIGH = 8, 54
 
 # LOOP DESIGN
 ALPHA, BETA, LOOP_DELAY = 1 / 8, 1 / 256, 2
+FALLBACK_BETA = BETA / 4     # the filter's fallback gear
 JITTER_LIMIT_PS = 5.0
 NOISE_SEED = 17
 
@@ -713,14 +714,16 @@ def limit_cycle_run(binary, folder, quiet, fit, fallback):
 def noise_figures(binary, folder, quiet, fit, sources, base):
     """Jitter by source and in total for both modes, with the limit cycle and spur of the
     noiseless model. Without the noise sources only the terms that need none are printed."""
-    loop = noise.loop_settings(ALPHA, BETA, LOOP_DELAY)
+    loops = {"": noise.loop_settings(ALPHA, BETA, LOOP_DELAY),
+             "_fallback": noise.loop_settings(ALPHA, FALLBACK_BETA, LOOP_DELAY)}
+    loop = loops[""]
     lsb = lsb_hz(fit["table"], fit["band5"], TARGET_HZ)
     figures, modes = {}, {}
     for suffix, fallback in (("", False), ("_fallback", True)):
         step = tdc_quantisation(fit["tdc"], fallback)
         cycle = limit_cycle_run(binary, folder, quiet, fit, fallback)
         modes[suffix] = {"tdc_q_rms_s": step["rms_s"], "lsb_hz": lsb}
-        jitter = noise.budget(sources, modes[suffix], loop, cycle["rms_s"])
+        jitter = noise.budget(sources, modes[suffix], loops[suffix], cycle["rms_s"])
         if sources is not None:
             figures[f"jitter{suffix}_ps"] = f"{jitter['total'] * 1e12:.3f}"
             figures[f"jitter_random{suffix}_ps"] = f"{jitter['random'] * 1e12:.3f}"
@@ -745,7 +748,7 @@ def noise_figures(binary, folder, quiet, fit, sources, base):
         spectra = noise.output_spectra(frequency, sources, modes[""], loop)
         spectra["total"] = sum(spectra[name] for name in noise.SOURCE_NAMES)
         spectra["total_fallback"] = sum(noise.output_spectra(frequency, sources, modes["_fallback"],
-                                                             loop).values())
+                                                             loops["_fallback"]).values())
         corner = os.environ.get("SIGNOFF_CORNER", "this corner")
         noise.write_spectra(base / "noise_psd.txt", frequency, spectra,
                             f"model bench noise budget at {corner}, an estimate")
