@@ -563,8 +563,58 @@ Loop at d = 2
   and ``gear_tau8p9`` (an excursion past the TDC range did not halve, the gear acted in 4 episodes)
   and ``crossing_early`` (only 14 loads inside the crossing window) failed. Cause: the crossing's
   handshake holds the words from the fourth early saturation in a row, which delays the pulls that
-  the new gear starts from the first saturated update. Fix: not yet made; the crossing landed with
-  the earlier gear, and the gear waits to be designed with the crossing (``review_gears_d2``).
+  the new gear starts from the first saturated update. Through the handshake a word reaches the
+  DCO about two cycles later than directly and a new one is offered about every five cycles, so the
+  gear's integrator, still fed every cycle, wound up further during the 1 ns step's walk back (second
+  excursion 524 ps at τc = 6 ps against 475 ps with the handshake off). ``crossing_early`` failed for
+  another reason: the boost now puts the word on its lower rail at once, where the bus does not change,
+  so fewer loads fell inside the window. Fix: while the handshake holds the words, the saturation
+  gear's integrator takes 1/64 instead of 1/32, and a late saturation ends the handshake unless it
+  began with a late slip, since a late edge lies before the falling edge (logic bench on commit 373ea82:
+  second excursions 242, 268 and 305 ps after the 1 ns step at τc = 6, 8.9 and 13 ps; 65 and 237
+  loads inside the window in the early and late slips, none of them direct, none outside the words on
+  either side). The gain bench now models the handshake flag, because the filter reads it.
+- **At d = 2 a 1% manual preset slipped again, and so did a 0.8% capture step.** The sign-off rerun
+  of commit 42dd242 printed preset_range_mhz 25 at every corner and capture_slips 4 at tt and ss_hot.
+  Cause: the gear engaged on the third saturated update and its first word reached the DCO three
+  cycles later, so a 1% walk of 40 ps a cycle went on for five cycles before any saturated pull
+  arrived, and half the range with 1/32 into the integrator then took the rest out too slowly. In a
+  behavioural loop at d = 2 every fixed pair of saturation gains either slipped the 1% preset at one
+  corner or limit-cycled across the range (describing-function pole 1.08 for alpha 1, beta 1/8).
+  Fix: the gear of alpha 1/2 and beta 1/32 acts from the first saturated update (describing-function
+  pole 0.990), and a phase that enters saturation faster than that pull gets two boosted updates
+  (model bench at tt, ss_hot and ff_cold on commit bdff092 of the gear's first branch:
+  ``preset_range_mhz`` 50 at each).
+- **The saturated D still carried the fine count.** With the coarse line off its end, D read +28 and
+  -31 in the model's tt fits and ±36 on the logic bench's nominal table, so the gear pulled up to 25%
+  differently on the two benches. Fix: the filter takes a saturated D as ±32 steps.
+- **The boost had to be sized between the fast corner and a 1 ns phase step.** With 8 steps a boosted
+  update into the integrator the 1% preset at ff_cold walked to 209 ps; with 12 and 16 steps the
+  second excursion after the logic bench's 1 ns step reached 524 to 569 and 686 to 861 ps, more than
+  half the first, because the boost turns a phase step into a frequency error (model and logic bench
+  runs on working trees before commit 0fc23c1 of the gear's first branch). Fix: 10 steps into the
+  integrator, and twice and then once the range.
+- **A 0.2% preset at ss_hot overshot to 179 ps** (model bench at ss_hot on commit 0fc23c1). Cause: on the first update after the filter starts,
+  the step from the reset D of 0 read as a fast rise and boosted the next saturated update. Fix: no
+  rise and no fast entry on the first update of a run.
+- **At d = 2 a frequency step of 1.6% cannot be captured without a slip.** It walks 64 ps a cycle, and
+  the first word that sees saturation reaches the DCO on the third edge after it, so the phase is near
+  192 ps, one output period less 8 ps, before any correction. Stopping it there would need nearly the
+  whole step in the integrator on the first saturated update, which is the boost that turns a 1 ns
+  phase step into a frequency error (above). ``capture_slips`` counts the slips of the largest step
+  that relocks, and ``capture_clean_mhz`` gives the largest with none.
+- **At d = 2 the fallback limit cycle rose from 0.79 to 2.23 ps at tt** (spur -41.5 to -27.1 dBc). In
+  fallback the tracking gear acts on D = 8(c - 4), which is 0 over a whole coarse bin, and the
+  integrator trims the frequency only when the phase reaches a bin edge. At d = 2 three edge samples
+  pass before the first correction lands, so three integrator kicks reverse the drift and the phase
+  hunts from edge to edge across the bin at about 1.3 MHz, inside the jitter band. A tracking beta of
+  1/1024 in both modes would also move the amplifier loop to 8.3 MHz. Fix: the filter reads the mode
+  flag, and in fallback the tracking gear integrates at a quarter of its beta.
+- **The direct word crossing missed setup at the slow corner by 0.053 ns** (``make flow`` on commit
+  c4fee39). The path ran from crossing_hold through the direct/handshake select, the dither's adder
+  and increment and the encoder to fine_held. Fix: the dither encodes the whole part of both words at
+  once, shifts the thermometer by one unit for the carry, and the direct/handshake choice is the last
+  gate before fine_held.
 - **Merged, the logic had 2,003 flip-flops, over the 2,000 of ``logic_flops``.** Cause: the handshake's
   offered words and the registered read port (67) on top of the gear's 15. The RATIO write is now kept
   as five bits and one flag for the upper bits, which no legal ratio sets, so ratio_step sees the same

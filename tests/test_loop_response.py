@@ -59,7 +59,7 @@ def test_acquisition_gains_at_the_rtl_delay():
     assert largest_pole(1 / 4, 1 / 128, 2) == pytest.approx(0.965, abs=0.002)
 
 
-def test_fallback_gear_proposed():
+def test_fallback_gear():
     bandwidth, peaking = bandwidth_and_peaking(1 / 8, 1 / 1024, 2)
     assert bandwidth == pytest.approx(8.31e6, abs=0.05e6)
     assert peaking == pytest.approx(0.46, abs=0.05)
