@@ -47,12 +47,19 @@ module loop_filter (
   // words are still in flight when a fast phase comes back, and a pull that strong held any longer
   // carries it to the other end of the range, so the boost is armed again only after QUIET_CYCLES
   // unsaturated updates. The entry speed is taken from the jump into saturation or from the step
-  // of the two updates before it, whichever is larger. A larger boost into the integrator turns a
-  // phase step of 1 ns into a frequency error that no longer halves its next excursion.
+  // of the two updates before it, whichever is larger. The jump is measured to the clipped +-32,
+  // which understates it, so 12 steps count there. A run whose first update after a load is
+  // already saturated has no speed to read and takes the boost, as a phase step would. A larger
+  // boost into the integrator turns a phase step of 1 ns into a frequency error that no longer
+  // halves its next excursion.
+  //
+  // While the word crossing's handshake holds the words, each reaches the DCO about two cycles
+  // later, and the integrator takes 1/64 so that a phase step's next excursion still halves.
   localparam logic [3:0]        SATURATION_ALPHA_SHIFT = 4'd1;
   localparam logic [3:0]        SATURATION_BETA_SHIFT  = 4'd5;
   localparam int                BOOST_STEPS            = 10;      // into the integrator, fine steps
   localparam logic signed [8:0] FAST_STEPS             = 9'sd16;   // a cycle, the gear's own pull
+  localparam logic signed [8:0] ENTRY_STEPS            = 9'sd12;   // jump to the clipped +-32
   localparam int                QUIET_CYCLES           = 16;
 
   logic              saturation_gear;
@@ -61,6 +68,7 @@ module loop_filter (
   logic              boost_armed;
   logic [3:0]        quiet_count;
   logic              previous_valid;      // the last update ran, so the step below is a step
+  logic              first_update;        // the first update after a load
   logic              previous_saturated;
   logic signed [7:0] previous_error;
   logic              rise_up;             // the last update moved D up by FAST_STEPS or more
@@ -73,12 +81,22 @@ module loop_filter (
   // filter takes +-32 steps instead.
   assign clean_error = saturated ? (phase_error[7] ? -8'sd32 : 8'sd32) : phase_error;
   assign error_step  = 9'(clean_error) - 9'(previous_error);
-  assign fast_entry  = previous_valid && !previous_saturated
-                       && (phase_error[7] ? (error_step <= -FAST_STEPS || rise_down)
-                                          : (error_step >= FAST_STEPS || rise_up));
+  assign fast_entry  = (previous_valid && !previous_saturated
+                        && (phase_error[7] ? (error_step <= -ENTRY_STEPS || rise_down)
+                                           : (error_step >= ENTRY_STEPS || rise_up)))
+                       || (first_update && saturated);
 
   assign saturation_gear = saturated && calibrated_held;
   assign boost           = saturation_gear && ((fast_entry && boost_armed) || boost_second);
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      first_update <= 1'b0;
+    else if (load)
+      first_update <= 1'b1;
+    else if (run)
+      first_update <= 1'b0;
+  end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -73,9 +73,9 @@ def test_rtl_synthesises_without_latches(tmp_path):
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
     # band table 7 carry levels x 25 and 5 ratio entries x 32 = 335, fb_clk words, dither, word
     # handshake and reset synchroniser 105, the registered read port 16, the RATIO write 6, the rest
-    # in the reference domain (the filter's falling-edge settings, the saturation gear's 15 and the
+    # in the reference domain (the filter's falling-edge settings, the saturation gear's 16 and the
     # handshake's offered words among them)
-    assert flops == 1994, text
+    assert flops == 1995, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 

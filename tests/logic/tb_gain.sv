@@ -143,8 +143,8 @@ module tb_gain;
       end else begin
         if (saturated_now)
           error = error < 0 ? -32 : 32;
-        fast = valid && !previous_saturated && (error < 0 ? (error - previous_error <= -16 || rise_down)
-                                                          : (error - previous_error >= 16 || rise_up));
+        fast = valid && !previous_saturated && (error < 0 ? (error - previous_error <= -12 || rise_down)
+                                                          : (error - previous_error >= 12 || rise_up));
         filter_gear = !saturated_now ? 0 : (second ? 3 : (fast && armed ? 2 : (hold_used ? 4 : 1)));
         rise_up = valid && !saturated_now && !previous_saturated && error - previous_error >= 16;
         rise_down = valid && !saturated_now && !previous_saturated && error - previous_error <= -16;
