@@ -610,6 +610,15 @@ Loop at d = 2
   hunts from edge to edge across the bin at about 1.3 MHz, inside the jitter band. A tracking beta of
   1/1024 in both modes would also move the amplifier loop to 8.3 MHz. Fix: the filter reads the mode
   flag, and in fallback the tracking gear integrates at a quarter of its beta.
+- **With the DCO of U5 the 1% fast presets slipped at tt again** (``preset_range_mhz`` 25, model bench at
+  tt on commit 569e092; the fast presets peaked at 564 and 573 ps). Cause: the boost never fired. With
+  the first edge 2 τc late the last unsaturated D read -19 and the jump to the clipped -32 was 13
+  steps, under the 16 that counted as fast, and with the first edge 2 τc early the first update of the
+  run was already saturated, with no step to read. The halved integrator under the handshake added to
+  it: without the boost the same presets peaked at 422 ps with 1/32 under the handshake and 331 ps
+  with no handshake at all (scratch reruns of the preset scenario on that run's tt model). Fix: a
+  jump of 12 steps to the clipped D counts as fast, and a saturated first update after a load takes
+  the boost. Both presets then peaked at 132 and 133 ps in the same reruns.
 - **The direct word crossing missed setup at the slow corner by 0.053 ns** (``make flow`` on commit
   c4fee39). The path ran from crossing_hold through the direct/handshake select, the dither's adder
   and increment and the encoder to fine_held. Fix: the dither encodes the whole part of both words at
