@@ -553,9 +553,10 @@ module pll_top #(
   // since the TDC pairs each reference edge with the fb_clk edge nearest it within half a period.
   // An edge behind a D saturated early can reach the falling edge, so from the fourth such
   // conversion in a row the words cross through a toggle handshake instead, and it stays while D
-  // stays saturated. Each offered set holds still until the fb_clk side has taken it and the
-  // taken toggle is back through two flops. Shorter saturations keep the direct path, because the
-  // handshake's delay breaks the saturation gear's recovery.
+  // stays saturated early. A late saturation ends it, since that edge lies before the falling
+  // edge. Each offered set holds still until the fb_clk side has taken it and the taken toggle is
+  // back through two flops. Shorter saturations keep the direct path, because the handshake's
+  // delay breaks the saturation gear's recovery.
   //
   // An edge slipping late past the falling edge turns a late D into an early one at once. The
   // filter then holds its word for that update and the handshake takes over through a rising-edge
@@ -564,8 +565,8 @@ module pll_top #(
   // row, so the later slips of the same loss of lock are covered.
   localparam int HOLD_SATURATIONS = 4;
 
-  logic        early_now;
-  logic        late_now;
+  (* keep *) logic early_now;       // kept apart from the decode's count, for the falling edge
+  (* keep *) logic late_now;
   logic        in_range_now;
   logic [1:0]  early_run;           // earlier early saturations in a row, up to 3
   logic        late_before;
@@ -582,13 +583,14 @@ module pll_top #(
   logic [2:0]  div_m_offered;
 
   // The coarse line alone tells the saturated ends, which keeps the decode off the path into the
-  // filter's hold.
+  // filter's hold. Synthesis folded the two compares into the decode's count, 0.61 ns from therm_c
+  // to in_range_now at the slow corner, so both are kept as nets of their own.
   assign early_now    = run && therm_c == 8'h00;
   assign late_now     = run && therm_c == 8'hff;
   assign in_range_now = run && !early_now && !late_now;
   assign wrap         = early_now && late_before && !crossing_hold;
-  assign hold_next    = (crossing_hold || wrap || (early_now && early_run == 2'(HOLD_SATURATIONS - 1)))
-                        && (early_now || (late_now && (slipped || wrap)) || (slipped && in_range_now && !in_range_before));
+  assign hold_next    = (crossing_hold && (early_now || (run && slipped && (late_now || !in_range_before))))
+                        || (early_now && (late_before || early_run == 2'(HOLD_SATURATIONS - 1)));
 
   always_ff @(negedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
