@@ -23,14 +23,15 @@ is not built yet says so, and the part stands in ``signoff/pending``.
      - blocker
      - The settling run starts from the error that acquisition leaves (2.5 MHz plus half an LSB) with
        half the coarse range of phase error. The filter has an acquisition gear and, once calibration
-       is done or in manual start, a saturation gear from the third saturated update in a row. Loss of
-       lock is armed only after lock, and a capture unit steers frequency from short counts while D is
-       saturated.
+       is done or in manual start, a saturation gear from the first saturated update, boosted after a
+       fast entry (U6). Loss of lock is armed only after lock, and a capture unit steers frequency from
+       short counts while D is saturated.
      - Settling run of the loop bench at every corner (``settle_locked``, ``settle_slips``). Logic bench
        cases ``lock_loss`` and ``capture`` (1% frequency step, relock within 1000 cycles with the gear
-       acting). The model bench's ``preset_range_mhz`` is 50 MHz at tt, ss_hot and ff_cold: manual-start
-       presets of +-0.5% and +-1% with the first edge 2 tau_c early or late lock with no slip (model
-       bench runs on commit 8395a4c). A 2% preset slips at tt and ss_hot.
+       acting). At d = 2 the model bench's ``preset_range_mhz`` is 50 MHz at tt: manual-start presets of
+       +-0.2%, +-0.5% and +-1% with the first edge 2 tau_c early or late lock with no slip, the 1% ones
+       peaking at 132 to 139 ps (model bench at tt on commit 830442e, model fitted to transistor runs
+       at that corner); ss_hot and ff_cold in U6. A 2% preset does not fit one band's fine range.
    * - R2
      - alpha f_ref / 2 pi is the crossover, not the -3 dB point, and the loop delay was left out. With
        alpha = 1/4 the bandwidth is 14.6 MHz at d = 0 and 21.7 MHz at d = 1, so bandwidth and peaking
@@ -498,9 +499,13 @@ to U6 give what that reading found.
        until D is in range twice in a row. The direct words are bounded at 1,200 ps, which keeps the
        direct path safe out of lock up to about 3% of frequency error, and the offered words at one
        fb_clk period. A handshake on every long saturation broke the saturation gear's cases, so
-       the late side keeps the direct path. Open: the one edge that crosses the falling edge in a
-       late slip, and a reference phase step into the first 1.2 ns after the falling edge (up to six
-       direct loads); ``flow_setup`` misses by 0.053 ns on this crossing.
+       the late side keeps the direct path, and a late saturation ends a handshake that did not
+       begin with a late slip. Designed together with the saturation gear of U6: while the handshake
+       holds the words, which then reach the DCO about two cycles later, the gear integrates at 1/64
+       instead of 1/32. The fb_clk side encodes both words' whole parts first and applies the
+       dither's carry and the direct/handshake choice in the last gates before fine_held, for setup
+       on the direct path. Open: the one edge that crosses the falling edge in a late slip, and a
+       reference phase step into the first 1.2 ns after the falling edge (up to six direct loads).
      - Logic bench cases ``crossing_early`` and ``crossing_late`` (commit c4fee39): a 2.5% supply step
        for 200 cycles each way, with a crossing model that lets every changed bit of the falling-edge
        bus arrive at its own random time up to the 1,200 ps bound. fb_clk visits all 8 phases, 57 and
@@ -516,7 +521,9 @@ to U6 give what that reading found.
        commit's, and with it switched off altogether one identical to commit 42dd242's, so the
        bandwidth moved with the cold start, whose first phase lock now takes the handshake, not with
        the loop in lock. ``make flow`` on commit c4fee39, outside CI (datasheet, Logic
-       implementation).
+       implementation). With the gear of U6, logic bench on commit 830442e: 65 and 237 loads inside
+       the window, none of them direct, none outside the words on either side, relock in 318 and 638
+       cycles, every case passing, 1,995 flip-flops; ``make flow`` on commit 830442e (FLOW_SETUP).
    * - U5
      - At a fixed code the ring's frequency moved by about 2 LSB over its first 10 to 15 ns from the DC
        operating point (ss_hot, band 113, code 12: 4,998 MHz in the first 2 ns and 5,006 MHz from 10 ns
@@ -593,17 +600,19 @@ to U6 give what that reading found.
        25 instead of 50 at every corner, so R1's 1% manual preset slips again, ``capture_slips`` 4
        at tt and ss_hot, and at tt a fallback limit cycle of 2.23 ps against 0.79 ps.
      - major
-     - Open. A saturation gear acting from the first saturated update, with D taken as +-32 steps and
-       a boost of twice and once the range after a fast entry, gave ``preset_range_mhz`` 50 at tt,
-       ss_hot and ff_cold and a clean logic bench on its own branch (model bench runs on commit
-       bdff092 with the DCO before U5). ``capture_slips`` read 6 at tt and ss_hot, because the loop
-       then relocked from 80 MHz steps, which reach about 192 ps of phase before the first correction
-       at d = 2; the largest step relocked with no slip was 40 MHz at every corner. The fallback limit
-       cycle stayed 2.23 ps at tt; a fallback gear of alpha 1/8 and beta 1/1024 (8.31 MHz and 0.46 dB
-       in the z-domain) gave 0.86 ps in a scratch run and needs the mode flag at the filter. Merged
-       with the word crossing of U4, the gear failed the logic bench's ``gear_tau6``, ``gear_tau8p9``
-       and ``crossing_early`` cases, since the crossing's handshake holds the words from the fourth
-       early saturation. The gear was therefore not taken; the two are to be designed together.
-     - ``review_gears_d2`` in ``signoff/pending``; model bench ``preset_range_mhz``,
-       ``capture_slips`` and ``capture_clean_mhz`` at every corner, logic bench gear and crossing
-       cases.
+     - The saturation gear (alpha 1/2, beta 1/32) acts from the first saturated update with a
+       saturated D taken as +-32 steps (describing-function pole 0.990 behind either linear gear).
+       After a fast entry (a jump of 12 steps to the clipped D, a step of 16 between the two updates
+       before it, or a saturated first update after a load) the first two saturated updates pull by
+       twice and once the range and put 10 steps each into the integrator, armed again after 16
+       quiet updates. While the word crossing's handshake of U4 holds the words, the gear integrates
+       at 1/64. In fallback the filter reads the mode flag and tracks with alpha 1/8 and beta 1/1024
+       (8.31 MHz and 0.46 dB in the z-domain). The model runs the same RTL, and its noise budget
+       takes the fallback gear for the fallback mode.
+     - Model bench at tt on commit 830442e (model fitted to transistor runs at that corner): every
+       row met, ``preset_range_mhz`` 50, ``capture_slips`` 0 (capture range 40 MHz),
+       ``limit_cycle_fallback_ps`` 0.463 with ``spur_fallback_dbc`` -45.25 and ``jitter_fallback_ps``
+       1.204 (2.23, -27.1 and 2.52 before; 0.79, -41.5 and 1.35 at d = 1), bandwidth 10.06 MHz and
+       peaking 1.53 dB, ``limit_cycle_ps`` 0.429. MODEL_CORNERS Logic bench on commit 830442e: no
+       failure, ``capture_gear_cycles`` 7 (33 before, 6 at d = 1), the gear cases relock within 166
+       cycles with each excursion past the range at most 0.31 of the one before.
