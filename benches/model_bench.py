@@ -24,6 +24,7 @@ CODE_LOW, CODE_HIGH = 8, 54
 
 # LOOP DESIGN
 ALPHA, BETA, LOOP_DELAY = 1 / 8, 1 / 256, 2
+FALLBACK_BETA = BETA / 4     # the filter's fallback gear
 JITTER_LIMIT_PS = 5.0
 NOISE_SEED = 17
 
@@ -585,22 +586,34 @@ def capture_figures(binary, folder, quiet, noisy, fit):
         for offset_mhz in (step_mhz, 0, -step_mhz, 0):
             lines += [f"frequency_offset {offset_mhz * 1e6:g}", f"wait_ns {CAPTURE_NS:g}", "mark"]
     log = run_model(binary, folder, "capture", quiet, lines)
-    marks = read_marks(folder, "capture")
-    if len(marks) != 1 + 4 * len(CAPTURE_MHZ):
-        raise BenchError(f"capture run gave {len(marks)} marks")
-    captured, slips = 0.0, 0
-    for index, step_mhz in enumerate(CAPTURE_MHZ):
+    return capture_result(log, read_marks(folder, "capture"), CAPTURE_MHZ)
+
+
+def capture_result(log, marks, steps_mhz):
+    """Capture range, the slips at that step, and the largest step that relocks with no slip.
+    Each step holds four parts (up, back, down, back), each ending at a mark; a step relocks when
+    the lock flag holds over the last 2 us of every part, and the range ends at the first step
+    that does not."""
+    if len(marks) != 1 + 4 * len(steps_mhz):
+        raise BenchError(f"capture run gave {len(marks)} marks for {len(steps_mhz)} steps")
+    captured, slips, clean = 0.0, 0, 0.0
+    for index, step_mhz in enumerate(steps_mhz):
         relocked, step_slips = True, 0
         for part in range(4):
             start, stop = marks[1 + 4 * index + part - 1], marks[1 + 4 * index + part]
             inside = window(log, start, stop)
+            if inside["time_s"].size == 0:
+                raise BenchError(f"capture step {step_mhz:g} MHz has no logged cycle in part {part}")
             last = inside["time_s"] >= stop - 2e-6
             relocked &= bool(inside["locked"][last].all())
             step_slips += response.excursions(inside["error_ps"], 1e12 / TARGET_HZ)
         if not relocked:
             break
         captured, slips = step_mhz, step_slips
-    return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips}
+        if step_slips == 0:
+            clean = step_mhz
+    return {"capture_range_mhz": f"{captured:g}", "capture_slips": slips,
+            "capture_clean_mhz": f"{clean:g}"}
 
 
 def dither_error_lsb(words, codes, window=DITHER_WINDOW):
@@ -701,14 +714,16 @@ def limit_cycle_run(binary, folder, quiet, fit, fallback):
 def noise_figures(binary, folder, quiet, fit, sources, base):
     """Jitter by source and in total for both modes, with the limit cycle and spur of the
     noiseless model. Without the noise sources only the terms that need none are printed."""
-    loop = noise.loop_settings(ALPHA, BETA, LOOP_DELAY)
+    loops = {"": noise.loop_settings(ALPHA, BETA, LOOP_DELAY),
+             "_fallback": noise.loop_settings(ALPHA, FALLBACK_BETA, LOOP_DELAY)}
+    loop = loops[""]
     lsb = lsb_hz(fit["table"], fit["band5"], TARGET_HZ)
     figures, modes = {}, {}
     for suffix, fallback in (("", False), ("_fallback", True)):
         step = tdc_quantisation(fit["tdc"], fallback)
         cycle = limit_cycle_run(binary, folder, quiet, fit, fallback)
         modes[suffix] = {"tdc_q_rms_s": step["rms_s"], "lsb_hz": lsb}
-        jitter = noise.budget(sources, modes[suffix], loop, cycle["rms_s"])
+        jitter = noise.budget(sources, modes[suffix], loops[suffix], cycle["rms_s"])
         if sources is not None:
             figures[f"jitter{suffix}_ps"] = f"{jitter['total'] * 1e12:.3f}"
             figures[f"jitter_random{suffix}_ps"] = f"{jitter['random'] * 1e12:.3f}"
@@ -733,7 +748,7 @@ def noise_figures(binary, folder, quiet, fit, sources, base):
         spectra = noise.output_spectra(frequency, sources, modes[""], loop)
         spectra["total"] = sum(spectra[name] for name in noise.SOURCE_NAMES)
         spectra["total_fallback"] = sum(noise.output_spectra(frequency, sources, modes["_fallback"],
-                                                             loop).values())
+                                                             loops["_fallback"]).values())
         corner = os.environ.get("SIGNOFF_CORNER", "this corner")
         noise.write_spectra(base / "noise_psd.txt", frequency, spectra,
                             f"model bench noise budget at {corner}, an estimate")

@@ -95,6 +95,7 @@ module pll_top #(
   logic [2:0]         div_m_word;
   logic [5:0]         code_held;          // fine code loaded by fb_clk
   logic               wrap;               // late D turned early, see WORD CROSSING
+  logic               crossing_hold;      // words cross through the handshake
 
   // TABLE SIGNALS
   logic        search_start;
@@ -461,6 +462,8 @@ module pll_top #(
     .load            (filter_load),
     .run             (run && !wrap),
     .saturated       (saturation),
+    .handshake       (crossing_hold),
+    .fallback        (fallback),
     .calibrated      (step_measured || manual),
     .walking         (walking),
     .gear            (gear),
@@ -550,9 +553,10 @@ module pll_top #(
   // since the TDC pairs each reference edge with the fb_clk edge nearest it within half a period.
   // An edge behind a D saturated early can reach the falling edge, so from the fourth such
   // conversion in a row the words cross through a toggle handshake instead, and it stays while D
-  // stays saturated. Each offered set holds still until the fb_clk side has taken it and the
-  // taken toggle is back through two flops. Shorter saturations keep the direct path, because the
-  // handshake's delay breaks the saturation gear's recovery.
+  // stays saturated early. A late saturation ends it, since that edge lies before the falling
+  // edge. Each offered set holds still until the fb_clk side has taken it and the taken toggle is
+  // back through two flops. Shorter saturations keep the direct path, because the handshake's
+  // delay breaks the saturation gear's recovery.
   //
   // An edge slipping late past the falling edge turns a late D into an early one at once. The
   // filter then holds its word for that update and the handshake takes over through a rising-edge
@@ -561,15 +565,14 @@ module pll_top #(
   // row, so the later slips of the same loss of lock are covered.
   localparam int HOLD_SATURATIONS = 4;
 
-  logic        early_now;
-  logic        late_now;
+  (* keep *) logic early_now;       // kept apart from the decode's count, for the falling edge
+  (* keep *) logic late_now;
   logic        in_range_now;
   logic [1:0]  early_run;           // earlier early saturations in a row, up to 3
   logic        late_before;
   logic        in_range_before;
   logic        slipped;
   logic        hold_next;
-  logic        crossing_hold;
   logic        wrap_hold;           // handshake entered through a wrap
   logic        wrap_rise;           // the same on the rising edge
   logic        offer;
@@ -580,13 +583,14 @@ module pll_top #(
   logic [2:0]  div_m_offered;
 
   // The coarse line alone tells the saturated ends, which keeps the decode off the path into the
-  // filter's hold.
+  // filter's hold. Synthesis folded the two compares into the decode's count, 0.61 ns from therm_c
+  // to in_range_now at the slow corner, so both are kept as nets of their own.
   assign early_now    = run && therm_c == 8'h00;
   assign late_now     = run && therm_c == 8'hff;
   assign in_range_now = run && !early_now && !late_now;
   assign wrap         = early_now && late_before && !crossing_hold;
-  assign hold_next    = (crossing_hold || wrap || (early_now && early_run == 2'(HOLD_SATURATIONS - 1)))
-                        && (early_now || late_now || (slipped && in_range_now && !in_range_before));
+  assign hold_next    = (crossing_hold && (early_now || (run && slipped && (late_now || !in_range_before))))
+                        || (early_now && (late_before || early_run == 2'(HOLD_SATURATIONS - 1)));
 
   always_ff @(negedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -656,6 +660,7 @@ module pll_top #(
   logic [11:0] word_taken;
   logic        direct;
   logic        take;
+  logic [11:0] word_handshake;
   logic [11:0] word_applied;
   logic [6:0]  band_applied;
   logic [2:0]  div_m_applied;
@@ -667,7 +672,7 @@ module pll_top #(
   assign direct = !((hold_sync[1] || wrap_rise) && hold_in);
   assign take   = offer_sync[1] != taken;
 
-  assign word_applied  = direct ? word_in : (take ? word_offered_in : word_taken);
+  assign word_handshake = take ? word_offered_in : word_taken;
   assign band_applied  = direct ? band_in : (take ? band_offered_in : band_held);
   assign div_m_applied = direct ? div_m_in : (take ? div_m_offered_in : div_m_held);
 
@@ -698,16 +703,15 @@ module pll_top #(
   end
 
   dither u_dither (
-    .fb_clk (fb_clk),
-    .rst_n  (rst_fb_n),
-    .enable (1'b1),
-    .word   (word_applied),
-    .code   (dither_code)
-  );
-
-  therm_encode u_encode (
-    .code  (dither_code),
-    .therm (fine_next)
+    .fb_clk      (fb_clk),
+    .rst_n       (rst_fb_n),
+    .enable      (1'b1),
+    .word_direct (word_in),
+    .word_held   (word_handshake),
+    .direct      (direct),
+    .word        (word_applied),
+    .code        (dither_code),
+    .therm       (fine_next)
   );
 
   assign band  = fb_started ? band_held  : (idle_outputs ? manual_band : band_word);
