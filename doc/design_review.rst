@@ -523,7 +523,9 @@ to U6 give what that reading found.
        the loop in lock. ``make flow`` on commit c4fee39, outside CI (datasheet, Logic
        implementation). With the gear of U6, logic bench on commit 830442e: 65 and 237 loads inside
        the window, none of them direct, none outside the words on either side, relock in 318 and 638
-       cycles, every case passing, 1,995 flip-flops; ``make flow`` on commit 830442e (FLOW_SETUP).
+       cycles, every case passing, 1,995 flip-flops; ``make flow`` on commit 830442e,
+       outside CI: the direct crossing met at the slow corner (fb_clk group +44 ps), while the TDC
+       word to D misses by 0.121 ns (``flow_setup``).
    * - U5
      - At a fixed code the ring's frequency moved by about 2 LSB over its first 10 to 15 ns from the DC
        operating point (ss_hot, band 113, code 12: 4,998 MHz in the first 2 ns and 5,006 MHz from 10 ns
@@ -613,6 +615,8 @@ to U6 give what that reading found.
        row met, ``preset_range_mhz`` 50, ``capture_slips`` 0 (capture range 40 MHz),
        ``limit_cycle_fallback_ps`` 0.463 with ``spur_fallback_dbc`` -45.25 and ``jitter_fallback_ps``
        1.204 (2.23, -27.1 and 2.52 before; 0.79, -41.5 and 1.35 at d = 1), bandwidth 10.06 MHz and
-       peaking 1.53 dB, ``limit_cycle_ps`` 0.429. MODEL_CORNERS Logic bench on commit 830442e: no
+       peaking 1.53 dB, ``limit_cycle_ps`` 0.429. At ss_hot on the same commit: every row met, ``preset_range_mhz`` 50
+       (1% presets peaking at 135 to 142 ps), ``capture_slips`` 0 (capture range 40 MHz),
+       ``limit_cycle_fallback_ps`` 0.856 and ``spur_fallback_dbc`` -44.16. MODEL_FF_COLD Logic bench on commit 830442e: no
        failure, ``capture_gear_cycles`` 7 (33 before, 6 at d = 1), the gear cases relock within 166
        cycles with each excursion past the range at most 0.31 of the one before.

@@ -624,6 +624,14 @@ Loop at d = 2
   and increment and the encoder to fine_held. Fix: the dither encodes the whole part of both words at
   once, shifts the thermometer by one unit for the carry, and the direct/handshake choice is the last
   gate before fine_held.
+- **At global route the new hold term missed the falling edge.** ``make flow`` on commit 569e092 (stopped
+  in detailed routing) gave -42.5 ps at the slow corner from therm_c through in_range_now and hold_next
+  to wrap_hold: synthesis had folded the two compares of the saturated ends into the decode's ones
+  count, 0.61 ns from the input. Fix: hold_next written from the saturated ends directly and both
+  compares kept as nets of their own (commit 830442e, same logic bench figures, the two expressions
+  equal over every input). The routed run of that commit then missed elsewhere: the TDC word to D
+  by 0.121 ns, through a half adder of the decode's count that drives a long net (+49 ps on commit
+  c4fee39). Open in ``flow_setup``.
 - **Merged, the logic had 2,003 flip-flops, over the 2,000 of ``logic_flops``.** Cause: the handshake's
   offered words and the registered read port (67) on top of the gear's 15. The RATIO write is now kept
   as five bits and one flag for the upper bits, which no legal ratio sets, so ratio_step sees the same
