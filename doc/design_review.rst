@@ -31,7 +31,8 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        acting). At d = 2 the model bench's ``preset_range_mhz`` is 50 MHz at tt: manual-start presets of
        +-0.2%, +-0.5% and +-1% with the first edge 2 tau_c early or late lock with no slip, the 1% ones
        peaking at 132 to 139 ps (model bench at tt on commit 830442e, model fitted to transistor runs
-       at that corner); ss_hot and ff_cold in U6. A 2% preset does not fit one band's fine range.
+       at that corner), and 50 MHz at ss_hot; at ff_cold it is 25 MHz, since the 1% fast preset with the
+       first edge early slips (U6, open). A 2% preset does not fit one band's fine range.
    * - R2
      - alpha f_ref / 2 pi is the crossover, not the -3 dB point, and the loop delay was left out. With
        alpha = 1/4 the bandwidth is 14.6 MHz at d = 0 and 21.7 MHz at d = 1, so bandwidth and peaking
@@ -617,6 +618,9 @@ to U6 give what that reading found.
        1.204 (2.23, -27.1 and 2.52 before; 0.79, -41.5 and 1.35 at d = 1), bandwidth 10.06 MHz and
        peaking 1.53 dB, ``limit_cycle_ps`` 0.429. At ss_hot on the same commit: every row met, ``preset_range_mhz`` 50
        (1% presets peaking at 135 to 142 ps), ``capture_slips`` 0 (capture range 40 MHz),
-       ``limit_cycle_fallback_ps`` 0.856 and ``spur_fallback_dbc`` -44.16. MODEL_FF_COLD Logic bench on commit 830442e: no
+       ``limit_cycle_fallback_ps`` 0.856 and ``spur_fallback_dbc`` -44.16. At ff_cold on the same commit: every row met, ``capture_slips`` 0
+       (capture range 40 MHz), ``limit_cycle_fallback_ps`` 0.473, but ``preset_range_mhz`` 25: the
+       1% fast preset with the first edge 2 tau_c early peaks at 223 ps and slips (open,
+       ``review_gears_d2``). Logic bench on commit 830442e: no
        failure, ``capture_gear_cycles`` 7 (33 before, 6 at d = 1), the gear cases relock within 166
        cycles with each excursion past the range at most 0.31 of the one before.

@@ -619,6 +619,11 @@ Loop at d = 2
   with no handshake at all (scratch reruns of the preset scenario on that run's tt model). Fix: a
   jump of 12 steps to the clipped D counts as fast, and a saturated first update after a load takes
   the boost. Both presets then peaked at 132 and 133 ps in the same reruns.
+- **At ff_cold the 1% fast preset with the first edge early still slips** (model bench at ff_cold on
+  commit 830442e: peak 223 ps, the late start 195 ps; ``preset_range_mhz`` 25, 50 at tt and ss_hot).
+  The probable cause, read from the figures and not yet tested: at ff_cold a 1% walk is about 53
+  fine steps a cycle against 34 at tt, the boost puts 10 steps each into the integrator, and the
+  integrator takes 1/64 while the handshake holds the words. Open (``review_gears_d2``).
 - **The direct word crossing missed setup at the slow corner by 0.053 ns** (``make flow`` on commit
   c4fee39). The path ran from crossing_hold through the direct/handshake select, the dither's adder
   and increment and the encoder to fine_held. Fix: the dither encodes the whole part of both words at
