@@ -621,9 +621,16 @@ Loop at d = 2
   the boost. Both presets then peaked at 132 and 133 ps in the same reruns.
 - **At ff_cold the 1% fast preset with the first edge early still slips** (model bench at ff_cold on
   commit 830442e: peak 223 ps, the late start 195 ps; ``preset_range_mhz`` 25, 50 at tt and ss_hot).
-  The probable cause, read from the figures and not yet tested: at ff_cold a 1% walk is about 53
-  fine steps a cycle against 34 at tt, the boost puts 10 steps each into the integrator, and the
-  integrator takes 1/64 while the handshake holds the words. Open (``review_gears_d2``).
+  Cause: at ff_cold a 1% walk is about 53 fine steps a cycle against 34 at tt, and the boost puts
+  only 10 steps each into the integrator. Reruns of the ff_cold preset scenarios on that run's model
+  with the RTL of commit 9ac3c13 changed in scratch copies: the integrator at 1/32 under the handshake
+  gave 192 ps (a 1% fast preset with the late start 165 ps), and 11, 12, 13 and 16 boost steps gave
+  185, 152, 131 and 131 ps, with 1% at tt and ss_hot unchanged. The logic bench at each of three of
+  those sizes then failed a case it passes with 10: 16 steps ``gear_tau8p9`` (an excursion past the
+  TDC range did not halve after the 1 ns step), 12 steps ``gear_tau13`` and 11 steps
+  ``crossing_early`` (one direct load inside the crossing window). A fixed boost cannot serve both, so
+  it stays at 10. A fix would size the boost's integrator share by the entry speed that the gear
+  already reads. Open (``review_gears_d2``).
 - **The direct word crossing missed setup at the slow corner by 0.053 ns** (``make flow`` on commit
   c4fee39). The path ran from crossing_hold through the direct/handshake select, the dither's adder
   and increment and the encoder to fine_held. Fix: the dither encodes the whole part of both words at
