@@ -137,9 +137,9 @@ mode-changes: $(PY)
 	$(PY) doc/mode_changes.py $(SPEC) --out build/mode_changes --label '$(LABEL)'
 
 # LOGIC FLOW
-# The stock OpenROAD flow on rtl/, outside CI: one run was stopped after 110 minutes (doc/failures.rst).
+# The stock OpenROAD flow on rtl/, the sign-off's flow bench run on its own
 FLOW_RUN ?= build/flow
-FLOW_CORES ?= 2
+FLOW_CORES ?= 4
 flow: $(PY)
 	SIGNOFF_DIR=$(FLOW_RUN) FLOW_CORES=$(FLOW_CORES) $(PY) benches/flow_bench.py
 

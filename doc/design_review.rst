@@ -128,6 +128,10 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        105a372, stopped in detailed routing) missed it by 3.59 ns at the slow corner after global
        route, from therm_f through the decode and the filter's multiply and adds to the falling edge,
        so the word path is open (``flow_setup`` pending). d = 2 with a pipeline stage is the fix.
+       With D registered (T3) and the kit's adder map left out of synthesis, flow run C (datasheet,
+       Logic implementation; outside CI) meets the TDC word's path at the slow corner, whose worst
+       setup path is then fb_started to fine[60] with +0.078 ns; ``flow_setup`` is judged by the
+       ``flow`` bench in the sign-off.
    * - S1
      - At ff_cold the +-6 step lock window is +-4.5 ps. At the 5 ps rms jitter limit about 37% of cycles
        fall outside it, so a 32-cycle run inside the window almost never happens and the lock flag does
@@ -372,7 +376,10 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        commit f9dcb6a takes those settings on the falling edge and sums the word beside the
        integrator, and after global route the path from D to the word has +0.29 ns at the slow corner.
        ``flow_setup`` stays pending on the register read port (-0.78 ns) and the ratio step's divider
-       (-0.13 ns).
+       (-0.13 ns). Commit c4fee39 registers the read port and halves the divider's step; after the
+       TDC word to D missed by 0.121 ns on commit 830442e through a HAxp5 half adder of the kit's
+       adder map, the map is left out, and flow run C routes with +0.078 ns at the slow corner and
+       +0.361 ns at the fast one (outside CI); the sign-off's ``flow`` bench judges ``flow_setup``.
    * - T4
      - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
@@ -420,8 +427,10 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        slips or lock drops, the same band switches on the ramps (one fewer down at tt) and a cold
        start of 1.7 to 1.9 ms instead of 5.6 to 12.3 ms. The steps just after the ramp to 100 C land
        up to 6 LSB from the locked code (3.3 before), with phase peaks up to 67 ps at ss_hot, inside
-       the slip limit. ``flow_setup``, ``flow_hold`` and ``flow_route`` stay open until the flow runs
-       in CI.
+       the slip limit. The flow now runs in CI as the sign-off's ``flow`` bench; flow run C (outside
+       CI, the RTL with the clock gates) routed with no violation, +0.078 ns of setup slack and
+       +16.7 ps of hold slack over both corners, 1,989 flip-flops and 32,306 logic cells, and 1.50 mW
+       at the typical library with the gates closed as in lock.
      - Synthesis flop count (``logic_flops``); ``flow_setup``, ``flow_hold`` and ``flow_route``.
    * - T7
      - The whole .ci/run took 100 to 113 minutes on 8 cores and 28,000 to 33,000 bench CPU seconds plus
@@ -526,7 +535,8 @@ to U6 give what that reading found.
        the window, none of them direct, none outside the words on either side, relock in 318 and 638
        cycles, every case passing, 1,995 flip-flops; ``make flow`` on commit 830442e,
        outside CI: the direct crossing met at the slow corner (fb_clk group +44 ps), while the TDC
-       word to D misses by 0.121 ns (``flow_setup``).
+       word to D misses by 0.121 ns (``flow_setup``), a miss mended by leaving the kit's adder map
+       out (flow run C, +0.078 ns over the whole logic).
    * - U5
      - At a fixed code the ring's frequency moved by about 2 LSB over its first 10 to 15 ns from the DC
        operating point (ss_hot, band 113, code 12: 4,998 MHz in the first 2 ns and 5,006 MHz from 10 ns

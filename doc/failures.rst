@@ -673,3 +673,26 @@ Loop at d = 2
   the acquisition gear, where beta 1/32 at that gain puts a pole at 1.002. The calibration dropped 64
   saturated shots and failed (``noisy_lock``). Fix: until the step is calibrated the acquisition gear
   integrates at half its beta (1/64, pole 0.969 at twice the gain), as it did before.
+
+Logic flow and power
+--------------------
+
+- **The TDC word to D missed setup by 0.121 ns at the slow corner** (``make flow`` on commit 830442e).
+  Cause: the kit's adder map in the stock flow (``extract_fa`` and its techmap) builds every half adder
+  of the decode's ones count from HAxp5, a cell that the kit's don't-use list bars elsewhere and that
+  the resizer cannot swap for a stronger one; one drove 4.9 fF at a 202 ps slew. Fix: the adder map is
+  left out (``ADDER_MAP_FILE`` empty in ``flow/config.mk``) and abc maps the adds. Two flow runs on the
+  RTL of commit 32a16b1 with that change (3 cores each, outside CI, on a machine shared by three flow
+  runs) routed with no violation and +0.060 ns of setup slack at the slow corner (+0.357 ns fast), hold
+  +62.6 and +13 to +15 ps. The logic grew from 28,989 to 31,889 cells, and the flow took 6,400 CPU
+  seconds and 42.5 minutes against 5,298 and 35.1 before. A core utilisation of 35% instead of 45% gave
+  the same slacks, 31,952 cells and 6,193 CPU seconds, so it stays at 45%.
+- **With clock gates on the units idle in lock, the logic bench failed 22 cases.** The cold start ended
+  in cal_fail with a TDC step of 0 fs, the tdc_cal constant never having taken its reset value. Cause:
+  the bench holds rst_n low from time zero, so no edge of rst_n occurs, and an asynchronous reset branch
+  runs in simulation only on a clock edge; the gates' enables come from the same unreset registers, so
+  the gated units saw no edge at all during reset. Fix: each gate is open while the reference domain's
+  synchronised reset is low. The logic bench then passed every case.
+- **A case analysis of 0 on a clock gate's enable made OpenSTA's report_power stop with a segmentation
+  fault.** The power scripts give each closed gate's output a clock of 1 ms period instead, which OpenSTA
+  takes as its toggle rate.

@@ -82,8 +82,10 @@ Router stopped early
 
 ``tests/faults/route_stopped_early.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in
 ``flow/config.mk``, a debugging setting left in the configuration, so detailed routing stops after its
-first two passes with their shorts and spacing faults in place. It must fail ``flow_route``. On the
-flow's small example (gcd) the same setting left 9 violations. It is not a ``[[fault]]`` entry yet,
-because the flow bench is not in the sign-off configuration (the logic's flow was stopped after 110
-minutes in its third routing pass, see ``doc/failures.rst``) and the clean flow has not routed without
-violations. ``fault_layout`` in ``signoff/pending`` holds it.
+first two passes with their shorts and spacing faults in place. It is the ``route_stopped_early``
+entry of the sign-off configuration and must fail ``flow_route``. Applied to a copy of the working tree
+with the clock gates (flow run D, 3 cores, outside CI) the flow bench ran to the end and printed
+``violations = 633``, the count after the second pass, where the clean tree (flow run C) routes with
+none. Every other figure of the two runs agrees, setup and hold slack within 1 ps. The rerun costs
+5,635 CPU seconds and 38.9 minutes on 3 cores, nearly a whole flow, because the router's first two
+passes take most of its time.

@@ -6,6 +6,11 @@ PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D KIT_CLOCK_GATE
+
+# The kit's adder map puts its one half adder, HAxp5, on counts and adds, and repair cannot size
+# it up; on the TDC word's path into D it drove 4.9 fF at a 202 ps slew. Adders are left to abc.
+export ADDER_MAP_FILE =
 
 # CORNERS
 # Synthesis maps at the slow library, the flow then repairs and times both ends.

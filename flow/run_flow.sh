@@ -9,7 +9,7 @@ work=$(cd "$1" && pwd)
 # abc stalls under a long TMPDIR
 export TMPDIR=/tmp
 export WORK_HOME="$work"
-export NUM_CORES="${FLOW_CORES:-2}"
+export NUM_CORES="${FLOW_CORES:-4}"
 flow="make --no-print-directory -f $FLOW_HOME/Makefile DESIGN_CONFIG=$here/config.mk"
 
 # SYNTHESIS TO GDS

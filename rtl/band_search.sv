@@ -4,6 +4,7 @@ module band_search (
   input  logic         rst_n,
   input  logic         start,
   output logic         busy,
+  output logic         clock_enable,  // an edge is needed on the next falling edge
   output logic         gains,         // past the binary searches
   output logic         done,
 
@@ -151,6 +152,10 @@ module band_search (
     .done        (divide_done),
     .quotient    (quotient)
   );
+
+  // CLOCK ENABLE
+  // Idle with no write the table holds, and the unit's clock is stopped.
+  assign clock_enable = start || learn_valid || busy || done;
 
   // CARRY LEVEL
   // With a binary band bank the offset from b to b + 1 depends only on the lowest zero bit of b.

@@ -13,6 +13,7 @@ module capture (
   input  logic               count_done,
   input  logic [11:0]        count,
 
+  output logic               clock_enable,  // an edge is needed on the next falling edge
   output logic               step_valid,
   output logic signed [13:0] step           // Q7.6
 );
@@ -40,6 +41,7 @@ module capture (
   logic signed [12:0] error_total;
 
   assign count_cycles = 14'(WINDOW_CYCLES);
+  assign clock_enable = (run && steer_enable && saturated) || active || state != IDLE || step_valid;
   assign error_total  = error_sum + 13'(WINDOW_CYCLES) - 13'($signed({1'b0, count}));
   assign error_magnitude = error_sum[12] ? 12'(-error_sum) : error_sum[11:0];
 

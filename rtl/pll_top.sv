@@ -272,6 +272,37 @@ module pll_top #(
     .cal_fail          (cal_fail)
   );
 
+  // CLOCK GATES
+  // The band search, the step calibration and the capture sit idle in lock, where each clock
+  // stops until the unit's own enable asks for an edge. Their start and wake inputs all come from
+  // falling-edge registers, so the gate opens for the edge that samples them. Each gate is also
+  // open during reset, so that a reset held from power-up, with no edge on rst_n, still reaches
+  // the gated registers in simulation.
+  logic search_clock_enable;
+  logic calibration_clock_enable;
+  logic capture_clock_enable;
+  logic search_clk;
+  logic calibration_clk;
+  logic capture_clk;
+
+  clock_gate u_search_gate (
+    .clk       (ref_clk),
+    .enable    (search_clock_enable || !rst_ref_n),
+    .gated_clk (search_clk)
+  );
+
+  clock_gate u_calibration_gate (
+    .clk       (ref_clk),
+    .enable    (calibration_clock_enable || !rst_ref_n),
+    .gated_clk (calibration_clk)
+  );
+
+  clock_gate u_capture_gate (
+    .clk       (ref_clk),
+    .enable    (capture_clock_enable || !rst_ref_n),
+    .gated_clk (capture_clk)
+  );
+
   // FREQUENCY COUNTER, SHARED BY THE BAND SEARCH AND CAPTURE
   assign count_start  = search_busy ? search_count_start : capture_count_start;
   assign count_cycles = search_busy ? search_count_cycles : capture_count_cycles;
@@ -288,10 +319,11 @@ module pll_top #(
   );
 
   band_search u_search (
-    .ref_clk             (ref_clk),
+    .ref_clk             (search_clk),
     .rst_n               (rst_ref_n),
     .start               (search_start),
     .busy                (search_busy),
+    .clock_enable        (search_clock_enable),
     .gains               (search_gains),
     .done                (search_done),
     .band                (search_band),
@@ -361,9 +393,10 @@ module pll_top #(
   );
 
   tdc_cal u_calibration (
-    .ref_clk      (ref_clk),
+    .ref_clk      (calibration_clk),
     .rst_n        (rst_ref_n),
     .start        (calibration_start),
+    .clock_enable (calibration_clock_enable),
     .phase_error  (phase_error),
     .saturated    (saturated),
     .applied_code (code_held),
@@ -390,7 +423,7 @@ module pll_top #(
   );
 
   capture u_capture (
-    .ref_clk      (ref_clk),
+    .ref_clk      (capture_clk),
     .rst_n        (rst_ref_n),
     .run          (phase_lock && !search_busy),
     .steer_enable (table_valid && !manual),
@@ -401,6 +434,7 @@ module pll_top #(
     .count_cycles (capture_count_cycles),
     .count_done   (count_done && !search_busy),
     .count        (count[11:0]),
+    .clock_enable (capture_clock_enable),
     .step_valid   (capture_step_valid),
     .step         (capture_step)
   );

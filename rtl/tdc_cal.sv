@@ -12,6 +12,7 @@ module tdc_cal #(
   input  logic [4:0]         ratio,
   input  logic [9:0]         band_slope,
 
+  output logic               clock_enable,  // an edge is needed on the next falling edge
   output logic               walking,
   output logic signed [13:0] walk,          // Q7.6
   output logic               done,
@@ -71,6 +72,7 @@ module tdc_cal #(
   assign sampling      = cycle >= 7'(SKIP);
   assign code_sum_next = (cycle == '0 ? 12'd0 : code_sum) + 12'(code_before);
   assign walk_size     = 12'((14'(gain) * 14'd3) >> 4);
+  assign clock_enable  = start || state != IDLE || done || fail;
   assign walking       = state == LEAD || state == PLUS || state == MINUS || state == TRAIL;
   assign walk          = (state == PLUS || state == TRAIL) ? $signed({2'b0, m_q6})
                                                            : -$signed({2'b0, m_q6});

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from fractions import Fraction
@@ -12,7 +13,7 @@ COSIM = ROOT / "benches" / "pll_cosim.sv"
 
 RTL_MODULES = ["pll_top", "regs", "tdc_decode", "loop_filter", "dither", "therm_encode", "sequencer",
                "freq_count", "band_search", "tdc_cal", "lock_detect", "capture", "drift_track",
-               "ratio_step", "divide"]
+               "ratio_step", "divide", "clock_gate"]
 
 
 def compile_bench(top, folder, extra=()):
@@ -62,20 +63,31 @@ def test_rtl_lint():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def kit_sequential_library():
+    flow_home = os.environ.get("FLOW_HOME")
+    assert flow_home, "FLOW_HOME is not set, so the kit's clock gate cannot be read"
+    path = Path(flow_home) / "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+    assert path.is_file(), f"missing library {path}"
+    return path
+
+
 def test_rtl_synthesises_without_latches(tmp_path):
+    # the clock gates are the kit's cells, as in the flow; no other latch may be inferred
     report = tmp_path / "stat.txt"
-    script = (f"read_slang {' '.join(map(str, RTL))} --top pll_top; synth -top pll_top; "
-              f"check -assert; tee -o {report} stat")
+    script = (f"read_liberty -lib {kit_sequential_library()}; "
+              f"read_slang -D KIT_CLOCK_GATE {' '.join(map(str, RTL))} --top pll_top; "
+              f"synth -top pll_top; check -assert; tee -o {report} stat")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     text = report.read_text()
     assert "DLATCH" not in text
+    assert re.search(r"^\s*3\s+ICGx2_ASAP7_75t_R\s*$", text, re.M), text
     flops = sum(int(count) for count, _ in re.findall(r"(\d+)\s+\$_(DFFE?_\w+)_", text))
     # band table 7 carry levels x 25 and 5 ratio entries x 32 = 335, fb_clk words, dither, word
     # handshake and reset synchroniser 105, the registered read port 16, the RATIO write 6, the rest
     # in the reference domain (the filter's falling-edge settings, the saturation gear's 16 and the
     # handshake's offered words among them)
-    assert flops == 1995, text
+    assert flops == 1990, text
     assert "$_DFF_P_" not in text and "$_DFF_N_" not in text
 
 

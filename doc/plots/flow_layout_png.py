@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "doc" / "plots" / "logic_layout.png"
-SIZE_PX = 800
+SIZE_PX = 600
 # M1 to M9 drawing layers and their colours
 METALS = {(19, 0): 0x4060ff, (20, 0): 0xff4040, (30, 0): 0x40d040, (40, 0): 0xffa020, (50, 0): 0xc060ff,
           (60, 0): 0x40e0e0, (70, 0): 0xffff60, (80, 0): 0xff80c0, (90, 0): 0xc0c0c0}
@@ -47,7 +47,7 @@ def render(gds, png, size=SIZE_PX):
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(png), size, size, 0, 2, 0, db.DBox(), False)
+    view.save_image_with_options(str(png), size, size, 0, 1, 0, db.DBox(), False)
 
 
 def main(argv):

@@ -1008,6 +1008,9 @@ module tb_loop;
     int  taken;
     int  value;
     int  dropped = 0;
+    int  search_open = 0;
+    int  calibration_open = 0;
+    int  capture_open = 0;
     real sum = 0.0;
     real expected;
 
@@ -1026,8 +1029,18 @@ module tb_loop;
       sum += phase_error_ps * phase_error_ps;
       if (!locked)
         dropped++;
+      search_open      += int'(u_loop.u_logic.search_clock_enable);
+      calibration_open += int'(u_loop.u_logic.calibration_clock_enable);
+      capture_open     += int'(u_loop.u_logic.capture_clock_enable);
     end
     $display("noisy_lock_rms_ps = %.2f", $sqrt(sum / 4000.0));
+
+    // GATED CLOCKS IN LOCK
+    $display("noisy_lock_search_gate_open = %0d", search_open);
+    $display("noisy_lock_calibration_gate_open = %0d", calibration_open);
+    $display("noisy_lock_capture_gate_open = %0d", capture_open);
+    check(search_open + calibration_open + capture_open <= 40,
+          $sformatf("clock gates open for %0d gate-cycles of 4000 in lock", search_open + calibration_open + capture_open));
     check(dropped == 0, $sformatf("lock dropped for %0d of 4000 cycles", dropped));
     end_case();
   endtask

@@ -219,6 +219,7 @@ module tb_units;
     .ref_clk      (ref_clk),
     .rst_n        (rst_n),
     .start        (calibration_start),
+    .clock_enable (),
     .phase_error  (calibration_error),
     .saturated    (calibration_saturated),
     .applied_code (applied_code),

@@ -35,7 +35,7 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
-| Loop logic | rtl/*.sv | 1,920 flip-flops (335 in the band table) |
+| Loop logic | rtl/*.sv | 1,990 flip-flops (335 in the band table), 1,031 of them behind clock gates that close in lock |
 | Loop model | model/*.sv | |
 
 The logic searches the band range, measures the band offset of each carry level of the binary band bank
@@ -47,7 +47,8 @@ fb_clk, so the loop delay is d = 2 reference cycles. The acquisition gear (α = 
 24 cycles, then the tracking gear (α = 1/8, β = 1/256) gives a 9.5 MHz bandwidth with 1.6 dB of peaking
 in the z-domain analysis. After calibration, three saturated updates in a row switch the filter to a
 saturation gear that pulls by half the TDC range. Drift tracking moves the band as the die heats and
-cools, and a ratio write pre-steps band and code. Registers, operation and block figures are in
+cools, and a ratio write pre-steps band and code. The band search, the TDC calibration and the
+capture are clocked through the kit's clock gates, which stay closed in lock. Registers, operation and block figures are in
 ``doc/datasheet.rst``.
 
 ## Results
@@ -129,15 +130,16 @@ of the ranges (``doc/crossings.rst``), `make margins SPEC=<spec folder of a sign
 doubled-wire runs CI does not make (``doc/margins.rst``), `make noise-plot SPEC=...` draws the phase
 noise by source at tt, and `make tuning-plot SPEC=...` draws the DCO tuning curves at tt from the dco
 bench's ``dco_tuning.json``. `make mode-changes SPEC=...` runs the ratio steps and mode switches on the
-model from a sign-off run's fits (``doc/mode_changes.rst``), and `make flow` takes the logic through the
-stock OpenROAD flow, which does not fit in CI yet (``doc/failures.rst``).
+model from a sign-off run's fits (``doc/mode_changes.rst``). `make flow` runs the sign-off's flow bench
+on its own, the logic through the kit's stock OpenROAD flow, and `make layout-png` draws its routed
+metal with the klayout module of `$PYTHON_EXE` (``doc/plots/logic_layout.png``).
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus link for d_cosim (ivlng),
 Icarus Verilog 13, Verilator 5 (the model and the logic bench), Yosys with read_slang and OpenSTA (the
 logic's power in the loop bench), Python 3.11, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts
-under `$FLOW_HOME` (its ASAP7 libraries, and `make flow`), and `signoff`, the sign-off command.
+with OpenROAD under `$FLOW_HOME` (the flow bench, its ASAP7 libraries and `make flow`), and `signoff`, the sign-off command.
 `signoff run signoff/pll.toml` judges every row of the specification at the typical, slow and fast
 corners. Only a run whose last line is SIGNOFF PASS is signed off. Rows not met or not built yet are
 listed with their reasons in `signoff/pending`, and while any stands the verdict is SIGNOFF OPEN.
