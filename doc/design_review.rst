@@ -130,8 +130,8 @@ is not built yet says so, and the part stands in ``signoff/pending``.
        so the word path is open (``flow_setup`` pending). d = 2 with a pipeline stage is the fix.
        With D registered (T3) and the kit's adder map left out of synthesis, flow run C (datasheet,
        Logic implementation; outside CI) meets the TDC word's path at the slow corner, whose worst
-       setup path is then fb_started to fine[60] with +0.078 ns; ``flow_setup`` is judged by the
-       ``flow`` bench in the sign-off.
+       setup path is then fb_started to fine[60] with +0.078 ns. The ``flow`` bench of the sign-off
+       run of commit 233eb50 gives the same and meets ``flow_setup``.
    * - S1
      - At ff_cold the +-6 step lock window is +-4.5 ps. At the 5 ps rms jitter limit about 37% of cycles
        fall outside it, so a 32-cycle run inside the window almost never happens and the lock flag does
@@ -355,7 +355,7 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        the falling ref_clk edge by 3.59 ns at the slow corner, so the loop delay d = 1 that the RTL,
        the model and the noise budget assume cannot be built.
      - blocker
-     - Partly closed. D and the saturation flag are registered on the falling edge after the decode, so
+     - Closed. D and the saturation flag are registered on the falling edge after the decode, so
        the multiply and the clamped adds have a whole period to the word's falling edge, and d = 2 in
        the RTL, the model bench, the noise budget, the loop bench and the tests alike. The tracking and
        acquisition gains keep their values: 9.50 MHz and 1.64 dB, and 25.2 MHz and 3.51 dB for 24
@@ -379,7 +379,8 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        (-0.13 ns). Commit c4fee39 registers the read port and halves the divider's step; after the
        TDC word to D missed by 0.121 ns on commit 830442e through a HAxp5 half adder of the kit's
        adder map, the map is left out, and flow run C routes with +0.078 ns at the slow corner and
-       +0.361 ns at the fast one (outside CI); the sign-off's ``flow`` bench judges ``flow_setup``.
+       +0.361 ns at the fast one (outside CI), as does the ``flow`` bench of the sign-off run of
+       commit 233eb50, which meets ``flow_setup``.
    * - T4
      - In lock the loop sees the TDC's local step near D = 0, which the amplifier's local gain sets,
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
@@ -416,7 +417,7 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - The band table holds 96 entries of 46 bits (4,416 of 5,817 flip-flops), so the stock flow left
        2,700 routing violations after two passes and the logic's power is above the analog blocks'.
      - blocker
-     - Closed for the logic, open for the flow rows. The table now holds one entry per legal ratio
+     - Closed. The table now holds one entry per legal ratio
        (band, code and K_b) and one offset pair per carry level of the binary band bank, 335
        flip-flops, and the logic synthesises to 1,873 flip-flops against 5,826 (``logic_flops``, logic
        bench on commit 22565dd, every case passed), 1,891 with the D register and reset synchronisers
@@ -427,10 +428,11 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        slips or lock drops, the same band switches on the ramps (one fewer down at tt) and a cold
        start of 1.7 to 1.9 ms instead of 5.6 to 12.3 ms. The steps just after the ramp to 100 C land
        up to 6 LSB from the locked code (3.3 before), with phase peaks up to 67 ps at ss_hot, inside
-       the slip limit. The flow now runs in CI as the sign-off's ``flow`` bench; flow run C (outside
-       CI, the RTL with the clock gates) routed with no violation, +0.078 ns of setup slack and
-       +16.7 ps of hold slack over both corners, 1,989 flip-flops and 32,306 logic cells, and 1.50 mW
-       at the typical library with the gates closed as in lock.
+       the slip limit. Closed: the flow runs in CI as the sign-off's ``flow`` bench, and in the
+       sign-off run of commit 233eb50 it routed the RTL with the clock gates with no violation,
+       +0.078 ns of setup slack and +16.7 ps of hold slack over both corners, 1,989 flip-flops and
+       32,306 logic cells, and 1.50 mW at the typical library with the gates closed as in lock
+       (``flow_setup``, ``flow_hold`` and ``flow_route`` met).
      - Synthesis flop count (``logic_flops``); ``flow_setup``, ``flow_hold`` and ``flow_route``.
    * - T7
      - The whole .ci/run took 100 to 113 minutes on 8 cores and 28,000 to 33,000 bench CPU seconds plus
@@ -446,7 +448,10 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        ``signoff/pending``). A third attempt on commit c1f78bd (solver
        settings, a 100 ps idle step) moved codes or stopped runs wherever it saved time; the profile
        node by node leaves the TDC's devices and edges as the cost, so this row waits for a TDC of
-       about 40% fewer devices or edges, with the rebuild of the amplifier and the fine line.
+       about 40% fewer devices or edges, with the rebuild of the amplifier and the fine line. The
+       flow joined CI in commit 233eb50: its .ci/run took 25,134 CPU seconds in the benches (6,491 of
+       them the flow) and 7,912 in the fault reruns (5,017 the flow under its layout fault), and
+       about 93 minutes on 8 cores.
      - Every bench's ``cpu_s`` at every corner and every fault rerun, in the datasheet's CPU section,
        which names its run.
    * - T8

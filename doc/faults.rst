@@ -88,4 +88,5 @@ with the clock gates (flow run D, 3 cores, outside CI) the flow bench ran to the
 ``violations = 633``, the count after the second pass, where the clean tree (flow run C) routes with
 none. Every other figure of the two runs agrees, setup and hold slack within 1 ps. The rerun costs
 5,635 CPU seconds and 38.9 minutes on 3 cores, nearly a whole flow, because the router's first two
-passes take most of its time.
+passes take most of its time. In the sign-off run of commit 233eb50 the entry was caught with the same
+633 violations, in 5,017 CPU seconds and 28.3 minutes on 4 cores.
