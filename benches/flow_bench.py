@@ -240,11 +240,7 @@ def synthesis_power(folder):
         # in lock at 5.0 GHz fb_clk runs at the reference rate, not at the search rate it is timed at
         f"create_clock -name fb_clk -period {LOCK_PERIOD_PS} [get_ports fb_clk]\n"
         f"set_power_activity -global -activity {ACTIVITY}\n"
-        # in lock the clock gates are closed, as in flow/typical_power.tcl
-        "foreach gate [get_cells -hierarchical -filter \"ref_name =~ ICG*\"] {\n"
-        "  create_clock -name [get_full_name $gate] -period 1e9 "
-        "[get_pins -of_objects $gate -filter \"lib_pin_name == GCLK\"]\n"
-        "}\n"
+        f"source {FLOW / 'closed_gates.tcl'}\n"
         f"report_power -digits 6 > {folder / 'synth_power.rpt'}\n")
     environment = dict(os.environ, TMPDIR="/tmp")
     before = spice.children_cpu()

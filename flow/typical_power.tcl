@@ -11,13 +11,7 @@ create_clock -name fb_clk -period 4000.0 [get_ports fb_clk]
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# In lock the clock gates of the band search, the step calibration and the capture are closed. A
-# gate's output is given a clock of 1 ms, which OpenSTA takes as its toggle rate; a case analysis
-# of 0 on the gate's enable makes report_power crash.
-foreach gate [get_cells -hierarchical -filter "ref_name =~ ICG*"] {
-  create_clock -name [get_full_name $gate] -period 1e9 \
-    [get_pins -of_objects $gate -filter "lib_pin_name == GCLK"]
-}
+source [file join [file dirname [info script]] closed_gates.tcl]
 
 set_power_activity -global -activity 0.1
 report_power -digits 6 > $::env(REPORTS_DIR)/typical_power.rpt

@@ -1,12 +1,16 @@
-import os
 import re
 import subprocess
+import sys
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import flow_bench  # noqa: E402
+
 BENCHES = ROOT / "tests" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 COSIM = ROOT / "benches" / "pll_cosim.sv"
@@ -63,18 +67,11 @@ def test_rtl_lint():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def kit_sequential_library():
-    flow_home = os.environ.get("FLOW_HOME")
-    assert flow_home, "FLOW_HOME is not set, so the kit's clock gate cannot be read"
-    path = Path(flow_home) / "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
-    assert path.is_file(), f"missing library {path}"
-    return path
-
-
 def test_rtl_synthesises_without_latches(tmp_path):
     # the clock gates are the kit's cells, as in the flow; no other latch may be inferred
     report = tmp_path / "stat.txt"
-    script = (f"read_liberty -lib {kit_sequential_library()}; "
+    sequential = [path for path in flow_bench.typical_libraries() if "_SEQ_" in path.name][0]
+    script = (f"read_liberty -lib {sequential}; "
               f"read_slang -D KIT_CLOCK_GATE {' '.join(map(str, RTL))} --top pll_top; "
               f"synth -top pll_top; check -assert; tee -o {report} stat")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
