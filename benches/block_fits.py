@@ -284,7 +284,7 @@ def tdc_table(offsets_s, coarse, fine, tau_c_s):
             "tau_ps": tau_ps}
 
 
-def tdc_code(table, offset_ps, low_fine=0, high_fine=8):
+def tdc_code(table, offset_ps, low_fine=0, high_fine=10):
     """The model's conversion (tdc_model.sv) at the fit temperature, for the bench's own checks."""
     position = (offset_ps - table["origin_ps"]) / table["tau_ps"]
     bin_index = int(np.floor(position))
@@ -301,7 +301,7 @@ def tdc_code(table, offset_ps, low_fine=0, high_fine=8):
 def lock_offset(table):
     """Centre of the offsets that read D = 0, or the middle of the gap where D changes sign."""
     grid = table["origin_ps"] + np.arange(-4 * table["tau_ps"], 4 * table["tau_ps"], 0.01)
-    codes = np.array([AMPLIFIER_GAIN * (count - 4) + fine_count - 4
+    codes = np.array([tdc_bench.decode(count, fine_count)
                       for count, fine_count in (tdc_code(table, offset) for offset in grid)])
     zero = grid[codes == 0]
     if zero.size:

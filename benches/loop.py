@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice  # noqa: E402
+from benches import block_fits, dco_bench, flow_bench, measure, model_bench, spice, tdc_bench  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -25,7 +25,6 @@ REFERENCE_S = 1 / REFERENCE_HZ
 TARGET_HZ = 5.0e9
 DIV_M = 2
 RATIO = 2 * (8 + DIV_M)
-AMPLIFIER_GAIN = 8
 
 WINDOW_STEPS = 6
 HOLD_CYCLES = 10
@@ -468,7 +467,7 @@ def detector_step(codes):
     usable = (coarse > 0) & (coarse < 8)
     if np.count_nonzero(usable) < 3:
         raise BenchError("TDC sweep has fewer than three unsaturated points")
-    steps = AMPLIFIER_GAIN * (coarse - 4) + (fine - 4)
+    steps = tdc_bench.decode(coarse, fine)
     slope = np.polyfit(offsets[usable], steps[usable], 1)[0]
     if slope <= 0:
         raise BenchError("TDC code does not rise with fb delay")
@@ -712,6 +711,7 @@ def main():
     (base / "lock_response.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "step_cycle": STEP_CYCLE,
         "check_cycle": CHECK_CYCLE, "window_steps": WINDOW_STEPS, "step_ps": step_s * 1e12,
+        "fine_step_ps": tdc["tau_c_s"] / 8 * 1e12,
         "settle_error_steps": [int(value) for value in settle["error_steps"]],
         "settle_error_first_cycle": 1,
         "settle_phase_ps": (transistors * 1e12).round(3).tolist(),

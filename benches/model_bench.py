@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, noise_sources, spice  # noqa: E402
+from benches import measure, noise_sources, spice, tdc_bench  # noqa: E402
 from benches.block_fits import (AMPLIFIER_GAIN, CPU, DIV_M, REFERENCE_HZ, TARGET_HZ,  # noqa: E402
                                 BenchError, band_for, code_for, fit_blocks, lsb_hz, tdc_code)
 from model import loop_response, noise, parameters, response  # noqa: E402
@@ -288,8 +288,9 @@ def loop_fit_parameters(params):
     step_ps = params["step_s"] * 1e12
     tau_ps = params["tau_c_s"] * 1e12
     # A step of exactly tau_c / 8 puts a ninth start on the bin's end within rounding, which the
-    # model refuses, so a start must clear the end by 1 fs.
-    segments = [(index * step_ps, 0, index) for index in range(9) if index * step_ps < tau_ps - 1e-3]
+    # model refuses, so a start must clear the end by 1 fs. The fine count starts each bin at 1,
+    # as the residue's lag of one fine step makes it.
+    segments = [(index * step_ps, 0, index + 1) for index in range(9) if index * step_ps < tau_ps - 1e-3]
     values = dict(parameters.NOMINAL)
     values.update({
         "fit_temperature_c": 25.0,
@@ -308,7 +309,7 @@ def loop_fit_parameters(params):
         "tdc_origin_ps": params["lock_s"] * 1e12 - 4.5 * step_ps,
         "tdc_origin_count": 4,
         "tdc_lock_ps": params["lock_s"] * 1e12,
-        "tdc_saturation_fine": [0, 8],
+        "tdc_saturation_fine": [0, 10],
         "tdc_segment_count": len(segments),
         "tdc_segments": [value for segment in segments for value in segment],
         "reference_jitter_ps": 0.0,
@@ -684,7 +685,7 @@ def tdc_quantisation(tdc, fallback=False):
     codes = []
     for offset in offsets:
         count, fine_count = tdc_code(tdc, offset)
-        codes.append(AMPLIFIER_GAIN * (count - 4) + (0 if fallback else fine_count - 4))
+        codes.append(AMPLIFIER_GAIN * (count - 4) if fallback else tdc_bench.decode(count, fine_count))
     return noise.quantisation(offsets * 1e-12, codes, tdc["tau_ps"] * 1e-12)
 
 

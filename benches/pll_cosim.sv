@@ -5,7 +5,7 @@ module pll_cosim (
   input  logic        fb_clk,
   input  logic        rst_n,
   input  logic [7:0]  therm_c,
-  input  logic [7:0]  therm_f,
+  input  logic [9:0]  therm_f,
   output logic [6:0]  band,
   output logic [62:32] fine_high,  // ivlng passes at most 32 bits per port
   output logic [31:0]  fine_low,

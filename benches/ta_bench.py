@@ -15,7 +15,7 @@ from benches import spice  # noqa: E402
 GAIN = 8.0
 SIGMA_VTH = 0.025           # V, over sqrt(nfin)
 SEEDS = range(1, 9)
-RESIDUE_FRACTIONS = (0.04, 0.2, 0.36, 0.52, 0.68, 0.84, 0.97)   # of tau_c
+RESIDUE_FRACTIONS = (0.04, 0.2, 0.36, 0.52, 0.68, 0.84, 1.0, 1.16)   # of tau_c, the redundant range and a margin
 SLOT = 1.6e-9               # one conversion
 FIRST = 0.3e-9              # first edge, after the supply ramp
 EDGE = 20e-12
@@ -34,7 +34,7 @@ LOAD_INPUTS = ("start", "stop")
 TAPER_STAGES = 4
 RAILS = ("vdd", "vss", "0")
 PROBES = ["v(res_a)", "v(res_b)", "v(amp_a)", "v(amp_b)", "v(xta.n1a)", "v(xta.n2a)",
-          "v(xta.n1b)", "v(xta.n2b)", "v(xta.nx_b)", "v(xta.swn)", "v(xta.arm)",
+          "v(xta.n1b)", "v(xta.n2b)", "v(xta.sn)", "v(xta.swn)", "v(xta.arm)",
           "v(xta.go_a)", "v(xta.go_b)"]
 
 
@@ -438,6 +438,8 @@ def summarize(results, seeds, tau_c, cpu):
         "nominal_gain": float(np.polyfit(nominal_residues, nominal_gaps, 1)[0]),
         "nominal_gain_error_pct": nominal_error,
         "nominal_slopes": [float(slope) for slope in nominal_slopes],
+        "nominal_gain_min": float(np.min(nominal_slopes)),
+        "nominal_gain_max": float(np.max(nominal_slopes)),
         "nominal_offset_ps": input_offset([nominal_residues], [nominal_gaps]) * 1e12,
         "nominal": [(conversion["residue"] * 1e12, conversion["gap"] * 1e12) for conversion in nominal],
         "seed_slopes": [[float(slope) for slope in np.diff(gap) / np.diff(residue)]
@@ -462,9 +464,13 @@ def main():
         sys.exit(f"ta_bench: {error}")
     for residue, gap in result["nominal"]:
         print(f"# nominal residue {residue:6.2f} ps  gap {gap:7.2f} ps  gap/8 {gap / 8:6.2f} ps")
+    for (low, _), (high, _), slope in zip(result["nominal"], result["nominal"][1:], result["nominal_slopes"]):
+        print(f"# nominal local gain {slope:6.3f} from {low:6.2f} to {high:6.2f} ps")
     print(f"ta_tau_c_ps = {result['tau_c_ps']:.3f}")
     print(f"ta_nominal_gain = {result['nominal_gain']:.4f}")
     print(f"ta_nominal_offset_ps = {result['nominal_offset_ps']:.3f}")
+    print(f"ta_gain_nominal_min = {result['nominal_gain_min']:.4f}")
+    print(f"ta_gain_nominal_max = {result['nominal_gain_max']:.4f}")
     for key in ("gain_error_pct", "gain_min", "gain_max", "offset_ps", "fast_period_ps",
                 "slow_period_ps", "ratio", "stop_ps"):
         print(f"ta_{key} = {result[key]:.4f}")

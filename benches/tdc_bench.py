@@ -35,13 +35,15 @@ LOOP_DELAY = 2              # reference cycles from the TDC word to the DCO, the
 ALPHA = 1 / 8
 BETA = 1 / 256
 BIN_CODES = 8               # the decode weighs a coarse step as 8 fine codes
-LOCK_TAPS = (4, 5)          # fine taps that bound D = 0
+LOCK_TAPS = (5, 6)          # fine taps that bound D = 0, one step up for the residue's lag
 END_EXTENSION = 0.1         # of tau_c, how far an end segment of a gap curve may be extended
 
 COARSE_BITS = [f"c{bit}" for bit in range(7, -1, -1)]
-FINE_BITS = [f"f{bit}" for bit in range(7, -1, -1)]
+FINE_BITS = [f"f{bit}" for bit in range(9, -1, -1)]
 EDGES = ("fb_clk", "res_a", "res_b", "amp_a", "amp_b")
-FULL_CODE = 72
+FINE_ZERO = 5               # fine count that the decode reads as no fine steps
+CODE_OFFSET = 37            # code less D, so that the empty lines read 0
+FULL_CODE = 74              # both lines full
 
 
 class BenchError(spice.BenchError):
@@ -222,8 +224,13 @@ def residue(result):
     return edges["res_b"] - edges["res_a"]
 
 
+def decode(coarse, fine):
+    """D as tdc_decode gives it outside fallback."""
+    return BIN_CODES * (coarse - 4) + fine - FINE_ZERO
+
+
 def code(result):
-    return 8 * result["nc"] + result["nf"]
+    return decode(result["nc"], result["nf"]) + CODE_OFFSET
 
 
 # BUFFER DELAY
@@ -355,10 +362,11 @@ def residue_at(residues_ps, gaps_ps, gap_ps, tau_ps):
 def lock_gain_error(residues_ps, gaps_ps, tau_ps):
     """Loop-gain error in lock from one amplifier transfer: (error, lock residue ps, local gain).
 
-    Fine tap k counts once the amplified gap reaches k tau_c, so D = 0 spans the residues over which
-    the gap runs from 4 to 5 tau_c, and the local gain is tau_c over that width. The calibration
-    walks about 2.4 coarse bins and every bin adds 8 codes whatever the amplifier's mean gain, so
-    it measures tau_c / 8 and the error is the local gain over 8.
+    Fine tap k counts once the amplified gap reaches k tau_c, and the decode takes off the step that
+    the residue lags by, so D = 0 spans the residues over which the gap runs from 5 to 6 tau_c, and
+    the local gain is tau_c over that width. The calibration walks about 2.4 coarse bins and every
+    bin adds 8 codes whatever the amplifier's mean gain, so it measures tau_c / 8 and the error is
+    the local gain over 8.
     """
     if not (np.isfinite(tau_ps) and tau_ps > 0):
         raise BenchError("tau_c must be a positive number")
@@ -489,6 +497,11 @@ def main():
 
     # amplifier under mismatch
     amplifier = ta_bench.measure(str(folder / "amplifier"), header, netlist, vdd)
+    for (low, _), (high, _), slope in zip(amplifier["nominal"], amplifier["nominal"][1:],
+                                          amplifier["nominal_slopes"]):
+        print(f"# nominal local gain {slope:6.3f} from {low:6.2f} to {high:6.2f} ps")
+    print(f"ta_gain_nominal_min = {amplifier['nominal_gain_min']:.3f}")
+    print(f"ta_gain_nominal_max = {amplifier['nominal_gain_max']:.3f}")
     print(f"ta_gain_error_pct = {amplifier['gain_error_pct']:.3f}")
     print(f"ta_gain_min = {amplifier['gain_min']:.3f}")
     print(f"ta_gain_max = {amplifier['gain_max']:.3f}")

@@ -237,6 +237,23 @@ Phase detector
   the stop. Fix: a dynamic NAND with keepers that drops only with the start.
 - **The mutex was unbalanced.** Cause: one side carried the latch's input load. Fix: dummy gates on the
   other side.
+- **The one-step residue lag fell short in the whole chain.** Five dummy fins on s3, sized with the
+  coarse line alone into 0.8 fF (1.07 to 1.09 ps at tt, 0.12 to 0.13 τc over tt, ss_hot and ff_cold),
+  left a bin's residue at 0.37 to 8.85 ps in the tdc bench at tt (working tree on commit eafe85a,
+  transistors), about 0.7 ps under τc/8 to 9τc/8. Cause: the chain has a negative residue offset of its
+  own that the coarse line alone does not show. Fix: eight fins (4 + 4), which put the residue at 1.08
+  to 9.53 ps in the rerun.
+- **The bench could not place D = 0 at tt with the wire loads doubled.** With the redundant decode
+  D = 0 needs gaps of 5 to 6 τc, and with the amplifier of commit eafe85a one seed's gap stays under
+  6 τc (63.7 ps) up to the top of the amplifier bench's residues, 0.97 τc plus the 0.1 τc extension,
+  where the local gain has fallen to about 4.4. Fix: the amplifier bench's residues now run from
+  0.04 to 1.16 τc, and with the rebuilt amplifier (below) the tdc bench at tt with doubled wire loads
+  placed D = 0 for every seed (working tree on commit eafe85a, transistors).
+- **The fine count still stops at 7 at tt.** The gap at the top of a bin was 66 ps (7.5 τc) with the
+  amplifier of commit eafe85a and 70 ps (7.9 τc) with the rebuilt one, so the top redundant step
+  is not reached. The first sample after each coarse boundary reads fine count 0, because the residue
+  is short there. The redundancy takes it as the previous bin's top code, so no code is missing and
+  the transfer stays monotonic. Open, with the amplifier.
 
 Time amplifier
 --------------
@@ -278,6 +295,43 @@ Time amplifier
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
   mode only in part. This comes from the switch-over ramp, not a race, and is open with ta_gain.
+- **The rebuild towards one common switching factor (design review T1), and what each step gave.**
+  All figures below are amplifier-alone runs (the ta bench's deck, transistors, 14 residues from
+  -0.2 to 1.25 τc, runs in a scratch folder on the tree of commit eafe85a with the amplifier
+  changed) and are local gains between neighbouring residues.
+
+  - Ideal lines first. With stage 1's switched cells on the common sn (its run gate folded in
+    ideally), swn and sn from one ideal two-pole ramp of about 15 ps and no lag, the nominal local
+    gain at tt was 7.0 to 8.2 over the whole range. Under seeds 1 to 8, with only the cells
+    mismatched, it was 6.5 to 8.7 (worst 19%), and each seed's curve moved as a whole, so the cells'
+    own mismatch (the one always-on cell sets the slow period) is of the order of the limit by itself.
+  - The same ideal lines with sn 3 ps behind swn gave 4.0 to 13.4. The transfer bends by about 3
+    local-gain units per picosecond of lag, because a ring whose edge in flight is a pull-down slows
+    differently from one whose edge is a pull-up while only one side has switched.
+  - Ideal ramps of about 60 and 120 ps (no lag) did not average the dependence out as hoped. The
+    capture then falls in the ramp's tail, so the gain fell to about 7.4, and a slow ramp with the
+    arm moved to its end captured the wrong cycle at small residues (gaps of 150 to 290 ps).
+  - A device tying each off cell's stack node to the stage node moved the period ratio to 9.55 and
+    bent the transfer more (9.0 to 10.8 and down to 4.5). Not kept, so an off cell's stack node
+    still floats.
+  - Attempt 1 on transistors: stage 1 built from eight identical cells with the run gate in their
+    pull-down stack, every switched cell of both rings on one sn and one swn, and swn's driver fed
+    through an always-on pass gate that stands in for the extra inverter on sn. With 6-fin line
+    drivers (ramps of 13 to 17 ps) the lag came within 0.3 to 1 ps, yet the tt transfer still ran
+    5.6 to 10.0, because the lines' shapes differ as well as their timing.
+  - Attempt 2: line drivers of 16 and 8 fins into 60 fF per line (ramps of about 60 ps) with the arm
+    taken after the ramp. The gain fell below 1 at the top of the range and the capture broke, as in
+    the ideal case.
+  - Attempt 3, kept: 3-fin line drivers (ramps of 24 ps on sn and 32 ps on swn at tt), a 3-fin pass
+    gate and a 2-fin swz inverter, which leaves sn about 1.5 ps ahead of swn at tt and 3.3 ps at
+    ss_hot. Nominal local gain 7.0 to 8.4 at tt, 5.9 to 9.9 at ss_hot and 6.3 to 8.9 at ff_cold
+    (against 4.4 to 11.8 before). Under seeds 1 to 8 it spans 4.8 to 10.6 at tt, 3.9 to 12.2 at
+    ss_hot and 5.2 to 10.8 at ff_cold over the same 14 residues: the driver devices' own mismatch
+    moves the lag by a picosecond or so and tilts the curve as above. ta_gain stays open with that
+    cause. The lag cannot be cancelled by sizing at every corner, because the p line ramps more
+    slowly at ss_hot. A switch whose p and n enables follow one current (for example a series
+    bias stack) would remove the lag by construction, and the always-on cell needs larger devices
+    against its own mismatch.
 
 Model
 -----

@@ -50,9 +50,9 @@ NOMINAL = {
     "tdc_origin_count": 4,
     "tdc_lock_ps": 4 * TAU_C_PS + 4.5 * TAU_C_PS / 8,
     "tdc_settle_ps": 1400.0,
-    "tdc_saturation_fine": [0, 8],
+    "tdc_saturation_fine": [0, 10],
     "tdc_segment_count": 8,
-    "tdc_segments": [value for step in range(8) for value in (step * TAU_C_PS / 8, 0, step)],
+    "tdc_segments": [value for step in range(8) for value in (step * TAU_C_PS / 8, 0, step + 1)],
     "reference_jitter_ps": 0.0,
 }
 

@@ -25,7 +25,7 @@ module pll_loop #(
   import model_params::*;
 
   logic [7:0] therm_c;
-  logic [7:0] therm_f;
+  logic [9:0] therm_f;
   logic       ta_en;
   real        period_ps;
   real        lock_ps;

@@ -8,7 +8,7 @@ module tdc_model (
   input  real        temperature_c,
   input  real        reference_period_ps,
   output logic [7:0] therm_c,
-  output logic [7:0] therm_f,
+  output logic [9:0] therm_f,
   output real        lock_ps          // fb - ref at the centre of code 0 at this temperature
 );
 
@@ -64,10 +64,16 @@ module tdc_model (
     for (int k = 1; k < segments; k++)
       if (segment_start_ps[k] <= segment_start_ps[k - 1] || segment_start_ps[k] >= tau_c_ps)
         $fatal(1, "tdc_model: segment %0d is out of order or beyond tau_c", k);
+    for (int k = 0; k < segments; k++)
+      if (segment_fine[k] < 0 || segment_fine[k] > 10)
+        $fatal(1, "tdc_model: segment %0d holds fine count %0d, beyond the line", k, segment_fine[k]);
+    if (low_fine < 0 || low_fine > 10 || high_fine < 0 || high_fine > 10)
+      $fatal(1, "tdc_model: saturation fine counts %0d and %0d lie beyond the line", low_fine,
+             high_fine);
     fb_last_ps = -1.0e9;
     fb_before_ps = -1.0e9;
     therm_c = 8'h0f;
-    therm_f = 8'h0f;
+    therm_f = 10'h01f;
     lock_ps = fit_lock_ps;
   end
 
@@ -112,8 +118,8 @@ module tdc_model (
     end
   endfunction
 
-  function automatic logic [7:0] thermometer(input int count);
-    return 8'((16'd1 << count) - 16'd1);
+  function automatic logic [9:0] thermometer(input int count);
+    return 10'((16'd1 << count) - 16'd1);
   endfunction
 
   // CONVERSIONS
@@ -143,8 +149,8 @@ module tdc_model (
 
     lock_ps = fit_lock_ps * time_scale(temperature_c);
     convert(offset_ps, time_scale(temperature_c), coarse, fine);
-    therm_c = thermometer(coarse);
-    therm_f = ta_en ? thermometer(fine) : 8'h00;
+    therm_c = 8'(thermometer(coarse));
+    therm_f = ta_en ? thermometer(fine) : 10'h000;
   end
 
 endmodule

@@ -6,7 +6,7 @@ module pll_top #(
   input  logic        fb_clk,
   input  logic        rst_n,
   input  logic [7:0]  therm_c,
-  input  logic [7:0]  therm_f,
+  input  logic [9:0]  therm_f,
   input  logic        reg_write,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,

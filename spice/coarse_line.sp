@@ -11,8 +11,9 @@ Cw_out out vss {wire_ff*cscale*1e-15}
 * ARBITER
 * A NAND mutex decides whether the tap or the stop rose first. Tap and stop enter through
 * identical gates, so the decision point sits at zero time difference at every corner and the
-* residue of a bin starts at zero. The latch is transparent while the stop is high and holds the
-* bit after it falls, because the mutex itself lets a still-high tap win once the stop has gone.
+* residue of a bin starts at the fixed lag of the stop residue path. The latch is transparent while
+* the stop is high and holds the bit after it falls, because the mutex itself lets a still-high tap
+* win once the stop has gone.
 * held has no keeper. It floats for less than one reference period before the next stop opens
 * the latch again, and leakage moves it by at most 7 mV in that time, at ss_hot.
 .subckt coarse_line_arb vdd vss tap clk clk_n held open
@@ -257,6 +258,11 @@ Nen sen sen_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
 Cw_sen sen vss {wire_ff*cscale*1e-15}
 
 * stop residue path, matched to taps 1-6 and one mux path
+* s3 carries 8 dummy gate fins more than its tap, so res_b lags by about tau_c/5. One fine step
+* of that is the redundancy that the decode takes off, and the rest makes up the chain's own
+* negative residue offset, so that a bin's residue runs from about tau_c/8 to 9 tau_c/8 at tt and
+* the fine count stays clear of both ends of the line's 0 to 10. Gates rather than capacitors, so
+* the lag tracks tau_c.
 Xs1 vdd vss sclk sm1 s1 coarse_line_buf
 Xs2 vdd vss s1 sm2 s2 coarse_line_buf
 Xs3 vdd vss s2 sm3 s3 coarse_line_buf
@@ -269,6 +275,8 @@ Nds2p vdd s2 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
 Nds2n vss s2 vss vss nmos_rvt l=20n nfin=4  $ as on s1
 Nds3p vdd s3 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
 Nds3n vss s3 vss vss nmos_rvt l=20n nfin=4  $ as on s1
+Nrs3p vdd s3 vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: with the n side, the residue lag above
+Nrs3n vss s3 vss vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
 Nds4p vdd s4 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1
 Nds4n vss s4 vss vss nmos_rvt l=20n nfin=4  $ as on s1
 Nds5p vdd s5 vdd vdd pmos_rvt l=20n nfin=1  $ as on s1

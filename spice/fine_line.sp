@@ -37,7 +37,7 @@ Rsm stop_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 .ends fine_line_arb
 
 * FINE LINE
-.subckt fine_line vdd vss start stop therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
+.subckt fine_line vdd vss start stop therm_f9 therm_f8 therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
 
 * input stages
 * Start and stop pass through the same tapered chain as the coarse line's stop, into the same
@@ -51,10 +51,10 @@ Nai5 am ax2 vdd vdd pmos_rvt l=20n nfin=12  $ 12 fins: as the coarse stop taper
 Nai6 am ax2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
 Nai7 t0 am vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: as the coarse stop driver
 Nai8 t0 am vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
-Nadp vdd am vdd vdd pmos_rvt l=20n nfin=16  $ dummy gates: the 16 latch clock fins that sm carries on the stop side
+Nadp vdd am vdd vdd pmos_rvt l=20n nfin=20  $ dummy gates: the 20 latch clock fins that sm carries on the stop side
 Nadn vss am vss vss nmos_rvt l=20n nfin=8  $ dummy gates: the 3 dummy fins on sm and 5 more
-Natp vdd t0 vdd vdd pmos_rvt l=20n nfin=13  $ dummy gates: with the first buffer, the 8 p clock fins and 8 dummy fins on sclk
-Natn vss t0 vss vss nmos_rvt l=20n nfin=29  $ dummy gates: with the first buffer, the 32 n clock fins on sclk
+Natp vdd t0 vdd vdd pmos_rvt l=20n nfin=15  $ dummy gates: with the first buffer, the 10 p clock fins and 8 dummy fins on sclk
+Natn vss t0 vss vss nmos_rvt l=20n nfin=37  $ dummy gates: with the first buffer, the 40 n clock fins on sclk
 Nsi1 sx1 stop vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: as the coarse stop input
 Nsi2 sx1 stop vss vss nmos_rvt l=20n nfin=3  $ 3 fins: matched to the p device
 Nsi3 sx2 sx1 vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: as the coarse stop taper
@@ -83,6 +83,8 @@ Xb5 vdd vss t4 m5 t5 fine_line_buf
 Xb6 vdd vss t5 m6 t6 fine_line_buf
 Xb7 vdd vss t6 m7 t7 fine_line_buf
 Xb8 vdd vss t7 m8 t8 fine_line_buf
+Xb9 vdd vss t8 m9 t9 fine_line_buf
+Xb10 vdd vss t9 m10 t10 fine_line_buf
 
 * tap load balance
 * Every tap carries the mux gate of its coarse counterpart, and the last tap the next buffer.
@@ -93,8 +95,10 @@ Ndm4 vss t4 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
 Ndm5 vss t5 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
 Ndm6 vss t6 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
 Ndm7 vss t7 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
-Ndm8 vss t8 vss vss nmos_rvt l=20n nfin=5  $ dummy mux tap and next-buffer gates, n side (2 + 3 fins)
-Ndbp vdd t8 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, p side
+Ndm8 vss t8 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm9 vss t9 vss vss nmos_rvt l=20n nfin=2  $ as on tap 1
+Ndm10 vss t10 vss vss nmos_rvt l=20n nfin=5  $ dummy mux tap and next-buffer gates, n side (2 + 3 fins)
+Ndbp vdd t10 vdd vdd pmos_rvt l=20n nfin=3  $ dummy next-buffer gate, p side
 
 * arbiters
 * The thermometer bits come straight from the latches.
@@ -106,6 +110,8 @@ Xa5 vdd vss t5 sclk sm therm_f4 fine_line_arb
 Xa6 vdd vss t6 sclk sm therm_f5 fine_line_arb
 Xa7 vdd vss t7 sclk sm therm_f6 fine_line_arb
 Xa8 vdd vss t8 sclk sm therm_f7 fine_line_arb
+Xa9 vdd vss t9 sclk sm therm_f8 fine_line_arb
+Xa10 vdd vss t10 sclk sm therm_f9 fine_line_arb
 
 * thermometer wires
 Cw_therm_f0 therm_f0 vss {wire_ff*cscale*1e-15}
@@ -116,4 +122,6 @@ Cw_therm_f4 therm_f4 vss {wire_ff*cscale*1e-15}
 Cw_therm_f5 therm_f5 vss {wire_ff*cscale*1e-15}
 Cw_therm_f6 therm_f6 vss {wire_ff*cscale*1e-15}
 Cw_therm_f7 therm_f7 vss {wire_ff*cscale*1e-15}
+Cw_therm_f8 therm_f8 vss {wire_ff*cscale*1e-15}
+Cw_therm_f9 therm_f9 vss {wire_ff*cscale*1e-15}
 .ends fine_line

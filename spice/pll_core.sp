@@ -1,6 +1,6 @@
 .subckt pll_logic vdd vss ref_clk fb_clk rst_n
 + therm_c7 therm_c6 therm_c5 therm_c4 therm_c3 therm_c2 therm_c1 therm_c0
-+ therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
++ therm_f9 therm_f8 therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
 + band6 band5 band4 band3 band2 band1 band0 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55
 + fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41
 + fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27
@@ -20,13 +20,15 @@
 .model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10e-12
 Ain
 + [ref_clk fb_clk rst_n therm_c7 therm_c6 therm_c5 therm_c4 therm_c3 therm_c2 therm_c1 therm_c0
-+ therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0]
++ therm_f9 therm_f8 therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0]
 + [ref_d fb_d rst_d therm_c7_d therm_c6_d therm_c5_d therm_c4_d therm_c3_d therm_c2_d therm_c1_d
-+ therm_c0_d therm_f7_d therm_f6_d therm_f5_d therm_f4_d therm_f3_d therm_f2_d therm_f1_d therm_f0_d]
++ therm_c0_d therm_f9_d therm_f8_d therm_f7_d therm_f6_d therm_f5_d therm_f4_d therm_f3_d therm_f2_d
++ therm_f1_d therm_f0_d]
 + logic_in
 Actrl
 + [ref_d fb_d rst_d therm_c7_d therm_c6_d therm_c5_d therm_c4_d therm_c3_d therm_c2_d therm_c1_d
-+ therm_c0_d therm_f7_d therm_f6_d therm_f5_d therm_f4_d therm_f3_d therm_f2_d therm_f1_d therm_f0_d]
++ therm_c0_d therm_f9_d therm_f8_d therm_f7_d therm_f6_d therm_f5_d therm_f4_d therm_f3_d therm_f2_d
++ therm_f1_d therm_f0_d]
 + [band6_d band5_d band4_d band3_d band2_d band1_d band0_d fine62_d fine61_d fine60_d fine59_d
 + fine58_d fine57_d fine56_d fine55_d fine54_d fine53_d fine52_d fine51_d fine50_d fine49_d fine48_d
 + fine47_d fine46_d fine45_d fine44_d fine43_d fine42_d fine41_d fine40_d fine39_d fine38_d fine37_d
@@ -65,13 +67,14 @@ Xcoarse
 + res_a res_b coarse_line
 Xamp vdd vss ta_en res_a res_b amp_a amp_b time_amp
 Xfine
-+ vdd vss amp_a amp_b therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
++ vdd vss amp_a amp_b
++ therm_f9 therm_f8 therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
 + fine_line
 
 * LOGIC
 Xlogic vdd vss ref_clk fb_clk rst_n
 + therm_c7 therm_c6 therm_c5 therm_c4 therm_c3 therm_c2 therm_c1 therm_c0
-+ therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
++ therm_f9 therm_f8 therm_f7 therm_f6 therm_f5 therm_f4 therm_f3 therm_f2 therm_f1 therm_f0
 + band6 band5 band4 band3 band2 band1 band0 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55
 + fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41
 + fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27

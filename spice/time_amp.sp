@@ -1,9 +1,9 @@
 * UNIT CELL
 * Tri-state inverter with its enable devices next to the rails. The input devices sit on the
 * stage node in both modes, so the stage carries the same drains and gates whichever mode. A
-* switched-off cell's stack node floats and shares charge with the stage node at each edge,
-* which leaves the slow-to-fast period ratio at 7.6 to 7.9 in a bare ring (4.6 with the enables
-* on the output side). The stack nodes are shared diffusion inside the cell and carry no wire.
+* switched-off cell's stack node floats and shares charge with the stage node at each edge. A
+* device tying each stack node to the stage node while off moved the period ratio to 9.6 and bent
+* the transfer more, so it was not kept (doc/failures.rst).
 .subckt time_amp_cell vdd vss in out en en_n
 Np1 out in pm vdd pmos_rvt l=20n nfin=4  $ 4 fins: twice the enable device, so its stack node stays small against the stage node
 Np2 pm en_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: smallest enable that keeps sigma(dVth) at 18 mV
@@ -11,21 +11,33 @@ Nn1 out in nm vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
 Nn2 nm en vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
 .ends time_amp_cell
 
+* UNIT CELL WITH RUN GATE
+* Stage 1's cells carry the ring's run gate in their pull-down stack, so all eight are the same
+* unit and the switched ones take the same enable lines as stages 2 and 3.
+.subckt time_amp_cell_go vdd vss in out go en en_n
+Np1 out in pm vdd pmos_rvt l=20n nfin=4  $ as in the unit cell
+Np2 pm en_n vdd vdd pmos_rvt l=20n nfin=2  $ as in the unit cell
+Nn1 out in ng vss nmos_rvt l=20n nfin=4  $ as in the unit cell
+Nn3 ng go nm vss nmos_rvt l=20n nfin=4  $ 4 fins: run gate, as wide as the input device so the stack stays close to the other stages
+Nn2 nm en vss vss nmos_rvt l=20n nfin=2  $ as in the unit cell
+.ends time_amp_cell_go
+
 * TIME AMPLIFIER
 .subckt time_amp vdd vss ta_en in_a in_b amp_a amp_b
 
 * ring A
 * Stage 1 is a NAND of n3 and go: its pull-downs wait for go, and a stopped ring parks with n1
-* high. Cell 0 of every stage always runs. Cells 1-7 of stage 1 run while nx is high and swn
-* low, those of stages 2 and 3 while sn is high and swn low.
-Xa10 vdd vss n3a n1a go_a vss time_amp_cell
-Xa11 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa12 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa13 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa14 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa15 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa16 vdd vss n3a n1a nx_a swn time_amp_cell
-Xa17 vdd vss n3a n1a nx_a swn time_amp_cell
+* high. Cell 0 of every stage always runs, and cells 1-7 of every stage run while sn is high and
+* swn low. Both rings share sn and swn, so every switched device of both rings sees one pair of
+* lines.
+Xa10 vdd vss n3a n1a go_a vdd vss time_amp_cell_go
+Xa11 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa12 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa13 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa14 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa15 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa16 vdd vss n3a n1a go_a sn swn time_amp_cell_go
+Xa17 vdd vss n3a n1a go_a sn swn time_amp_cell_go
 Xa20 vdd vss n1a n2a vdd vss time_amp_cell
 Xa21 vdd vss n1a n2a sn swn time_amp_cell
 Xa22 vdd vss n1a n2a sn swn time_amp_cell
@@ -47,14 +59,14 @@ Cw_n2a n2a vss {wire_ff*cscale*1e-15}
 Cw_n3a n3a vss {wire_ff*cscale*1e-15}
 
 * ring B
-Xb10 vdd vss n3b n1b go_b vss time_amp_cell
-Xb11 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb12 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb13 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb14 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb15 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb16 vdd vss n3b n1b nx_b swn time_amp_cell
-Xb17 vdd vss n3b n1b nx_b swn time_amp_cell
+Xb10 vdd vss n3b n1b go_b vdd vss time_amp_cell_go
+Xb11 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb12 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb13 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb14 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb15 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb16 vdd vss n3b n1b go_b sn swn time_amp_cell_go
+Xb17 vdd vss n3b n1b go_b sn swn time_amp_cell_go
 Xb20 vdd vss n1b n2b vdd vss time_amp_cell
 Xb21 vdd vss n1b n2b sn swn time_amp_cell
 Xb22 vdd vss n1b n2b sn swn time_amp_cell
@@ -93,47 +105,41 @@ Rra_m ra_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 Rrb_m rb_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * run enables
-* go is the NOR of r and the ring's own output, so each ring stops on its capture. nx is the NOR
-* of r and swz: stage 1's switched pull-downs are off while the ring is idle, which parks it, and
-* ramp off with the other enables once the switch has started. Both NORs share the r device.
-Nga1 ga1 r_a vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: shared NOR pull-up for go and nx
-Nga2 go_a amp_a ga1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: go pull-up, series pair
-Nga3 go_a r_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: NOR pull-down
-Nga4 go_a amp_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_a has left
-Nxa2 nx_a swz ga1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: nx pull-up, series pair
-Nxa3 nx_a swz vss vss nmos_rvt l=20n nfin=1  $ 1 fin: ramps nx down, one drive fin for 14 gate fins as on every enable line
-Nxa4 nx_a r_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: holds nx low while idle
-Ngb1 gb1 r_b vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: same NORs as ring A
-Ngb2 go_b amp_b gb1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: same NORs as ring A
-Ngb3 go_b r_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
-Ngb4 go_b amp_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: stops the ring once amp_b has left
-Nxb2 nx_b swz gb1 vdd pmos_rvt l=20n nfin=2  $ 2 fins: same NORs as ring A
-Nxb3 nx_b swz vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
-Nxb4 nx_b r_b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: same NORs as ring A
+* go is the NOR of r and the ring's own output, so each ring starts on its input and stops on its
+* capture.
+Nga1 ga1 r_a vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: NOR pull-up, series pair, into the 32 run-gate fins of stage 1
+Nga2 go_a amp_a ga1 vdd pmos_rvt l=20n nfin=6  $ 6 fins: series pair
+Nga3 go_a r_a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: NOR pull-down, parks the ring while idle
+Nga4 go_a amp_a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: stops the ring once amp_a has left
+Ngb1 gb1 r_b vdd vdd pmos_rvt l=20n nfin=6  $ same NOR as ring A
+Ngb2 go_b amp_b gb1 vdd pmos_rvt l=20n nfin=6  $ same NOR as ring A
+Ngb3 go_b r_b vss vss nmos_rvt l=20n nfin=2  $ same NOR as ring A
+Ngb4 go_b amp_b vss vss nmos_rvt l=20n nfin=2  $ stops the ring once amp_b has left
 Cw_ga1 ga1 vss {wire_ff*cscale*1e-15}
 Cw_go_a go_a vss {wire_ff*cscale*1e-15}
-Cw_nx_a nx_a vss {wire_ff*cscale*1e-15}
 Cw_gb1 gb1 vss {wire_ff*cscale*1e-15}
 Cw_go_b go_b vss {wire_ff*cscale*1e-15}
-Cw_nx_b nx_b vss {wire_ff*cscale*1e-15}
 
 * switch
-* swp falls on ring B's first n2 rise, after its start has settled. swn, sn and both nx lines
-* then ramp over about 15 ps, each from a step through one drive fin for every 14 gate fins it
-* carries, and both rings see the same lines. Note that sn and nx start one inverter after swn
-* (3.5 ps at tt): while one half of the switched cells is off and the other on, a ring's edges
-* are slowed by an amount that depends on where the switch lands in its cycle, which bends the
-* transfer. With ideal lines from one ramp the same rings gave local gains of 7.0 to 8.5 at tt,
-* and 3 ps of lag on the n side gave 6.4 to 10.3.
+* swp falls on ring B's first n2 rise, after its start has settled. swn (84 p-enable fins) rises
+* and sn (84 n-enable fins) falls over about 25 to 45 ps. Any lag between them bends the transfer,
+* about 3 local-gain units a picosecond at tt, because a ring whose edge in flight is a pull-down
+* then slows differently from one whose edge is a pull-up. sn is one inverter further from swp than
+* swn, so swn's driver is fed through an always-on pass gate that stands in for that inverter.
+* The drivers are sized for the flattest transfer at tt and ss_hot (amplifier runs in doc/failures.rst),
+* which leaves sn about 1.5 ps ahead of swn at tt, because the p line ramps more slowly.
 Nw0 swp in_a vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: precharge during the idle phase
-Nw1 swp n2b vss vss nmos_rvt l=20n nfin=4  $ 4 fins: empties swp within the first n2b pulse, about 3 fast stage delays
-Nw2 swn swp vdd vdd pmos_rvt l=20n nfin=6  $ 6 fins: ramps swn over 86 gate fins
-Nw3 swn swp vss vss nmos_rvt l=20n nfin=4  $ 4 fins: resets swn in the idle phase
-Nw4 swz swp vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: complement of swp for sn and both nx
+Nw1 swp n2b vss vss nmos_rvt l=20n nfin=6  $ 6 fins: empties swp, the pass gate and swq within the first n2b pulse
+Nt1 swp vdd swq vss nmos_rvt l=20n nfin=3  $ 3 fins: pass gate, delays swq by about the swz inverter
+Nt2 swp vss swq vdd pmos_rvt l=20n nfin=3  $ 3 fins: pass gate, p half
+Nw2 swn swq vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: ramps swn over 84 gate fins
+Nw3 swn swq vss vss nmos_rvt l=20n nfin=2  $ 2 fins: resets swn in the idle phase
+Nw4 swz swp vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: complement of swp for the sn driver
 Nw5 swz swp vss vss nmos_rvt l=20n nfin=1  $ 1 fin: resets swz in the idle phase
 Nw6 sn swz vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: resets sn in the idle phase
-Nw7 sn swz vss vss nmos_rvt l=20n nfin=4  $ 4 fins: ramps sn over 56 gate fins
+Nw7 sn swz vss vss nmos_rvt l=20n nfin=3  $ 3 fins: ramps sn over 84 gate fins
 Cw_swp swp vss {wire_ff*cscale*1e-15}
+Cw_swq swq vss {wire_ff*cscale*1e-15}
 Cw_swn swn vss {wire_ff*cscale*1e-15}
 Cw_swz swz vss {wire_ff*cscale*1e-15}
 Cw_sn sn vss {wire_ff*cscale*1e-15}
@@ -148,7 +154,7 @@ Nm1 arm_n n3b am1 vss nmos_rvt l=20n nfin=2  $ 2 fins: fires on the first n3b ri
 Nm3 am1 swn vss vss nmos_rvt l=20n nfin=2  $ 2 fins: armed only once the switch is up
 Nm4 arm arm_n vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the two capture feet
 Nm5 arm arm_n vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
-Ndn2a vss n2a vss vss nmos_rvt l=20n nfin=4  $ 4 fins: gate load on n2a equal to the switch device on n2b
+Ndn2a vss n2a vss vss nmos_rvt l=20n nfin=6  $ 6 fins: gate load on n2a equal to the switch device on n2b
 Ndn3a vss n3a vss vss nmos_rvt l=20n nfin=2  $ 2 fins: gate load on n3a equal to the arm device on n3b
 Cw_arm_n arm_n vss {wire_ff*cscale*1e-15}
 Cw_am1 am1 vss {wire_ff*cscale*1e-15}

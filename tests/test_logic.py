@@ -159,7 +159,7 @@ def expected_log(code_q6, gain_q8, error, updates):
     return lines
 
 
-@pytest.mark.parametrize("ones_c, ones_f, error", [(5, 4, 8), (3, 6, -6)])
+@pytest.mark.parametrize("ones_c, ones_f, error", [(5, 5, 8), (3, 7, -6)])
 def test_cosim_log(tmp_path, ones_c, ones_f, error):
     (tmp_path / "pll_preset.txt").write_text("50 2000\n200 2 0\n")
     run_bench("tb_cosim", tmp_path, f"+ones_c={ones_c}", f"+ones_f={ones_f}", "+cycles=40",
@@ -196,7 +196,7 @@ def test_cosim_under_ngspice(tmp_path):
     outputs = ([f"band{i}" for i in range(6, -1, -1)] + [f"fine{i}" for i in range(62, -1, -1)]
                + ["div_m2", "div_m1", "div_m0", "ta_en"])
     therm_c = ["lo"] * 3 + ["hi"] * 5
-    therm_f = ["lo"] * 4 + ["hi"] * 4
+    therm_f = ["lo"] * 5 + ["hi"] * 5
     probes = ["band6", "band5", "band4", "band3", "band2", "band1", "band0", "div_m2", "div_m1",
               "div_m0", "ta_en", "fine30", "fine31"]
     measures = "\n".join(f"meas tran {name}_early find v(v_{name}) at=5n\n"

@@ -92,8 +92,8 @@ def test_detector_step_of_a_known_staircase():
     # 1.1 ps steps, the sweep at tau_c / 16 over one coarse period and a saturated point each end
     tau_ps, step_ps = 8.8, 1.1
     offsets = 40.0 + np.arange(16) * tau_ps / 16
-    codes = [(offset, 4, int((offset - 40.0) // step_ps)) for offset in offsets]
-    codes = [(0.0, 0, 0)] + codes + [(120.0, 8, 8)]
+    codes = [(offset, 4, 1 + int((offset - 40.0) // step_ps)) for offset in offsets]
+    codes = [(0.0, 0, 0)] + codes + [(120.0, 8, 10)]
     assert loop.detector_step(codes) == pytest.approx(step_ps * 1e-12, rel=0.08)
 
 

@@ -115,7 +115,7 @@ def write_nominal(folder, vdd, fast, slow):
     starts, residues = ta_bench.schedule(10e-12)
     time = np.arange(0.0, starts[-1] + ta_bench.SLOT, 1e-12)
     points = {name: [(0.0, 0.0)] for name in ("res_a", "res_b", "amp_a", "amp_b", "xta.n1a", "xta.n2a",
-                                               "xta.n1b", "xta.n2b", "xta.nx_b", "xta.swn", "xta.arm")}
+                                               "xta.n1b", "xta.n2b", "xta.sn", "xta.swn", "xta.arm")}
     points.update({"xta.go_a": [(0.0, vdd)], "xta.go_b": [(0.0, vdd)]})
     for index, (start, residue) in enumerate(zip(starts, residues)):
         for name, at in (("res_a", 0.0), ("res_b", residue), ("amp_a", 300e-12), ("amp_b", 310e-12)):

@@ -110,21 +110,21 @@ def test_divider_step_counts_from_the_next_edge(binary):
 
 def test_lock_offset_reads_code_zero(binary):
     result = figures(binary, offset=LOCK)
-    assert (result["coarse"], result["fine"]) == (4, 4)
+    assert (result["coarse"], result["fine"]) == (4, 5)
     assert result["lock"] == pytest.approx(LOCK)
 
 
 def test_one_fine_step_late(binary):
     result = figures(binary, offset=LOCK + TAU_C / 8)
-    assert (result["coarse"], result["fine"]) == (4, 5)
+    assert (result["coarse"], result["fine"]) == (4, 6)
 
 
 def test_one_coarse_step_early(binary):
     result = figures(binary, offset=LOCK - TAU_C)
-    assert (result["coarse"], result["fine"]) == (3, 4)
+    assert (result["coarse"], result["fine"]) == (3, 5)
 
 
-@pytest.mark.parametrize("offset, code", [(-20.0, (0, 0)), (200.0, (8, 8))])
+@pytest.mark.parametrize("offset, code", [(-20.0, (0, 0)), (200.0, (8, 10))])
 def test_saturation(binary, offset, code):
     result = figures(binary, offset=offset)
     assert (result["coarse"], result["fine"]) == code
@@ -139,7 +139,40 @@ def test_tau_c_follows_temperature(binary):
     # tau_c is 15% longer at 100 C, so the lock offset moves by as much
     result = figures(binary, offset=LOCK * 1.15, temperature=100)
     assert result["lock"] == pytest.approx(LOCK * 1.15)
-    assert (result["coarse"], result["fine"]) == (4, 4)
+    assert (result["coarse"], result["fine"]) == (4, 5)
+
+
+def redundant_table(path, last_fine):
+    """Nominal parameters whose last segment, the top eighth of the bin, reads last_fine."""
+    segments = list(parameters.NOMINAL["tdc_segments"])
+    segments[-1] = last_fine
+    values = dict(parameters.NOMINAL, tdc_segments=segments)
+    parameters.write(path, values, "nominal with a redundant top segment")
+    return path
+
+
+@pytest.mark.parametrize("last_fine", [0, 10])
+def test_fine_counts_reach_both_ends_of_the_line(binary, tmp_path, last_fine):
+    params = redundant_table(tmp_path / "ends.txt", last_fine)
+    result = run(binary, params=params, offset=4 * TAU_C + 7.5 * TAU_C / 8)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^CODE (\d+) (\d+)", result.stdout, re.M).groups() == ("4", str(last_fine))
+
+
+@pytest.mark.parametrize("last_fine", [-1, 11])
+def test_fine_count_beyond_the_line_stops_the_model(binary, tmp_path, last_fine):
+    result = run(binary, params=redundant_table(tmp_path / "beyond.txt", last_fine))
+    assert result.returncode != 0
+    assert "beyond the line" in result.stdout + result.stderr
+
+
+def test_saturation_fine_count_beyond_the_line_stops_the_model(binary, tmp_path):
+    path = tmp_path / "saturation.txt"
+    values = dict(parameters.NOMINAL, tdc_saturation_fine=[1, 11])
+    parameters.write(path, values, "nominal with fine 11 when high")
+    result = run(binary, params=path)
+    assert result.returncode != 0
+    assert "beyond the line" in result.stdout + result.stderr
 
 
 # PARAMETER FILES

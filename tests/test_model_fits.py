@@ -7,15 +7,15 @@ PS = 1e-12
 TAU_C = 10.0 * PS
 
 
-def uniform_tdc(offset_s, origin_s=43.0 * PS, first_fine=0):
-    """Coarse count 4 from origin_s, eight fine steps a bin from first_fine, saturating at 8."""
+def uniform_tdc(offset_s, origin_s=43.0 * PS, first_fine=1):
+    """Coarse count 4 from origin_s, eight fine steps a bin from first_fine, saturating at 10."""
     position = (offset_s - origin_s) / TAU_C
     bin_index = int(np.floor(position))
     step = int((position - bin_index) * 8)
-    return 4 + bin_index, min(first_fine + step, 8)
+    return 4 + bin_index, min(first_fine + step, 10)
 
 
-def sweep(origin_s=43.0 * PS, first_fine=0):
+def sweep(origin_s=43.0 * PS, first_fine=1):
     offsets = [4 * TAU_C + index * TAU_C / 16 + 0.1 * PS for index in range(16)]
     codes = [uniform_tdc(offset, origin_s, first_fine) for offset in offsets]
     return offsets, [code[0] for code in codes], [code[1] for code in codes]
@@ -27,13 +27,19 @@ def test_origin_and_steps_of_a_uniform_tdc():
     table = block_fits.tdc_table(*sweep(), TAU_C)
     assert table["origin_count"] == 4
     assert table["origin_ps"] == pytest.approx(43.0, abs=10.0 / 32 + 0.01)
-    assert [segment[2] for segment in table["segments"]] == list(range(8))
+    assert [segment[2] for segment in table["segments"]] == list(range(1, 9))
     assert [segment[1] for segment in table["segments"]] == [0] * 8
 
 
 def test_lock_offset_of_a_uniform_tdc():
     table = block_fits.tdc_table(*sweep(), TAU_C)
     assert block_fits.lock_offset(table) == pytest.approx(43.0 + 4.5 * 10.0 / 8, abs=10.0 / 16)
+
+
+def test_lock_offset_of_a_line_without_the_residue_lag():
+    # fine count 5, which reads D = 0, comes one step later in each bin
+    table = block_fits.tdc_table(*sweep(first_fine=0), TAU_C)
+    assert block_fits.lock_offset(table) == pytest.approx(43.0 + 5.5 * 10.0 / 8, abs=10.0 / 16)
 
 
 def test_lock_offset_moves_with_the_tdc():
@@ -50,11 +56,11 @@ def test_table_reproduces_the_sweep():
 
 
 def test_fine_offset_keeps_its_gap():
-    # a fine line that starts each bin at count 4 reads D = 0 only at the start of bin 4
-    table = block_fits.tdc_table(*sweep(first_fine=4), TAU_C)
+    # a fine line that starts each bin at count 5 reads D = 0 only at the start of bin 4
+    table = block_fits.tdc_table(*sweep(first_fine=5), TAU_C)
     codes = {block_fits.tdc_code(table, table["origin_ps"] + residue)[1]
              for residue in np.arange(0.05, 10.0, 0.1)}
-    assert codes == {4, 5, 6, 7, 8}
+    assert codes == {5, 6, 7, 8, 9, 10}
 
 
 def test_sweep_without_a_coarse_step_fails():
@@ -124,9 +130,10 @@ def test_loop_fit_model_reads_zero_at_the_lock_offset():
     table = {"origin_ps": values["tdc_origin_ps"], "origin_count": values["tdc_origin_count"],
              "tau_ps": values["tdc_tau_c_ps"],
              "segments": [tuple(segments[index:index + 3]) for index in range(0, len(segments), 3)]}
-    assert block_fits.tdc_code(table, 40.0) == (4, 4)
-    assert block_fits.tdc_code(table, 40.0 + 1.1) == (4, 5)
-    assert block_fits.tdc_code(table, 40.0 - 1.1) == (4, 3)
+    assert block_fits.tdc_code(table, 40.0) == (4, 5)
+    assert block_fits.tdc_code(table, 40.0 + 1.1) == (4, 6)
+    assert block_fits.tdc_code(table, 40.0 - 1.1) == (4, 4)
+    assert values["tdc_saturation_fine"] == [0, 10]
 
 
 def test_loop_fit_model_with_a_step_of_exactly_an_eighth_bin():

@@ -274,7 +274,7 @@ def test_missing_code_widens_and_adds_error_wherever_it_sits(thresholds):
 def test_fitted_tdc_table_in_both_modes():
     tau = 12.0
     table = {"origin_ps": 40.0, "origin_count": 4, "tau_ps": tau, "lock_ps": 40.0 + tau / 2,
-             "segments": [(index * tau / 8, 0, index) for index in range(8)]}
+             "segments": [(index * tau / 8, 0, index + 1) for index in range(8)]}
     amplifier = model_bench.tdc_quantisation(table)
     fallback = model_bench.tdc_quantisation(table, fallback=True)
     assert amplifier["rms_s"] == pytest.approx(tau / 8 / math.sqrt(12) * 1e-12, rel=2e-3, abs=0)

@@ -22,7 +22,7 @@ def test_plot_of_a_known_run(tmp_path):
     assert (tmp_path / "lock.png").stat().st_size > 10000
 
 
-@pytest.mark.parametrize("change", ["missing key", "short model", "garbled"])
+@pytest.mark.parametrize("change", ["missing key", "missing fine step", "short model", "garbled"])
 def test_plot_fails_on_a_bad_run(tmp_path, change):
     shutil.copytree(CASE, tmp_path / "run")
     path = tmp_path / "run" / "lock_response.json"
@@ -32,6 +32,8 @@ def test_plot_fails_on_a_bad_run(tmp_path, change):
         data = json.loads(path.read_text())
         if change == "missing key":
             del data["tx10_phase_ps"]
+        elif change == "missing fine step":
+            del data["fine_step_ps"]
         else:
             data["model_phase_ps"] = data["model_phase_ps"][:-1]
         path.write_text(json.dumps(data))

@@ -111,6 +111,20 @@ def test_seed_transfers_are_in_picoseconds_per_seed():
     assert summary["seed_transfers"][1][1] == pytest.approx([10.0, 20.0, 30.0])
 
 
+@pytest.mark.parametrize("steps", [(8.8, 7.2), (7.2, 8.8)])
+def test_nominal_local_gain_extremes_in_either_order(steps):
+    def run(gaps):
+        return [{"residue": residue * 1e-12, "gap": gap * 1e-12, "stop": 0.5e-9}
+                for residue, gap in zip((1.0, 2.0, 3.0), gaps)], 40e-12, 320e-12
+
+    nominal = run([8.0, 8.0 + steps[0], 8.0 + steps[0] + steps[1]])
+    results = {"ta_nominal": nominal, "ta_seed1": run([8.0, 16.0, 24.0])}
+    summary = ta_bench.summarize(results, [1], 9e-12, 0.0)
+    assert summary["nominal_gain_min"] == pytest.approx(7.2)
+    assert summary["nominal_gain_max"] == pytest.approx(8.8)
+    assert summary["nominal_slopes"] == pytest.approx(list(steps))
+
+
 def test_offset_of_nothing_fails():
     with pytest.raises(ta_bench.BenchError):
         ta_bench.input_offset([], [])
@@ -227,7 +241,7 @@ def synthetic_run(path, slow_edges):
         "amp_a": square(time, [1000 * ps]), "amp_b": square(time, [1050 * ps]),
         "xta.n1a": square(time, [(310 + 20 * k) * ps for k in range(6)] + [edge * ps for edge in slow_edges]),
         "xta.n2a": square(time, [edge * ps for edge in slow_edges]),
-        "xta.n1b": np.zeros_like(time), "xta.n2b": np.zeros_like(time), "xta.nx_b": np.zeros_like(time),
+        "xta.n1b": np.zeros_like(time), "xta.n2b": np.zeros_like(time), "xta.sn": np.zeros_like(time),
         "xta.swn": square(time, [600 * ps]), "xta.arm": square(time, [900 * ps]),
         "xta.go_a": square(time, [305 * ps, 1100 * ps]), "xta.go_b": square(time, [455 * ps, 1110 * ps]),
     }

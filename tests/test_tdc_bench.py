@@ -61,10 +61,33 @@ def test_fall_back_after_a_boundary_is_not_monotonic():
 
 
 def test_saturated_codes_are_not_missing():
-    codes = [0, 0, 0, 20, 21, 22, 72, 72]
+    codes = [0, 0, 0, 20, 21, 22, 74, 74]
     assert tdc_bench.missing_codes(codes) == []
-    codes = [0, 20, 23, 72]
+    codes = [0, 20, 23, 74]
     assert tdc_bench.missing_codes(codes) == [21, 22]
+
+
+@pytest.mark.parametrize("coarse, fine, error", [
+    (4, 5, 0), (4, 0, -5), (4, 9, 4), (4, 10, 5), (5, 1, 4), (3, 8, -5), (1, 3, -26), (7, 10, 29),
+])
+def test_code_is_the_decoded_error_plus_a_constant(coarse, fine, error):
+    assert tdc_bench.decode(coarse, fine) == error
+    assert tdc_bench.code({"nc": coarse, "nf": fine}) == error + 37
+
+
+def test_saturated_codes_are_the_empty_and_full_lines():
+    assert tdc_bench.code({"nc": 0, "nf": 0}) == 0
+    assert tdc_bench.code({"nc": 8, "nf": 10}) == tdc_bench.FULL_CODE == 74
+
+
+def test_fine_bits_cover_ten_taps():
+    assert tdc_bench.FINE_BITS == [f"f{bit}" for bit in range(9, -1, -1)]
+
+
+@pytest.mark.parametrize("result", [{"nc": 4}, {"nf": 5}, {}])
+def test_code_without_a_count_fails(result):
+    with pytest.raises(KeyError):
+        tdc_bench.code(result)
 
 
 def test_edges_sit_halfway_between_samples():
@@ -95,7 +118,7 @@ def test_empty_or_saturated_codes_raise():
     with pytest.raises(tdc_bench.BenchError):
         tdc_bench.missing_codes([])
     with pytest.raises(tdc_bench.BenchError):
-        tdc_bench.missing_codes([0, 0, 72])
+        tdc_bench.missing_codes([0, 0, 74])
 
 
 def test_too_few_codes_for_a_width_raise():
@@ -117,7 +140,7 @@ def test_gain_of_eight_is_the_designed_loop():
     loop = tdc_bench.mismatch_loop([straight(8.0)], TAU)
     seed = loop["seeds"][0]
     assert seed["error"] == pytest.approx(1.0)
-    assert seed["lock_residue_ps"] == pytest.approx(4.5)
+    assert seed["lock_residue_ps"] == pytest.approx(5.5)
     # the z-domain loop at d = 2 with alpha = 1/8, beta = 1/256
     assert loop["bandwidth_min_mhz"] == pytest.approx(9.50, abs=0.01)
     assert loop["bandwidth_max_mhz"] == pytest.approx(9.50, abs=0.01)
@@ -130,7 +153,7 @@ def test_delay_is_two_cycles():
     assert at_one["bandwidth_max_mhz"] < 9.3
 
 
-@pytest.mark.parametrize("gain, offset, error", [(16.0, 0.0, 2.0), (4.0, 10.0, 0.5), (11.0, 0.0, 1.375)])
+@pytest.mark.parametrize("gain, offset, error", [(16.0, 0.0, 2.0), (4.0, 16.0, 0.5), (11.0, 0.0, 1.375)])
 def test_error_is_the_local_gain_over_eight(gain, offset, error):
     value, _, local = tdc_bench.lock_gain_error(*straight(gain, offset), TAU)
     assert value == pytest.approx(error)
@@ -138,21 +161,22 @@ def test_error_is_the_local_gain_over_eight(gain, offset, error):
 
 
 def test_offset_moves_the_lock_residue_by_its_sign():
-    # D = 0 is the middle of gaps 4 and 5 tau_c, 36 ps
+    # D = 0 is the middle of gaps 5 and 6 tau_c, 44 ps
     _, early, _ = tdc_bench.lock_gain_error(*straight(8.0, 16.0), TAU)
     _, late, _ = tdc_bench.lock_gain_error(*straight(8.0, -16.0), TAU)
-    assert early == pytest.approx(2.5)
-    assert late == pytest.approx(6.5)
+    assert early == pytest.approx(3.5)
+    assert late == pytest.approx(7.5)
 
 
 def test_local_gain_not_the_bin_average():
-    # gain 12 below 4 ps and 4 above: the bin averages 8 but D = 0 sits on the steep part
+    # gain 12 below 4 ps and 4 above: the bin averages 8 but D = 0, gaps 40 to 48 ps, sits on the
+    # steep part
     residues = [0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
     gaps = [0.0, 12.0, 24.0, 36.0, 48.0, 56.0, 64.0]
     error, residue, local = tdc_bench.lock_gain_error(residues, gaps, TAU)
     assert local == pytest.approx(12.0)
     assert error == pytest.approx(1.5)
-    assert residue == pytest.approx(3.0)
+    assert residue == pytest.approx(11.0 / 3.0)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

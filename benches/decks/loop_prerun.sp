@@ -10,7 +10,7 @@
 
 * RECEIVER, LOGIC WITH THE TDC READING LOCK, OSCILLATOR
 Xrefrx vdd 0 ref_in ref_clk refrx
-Xlogic vdd 0 ref_clk fb_clk rst_n 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd %CONTROL% ta_en pll_logic
+Xlogic vdd 0 ref_clk fb_clk rst_n 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 0 vdd vdd vdd vdd vdd %CONTROL% ta_en pll_logic
 Xdco vdd 0 %BAND% %FINE% ck dco
 Xdivider vdd 0 ck %DIV_M% fb_clk divider
 Xoutbuf vdd 0 ck clk_out outbuf

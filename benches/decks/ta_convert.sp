@@ -34,6 +34,6 @@ Xfl vdd 0 amp_a amp_b %LOAD%
 set wr_singlescale
 set wr_vecnames
 run
-wrdata %DATA% v(res_a) v(res_b) v(amp_a) v(amp_b) v(xta.n1a) v(xta.n2a) v(xta.n1b) v(xta.n2b) v(xta.nx_b) v(xta.swn) v(xta.arm) v(xta.go_a) v(xta.go_b)
+wrdata %DATA% v(res_a) v(res_b) v(amp_a) v(amp_b) v(xta.n1a) v(xta.n2a) v(xta.n1b) v(xta.n2b) v(xta.sn) v(xta.swn) v(xta.arm) v(xta.go_a) v(xta.go_b)
 .endc
 .end

@@ -19,7 +19,7 @@ Rfb fb_source fb_clk 200
 Xrx vdd 0 ref_in ref_clk refrx
 Xcl vdd 0 ref_clk fb_clk c7 c6 c5 c4 c3 c2 c1 c0 res_a res_b coarse_line
 Xta vdd 0 ta_en res_a res_b amp_a amp_b time_amp
-Xfl vdd 0 amp_a amp_b f7 f6 f5 f4 f3 f2 f1 f0 fine_line
+Xfl vdd 0 amp_a amp_b f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 fine_line
 
 * LOGIC INPUTS
 Cref ref_clk 0 1f
@@ -32,6 +32,8 @@ Cc3 c3 0 1f
 Cc2 c2 0 1f
 Cc1 c1 0 1f
 Cc0 c0 0 1f
+Cf9 f9 0 1f
+Cf8 f8 0 1f
 Cf7 f7 0 1f
 Cf6 f6 0 1f
 Cf5 f5 0 1f
@@ -46,6 +48,6 @@ Cf0 f0 0 1f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata %DATA% v(ref_clk) v(fb_clk) v(res_a) v(res_b) v(amp_a) v(amp_b) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+wrdata %DATA% v(ref_clk) v(fb_clk) v(res_a) v(res_b) v(amp_a) v(amp_b) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(f9) v(f8) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 .endc
 .end

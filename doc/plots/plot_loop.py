@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-KEYS = ("step_cycle", "check_cycle", "window_steps", "step_ps", "settle_error_steps",
+KEYS = ("step_cycle", "check_cycle", "window_steps", "step_ps", "fine_step_ps", "settle_error_steps",
         "settle_error_first_cycle", "settle_phase_ps", "model_phase_ps", "tx10_phase_ps",
         "tx10_error_steps", "tx10_error_first_cycle")
 
@@ -62,6 +62,9 @@ def main():
     errors.axhspan(-window, window, color="0.9", label=f"lock window ±{window}")
     errors.plot(cycles(response["settle_error_first_cycle"], response["settle_error_steps"]),
                 response["settle_error_steps"], "o-", ms=3, label="settling run")
+    model_steps = np.asarray(response["model_phase_ps"]) / response["fine_step_ps"]
+    errors.plot(cycles(0, model_steps), model_steps, "--", color="0.3", lw=1,
+                label="signed model, phase over step")
     errors.plot(cycles(response["tx10_error_first_cycle"], response["tx10_error_steps"]),
                 response["tx10_error_steps"], "s-", ms=3, label="ten-cycle run")
     errors.set_ylabel("TDC error D (steps)")

@@ -13,7 +13,7 @@ module model_blocks_top;
   logic        stop_clk = 1'b0;
   logic        ta_en;
   logic [7:0]  therm_c;
-  logic [7:0]  therm_f;
+  logic [9:0]  therm_f;
   real         lock_ps;
 
   dco_model u_dco (.band, .fine, .temperature_c, .period_ps);

@@ -29,6 +29,10 @@ package bench_pkg;
     return ones <= 0 ? 8'h00 : 8'hff >> (8 - ones);
   endfunction
 
+  function automatic logic [9:0] therm10(input int ones);
+    return ones <= 0 ? 10'h000 : 10'h3ff >> (10 - ones);
+  endfunction
+
   function automatic int count_ones(input logic [62:0] bits);
     int total = 0;
     for (int k = 0; k < 63; k++)
@@ -37,7 +41,7 @@ package bench_pkg;
   endfunction
 
   function automatic int expected_error(input int ones_c, input int ones_f, input bit fallback);
-    return fallback ? 8 * (ones_c - 4) : 8 * (ones_c - 4) + (ones_f - 4);
+    return fallback ? 8 * (ones_c - 4) : 8 * (ones_c - 4) + (ones_f - 5);
   endfunction
 
   // REFERENCE LOOP FILTER

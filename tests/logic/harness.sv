@@ -7,7 +7,7 @@ module harness #(
   input  logic              fallback,
   input  logic              fb_run,
   input  logic [7:0]        tdc_c,        // next TDC conversion
-  input  logic [7:0]        tdc_f,
+  input  logic [9:0]        tdc_f,
   input  logic [6:0]        preset_band,
   input  logic [11:0]       preset_code,
   input  logic [11:0]       preset_gain,
@@ -28,7 +28,7 @@ module harness #(
   import bench_pkg::*;
 
   logic [7:0] therm_c;
-  logic [7:0] therm_f;
+  logic [9:0] therm_f;
   logic       fb_phase;
   int         fb_offset;
 
@@ -68,7 +68,7 @@ module harness #(
   // TDC OUTPUTS SETTLE 1.4 NS AFTER REF
   initial begin
     therm_c = therm8(4);
-    therm_f = therm8(4);
+    therm_f = therm10(5);
   end
 
   always @(posedge ref_clk) begin

@@ -3,7 +3,7 @@ logic              rst_n;
 logic              fallback = 1'b0;
 logic              fb_run = 1'b1;
 logic [7:0]        tdc_c = 8'h0f;
-logic [7:0]        tdc_f = 8'h0f;
+logic [9:0]        tdc_f = 10'h01f;
 logic [6:0]        preset_band = 7'd40;
 logic [11:0]       preset_code = 12'd1984;
 logic [11:0]       preset_gain = 12'd256;
@@ -27,7 +27,7 @@ initial rst_n = 1'b0;
 // COMMON STEPS
 task automatic set_tdc(input int ones_c, input int ones_f);
   tdc_c = therm8(ones_c);
-  tdc_f = therm8(ones_f);
+  tdc_f = therm10(ones_f);
 endtask
 
 // Reset with the given presets and stop just after the handover edge, the third falling edge

@@ -8,13 +8,13 @@ module tb_cosim;
   logic        fb_clk = 1'b0;
   logic        rst_n;
   logic [7:0]  therm_c = 8'h0f;
-  logic [7:0]  therm_f = 8'h0f;
+  logic [9:0]  therm_f = 10'h01f;
   logic [6:0]  band;
   logic [62:0] fine;
   logic [2:0]  div_m;
   logic        ta_en;
   int          ones_c = 5;
-  int          ones_f = 4;
+  int          ones_f = 5;
   int          cycles = 40;
 
   pll_cosim u_cosim (
@@ -31,7 +31,7 @@ module tb_cosim;
   always @(posedge ref_clk) begin
     #1400;
     therm_c = therm8(ones_c);
-    therm_f = therm8(ones_f);
+    therm_f = therm10(ones_f);
   end
 
   // RUN

@@ -46,14 +46,14 @@ module tb_delay;
     check(count_ones(fine) == word[11:6] || count_ones(fine) == word[11:6] + 1,
           $sformatf("fine code %0d for word %0d/64", count_ones(fine), word));
     check(count_ones(fine) != code_before, "fine code unchanged two cycles after the step");
-    set_tdc(4, 4);
+    set_tdc(4, 5);
   endtask
 
   initial begin
-    step_case(5, 5);
-    step_case(3, 3);
-    step_case(8, 8);
-    step_case(2, 4);
+    step_case(5, 6);
+    step_case(3, 4);
+    step_case(8, 9);
+    step_case(2, 5);
     finish("tb_delay");
   end
 

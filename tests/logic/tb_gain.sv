@@ -47,7 +47,7 @@ module tb_gain;
   task automatic formula_case();
     int  gains[7] = '{77, 128, 200, 256, 512, 77, 256};
     int  errors_c[13] = '{4, 4, 5, 3, 4, 0, 8, 4, 8, 8, 8, 0, 4};
-    int  errors_f[13] = '{5, 3, 5, 0, 1, 0, 8, 6, 1, 8, 0, 0, 2};
+    int  errors_f[13] = '{6, 4, 6, 1, 2, 1, 9, 7, 2, 9, 1, 1, 3};
     int  error;
     int  gain;
     int  model_word;
@@ -179,7 +179,7 @@ module tb_gain;
               $sformatf("update %0d G_b %0d/256 D %0d: proportional %f, expected %f", n, gain,
                         error, measured, proportional));
     end
-    set_tdc(4, 4);
+    set_tdc(4, 5);
   endtask
 
   initial begin

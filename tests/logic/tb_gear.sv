@@ -41,13 +41,13 @@ module tb_gear;
 
     check(acquisition_updates == ACQUIRE_CYCLES,
           $sformatf("acquisition gains held for %0d updates", acquisition_updates));
-    set_tdc(4, 4);
+    set_tdc(4, 5);
   endtask
 
   initial begin
-    gear_case(256, 4, 7);
-    gear_case(77, 4, 5);
-    gear_case(200, 3, 1);
+    gear_case(256, 4, 8);
+    gear_case(77, 4, 6);
+    gear_case(200, 3, 2);
     finish("tb_gear");
   end
 

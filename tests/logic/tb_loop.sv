@@ -920,7 +920,7 @@ module tb_loop;
   task automatic case_tdc_fail();
     begin_case("tdc_cal_fail");
     force u_loop.therm_c = 8'h0f;
-    force u_loop.therm_f = 8'h0f;
+    force u_loop.therm_f = 10'h01f;
     write_register(CTRL, ENABLE + RECALIBRATE);
     expect_safe(40000);
     end_case();

@@ -8,7 +8,7 @@ module tb_reset_top;
   logic        fb_clk;
   logic        rst_n;
   logic [7:0]  therm_c = 8'h0f;
-  logic [7:0]  therm_f = 8'h0f;
+  logic [9:0]  therm_f = 10'h01f;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;

@@ -36,16 +36,16 @@ module tb_sign;
     check(direction > 0 ? total > 8 * 31 : total < 8 * 31,
           $sformatf("fallback %0d D = %0d: fine code sum %0d over 8 cycles from 248", mode, phase_error,
                     total));
-    set_tdc(4, 4);
+    set_tdc(4, 5);
   endtask
 
   initial begin
-    sign_case(1'b0, 5, 4, 1);
-    sign_case(1'b0, 3, 4, -1);
-    sign_case(1'b0, 4, 6, 1);
-    sign_case(1'b0, 4, 2, -1);
+    sign_case(1'b0, 5, 5, 1);
+    sign_case(1'b0, 3, 5, -1);
+    sign_case(1'b0, 4, 7, 1);
+    sign_case(1'b0, 4, 3, -1);
     sign_case(1'b1, 5, 0, 1);
-    sign_case(1'b1, 3, 8, -1);
+    sign_case(1'b1, 3, 10, -1);
     finish("tb_sign");
   end
 

@@ -4,7 +4,7 @@ gruen-tile is a per-tile clock generator for a many-tile accelerator. It is an a
 ASAP7 FinFET kit, at 0.7 V ±5% and 0 to 100 °C, that multiplies a 250 MHz reference by 16 to 24 to give
 4.0 to 6.0 GHz. The phase detector is a two-step TDC: an eight-stage coarse line measures the reference
 against the divided clock, and its residue is stretched eight times by a switched ring-oscillator time
-amplifier before an eight-stage fine line resolves it. Everything after the TDC is logic at the
+amplifier before a ten-stage fine line resolves it. Everything after the TDC is logic at the
 reference rate. The oscillator is a three-stage inverter ring with a 7-bit band bank and a 63-unit
 thermometer fine bank.
 
@@ -16,7 +16,7 @@ real-number SystemVerilog around that logic, and the benches and the loop analys
 
 ```
 ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,amp_b--> fine_line
-                            |      ^ fb_clk    | therm_c[7:0]     ^ ta_en                 | therm_f[7:0]
+                            |      ^ fb_clk    | therm_c[7:0]     ^ ta_en                 | therm_f[9:0]
                             |      |           v                  |                        v
                             +------|------> pll_ctrl (ref_clk and fb_clk domains) <---------+
                                    |          | band[6:0], fine[62:0]      | div_m[2:0]
@@ -28,9 +28,9 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Block | File | Transistors |
 |---|---|---|
 | Reference receiver | spice/refrx.sp | 8 |
-| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 374 |
-| Switched ring-oscillator time amplifier | spice/time_amp.sp | 240 |
-| Fine line | spice/fine_line.sp | 175 |
+| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 376 |
+| Switched ring-oscillator time amplifier | spice/time_amp.sp | 252 |
+| Fine line | spice/fine_line.sp | 213 |
 | DCO | spice/dco.sp | 112 |
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
