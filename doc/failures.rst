@@ -295,6 +295,14 @@ Time amplifier
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
   mode only in part. This comes from the switch-over ramp, not a race, and is open with ta_gain.
+- **On the redundant TDC the 1% slow preset with the first edge 2 τc early slips at tt.** The model
+  bench at tt on commit c2b487e (model, fitted to that commit's transistor benches) meets every model
+  row, but its preset_range_mhz fell from 50 to 25: that preset enters saturation about 40 ps a cycle
+  from an error of -18 ps and then 23 ps, the saturation gear pulls with no boost, and the phase peaks
+  at 345 ps, past the 200 ps of a slip (the other three 1% presets peak at 132 to 140 ps). The entry
+  speed decides the boost from thresholds on D (a jump of 12 to the clipped 32, or a step of 16), and
+  the decode's new offset moves D near the ends of the range by a fraction of a step. The cause was
+  not traced further in this run. Open with the boost sized by the entry speed (review_gears_d2).
 - **The rebuild towards one common switching factor (design review T1), and what each step gave.**
   All figures below are amplifier-alone runs (the ta bench's deck, transistors, 14 residues from
   -0.2 to 1.25 τc, runs in a scratch folder on the tree of commit eafe85a with the amplifier
@@ -543,7 +551,15 @@ Open
   residue mux took a later tap than the thermometer shows. The same grid, split into two runs with
   their own warm-up conversions, read monotonic in the run of commit 40269b1, so the outcome at a
   boundary depends on the conversions before it. The residue selection is still not safe against an
-  arbiter that resolves late.
+  arbiter that resolves late. On the redundant TDC the sign-off run of commit c2b487e read coarse 4
+  with fine 7 (code 39 between 31 and 33) at ss_hot on that boundary, with a residue of 12.46 ps: the
+  arbiter of tap 4 resolved after tap 9 had fired through the count-3 path. Fix: the thermometer
+  bits pass gates that close on the residue edge, so the code carries the count of the path that
+  fired. A first version closed them on the mux enable, and the tdc bench at ss_hot then read coarse
+  3 with the residue of the count-4 path (code 24 between 31 and 33), because the selection NORs
+  follow the latches until the selected tap fires. Closed on the residue edge, the tdc bench at
+  ss_hot reads that boundary point as code 32 with no missing code, a widest code of 1.5 steps and a
+  monotonic sweep (working tree of commit c2b487e with the hold, transistors).
 - The TDC misses code 8n+7 in every bin and 8n+0 is about 3 steps wide. The residue offsets listed above
   (about -1.2 ps in all) and an amplifier gain near 9 leave the last fine code of a bin unreachable.
 - The amplifier's local gain runs 4.6 to 11.5 without mismatch and its error reaches 50 to 201% under

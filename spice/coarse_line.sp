@@ -48,6 +48,7 @@ Rsm stop_m vss {1e9*rscale}  $ 1 Gohm bleed: defines the stack node at DC
 
 * input stages
 * The stop is tapered up to the 53 gate fins of the arbiter clocks, the residue path and the mux enable.
+* sm also drives the thermometer hold's NOR, whose 3 fins set the stop-to-clock delay to 22.5 ps at tt.
 * sm is the early inverted stop that closes the latches before the mutexes release.
 Xb0 vdd vss start m0 t0 coarse_line_buf
 Nsi1 sx1 stop vdd vdd pmos_rvt l=20n nfin=3  $ 3 fins: same input load as the start buffer
@@ -59,7 +60,6 @@ Nsi6 sm sx2 vss vss nmos_rvt l=20n nfin=12  $ 12 fins: matched to the p device
 Nsi7 sclk sm vdd vdd pmos_rvt l=20n nfin=16  $ 16 fins: about 60 fins of load with a tap's edge rate
 Nsi8 sclk sm vss vss nmos_rvt l=20n nfin=16  $ 16 fins: matched to the p device
 Nsdp vdd sclk vdd vdd pmos_rvt l=20n nfin=8  $ 8 fins: dummy gates, bring sclk to 60 fins of load
-Nsdn vss sm vss vss nmos_rvt l=20n nfin=3  $ 3 fins: dummy gates, set the stop-to-clock delay to 22.5 ps at tt
 Cw_sx1 sx1 vss {wire_ff*cscale*1e-15}
 Cw_sx2 sx2 vss {wire_ff*cscale*1e-15}
 Cw_sm sm vss {wire_ff*cscale*1e-15}
@@ -92,22 +92,62 @@ Xa7 vdd vss t7 sclk sm held7 open7 coarse_line_arb
 Xa8 vdd vss t8 sclk sm held8 open8 coarse_line_arb
 
 * thermometer outputs
-Nqp0 therm_c0 open1 vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic well inside 1.4 ns
-Nqn0 therm_c0 open1 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the p device
-Nqp1 therm_c1 open2 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn1 therm_c1 open2 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp2 therm_c2 open3 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn2 therm_c2 open3 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp3 therm_c3 open4 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn3 therm_c3 open4 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp4 therm_c4 open5 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn4 therm_c4 open5 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp5 therm_c5 open6 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn5 therm_c5 open6 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp6 therm_c6 open7 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn6 therm_c6 open7 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
-Nqp7 therm_c7 open8 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
-Nqn7 therm_c7 open8 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+* Each bit passes a gate that is open from the stop until the residue edge leaves on res_a, and the
+* output inverter's gate holds it after that, until the next stop. The selection NORs follow the
+* latches until the selected tap fires, so a boundary arbiter that resolves late can move the
+* selection as well as the bit; holding the bits at the residue edge gives the code the count of the
+* path that fired. Without the hold such an arbiter put the residue of the bin below under the count
+* of the bin above, 8 codes high, in the ss_hot sweep of the sign-off run of commit c2b487e, and a
+* hold taken at the mux enable instead read 9 codes low at ss_hot (tdc bench on its working tree).
+Nfz1 frz_p sm vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: NOR of the inverted stop and the residue edge, with the n side the 3 fins that the dummy on sm gave
+Nfz2 frz res_a frz_p vdd pmos_rvt l=20n nfin=2  $ 2 fins: series pair
+Nfz3 frz sm vss vss nmos_rvt l=20n nfin=1  $ 1 fin: closes the gates when the stop falls
+Nfz4 frz res_a vss vss nmos_rvt l=20n nfin=1  $ 1 fin: closes the gates on the residue edge
+Nfz5 frz_n frz vdd vdd pmos_rvt l=20n nfin=2  $ 2 fins: drives the eight p gates
+Nfz6 frz_n frz vss vss nmos_rvt l=20n nfin=2  $ 2 fins: matched to the p device
+Cw_frz_p frz_p vss {wire_ff*cscale*1e-15}
+Cw_frz frz vss {wire_ff*cscale*1e-15}
+Cw_frz_n frz_n vss {wire_ff*cscale*1e-15}
+Nhn0 open1 frz hold0 vss nmos_rvt l=20n nfin=1  $ 1 fin: pass gate, n half
+Nhp0 open1 frz_n hold0 vdd pmos_rvt l=20n nfin=1  $ 1 fin: pass gate, p half
+Nqp0 therm_c0 hold0 vdd vdd pmos_rvt l=20n nfin=1  $ 1 fin: drives 1 fF of logic well inside 1.4 ns
+Nqn0 therm_c0 hold0 vss vss nmos_rvt l=20n nfin=1  $ 1 fin: matched to the p device
+Cw_hold0 hold0 vss {wire_ff*cscale*1e-15}
+Nhn1 open2 frz hold1 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp1 open2 frz_n hold1 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp1 therm_c1 hold1 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn1 therm_c1 hold1 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold1 hold1 vss {wire_ff*cscale*1e-15}
+Nhn2 open3 frz hold2 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp2 open3 frz_n hold2 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp2 therm_c2 hold2 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn2 therm_c2 hold2 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold2 hold2 vss {wire_ff*cscale*1e-15}
+Nhn3 open4 frz hold3 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp3 open4 frz_n hold3 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp3 therm_c3 hold3 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn3 therm_c3 hold3 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold3 hold3 vss {wire_ff*cscale*1e-15}
+Nhn4 open5 frz hold4 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp4 open5 frz_n hold4 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp4 therm_c4 hold4 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn4 therm_c4 hold4 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold4 hold4 vss {wire_ff*cscale*1e-15}
+Nhn5 open6 frz hold5 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp5 open6 frz_n hold5 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp5 therm_c5 hold5 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn5 therm_c5 hold5 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold5 hold5 vss {wire_ff*cscale*1e-15}
+Nhn6 open7 frz hold6 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp6 open7 frz_n hold6 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp6 therm_c6 hold6 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn6 therm_c6 hold6 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold6 hold6 vss {wire_ff*cscale*1e-15}
+Nhn7 open8 frz hold7 vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Nhp7 open8 frz_n hold7 vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqp7 therm_c7 hold7 vdd vdd pmos_rvt l=20n nfin=1  $ same as bit 0
+Nqn7 therm_c7 hold7 vss vss nmos_rvt l=20n nfin=1  $ same as bit 0
+Cw_hold7 hold7 vss {wire_ff*cscale*1e-15}
 Cw_therm_c0 therm_c0 vss {wire_ff*cscale*1e-15}
 Cw_therm_c1 therm_c1 vss {wire_ff*cscale*1e-15}
 Cw_therm_c2 therm_c2 vss {wire_ff*cscale*1e-15}
@@ -298,4 +338,6 @@ Nno1 res_b zb vdd vdd pmos_rvt l=20n nfin=4  $ 4 fins: same output stage as res_
 Nno2 res_b zb vss vss nmos_rvt l=20n nfin=4  $ 4 fins: matched to the p device
 Cw_zb zb vss {wire_ff*cscale*1e-15}
 Cw_res_b res_b vss {wire_ff*cscale*1e-15}
+Ndbp vdd res_b vdd vdd pmos_rvt l=20n nfin=2  $ dummy gates: the hold NOR's 3 fins on res_a
+Ndbn vss res_b vss vss nmos_rvt l=20n nfin=1  $ dummy gates, n side
 .ends coarse_line

@@ -28,7 +28,7 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Block | File | Transistors |
 |---|---|---|
 | Reference receiver | spice/refrx.sp | 8 |
-| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 376 |
+| Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 399 |
 | Switched ring-oscillator time amplifier | spice/time_amp.sp | 252 |
 | Fine line | spice/fine_line.sp | 213 |
 | DCO | spice/dco.sp | 112 |
