@@ -407,6 +407,23 @@ def mismatch_loop(transfers, tau_ps, delay=LOOP_DELAY, alpha=ALPHA, beta=BETA):
     }
 
 
+def mismatch_report(transfers, tau_ps):
+    """Bench lines of the loop under mismatch. A seed whose transfer does not rise gives no
+    bandwidth figures, only a line that says why, so rows that need them fail as unmeasured while
+    the bench's other figures stand."""
+    try:
+        loop = mismatch_loop(transfers, tau_ps)
+    except BenchError as error:
+        return [f"# no bandwidth under mismatch: {error}"]
+    lines = [f"# seed {seed}: lock residue {item['lock_residue_ps']:.2f} ps, local gain "
+             f"{item['local_gain']:.2f}, loop-gain error {item['error']:.3f}, "
+             f"{item['bandwidth_mhz']:.2f} MHz, {item['peaking_db']:.2f} dB"
+             for seed, item in zip(ta_bench.SEEDS, loop["seeds"])]
+    return lines + [f"bandwidth_mismatch_min_mhz = {loop['bandwidth_min_mhz']:.2f}",
+                    f"bandwidth_mismatch_max_mhz = {loop['bandwidth_max_mhz']:.2f}",
+                    f"peaking_mismatch_db = {loop['peaking_max_db']:.2f}"]
+
+
 # BENCH
 
 def sweep_offsets(delays):
@@ -510,14 +527,8 @@ def main():
     cpu += amplifier["cpu_s"]
 
     # loop under mismatch, from the same seeds
-    loop = mismatch_loop(amplifier["seed_transfers"], amplifier["tau_c_ps"])
-    for seed, item in zip(ta_bench.SEEDS, loop["seeds"]):
-        print(f"# seed {seed}: lock residue {item['lock_residue_ps']:.2f} ps, local gain "
-              f"{item['local_gain']:.2f}, loop-gain error {item['error']:.3f}, "
-              f"{item['bandwidth_mhz']:.2f} MHz, {item['peaking_db']:.2f} dB")
-    print(f"bandwidth_mismatch_min_mhz = {loop['bandwidth_min_mhz']:.2f}")
-    print(f"bandwidth_mismatch_max_mhz = {loop['bandwidth_max_mhz']:.2f}")
-    print(f"peaking_mismatch_db = {loop['peaking_max_db']:.2f}")
+    for line in mismatch_report(amplifier["seed_transfers"], amplifier["tau_c_ps"]):
+        print(line)
     print(f"cpu_s = {cpu:.1f}")
 
 

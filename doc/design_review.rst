@@ -338,17 +338,28 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        from ring B's own n2b, sn and nx start one inverter after swn, stage 1's n-side enables are
        separate lines per ring, and an off cell's stack node floats.
      - blocker
-     - Open: the amplifier is to scale every switched current of both rings by one common factor at
-       each instant, from one switch node through matched drivers, with no floating node in an off
-       cell. ``ta_gain`` stands in ``signoff/pending``.
+     - Improved, open. Every switched cell of both rings, stage 1 included, now runs from one pair of
+       lines (sn, swn); stage 1's cells carry the run gate in their stacks, and swn's driver takes an
+       always-on pass gate against the extra inverter on sn. Ideal-line runs showed that the transfer
+       bends by about 3 local-gain units per picosecond of lag between the lines and that the cells'
+       own mismatch gives about 19% at tt with ideal lines; ramps long enough to average the lag out
+       put the capture in the ramp's tail, and tying an off cell's stack node bent the transfer more
+       (``doc/failures.rst``, three attempts on the rebuilt design). The sign-off run of commit
+       c1db394 reads 30.8, 41.1 and 28.0% at tt, ss_hot and ff_cold (transistors) (47.0, 41.3 and 53.8% before). ``ta_gain`` stays in
+       ``signoff/pending`` with that cause; closing it needs p and n enables that follow one current
+       and a larger always-on cell.
      - tdc bench, ``ta_gain_error_pct`` at every corner, seeds 1 to 8.
    * - T2
      - The fine line covers exactly one coarse bin, so codes 8n+7 never occur and 8n+0 is up to 2.06
        steps wide, and the amplifier's own 8% tolerance would move a bin's end by 0.64 step.
      - major
-     - Open: redundancy between the steps, with more than one bin of fine range, the residue taken
-       correspondingly early and a fixed offset in the decode. ``tdc_missing_codes`` and
-       ``tdc_widest_code`` stand in ``signoff/pending``.
+     - Closed at the corners. The fine line has ten stages, the stop residue path lags the tap by about
+       τc/5 (one fine step of redundancy and the chain's own offset), and the decode gives D = 8(c - 4)
+       + (f - 5). The coarse line holds its thermometer bits at the residue edge, so a boundary arbiter
+       that resolves after the selection cannot put one bin's residue under the next bin's count. The
+       sign-off run of commit c1db394 reads no missing code, a widest code of 1.5 steps and a monotonic sweep at tt, ss_hot and
+       ff_cold, and the same at ss_hot with doubled wire loads (transistors). The crossings have not been rerun on it
+       (``crossing_tdc`` and ``crossing_tdc_ff_rc_high`` stay pending).
      - tdc bench, ``missing_codes`` and ``widest_code_steps`` at every corner and at the crossings.
    * - T3
      - After global route the TDC word's path through decode, multiply and two clamped adds misses
@@ -386,15 +397,13 @@ T1 to T9 give what that reading found. A row that is still open names the part t
        while the calibration corrects the step averaged over about two bins: a loop gain of 0.53 to
        1.53 under seeds.
      - major
-     - Rows printed. The tdc bench finds D = 0 on each seed's amplifier transfer (the gap from 4 to
-       5 tau_c), takes the local gain there over the 8 codes a bin that the calibration measures, and
-       runs alpha = 1/8 and beta = 1/256 scaled by it through the z-domain loop at d = 2. Loop-gain
-       errors of 0.70 to 1.38 at tt give 6.12 to 15.38 MHz and at most 2.02 dB (tdc bench at tt on
-       commit 6ca7d57, transistors), and the same code on the amplifier data of the sign-off run of
-       commit b84431a gives 6.61 to 13.30 MHz and 1.94 dB at ss_hot and 5.11 to 14.53 MHz and
-       2.24 dB at ff_cold. ``bandwidth_mismatch_min`` and ``peaking_mismatch`` are met, and
-       ``bandwidth_mismatch_max`` misses at tt from seed 7 and stands in ``signoff/pending``. The row
-       closes with the amplifier's rebuild (T1).
+     - Closed. The tdc bench finds D = 0 on each seed's amplifier transfer (the gap from 5 to 6 tau_c
+       with the redundant decode), takes the local gain there over the 8 codes a bin that the
+       calibration measures, and runs alpha = 1/8 and beta = 1/256 scaled by it through the z-domain
+       loop at d = 2. With the rebuilt amplifier the sign-off run of commit c1db394 reads 8.96 to 10.51 MHz at tt, 8.22 to 9.62 MHz at ss_hot and 8.61 to 12.16 MHz at
+       ff_cold, with peaking of at most 1.74 dB (transistors),
+       so ``bandwidth_mismatch_min``, ``bandwidth_mismatch_max`` and ``peaking_mismatch`` are met at
+       every corner (6.12 to 15.38 MHz at tt before).
      - tdc bench, ``bandwidth_mismatch_min_mhz``, ``bandwidth_mismatch_max_mhz`` and
        ``peaking_mismatch_db`` at every corner, seeds 1 to 8.
    * - T5

@@ -295,6 +295,14 @@ Time amplifier
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
   mode only in part. This comes from the switch-over ramp, not a race, and is open with ta_gain.
+- **With doubled wire loads at ss_hot the rebuilt amplifier's capture fails at the top of its range,
+  and the tdc bench then lost its fine step.** In the sign-off run of commit c1db394 the nominal local
+  gain fell to 2.2 between 1.0 and 1.16 τc (τc = 15.3 ps) and some seeds folded, so their transfers
+  no longer rose, the bench stopped on the loop-under-mismatch figures and the fine step it had already
+  measured (1.913 ps, a stretch row met before) went unrecorded. The largest gap, about 10 τc, nears a
+  quarter of the slow period there. Fix in the bench: a seed whose transfer does not rise gives no
+  bandwidth figures and a line that says why, so a row that needs them fails as unmeasured while the
+  bench's other figures stand. The capture window itself is open with ``margin_tdc_wire2x``.
 - **On the redundant TDC the 1% slow preset with the first edge 2 τc early slips at tt.** The model
   bench at tt on commit c2b487e (model, fitted to that commit's transistor benches) meets every model
   row, but its preset_range_mhz fell from 50 to 25: that preset enters saturation about 40 ps a cycle

@@ -236,3 +236,19 @@ def test_no_seed_or_no_tau_fails():
     for tau in (0.0, -8.0, np.nan):
         with pytest.raises(tdc_bench.BenchError):
             tdc_bench.lock_gain_error(*straight(8.0), tau)
+
+
+def test_mismatch_report_prints_the_figures():
+    lines = tdc_bench.mismatch_report([straight(8.0)], TAU)
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(figures["bandwidth_mismatch_max_mhz"]) == pytest.approx(9.50, abs=0.01)
+    assert float(figures["peaking_mismatch_db"]) == pytest.approx(1.64, abs=0.01)
+
+
+def test_mismatch_report_without_a_rising_transfer_gives_no_figure():
+    residues, gaps = straight(8.0)
+    gaps = np.array(gaps, dtype=float)
+    gaps[-1] = gaps[-2] - 5.0
+    lines = tdc_bench.mismatch_report([(residues, gaps)], TAU)
+    assert len(lines) == 1 and lines[0].startswith("# no bandwidth under mismatch")
+    assert not any("bandwidth_mismatch" in line and " = " in line for line in lines)
