@@ -612,7 +612,28 @@ def local_copy(netlist, subckt, read, ports=None):
                 copy += gate_loads(netlist, line, {read})
     if not copy:
         raise BenchError(f"{subckt} has no stage at {read}")
-    return "\n".join(copy)
+    return "\n".join(tie_open_gates(copy, read))
+
+
+def tie_open_gates(lines, read):
+    """A device driven by the node whose drain or source reaches nothing else in the copy would
+    leave that net floating in the sweep, so it stays as a gate load with both on its bulk."""
+    rails = {"vdd", "0"}
+    nets = [set(line.split()[1:3] if line[0].upper() == "C" else line.split()[1:4]) for line in lines]
+    tied = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[0][0].upper() != "N" or fields[2] != read or read in (fields[1], fields[3]):
+            tied.append(line)
+            continue
+        others = set().union(*(nets[other] for other in range(len(lines)) if other != index))
+        ends = {fields[1], fields[3]} - rails
+        if ends and not ends <= others:
+            bulk = fields[4]
+            tied.append(" ".join([fields[0], bulk, read, bulk, bulk] + fields[5:]))
+        else:
+            tied.append(line)
+    return tied
 
 
 def tdc_copy(netlist, read):

@@ -295,6 +295,14 @@ Time amplifier
   range at every corner.** When swn reaches 95% with a 4 ps residue, n2a has already fallen to 0.1 V
   while n2b is still at 0.45 V, so ring A's lead beyond about half a fast stage carries into the slow
   mode only in part. This comes from the switch-over ramp, not a race, and is open with ta_gain.
+- **The model bench stopped at ss_hot in its noise sources on the coarse line with the thermometer
+  hold.** The TDC noise copy of a node takes every device that node drives, and the hold's NOR on sm
+  came with its drains (frz_p, frz) floating, so the DC sweep of sm crossed vdd/2 three times (sign-off
+  run of commit c1db394; tt and ff_cold passed by chance). Fix: a device driven by the node whose drain
+  or source reaches nothing else in the copy stays in as a gate load with both on its bulk. The TDC
+  stage sweeps and noise runs of that run's ss_hot netlist then complete (six stages, 3.5 to 8.4 mV
+  rms). The whole model bench at ss_hot was rerun on the mended tree; its result is in the closing
+  note of this work, not in a whole .ci/run.
 - **With doubled wire loads at ss_hot the rebuilt amplifier's capture fails at the top of its range,
   and the tdc bench then lost its fine step.** In the sign-off run of commit c1db394 the nominal local
   gain fell to 2.2 between 1.0 and 1.16 τc (τc = 15.3 ps) and some seeds folded, so their transfers

@@ -293,3 +293,17 @@ def test_too_many_flat_spectra_fail():
         spectra[("n", index * 7)] = np.full(9, 1.65e-17)
     with pytest.raises(ns.BenchError, match="flat"):
         ns.replace_flat(spectra, 48)
+
+
+def test_open_gate_is_tied_and_shared_drains_stay():
+    lines = ["Nsi5 sm sx2 vdd vdd pmos_rvt l=20n nfin=12",
+             "Nsi7 sclk sm vdd vdd pmos_rvt l=20n nfin=16",
+             "Nsi8 sclk sm 0 0 nmos_rvt l=20n nfin=16",
+             "Nfz1 frz_p sm vdd vdd pmos_rvt l=20n nfin=2",
+             "Nfz3 frz sm 0 0 nmos_rvt l=20n nfin=1",
+             "Cw_sm sm 0 {wire_ff*cscale*1e-15}"]
+    tied = ns.tie_open_gates(lines, "sm")
+    assert tied[:3] == lines[:3]
+    assert tied[3] == "Nfz1 vdd sm vdd vdd pmos_rvt l=20n nfin=2"
+    assert tied[4] == "Nfz3 0 sm 0 0 nmos_rvt l=20n nfin=1"
+    assert tied[5] == lines[5]
