@@ -301,8 +301,10 @@ Time amplifier
   run of commit c1db394; tt and ff_cold passed by chance). Fix: a device driven by the node whose drain
   or source reaches nothing else in the copy stays in as a gate load with both on its bulk. The TDC
   stage sweeps and noise runs of that run's ss_hot netlist then complete (six stages, 3.5 to 8.4 mV
-  rms). The whole model bench at ss_hot was rerun on the mended tree; its result is in the closing
-  note of this work, not in a whole .ci/run.
+  rms). The whole model bench at ss_hot on commit 52cc8fc (model, fitted to that commit's transistor
+  benches) then met every model row: bandwidth 9.26 MHz, peaking 1.68 dB, jitter 1.50 ps, fallback
+  jitter 1.80 ps, ratio settling 224 ns, ramp phase 11.97 ps, spur -37.2 dBc and preset_range_mhz 50.
+  No whole .ci/run has been made on that commit.
 - **With doubled wire loads at ss_hot the rebuilt amplifier's capture fails at the top of its range,
   and the tdc bench then lost its fine step.** In the sign-off run of commit c1db394 the nominal local
   gain fell to 2.2 between 1.0 and 1.16 τc (τc = 15.3 ps) and some seeds folded, so their transfers
