@@ -451,6 +451,15 @@ def summarize(results, seeds, tau_c, cpu):
     }
 
 
+def nominal_gain_lines(result):
+    """The nominal local-gain curve point by point, and its extremes, as bench lines."""
+    lines = [f"# nominal local gain {slope:6.3f} from {low:6.2f} to {high:6.2f} ps"
+             for (low, _), (high, _), slope in zip(result["nominal"], result["nominal"][1:],
+                                                   result["nominal_slopes"])]
+    return lines + [f"ta_gain_nominal_min = {result['nominal_gain_min']:.3f}",
+                    f"ta_gain_nominal_max = {result['nominal_gain_max']:.3f}"]
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -464,13 +473,11 @@ def main():
         sys.exit(f"ta_bench: {error}")
     for residue, gap in result["nominal"]:
         print(f"# nominal residue {residue:6.2f} ps  gap {gap:7.2f} ps  gap/8 {gap / 8:6.2f} ps")
-    for (low, _), (high, _), slope in zip(result["nominal"], result["nominal"][1:], result["nominal_slopes"]):
-        print(f"# nominal local gain {slope:6.3f} from {low:6.2f} to {high:6.2f} ps")
+    for line in nominal_gain_lines(result):
+        print(line)
     print(f"ta_tau_c_ps = {result['tau_c_ps']:.3f}")
     print(f"ta_nominal_gain = {result['nominal_gain']:.4f}")
     print(f"ta_nominal_offset_ps = {result['nominal_offset_ps']:.3f}")
-    print(f"ta_gain_nominal_min = {result['nominal_gain_min']:.4f}")
-    print(f"ta_gain_nominal_max = {result['nominal_gain_max']:.4f}")
     for key in ("gain_error_pct", "gain_min", "gain_max", "offset_ps", "fast_period_ps",
                 "slow_period_ps", "ratio", "stop_ps"):
         print(f"ta_{key} = {result[key]:.4f}")

@@ -514,11 +514,8 @@ def main():
 
     # amplifier under mismatch
     amplifier = ta_bench.measure(str(folder / "amplifier"), header, netlist, vdd)
-    for (low, _), (high, _), slope in zip(amplifier["nominal"], amplifier["nominal"][1:],
-                                          amplifier["nominal_slopes"]):
-        print(f"# nominal local gain {slope:6.3f} from {low:6.2f} to {high:6.2f} ps")
-    print(f"ta_gain_nominal_min = {amplifier['nominal_gain_min']:.3f}")
-    print(f"ta_gain_nominal_max = {amplifier['nominal_gain_max']:.3f}")
+    for line in ta_bench.nominal_gain_lines(amplifier):
+        print(line)
     print(f"ta_gain_error_pct = {amplifier['gain_error_pct']:.3f}")
     print(f"ta_gain_min = {amplifier['gain_min']:.3f}")
     print(f"ta_gain_max = {amplifier['gain_max']:.3f}")

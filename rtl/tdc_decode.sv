@@ -23,8 +23,8 @@ module tdc_decode (
   end
 
   // SIGNED ERROR
-  // The residue reaches the fine line one fine step late, so that a bin's fine count runs about
-  // 1 to 9 of the line's 0 to 10 and both ends overlap the next bins. The step comes off here.
+  // The residue reaches the fine line about one fine step late and the line counts to 10, so a
+  // bin's fine count leaves room at both ends and overlaps the next bins. The step comes off here.
   assign coarse_steps = $signed({4'b0000, count_c}) - 8'sd4;
   assign fine_steps   = $signed({4'b0000, count_f}) - 8'sd5;
 

@@ -325,3 +325,12 @@ def test_taper_shorter_than_its_stages_fails(line_cells):
     # past t0 the chain runs on through the buffer and the held device, then ends
     with pytest.raises(ta_bench.BenchError):
         ta_bench.taper_devices(ta_bench.flatten(line_cells, "line"), stages=8)
+
+
+def test_nominal_gain_lines_give_each_step_and_the_extremes():
+    result = {"nominal": [(1.0, 8.0), (2.0, 16.8), (3.0, 24.0)], "nominal_slopes": [8.8, 7.2],
+              "nominal_gain_min": 7.2, "nominal_gain_max": 8.8}
+    lines = ta_bench.nominal_gain_lines(result)
+    assert lines[0] == "# nominal local gain  8.800 from   1.00 to   2.00 ps"
+    assert lines[1] == "# nominal local gain  7.200 from   2.00 to   3.00 ps"
+    assert lines[2:] == ["ta_gain_nominal_min = 7.200", "ta_gain_nominal_max = 8.800"]
