@@ -139,9 +139,8 @@ mode-changes: $(PY)
 # LOGIC FLOW
 # The stock OpenROAD flow on rtl/, the sign-off's flow bench run on its own
 FLOW_RUN ?= build/flow
-FLOW_CORES ?= 4
 flow: $(PY)
-	SIGNOFF_DIR=$(FLOW_RUN) FLOW_CORES=$(FLOW_CORES) $(PY) benches/flow_bench.py
+	SIGNOFF_DIR=$(FLOW_RUN) $(if $(FLOW_CORES),FLOW_CORES=$(FLOW_CORES)) $(PY) benches/flow_bench.py
 
 # routed logic as a picture, from a flow run
 layout-png:

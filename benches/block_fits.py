@@ -1,5 +1,8 @@
+import heapq
+import itertools
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +18,14 @@ RATIOS = (16, 18, 20, 22, 24)
 AMPLIFIER_GAIN = 8
 
 # DCO FITS
+# The ring with its band keepers settles within 0.1 LSB only 3 to 5 ns after a code change or from
+# its DC point, so each code runs on its own from the DC point, with the dco bench's start-up
+# conditions, and is read from READ_START_S on.
 DCO_STEP_S = dco_bench.MAX_STEP_S
 RATIO_STEP_S = 2.5e-12      # runs at both temperature ends, which give period ratios only
-SEGMENT_PERIODS = 11        # DCO periods a code is held
-SKIPPED_EDGES = 3           # ck edges dropped after each code change
-STARTUP_PERIODS = 8
+READ_START_S = 4e-9
 MEASURED_PERIODS = 6
-CONTROL_EDGE_S = 10e-12
+SPARE_PERIODS = 1.5         # guessed periods past the measured ones, to reach the first edge
 DIV_M = 2
 
 # rough tt periods that size the first runs of a corner, before any fit
@@ -29,26 +33,96 @@ GUESS_TOP_S = 95e-12
 GUESS_BAND_S = 2.7e-12
 GUESS_FINE_S = 0.11e-12
 GUESS_SLOWDOWN = {"SS": 1.8, "FF": 0.8}
+GUESS_FINE_SPREAD = 0.07    # period spread of the fine bank against the top period, first table only
+
+# The bank's loads do not add exactly, so the table is fitted over every read, and the band it puts
+# 5.0 GHz in is read at its own fine ends when the check runs were in another band. The curvature is
+# per second of added period; a fit at either end of the scan fails.
+CURVATURE_SCAN = np.linspace(-4e9, 8e9, 6001)
 
 # TDC FITS
 # The sweep holds one coarse period at half a fine step, starting a quarter of tau_c below the
-# boundary into thermometer 4, with a saturated conversion at each end, all in one transient
-# after the TDC bench's warm-up conversions.
+# boundary into thermometer 4, with a saturated conversion at each end. It runs as a few
+# transients side by side, each after its own warm-up conversion, because the first conversion of
+# any run reads the residue 1.6 to 1.9 ps high.
 SWEEP_POINTS = 16
 SWEEP_START_BINS = -0.25
 SATURATED_BINS = (-1.0, 9.5)
-# The sweep is one transient with one warm-up conversion, since each more chunk costs a warm-up
-# conversion and an edge run. It runs beside the DCO fits, and the tau_c runs at the temperature
-# ends beside it.
-SWEEP_CHUNKS = 1
-TDC_WIDTH = 2
+SWEEP_CHUNKS = 3
 
-# ngspice CPU seconds of the DCO and TDC runs, added up as the runs finish
-CPU = {"dco": 0.0, "tdc": 0.0}
+# RUN ORDER
+# Waiting runs start by rank: the DCO table's chain and tau_c for the sweep first, then the sweep's
+# chunks, then the runs at the temperature ends.
+CHAIN_RANK = 0
+SWEEP_RANK = 1
+ENDS_RANK = 2
+
+# ngspice CPU seconds of the DCO runs, of the TDC line and sweep runs and of tau_c at the ends
+CPU = {"dco": 0.0, "tdc": 0.0, "tau_ends": 0.0}
 
 
 class BenchError(spice.BenchError):
     pass
+
+
+class ShortRun(BenchError):
+    """A DCO run that ended before its read, with the period it showed (None if too few edges)."""
+
+    def __init__(self, message, period_s):
+        super().__init__(message)
+        self.period_s = period_s
+
+
+# LANES
+
+class Lanes:
+    """Runs jobs in threads, at most width at once. A waiting job of lower rank starts first, and
+    jobs of one rank start in the order they came."""
+
+    def __init__(self, width):
+        if width < 1:
+            raise BenchError(f"lanes need a width of 1 or more, got {width}")
+        self.width = width
+        self.waiting = []
+        self.running = 0
+        self.order = itertools.count()
+        self.changed = threading.Condition()
+
+    def submit(self, rank, function, *args):
+        future = Future()
+        with self.changed:
+            heapq.heappush(self.waiting, (rank, next(self.order), future, function, args))
+            self._start()
+        return future
+
+    def _start(self):
+        while self.running < self.width and self.waiting:
+            _, _, future, function, args = heapq.heappop(self.waiting)
+            if future.set_running_or_notify_cancel():
+                self.running += 1
+                threading.Thread(target=self._run, args=(future, function, args)).start()
+
+    def _run(self, future, function, args):
+        try:
+            result = function(*args)
+        except BaseException as error:
+            future.set_exception(error)
+        else:
+            future.set_result(result)
+        finally:
+            with self.changed:
+                self.running -= 1
+                self._start()
+                self.changed.notify_all()
+
+    def close(self):
+        """Cancel the waiting jobs and wait for the running ones."""
+        with self.changed:
+            for _, _, future, _, _ in self.waiting:
+                future.cancel()
+            self.waiting.clear()
+            while self.running:
+                self.changed.wait()
 
 
 # CORNER HEADERS
@@ -77,80 +151,55 @@ def header_temperature(header):
     raise BenchError(f"no .temp in {header}")
 
 
-# DCO CODE SEQUENCES
+# DCO CODE RUNS
 
-def bus(prefix, high):
-    return " ".join(f"{prefix}{index}" for index in range(high, -1, -1))
-
-
-def control_lines(codes, starts, vdd):
-    """PWL sources that step the band and fine banks through codes at the given start times."""
-    def source(name, levels):
-        points = [f"0 {levels[0]:.4f}"]
-        for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
-            if before != after:
-                points.append(f"{start:.6e} {before:.4f} {start + CONTROL_EDGE_S:.6e} {after:.4f}")
-        return f"V{name} {name} 0 PWL({' '.join(points)})"
-
-    lines = []
-    for bit in range(7):
-        lines.append(source(f"band{bit}", [vdd * ((band >> bit) & 1) for band, _ in codes]))
-    for unit in range(63):
-        lines.append(source(f"fine{unit}", [vdd * (unit < fine) for _, fine in codes]))
-    for bit in range(3):
-        lines.append(f"Vdiv_m{bit} div_m{bit} 0 {vdd * ((DIV_M >> bit) & 1):.4f}")
-    return "\n".join(lines)
-
-
-def code_deck(folder, name, header, netlist, codes, temperature_c, guesses_s, step_s):
-    vdd = spice.supply(header)
-    starts = [0.0]
-    for guess in guesses_s[:-1]:
-        starts.append(starts[-1] + SEGMENT_PERIODS * guess)
-    starts[1:] = [start + STARTUP_PERIODS * guesses_s[0] for start in starts[1:]]
-    stop = starts[-1] + SEGMENT_PERIODS * guesses_s[-1]
+def code_deck(folder, name, header, netlist, code, temperature_c, guess_s, step_s):
+    """Deck of one code held from the DC point until the read after READ_START_S is done."""
+    band, fine = code
+    stop = READ_START_S + (MEASURED_PERIODS + SPARE_PERIODS) * guess_s
     text = spice.fill("model_dco.sp", header=header, netlist=netlist, temperature=f"{temperature_c:g}",
-                      controls=control_lines(codes, starts, vdd), band_ports=bus("band", 6),
-                      fine_ports=bus("fine", 62),
-                      startup=dco_bench.startup_ic(dco="xdco", divider="xdivider"),
+                      controls=dco_bench.control_sources(band, fine, DIV_M),
+                      band_ports=dco_bench.band_ports(), fine_ports=dco_bench.fine_ports(),
+                      startup=dco_bench.startup_ic(div_m=DIV_M, band=band, fine_units=fine),
                       step=f"{step_s:.3g}", stop=f"{stop:.6e}", data=f"{name}.txt")
     spice.write_deck(folder, name, text)
-    return starts + [stop]
 
 
-def read_codes(folder, name, bounds, vdd):
-    """DCO period held in each code, and the fb delays and counts seen across the run."""
-    time_s, (clock, feedback, latch) = measure.read_wrdata(Path(folder) / f"{name}.txt",
-                                                           ["v(ck)", "v(fb_clk)", "v(xdivider.mod2)"])
+def read_code(path, vdd):
+    """DCO period of one code's run, read from READ_START_S on, and the fb delays, counts and
+    latch reads that the run holds."""
+    time_s, (clock, feedback, latch) = measure.read_wrdata(path, ["v(ck)", "v(fb_clk)",
+                                                                  "v(xdivider.mod2)"])
     clock_edges = measure.crossings(time_s, clock, vdd / 2)
-    periods = []
-    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
-        inside = clock_edges[(clock_edges > start) & (clock_edges < stop)]
-        # The divide-by-2 loads alternate ck cycles differently, so an even count is averaged.
-        inside = inside[SKIPPED_EDGES + (STARTUP_PERIODS if index == 0 else 0):]
-        inside = inside[-(MEASURED_PERIODS + 1):]
-        if inside.size < MEASURED_PERIODS + 1:
-            raise BenchError(f"{name}: code {index} holds {inside.size} usable ck edges, "
-                             f"{MEASURED_PERIODS + 1} needed")
-        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    # The divide-by-2 loads alternate ck cycles differently, so an even count is averaged.
+    read = clock_edges[clock_edges >= READ_START_S][:MEASURED_PERIODS + 1]
+    if read.size < MEASURED_PERIODS + 1:
+        late = clock_edges[clock_edges >= READ_START_S / 2]
+        raise ShortRun(f"{path}: {read.size} ck edges after {READ_START_S * 1e9:g} ns, "
+                       f"{MEASURED_PERIODS + 1} needed",
+                       float(np.mean(np.diff(late))) if late.size >= 2 else None)
+    period = float((read[-1] - read[0]) / MEASURED_PERIODS)
 
     # fb delay after the ck edge that starts a count, and where the program latch closes (mod2
-    # rising) in DCO periods from that edge
+    # rising) in DCO periods from that edge. fb_clk crosses once as the run starts, before any
+    # ck edge, and the divider's first count from its start state is short, so counts run from
+    # the first fb edge that follows a ck edge.
     feedback_edges = measure.crossings(time_s, feedback, vdd / 2)
-    feedback_edges = feedback_edges[feedback_edges > bounds[1]]
+    feedback_edges = feedback_edges[feedback_edges > clock_edges[0]]
     closes = measure.crossings(time_s, latch, vdd / 2)
     delays, reads = [], []
     for edge, following in zip(feedback_edges, list(feedback_edges[1:]) + [np.inf]):
         before = clock_edges[clock_edges < edge]
         if not before.size:
             continue
-        delays.append(edge - before[-1])
+        delays.append(float(edge - before[-1]))
         close = closes[(closes > edge) & (closes < following)]
         after = clock_edges[clock_edges > before[-1]]
         if close.size and after.size > 1:
-            reads.append((close[0] - before[-1]) / (after[1] - after[0]))
+            reads.append(float((close[0] - before[-1]) / (after[1] - after[0])))
     counts = measure.counts_between(clock_edges, feedback_edges) if feedback_edges.size > 1 else []
-    return np.array(periods), delays, list(counts), reads
+    return {"period_s": period, "delays": delays, "counts": [int(count) for count in counts],
+            "reads": reads}
 
 
 def guess_period(header, band, fine, table=None):
@@ -163,11 +212,40 @@ def guess_period(header, band, fine, table=None):
     return 1.3 * slowdown * period
 
 
-def run_codes(folder, name, header, netlist, codes, temperature_c, table=None, step_s=DCO_STEP_S):
-    guesses = [guess_period(header, band, fine, table) for band, fine in codes]
-    bounds = code_deck(folder, name, header, netlist, codes, temperature_c, guesses, step_s)
-    CPU["dco"] += spice.run(folder, name)
-    return read_codes(folder, name, bounds, spice.supply(header))
+def run_code(folder, header, netlist, code, temperature_c, guess_s, step_s):
+    """One code's run in a folder of its own; its reading and CPU seconds. A run that ends before
+    its read goes again once, sized by the period it showed."""
+    cpu = 0.0
+    for attempt in range(2):
+        code_deck(folder, "dco", header, netlist, code, temperature_c, guess_s, step_s)
+        cpu += spice.run(folder, "dco")
+        try:
+            return read_code(Path(folder) / "dco.txt", spice.supply(header)), cpu
+        except ShortRun as error:
+            if attempt:
+                raise
+            guess_s = 1.3 * error.period_s if error.period_s else 2 * guess_s
+
+
+def submit_codes(lanes, rank, folder, header, netlist, codes, temperature_c, table=None,
+                 step_s=DCO_STEP_S):
+    """A run for each distinct code, side by side on the lanes; the jobs by code."""
+    return {(band, fine): lanes.submit(rank, run_code, Path(folder) / f"b{band}_f{fine}", header, netlist,
+                                       (band, fine), temperature_c,
+                                       guess_period(header, band, fine, table), step_s)
+            for band, fine in dict.fromkeys(codes)}
+
+
+def code_readings(jobs, codes):
+    """Periods in the order of codes, with the fb delays, counts and latch reads of every run."""
+    readings = {}
+    for code, job in jobs.items():
+        readings[code], cpu = job.result()
+        CPU["dco"] += cpu
+    return (np.array([readings[code]["period_s"] for code in codes]),
+            [delay for reading in readings.values() for delay in reading["delays"]],
+            [count for reading in readings.values() for count in reading["counts"]],
+            [read for reading in readings.values() for read in reading["reads"]])
 
 
 # DCO TABLE
@@ -212,16 +290,10 @@ def solve_load(added_period, curvature):
     return (-1 + np.sqrt(1 + 4 * curvature * added_period)) / (2 * curvature)
 
 
-def dco_table(top, bit_periods, fine_band, fine_ends, curvature):
-    """Band table for one curvature: bit loads from single cleared bits, fine load from the ends."""
-    table = {"top_s": top, "curvature": curvature,
-             "band_s": [solve_load(period - top, curvature) for period in bit_periods],
-             "fine_s": 0.0}
-    base = load(table, fine_band, 63)
-    spread = fine_ends[0] - fine_ends[1]
-    a, b = curvature * 63 ** 2, 63 * (1 + 2 * curvature * base)
-    table["fine_s"] = spread / b if abs(a) < 1e-30 else (-b + np.sqrt(b * b + 4 * a * spread)) / (2 * a)
-    return table
+def guess_table(top, bit_periods):
+    """First table, to pick the 5.0 GHz band for the check runs: loads as measured, no curvature."""
+    return {"top_s": top, "curvature": 0.0, "band_s": [period - top for period in bit_periods],
+            "fine_s": GUESS_FINE_SPREAD * top / 63}
 
 
 def scaled_table(table, factor):
@@ -232,23 +304,50 @@ def scaled_table(table, factor):
     return scaled
 
 
-def fit_dco(top, bit_periods, fine_band, fine_ends, checks):
-    """Curvature that best predicts the check codes, from a scan of 4001 values."""
+def code_loads(codes):
+    """Cleared band bits and off fine units of each code, the columns of the load fit."""
+    return np.array([[0.0 if (band >> bit) & 1 else 1.0 for bit in range(7)] + [63.0 - fine]
+                     for band, fine in codes])
+
+
+def fit_dco(codes, periods):
+    """Band table by least squares over every read: for each curvature of a scan, the bit and fine
+    loads that best give the loads the reads imply, and the curvature whose table best gives the
+    periods. The top code (127, 63) must be among the reads; it sets the period without load."""
+    codes = [tuple(code) for code in codes]
+    periods = np.asarray(periods, dtype=float)
+    if (127, 63) not in codes:
+        raise BenchError("the DCO fit has no read at the top code (127, 63)")
+    if len(codes) != periods.size or periods.size < 9:
+        raise BenchError(f"the DCO fit needs at least 9 reads with a period each, not "
+                         f"{len(codes)} codes and {periods.size} periods")
+    top = periods[codes.index((127, 63))]
+    columns = code_loads(codes)
+    if np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise BenchError(f"the DCO reads {codes} do not fix every band bit and the fine step")
     best = None
-    for curvature in np.linspace(-1e9, 1e9, 4001):
+    for index, curvature in enumerate(CURVATURE_SCAN):
         with np.errstate(invalid="ignore"):
-            table = dco_table(top, bit_periods, fine_band, fine_ends, curvature)
-        loads = np.array(table["band_s"] + [table["fine_s"]])
-        if not np.all(np.isfinite(loads)) or np.any(loads <= 0):
+            added = solve_load(periods - top, curvature)
+        if not np.all(np.isfinite(added)):
             continue
-        errors = [measured - fit_period(table, band, fine) for measured, (band, fine) in checks]
+        loads = np.linalg.lstsq(columns, added, rcond=None)[0]
+        if np.any(loads <= 0):
+            continue
+        fitted = columns @ loads
+        errors = periods - (top + fitted + curvature * fitted ** 2)
         cost = float(np.sum(np.square(errors)))
         if best is None or cost < best[0]:
-            best = (cost, table, errors)
+            best = (cost, index, loads, errors)
     if best is None:
-        raise BenchError("no DCO table with positive loads fits the band runs")
-    _, table, errors = best
-    return table, [error / table["fine_s"] for error in errors]
+        raise BenchError("no DCO table with positive loads fits the reads")
+    _, index, loads, errors = best
+    if index in (0, CURVATURE_SCAN.size - 1):
+        raise BenchError(f"the DCO fit's curvature sits at the end of its scan, "
+                         f"{CURVATURE_SCAN[index] * 1e-9:g} per ns")
+    table = {"top_s": top, "curvature": float(CURVATURE_SCAN[index]),
+             "band_s": [float(load) for load in loads[:7]], "fine_s": float(loads[7])}
+    return table, list(errors / table["fine_s"])
 
 
 # TDC TABLE
@@ -312,82 +411,142 @@ def lock_offset(table):
     return float((below.max() + above[above > below.max()].min()) / 2)
 
 
+# TDC SWEEP
+
+def sweep_chunks(offsets, chunks=SWEEP_CHUNKS):
+    """The sweep's offsets split into consecutive runs of nearly equal length."""
+    offsets = list(offsets)
+    if not 1 <= chunks <= len(offsets):
+        raise BenchError(f"{len(offsets)} offsets cannot be split into {chunks} runs")
+    return [list(chunk) for chunk in np.array_split(np.asarray(offsets, dtype=float), chunks)]
+
+
+def joined_sweep(chunks, converted):
+    """Conversions of the chunks' runs in the sweep's order; each run must give one conversion for
+    each offset of its chunk, in its order."""
+    if len(converted) != len(chunks):
+        raise BenchError(f"{len(converted)} sweep runs for {len(chunks)} chunks")
+    joined = []
+    for index, (chunk, results) in enumerate(zip(chunks, converted)):
+        offsets = [item["offset"] for item in results]
+        if len(offsets) != len(chunk) or not np.allclose(offsets, chunk, rtol=0, atol=1e-18):
+            raise BenchError(f"sweep run {index} gave {len(offsets)} conversions for "
+                             f"{len(chunk)} offsets, or at other offsets")
+        joined += results
+    return joined
+
+
 # FITS
 
-def fit_blocks(base, header, netlist):
+def fit_blocks(base, header, netlist, temperature_ends=True, lanes=None, dco_done=None):
+    """DCO table, TDC code table, divider figures and, with temperature_ends, the DCO period
+    ratios and tau_c at 0 and 100 C. The runs go side by side on the lanes given, or on lanes of
+    spice.RUN_WIDTH of their own. dco_done, if given, is called with the fit temperature, the DCO
+    table and the band for 5.0 GHz as soon as they are known."""
     fit_c = header_temperature(header)
-    headers = {"fit": corner_header(base / "headers", header, chgtol=True),
-               0.0: corner_header(base / "headers", header, 0.0, chgtol=True),
-               100.0: corner_header(base / "headers", header, 100.0, chgtol=True)}
+    ends = (0.0, 100.0) if temperature_ends else ()
+    headers = {"fit": corner_header(base / "headers", header, chgtol=True)}
+    headers.update({end: corner_header(base / "headers", header, end, chgtol=True) for end in ends})
     dco_dir, tdc_dir = base / "dco", base / "tdc"
+    CPU.update(dco=0.0, tdc=0.0, tau_ends=0.0)
+    own = lanes is None
+    lanes = Lanes(spice.RUN_WIDTH) if own else lanes
+    try:
+        # tau_c for the sweep, the band bits at the fast end and tau_c at the ends
+        line_job = lanes.submit(CHAIN_RANK, tdc_bench.line_delays, tdc_dir / "tau_fit", str(headers["fit"]),
+                                str(netlist))
+        table_codes = [(127, 63)] + [(127 - (1 << bit), 63) for bit in range(7)]
+        bits_jobs = submit_codes(lanes, CHAIN_RANK, dco_dir / "bits", header, netlist, table_codes, fit_c)
+        tau_jobs = {end: lanes.submit(ENDS_RANK, tdc_bench.line_delays, tdc_dir / f"tau_{end:g}",
+                                      str(headers[end]), str(netlist)) for end in ends}
 
-    # the DCO chain one run at a time, the TDC runs side by side
-    pool = ThreadPoolExecutor(max_workers=spice.RUN_WIDTH)
-    tdc_pool = ThreadPoolExecutor(max_workers=TDC_WIDTH)
+        # TDC sweep over one coarse period from the line's own boundary into thermometer 4
+        line, line_cpu = line_job.result()
+        CPU["tdc"] += line_cpu
+        tau_c = line["tau_c"]
+        boundary = line["start_tap"] + 3 * tau_c - line["stop_clock"]
+        sweep = [boundary + (SWEEP_START_BINS + index / 16) * tau_c for index in range(SWEEP_POINTS)]
+        offsets = [tau_c * SATURATED_BINS[0]] + sweep + [tau_c * SATURATED_BINS[1]]
+        chunks = sweep_chunks(offsets)
+        sweep_jobs = []
 
-    # band bits at the fast end, and tau_c for the sweep
-    table_codes = [(127, 63)] + [(127 - (1 << bit), 63) for bit in range(7)]
-    bits_job = pool.submit(run_codes, dco_dir / "bits", "bits", header, netlist, table_codes, fit_c)
-    line_job = tdc_pool.submit(tdc_bench.line_delays, tdc_dir / "tau_fit", str(headers["fit"]), str(netlist))
-    line, line_cpu = line_job.result()
-    CPU["tdc"] += line_cpu
-    tau_c = line["tau_c"]
-    periods, delays, counts, reads = bits_job.result()
+        def submit_sweep():
+            sweep_jobs.extend(lanes.submit(SWEEP_RANK, tdc_bench.tdc_transient, tdc_dir / f"sweep{index}",
+                                           str(headers["fit"]), str(netlist), chunk)
+                              for index, chunk in enumerate(chunks))
 
-    top = periods[0]
-    if min(periods[1:]) <= top:
-        raise BenchError(f"a cleared band bit does not slow the DCO: {(periods * 1e12).round(2)}")
+        # A caller that waits for the DCO table has the chunks wait for the check runs, which
+        # would otherwise go one at a time beside them.
+        if dco_done is None:
+            submit_sweep()
 
-    # fine ends at the 5.0 GHz band, and codes across the largest carries for the curvature
-    guess = dco_table(top, periods[1:], 127, (top * 1.07, top), 0.0)
-    band5 = band_for(guess, TARGET_HZ)
-    nearest16 = int(min(max(16 * round(band5 / 16), 16), 112))
-    check_codes = [(band5, 0), (band5, 63), (band5, 31), (63, 31), (64, 31),
-                   (nearest16 - 1, 31), (nearest16, 31)]
-    check_job = pool.submit(run_codes, dco_dir / "check", "check", header, netlist, check_codes, fit_c,
-                            guess)
+        # fine ends at the 5.0 GHz band, and codes across the largest carries for the curvature
+        periods, delays, counts, reads = code_readings(bits_jobs, table_codes)
+        top = periods[0]
+        if min(periods[1:]) <= top:
+            raise BenchError(f"a cleared band bit does not slow the DCO: {(periods * 1e12).round(2)}")
+        guess = guess_table(top, periods[1:])
+        band5 = band_for(guess, TARGET_HZ)
+        nearest16 = int(min(max(16 * round(band5 / 16), 16), 112))
+        check_codes = [(band5, 0), (band5, 63), (band5, 31), (63, 31), (64, 31),
+                       (nearest16 - 1, 31), (nearest16, 31)]
+        check_jobs = submit_codes(lanes, CHAIN_RANK, dco_dir / "check", header, netlist, check_codes,
+                                  fit_c, guess)
+        if not sweep_jobs:
+            submit_sweep()
+        check_periods, check_delays, check_counts, check_reads = code_readings(check_jobs, check_codes)
+        if check_periods[0] <= check_periods[1]:
+            raise BenchError("the fine bank does not raise the DCO frequency")
+        codes = table_codes + check_codes
+        code_periods = list(periods) + list(check_periods)
+        table, errors = fit_dco(codes, code_periods)
+        band5 = band_for(table, TARGET_HZ)
+        lock_codes = [code for code in ((band5, 0), (band5, 63)) if code not in codes]
+        if lock_codes:
+            lock_jobs = submit_codes(lanes, CHAIN_RANK, dco_dir / "lock", header, netlist, lock_codes,
+                                     fit_c, table)
+            lock_periods, lock_delays, lock_counts, lock_reads = code_readings(lock_jobs, lock_codes)
+            check_delays, check_counts, check_reads = (check_delays + lock_delays, check_counts + lock_counts,
+                                                       check_reads + lock_reads)
+            codes += lock_codes
+            code_periods += list(lock_periods)
+            table, errors = fit_dco(codes, code_periods)
+            band5 = band_for(table, TARGET_HZ)
+        errors = dict(zip(codes, errors))
+        if dco_done is not None:
+            dco_done({"fit_c": fit_c, "table": table, "band5": band5})
 
-    # TDC sweep over one coarse period from the line's own boundary into thermometer 4
-    boundary = line["start_tap"] + 3 * tau_c - line["stop_clock"]
-    sweep = [boundary + (SWEEP_START_BINS + index / 16) * tau_c for index in range(SWEEP_POINTS)]
-    offsets = [tau_c * SATURATED_BINS[0]] + sweep + [tau_c * SATURATED_BINS[1]]
-    chunks = [list(chunk) for chunk in np.array_split(np.asarray(offsets), SWEEP_CHUNKS)]
-    sweep_jobs = [tdc_pool.submit(tdc_bench.tdc_transient, tdc_dir / f"sweep{index}", str(headers["fit"]),
-                                  str(netlist), chunk) for index, chunk in enumerate(chunks)]
+        # bands near each ratio at both ends of the temperature range
+        ratio_bands = [band_for(table, ratio * REFERENCE_HZ) for ratio in RATIOS]
+        ratio_codes = [(band, 31) for band in ratio_bands]
+        end_jobs = {end: submit_codes(lanes, ENDS_RANK, dco_dir / f"t{end:g}", header, netlist, ratio_codes,
+                                      end, scaled_table(table, 1.15), RATIO_STEP_S) for end in ends}
 
-    check_periods, check_delays, check_counts, check_reads = check_job.result()
-    if check_periods[0] <= check_periods[1]:
-        raise BenchError("the fine bank does not raise the DCO frequency")
-    table, errors = fit_dco(top, periods[1:], band5, check_periods[:2],
-                            list(zip(check_periods[2:], check_codes[2:])))
-    band5 = band_for(table, TARGET_HZ)
-
-    # bands near each ratio at both ends of the temperature range
-    ratio_bands = [band_for(table, ratio * REFERENCE_HZ) for ratio in RATIOS]
-    temperature_jobs = {end: pool.submit(run_codes, dco_dir / f"t{end:g}", f"t{end:g}", header,
-                                         netlist, [(band, 31) for band in ratio_bands], end,
-                                         scaled_table(table, 1.15), RATIO_STEP_S)
-                        for end in (0.0, 100.0)}
-    tau_jobs = {end: tdc_pool.submit(tdc_bench.tau_c, tdc_dir / f"tau_{end:g}", str(headers[end]),
-                                     str(netlist)) for end in (0.0, 100.0)}
-
-    converted = []
-    for job in sweep_jobs:
-        chunk, sweep_cpu = job.result()
-        converted += chunk
-        CPU["tdc"] += sweep_cpu
-    cold_periods = temperature_jobs[0.0].result()[0]
-    hot_periods = temperature_jobs[100.0].result()[0]
-    tau_ends = {end: job.result() for end, job in tau_jobs.items()}
-    pool.shutdown()
-    tdc_pool.shutdown()
+        converted = []
+        for job in sweep_jobs:
+            chunk, sweep_cpu = job.result()
+            converted.append(chunk)
+            CPU["tdc"] += sweep_cpu
+        end_periods = {end: code_readings(jobs, ratio_codes)[0] for end, jobs in end_jobs.items()}
+        tau_ends = {}
+        for end, job in tau_jobs.items():
+            values, tau_cpu = job.result()
+            tau_ends[end] = values["tau_c"]
+            CPU["tau_ends"] += tau_cpu
+    finally:
+        if own:
+            lanes.close()
 
     # temperature ratios against the period at the fit temperature, interpolated between the ends
-    at_fit = cold_periods + (hot_periods - cold_periods) * fit_c / 100.0
     dco_temperature = {"ghz": [1e-9 / fit_period(table, band, 31) for band in ratio_bands],
-                       "cold": (cold_periods / at_fit).tolist(), "hot": (hot_periods / at_fit).tolist()}
+                       "cold": None, "hot": None}
+    if temperature_ends:
+        cold_periods, hot_periods = end_periods[0.0], end_periods[100.0]
+        at_fit = cold_periods + (hot_periods - cold_periods) * fit_c / 100.0
+        dco_temperature.update(cold=(cold_periods / at_fit).tolist(), hot=(hot_periods / at_fit).tolist())
 
     # TDC table, saturation codes and settling
+    converted = joined_sweep(chunks, converted)
     if len(converted) != len(offsets):
         raise BenchError(f"TDC sweep gave {len(converted)} conversions for {len(offsets)} offsets")
     low, swept, high = converted[0], converted[1:-1], converted[-1]
@@ -403,14 +562,15 @@ def fit_blocks(base, header, netlist):
     all_delays = delays + check_delays
     all_counts = counts + check_counts
     all_reads = reads + check_reads
-    if not all_delays or not all_reads:
-        raise BenchError("no fb_clk edge or program latch closing in the DCO runs")
+    if not all_delays or not all_reads or not all_counts:
+        raise BenchError("no fb_clk edge, full divider count or program latch closing in the DCO runs")
     return {
-        "fit_c": fit_c, "table": table, "band5": band5, "carry_errors_lsb": errors,
+        "fit_c": fit_c, "table": table, "band5": band5, "fit_errors_lsb": errors,
         "ratio_bands": ratio_bands, "dco_temperature": dco_temperature,
         "divider_delay_s": float(np.median(all_delays)), "divider_counts": all_counts,
         "divider_latch_periods": 2 * (8 + DIV_M) - float(np.median(all_reads)),
-        "tau_c_s": tau_c, "tau_cold_s": tau_ends[0.0], "tau_hot_s": tau_ends[100.0], "tdc": tdc,
+        "tau_c_s": tau_c, "temperature_ends": temperature_ends,
+        "tau_cold_s": tau_ends.get(0.0), "tau_hot_s": tau_ends.get(100.0), "tdc": tdc,
     }
 
 

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -137,6 +138,87 @@ def core_area(path):
     raise BenchError(f"no core area in {path}")
 
 
+# STOPPED STAGES
+# A flow that exits non-zero is read only where its last stage log reports a measured stop.
+
+def utilization_stop(path):
+    """A global placement that stopped because its padded cell area exceeds the free core area (GPL-0301)."""
+    text = read_text(path)
+    match = re.search(r"^\[ERROR GPL-0301\] Utilization " + NUMBER + r" % exceeds 100%\.?\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no utilisation stop (GPL-0301) in {path}")
+    utilization = float(match.group(1))
+    before = text[:match.start()]
+    reported = re.findall(r"\[INFO GPL-0019\] Utilization:\s+" + NUMBER + r" %", before)
+    movable = re.findall(r"\[INFO GPL-0007\] Movable instances:\s+(\d+)\s*$", before, re.MULTILINE)
+    if not reported or not movable:
+        raise BenchError(f"no utilisation or movable instance count before the stop in {path}")
+    if float(reported[-1]) != utilization or utilization <= 100 or int(movable[-1]) <= 0:
+        raise BenchError(f"garbled utilisation stop in {path}: {match.group(0).strip()!r}")
+    count = int(movable[-1])
+    return {"stage": "global placement", "reason": match.group(0).strip(), "violations": count,
+            "note": f"violations are the {count} movable instances that global placement stopped before placing",
+            "figures": {"placement_utilization_pct": utilization}}
+
+
+def congestion_stop(path):
+    """A global route that stopped on congestion (GRT-0116), with the overflow of its final report."""
+    text = read_text(path)
+    match = None
+    for match in re.finditer(r"^\[ERROR GRT-0116\].*$", text, re.MULTILINE):
+        pass
+    if match is None:
+        raise BenchError(f"no congestion stop (GRT-0116) in {path}")
+    start = text.rfind("Final congestion report", 0, match.start())
+    if start < 0:
+        raise BenchError(f"no final congestion report before the stop in {path}")
+    lines = text[start:match.start()].splitlines()[1:]
+    if not lines or not re.match(r"Layer\s+Resource\s+Demand\s+Usage \(%\)\s+Max H / Max V / Total", lines[0]):
+        raise BenchError(f"garbled congestion report heading in {path}")
+    layers = {}
+    total = None
+    for line in lines[1:]:
+        if not line.strip() or set(line.strip()) == {"-"}:
+            continue
+        row = re.fullmatch(r"(\S+)\s+(\d+)\s+(\d+)\s+" + NUMBER + r"%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)",
+                           line.strip())
+        if not row:
+            if total is not None:
+                break
+            raise BenchError(f"garbled congestion report line in {path}: {line!r}")
+        name, overflow = row.group(1), int(row.group(7))
+        if total is not None or name in layers:
+            raise BenchError(f"garbled congestion report in {path}: {line!r}")
+        if name == "Total":
+            total = overflow
+        else:
+            layers[name] = overflow
+    if total is None or not layers:
+        raise BenchError(f"no Total row in the congestion report of {path}")
+    if sum(layers.values()) != total:
+        raise BenchError(f"congestion report layers do not add up to its Total in {path}")
+    if total <= 0:
+        raise BenchError(f"congestion stop with no overflow in {path}")
+    by_layer = ", ".join(f"{name} {value}" for name, value in layers.items() if value > 0)
+    return {"stage": "global route", "reason": match.group(0).strip(), "violations": total,
+            "note": f"violations are the global router's overflow, by layer {by_layer}", "figures": {}}
+
+
+MEASURED_STOPS = {
+    "3_1_place_gp_skip_io.log": utilization_stop,
+    "3_3_place_gp.log": utilization_stop,
+    "5_1_grt.log": congestion_stop,
+}
+
+
+def stopped_stage(logs):
+    """The last stage log of a flow's log folder; the flow numbers them in the order it runs them."""
+    names = sorted(path.name for path in Path(logs).glob("[0-9]_*.log"))
+    if not names:
+        raise BenchError(f"no stage log in {logs}")
+    return names[-1]
+
+
 def total_power_mw(path):
     """Total power in mW from the Total row of an OpenSTA report_power."""
     for line in read_text(path).splitlines():
@@ -158,9 +240,11 @@ def total_power_mw(path):
 # FLOW
 
 def run_flow(work):
-    """Flow from RTL to GDS and the typical power; returns wall and CPU seconds."""
+    """Flow from RTL to GDS and the typical power; returns wall and CPU seconds and its exit code."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    # the flow's make would take up an earlier run's stages, and its logs would be read as this run's
+    shutil.rmtree(work / "orfs", ignore_errors=True)
     log = work / "flow.log"
     start = time.monotonic()
     with log.open("w") as stream:
@@ -169,11 +253,20 @@ def run_flow(work):
         _, status, usage = os.wait4(process.pid, 0)
     wall = time.monotonic() - start
     cpu = usage.ru_utime + usage.ru_stime
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
-        raise BenchError(f"flow exited {code}, see {log}:\n{tail}")
-    return wall, cpu
+    return wall, cpu, os.waitstatus_to_exitcode(status)
+
+
+def flow_stop(orfs, code, log):
+    """The measured stop of a flow that exited non-zero, read from its last stage's own log."""
+    logs = Path(orfs) / "logs" / STAGE
+    try:
+        last = stopped_stage(logs)
+        if last not in MEASURED_STOPS:
+            raise BenchError(f"its last stage log {last} reports no measured stop")
+        return MEASURED_STOPS[last](logs / last)
+    except BenchError as error:
+        tail = "\n".join(Path(log).read_text(errors="replace").splitlines()[-20:]) if Path(log).is_file() else ""
+        raise BenchError(f"flow exited {code}: {error}, see {log}:\n{tail}") from error
 
 
 def flow_figures(orfs):
@@ -262,15 +355,24 @@ def synthesis_power(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    stop = None
     try:
-        wall, cpu = run_flow(folder)
-        figures = flow_figures(folder / "orfs")
+        wall, cpu, code = run_flow(folder)
+        if code == 0:
+            figures = flow_figures(folder / "orfs")
+        else:
+            stop = flow_stop(folder / "orfs", code, folder / "flow.log")
+            figures = {"violations": stop["violations"], **stop["figures"]}
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} is {value}")
     except BenchError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
+    if stop is not None:
+        # a stopped flow has no routed design, so the routing row is the only row with a figure
+        print(f"# flow stopped at {stop['stage']}: {stop['reason']}")
+        print(f"# {stop['note']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"flow_wall_s = {wall:.0f}")

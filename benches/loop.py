@@ -506,11 +506,12 @@ def main():
                    if os.environ.get("SIGNOFF_CORNER") == "tt" else None)
 
     # The settling run's oscillator and its TDC figures come from the fits that build the model
-    # which signs the rows, so the blocks are measured once. Benches share no results, so these
-    # repeat the model bench's own fits at this corner.
+    # which signs the rows. Benches share no results, so these repeat the model bench's fits at
+    # this corner, less the runs at both ends of the temperature range: every run of this bench
+    # stays at the corner's temperature, where the model's temperature terms are exactly 1.
     print(f"# block fits at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
     cpu = spice.children_cpu()
-    signed = block_fits.fit_blocks(base / "fits", header, netlist)
+    signed = block_fits.fit_blocks(base / "fits", header, netlist, temperature_ends=False)
     fit_cpu = spice.children_cpu() - cpu
     band, table = signed["band5"], signed["table"]
     lsb = block_fits.lsb_hz(table, band, TARGET_HZ)
@@ -529,6 +530,8 @@ def main():
     print(f"fit_tdc_lock_ps = {tdc['lock_s'] * 1e12:.2f}")
     print(f"fit_gain = {gain:.4f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
+    fits_done = time.time()
+    print(f"fit_wall_s = {fits_done - wall:.0f}")
 
     # RING FREQUENCY AT A WHOLE CODE
     # With a whole code the dither adds nothing, so every fb period of the reading runs at the code.
@@ -569,6 +572,7 @@ def main():
         raise BenchError(f"the ring reaches 5.0 GHz at code {lock_code:.2f}, outside "
                          f"{CODE_LOW}-{CODE_HIGH}")
     print(f"fit_refrx_ps = {refrx_s * 1e12:.2f}")
+    print(f"frequency_prerun_wall_s = {time.time() - fits_done:.0f}")
     print(f"fit_lock_code = {lock_code:.3f}")
 
     # SETTLING RUN FROM THE ERROR THAT ACQUISITION LEAVES
@@ -719,6 +723,7 @@ def main():
         "tx10_phase_ps": tx10_phase_ps.round(3).tolist(),
         "tx10_error_steps": tx["error_steps"], "tx10_error_first_cycle": tx["first_cycle"],
     }, indent=1) + "\n")
+    print(f"wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {spice.children_cpu():.1f}")
 
 

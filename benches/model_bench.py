@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, noise_sources, spice, tdc_bench  # noqa: E402
 from benches.block_fits import (AMPLIFIER_GAIN, CPU, DIV_M, REFERENCE_HZ, TARGET_HZ,  # noqa: E402
-                                BenchError, band_for, code_for, fit_blocks, lsb_hz, tdc_code)
+                                BenchError, Lanes, band_for, code_for, fit_blocks, lsb_hz, tdc_code)
 from model import loop_response, noise, parameters, response  # noqa: E402
 
 REFERENCE_PS = 1e12 / REFERENCE_HZ
@@ -74,21 +74,32 @@ class NotLocked(BenchError):
 def model_parameters(fit, jitter=(0.0, 0.0)):
     table, tdc = fit["table"], fit["tdc"]
     reference_ps, walk_ps = jitter
+    temperature = fit["dco_temperature"]
+    if fit["temperature_ends"]:
+        ratios = {"dco_cold_ratio": temperature["cold"], "dco_hot_ratio": temperature["hot"],
+                  "tdc_tau_cold_ratio": fit["tau_cold_s"] / fit["tau_c_s"],
+                  "tdc_tau_hot_ratio": fit["tau_hot_s"] / fit["tau_c_s"]}
+    else:
+        # Fits without the 0 and 100 C runs serve a model run at the fit temperature alone, where
+        # the model's temperature terms are exactly 1 whatever the ratios.
+        points = len(temperature["ghz"])
+        ratios = {"dco_cold_ratio": [1.0] * points, "dco_hot_ratio": [1.0] * points,
+                  "tdc_tau_cold_ratio": 1.0, "tdc_tau_hot_ratio": 1.0}
     return {
         "fit_temperature_c": fit["fit_c"],
         "dco_top_period_ps": table["top_s"] * 1e12,
         "dco_band_step_ps": [step * 1e12 for step in table["band_s"]],
         "dco_fine_step_ps": table["fine_s"] * 1e12,
         "dco_curvature_per_ps": table["curvature"] * 1e-12,
-        "dco_temperature_ghz": fit["dco_temperature"]["ghz"],
-        "dco_cold_ratio": fit["dco_temperature"]["cold"],
-        "dco_hot_ratio": fit["dco_temperature"]["hot"],
+        "dco_temperature_ghz": temperature["ghz"],
+        "dco_cold_ratio": ratios["dco_cold_ratio"],
+        "dco_hot_ratio": ratios["dco_hot_ratio"],
         "dco_jitter_ps": walk_ps / np.sqrt(RATIO),
         "divider_delay_ps": fit["divider_delay_s"] * 1e12,
         "divider_latch_periods": fit["divider_latch_periods"],
         "tdc_tau_c_ps": tdc["tau_ps"],
-        "tdc_tau_cold_ratio": fit["tau_cold_s"] / fit["tau_c_s"],
-        "tdc_tau_hot_ratio": fit["tau_hot_s"] / fit["tau_c_s"],
+        "tdc_tau_cold_ratio": ratios["tdc_tau_cold_ratio"],
+        "tdc_tau_hot_ratio": ratios["tdc_tau_hot_ratio"],
         "tdc_origin_ps": tdc["origin_ps"],
         "tdc_origin_count": tdc["origin_count"],
         "tdc_lock_ps": tdc["lock_ps"],
@@ -366,11 +377,22 @@ def main():
     netlist = Path(args.netlist).resolve()
     base = Path(args.dir).resolve()
     base.mkdir(parents=True, exist_ok=True)
+    # The fits and the noise source runs share one set of lanes, and the ISF runs start as soon
+    # as the fits have the DCO table.
+    lanes = Lanes(spice.RUN_WIDTH)
+    try:
+        run_bench(base, header, netlist, lanes)
+    finally:
+        lanes.close()
+
+
+def run_bench(base, header, netlist, lanes):
     wall = time.time()
 
     # BLOCK FITS
-    fit = fit_blocks(base / "fits", header, netlist)
-    fit_cpu = spice.children_cpu()
+    noise_runs = noise_sources.NoiseRuns(base / "noise", header, netlist, lanes)
+    fit = fit_blocks(base / "fits", header, netlist, lanes=lanes, dco_done=noise_runs.start_dco)
+    fit_cpu = sum(CPU.values())
     table, tdc = fit["table"], fit["tdc"]
     print(f"fit_temperature_c = {fit['fit_c']:g}")
     print(f"fit_top_period_ps = {table['top_s'] * 1e12:.3f}")
@@ -380,7 +402,11 @@ def main():
     print(f"fit_curvature_per_ns = {table['curvature'] * 1e-9:.4f}")
     print(f"fit_fine_lsb_mhz = {lsb_hz(table, fit['band5'], TARGET_HZ) / 1e6:.4f}")
     print(f"fit_band_5ghz = {fit['band5']}")
-    print(f"fit_carry_error_lsb = {max(abs(error) for error in fit['carry_errors_lsb']):.2f}")
+    print(f"fit_error_lsb = {max(abs(error) for error in fit['fit_errors_lsb'].values()):.2f}")
+    band5 = fit["band5"]
+    for fine in (0, 63):
+        if (band5, fine) in fit["fit_errors_lsb"]:
+            print(f"fit_error_band5_code{fine}_lsb = {fit['fit_errors_lsb'][(band5, fine)]:.2f}")
     print(f"fit_ratio_bands = {' '.join(str(band) for band in fit['ratio_bands'])}")
     dco_t = fit["dco_temperature"]
     print(f"fit_dco_period_ppm_per_c = {(dco_t['hot'][2] - dco_t['cold'][2]) * 1e4:.1f}")
@@ -398,6 +424,7 @@ def main():
     print(f"fit_dco_cpu_s = {CPU['dco']:.1f}")
     print(f"fit_tdc_sweep_cpu_s = {CPU['tdc']:.1f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"fit_wall_s = {time.time() - wall:.0f}")
     sys.stdout.flush()
     (base / "fit_codes.txt").write_text("".join(f"{offset:.3f} {count} {fine}\n"
                                                 for offset, count, fine in tdc["codes"]))
@@ -413,14 +440,13 @@ def main():
     parameters.write(noisy, model_parameters(fit, jitter), note + ", phase noise at the jitter limit")
 
     # NOISE SOURCES AND MODEL
-    # The noise source runs go side by side with the model runs, which are Verilator and need no
-    # sources, to keep the bench's wall time.
-    (base / "noise").mkdir(exist_ok=True)
+    # The noise source runs go on beside the model runs, which are Verilator and need no sources.
     pool = ThreadPoolExecutor(max_workers=1)
-    sources_job = pool.submit(measure_sources, base / "noise", header, netlist, fit)
+    sources_job = pool.submit(measure_sources, noise_runs, fit)
+    runs_start = time.time()
     binary = build_model(model_dir)
     figures, failures = run_scenarios(binary, model_dir, quiet, noisy, fit)
-    sources, noise_cpu, error = sources_job.result()
+    sources, noise_cpu, error, noise_done = sources_job.result()
     pool.shutdown()
     if error:
         # the rows that need no sources still print; the bench fails at its end
@@ -432,6 +458,8 @@ def main():
         print(f"isf_rms = {sources['isf_rms']:.4f}")
         print(f"noise_stage_spectra_replaced = {sources['stage_spectra_replaced']}")
     print(f"noise_cpu_s = {noise_cpu:.1f}")
+    # from the bench's start, since the noise runs share the lanes with the fits
+    print(f"noise_wall_s = {noise_done - wall:.0f}")
     sys.stdout.flush()
     try:
         figures.update(noise_figures(binary, model_dir, quiet, fit, sources, base))
@@ -442,6 +470,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"model_cpu_s = {spice.children_cpu() - fit_cpu - noise_cpu:.1f}")
+    print(f"model_runs_wall_s = {time.time() - runs_start:.0f}")
     print(f"model_wall_s = {time.time() - wall:.0f}")
     print(f"cpu_s = {spice.children_cpu():.1f}")
     if failures:
@@ -667,15 +696,16 @@ def hold_figures(binary, folder, quiet, noisy, fit):
 
 # NOISE BUDGET
 
-def measure_sources(folder, header, netlist, fit):
-    """Noise sources, their ngspice CPU seconds and the error that stopped them, if any."""
+def measure_sources(runs, fit):
+    """Noise sources from the noise source runs, their ngspice CPU seconds, the error that stopped
+    them, if any, and the time they were done."""
     try:
-        measured = noise_sources.measure(folder, header, netlist, fit)
+        measured = runs.figures(fit)
         sources = noise.check_sources(measured)
         sources["stage_spectra_replaced"] = int(measured["stage_spectra_replaced"])
     except (RuntimeError, OSError, ValueError, KeyError, TypeError) as error:
-        return None, 0.0, f"{type(error).__name__}: {error}"
-    return sources, float(sources["cpu_s"]), None
+        return None, 0.0, f"{type(error).__name__}: {error}", time.time()
+    return sources, float(sources["cpu_s"]), None, time.time()
 
 
 def tdc_quantisation(tdc, fallback=False):

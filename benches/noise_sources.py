@@ -32,6 +32,12 @@ SETTLE_PERIODS = 1.5        # edges this soon after a kick are left out of the f
 TAIL_CYCLES = 1
 KNOT_CYCLES = 12            # knot spacing of the spline that follows the period's slow drift
 
+# RUN ORDER
+# The ISF runs take about as long as a chunk of the fits' TDC sweep and wait for the DCO table,
+# so they start with the chunks; the short stage and edge runs fill the lanes after them.
+ISF_RANK = block_fits.SWEEP_RANK
+PATH_RANK = block_fits.ENDS_RANK + 1
+
 # DEVICE NOISE
 BIAS_POINTS = 48
 NOISE_START_HZ = 1e3
@@ -179,24 +185,29 @@ def unkicked_cycle(time_s, nodes, current, edges, vdd):
             "power_w": cycle_charge * vdd / period}
 
 
-def run_isf(folder, header, netlist, fit):
-    """Unkicked run, then the kicked run; returns the kicks' phases, shifts and the cycle."""
+def run_unkicked(folder, header, netlist, fit):
+    """Unkicked run at the 5.0 GHz code, which places the kicks and gives the bias points."""
     vdd = spice.supply(header)
     band, fine = fit["band5"], fine_units(fit)
     guess = block_fits.fit_period(fit["table"], band, fine)
-    cpu = 0.0
-
     isf_deck(folder, "isf_pre", header, netlist, band, fine, guess,
              (PRE_CYCLES + 0.5) * guess, "0 0")
-    cpu += spice.run(folder, "isf_pre")
+    cpu = spice.run(folder, "isf_pre")
     cycle = unkicked_cycle(*read_ring(folder, "isf_pre", vdd), vdd)
+    return {"band": band, "fine": fine, "cycle": cycle, "cpu_s": cpu}
+
+
+def run_kicked(folder, header, netlist, unkicked):
+    """The kicked run after the unkicked one; returns the kicks' phases, shifts and the cycle."""
+    vdd = spice.supply(header)
+    band, fine, cycle = unkicked["band"], unkicked["fine"], unkicked["cycle"]
     period = cycle["period_s"]
 
     # the kicked run starts exactly as the unkicked one, so the kick times hold in it
     times, charges, wanted = kick_plan(cycle["last_rise_s"], period)
     stop = times[-1] + (KICK_SPACING + TAIL_CYCLES) * period
     isf_deck(folder, "isf_kicks", header, netlist, band, fine, period, stop, kick_pwl(times, charges))
-    cpu += spice.run(folder, "isf_kicks")
+    cpu = spice.run(folder, "isf_kicks")
     time_s, nodes, current, edges = read_ring(folder, "isf_kicks", vdd)
 
     begin = cycle["last_rise_s"] - 2 * period
@@ -211,7 +222,7 @@ def run_isf(folder, header, netlist, fit):
         phases.append(((centre - before[-1]) / period) % 1.0)
     return {"band": band, "fine": fine, "cycle": cycle, "times": times, "charges": charges,
             "wanted": wanted, "phases": np.array(phases), "shifts_s": shifts,
-            "residual_s": residual, "cpu_s": cpu}
+            "residual_s": residual, "cpu_s": unkicked["cpu_s"] + cpu}
 
 
 # RING STAGE NOISE
@@ -483,21 +494,38 @@ def edge_jitter(noise_v, slews):
     return float(np.sqrt(np.sum((noise_v / slews) ** 2)))
 
 
-def path_noise(folder, name, header, netlist, copy, stages):
-    """Output noise (V rms) and switching threshold of each stage; a stage with nothing held
-    switches at its own operating point."""
+def stage_noise(folder, name, header, netlist, copy, stage, vdd):
+    """Output noise (V rms), switching threshold and CPU seconds of one stage of a path; a stage
+    with nothing held switches at its own operating point."""
+    held, read = stage
+    level, cpu = None, 0.0
+    if held is not None:
+        path_deck(folder, f"{name}_sweep", header, netlist, copy, stage, vdd, sweep=True)
+        cpu += spice.run(folder, f"{name}_sweep")
+        level = switching_level(Path(folder) / f"{name}_sweep.txt", read, vdd)
+    path_deck(folder, f"{name}_noise", header, netlist, copy, stage, vdd, level)
+    cpu += spice.run(folder, f"{name}_noise")
+    noise = integrated_noise(Path(folder) / f"{name}_noise.txt")
+    threshold = vdd / 2 if held is not None else operating_level(folder, f"{name}_noise", read)
+    return noise, threshold, cpu
+
+
+def submit_path(lanes, folder, name, header, netlist, copy, stages):
+    """A job for each stage of a path, side by side on the lanes, each in a folder of its own."""
     vdd = spice.supply(header)
+    return [lanes.submit(PATH_RANK, stage_noise, spice.prepare(Path(folder) / f"{name}{index}"),
+                         f"{name}{index}", header, netlist, copy, stage, vdd)
+            for index, stage in enumerate(stages)]
+
+
+def path_noise(jobs):
+    """Output noise and switching threshold of each stage of a path, in order, and the CPU seconds."""
     noise, thresholds, cpu = [], [], 0.0
-    for index, (held, read) in enumerate(stages):
-        level = None
-        if held is not None:
-            path_deck(folder, f"{name}{index}_sweep", header, netlist, copy, (held, read), vdd, sweep=True)
-            cpu += spice.run(folder, f"{name}{index}_sweep")
-            level = switching_level(Path(folder) / f"{name}{index}_sweep.txt", read, vdd)
-        path_deck(folder, f"{name}{index}_noise", header, netlist, copy, (held, read), vdd, level)
-        cpu += spice.run(folder, f"{name}{index}_noise")
-        noise.append(integrated_noise(Path(folder) / f"{name}{index}_noise.txt"))
-        thresholds.append(vdd / 2 if held is not None else operating_level(folder, f"{name}{index}_noise", read))
+    for job in jobs:
+        value, threshold, used = job.result()
+        noise.append(value)
+        thresholds.append(threshold)
+        cpu += used
     return {"noise_v": noise, "thresholds": thresholds, "cpu_s": cpu}
 
 
@@ -524,19 +552,22 @@ def refrx_copy(netlist, held, read):
     return "\n".join(lines)
 
 
-def refrx_noise(folder, header, netlist):
-    """Edge jitter the receiver adds to a rising reference edge."""
+def refrx_edges(folder, header, netlist):
+    """Transient of the receiver over a few reference cycles, for the slews; its CPU seconds."""
     vdd = spice.supply(header)
-    stages = path_noise(folder, "refrx", header, netlist,
-                        lambda held, read: refrx_copy(netlist, held, read), REFRX_STAGES)
-
     stop = refrx_bench.FIRST_EDGE_S + (REFRX_CYCLES + 0.9) / refrx_bench.REFERENCE_HZ
     text = spice.fill("refrx_noise_edges.sp", header=Path(header).resolve(),
                       netlist=Path(netlist).resolve(),
                       reference=refrx_bench.reference_pwl(vdd, REFRX_CYCLES), source_ohm=SOURCE_OHM,
                       logic_ff=LOGIC_FF, step=f"{EDGE_STEP_S:.3g}", stop=f"{stop:.6g}",
                       nodes=" ".join(node for node, _ in REFRX_EDGES), data="refrx_edges.txt")
-    cpu = spice.run(folder, "refrx_edges", text)
+    return spice.run(folder, "refrx_edges", text)
+
+
+def refrx_noise(folder, header, stages, edges_cpu):
+    """Edge jitter the receiver adds to a rising reference edge, from its stages' noise and the
+    slews of its edges run."""
+    vdd = spice.supply(header)
     time_s, values = measure_module.read_wrdata(Path(folder) / "refrx_edges.txt",
                                          ["v(ref_source)"] + [node for node, _ in REFRX_EDGES])
     # the last rising reference edge, once x has settled
@@ -546,7 +577,7 @@ def refrx_noise(folder, header, netlist):
     slews = [slew_at(time_s, value, threshold, rising, source_edges[-1])
              for value, threshold, (_, rising) in zip(values[1:], stages["thresholds"], REFRX_EDGES)]
     return {"jitter_s": edge_jitter(stages["noise_v"], slews), "slews": slews,
-            "noise_v": stages["noise_v"], "cpu_s": stages["cpu_s"] + cpu}
+            "noise_v": stages["noise_v"], "cpu_s": stages["cpu_s"] + edges_cpu}
 
 
 # TDC
@@ -645,14 +676,8 @@ def tdc_copy_maker(netlist):
     return lambda held, read: copies[read]
 
 
-def tdc_noise(folder, header, netlist, fit):
-    """Timing noise one conversion adds, referred to the time input."""
-    vdd = spice.supply(header)
-    tau_c = fit["tau_c_s"]
-    buffers = int(np.floor(fit["tdc"]["lock_ps"] * 1e-12 / tau_c)) + 1
-    stages = path_noise(folder, "tdc", header, netlist, tdc_copy_maker(netlist),
-                        TDC_BUFFER_STAGES + TDC_STOP_STAGES)
-
+def tdc_edges(folder, header, netlist, fit):
+    """Transient of the coarse line with the stop at the lock offset, for the slews; its CPU seconds."""
     stop_edge = TDC_START_S + fit["tdc"]["lock_ps"] * 1e-12
     text = spice.fill("tdc_noise_edges.sp", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                       start=f"{TDC_START_S:.6e}", start_end=f"{TDC_START_S + EDGE_S:.6e}",
@@ -660,7 +685,13 @@ def tdc_noise(folder, header, netlist, fit):
                       source_ohm=SOURCE_OHM, loads=tdc_loads(), step=f"{EDGE_STEP_S:.3g}",
                       stop=f"{TDC_STOP_RUN_S:.6e}", nodes=" ".join(node for node, _ in TDC_EDGES),
                       data="tdc_edges.txt")
-    cpu = spice.run(folder, "tdc_edges", text)
+    return spice.run(folder, "tdc_edges", text)
+
+
+def tdc_noise(folder, fit, stages, edges_cpu):
+    """Timing noise one conversion adds, referred to the time input, from the stages' noise and
+    the slews of the edges run."""
+    buffers = int(np.floor(fit["tdc"]["lock_ps"] * 1e-12 / fit["tau_c_s"])) + 1
     time_s, values = measure_module.read_wrdata(Path(folder) / "tdc_edges.txt", [node for node, _ in TDC_EDGES])
     slews = [slew_at(time_s, value, threshold, rising, TDC_START_S - EDGE_S)
              for value, threshold, (_, rising) in zip(values, stages["thresholds"], TDC_EDGES)]
@@ -669,7 +700,7 @@ def tdc_noise(folder, header, netlist, fit):
     count = len(TDC_BUFFER_STAGES)
     jitter = float(np.sqrt(buffers * np.sum(each[:count] ** 2) + np.sum(each[count:] ** 2)))
     return {"jitter_s": jitter, "buffers": buffers, "slews": slews, "noise_v": noise.tolist(),
-            "cpu_s": stages["cpu_s"] + cpu}
+            "cpu_s": stages["cpu_s"] + edges_cpu}
 
 
 # FLICKER IN THE KIT
@@ -734,29 +765,66 @@ def dco_figures(isf, stage):
             "isf_phases": phases, "isf_gamma": samples}
 
 
+class NoiseRuns:
+    """The noise source runs of one corner on shared lanes: the receiver's and the TDC's stages from
+    the start, the ISF runs once the DCO table is known and the TDC's edges once its code table is."""
+
+    def __init__(self, folder, header, netlist, lanes):
+        self.folder = spice.prepare(Path(folder))
+        self.header, self.netlist, self.lanes = header, netlist, lanes
+        self.receiver_jobs = submit_path(lanes, self.folder / "refrx", "refrx", header, netlist,
+                                         lambda held, read: refrx_copy(netlist, held, read), REFRX_STAGES)
+        self.receiver_edges = lanes.submit(PATH_RANK, refrx_edges, spice.prepare(self.folder / "refrx"),
+                                           header, netlist)
+        self.converter_jobs = submit_path(lanes, self.folder / "tdc", "tdc", header, netlist,
+                                          tdc_copy_maker(netlist), TDC_BUFFER_STAGES + TDC_STOP_STAGES)
+        self.isf_job = None
+
+    def start_dco(self, fit):
+        """ISF runs at the 5.0 GHz code of a DCO table (fit_c, table and band5 of a fit)."""
+        self.isf_job = self.lanes.submit(ISF_RANK, self.isf_runs, fit)
+
+    def isf_runs(self, fit):
+        """Unkicked run, the stage noise at its bias points on a lane of its own, and the kicked run."""
+        unkicked = run_unkicked(spice.prepare(self.folder / "isf"), self.header, self.netlist, fit)
+        stage_job = self.lanes.submit(ISF_RANK, run_stage_noise, spice.prepare(self.folder / "stage"),
+                                      self.header, self.netlist, unkicked["cycle"])
+        return run_kicked(self.folder / "isf", self.header, self.netlist, unkicked), stage_job
+
+    def figures(self, fit):
+        """Noise sources of the DCO, TDC and receiver in SI units, once every run is done."""
+        if self.isf_job is None:
+            self.start_dco(fit)
+        converter_edges = self.lanes.submit(PATH_RANK, tdc_edges, spice.prepare(self.folder / "tdc"),
+                                            self.header, self.netlist, fit)
+        try:
+            receiver = refrx_noise(self.folder / "refrx", self.header, path_noise(self.receiver_jobs),
+                                   self.receiver_edges.result())
+            converter = tdc_noise(self.folder / "tdc", fit, path_noise(self.converter_jobs),
+                                  converter_edges.result())
+            isf, stage_job = self.isf_job.result()
+            stage = stage_job.result()
+            figures = dco_figures(isf, stage)
+        except (measure_module.MeasureError, oscillator_noise.NoiseError) as error:
+            raise BenchError(str(error)) from error
+        write_isf(self.folder / "isf.txt", figures, isf)
+        figures.pop("isf_phases")
+        figures.pop("isf_gamma")
+        figures.update({"tdc_noise_rms_s": converter["jitter_s"], "refrx_noise_rms_s": receiver["jitter_s"],
+                        "flicker_modelled": card_has_flicker(self.header),
+                        "cpu_s": isf["cpu_s"] + stage["cpu_s"] + receiver["cpu_s"] + converter["cpu_s"],
+                        "stage_spectra_replaced": len(stage["replaced"])})
+        return figures
+
+
 def measure(folder, header, netlist, fit):
-    """Noise sources of the DCO, TDC and receiver at one corner, in SI units."""
-    folder = spice.prepare(Path(folder))
-    cpu = 0.0
+    """Noise sources of the DCO, TDC and receiver at one corner, in SI units, from runs side by
+    side on lanes of spice.RUN_WIDTH."""
+    lanes = block_fits.Lanes(spice.RUN_WIDTH)
     try:
-        isf = run_isf(spice.prepare(folder / "isf"), header, netlist, fit)
-        cpu += isf["cpu_s"]
-        stage = run_stage_noise(spice.prepare(folder / "stage"), header, netlist, isf["cycle"])
-        cpu += stage["cpu_s"]
-        receiver = refrx_noise(spice.prepare(folder / "refrx"), header, netlist)
-        cpu += receiver["cpu_s"]
-        converter = tdc_noise(spice.prepare(folder / "tdc"), header, netlist, fit)
-        cpu += converter["cpu_s"]
-        figures = dco_figures(isf, stage)
-    except (measure_module.MeasureError, oscillator_noise.NoiseError) as error:
-        raise BenchError(str(error)) from error
-    write_isf(folder / "isf.txt", figures, isf)
-    figures.pop("isf_phases")
-    figures.pop("isf_gamma")
-    figures.update({"tdc_noise_rms_s": converter["jitter_s"], "refrx_noise_rms_s": receiver["jitter_s"],
-                    "flicker_modelled": card_has_flicker(header), "cpu_s": cpu,
-                    "stage_spectra_replaced": len(stage["replaced"])})
-    return figures
+        return NoiseRuns(folder, header, netlist, lanes).figures(fit)
+    finally:
+        lanes.close()
 
 
 def write_isf(path, figures, isf):

@@ -16,8 +16,9 @@ FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|simulation inter
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|failed)", re.MULTILINE)
 FIELD = re.compile(r"%([A-Z][A-Z0-9_]*)%")
 
-# signoff runs the benches of every corner side by side, so a bench runs one deck at a time
-RUN_WIDTH = 1
+# Independent decks of a bench run side by side, so a bench that finishes last does not hold the
+# sign-off on one core; signoff already runs up to one bench a core.
+RUN_WIDTH = 4
 
 
 class BenchError(RuntimeError):

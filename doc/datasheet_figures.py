@@ -32,7 +32,7 @@ TABLES = {
     "model": [
         ("fit_band_5ghz", "Band for 5.0 GHz (fit)"),
         ("fit_fine_lsb_mhz", "Fine LSB at 5.0 GHz (fit), MHz"),
-        ("fit_carry_error_lsb", "Largest carry error of the DCO fit, LSB"),
+        ("fit_error_lsb", "Largest error of the DCO fit over its reads, LSB"),
         ("fit_dco_period_ppm_per_c", "DCO period against temperature, ppm/°C"),
         ("fit_tau_c_ps", "τc at the corner, ps"),
         ("cold_locked", "Cold start locked with noise at the jitter limit (1 yes)"),

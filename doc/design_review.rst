@@ -266,7 +266,7 @@ to it. The figures are from the schematic on transistors, pre-layout.
      - Severity
      - Action
      - Test or run
-   * - W1
+   * - M1
      - At wire_ff 0.30 the TDC misses 4 codes at tt, ss_hot and ff_cold, and its widest code is 2.58,
        2.07 and 2.50 steps against 2. At 0.15 tt and ff_cold met the widest code.
      - major
@@ -274,18 +274,18 @@ to it. The figures are from the schematic on transistors, pre-layout.
        ``margin_tdc_wire2x`` in ``signoff/pending``.
      - ``doc/margins.rst``: tdc bench at tt and ff_cold with wire_ff 0.30 outside CI, and the ss_hot
        row ``fine_step_wire2x`` run in CI.
-   * - W2
+   * - M2
      - The amplifier's wrap bound at wire_ff 0.30: the largest residue against 0.8 of the fast-ring
        period.
      - minor
      - None needed: the margin stays 21.2 ps or more (ff_cold) at both wire loads.
      - ``doc/margins.rst``, ring periods from the tdc bench's nominal amplifier run.
-   * - W3
+   * - M3
      - The fine step at ss_hot with wire_ff 0.30 is 1.849 ps against 2.0, 0.15 ps of margin.
      - minor
      - None taken; the row ``fine_step_wire2x`` is a stretch row run in CI.
      - tdc bench at ss_hot with wire_ff 0.30 in CI.
-   * - W4
+   * - M4
      - The DCO at wire_ff 0.30: fmax 6.75 GHz at ss_hot, fmin 3.60 GHz at ff_cold, fine LSB at most
        3.50 MHz.
      - minor
@@ -353,7 +353,7 @@ T1 to T9 give what that reading found. A row that is still open names the part t
      - The fine line covers exactly one coarse bin, so codes 8n+7 never occur and 8n+0 is up to 2.06
        steps wide, and the amplifier's own 8% tolerance would move a bin's end by 0.64 step.
      - major
-     - Closed at the corners. The fine line has ten stages, the stop residue path lags the tap by about
+     - Open until ``make crossings`` has run on the redundant TDC. The fine line has ten stages, the stop residue path lags the tap by about
        τc/5 (one fine step of redundancy and the chain's own offset), and the decode gives D = 8(c - 4)
        + (f - 5). The coarse line holds its thermometer bits at the residue edge, so a boundary arbiter
        that resolves after the selection cannot put one bin's residue under the next bin's count. The
@@ -657,3 +657,92 @@ to U6 give what that reading found.
        ``review_gears_d2``). Logic bench on commit 830442e: no
        failure, ``capture_gear_cycles`` 7 (33 before, 6 at d = 1), the gear cases relock within 166
        cycles with each excursion past the range at most 0.31 of the one before.
+
+Review of the redundant TDC
+---------------------------
+
+The project with the redundant TDC and the rebuilt amplifier was read once more, with a rerun of the
+whole sign-off on a clean clone of commit 9543389 and one run of the DCO alone from its DC point. The
+redundancy had closed the missing codes and the mismatch bandwidth rows at the three corners, and the
+amplifier's nominal local gain had come to 7.2 to 8.4 at tt, so mismatch now sets most of ``ta_gain``.
+Rows W1 to W6 give what that reading found. The wire-load rows above carry the letter M.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The arm on ring B's first n3 rise captures gaps up to about a quarter of the slow period (72 ps
+       at ff), while a bin's residue runs to about 9 τc/8, so a gain-8 amplifier puts the top gap at
+       9 to 10 τc. At ss_hot with doubled wire loads the nominal local gain falls to 2.2 at the top of
+       the range and seeds fold (``ta_gain_wire2x`` 193%).
+     - major
+     - Open. It is taken with the amplifier's matching, next after the sign-off's time.
+     - Not yet built: the ta bench's capture margin at the top residue (``margin_tdc_wire2x`` stays
+       pending).
+   * - W2
+     - The fine count runs 0 to 7 in each bin at tt, not the designed 1 to 9, and the code rows are
+       judged on the nominal sweep alone, while the tdc bench holds every seed's transfer.
+     - major
+     - Open, with W1.
+     - Not yet built: code rows over the seeds.
+   * - W3
+     - On the redundant TDC the 1% slow preset with the first edge 2 τc early slipped at tt
+       (``preset_range_mhz`` 25), because the saturation gear sizes its boost from the jump to the
+       clipped ±32, whose in-range ends now differ on the two sides.
+     - major
+     - Open (``review_gears_d2``). With the fits of W4 the model bench at tt reads
+       ``preset_range_mhz`` 50 and at ss_hot 50, but at ff_cold still 25, so the boost is not yet sized
+       by the entry speed.
+     - Model bench at tt on the working tree of this change; at ss_hot and ff_cold likewise.
+   * - W4
+     - The loop bench's preruns read the ring 46.6, 16.6 and 11.4 MHz below the fitted law at tt,
+       ss_hot and ff_cold (18, 4.6 and 6.7 LSB). A study at tt (band 83, code 24) read the same
+       4952.6 MHz within 0.03 MHz in the fit's deck, in the prerun deck and from a step 1 or 5 ns
+       earlier, so the deck and the bank's settling (0.2 LSB) are not the cause. The table was: the
+       band bits' loads, each read alone at the top code, do not add (band 81's load 104.4 ps against
+       98.1 ps for the sum of its bits), the curvature sat at the end of its scan (+1 per ns), and the
+       check runs were made in the guessed band 81 while the law was used in band 83.
+     - major (model accuracy)
+     - Each code of the fits is its own run from the DC point with the dco bench's start-up levels,
+       read from 4 ns on. The table is fitted by least squares over every read, for each curvature
+       of a scan of -4 to +8 per ns that fails at either end, and the band that the fit puts 5.0 GHz in
+       is read at its own fine ends when the check runs were made in another band. The fits cost about
+       350 CPU seconds more a corner.
+     - Loop bench at tt on the working tree of this change: ``fit_prerun0_offset_mhz`` -2.21 and
+       ``fit_prerun1_offset_mhz`` -2.27 at an LSB of 2.61 MHz (0.85 and 0.87 LSB, -46.6 before). The
+       other corners' prerun offsets are read in the sign-off run below. Unit tests of the fit
+       (``tests/test_model_fits.py``): a known table recovered, a band whose loads do not add pulled
+       to its own ends, the sign of an error, a missing top code, too few reads and a curvature
+       beyond the scan each failing.
+   * - W5
+     - The sign-off had outgrown CI: on 8 cores the rerun of commit 9543389 took 201 minutes, the
+       model and loop benches each made the whole set of fits (about 1,600 CPU seconds a corner each),
+       the dco bench ran its 21 points one after another, the flow started about 57 minutes in, and
+       the layout fault reran the flow to its second detailed-route pass, 52 minutes.
+     - blocker (process)
+     - The locked rows now come longest bench first, so the loop benches, the flow and the model
+       benches start together. Every bench runs its independent decks four at a time (the dco bench's
+       points, the tdc bench's sweep and amplifier seeds, the fits' DCO codes, the TDC sweep in three
+       transients with a warm-up each, the noise sources). The loop bench makes only the fits its runs
+       use: its runs and the agreement's model stay at the corner's temperature, where the model's
+       temperature terms are exactly 1, so it leaves out the 0 and 100 °C runs. The flow takes
+       nproc cores, and the layout fault is a core utilisation set for a logic about half as large,
+       which global placement reports (GPL-0301) before it places a cell, so its rerun stops after
+       synthesis and the floorplan. The settling run stays 40 cycles,
+       because the agreement samples 40 cycles of it. ``.ci/run`` prints its wall time by phase and the
+       CPU of every bench and fault rerun (``doc/ci_report.py``).
+     - The whole ``.ci/run`` of this change (README, results; ``ci_cpu_budget`` in
+       ``signoff/pending``).
+   * - W6
+     - T2 stood closed while its own check names the crossings, which had not been rerun on the
+       redundant TDC, and the README gave the DCO 112 devices where the netlist has 196.
+     - minor
+     - T2 reads open until ``make crossings`` has run on the redundant TDC; the README's count is
+       taken from the netlist.
+     - README block table; T2 above.

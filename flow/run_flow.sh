@@ -9,7 +9,12 @@ work=$(cd "$1" && pwd)
 # abc stalls under a long TMPDIR
 export TMPDIR=/tmp
 export WORK_HOME="$work"
-export NUM_CORES="${FLOW_CORES:-4}"
+# every core of the machine unless FLOW_CORES says how many
+NUM_CORES="${FLOW_CORES:-$(nproc)}"
+case "$NUM_CORES" in
+    ''|*[!0-9]*|0) echo "FLOW_CORES must be a positive whole number, not '$NUM_CORES'" >&2; exit 2 ;;
+esac
+export NUM_CORES
 flow="make --no-print-directory -f $FLOW_HOME/Makefile DESIGN_CONFIG=$here/config.mk"
 
 # SYNTHESIS TO GDS

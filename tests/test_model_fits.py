@@ -1,7 +1,10 @@
+import time
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches import block_fits, model_bench
+from benches import block_fits, measure, model_bench
 
 PS = 1e-12
 TAU_C = 10.0 * PS
@@ -80,17 +83,58 @@ def measured(table, codes):
     return [block_fits.fit_period(table, band, fine) for band, fine in codes]
 
 
-@pytest.mark.parametrize("curvature", [0.0, 2.4e8, -1.0e8])
-def test_dco_fit_recovers_the_curvature(curvature):
+FIT_CODES = ([(127, 63)] + [(127 - (1 << bit), 63) for bit in range(7)]
+             + [(89, 0), (89, 63), (89, 31), (63, 31), (64, 31), (95, 31), (96, 31)])
+
+
+@pytest.mark.parametrize("curvature", [0.0, 2.4e8, -1.0e8, 1.4e9])
+def test_dco_fit_recovers_the_table(curvature):
     truth = known_table(curvature)
-    bits = measured(truth, [(127 - (1 << bit), 63) for bit in range(7)])
-    ends = measured(truth, [(89, 0), (89, 63)])
-    codes = [(89, 31), (63, 31), (64, 31), (95, 31), (96, 31)]
-    table, errors = block_fits.fit_dco(truth["top_s"], bits, 89, ends,
-                                        list(zip(measured(truth, codes), codes)))
-    assert table["curvature"] == pytest.approx(curvature, abs=1e6)
-    assert table["fine_s"] == pytest.approx(0.1 * PS, rel=1e-3)
+    table, errors = block_fits.fit_dco(FIT_CODES, measured(truth, FIT_CODES))
+    assert table["curvature"] == pytest.approx(curvature, abs=2e6)
+    assert table["fine_s"] == pytest.approx(0.1 * PS, rel=2e-3)
+    assert table["band_s"] == pytest.approx(truth["band_s"], rel=2e-3)
     assert max(abs(error) for error in errors) < 0.05
+
+
+def test_dco_fit_follows_a_band_whose_loads_do_not_add():
+    # band 83 runs 2 ps slower than its bit loads add up to; its own ends pull the fit there
+    truth = known_table(2.4e8)
+    codes = FIT_CODES + [(83, 0), (83, 63)]
+    periods = measured(truth, codes)
+    periods[-2:] = [period + 2 * PS for period in periods[-2:]]
+    table, _ = block_fits.fit_dco(codes, periods)
+    without, _ = block_fits.fit_dco(FIT_CODES, measured(truth, FIT_CODES))
+    for fine, period in zip((0, 63), periods[-2:]):
+        assert abs(block_fits.fit_period(table, 83, fine) - period) < \
+            abs(block_fits.fit_period(without, 83, fine) - period)
+
+
+def test_dco_fit_errors_in_lsb_have_their_sign():
+    truth = known_table(2.4e8)
+    periods = measured(truth, FIT_CODES)
+    periods[FIT_CODES.index((95, 31))] += 0.3 * PS
+    _, errors = block_fits.fit_dco(FIT_CODES, periods)
+    assert errors[FIT_CODES.index((95, 31))] > 0.5
+
+
+def test_dco_fit_without_the_top_code_fails():
+    truth = known_table(0.0)
+    with pytest.raises(block_fits.BenchError, match="top code"):
+        block_fits.fit_dco(FIT_CODES[1:], measured(truth, FIT_CODES[1:]))
+
+
+def test_dco_fit_with_too_few_reads_fails():
+    truth = known_table(0.0)
+    codes = FIT_CODES[:8]
+    with pytest.raises(block_fits.BenchError, match="at least 9"):
+        block_fits.fit_dco(codes, measured(truth, codes))
+
+
+def test_dco_fit_at_the_end_of_its_scan_fails():
+    truth = known_table(2.0e10)
+    with pytest.raises(block_fits.BenchError, match="end of its scan|no DCO table"):
+        block_fits.fit_dco(FIT_CODES, measured(truth, FIT_CODES))
 
 
 def test_solve_load():
@@ -144,3 +188,298 @@ def test_loop_fit_model_with_a_step_of_exactly_an_eighth_bin():
     assert max(starts) < values["tdc_tau_c_ps"] - 1.0
     values = model_bench.loop_fit_parameters(dict(LOOP_FIT, step_s=1.5e-12, tau_c_s=12.3434e-12))
     assert values["tdc_segment_count"] == 9
+
+
+# DCO CODE RUNS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_code_run_is_read_from_four_ns():
+    # 120 ps periods until 3.89 ns, then 100 ps; fb 41 ps after ck edges 14 and 34
+    reading = block_fits.read_code(CASES / "dco_code_settling.txt", 0.7)
+    assert reading["period_s"] == pytest.approx(100 * PS, rel=1e-9)
+    assert reading["delays"] == pytest.approx([41 * PS, 41 * PS], rel=1e-9)
+    assert reading["reads"] == pytest.approx([14.7, 14.7], rel=1e-9)
+
+
+def test_code_run_counts_from_the_first_fb_edge_after_a_ck_edge():
+    # the fb crossing at 19 ps comes before any ck edge and would add a count of 15
+    assert block_fits.read_code(CASES / "dco_code_settling.txt", 0.7)["counts"] == [20]
+
+
+def test_code_run_averages_an_even_count_of_periods():
+    reading = block_fits.read_code(CASES / "dco_code_alternating.txt", 0.7)
+    assert reading["period_s"] == pytest.approx(98.5 * PS, rel=1e-9)
+    assert reading["counts"] == [] and reading["reads"] == []
+
+
+def test_code_run_too_short_for_the_read_fails():
+    with pytest.raises(block_fits.BenchError, match="4 ck edges after 4 ns"):
+        block_fits.read_code(CASES / "dco_code_short.txt", 0.7)
+
+
+def test_garbled_code_run_fails():
+    with pytest.raises(measure.MeasureError):
+        block_fits.read_code(CASES / "dco_code_garbled.txt", 0.7)
+    with pytest.raises(measure.MeasureError):
+        block_fits.read_code(CASES / "dco_code_missing.txt", 0.7)
+
+
+# TDC SWEEP IN CHUNKS
+
+def conversions(offsets):
+    return [{"offset": offset, "nc": 4, "nf": index} for index, offset in enumerate(offsets)]
+
+
+def test_sweep_chunks_keep_the_offsets_in_order():
+    offsets = [index * PS for index in range(18)]
+    chunks = block_fits.sweep_chunks(offsets, 3)
+    assert [len(chunk) for chunk in chunks] == [6, 6, 6]
+    assert [offset for chunk in chunks for offset in chunk] == offsets
+    assert [len(chunk) for chunk in block_fits.sweep_chunks(offsets, 4)] == [5, 5, 4, 4]
+
+
+def test_joined_sweep_is_in_offset_order():
+    offsets = [index * PS for index in range(18)]
+    chunks = block_fits.sweep_chunks(offsets, 3)
+    joined = block_fits.joined_sweep(chunks, [conversions(chunk) for chunk in chunks])
+    assert [item["offset"] for item in joined] == offsets
+
+
+@pytest.mark.parametrize("spoil", ["short", "long", "swapped", "chunk_missing"])
+def test_joined_sweep_with_a_wrong_run_fails(spoil):
+    offsets = [index * PS for index in range(18)]
+    chunks = block_fits.sweep_chunks(offsets, 3)
+    results = [conversions(chunk) for chunk in chunks]
+    if spoil == "short":
+        results[1] = results[1][:-1]
+    elif spoil == "long":
+        results[2] = results[2] + conversions([18 * PS])
+    elif spoil == "swapped":
+        results[0], results[1] = results[1], results[0]
+    else:
+        results = results[:2]
+    with pytest.raises(block_fits.BenchError):
+        block_fits.joined_sweep(chunks, results)
+
+
+def test_sweep_chunks_beyond_the_offsets_fail():
+    with pytest.raises(block_fits.BenchError):
+        block_fits.sweep_chunks([1 * PS, 2 * PS], 3)
+    with pytest.raises(block_fits.BenchError):
+        block_fits.sweep_chunks([1 * PS, 2 * PS], 0)
+
+
+# FITS WITH FAKE RUNS
+
+ORIGIN_PS = 43.0
+END_SCALE = {0.0: 0.97, 25.0: 1.0, 100.0: 1.06}
+
+
+class FakeRuns:
+    """Runs that answer from a known DCO table and a uniform TDC, and note what was run."""
+
+    def __init__(self, curvature=2.4e8):
+        self.table = known_table(curvature)
+        self.temperatures = []
+        self.lines = []
+        self.chunks = []
+
+    def run_code(self, folder, header, netlist, code, temperature_c, guess_s, step_s):
+        self.temperatures.append(temperature_c)
+        period = block_fits.fit_period(self.table, *code) * END_SCALE[temperature_c]
+        return {"period_s": period, "delays": [41 * PS], "counts": [20], "reads": [14.7]}, 1.0
+
+    def line_delays(self, folder, header, netlist):
+        self.lines.append(Path(folder).name)
+        return {"tau_c": TAU_C, "start_tap": 20 * PS, "stop_clock": 7 * PS}, 1.0
+
+    def tdc_transient(self, folder, header, netlist, offsets_s):
+        index = int(Path(folder).name.removeprefix("sweep"))
+        self.chunks.append(index)
+        # the first chunk finishes last
+        time.sleep(0.2 if index == 0 else 0.0)
+        results = []
+        for offset in offsets_s:
+            count = 4 + int(np.floor((offset - ORIGIN_PS * PS) / TAU_C))
+            fine = min(1 + int(((offset - ORIGIN_PS * PS) / TAU_C % 1) * 8), 10)
+            count = min(max(count, 0), 8)
+            results.append({"offset": offset, "nc": count, "nf": fine, "settle": 1.2e-9})
+        return results, 2.0
+
+
+def fake_fits(monkeypatch, tmp_path, temperature_ends):
+    runs = FakeRuns()
+    monkeypatch.setattr(block_fits, "run_code", runs.run_code)
+    monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
+    monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
+    fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
+                                temperature_ends=temperature_ends)
+    return fit, runs
+
+
+def test_fits_from_runs_side_by_side(monkeypatch, tmp_path):
+    fit, runs = fake_fits(monkeypatch, tmp_path, True)
+    assert fit["table"]["curvature"] == pytest.approx(2.4e8, abs=1e6)
+    assert fit["table"]["fine_s"] == pytest.approx(0.1 * PS, rel=1e-3)
+    offsets = [code[0] for code in fit["tdc"]["codes"]]
+    assert len(offsets) == 18 and offsets == sorted(offsets)
+    assert sorted(runs.chunks) == list(range(block_fits.SWEEP_CHUNKS))
+    assert fit["tdc"]["lock_ps"] == pytest.approx(ORIGIN_PS + 4.5 * 10.0 / 8, abs=10.0 / 16)
+    assert sorted(set(runs.temperatures)) == [0.0, 25.0, 100.0]
+    assert sorted(runs.lines) == ["tau_0", "tau_100", "tau_fit"]
+    # each end over the period at 25 C, interpolated between the ends
+    at_fit = 0.97 + (1.06 - 0.97) * 0.25
+    assert fit["dco_temperature"]["cold"] == pytest.approx([0.97 / at_fit] * 5, rel=1e-9)
+    assert fit["dco_temperature"]["hot"] == pytest.approx([1.06 / at_fit] * 5, rel=1e-9)
+    assert block_fits.CPU == {"dco": len(runs.temperatures), "tdc": 1.0 + 2.0 * 3, "tau_ends": 2.0}
+    values = model_bench.model_parameters(fit)
+    assert values["dco_cold_ratio"] == pytest.approx([0.97 / at_fit] * 5)
+    assert values["tdc_tau_hot_ratio"] == 1.0
+
+
+def test_fits_without_the_temperature_ends(monkeypatch, tmp_path):
+    fit, runs = fake_fits(monkeypatch, tmp_path, False)
+    assert set(runs.temperatures) == {25.0}
+    assert runs.lines == ["tau_fit"]
+    assert fit["temperature_ends"] is False
+    assert fit["tau_cold_s"] is None and fit["dco_temperature"]["cold"] is None
+    values = model_bench.model_parameters(fit)
+    assert values["dco_cold_ratio"] == [1.0] * 5 and values["dco_hot_ratio"] == [1.0] * 5
+    assert values["tdc_tau_cold_ratio"] == 1.0 and values["tdc_tau_hot_ratio"] == 1.0
+    assert values["dco_top_period_ps"] == pytest.approx(95.0, rel=1e-6)
+    assert block_fits.CPU["tau_ends"] == 0.0
+
+
+def test_fits_hand_the_dco_table_on_once(monkeypatch, tmp_path):
+    handed = []
+    runs = FakeRuns()
+    monkeypatch.setattr(block_fits, "run_code", runs.run_code)
+    monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
+    monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
+    lanes = block_fits.Lanes(2)
+    try:
+        fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
+                                    temperature_ends=False, lanes=lanes,
+                                    dco_done=handed.append)
+    finally:
+        lanes.close()
+    assert len(handed) == 1
+    dco = handed[0]
+    assert dco["band5"] == fit["band5"] and dco["table"] == fit["table"] and dco["fit_c"] == 25.0
+
+
+# LANES
+
+def test_lanes_start_the_lowest_rank_first():
+    lanes = block_fits.Lanes(1)
+    started = []
+    gate = __import__("threading").Event()
+    first = lanes.submit(5, lambda: gate.wait(5))
+    jobs = [lanes.submit(rank, started.append, name)
+            for rank, name in ((2, "late"), (0, "first"), (1, "second"), (0, "first again"))]
+    gate.set()
+    first.result()
+    for job in jobs:
+        job.result()
+    lanes.close()
+    assert started == ["first", "first again", "second", "late"]
+
+
+def test_lanes_run_no_more_than_their_width():
+    import threading
+    lanes = block_fits.Lanes(3)
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def job():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+
+    jobs = [lanes.submit(0, job) for _ in range(10)]
+    for item in jobs:
+        item.result()
+    lanes.close()
+    assert most[0] == 3
+
+
+def test_lanes_pass_a_failure_on_and_cancel_on_close():
+    import threading
+    lanes = block_fits.Lanes(1)
+    gate = threading.Event()
+
+    def broken():
+        raise block_fits.BenchError("ngspice failed")
+
+    failed = lanes.submit(0, broken)
+    with pytest.raises(block_fits.BenchError, match="ngspice failed"):
+        failed.result()
+    held = lanes.submit(0, gate.wait, 5)
+    waiting = lanes.submit(0, time.sleep, 0)
+    threading.Timer(0.1, gate.set).start()
+    lanes.close()
+    assert held.done() and waiting.cancelled()
+    with pytest.raises(block_fits.BenchError):
+        block_fits.Lanes(0)
+
+
+def test_short_code_run_tells_the_period_it_showed():
+    with pytest.raises(block_fits.ShortRun) as error:
+        block_fits.read_code(CASES / "dco_code_short.txt", 0.7)
+    assert error.value.period_s == pytest.approx(100 * PS, rel=1e-9)
+
+
+def test_short_code_run_goes_again_longer(monkeypatch, tmp_path):
+    stops = []
+
+    def deck(folder, name, header, netlist, code, temperature_c, guess_s, step_s):
+        stops.append(guess_s)
+
+    def read(path, vdd):
+        if len(stops) == 1:
+            raise block_fits.ShortRun("4 ck edges after 4 ns", 300 * PS)
+        return {"period_s": 300 * PS}
+
+    monkeypatch.setattr(block_fits, "code_deck", deck)
+    monkeypatch.setattr(block_fits, "read_code", read)
+    monkeypatch.setattr(block_fits.spice, "run", lambda folder, name: 5.0)
+    reading, cpu = block_fits.run_code(tmp_path, CASES / "noise_header_plain.spice", None, (63, 63), 25.0,
+                                       250 * PS, 1.5 * PS)
+    assert stops == [250 * PS, pytest.approx(390 * PS)]
+    assert reading["period_s"] == 300 * PS and cpu == 10.0
+
+
+def test_code_run_short_twice_fails(monkeypatch, tmp_path):
+    def read(path, vdd):
+        raise block_fits.ShortRun("0 ck edges after 4 ns", None)
+
+    monkeypatch.setattr(block_fits, "code_deck", lambda *args: None)
+    monkeypatch.setattr(block_fits, "read_code", read)
+    monkeypatch.setattr(block_fits.spice, "run", lambda folder, name: 5.0)
+    with pytest.raises(block_fits.ShortRun):
+        block_fits.run_code(tmp_path, CASES / "noise_header_plain.spice", None, (63, 63), 25.0, 250 * PS, 1.5 * PS)
+
+
+def test_fits_read_the_fitted_band_at_its_fine_ends(monkeypatch, tmp_path):
+    runs = FakeRuns()
+    codes = []
+
+    def run_code(folder, header, netlist, code, temperature_c, guess_s, step_s):
+        codes.append((Path(folder).parent.name, tuple(code)))
+        return runs.run_code(folder, header, netlist, code, temperature_c, guess_s, step_s)
+
+    monkeypatch.setattr(block_fits, "run_code", run_code)
+    monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
+    monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
+    fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
+                                temperature_ends=False)
+    band5 = fit["band5"]
+    read = {code for _, code in codes}
+    assert (band5, 0) in read and (band5, 63) in read
+    checked = {code[0] for folder, code in codes if folder == "check" and code[1] == 0}
+    locked = {code for folder, code in codes if folder == "lock"}
+    assert locked == (set() if band5 in checked else {(band5, 0), (band5, 63)})

@@ -307,3 +307,35 @@ def test_open_gate_is_tied_and_shared_drains_stay():
     assert tied[3] == "Nfz1 vdd sm vdd vdd pmos_rvt l=20n nfin=2"
     assert tied[4] == "Nfz3 0 sm 0 0 nmos_rvt l=20n nfin=1"
     assert tied[5] == lines[5]
+
+
+# PATH STAGES SIDE BY SIDE
+
+def test_path_stages_come_back_in_stage_order():
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    def stage(index):
+        # the first stage finishes last
+        time.sleep(0.2 if index == 0 else 0.0)
+        return 1e-3 * (index + 1), 0.3 + 0.01 * index, 2.0
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        result = ns.path_noise([pool.submit(stage, index) for index in range(3)])
+    assert result["noise_v"] == [1e-3, 2e-3, 3e-3]
+    assert result["thresholds"] == [0.3, 0.31, 0.32]
+    assert result["cpu_s"] == 6.0
+
+
+def test_a_failed_path_stage_fails_the_path():
+    from concurrent.futures import ThreadPoolExecutor
+
+    def stage(index):
+        if index == 1:
+            raise ns.BenchError("output crosses vdd/2 3 times over the sweep")
+        return 1e-3, 0.3, 1.0
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(stage, index) for index in range(3)]
+        with pytest.raises(ns.BenchError, match="3 times"):
+            ns.path_noise(jobs)

@@ -1,4 +1,4 @@
-* dco stepped through a list of band and fine codes, with its outbuf and divider loads
+* dco held at one band and fine code from its DC point, with its outbuf and divider loads
 .include %HEADER%
 .temp %TEMPERATURE%
 .include %NETLIST%

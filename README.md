@@ -31,7 +31,7 @@ ref_in --> refrx --ref_clk--+--> coarse_line --res_a,res_b--> time_amp --amp_a,a
 | Coarse line with mutex arbiters and residue select | spice/coarse_line.sp | 399 |
 | Switched ring-oscillator time amplifier | spice/time_amp.sp | 252 |
 | Fine line | spice/fine_line.sp | 213 |
-| DCO | spice/dco.sp | 112 |
+| DCO | spice/dco.sp | 196 |
 | Divider, TSPC ÷2, three 2/3 cells and program latch | spice/divider.sp | 123 |
 | Output buffer | spice/outbuf.sp | 8 |
 | Top level, blocks and logic | spice/pll_core.sp | |
