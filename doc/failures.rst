@@ -784,3 +784,52 @@ Logic flow and power
 - **A case analysis of 0 on a clock gate's enable made OpenSTA's report_power stop with a segmentation
   fault.** The power scripts give each closed gate's output a clock of 1 ms period instead, which OpenSTA
   takes as its toggle rate.
+
+Sign-off in CI's time
+---------------------
+
+- **The fitted oscillator law read 18 LSB above the ring at tt, and settling was not the cause.** The
+  loop bench's preruns read the ring 46.6 MHz below the law at tt (band 83, code 24). A study at tt ran
+  the same band and code in the fit's deck held from the DC point, in the same deck after a step from
+  code 0 read 1 ns and 5 ns later, and in the prerun deck with the logic on the bank: all read
+  4952.6 MHz within 0.03 MHz. Reading each of the fit's 15 codes settled moved the law by 0.2 LSB
+  only. Cause: the table's form. Each band bit's load was solved alone from its read at the top code,
+  but the loads do not add (band 81 reads 104.4 ps of load against 98.1 ps for its bits), the one
+  curvature term sat at the end of its scan (+1 per ns), and the fine ends were read in the guessed
+  band 81 while the law served band 83. Fix: each code runs alone from the DC point and is read from
+  4 ns, the table is fitted by least squares over every read with a curvature scan of -4 to +8 per ns
+  that fails at either end, and the fitted band is read at its own fine ends when the check runs were
+  in another band. The loop bench at tt on the working tree then read the prerun 2.2 MHz (0.85 LSB)
+  below the law; the sign-off run gives the other corners.
+- **Three sweep transients moved one TDC conversion of the fits.** With the sweep split into three
+  transients, each with its warm-up conversion, the conversion at 27.072 ps read fine count 4 in its
+  transient where the single transient read 5; it lies on that code's edge. The lock offset moved from
+  27.628 to 27.903 ps at tt and nothing else in the code table or τc moved. On its own this moved the
+  model bench at tt to a bandwidth of 9.786 MHz (9.880), a ratio settling of 276 ns (224) and a ramp
+  phase of 13.10 ps (12.39) (the model with the old DCO table and the new code table).
+- **The model rows at tt moved with the corrected oscillator law.** The model bench at tt on the
+  working tree of this change, against its figures with the old fits: bandwidth 9.700 MHz (9.880),
+  peaking 1.752 dB (1.744), ratio settling 240 ns (224), ramp phase 10.99 ps (12.39), jitter 1.143 ps
+  (0.985), spur -43.96 dBc (-43.03), ``preset_range_mhz`` 50 (25). The fine LSB at 5.0 GHz is now
+  2.614 MHz (2.535) and the model locks at code 42.9 where it locked near 24.3, so the noiseless limit
+  cycle of the dither is 0.712 ps (0.428), which carries the jitter's rise; its random part is
+  0.894 ps (0.887). Every row is met.
+- **The settling run cannot be shortened to the settled cycle plus ten.** The agreement with the model
+  samples 40 reference cycles of the settling run, so the run stays 40 cycles long though its lock
+  verdict needs only about 24 at tt (settled in 14).
+- **No single setting made global route overflow on this logic.** A top routing layer of M5 routed
+  with no overflow (M6 and M7 carry almost nothing), M4 is refused at the floorplan because the clock
+  routes on M4 (a crash, no measured stop), and core utilisations of 80 and 87% placed and routed
+  cleanly because the placer lowers its own target density. The layout fault is therefore a
+  utilisation of 95%, which global placement reports (GPL-0301) and which the flow bench reads.
+- **A lower placement density was not shown to help detailed routing.** The clean flow inside a
+  sign-off copy outside CI routed in seven passes (6,751, 881, 516, 6, 1, 1 and 0 violations; 3,073 s
+  and 7,771 CPU seconds on 3 cores of a shared machine). With ``PLACE_DENSITY`` 0.55 the first pass
+  left 6,589 violations; that run was stopped in its second pass to free the machine for the sign-off
+  run, so it gave no slack or CPU figure and the density stays 0.60.
+- **The flow ran its detailed router on one thread in the sign-off.** The flow took its core count from
+  ``nproc``, and the sign-off sets ``OMP_NUM_THREADS=1`` for its benches, which ``nproc`` reports as
+  one core; the ``.ci/run`` of commit 3c75a90 on a clean clone reached the first detailed-route pass
+  58 minutes in and ran it at one thread (60% of the pass after 16 minutes), so its flow bench was
+  stopped and that run gives no flow row. Fix: ``flow/run_flow.sh`` counts the cores with
+  ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT`` unset and writes the count into the flow log.

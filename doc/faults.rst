@@ -77,16 +77,20 @@ still flat 1 mV away, so cold_start had no value there. Since commit d23408f suc
 neighbours' level, and the patched model bench on a clean clone of that commit ran through at tt and
 ss_hot with ``cold_locked = 1`` and one spectrum replaced at each. At ff_cold it gave ``cold_locked = 0`` again. That faults run was stopped before signoff gave its verdict, because its clean baseline reruns the whole spec.
 
-Router stopped early
---------------------
+Core overfilled
+---------------
 
-``tests/faults/route_stopped_early.patch`` sets ``DETAILED_ROUTE_END_ITERATION = 1`` in
-``flow/config.mk``, a debugging setting left in the configuration, so detailed routing stops after its
-first two passes with their shorts and spacing faults in place. It is the ``route_stopped_early``
-entry of the sign-off configuration and must fail ``flow_route``. Applied to a copy of the working tree
-with the clock gates (flow run D, 3 cores, outside CI) the flow bench ran to the end and printed
-``violations = 633``, the count after the second pass, where the clean tree (flow run C) routes with
-none. Every other figure of the two runs agrees, setup and hold slack within 1 ps. The rerun costs
-5,635 CPU seconds and 38.9 minutes on 3 cores, nearly a whole flow, because the router's first two
-passes take most of its time. In the sign-off run of commit 233eb50 the entry was caught with the same
-633 violations, in 5,017 CPU seconds and 28.3 minutes on 4 cores.
+``tests/faults/core_overfilled.patch`` sets ``CORE_UTILIZATION = 95`` in ``flow/config.mk`` where the
+logic needs 45, a core sized for a logic about half as large. Global placement adds its pin-density
+padding to the cell area, finds it above the free core area (108.4%) and stops with GPL-0301 before it
+places a cell. The flow bench reads that stop from the stage's own log, prints the stage and the error
+line, and gives ``violations`` as the 30,776 movable instances left unplaced, so ``flow_route``
+fails; a flow that stops without such a report stays a bench failure. It is the ``core_overfilled``
+entry of the sign-off configuration. Applied to a copy of the working tree outside CI (3 cores) the
+patched flow stopped after 169 s and 179 CPU seconds, and a sign-off run of a copy holding only the
+flow bench, its rows and this fault judged it caught by ``flow_route`` (30776, at most 0) in a fault
+phase of 173 s. It replaces the detailed router stopped after two passes, whose rerun repeated nearly
+a whole flow (5,017 CPU seconds and 28.3 minutes on 4 cores in the sign-off run of commit 233eb50).
+Utilisations of 80 and 87% placed and routed with no overflow, and a top routing layer of M5 routed
+with none, while M4 is refused at the floorplan (the clock's own layer), which is a crash and no
+measured stop.

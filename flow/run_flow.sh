@@ -9,12 +9,14 @@ work=$(cd "$1" && pwd)
 # abc stalls under a long TMPDIR
 export TMPDIR=/tmp
 export WORK_HOME="$work"
-# every core of the machine unless FLOW_CORES says how many
-NUM_CORES="${FLOW_CORES:-$(nproc)}"
+# every core of the machine unless FLOW_CORES says how many; the sign-off sets OMP_NUM_THREADS=1 for
+# its benches, which nproc would otherwise report as the core count
+NUM_CORES="${FLOW_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}"
 case "$NUM_CORES" in
     ''|*[!0-9]*|0) echo "FLOW_CORES must be a positive whole number, not '$NUM_CORES'" >&2; exit 2 ;;
 esac
 export NUM_CORES
+echo "flow cores: $NUM_CORES"
 flow="make --no-print-directory -f $FLOW_HOME/Makefile DESIGN_CONFIG=$here/config.mk"
 
 # SYNTHESIS TO GDS
