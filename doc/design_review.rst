@@ -737,8 +737,14 @@ Rows W1 to W6 give what that reading found. The wire-load rows above carry the l
        synthesis and the floorplan. The settling run stays 40 cycles,
        because the agreement samples 40 cycles of it. ``.ci/run`` prints its wall time by phase and the
        CPU of every bench and fault rerun (``doc/ci_report.py``).
-     - The whole ``.ci/run`` of this change (README, results; ``ci_cpu_budget`` in
-       ``signoff/pending``).
+     - Open. The ``.ci/run`` of commit 3c75a90 on a clean clone, on 8 cores: tests 118 s, spec check
+       4,270 s, fault check 1,053 s (3 of 4 faults caught; the layout fault stopped at global placement
+       in 234 s and could not be judged because its row failed without it), loop benches 53 to 63
+       minutes of wall, model benches about 20 minutes, the model bench under ``dco_band6_load`` 8 to
+       10 minutes at each corner. Its flow ran on one thread because ``nproc`` took the sign-off's
+       ``OMP_NUM_THREADS=1`` and was stopped; mended in commit 1a39d53 (flow bench alone under the
+       sign-off tool, README). Benches 25,501 CPU seconds without the flow and fault reruns 5,096, so
+       ``ci_cpu_budget`` stays pending with that figure and the next lever.
    * - W6
      - T2 stood closed while its own check names the crossings, which had not been rerun on the
        redundant TDC, and the README gave the DCO 112 devices where the netlist has 196.
