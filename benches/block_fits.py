@@ -40,6 +40,21 @@ GUESS_FINE_SPREAD = 0.07    # period spread of the fine bank against the top per
 # per second of added period; a fit at either end of the scan fails.
 CURVATURE_SCAN = np.linspace(-4e9, 8e9, 6001)
 
+# BAND READS
+# Every band that the band search can hold at any temperature from 0 to 100 C is read on
+# transistors at one fine code, so the model keeps the bank's own band steps wherever its loads do
+# not add. The bands go in sweeps of consecutive bands, one transient each, stepped up one band at a
+# time as drift tracking steps them, and each band is read once its step has settled.
+READ_FINE = 31
+SWEEP_BANDS = 8
+SWEEP_SETTLE_S = 1.5e-9
+SWEEP_EDGE_S = 20e-12
+# the band search's guards, 234 and 422 fb edges in 256 reference cycles at N = 16, and the largest
+# drift of the DCO's period from 0 to 100 C that its limits allow for
+LOW_GUARD_HZ = 234 / 256 * 16 * REFERENCE_HZ
+HIGH_GUARD_HZ = 422 / 256 * 16 * REFERENCE_HZ
+DRIFT_PER_C = 0.087 / 100
+
 # TDC FITS
 # The sweep holds one coarse period at half a fine step, starting a quarter of tau_c below the
 # boundary into thermometer 4, with a saturated conversion at each end. It runs as a few
@@ -248,6 +263,110 @@ def code_readings(jobs, codes):
             [read for reading in readings.values() for read in reading["reads"]])
 
 
+# BAND SWEEPS
+
+def sweep_sources(bands, fine, steps_s, div_m):
+    """Controls at one fine code with the band stepped to bands[k] at steps_s[k - 1], with real edges."""
+    if len(steps_s) != len(bands) - 1 or list(steps_s) != sorted(steps_s):
+        raise BenchError(f"{len(bands)} bands need {len(bands) - 1} step times in order")
+    lines = []
+    for line in dco_bench.control_sources(bands[0], fine, div_m).splitlines():
+        name = line.split()[0]
+        if name.startswith("Vband"):
+            bit = int(name[len("Vband"):])
+            levels = ["{vdd}" if (band >> bit) & 1 else "0" for band in bands]
+            if len(set(levels)) > 1:
+                points = [f"0 {levels[0]}"]
+                for step, before, after in zip(steps_s, levels, levels[1:]):
+                    points.append(f"{step:.6e} {before} {step + SWEEP_EDGE_S:.6e} {after}")
+                line = f"Vband{bit} band{bit} 0 PWL({' '.join(points)})"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def sweep_plan(guesses_s):
+    """Read start of each band, the step times between bands and the run's stop, from the guessed
+    periods: the first band is read from READ_START_S, each later one SWEEP_SETTLE_S after its step."""
+    starts, steps = [], []
+    time = 0.0
+    for index, guess in enumerate(guesses_s):
+        if index:
+            steps.append(time)
+        starts.append(READ_START_S if index == 0 else time + SWEEP_SETTLE_S)
+        time = starts[-1] + (MEASURED_PERIODS + SPARE_PERIODS) * guess
+    return starts, steps, time
+
+
+def read_sweep(path, vdd, starts_s, steps_s):
+    """Period of each band of a sweep, over MEASURED_PERIODS from its read start; a read that runs
+    into the next step or past the run's end fails."""
+    time_s, (clock,) = measure.read_wrdata(path, ["v(ck)"])
+    edges = measure.crossings(time_s, clock, vdd / 2)
+    ends = list(steps_s) + [time_s[-1]]
+    periods = []
+    for index, (start, end) in enumerate(zip(starts_s, ends)):
+        read = edges[edges >= start][:MEASURED_PERIODS + 1]
+        if read.size < MEASURED_PERIODS + 1 or read[-1] > end:
+            raise BenchError(f"{path}: band {index} of the sweep has {read.size} ck edges from "
+                             f"{start * 1e9:.3f} ns before {end * 1e9:.3f} ns, "
+                             f"{MEASURED_PERIODS + 1} needed")
+        periods.append(float((read[-1] - read[0]) / MEASURED_PERIODS))
+    return periods
+
+
+def run_sweep(folder, header, netlist, bands, temperature_c, guesses_s, step_s):
+    """Periods of consecutive bands at READ_FINE in one transient, and its CPU seconds."""
+    starts, steps, stop = sweep_plan(guesses_s)
+    text = spice.fill("model_dco.sp", header=header, netlist=netlist, temperature=f"{temperature_c:g}",
+                      controls=sweep_sources(bands, READ_FINE, steps, DIV_M),
+                      band_ports=dco_bench.band_ports(), fine_ports=dco_bench.fine_ports(),
+                      startup=dco_bench.startup_ic(div_m=DIV_M, band=bands[0], fine_units=READ_FINE),
+                      step=f"{step_s:.3g}", stop=f"{stop:.6e}", data="sweep.txt")
+    spice.write_deck(folder, "sweep", text)
+    cpu = spice.run(folder, "sweep")
+    return read_sweep(Path(folder) / "sweep.txt", spice.supply(header), starts, steps), cpu
+
+
+def table_bands(table, fit_c):
+    """Lowest and highest band the band search can hold from 0 to 100 C, one band beyond each:
+    its low guard is the highest band below LOW_GUARD_HZ at fine code 62, its high guard the band
+    above the highest one at or below HIGH_GUARD_HZ at code 0."""
+    lows, highs = [], []
+    for temperature in (0.0, fit_c, 100.0):
+        slower = 1 + DRIFT_PER_C * (temperature - fit_c)
+        below = [band for band in range(128)
+                 if 1 / (fit_period(table, band, 62) * slower) < LOW_GUARD_HZ]
+        within = [band for band in range(128)
+                  if 1 / (fit_period(table, band, 0) * slower) <= HIGH_GUARD_HZ]
+        lows.append(max(below) if below else 0)
+        highs.append(min(max(within) + 1, 127) if within else 0)
+    return max(min(lows) - 1, 0), min(max(highs) + 1, 127)
+
+
+def submit_sweeps(lanes, rank, folder, header, netlist, low, high, temperature_c, table,
+                  step_s=DCO_STEP_S):
+    """Sweeps over bands low to high, SWEEP_BANDS a run, side by side on the lanes."""
+    bands = list(range(low, high + 1))
+    jobs = []
+    for first in range(0, len(bands), SWEEP_BANDS):
+        part = bands[first:first + SWEEP_BANDS]
+        guesses = [guess_period(header, band, READ_FINE, table) for band in part]
+        jobs.append((part, lanes.submit(rank, run_sweep, Path(folder) / f"b{part[0]}_{part[-1]}", header,
+                                        netlist, part, temperature_c, guesses, step_s)))
+    return jobs
+
+
+def sweep_readings(jobs):
+    """Bands and their periods from the sweep jobs, in band order."""
+    bands, periods = [], []
+    for part, job in jobs:
+        read, cpu = job.result()
+        CPU["dco"] += cpu
+        bands += part
+        periods += read
+    return bands, periods
+
+
 # DCO TABLE
 
 def load(table, band, fine):
@@ -438,9 +557,10 @@ def joined_sweep(chunks, converted):
 
 # FITS
 
-def fit_blocks(base, header, netlist, temperature_ends=True, lanes=None, dco_done=None):
+def fit_blocks(base, header, netlist, temperature_ends=True, band_reads=True, lanes=None, dco_done=None):
     """DCO table, TDC code table, divider figures and, with temperature_ends, the DCO period
-    ratios and tau_c at 0 and 100 C. The runs go side by side on the lanes given, or on lanes of
+    ratios and tau_c at 0 and 100 C, and with band_reads, the period of every band the band search
+    can hold (table_bands) at READ_FINE. The runs go side by side on the lanes given, or on lanes of
     spice.RUN_WIDTH of their own. dco_done, if given, is called with the fit temperature, the DCO
     table and the band for 5.0 GHz as soon as they are known."""
     fit_c = header_temperature(header)
@@ -516,17 +636,23 @@ def fit_blocks(base, header, netlist, temperature_ends=True, lanes=None, dco_don
         if dco_done is not None:
             dco_done({"fit_c": fit_c, "table": table, "band5": band5})
 
-        # bands near each ratio at both ends of the temperature range
+        # bands near each ratio at both ends of the temperature range, and every band of the table
         ratio_bands = [band_for(table, ratio * REFERENCE_HZ) for ratio in RATIOS]
         ratio_codes = [(band, 31) for band in ratio_bands]
         end_jobs = {end: submit_codes(lanes, ENDS_RANK, dco_dir / f"t{end:g}", header, netlist, ratio_codes,
                                       end, scaled_table(table, 1.15), RATIO_STEP_S) for end in ends}
+        band_jobs = []
+        if band_reads:
+            low, high = table_bands(table, fit_c)
+            band_jobs = submit_sweeps(lanes, CHAIN_RANK, dco_dir / "bands", header, netlist, low, high,
+                                           fit_c, table)
 
         converted = []
         for job in sweep_jobs:
             chunk, sweep_cpu = job.result()
             converted.append(chunk)
             CPU["tdc"] += sweep_cpu
+        read_bands, read_periods = sweep_readings(band_jobs)
         end_periods = {end: code_readings(jobs, ratio_codes)[0] for end, jobs in end_jobs.items()}
         tau_ends = {}
         for end, job in tau_jobs.items():
@@ -564,14 +690,49 @@ def fit_blocks(base, header, netlist, temperature_ends=True, lanes=None, dco_don
     all_reads = reads + check_reads
     if not all_delays or not all_reads or not all_counts:
         raise BenchError("no fb_clk edge, full divider count or program latch closing in the DCO runs")
+    reads = None
+    if band_reads:
+        reads = {"first": read_bands[0], "fine": READ_FINE, "periods": read_periods}
     return {
-        "fit_c": fit_c, "table": table, "band5": band5, "fit_errors_lsb": errors,
+        "fit_c": fit_c, "table": table, "band5": band5, "fit_errors_lsb": errors, "band_reads": reads,
         "ratio_bands": ratio_bands, "dco_temperature": dco_temperature,
         "divider_delay_s": float(np.median(all_delays)), "divider_counts": all_counts,
         "divider_latch_periods": 2 * (8 + DIV_M) - float(np.median(all_reads)),
         "tau_c_s": tau_c, "temperature_ends": temperature_ends,
         "tau_cold_s": tau_ends.get(0.0), "tau_hot_s": tau_ends.get(100.0), "tdc": tdc,
     }
+
+
+def carry_level(band):
+    """Lowest clear bit of a band, the level of the carry from it to the next band."""
+    if not 0 <= band < 127:
+        raise BenchError(f"band {band} has no band above it")
+    return next(bit for bit in range(7) if not (band >> bit) & 1)
+
+
+def read_steps(table, reads):
+    """Step from each read band to the next in fine LSB, with the law's LSB at the lower band, and
+    the read's difference from the law in LSB, by band."""
+    first, fine, periods = reads["first"], reads["fine"], np.asarray(reads["periods"], dtype=float)
+    if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise BenchError(f"band reads need two or more positive periods, got {periods.tolist()}")
+    steps, errors = {}, {}
+    for index, period in enumerate(periods):
+        band = first + index
+        lsb_s = table["fine_s"] * (1 + 2 * table["curvature"] * load(table, band, fine))
+        errors[band] = float((period - fit_period(table, band, fine)) / lsb_s)
+        if index + 1 < periods.size:
+            steps[band] = float((period - periods[index + 1]) / lsb_s)
+    return steps, errors
+
+
+def carry_spread(steps):
+    """Widest spread, in LSB, between the steps of the pairs of one carry level, and that level."""
+    levels = {}
+    for band, step in steps.items():
+        levels.setdefault(carry_level(band), []).append(step)
+    spread, worst = max((max(values) - min(values), level) for level, values in levels.items())
+    return float(spread), worst
 
 
 def table_from_parameters(values):

@@ -507,11 +507,13 @@ def main():
 
     # The settling run's oscillator and its TDC figures come from the fits that build the model
     # which signs the rows. Benches share no results, so these repeat the model bench's fits at
-    # this corner, less the runs at both ends of the temperature range: every run of this bench
-    # stays at the corner's temperature, where the model's temperature terms are exactly 1.
+    # this corner, less the runs at both ends of the temperature range and the band reads: every
+    # run of this bench stays at the corner's temperature, where the model's temperature terms are
+    # exactly 1, and in one band.
     print(f"# block fits at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
     cpu = spice.children_cpu()
-    signed = block_fits.fit_blocks(base / "fits", header, netlist, temperature_ends=False)
+    signed = block_fits.fit_blocks(base / "fits", header, netlist, temperature_ends=False,
+                                    band_reads=False)
     fit_cpu = spice.children_cpu() - cpu
     band, table = signed["band5"], signed["table"]
     lsb = block_fits.lsb_hz(table, band, TARGET_HZ)

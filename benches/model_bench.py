@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, noise_sources, spice, tdc_bench  # noqa: E402
 from benches.block_fits import (AMPLIFIER_GAIN, CPU, DIV_M, REFERENCE_HZ, TARGET_HZ,  # noqa: E402
-                                BenchError, Lanes, band_for, code_for, fit_blocks, lsb_hz, tdc_code)
+                                BenchError, Lanes, band_for, carry_spread, code_for, fit_blocks, lsb_hz,
+                                read_steps, tdc_code)
 from model import loop_response, noise, parameters, response  # noqa: E402
 
 REFERENCE_PS = 1e12 / REFERENCE_HZ
@@ -42,6 +43,7 @@ RATIO_SEQUENCE = (22, 24, 22, 20, 18, 16, 18, 20)
 SETTLE_TOLERANCE_HZ = 1e6
 SETTLE_AVERAGE_CYCLES = 8
 RAMP_NS = 1e6
+RAMP_RATIOS = (16, 18, 22, 24)   # ramps of their own; the ramp group's ratio steps end at RATIO
 COUNT_ERROR_WINDOW = 8192
 PRESET_PERCENT = (0.2, 0.5, 1.0, 2.0)
 PRESET_NS = 30e3
@@ -85,12 +87,18 @@ def model_parameters(fit, jitter=(0.0, 0.0)):
         points = len(temperature["ghz"])
         ratios = {"dco_cold_ratio": [1.0] * points, "dco_hot_ratio": [1.0] * points,
                   "tdc_tau_cold_ratio": 1.0, "tdc_tau_hot_ratio": 1.0}
+    # fits without band reads leave the model on its law in every band
+    reads = fit.get("band_reads") or {"first": 0, "fine": 31, "periods": []}
     return {
         "fit_temperature_c": fit["fit_c"],
         "dco_top_period_ps": table["top_s"] * 1e12,
         "dco_band_step_ps": [step * 1e12 for step in table["band_s"]],
         "dco_fine_step_ps": table["fine_s"] * 1e12,
         "dco_curvature_per_ps": table["curvature"] * 1e-12,
+        "dco_read_first_band": reads["first"],
+        "dco_read_count": len(reads["periods"]),
+        "dco_read_fine_units": reads["fine"],
+        "dco_read_period_ps": [period * 1e12 for period in reads["periods"]],
         "dco_temperature_ghz": temperature["ghz"],
         "dco_cold_ratio": ratios["dco_cold_ratio"],
         "dco_hot_ratio": ratios["dco_hot_ratio"],
@@ -162,14 +170,14 @@ def read_log(path):
     return columns
 
 
-def cold_start(temperature_c, fallback=False, seed=0, count_error_hz=0.0):
+def cold_start(temperature_c, fallback=False, seed=0, count_error_hz=0.0, ratio=RATIO):
     """Scenario lines from reset to lock at the given temperature, which is the corner's own
     (the fit temperature) for every run but the ramps."""
     lines = [f"seed {seed}", f"temperature {temperature_c:g}"]
     if count_error_hz:
         lines.append(f"count_error {count_error_hz:.6g}")
     # calibration takes milliseconds, so it is logged every 64th cycle
-    lines += ["log_every 64", "reset", f"write 1 {RATIO}", f"write 0 {3 if fallback else 1}",
+    lines += ["log_every 64", "reset", f"write 1 {ratio}", f"write 0 {3 if fallback else 1}",
               f"wait_lock {LOCK_TIMEOUT_NS:g}", "log_every 1"]
     if count_error_hz:
         lines.append("count_error 0")
@@ -408,6 +416,16 @@ def run_bench(base, header, netlist, lanes):
         if (band5, fine) in fit["fit_errors_lsb"]:
             print(f"fit_error_band5_code{fine}_lsb = {fit['fit_errors_lsb'][(band5, fine)]:.2f}")
     print(f"fit_ratio_bands = {' '.join(str(band) for band in fit['ratio_bands'])}")
+    reads = fit["band_reads"]
+    steps, read_errors = read_steps(table, reads)
+    spread, spread_level = carry_spread(steps)
+    print(f"read_first_band = {reads['first']}")
+    print(f"read_last_band = {reads['first'] + len(reads['periods']) - 1}")
+    print(f"read_step_min_lsb = {min(steps.values()):.2f}")
+    print(f"read_step_max_lsb = {max(steps.values()):.2f}")
+    print(f"read_carry_spread_lsb = {spread:.2f}")
+    print(f"read_carry_spread_level = {spread_level}")
+    print(f"read_law_error_lsb = {max(abs(error) for error in read_errors.values()):.2f}")
     dco_t = fit["dco_temperature"]
     print(f"fit_dco_period_ppm_per_c = {(dco_t['hot'][2] - dco_t['cold'][2]) * 1e4:.1f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.2f}")
@@ -556,17 +574,58 @@ def ramp_figures(binary, folder, quiet, noisy, fit):
     figures["ratio_slips"] = slips
     figures["ratio_steps_failed"] = failed
 
-    drops, worst, switches = 0, 0.0, []
-    for start, stop in ((marks[1], marks[2]), (marks[3], marks[4])):
-        part = window(log, start, stop)
-        drops += response.drops(part["locked"]) + int(not part["locked"][0])
-        worst = max(worst, float(np.max(np.abs(part["error_ps"]))))
-        switches.append(int(np.count_nonzero(np.diff(part["band"]))))
+    drops, worst, switches = ramp_result(log, ((marks[1], marks[2]), (marks[3], marks[4])), fit)
     figures["ramp_lock_drops"] = drops
     figures["ramp_phase_error_ps"] = f"{worst:.3f}"
     figures["ramp_band_switches_up"] = switches[0]
     figures["ramp_band_switches_down"] = switches[1]
     return figures
+
+
+def ramp_result(log, parts, fit):
+    """Lock drops, largest phase error and band switches over each (start, stop) part of a ramp
+    run. A band the ramp reaches that was not read on transistors fails, since the model holds the
+    fitted law there and not the bank's own step."""
+    reads = fit.get("band_reads")
+    drops, worst, switches = 0, 0.0, []
+    for start, stop in parts:
+        part = window(log, start, stop)
+        if part["time_s"].size < 2:
+            raise BenchError(f"ramp part from {start * 1e6:.1f} us holds {part['time_s'].size} cycles")
+        if reads is not None:
+            outside = sorted({int(band) for band in part["band"]}
+                             - set(range(reads["first"], reads["first"] + len(reads["periods"]))))
+            if outside:
+                raise BenchError(f"the ramp reaches bands {outside}, which were not read")
+        drops += response.drops(part["locked"]) + int(not part["locked"][0])
+        worst = max(worst, float(np.max(np.abs(part["error_ps"]))))
+        switches.append(int(np.count_nonzero(np.diff(part["band"]))))
+    return drops, worst, switches
+
+
+def ratio_ramp_figures(ratio):
+    """A group with the ramp from 0 to 100 C and back at one more ratio, from a cold start at 0 C
+    with the band search's one-count error."""
+    def group(binary, folder, quiet, noisy, fit):
+        count_error_hz = ratio * REFERENCE_HZ / COUNT_ERROR_WINDOW
+        lines = cold_start(0.0, count_error_hz=count_error_hz, ratio=ratio) + ["wait_ns 5000", "mark"]
+        lines += [f"ramp 100 {RAMP_NS:g}", "mark", f"ramp 0 {RAMP_NS:g}", "mark"]
+        log, marks = marked_run(binary, folder, f"ramp{ratio}", quiet, lines, 3, f"at 0 C at ratio {ratio}")
+        drops, worst, switches = ramp_result(log, ((marks[0], marks[1]), (marks[1], marks[2])), fit)
+        return {f"ramp{ratio}_lock_drops": drops, f"ramp{ratio}_phase_error_ps": f"{worst:.3f}",
+                f"ramp{ratio}_band_switches": sum(switches)}
+    group.__name__ = f"ramp{ratio}_figures"
+    return group
+
+
+def every_ratio(figures):
+    """Ramp phase and lock drops over the ramp group's ratio and RAMP_RATIOS, where every one ran."""
+    names = [("ramp_phase_error_ps", "ramp_lock_drops")]
+    names += [(f"ramp{ratio}_phase_error_ps", f"ramp{ratio}_lock_drops") for ratio in RAMP_RATIOS]
+    if not all(phase in figures and drops in figures for phase, drops in names):
+        return {}
+    return {"ramp_phase_every_ratio_ps": f"{max(float(figures[phase]) for phase, _ in names):.3f}",
+            "ramp_lock_drops_every_ratio": sum(int(figures[drops]) for _, drops in names)}
 
 
 def aligned_edge(folder, name):
@@ -786,21 +845,32 @@ def noise_figures(binary, folder, quiet, fit, sources, base):
     return figures
 
 
-GROUPS = (cold_figures, fallback_figures, transfer_figures, ramp_figures, preset_figures,
-          capture_figures, hold_figures)
+GROUPS = (ramp_figures, *(ratio_ramp_figures(ratio) for ratio in RAMP_RATIOS), cold_figures,
+          fallback_figures, transfer_figures, preset_figures, capture_figures, hold_figures)
 
 
-def run_scenarios(binary, folder, quiet, noisy, fit):
-    """Figures of every group that ran, and the reasons of those that could not."""
+def run_scenarios(binary, folder, quiet, noisy, fit, width=spice.RUN_WIDTH):
+    """Figures of every group that ran, and the reasons of those that could not. The groups run
+    side by side, width at once, the ramps first since they are the longest."""
     figures, failures = {}, []
-    for group in GROUPS:
+
+    def attempt(group):
         try:
-            figures.update(group(binary, folder, quiet, noisy, fit))
+            return group(binary, folder, quiet, noisy, fit), None
         except NotLocked as error:
             # a design that never locks is a result, not a failed run: its figures stay unprinted
-            print(f"# {group.__name__} not measured: {error}")
+            return {}, f"# {group.__name__} not measured: {error}"
         except (BenchError, response.ResponseError) as error:
-            failures.append(f"{group.__name__}: {error}")
+            return {}, error
+
+    with ThreadPoolExecutor(max_workers=width) as pool:
+        for group, (found, problem) in zip(GROUPS, pool.map(attempt, GROUPS)):
+            figures.update(found)
+            if isinstance(problem, str):
+                print(problem)
+            elif problem is not None:
+                failures.append(f"{group.__name__}: {problem}")
+    figures.update(every_ratio(figures))
     return figures, failures
 
 

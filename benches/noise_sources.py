@@ -865,7 +865,7 @@ def main():
     if args.params:
         fit = fit_from_params(args.params)
     else:
-        fit = block_fits.fit_blocks(folder / "fits", header, netlist)
+        fit = block_fits.fit_blocks(folder / "fits", header, netlist, band_reads=False)
     figures = measure(folder, header, netlist, fit)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

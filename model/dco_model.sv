@@ -17,6 +17,10 @@ module dco_model (
   real fine_step_ps;                     // load of each cleared fine unit
   real curvature_per_ps;                 // second-order growth of the period with the load
   real fit_temperature_c;
+  int  read_first;                       // bands read on transistors, one period each
+  int  read_count;
+  int  read_units;                       // fine units set in those reads
+  real read_period_ps [];
   real temperature_ghz  [TEMPERATURE_POINTS];
   real cold_ratio       [TEMPERATURE_POINTS];  // period at 0 C over period at the fit temperature
   real hot_ratio        [TEMPERATURE_POINTS];  // the same at 100 C
@@ -39,6 +43,19 @@ module dco_model (
     values = lookup("dco_band_step_ps", 7);
     foreach (band_step_ps[bit_index])
       band_step_ps[bit_index] = values[bit_index];
+    read_first = int'(scalar("dco_read_first_band"));
+    read_count = int'(scalar("dco_read_count"));
+    read_units = int'(scalar("dco_read_fine_units"));
+    if (read_first < 0 || read_count < 0 || read_first + read_count > 128 || read_units < 0
+        || read_units > 63)
+      $fatal(1, "dco_model: the read bands or their fine units lie outside the bank");
+    values = lookup("dco_read_period_ps", read_count);
+    read_period_ps = new[read_count];
+    foreach (read_period_ps[index]) begin
+      read_period_ps[index] = values[index];
+      if (read_period_ps[index] <= 0.0)
+        $fatal(1, "dco_model: read periods must be positive");
+    end
     values = lookup("dco_temperature_ghz", TEMPERATURE_POINTS);
     foreach (temperature_ghz[point])
       temperature_ghz[point] = values[point];
@@ -62,13 +79,24 @@ module dco_model (
   // PERIOD AT THE FIT TEMPERATURE
   // The switched load is counted as the period it adds at the fast end of the range, and the
   // period grows with its square as well, because a heavier load also slows the ring's edges.
-  function automatic real fit_period(input logic [6:0] band_code, input logic [62:0] fine_code);
+  function automatic real law_period(input logic [6:0] band_code, input int fine_units);
     real load_ps;
-    load_ps = fine_step_ps * real'(63 - $countones(fine_code));
+    load_ps = fine_step_ps * real'(63 - fine_units);
     for (int bit_index = 0; bit_index < 7; bit_index++)
       if (!band_code[bit_index])
         load_ps += band_step_ps[bit_index];
     return top_period_ps + load_ps + curvature_per_ps * load_ps * load_ps;
+  endfunction
+
+  // A read band keeps its transistor period, and the law only moves it with the fine code, so the
+  // band steps are the bank's own wherever its loads do not add.
+  function automatic real fit_period(input logic [6:0] band_code, input logic [62:0] fine_code);
+    int index;
+    index = int'(band_code) - read_first;
+    if (index >= 0 && index < read_count)
+      return read_period_ps[index] + law_period(band_code, $countones(fine_code))
+             - law_period(band_code, read_units);
+    return law_period(band_code, $countones(fine_code));
   endfunction
 
   // TEMPERATURE FACTOR

@@ -3,9 +3,9 @@ package model_params;
 
   typedef real values_t[$];
 
-  // Every line is "name count value..." or a comment starting with #. A model takes the names it
-  // needs and skips the rest, so one file serves every model. A missing file, a short line or a
-  // missing name stops the run.
+  // Every line is "name count value..." or a comment starting with #, and a count may be 0. A model
+  // takes the names it needs and skips the rest, so one file serves every model. A missing file, a
+  // short line or a missing name stops the run.
   function automatic values_t lookup(input string name, input int count);
     string    path;
     int       handle;
@@ -39,7 +39,7 @@ package model_params;
         continue;
       end
       fields = $fscanf(handle, "%d", length);
-      if (fields != 1 || length < 1 || length > 4096)
+      if (fields != 1 || length < 0 || length > 4096)
         $fatal(1, "model_params: %s: entry %0d has no valid count", path, entries + 1);
       skipped.delete();
       for (int k = 0; k < length; k++) begin

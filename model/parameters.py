@@ -3,14 +3,19 @@
 import math
 from pathlib import Path
 
-# Entries every model run needs, with their lengths. The nominal values are tt-like figures for
-# building and trying the model before the corner's fits exist.
+# Entries every model run needs, with their lengths; an entry of length None has as many values
+# as its count entry says. The nominal values are tt-like figures for building and trying the model
+# before the corner's fits exist.
 LENGTHS = {
     "fit_temperature_c": 1,
     "dco_top_period_ps": 1,
     "dco_band_step_ps": 7,
     "dco_fine_step_ps": 1,
     "dco_curvature_per_ps": 1,
+    "dco_read_first_band": 1,
+    "dco_read_count": 1,
+    "dco_read_fine_units": 1,
+    "dco_read_period_ps": None,
     "dco_temperature_ghz": 5,
     "dco_cold_ratio": 5,
     "dco_hot_ratio": 5,
@@ -37,6 +42,10 @@ NOMINAL = {
     "dco_band_step_ps": [3.5 * 2 ** bit for bit in range(7)],
     "dco_fine_step_ps": 0.14,
     "dco_curvature_per_ps": 0.0,
+    "dco_read_first_band": 0,
+    "dco_read_count": 0,
+    "dco_read_fine_units": 31,
+    "dco_read_period_ps": [],
     "dco_temperature_ghz": [4.0, 4.5, 5.0, 5.5, 6.0],
     "dco_cold_ratio": [0.99] * 5,
     "dco_hot_ratio": [1.03] * 5,
@@ -71,8 +80,10 @@ def check(values):
         raise ParameterError(f"model parameters missing: {missing}")
     for name, length in LENGTHS.items():
         items = as_list(values[name])
-        if length is None:
+        if name == "tdc_segments":
             length = 3 * int(values["tdc_segment_count"])
+        elif name == "dco_read_period_ps":
+            length = int(values["dco_read_count"])
         if len(items) != length:
             raise ParameterError(f"{name} holds {len(items)} values, {length} expected")
         if not all(math.isfinite(float(item)) for item in items):
@@ -84,7 +95,7 @@ def write(path, values, note):
     lines = [f"# {note}"]
     for name in LENGTHS:
         items = as_list(values[name])
-        lines.append(f"{name} {len(items)} " + " ".join(f"{float(item):.9g}" for item in items))
+        lines.append(" ".join([name, str(len(items))] + [f"{float(item):.9g}" for item in items]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -285,11 +285,18 @@ class FakeRuns:
         self.temperatures = []
         self.lines = []
         self.chunks = []
+        self.swept = []
 
     def run_code(self, folder, header, netlist, code, temperature_c, guess_s, step_s):
         self.temperatures.append(temperature_c)
         period = block_fits.fit_period(self.table, *code) * END_SCALE[temperature_c]
         return {"period_s": period, "delays": [41 * PS], "counts": [20], "reads": [14.7]}, 1.0
+
+    def run_sweep(self, folder, header, netlist, bands, temperature_c, guesses_s, step_s):
+        self.temperatures.append(temperature_c)
+        self.swept.append(list(bands))
+        periods = [block_fits.fit_period(self.table, band, block_fits.READ_FINE) for band in bands]
+        return [period * END_SCALE[temperature_c] for period in periods], 3.0
 
     def line_delays(self, folder, header, netlist):
         self.lines.append(Path(folder).name)
@@ -309,13 +316,18 @@ class FakeRuns:
         return results, 2.0
 
 
-def fake_fits(monkeypatch, tmp_path, temperature_ends):
-    runs = FakeRuns()
+def fake_runs(monkeypatch, runs):
     monkeypatch.setattr(block_fits, "run_code", runs.run_code)
+    monkeypatch.setattr(block_fits, "run_sweep", runs.run_sweep)
     monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
     monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
+    return runs
+
+
+def fake_fits(monkeypatch, tmp_path, temperature_ends, band_reads=True):
+    runs = fake_runs(monkeypatch, FakeRuns())
     fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
-                                temperature_ends=temperature_ends)
+                                temperature_ends=temperature_ends, band_reads=band_reads)
     return fit, runs
 
 
@@ -333,14 +345,37 @@ def test_fits_from_runs_side_by_side(monkeypatch, tmp_path):
     at_fit = 0.97 + (1.06 - 0.97) * 0.25
     assert fit["dco_temperature"]["cold"] == pytest.approx([0.97 / at_fit] * 5, rel=1e-9)
     assert fit["dco_temperature"]["hot"] == pytest.approx([1.06 / at_fit] * 5, rel=1e-9)
-    assert block_fits.CPU == {"dco": len(runs.temperatures), "tdc": 1.0 + 2.0 * 3, "tau_ends": 2.0}
+    sweeps = len(runs.swept)
+    assert block_fits.CPU == {"dco": len(runs.temperatures) - sweeps + 3.0 * sweeps, "tdc": 1.0 + 2.0 * 3,
+                              "tau_ends": 2.0}
     values = model_bench.model_parameters(fit)
     assert values["dco_cold_ratio"] == pytest.approx([0.97 / at_fit] * 5)
     assert values["tdc_tau_hot_ratio"] == 1.0
 
 
+def test_fits_read_every_band_of_the_table_in_sweeps(monkeypatch, tmp_path):
+    fit, runs = fake_fits(monkeypatch, tmp_path, True)
+    low, high = block_fits.table_bands(fit["table"], 25.0)
+    assert [band for part in runs.swept for band in part] == list(range(low, high + 1))
+    assert max(len(part) for part in runs.swept) == block_fits.SWEEP_BANDS
+    reads = fit["band_reads"]
+    assert reads["first"] == low and reads["fine"] == block_fits.READ_FINE
+    truth = [block_fits.fit_period(runs.table, band, block_fits.READ_FINE) for band in range(low, high + 1)]
+    assert reads["periods"] == pytest.approx(truth, rel=1e-12)
+    values = model_bench.model_parameters(fit)
+    assert values["dco_read_first_band"] == low and values["dco_read_count"] == high - low + 1
+    assert values["dco_read_period_ps"] == pytest.approx([period * 1e12 for period in truth], rel=1e-12)
+
+
+def test_fits_without_band_reads_leave_the_model_on_its_law(monkeypatch, tmp_path):
+    fit, runs = fake_fits(monkeypatch, tmp_path, False, band_reads=False)
+    assert runs.swept == [] and fit["band_reads"] is None
+    values = model_bench.model_parameters(fit)
+    assert values["dco_read_count"] == 0 and values["dco_read_period_ps"] == []
+
+
 def test_fits_without_the_temperature_ends(monkeypatch, tmp_path):
-    fit, runs = fake_fits(monkeypatch, tmp_path, False)
+    fit, runs = fake_fits(monkeypatch, tmp_path, False, band_reads=False)
     assert set(runs.temperatures) == {25.0}
     assert runs.lines == ["tau_fit"]
     assert fit["temperature_ends"] is False
@@ -354,10 +389,7 @@ def test_fits_without_the_temperature_ends(monkeypatch, tmp_path):
 
 def test_fits_hand_the_dco_table_on_once(monkeypatch, tmp_path):
     handed = []
-    runs = FakeRuns()
-    monkeypatch.setattr(block_fits, "run_code", runs.run_code)
-    monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
-    monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
+    fake_runs(monkeypatch, FakeRuns())
     lanes = block_fits.Lanes(2)
     try:
         fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
@@ -472,9 +504,8 @@ def test_fits_read_the_fitted_band_at_its_fine_ends(monkeypatch, tmp_path):
         codes.append((Path(folder).parent.name, tuple(code)))
         return runs.run_code(folder, header, netlist, code, temperature_c, guess_s, step_s)
 
+    fake_runs(monkeypatch, runs)
     monkeypatch.setattr(block_fits, "run_code", run_code)
-    monkeypatch.setattr(block_fits.tdc_bench, "line_delays", runs.line_delays)
-    monkeypatch.setattr(block_fits.tdc_bench, "tdc_transient", runs.tdc_transient)
     fit = block_fits.fit_blocks(tmp_path, CASES / "noise_header_plain.spice", CASES / "noise_ring_stage.sp",
                                 temperature_ends=False)
     band5 = fit["band5"]
@@ -483,3 +514,93 @@ def test_fits_read_the_fitted_band_at_its_fine_ends(monkeypatch, tmp_path):
     checked = {code[0] for folder, code in codes if folder == "check" and code[1] == 0}
     locked = {code for folder, code in codes if folder == "lock"}
     assert locked == (set() if band5 in checked else {(band5, 0), (band5, 63)})
+
+
+# BAND READS
+
+def test_sweep_plan_reads_the_first_band_from_four_ns_and_the_others_after_their_settling():
+    starts, steps, stop = block_fits.sweep_plan([200 * PS, 190 * PS, 180 * PS])
+    span = block_fits.MEASURED_PERIODS + block_fits.SPARE_PERIODS
+    assert starts[0] == pytest.approx(4e-9)
+    assert steps == pytest.approx([4e-9 + span * 200 * PS, 4e-9 + span * 390 * PS + 1.5e-9])
+    assert starts[1:] == pytest.approx([step + 1.5e-9 for step in steps])
+    assert stop == pytest.approx(starts[2] + span * 180 * PS)
+
+
+def test_sweep_sources_step_only_the_bits_that_change():
+    text = block_fits.sweep_sources([55, 56, 57], 31, [5e-9, 8e-9], 2)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    # 55 -> 56 clears bits 0 to 2 and sets bit 3; 56 -> 57 sets bit 0
+    assert lines["Vband0"] == ("Vband0 band0 0 PWL(0 {vdd} 5.000000e-09 {vdd} 5.020000e-09 0 "
+                               "8.000000e-09 0 8.020000e-09 {vdd})")
+    assert lines["Vband3"].startswith("Vband3 band3 0 PWL(0 0 5.000000e-09 0 5.020000e-09 {vdd}")
+    assert lines["Vband4"] == "Vband4 band4 0 {vdd}" and lines["Vband6"] == "Vband6 band6 0 0"
+    assert lines["Vfine30"].endswith("{vdd}") and lines["Vfine31"].endswith(" 0")
+    with pytest.raises(block_fits.BenchError, match="step times"):
+        block_fits.sweep_sources([55, 56, 57], 31, [5e-9], 2)
+
+
+def square_wave(path, segments, stop_s, vdd=0.7):
+    """ck as a square wave whose period is segments[k][1] from segments[k][0] on."""
+    times, values, now, level = [0.0], [0.0], 0.0, 0.0
+    while now < stop_s:
+        period = [seg_period for seg_start, seg_period in segments if seg_start <= now][-1]
+        now += period / 2
+        level = vdd - level
+        times += [now - 1 * PS, now]
+        values += [vdd - level, level]
+    Path(path).write_text("time v(ck)\n" + "".join(f"{t:.15e} {v:g}\n" for t, v in zip(times, values)))
+
+
+def test_sweep_reads_each_band_after_its_step(tmp_path):
+    path = tmp_path / "sweep.txt"
+    square_wave(path, [(0.0, 200 * PS), (5.5e-9, 190 * PS), (8.4e-9, 180 * PS)], 11.5e-9)
+    periods = block_fits.read_sweep(path, 0.7, [4e-9, 7.0e-9, 9.9e-9], [5.5e-9, 8.4e-9])
+    assert periods == pytest.approx([200 * PS, 190 * PS, 180 * PS], rel=1e-9)
+
+
+def test_sweep_read_that_runs_into_the_next_step_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    square_wave(path, [(0.0, 200 * PS), (5.0e-9, 190 * PS)], 7.0e-9)
+    with pytest.raises(block_fits.BenchError, match="band 0 of the sweep"):
+        block_fits.read_sweep(path, 0.7, [4e-9, 6.0e-9], [5.0e-9])
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        block_fits.read_sweep(CASES / "dco_code_garbled.txt", 0.7, [4e-9], [])
+
+
+@pytest.mark.parametrize("fit_c, bands", [(25.0, (60, 114)), (0.0, (62, 115)), (100.0, (52, 111))])
+def test_table_bands_cover_the_search_at_both_ends_of_the_range(fit_c, bands):
+    # 95 ps + 2.8 ps a band below 127 + 0.1 ps a fine unit off: the low guard (273.5 ps at code 62)
+    # and the high guard (151.7 ps at code 0) move by the drift the search allows for
+    assert block_fits.table_bands(known_table(0.0), fit_c) == bands
+
+
+def test_read_steps_in_lsb_with_their_sign():
+    table = known_table(0.0)
+    periods = [block_fits.fit_period(table, band, 31) for band in range(60, 66)]
+    periods[2] += 0.3 * PS
+    steps, errors = block_fits.read_steps(table, {"first": 60, "fine": 31, "periods": periods})
+    # band 61 to 62 clears bit 0 and sets bit 1: 28 LSB, here 3 LSB less to the slow read
+    assert steps == pytest.approx({60: 28.0, 61: 25.0, 62: 31.0, 63: 28.0, 64: 28.0}, abs=1e-6)
+    assert errors[62] == pytest.approx(3.0, abs=1e-6) and errors[60] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(block_fits.BenchError):
+        block_fits.read_steps(table, {"first": 60, "fine": 31, "periods": [periods[0]]})
+
+
+@pytest.mark.parametrize("band, level", [(55, 3), (47, 4), (63, 6), (126, 0), (0, 0), (95, 5)])
+def test_carry_level_is_the_lowest_clear_bit(band, level):
+    assert block_fits.carry_level(band) == level
+
+
+def test_carry_level_of_the_top_band_fails():
+    with pytest.raises(block_fits.BenchError):
+        block_fits.carry_level(127)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_carry_spread_takes_the_widest_level(order):
+    steps = dict(list({23: 33.6, 39: 29.2, 55: 25.4, 15: 39.6, 47: 26.6, 40: 24.0, 42: 23.0}.items())[::order])
+    assert block_fits.carry_spread(steps) == (pytest.approx(13.0), 4)
