@@ -35,9 +35,8 @@ BOTTOM_TO_TOP = 4.5     # period ratio of the slowest to the fastest code, for r
 NOMINAL_BAND_LSB = 24   # fine units in one band step, for run lengths and the fit's start
 CURVE_DEGREE = 3
 # share of the ring's swing that an off tap follows, for its start level (tap_ic)
-BAND_TAP_FOLLOW = (0.4, 0.55, 0.85, 0.85, 0.85, 0.85, 0.85)
+BAND_TAP_FOLLOW = 0.9
 FINE_TAP_FOLLOW = 0.3
-BARE_TAP_LEVEL = 0.05   # V, where a keeper leaves a bare band tap against the swing
 EARLY_LAUNCH_S = 10e-12
 LATE_LAUNCH_PERIODS = 8
 DIVIDER_STEP_S = 3e-12
@@ -119,10 +118,7 @@ def tap_ic(band, fine_units, dco="xdco"):
     for bit in range(BAND_BITS):
         if (band >> bit) & 1:
             for node in "abc":
-                level = f"{{{sign[node]}{BAND_TAP_FOLLOW[bit]}*vdd/2}}"
-                if bit > 1:
-                    level = f"{{{BARE_TAP_LEVEL}{sign[node] or '+'}{BAND_TAP_FOLLOW[bit]}*vdd/2}}"
-                nodes[f"{dco}.tap_band{bit}_{node}"] = level
+                nodes[f"{dco}.tap_band{bit}_{node}"] = f"{{{sign[node]}{BAND_TAP_FOLLOW}*vdd/2}}"
     for unit in range(fine_units):
         node = "abc"[unit % 3]
         nodes[f"{dco}.tap_fine{unit}"] = f"{{{sign[node]}{FINE_TAP_FOLLOW}*vdd/2}}"
