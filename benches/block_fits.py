@@ -41,13 +41,17 @@ GUESS_FINE_SPREAD = 0.07    # period spread of the fine bank against the top per
 CURVATURE_SCAN = np.linspace(-4e9, 8e9, 6001)
 
 # BAND READS
-# Every band that the band search can hold at any temperature from 0 to 100 C is read on
-# transistors at one fine code, so the model keeps the bank's own band steps wherever its loads do
-# not add. The bands go in sweeps of consecutive bands, one transient each, stepped up one band at a
-# time as drift tracking steps them, and each band is read once its step has settled.
+# Every band that the band search can hold is read on transistors at one fine code, so the model
+# keeps the bank's own band steps wherever its loads do not add. Drift tracking and ratio steps stay
+# inside the table the search stored, and the model's runs search at 0 C (the ramps) or at the fit
+# temperature, so those two tables cover every band a run can reach. The bands go in sweeps of
+# consecutive bands, one transient each, stepped up one band at a time as drift tracking steps
+# them, and each band is read once its step has settled: at ss_hot a 1 ns settle and 4 periods read
+# the same periods within 3 fs as 1.5 ns and 6.
 READ_FINE = 31
 SWEEP_BANDS = 8
-SWEEP_SETTLE_S = 1.5e-9
+SWEEP_SETTLE_S = 1.0e-9     # 5 time constants of the band keepers
+SWEEP_PERIODS = 4           # even, for the divider's alternate loads
 SWEEP_EDGE_S = 20e-12
 # the band search's guards, 234 and 422 fb edges in 256 reference cycles at N = 16, and the largest
 # drift of the DCO's period from 0 to 100 C that its limits allow for
@@ -293,24 +297,24 @@ def sweep_plan(guesses_s):
         if index:
             steps.append(time)
         starts.append(READ_START_S if index == 0 else time + SWEEP_SETTLE_S)
-        time = starts[-1] + (MEASURED_PERIODS + SPARE_PERIODS) * guess
+        time = starts[-1] + (SWEEP_PERIODS + SPARE_PERIODS) * guess
     return starts, steps, time
 
 
 def read_sweep(path, vdd, starts_s, steps_s):
-    """Period of each band of a sweep, over MEASURED_PERIODS from its read start; a read that runs
+    """Period of each band of a sweep, over SWEEP_PERIODS from its read start; a read that runs
     into the next step or past the run's end fails."""
     time_s, (clock,) = measure.read_wrdata(path, ["v(ck)"])
     edges = measure.crossings(time_s, clock, vdd / 2)
     ends = list(steps_s) + [time_s[-1]]
     periods = []
     for index, (start, end) in enumerate(zip(starts_s, ends)):
-        read = edges[edges >= start][:MEASURED_PERIODS + 1]
-        if read.size < MEASURED_PERIODS + 1 or read[-1] > end:
+        read = edges[edges >= start][:SWEEP_PERIODS + 1]
+        if read.size < SWEEP_PERIODS + 1 or read[-1] > end:
             raise BenchError(f"{path}: band {index} of the sweep has {read.size} ck edges from "
                              f"{start * 1e9:.3f} ns before {end * 1e9:.3f} ns, "
-                             f"{MEASURED_PERIODS + 1} needed")
-        periods.append(float((read[-1] - read[0]) / MEASURED_PERIODS))
+                             f"{SWEEP_PERIODS + 1} needed")
+        periods.append(float((read[-1] - read[0]) / SWEEP_PERIODS))
     return periods
 
 
@@ -328,11 +332,11 @@ def run_sweep(folder, header, netlist, bands, temperature_c, guesses_s, step_s):
 
 
 def table_bands(table, fit_c):
-    """Lowest and highest band the band search can hold from 0 to 100 C, one band beyond each:
-    its low guard is the highest band below LOW_GUARD_HZ at fine code 62, its high guard the band
-    above the highest one at or below HIGH_GUARD_HZ at code 0."""
+    """Lowest and highest band the band search can hold at 0 C and at the fit temperature, one
+    band beyond each: its low guard is the highest band below LOW_GUARD_HZ at fine code 62, its
+    high guard the band above the highest one at or below HIGH_GUARD_HZ at code 0."""
     lows, highs = [], []
-    for temperature in (0.0, fit_c, 100.0):
+    for temperature in (0.0, fit_c):
         slower = 1 + DRIFT_PER_C * (temperature - fit_c)
         below = [band for band in range(128)
                  if 1 / (fit_period(table, band, 62) * slower) < LOW_GUARD_HZ]

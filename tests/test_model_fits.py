@@ -520,10 +520,10 @@ def test_fits_read_the_fitted_band_at_its_fine_ends(monkeypatch, tmp_path):
 
 def test_sweep_plan_reads_the_first_band_from_four_ns_and_the_others_after_their_settling():
     starts, steps, stop = block_fits.sweep_plan([200 * PS, 190 * PS, 180 * PS])
-    span = block_fits.MEASURED_PERIODS + block_fits.SPARE_PERIODS
+    span = block_fits.SWEEP_PERIODS + block_fits.SPARE_PERIODS
     assert starts[0] == pytest.approx(4e-9)
-    assert steps == pytest.approx([4e-9 + span * 200 * PS, 4e-9 + span * 390 * PS + 1.5e-9])
-    assert starts[1:] == pytest.approx([step + 1.5e-9 for step in steps])
+    assert steps == pytest.approx([4e-9 + span * 200 * PS, 4e-9 + span * 390 * PS + 1.0e-9])
+    assert starts[1:] == pytest.approx([step + 1.0e-9 for step in steps])
     assert stop == pytest.approx(starts[2] + span * 180 * PS)
 
 
@@ -561,9 +561,10 @@ def test_sweep_reads_each_band_after_its_step(tmp_path):
 
 def test_sweep_read_that_runs_into_the_next_step_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    square_wave(path, [(0.0, 200 * PS), (5.0e-9, 190 * PS)], 7.0e-9)
+    # four periods from 4 ns end at 4.8 ns, after the step at 4.7 ns
+    square_wave(path, [(0.0, 200 * PS), (4.7e-9, 190 * PS)], 7.0e-9)
     with pytest.raises(block_fits.BenchError, match="band 0 of the sweep"):
-        block_fits.read_sweep(path, 0.7, [4e-9, 6.0e-9], [5.0e-9])
+        block_fits.read_sweep(path, 0.7, [4e-9, 5.7e-9], [4.7e-9])
 
 
 def test_garbled_sweep_fails():
@@ -571,10 +572,11 @@ def test_garbled_sweep_fails():
         block_fits.read_sweep(CASES / "dco_code_garbled.txt", 0.7, [4e-9], [])
 
 
-@pytest.mark.parametrize("fit_c, bands", [(25.0, (60, 114)), (0.0, (62, 115)), (100.0, (52, 111))])
-def test_table_bands_cover_the_search_at_both_ends_of_the_range(fit_c, bands):
+@pytest.mark.parametrize("fit_c, bands", [(25.0, (60, 111)), (0.0, (62, 111)), (100.0, (52, 111))])
+def test_table_bands_cover_the_search_at_0_c_and_the_fit_temperature(fit_c, bands):
     # 95 ps + 2.8 ps a band below 127 + 0.1 ps a fine unit off: the low guard (273.5 ps at code 62)
-    # and the high guard (151.7 ps at code 0) move by the drift the search allows for
+    # and the high guard (151.7 ps at code 0) at the fit temperature, and at 0 C, where the period
+    # is shorter by the drift the search allows for
     assert block_fits.table_bands(known_table(0.0), fit_c) == bands
 
 
