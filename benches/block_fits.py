@@ -1,5 +1,6 @@
 import heapq
 import itertools
+import math
 import sys
 import threading
 from concurrent.futures import Future
@@ -321,14 +322,36 @@ def read_sweep(path, vdd, starts_s, steps_s):
 def run_sweep(folder, header, netlist, bands, temperature_c, guesses_s, step_s):
     """Periods of consecutive bands at READ_FINE in one transient, and its CPU seconds."""
     starts, steps, stop = sweep_plan(guesses_s)
+    # A stop of seven digits once ended a sweep at ff_cold with a step too small at its last
+    # point, so the stop is rounded up to a whole picosecond.
     text = spice.fill("model_dco.sp", header=header, netlist=netlist, temperature=f"{temperature_c:g}",
                       controls=sweep_sources(bands, READ_FINE, steps, DIV_M),
                       band_ports=dco_bench.band_ports(), fine_ports=dco_bench.fine_ports(),
                       startup=dco_bench.startup_ic(div_m=DIV_M, band=bands[0], fine_units=READ_FINE),
-                      step=f"{step_s:.3g}", stop=f"{stop:.6e}", data="sweep.txt")
+                      step=f"{step_s:.3g}", stop=f"{math.ceil(stop * 1e12)}p", data="sweep.txt")
     spice.write_deck(folder, "sweep", text)
     cpu = spice.run(folder, "sweep")
     return read_sweep(Path(folder) / "sweep.txt", spice.supply(header), starts, steps), cpu
+
+
+def band_lsbs(bands, periods, lsb_reads):
+    """Fine LSB (period per unit) of every read band, from the LSBs read at a few of them: a
+    quadratic in the band's read period through those reads, a line through two. The fitted law's
+    LSB moved 15% from band 15 to band 72 at ff_cold, where the ring's moved 3.6%."""
+    period_of = dict(zip(bands, periods))
+    known = sorted(band for band in lsb_reads if band in period_of)
+    if len(known) < 2 or len(known) != len(lsb_reads):
+        raise BenchError(f"fine LSBs read at bands {sorted(lsb_reads)}, of which {known} are read bands; "
+                         f"two or more are needed")
+    x = np.array([period_of[band] for band in known])
+    y = np.array([lsb_reads[band] for band in known])
+    if not np.all(np.isfinite(y)) or np.any(y <= 0):
+        raise BenchError(f"a fine LSB read is not positive: {y.tolist()}")
+    coefficients = np.polyfit(x, y, min(2, len(known) - 1))
+    lsbs = np.polyval(coefficients, np.asarray(periods, dtype=float))
+    if np.any(lsbs <= 0):
+        raise BenchError("the fine LSB fitted to the reads is not positive over every read band")
+    return [float(value) for value in lsbs]
 
 
 def table_bands(table, fit_c):
@@ -645,11 +668,14 @@ def fit_blocks(base, header, netlist, temperature_ends=True, band_reads=True, la
         ratio_codes = [(band, 31) for band in ratio_bands]
         end_jobs = {end: submit_codes(lanes, ENDS_RANK, dco_dir / f"t{end:g}", header, netlist, ratio_codes,
                                       end, scaled_table(table, 1.15), RATIO_STEP_S) for end in ends}
-        band_jobs = []
+        band_jobs, lsb_jobs, lsb_bands, lsb_codes = [], {}, [], []
         if band_reads:
-            low, high = table_bands(table, fit_c)
-            band_jobs = submit_sweeps(lanes, CHAIN_RANK, dco_dir / "bands", header, netlist, low, high,
-                                           fit_c, table)
+            first_band, last_band = table_bands(table, fit_c)
+            band_jobs = submit_sweeps(lanes, CHAIN_RANK, dco_dir / "bands", header, netlist, first_band,
+                                      last_band, fit_c, table)
+            lsb_bands = sorted({first_band, (first_band + last_band) // 2, last_band, band5})
+            lsb_codes = [(band, fine) for band in lsb_bands for fine in (0, 63) if (band, fine) not in codes]
+            lsb_jobs = submit_codes(lanes, CHAIN_RANK, dco_dir / "lsb", header, netlist, lsb_codes, fit_c, table)
 
         converted = []
         for job in sweep_jobs:
@@ -657,6 +683,7 @@ def fit_blocks(base, header, netlist, temperature_ends=True, band_reads=True, la
             converted.append(chunk)
             CPU["tdc"] += sweep_cpu
         read_bands, read_periods = sweep_readings(band_jobs)
+        lsb_periods = code_readings(lsb_jobs, lsb_codes)[0] if lsb_codes else []
         end_periods = {end: code_readings(jobs, ratio_codes)[0] for end, jobs in end_jobs.items()}
         tau_ends = {}
         for end, job in tau_jobs.items():
@@ -696,7 +723,10 @@ def fit_blocks(base, header, netlist, temperature_ends=True, band_reads=True, la
         raise BenchError("no fb_clk edge, full divider count or program latch closing in the DCO runs")
     reads = None
     if band_reads:
-        reads = {"first": read_bands[0], "fine": READ_FINE, "periods": read_periods}
+        ends = dict(zip(codes, code_periods)) | dict(zip(lsb_codes, lsb_periods))
+        lsb_reads = {band: (ends[(band, 0)] - ends[(band, 63)]) / 63 for band in lsb_bands}
+        reads = {"first": read_bands[0], "fine": READ_FINE, "periods": read_periods,
+                 "lsb_s": band_lsbs(read_bands, read_periods, lsb_reads), "lsb_reads": lsb_reads}
     return {
         "fit_c": fit_c, "table": table, "band5": band5, "fit_errors_lsb": errors, "band_reads": reads,
         "ratio_bands": ratio_bands, "dco_temperature": dco_temperature,
@@ -715,15 +745,17 @@ def carry_level(band):
 
 
 def read_steps(table, reads):
-    """Step from each read band to the next in fine LSB, with the law's LSB at the lower band, and
-    the read's difference from the law in LSB, by band."""
-    first, fine, periods = reads["first"], reads["fine"], np.asarray(reads["periods"], dtype=float)
+    """Step from each read band to the next in fine LSB, with the lower band's LSB, and the read's
+    difference from the law in LSB, by band."""
+    first, fine = reads["first"], reads["fine"]
+    periods, lsbs = np.asarray(reads["periods"], dtype=float), np.asarray(reads["lsb_s"], dtype=float)
     if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise BenchError(f"band reads need two or more positive periods, got {periods.tolist()}")
+    if lsbs.shape != periods.shape or not np.all(np.isfinite(lsbs)) or np.any(lsbs <= 0):
+        raise BenchError("band reads need a positive LSB for every band")
     steps, errors = {}, {}
-    for index, period in enumerate(periods):
+    for index, (period, lsb_s) in enumerate(zip(periods, lsbs)):
         band = first + index
-        lsb_s = table["fine_s"] * (1 + 2 * table["curvature"] * load(table, band, fine))
         errors[band] = float((period - fit_period(table, band, fine)) / lsb_s)
         if index + 1 < periods.size:
             steps[band] = float((period - periods[index + 1]) / lsb_s)

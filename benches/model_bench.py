@@ -45,6 +45,8 @@ SETTLE_AVERAGE_CYCLES = 8
 RAMP_NS = 1e6
 RAMP_RATIOS = (16, 18, 22, 24)   # ramps of their own; the ramp group's ratio steps end at RATIO
 COUNT_ERROR_WINDOW = 8192
+# The band search counts at N = 16 whatever the ratio, so one skew of the DCO serves every ramp.
+COUNT_ERROR_HZ = RATIO * REFERENCE_HZ / COUNT_ERROR_WINDOW
 PRESET_PERCENT = (0.2, 0.5, 1.0, 2.0)
 PRESET_NS = 30e3
 CAPTURE_MHZ = (5, 10, 20, 40, 80, 160)
@@ -88,7 +90,7 @@ def model_parameters(fit, jitter=(0.0, 0.0)):
         ratios = {"dco_cold_ratio": [1.0] * points, "dco_hot_ratio": [1.0] * points,
                   "tdc_tau_cold_ratio": 1.0, "tdc_tau_hot_ratio": 1.0}
     # fits without band reads leave the model on its law in every band
-    reads = fit.get("band_reads") or {"first": 0, "fine": 31, "periods": []}
+    reads = fit.get("band_reads") or {"first": 0, "fine": 31, "periods": [], "lsb_s": []}
     return {
         "fit_temperature_c": fit["fit_c"],
         "dco_top_period_ps": table["top_s"] * 1e12,
@@ -99,6 +101,7 @@ def model_parameters(fit, jitter=(0.0, 0.0)):
         "dco_read_count": len(reads["periods"]),
         "dco_read_fine_units": reads["fine"],
         "dco_read_period_ps": [period * 1e12 for period in reads["periods"]],
+        "dco_read_lsb_ps": [lsb * 1e12 for lsb in reads["lsb_s"]],
         "dco_temperature_ghz": temperature["ghz"],
         "dco_cold_ratio": ratios["dco_cold_ratio"],
         "dco_hot_ratio": ratios["dco_hot_ratio"],
@@ -426,6 +429,9 @@ def run_bench(base, header, netlist, lanes):
     print(f"read_carry_spread_lsb = {spread:.2f}")
     print(f"read_carry_spread_level = {spread_level}")
     print(f"read_law_error_lsb = {max(abs(error) for error in read_errors.values()):.2f}")
+    lsbs = [lsb * 1e15 for lsb in reads["lsb_s"]]
+    print(f"read_lsb_fs = {lsbs[0]:.2f} {lsbs[-1]:.2f}")
+    print(f"read_lsb_bands = {' '.join(str(band) for band in reads['lsb_reads'])}")
     dco_t = fit["dco_temperature"]
     print(f"fit_dco_period_ppm_per_c = {(dco_t['hot'][2] - dco_t['cold'][2]) * 1e4:.1f}")
     print(f"fit_divider_delay_ps = {fit['divider_delay_s'] * 1e12:.2f}")
@@ -551,8 +557,7 @@ def ramp_figures(binary, folder, quiet, noisy, fit):
     """Ratio steps at 0 C, a ramp to 100 C, ratio steps, a ramp back and ratio steps again."""
     count = len(RATIO_SEQUENCE)
     steps = ratio_lines(RATIO_SEQUENCE)
-    count_error_hz = RATIO * REFERENCE_HZ / COUNT_ERROR_WINDOW
-    lines = cold_start(0.0, count_error_hz=count_error_hz) + ["wait_ns 5000", "mark"]
+    lines = cold_start(0.0, count_error_hz=COUNT_ERROR_HZ) + ["wait_ns 5000", "mark"]
     lines += steps + ["mark", f"ramp 100 {RAMP_NS:g}", "mark"] + steps
     lines += ["mark", f"ramp 0 {RAMP_NS:g}", "mark"] + steps
     log, all_marks = marked_run(binary, folder, "ramp", quiet, lines, 5 + 3 * count, "at 0 C")
@@ -607,8 +612,7 @@ def ratio_ramp_figures(ratio):
     """A group with the ramp from 0 to 100 C and back at one more ratio, from a cold start at 0 C
     with the band search's one-count error."""
     def group(binary, folder, quiet, noisy, fit):
-        count_error_hz = ratio * REFERENCE_HZ / COUNT_ERROR_WINDOW
-        lines = cold_start(0.0, count_error_hz=count_error_hz, ratio=ratio) + ["wait_ns 5000", "mark"]
+        lines = cold_start(0.0, count_error_hz=COUNT_ERROR_HZ, ratio=ratio) + ["wait_ns 5000", "mark"]
         lines += [f"ramp 100 {RAMP_NS:g}", "mark", f"ramp 0 {RAMP_NS:g}", "mark"]
         log, marks = marked_run(binary, folder, f"ramp{ratio}", quiet, lines, 3, f"at 0 C at ratio {ratio}")
         drops, worst, switches = ramp_result(log, ((marks[0], marks[1]), (marks[1], marks[2])), fit)
@@ -729,6 +733,7 @@ def hold_parameters(folder, quiet, fit):
     values = parameters.read(quiet)
     scale = HOLD_LSB_HZ / lsb_hz(fit["table"], fit["band5"], TARGET_HZ)
     values["dco_fine_step_ps"] = float(values["dco_fine_step_ps"]) * scale
+    values["dco_read_lsb_ps"] = [float(lsb) * scale for lsb in values["dco_read_lsb_ps"]]
     path = Path(folder) / "params_hold.txt"
     parameters.write(path, values, "model bench fits with the fine step scaled to a 4 MHz LSB")
     return path, scale

@@ -21,6 +21,7 @@ module dco_model (
   int  read_count;
   int  read_units;                       // fine units set in those reads
   real read_period_ps [];
+  real read_lsb_ps [];                   // period of one fine unit in each read band
   real temperature_ghz  [TEMPERATURE_POINTS];
   real cold_ratio       [TEMPERATURE_POINTS];  // period at 0 C over period at the fit temperature
   real hot_ratio        [TEMPERATURE_POINTS];  // the same at 100 C
@@ -51,10 +52,14 @@ module dco_model (
       $fatal(1, "dco_model: the read bands or their fine units lie outside the bank");
     values = lookup("dco_read_period_ps", read_count);
     read_period_ps = new[read_count];
-    foreach (read_period_ps[index]) begin
+    foreach (read_period_ps[index])
       read_period_ps[index] = values[index];
-      if (read_period_ps[index] <= 0.0)
-        $fatal(1, "dco_model: read periods must be positive");
+    values = lookup("dco_read_lsb_ps", read_count);
+    read_lsb_ps = new[read_count];
+    foreach (read_lsb_ps[index]) begin
+      read_lsb_ps[index] = values[index];
+      if (read_period_ps[index] <= 0.0 || read_lsb_ps[index] <= 0.0)
+        $fatal(1, "dco_model: read periods and LSBs must be positive");
     end
     values = lookup("dco_temperature_ghz", TEMPERATURE_POINTS);
     foreach (temperature_ghz[point])
@@ -88,14 +93,13 @@ module dco_model (
     return top_period_ps + load_ps + curvature_per_ps * load_ps * load_ps;
   endfunction
 
-  // A read band keeps its transistor period, and the law only moves it with the fine code, so the
+  // A read band keeps its transistor period and moves with the fine code by its own LSB, so the
   // band steps are the bank's own wherever its loads do not add.
   function automatic real fit_period(input logic [6:0] band_code, input logic [62:0] fine_code);
     int index;
     index = int'(band_code) - read_first;
     if (index >= 0 && index < read_count)
-      return read_period_ps[index] + law_period(band_code, $countones(fine_code))
-             - law_period(band_code, read_units);
+      return read_period_ps[index] + read_lsb_ps[index] * real'(read_units - $countones(fine_code));
     return law_period(band_code, $countones(fine_code));
   endfunction
 

@@ -16,6 +16,7 @@ LENGTHS = {
     "dco_read_count": 1,
     "dco_read_fine_units": 1,
     "dco_read_period_ps": None,
+    "dco_read_lsb_ps": None,
     "dco_temperature_ghz": 5,
     "dco_cold_ratio": 5,
     "dco_hot_ratio": 5,
@@ -46,6 +47,7 @@ NOMINAL = {
     "dco_read_count": 0,
     "dco_read_fine_units": 31,
     "dco_read_period_ps": [],
+    "dco_read_lsb_ps": [],
     "dco_temperature_ghz": [4.0, 4.5, 5.0, 5.5, 6.0],
     "dco_cold_ratio": [0.99] * 5,
     "dco_hot_ratio": [1.03] * 5,
@@ -82,7 +84,7 @@ def check(values):
         items = as_list(values[name])
         if name == "tdc_segments":
             length = 3 * int(values["tdc_segment_count"])
-        elif name == "dco_read_period_ps":
+        elif name in ("dco_read_period_ps", "dco_read_lsb_ps"):
             length = int(values["dco_read_count"])
         if len(items) != length:
             raise ParameterError(f"{name} holds {len(items)} values, {length} expected")

@@ -92,33 +92,37 @@ def test_period_grows_with_the_square_of_the_load(binary, tmp_path):
     assert period == pytest.approx(94.0 + load + 2e-4 * load ** 2, abs=1e-6)
 
 
-def read_table(tmp_path, first, periods, units=31):
+def read_table(tmp_path, first, periods, lsbs=None, units=31):
+    lsbs = [0.14] * len(periods) if lsbs is None else lsbs
     values = dict(parameters.NOMINAL, dco_read_first_band=first, dco_read_count=len(periods),
-                  dco_read_fine_units=units, dco_read_period_ps=periods)
+                  dco_read_fine_units=units, dco_read_period_ps=periods, dco_read_lsb_ps=lsbs)
     path = tmp_path / "read.txt"
     parameters.write(path, values, "nominal with bands read on transistors")
     return path
 
 
-def test_read_band_keeps_its_period_and_the_law_moves_it_with_the_code(binary, tmp_path):
-    # band 98 read 1.02 ps slower than the law at 31 units, band 97 on the law
-    path = read_table(tmp_path, 97, [PERIOD_98_31 + 3.5, PERIOD_98_31 + 1.02])
+def test_read_band_keeps_its_period_and_moves_by_its_own_lsb(binary, tmp_path):
+    # band 98 read 1.02 ps slower than the law at 31 units, with an LSB of 0.2 ps against the law's 0.14
+    path = read_table(tmp_path, 97, [PERIOD_98_31 + 3.5, PERIOD_98_31 + 1.02], [0.14, 0.2])
     assert figures(binary, params=path)["period"] == pytest.approx(PERIOD_98_31 + 1.02, abs=1e-6)
     assert figures(binary, params=path, fine=40)["period"] == pytest.approx(
-        PERIOD_98_31 + 1.02 - 9 * 0.14, abs=1e-6)
+        PERIOD_98_31 + 1.02 - 9 * 0.2, abs=1e-6)
+    assert figures(binary, params=path, fine=20)["period"] == pytest.approx(
+        PERIOD_98_31 + 1.02 + 11 * 0.2, abs=1e-6)
     assert figures(binary, params=path, band=97)["period"] == pytest.approx(PERIOD_98_31 + 3.5, abs=1e-6)
 
 
 def test_band_outside_the_read_table_follows_the_law(binary, tmp_path):
-    path = read_table(tmp_path, 97, [PERIOD_98_31 + 3.5 - 2.0, PERIOD_98_31 + 1.02])
+    path = read_table(tmp_path, 97, [PERIOD_98_31 + 3.5 - 2.0, PERIOD_98_31 + 1.02], [0.3, 0.3])
     assert figures(binary, params=path, band=99)["period"] == pytest.approx(PERIOD_98_31 - 3.5, abs=1e-6)
-    assert figures(binary, params=path, band=96)["period"] == pytest.approx(PERIOD_98_31 + 7.0, abs=1e-6)
+    assert figures(binary, params=path, band=96, fine=40)["period"] == pytest.approx(
+        PERIOD_98_31 + 7.0 - 9 * 0.14, abs=1e-6)
 
 
-def test_read_units_set_where_the_law_joins(binary, tmp_path):
-    # read at 62 units: the period at 31 units is the read plus 31 units of fine load
-    path = read_table(tmp_path, 98, [PERIOD_98_31 - 31 * 0.14 + 0.5], units=62)
-    assert figures(binary, params=path)["period"] == pytest.approx(PERIOD_98_31 + 0.5, abs=1e-6)
+def test_read_units_set_where_the_read_holds(binary, tmp_path):
+    # read at 62 units: the period at 31 units is the read plus 31 of its LSBs
+    path = read_table(tmp_path, 98, [200.0], [0.1], units=62)
+    assert figures(binary, params=path)["period"] == pytest.approx(203.1, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, count", [(127, 2), (-1, 1)])
@@ -128,8 +132,9 @@ def test_read_table_beyond_the_bank_stops_the_model(binary, tmp_path, first, cou
     assert "outside the bank" in result.stdout + result.stderr
 
 
-def test_read_period_that_is_not_positive_stops_the_model(binary, tmp_path):
-    result = run(binary, params=read_table(tmp_path, 98, [0.0]))
+@pytest.mark.parametrize("period, lsb", [(0.0, 0.14), (200.0, 0.0)])
+def test_read_period_or_lsb_that_is_not_positive_stops_the_model(binary, tmp_path, period, lsb):
+    result = run(binary, params=read_table(tmp_path, 98, [period], [lsb]))
     assert result.returncode != 0
     assert "must be positive" in result.stdout + result.stderr
 

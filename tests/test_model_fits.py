@@ -362,9 +362,15 @@ def test_fits_read_every_band_of_the_table_in_sweeps(monkeypatch, tmp_path):
     assert reads["first"] == low and reads["fine"] == block_fits.READ_FINE
     truth = [block_fits.fit_period(runs.table, band, block_fits.READ_FINE) for band in range(low, high + 1)]
     assert reads["periods"] == pytest.approx(truth, rel=1e-12)
+    # the known table's LSB: 0.1 ps times 1 + 2 k L, a line in the band's period
+    assert sorted(reads["lsb_reads"]) == sorted({low, (low + high) // 2, high, fit["band5"]})
+    lsb_truth = [0.1 * PS * (1 + 2 * runs.table["curvature"] * block_fits.load(runs.table, band, 31.5))
+                 for band in range(low, high + 1)]
+    assert reads["lsb_s"] == pytest.approx(lsb_truth, rel=1e-4)
     values = model_bench.model_parameters(fit)
     assert values["dco_read_first_band"] == low and values["dco_read_count"] == high - low + 1
     assert values["dco_read_period_ps"] == pytest.approx([period * 1e12 for period in truth], rel=1e-12)
+    assert values["dco_read_lsb_ps"] == pytest.approx([lsb * 1e12 for lsb in lsb_truth], rel=1e-4)
 
 
 def test_fits_without_band_reads_leave_the_model_on_its_law(monkeypatch, tmp_path):
@@ -372,6 +378,7 @@ def test_fits_without_band_reads_leave_the_model_on_its_law(monkeypatch, tmp_pat
     assert runs.swept == [] and fit["band_reads"] is None
     values = model_bench.model_parameters(fit)
     assert values["dco_read_count"] == 0 and values["dco_read_period_ps"] == []
+    assert values["dco_read_lsb_ps"] == []
 
 
 def test_fits_without_the_temperature_ends(monkeypatch, tmp_path):
@@ -584,12 +591,31 @@ def test_read_steps_in_lsb_with_their_sign():
     table = known_table(0.0)
     periods = [block_fits.fit_period(table, band, 31) for band in range(60, 66)]
     periods[2] += 0.3 * PS
-    steps, errors = block_fits.read_steps(table, {"first": 60, "fine": 31, "periods": periods})
+    reads = {"first": 60, "fine": 31, "periods": periods, "lsb_s": [0.1 * PS] * 5 + [0.2 * PS]}
+    steps, errors = block_fits.read_steps(table, reads)
     # band 61 to 62 clears bit 0 and sets bit 1: 28 LSB, here 3 LSB less to the slow read
     assert steps == pytest.approx({60: 28.0, 61: 25.0, 62: 31.0, 63: 28.0, 64: 28.0}, abs=1e-6)
     assert errors[62] == pytest.approx(3.0, abs=1e-6) and errors[60] == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(block_fits.BenchError):
-        block_fits.read_steps(table, {"first": 60, "fine": 31, "periods": [periods[0]]})
+        block_fits.read_steps(table, dict(reads, periods=[periods[0]], lsb_s=[0.1 * PS]))
+    with pytest.raises(block_fits.BenchError):
+        block_fits.read_steps(table, dict(reads, lsb_s=[0.1 * PS] * 5 + [0.0]))
+
+
+def test_band_lsbs_follow_a_quadratic_in_the_period_through_the_reads():
+    periods = [200 * PS + index * 5 * PS for index in range(9)]
+    lsb = [60e-15 + 0.01 * (period - 200 * PS) + 40 * (period - 200 * PS) ** 2 / PS for period in periods]
+    reads = {40: lsb[0], 44: lsb[4], 48: lsb[8]}
+    assert block_fits.band_lsbs(list(range(40, 49)), periods, reads) == pytest.approx(lsb, rel=1e-9)
+    # through two reads, a line
+    line = block_fits.band_lsbs(list(range(40, 49)), periods, {40: 60e-15, 48: 64e-15})
+    assert line == pytest.approx([60e-15 + 0.5e-15 * index for index in range(9)], rel=1e-9)
+
+
+@pytest.mark.parametrize("reads", [{40: 60e-15}, {40: 60e-15, 50: 62e-15}, {40: 60e-15, 44: -1e-15}])
+def test_band_lsbs_without_two_good_reads_in_the_table_fail(reads):
+    with pytest.raises(block_fits.BenchError):
+        block_fits.band_lsbs(list(range(40, 49)), [200 * PS + index * PS for index in range(9)], reads)
 
 
 @pytest.mark.parametrize("band, level", [(55, 3), (47, 4), (63, 6), (126, 0), (0, 0), (95, 5)])

@@ -63,7 +63,7 @@ def ramp_log(bands, errors, locked):
             "error_ps": np.array(errors, dtype=float), "locked": np.array(locked, dtype=float)}
 
 
-READS = {"first": 40, "fine": 31, "periods": [200e-12] * 10}
+READS = {"first": 40, "fine": 31, "periods": [200e-12] * 10, "lsb_s": [0.1e-12] * 10}
 
 
 def test_ramp_result_counts_drops_switches_and_the_largest_error():
