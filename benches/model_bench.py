@@ -856,25 +856,26 @@ GROUPS = (ramp_figures, *(ratio_ramp_figures(ratio) for ratio in RAMP_RATIOS), c
 
 def run_scenarios(binary, folder, quiet, noisy, fit, width=spice.RUN_WIDTH):
     """Figures of every group that ran, and the reasons of those that could not. The groups run
-    side by side, width at once, the ramps first since they are the longest."""
+    side by side, width at once."""
     figures, failures = {}, []
 
     def attempt(group):
+        """The group's figures, and a note or a failure in its place."""
         try:
-            return group(binary, folder, quiet, noisy, fit), None
+            return group(binary, folder, quiet, noisy, fit), None, None
         except NotLocked as error:
             # a design that never locks is a result, not a failed run: its figures stay unprinted
-            return {}, f"# {group.__name__} not measured: {error}"
+            return {}, f"# {group.__name__} not measured: {error}", None
         except (BenchError, response.ResponseError) as error:
-            return {}, error
+            return {}, None, f"{group.__name__}: {error}"
 
     with ThreadPoolExecutor(max_workers=width) as pool:
-        for group, (found, problem) in zip(GROUPS, pool.map(attempt, GROUPS)):
+        for found, note, failure in pool.map(attempt, GROUPS):
             figures.update(found)
-            if isinstance(problem, str):
-                print(problem)
-            elif problem is not None:
-                failures.append(f"{group.__name__}: {problem}")
+            if note:
+                print(note)
+            if failure:
+                failures.append(failure)
     figures.update(every_ratio(figures))
     return figures, failures
 

@@ -752,3 +752,24 @@ Rows W1 to W6 give what that reading found. The wire-load rows above carry the l
      - T2 reads open until ``make crossings`` has run on the redundant TDC; the README's count is
        taken from the netlist.
      - README block table; T2 above.
+
+Band steps on transistors
+-------------------------
+
+A reading of the DCO's band steps on transistors against the model's, at each carry the band search
+and the ramp use, found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Carries of one level differed by up to 23 LSB (ff_cold); the ramp reached 39 ps with two drops.
+     - blocker
+     - Band bits as scaled cells with resistive keepers; the model holds transistor band reads.
+     - ``ramp_phase_every_ratio``, ``ramp_lock_every_ratio``.

@@ -177,6 +177,29 @@ Oscillator, divider and output buffer
 - **The divider miscounted on a ratio step when div_m came 3 to 8 DCO periods after fb_clk.** Cause:
   its cells read the program bits while they count. Fix: a program latch that holds div_m while the
   cells read it.
+- **The carries of one band level differed by up to 23 LSB along the range, so drift tracking's one
+  offset per level kicked the temperature ramp.** At ff_cold, each code run from its DC point with
+  the divider and output buffer as loads, the level-3 carry read 33.6, 29.2, 25.4 and 22.1 LSB at
+  pairs 23, 39, 55 and 71 and the level-4 carry 39.6, 26.6 and 17.0 at 15, 47 and 79. With the model
+  holding those band periods the ratio-20 ramp peaked at 33.5 ps at the 55 to 56 switch near 74 °C,
+  the ramp at ratio 24 at 52.0 ps with two lock drops, and a ratio step from 18 to 16 at 100 °C lost
+  lock for good (model bench at ff_cold on commit ebfbd56). Cause: each bit's keeper, one or two fins
+  whatever the bit's capacitor, sat between 1.4 and 8.7 times its capacitor's impedance at 5 GHz, so
+  each bit kept in circuit its own share of its capacitor, a share that falls with frequency. In a
+  study a resistor in series with every keeper, sized for 20 times the impedance, brought the carries
+  of each level within 0.2 LSB at ff_cold. Fix: every bit is one cell scaled by its weight
+  (capacitor, 5 switch fins, 1 keeper fin and a keeper resistor per weight unit), the keeper at 6
+  times the capacitor's impedance, which settles the tap with a time constant of about 0.2 ns; bits 0
+  and 1 lost their tap loads, and the fixed ring load went from 11 to 33 fF to keep the range.
+- **With the keepers scaled, the band step in LSB still moved by up to 2 across the range at ss_hot.**
+  Pair reads at ss_hot: with 6-fin fine switches the level-3 carry rose from 25.5 to 27.5 LSB from
+  pair 87 to pair 119, with 12 fins it fell from 26.3 to 25.6, and with keepers at 3, 4.5 and 12
+  times their impedance at ff_cold it moved by +1.8, +0.2 and -0.5 LSB from pair 23 to pair 71.
+  Cause: the fine switch's on-resistance takes out a share of the LSB that grows with frequency,
+  while the band bits lose a little weight against the LSB toward the top of the range. Fix: fine
+  switches of 9 rvt fins, which read level-3 carries of 26.70, 26.69 and 26.73 LSB at pairs 87, 103
+  and 119 at ss_hot and 26.93, 26.87 and 26.72 at pairs 23, 39 and 71 at ff_cold, with ties of 2 slvt
+  fins (one left a 12-fin switch's off tap at 0.10 V at ss_hot) and a fine unit of 0.98 fF.
 
 Receiver
 --------
@@ -365,6 +388,21 @@ Model
 - **The DCO period is not additive in the band bits (26.5 LSB at the 63/64 carry with a linear fit).**
   Fix: a quadratic in the switched load, with its curvature fitted on the carries (4.6 to 10.2 LSB
   left).
+- **The model passed the temperature ramp on a bank whose carries did not add.** Cause: the model's
+  DCO law (seven band loads, one fine load and one curvature, fitted by least squares) gives every
+  pair of a carry level the same step, so the model bench's ramp saw only the band search's count
+  error (12.9 ps at ff_cold), and the law's own error there (8.5 LSB) gated nothing. Fix: the model
+  holds every band of the band search's tables at 0 °C and at the fit temperature as read on
+  transistors at fine code 31, in sweeps of eight bands a transient, and a ramp that reaches a band
+  not read fails; the ramp runs at every ratio, in ``ramp_phase_every_ratio`` and
+  ``ramp_lock_every_ratio``.
+- **The fitted law's fine LSB moved 15% across the range, the ring's 3.6%.** With the law's LSB in
+  the read bands, the model's level-0 steps in fine codes rose from 23.7 to 26.7 LSB over bands 6 to
+  80 at ff_cold, and the ramp at ratio 24 peaked at 19.3 ps at its first level-0 switch each way,
+  while pair reads with their own LSB read that carry flat. Cause: the law's one curvature sets both
+  the band loads' and the fine bank's growth with load. Fix: each read band carries its own LSB, a
+  quadratic in its read period through fine-end reads at both ends of the read table, its middle and
+  the 5.0 GHz band.
 - **The measured DCO period alternated cycle to cycle.** Cause: the ÷2 stage loads alternate ck cycles
   differently. Fix: the fits average an even number of periods.
 - **The model read div_m in the same count and gave 24 slips on ratio steps.** Fix: the model follows the
@@ -787,6 +825,10 @@ Logic flow and power
 
 Sign-off in CI's time
 ---------------------
+
+- **A band sweep stopped with a time step too small at its last point** (ff_cold, bands 45 to 52). The
+  same deck ran through with its stop of 22.05779 ns written as 22.058 ns; the cause inside ngspice was
+  not found. Fix: a sweep's stop is rounded up to a whole picosecond.
 
 - **The fitted oscillator law read 18 LSB above the ring at tt, and settling was not the cause.** The
   loop bench's preruns read the ring 46.6 MHz below the law at tt (band 83, code 24). A study at tt ran

@@ -61,15 +61,15 @@ and run through the refrx bench it gave an edge of 22.2 ps at tt and 37.6 ps at 
 Doubled bit-6 band load
 -----------------------
 
-``tests/faults/dco_band6_load.patch`` enters the three bit-6 band capacitors as 314 fF, the fin count of
-their switches, instead of 157.2 fF. Every band below 64 then carries twice the bit-6 load, and a gap
+``tests/faults/dco_band6_load.patch`` enters the three bit-6 band capacitors as 320 fF, the fin count of
+their switches, instead of 153.5 fF. Every band below 64 then carries twice the bit-6 load, and a gap
 opens in the tuning range between band 63 and band 64. It is the ``dco_band6_load`` entry and must fail
-``cold_start``, a model row, through the model bench's own fits. Applied to a copy of the working tree
-and run through the model bench at ff_cold (where 5.0 GHz needs band 50, below the gap), the fits put
-band 63 at 3.69 GHz and band 64 at 5.61 GHz, three of the five ratios on band 64, and the model gave
-``cold_locked = 0`` and ``fallback_locked = 0``; the groups that need lock printed that they were not
-measured. The clean tree locks at every corner. At tt and ss_hot 5.0 GHz lies in bands above 64, which
-the patch leaves alone.
+``cold_start``, a model row, through the model bench's own fits. Applied to a copy of commit 2bc8bb7 and
+run through the model bench at ff_cold (where 5.0 GHz needs band 49, below the gap), the fits put 5.0
+GHz in band 64 and read bands 60 to 81 for the band search's table, with the step from 63 to 64 at
+1,524 LSB, and the model gave ``cold_locked = 0`` and ``fallback_locked = 0``; the groups
+that need lock printed that they were not measured. The clean tree locks at every corner. At tt and
+ss_hot 5.0 GHz lies in bands above 64, which the patch leaves alone.
 
 In the sign-off run of commit bd9be53 this fault was not caught. ff_cold gave ``cold_locked = 0``, but at
 tt and ss_hot the model bench stopped in its noise sources on a stage spectrum of the faulty DCO that was
