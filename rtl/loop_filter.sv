@@ -39,7 +39,9 @@ module loop_filter (
   // A saturated D only bounds the phase error, so from the first saturated update the filter pulls
   // by half the TDC range a cycle and the integrator takes 1/32 of it. Before the TDC step is
   // measured G_b may be twice too high and the first phase lock starts from any phase, so until
-  // then the gear is off and the integrator is held while D is saturated.
+  // then the gear is off and the integrator takes a saturated D at 1/64 of its rate. Held
+  // altogether, it left a dead zone: a capture that ended with the integrator further off than
+  // the saturated pull kept the phase just outside the range until the pre-lock timed out.
   //
   // At d = 2 a phase that enters saturation faster than that pull walks on for three cycles before
   // any word can stop it, so after such an entry the first saturated update pulls by twice the
@@ -58,6 +60,7 @@ module loop_filter (
   localparam logic [3:0]        SATURATION_ALPHA_SHIFT = 4'd1;
   localparam logic [3:0]        SATURATION_BETA_SHIFT  = 4'd5;
   localparam int                BOOST_STEPS            = 10;      // into the integrator, fine steps
+  localparam logic [3:0]        HELD_SHIFT             = 4'd6;    // saturated D before calibration
   localparam logic signed [8:0] FAST_STEPS             = 9'sd16;   // a cycle, the gear's own pull
   localparam logic signed [8:0] ENTRY_STEPS            = 9'sd12;   // jump to the clipped +-32
   localparam int                QUIET_CYCLES           = 16;
@@ -237,9 +240,17 @@ module loop_filter (
   assign boost_pull           = phase_error[7] ? -boost_pull_size : boost_pull_size;
   assign boost_increment      = phase_error[7] ? -boost_increment_size : boost_increment_size;
 
+  // A saturated D before calibration reaches the integrator from the gain register as well.
+  logic signed [35:0] saturated_wide;
+  logic signed [35:0] held_increment;
+
+  assign saturated_wide = {{15{saturated_product[20]}}, saturated_product} <<< 12;
+  assign held_increment = saturated_wide >>> (5'(beta_shift) + 5'(HELD_SHIFT));
+
   assign proportional = boost ? boost_pull : product_wide >>> (walking ? 4'd4 : alpha_shift);
-  assign increment    = walking || (saturated && !calibrated_held) ? 36'sd0
-                        : (boost ? boost_increment : product_wide >>> beta_shift);
+  assign increment    = walking ? 36'sd0
+                        : (saturated && !calibrated_held ? held_increment
+                        : (boost ? boost_increment : product_wide >>> beta_shift));
   assign step_wide    = step_valid ? {{22{step[13]}}, step} <<< 14 : 36'sd0;
 
   // INTEGRATOR
