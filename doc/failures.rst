@@ -684,6 +684,14 @@ Open
 Loop at d = 2
 -------------
 
+- **A cold start at tt ended in cal_fail once the model held the bank's own band periods** (ratio 20
+  from 0 °C, the sign-off run of commit 550560e on a clean clone). The band search and the ratio entry
+  were good, but in the pre-lock a capture ended with the integrator 3.5 codes off where the saturated
+  pull was 3.3 codes, so the phase sat just outside the TDC range, walking away at 0.1 ps a cycle, and
+  the pre-lock timed out after 65 µs. Cause: before calibration the integrator was held while D was
+  saturated, and the capture's counts cannot see the 0.2 codes left between the two. Fix: the
+  integrator takes a saturated D before calibration at 1/64 of its rate; replayed on that run's
+  parameters the cold start locks at 1,876 µs.
 - **The saturation gear for d = 2 and the word crossing out of lock failed together.** Each passed the
   logic bench on its own branch (commits bdff092 and c4fee39), but merged, the cases ``gear_tau6``
   and ``gear_tau8p9`` (an excursion past the TDC range did not halve, the gear acted in 4 episodes)
