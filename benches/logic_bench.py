@@ -23,7 +23,9 @@ REPORTED = ("lock_cycles", "tdc_step_fs", "loop_gain_q8", "relock_cycles", "cold
             "capture_relock_cycles", "capture_steps", "capture_gear_cycles")
 
 # RUNS
-# Each run is one process of the Verilator bench; a run that dies fails every case it holds.
+# Each run is one process of the bench, built by Verilator or, where named, by Icarus; a run that
+# dies fails every case it holds. The drift after a cold start at ratio 24 runs in both, since the
+# two evaluate a continuous assignment that calls a function differently.
 RUNS = [
     ("main", "nominal", ["+case=main"],
      ["cold_start", "r2_delay", "illegal_ratio", "ratio_steps", "mode_change", "drift_switch",
@@ -38,6 +40,12 @@ RUNS = [
     ("gear_tau6", "tau6", ["+case=gear", "+tau_c=6", "+label=gear_tau6"], ["gear_tau6"]),
     ("gear_tau8p9", "tau8p9", ["+case=gear", "+tau_c=8.9", "+label=gear_tau8p9"], ["gear_tau8p9"]),
     ("gear_tau13", "tau13", ["+case=gear", "+tau_c=13", "+label=gear_tau13"], ["gear_tau13"]),
+    ("drift_24_verilator", "nominal", ["+case=drift_24", "+label=drift_24_verilator"],
+     ["drift_24_verilator"]),
+]
+ICARUS_RUNS = [
+    ("drift_24_icarus", "nominal", ["+case=drift_24", "+label=drift_24_icarus"],
+     ["drift_24_icarus"]),
 ]
 
 
@@ -109,12 +117,23 @@ def build(folder):
     (folder / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise spice.BenchError(f"Verilator build failed, see {folder / 'build.log'}")
-    return obj / "Vtb_loop"
+    return [str(obj / "Vtb_loop")]
 
 
-def run_case(binary, folder, name, params_path, plusargs, cases):
+def build_icarus(folder):
+    image = folder / "tb_loop.vvp"
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-o", str(image),
+               *map(str, MODEL), *map(str, RTL), str(BENCHES / "tb_loop.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "build_icarus.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not image.exists():
+        raise spice.BenchError(f"Icarus build failed, see {folder / 'build_icarus.log'}")
+    return ["vvp", "-n", str(image)]
+
+
+def run_case(command, folder, name, params_path, plusargs, cases):
     try:
-        result = subprocess.run([str(binary), f"+model_params={params_path}", *plusargs],
+        result = subprocess.run([*command, f"+model_params={params_path}", *plusargs],
                                 capture_output=True, text=True, cwd=folder, timeout=RUN_TIMEOUT_S)
         output = result.stdout + result.stderr
         code = result.returncode
@@ -188,20 +207,22 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = write_parameters(folder)
-    binary = build(folder)
+    verilated = build(folder)
+    icarus = build_icarus(folder)
+    runs = [(verilated, *run) for run in RUNS] + [(icarus, *run) for run in ICARUS_RUNS]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         flops = pool.submit(synthesis_flops, folder)
-        jobs = [pool.submit(run_case, binary, folder, name, paths[variant], plusargs, cases)
-                for name, variant, plusargs, cases in RUNS]
+        jobs = [pool.submit(run_case, command, folder, name, paths[variant], plusargs, cases)
+                for command, name, variant, plusargs, cases in runs]
         outcomes = [job.result() for job in jobs]
         flops = flops.result()
 
     verdicts = {}
-    for (name, _, _, _), (run_verdicts, figures, output) in zip(RUNS, outcomes):
+    for (_, name, _, _, _), (run_verdicts, figures, output) in zip(runs, outcomes):
         verdicts.update(run_verdicts)
         for line in output.splitlines():
-            if line.startswith("FAIL "):
+            if line.startswith(("FAIL ", f"{name} ")):
                 print(f"# {name}: {line}")
         for key, value in figures.items():
             if key in REPORTED or key.startswith(("r5_", "noisy_", "gear_", "crossing_")):

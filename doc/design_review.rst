@@ -757,7 +757,8 @@ Band steps on transistors
 -------------------------
 
 A reading of the DCO's band steps on transistors against the model's, at each carry the band search
-and the ramp use, found one more case.
+and the ramp use, found one more case (D1); a cold start at ratio 24 with the RTL in Icarus another
+(D2).
 
 .. list-table::
    :header-rows: 1
@@ -773,3 +774,9 @@ and the ramp use, found one more case.
      - blocker
      - Band bits as scaled cells with resistive keepers; the model holds transistor band reads.
      - ``ramp_phase_every_ratio``, ``ramp_lock_every_ratio``.
+   * - D2
+     - After a cold start at ratio 24 the RTL in Icarus never switched band: four range tests read
+       table signals inside a function and stayed stale.
+     - blocker
+     - The range tests take those signals as arguments.
+     - ``logic_drift_cold_24``.

@@ -132,6 +132,24 @@ Logic and co-simulation
   word leaves by 351 ps. Fix: a 1,200 ps bound, which still keeps the direct path safe out of lock up
   to about 3% of frequency error, and the saturated ends read from the coarse line alone (+88 ps on
   the same netlist).
+- **Drift tracking was dead after a cold start at ratio 24 with the RTL in Icarus.** The band
+  search's up_allowed, down_allowed, walk_up_allowed and walk_down_allowed were continuous assignments
+  that called in_range, which read table_valid, table_base and table_top from the module. A continuous
+  assignment is evaluated again only when an operand changes, and the operands of a call are its
+  arguments, so in Icarus the four kept the values from before the table was valid whenever the band
+  did not move as it became valid: after a cold start at ratio 24, whose band search ends on that
+  entry's own band. Synthesis builds the intended gates, and Verilator, which runs the model bench and
+  the logic bench, evaluated the four from everything the function reads; the loop bench runs the RTL
+  in Icarus but starts in manual mode, where drift tracking is off. The logic bench's case
+  ``drift_24_icarus`` (nominal model, cold start at 0 C and ratio 24, 0 to 100 C and back at
+  0.002 C a cycle) on the RTL of commit 1768dea: no band switch, the code at 59.8 at 100 C, the lock
+  flag low for 35,008 cycles and the phase up to 2,054 ps; the same case in Verilator switched band
+  107 to 108 and back with at most 4.4 ps. Fix: in_range and pair_fits take every signal they read as
+  an argument; the Icarus case then switches each way with no drop and at most 4.4 ps, and the
+  synthesised logic keeps its 1,990 flip-flops. For the case to run in Icarus the model's noise
+  generator moves its state through a task, the TDC model's conversion is a task, parameter names
+  are read as strings, the TDC outputs in pll_loop are nets, and the bench picks its case with an if
+  chain; every other logic bench figure is unchanged.
 
 Oscillator, divider and output buffer
 -------------------------------------

@@ -32,6 +32,7 @@ SOURCES = {
     "bandwidth_mismatch": "tdc bench, amplifier slopes under seeds on transistors through the z-domain loop",
     "peaking_mismatch": "tdc bench, amplifier slopes under seeds on transistors through the z-domain loop",
     "logic_flops": "logic bench, Yosys synthesis of rtl/",
+    "logic_drift_cold_24": "logic bench, RTL in Icarus around the model",
     "logic": "logic bench, RTL in Verilator and Icarus",
     "flow": "OpenROAD flow, routed logic",
     "jitter": NOISE_ESTIMATE,

@@ -51,6 +51,7 @@ module divider_model (
   initial begin
     real modulus;
     real noise;
+    real draw;
 
     fb_clk = 1'b0;
     phase = 0.0;
@@ -74,8 +75,10 @@ module divider_model (
 
       // white period jitter accumulates over the count
       noise = 0.0;
-      if (seed != 0 && jitter_ps > 0.0)
-        noise = jitter_ps * $sqrt(modulus) * gaussian(noise_state) / period_ps;
+      if (seed != 0 && jitter_ps > 0.0) begin
+        gaussian(noise_state, draw);
+        noise = jitter_ps * $sqrt(modulus) * draw / period_ps;
+      end
       advance_to(modulus + noise);
       program_bits = latched;
     end

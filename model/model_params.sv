@@ -12,7 +12,6 @@ package model_params;
     int       fields;
     int       entries;
     int       length;
-    bit [8*48-1:0] key;
     bit [8*512-1:0] comment;
     string    text;
     real      value;
@@ -29,11 +28,9 @@ package model_params;
     seen = 0;
     entries = 0;
     while (!$feof(handle)) begin
-      key = '0;
-      fields = $fscanf(handle, "%s", key);
+      fields = $fscanf(handle, "%s", text);
       if (fields != 1)
         break;
-      text = string'(key);
       if (text.len() > 0 && text[0] == "#") begin
         void'($fgets(comment, handle));
         continue;
@@ -48,7 +45,7 @@ package model_params;
           $fatal(1, "model_params: %s: entry %0d is short or not a number", path, entries + 1);
         skipped.push_back(value);
       end
-      if (string'(key) == name) begin
+      if (text == name) begin
         if (length != count)
           $fatal(1, "model_params: %s holds %0d values, %0d expected", name, length, count);
         found = skipped;
@@ -71,26 +68,34 @@ package model_params;
 
   // GAUSSIAN NOISE
   // A private xorshift generator keeps the noise the same in Verilator and Icarus for one seed.
-  function automatic real uniform(inout longint unsigned state);
-    state ^= state << 13;
-    state ^= state >> 7;
-    state ^= state << 17;
+  // The state moves through tasks, since Icarus takes only inputs as a function's arguments.
+  function automatic longint unsigned xorshift(input longint unsigned state);
+    longint unsigned next;
+    next = state ^ (state << 13);
+    next ^= next >> 7;
+    next ^= next << 17;
+    return next;
+  endfunction
+
+  function automatic real uniform_of(input longint unsigned state);
     return (real'(state >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
-  function automatic real gaussian(inout longint unsigned state);
+  task automatic gaussian(inout longint unsigned state, output real value);
     real u1;
     real u2;
-    u1 = uniform(state);
-    u2 = uniform(state);
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-  endfunction
+    state = xorshift(state);
+    u1 = uniform_of(state);
+    state = xorshift(state);
+    u2 = uniform_of(state);
+    value = $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endtask
 
   function automatic longint unsigned seed_state(input int seed, input int stream);
     longint unsigned state;
     state = 64'h9E3779B97F4A7C15 ^ (longint'(seed) << 20) ^ longint'(stream);
     for (int k = 0; k < 8; k++)
-      void'(uniform(state));
+      state = xorshift(state);
     return state;
   endfunction
 

@@ -24,8 +24,8 @@ module pll_loop #(
 
   import model_params::*;
 
-  logic [7:0] therm_c;
-  logic [9:0] therm_f;
+  wire  [7:0] therm_c;        // nets, so that a bench may force them in any simulator
+  wire  [9:0] therm_f;
   logic       ta_en;
   real        period_ps;
   real        lock_ps;
@@ -85,6 +85,7 @@ module pll_loop #(
     longint          edge_index;
     real             next_ps;
     real             jitter_ps;
+    real             draw;
 
     // the seed is read after the testbench has set it at time 0
     reference_jitter_ps = scalar("reference_jitter_ps");
@@ -93,7 +94,11 @@ module pll_loop #(
     ref_clk = 1'b0;
     edge_index = 1;
     forever begin
-      jitter_ps = seed != 0 ? reference_jitter_ps * gaussian(noise_state) : 0.0;
+      jitter_ps = 0.0;
+      if (seed != 0) begin
+        gaussian(noise_state, draw);
+        jitter_ps = reference_jitter_ps * draw;
+      end
       next_ps = real'(edge_index) * REFERENCE_PERIOD_PS + reference_phase_ps + jitter_ps;
       if (next_ps <= $realtime)
         $fatal(1, "pll_loop: reference phase moved back by more than a quarter period");

@@ -92,8 +92,8 @@ module tdc_model (
     return value < 0.0 ? -value : value;
   endfunction
 
-  function automatic void convert(input real offset_ps, input real scale, output int coarse,
-                                  output int fine);
+  task automatic convert(input real offset_ps, input real scale, output int coarse,
+                         output int fine);
     real position;
     real residue_ps;
     int  bin;
@@ -116,7 +116,7 @@ module tdc_model (
       coarse = 8;
       fine = high_fine;
     end
-  endfunction
+  endtask
 
   function automatic logic [9:0] thermometer(input int count);
     return 10'((16'd1 << count) - 16'd1);

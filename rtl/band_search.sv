@@ -166,8 +166,14 @@ module band_search (
         carry_level = 3'(k);
   endfunction
 
-  function automatic logic in_range(input logic [7:0] lower_band);
-    return table_valid && lower_band >= 8'(table_base) && lower_band < 8'(table_top);
+  // RANGE OF THE TABLE
+  // Whether the pair (b, b + 1) lies in the searched range. The functions here read only their
+  // arguments: a continuous assignment is evaluated again only when an operand changes, and the
+  // operands of a call are its arguments, so a module signal read inside would go stale in RTL
+  // simulation while synthesis builds the gates.
+  function automatic logic in_range(input logic valid, input logic [6:0] base,
+                                    input logic [6:0] top, input logic [7:0] lower_band);
+    return valid && lower_band >= 8'(base) && lower_band < 8'(top);
   endfunction
 
   // READ PORTS
@@ -185,14 +191,19 @@ module band_search (
 
   assign present_offset_up   = up_table[present_level_up];
   assign present_offset_down = down_table[present_level_down];
-  assign up_allowed          = in_range(8'(present_band)) && level_valid[present_level_up];
-  assign down_allowed        = present_band != '0 && in_range(8'(present_band) - 8'd1)
+  assign up_allowed          = in_range(table_valid, table_base, table_top, 8'(present_band))
+                               && level_valid[present_level_up];
+  assign down_allowed        = present_band != '0
+                               && in_range(table_valid, table_base, table_top,
+                                           8'(present_band) - 8'd1)
                                && level_valid[present_level_down];
 
   assign walk_offset_up    = up_table[walk_level_up];
   assign walk_offset_down  = down_table[walk_level_down];
-  assign walk_up_allowed   = in_range(8'(walk_band)) && level_valid[walk_level_up];
-  assign walk_down_allowed = walk_band != '0 && in_range(8'(walk_band) - 8'd1)
+  assign walk_up_allowed   = in_range(table_valid, table_base, table_top, 8'(walk_band))
+                             && level_valid[walk_level_up];
+  assign walk_down_allowed = walk_band != '0
+                             && in_range(table_valid, table_base, table_top, 8'(walk_band) - 8'd1)
                              && level_valid[walk_level_down];
 
   always_comb begin
@@ -261,8 +272,9 @@ module band_search (
     measure(7'd64, 12'(CODE_MIDDLE) << 6, 14'(SEARCH_CYCLES), RATIO_SEARCH);
   endtask
 
-  function automatic logic pair_fits(input logic [7:0] lower_band);
-    return lower_band[7] == 1'b0 && lower_band >= 8'(table_base) && lower_band < 8'(table_top);
+  function automatic logic pair_fits(input logic [6:0] base, input logic [6:0] top,
+                                     input logic [7:0] lower_band);
+    return lower_band[7] == 1'b0 && lower_band >= 8'(base) && lower_band < 8'(top);
   endfunction
 
   function automatic logic [11:0] offset_q6(input logic [5:0] whole, input logic negative,
@@ -325,7 +337,7 @@ module band_search (
       done         <= 1'b0;
 
       // OFFSETS RELEARNED IN LOCK
-      if (learn_valid && in_range(8'(learn_band))) begin
+      if (learn_valid && in_range(table_valid, table_base, table_top, 8'(learn_band))) begin
         if (learn_up)
           up_table[carry_level(learn_band)] <= learn_offset;
         else
@@ -402,13 +414,13 @@ module band_search (
           phase <= '0;
           stage <= '0;
           moved <= 1'b0;
-          if (pair_fits(pair_near)) begin
+          if (pair_fits(table_base, table_top, pair_near)) begin
             lower <= 7'(pair_near);
             state <= GAIN;
-          end else if (pair_fits(pair_above)) begin
+          end else if (pair_fits(table_base, table_top, pair_above)) begin
             lower <= 7'(pair_above);
             state <= GAIN;
-          end else if (pair_fits(pair_below)) begin
+          end else if (pair_fits(table_base, table_top, pair_below)) begin
             lower <= 7'(pair_below);
             state <= GAIN;
           end else if (level == 3'(LEVELS - 1)) begin

@@ -400,7 +400,9 @@ module tb_loop;
     end
   endtask
 
-  task automatic case_drift_switch();
+  real sweep_rate[2] = '{0.002, -0.002};
+
+  task automatic drift_switches();
     int  band_before;
     int  first;
     int  learned;
@@ -408,7 +410,6 @@ module tb_loop;
     real worst;
     real after;
 
-    begin_case("drift_switch");
     write_register(STATUS, 2);
     first = u_loop.u_logic.switches;
     learned = learn_writes;
@@ -422,8 +423,8 @@ module tb_loop;
             $sformatf("band %0d after a drift switch from %0d", band, band_before));
       check(worst < 20.0, $sformatf("phase error %.1f ps around the band switch", worst));
       check(locked, "lock lost at a drift switch");
-      $display("drift_switch band %0d -> %0d at %.2f C: peak %.1f ps", band_before, band,
-               temperature_c, worst);
+      $display("drift_switch band %0d -> %0d at %.2f C: code %.2f, peak %.1f ps", band_before,
+               band, temperature_c, code_of(integrator), worst);
     end
     read_register(STATUS, value);
     check(!value[1], "lock_lost set during the drift switches");
@@ -436,10 +437,74 @@ module tb_loop;
       cycles(10);
     end
     cycles(2000);
+  endtask
+
+  task automatic case_drift_switch();
+    begin_case("drift_switch");
+    drift_switches();
     end_case();
   endtask
 
-  real sweep_rate[2] = '{0.002, -0.002};
+  // R7, R11: DRIFT AFTER A COLD START AT RATIO 24
+  // A cold start at 0 C and ratio 24, whose band search ends on the ratio-24 entry's own band, so
+  // the band does not move when the table becomes valid; then 0 to 100 C and back, which takes
+  // the code past both ends of the fine range unless drift tracking switches the band. The lock
+  // flag must hold in every cycle, the phase stay under 20 ps and the band come back to where it
+  // started. The logic bench runs this case in Verilator and in Icarus, which evaluate a
+  // continuous assignment differently when it calls a function that reads module signals.
+  task automatic ramp_to(input real end_c, input real rate_c, inout int unlocked,
+                         inout real worst);
+    while (rate_c > 0.0 ? temperature_c < end_c : temperature_c > end_c) begin
+      temperature_c += rate_c;
+      @(negedge ref_clk);
+      #1;
+      if (!locked)
+        unlocked++;
+      if (phase_error_ps > worst)
+        worst = phase_error_ps;
+      if (-phase_error_ps > worst)
+        worst = -phase_error_ps;
+    end
+  endtask
+
+  task automatic case_drift_24(input string label);
+    int  taken;
+    int  first;
+    int  start_band;
+    int  top_band;
+    int  unlocked;
+    int  value;
+    real worst;
+
+    begin_case(label);
+    temperature_c = 0.0;
+    cold_start(24, taken);
+    check(locked && state == 4'(STATE_TRACK), $sformatf("no lock after %0d cycles", taken));
+    check(div_m == 3'd4, $sformatf("div_m %0d for N = 24", div_m));
+    cycles(500);
+    write_register(STATUS, 2);
+    first = u_loop.u_logic.switches;
+    start_band = band;
+    unlocked = 0;
+    worst = 0.0;
+    ramp_to(100.0, 0.002, unlocked, worst);
+    top_band = band;
+    $display("%s band %0d at 0 C, %0d at 100 C, code %.2f, %0d switches", label, start_band,
+             top_band, code_of(integrator), 8'(u_loop.u_logic.switches - 8'(first)));
+    ramp_to(0.0, -0.002, unlocked, worst);
+    cycles(1000);
+    $display("%s band %0d back at 0 C, code %.2f, %0d switches, %0d cycles unlocked, peak %.1f ps",
+             label, band, code_of(integrator), 8'(u_loop.u_logic.switches - 8'(first)), unlocked,
+             worst);
+    check(top_band > start_band, $sformatf("band %0d at 100 C, %0d at 0 C", top_band, start_band));
+    check(band == 7'(start_band), $sformatf("band %0d back at 0 C, %0d before", band, start_band));
+    check(unlocked == 0, $sformatf("lock flag low for %0d cycles of the ramp", unlocked));
+    check(worst < 20.0, $sformatf("phase error up to %.1f ps through the ramp", worst));
+    read_register(STATUS, value);
+    check(!value[1], "lock_lost set during the ramp");
+    temperature_c = 25.0;
+    end_case();
+  endtask
 
   // R7, S3: RATIO STEPS AFTER DRIFT
   // A ratio write lands 10 cycles after a drift band switch, which must cancel the relearn, and
@@ -527,6 +592,9 @@ module tb_loop;
   // The saturation gear must act and relock the loop within 1000 cycles. The counts of the
   // capture unit resolve such a step only after hundreds of cycles, so they are printed, not
   // required.
+  int capture_steps = 0;
+  int gear_cycles = 0;
+
   task automatic case_capture();
     int  taken = 0;
     int  steps_before;
@@ -566,9 +634,6 @@ module tb_loop;
     end_case();
   endtask
 
-  int capture_steps = 0;
-  int gear_cycles = 0;
-
   always @(negedge ref_clk) begin
     if (u_loop.u_logic.capture_step_valid)
       capture_steps++;
@@ -585,6 +650,8 @@ module tb_loop;
   // the gear may act in at most three episodes, D may not saturate after the gear's last cycle,
   // and the phase must settle within 20 ps. Each line of the trace gives the cycle, the phase
   // (ps), D, saturated, gear and locked.
+  real peaks[$];   // module-wide: Icarus cannot size a queue local to an automatic task
+
   task automatic gear_start(input string label, input string start);
     int  taken = 0;
     int  gear_total = 0;
@@ -595,9 +662,10 @@ module tb_loop;
     int  late = 0;
     bit  gear_before = 1'b0;
     real peak = 0.0;
-    real peaks[$];
     real worst;
     bit  decays = 1'b1;
+
+    peaks.delete();
 
     while (!(locked && state == 4'(STATE_TRACK) && taken > 10) && taken < 1000) begin
       @(negedge ref_clk);
@@ -759,10 +827,22 @@ module tb_loop;
   always @(negedge ref_clk)
     fall_ps = $realtime;
 
-  function automatic bit in_history(input int queue[$], input int value, input int last);
-    for (int k = queue.size() - last; k < queue.size(); k++)
-      if (k >= 0 && queue[k] == value)
+  // The three histories are pushed together, so one size serves them all. Called only from
+  // procedural code, where the histories are read at the call.
+  localparam int WORDS  = 0;
+  localparam int BANDS  = 1;
+  localparam int DIV_MS = 2;
+
+  function automatic bit in_history(input int which, input int value, input int last);
+    int held;
+    for (int k = word_history.size() - last; k < word_history.size(); k++) begin
+      if (k < 0)
+        continue;
+      held = which == WORDS ? word_history[k]
+             : (which == BANDS ? band_history[k] : div_m_history[k]);
+      if (held == value)
         return 1'b1;
+    end
     return 1'b0;
   endfunction
 
@@ -773,6 +853,7 @@ module tb_loop;
     bit  mixed;
     bit  word_found;
     bit  code_found;
+    string words;
     if (crossing_watch) begin
       applied = int'(u_loop.u_logic.u_dither.word);
       direct  = u_loop.u_logic.direct;
@@ -787,7 +868,7 @@ module tb_loop;
       if (mixed && direct)
         crossing_mixed_direct++;
       code = $countones(fine);
-      word_found = in_history(word_history, applied, direct ? 2 : HISTORY + 1);
+      word_found = in_history(WORDS, applied, direct ? 2 : HISTORY + 1);
       code_found = 1'b0;
       foreach (word_history[k])
         if (code == word_history[k] / 64 || code == word_history[k] / 64 + 1)
@@ -796,12 +877,17 @@ module tb_loop;
         $display("xtrace %0d %.1f %0d %0d %0d %0d %0d %0d %0d %0d", longint'($realtime / 1000.0),
                  phase_error_ps, u_loop.u_logic.phase_error, u_loop.u_logic.saturated, direct,
                  applied, code, band, locked, mixed);
-      if (!(word_found && code_found && in_history(band_history, int'(band), HISTORY + 1)
-            && in_history(div_m_history, int'(div_m), HISTORY + 1))) begin
+      if (!(word_found && code_found && in_history(BANDS, int'(band), HISTORY + 1)
+            && in_history(DIV_MS, int'(div_m), HISTORY + 1))) begin
         crossing_bad++;
-        if (crossing_bad <= 5)
-          $display("crossing load at %0d ns: direct %0d word 0x%03x code %0d band %0d div_m %0d, words %p",
-                   longint'($realtime / 1000.0), direct, applied, code, band, div_m, word_history);
+        if (crossing_bad <= 5) begin
+          words = "";
+          foreach (word_history[k])
+            words = {words, $sformatf(" 0x%03x", word_history[k])};
+          $display("crossing load at %0d ns: direct %0d word 0x%03x code %0d band %0d div_m %0d",
+                   longint'($realtime / 1000.0), direct, applied, code, band, div_m);
+          $display("  words held:%s", words);
+        end
       end
     end
   end
@@ -1058,30 +1144,36 @@ module tb_loop;
     void'($value$plusargs("seed=%d", seed));
     reset_loop();
 
-    case (which)
-      "main": begin
-        case_cold_start();
-        case_delay();
-        case_illegal_ratio();
-        case_ratio_steps();
-        case_mode_change();
-        case_drift_switch();
-        case_ratio_after_drift();
-        case_lock_loss();
-        case_capture();
-        case_tdc_fail();
-      end
-      "no_band": case_no_band();
-      "crossing": case_crossing();
-      "r5":      case_step(tau_c_ps);
-      "noisy":   case_noisy(tau_c_ps);
-      "gear": begin
-        if (!$value$plusargs("label=%s", label))
-          $fatal(1, "tb_loop: no +label=NAME for the gear case");
-        case_gear(label);
-      end
-      default: $fatal(1, "tb_loop: unknown case %s", which);
-    endcase
+    // an if chain, since Icarus does not compare strings in a case statement
+    if (which == "main") begin
+      case_cold_start();
+      case_delay();
+      case_illegal_ratio();
+      case_ratio_steps();
+      case_mode_change();
+      case_drift_switch();
+      case_ratio_after_drift();
+      case_lock_loss();
+      case_capture();
+      case_tdc_fail();
+    end else if (which == "drift_24") begin
+      if (!$value$plusargs("label=%s", label))
+        $fatal(1, "tb_loop: no +label=NAME for the drift case");
+      case_drift_24(label);
+    end else if (which == "no_band")
+      case_no_band();
+    else if (which == "crossing")
+      case_crossing();
+    else if (which == "r5")
+      case_step(tau_c_ps);
+    else if (which == "noisy")
+      case_noisy(tau_c_ps);
+    else if (which == "gear") begin
+      if (!$value$plusargs("label=%s", label))
+        $fatal(1, "tb_loop: no +label=NAME for the gear case");
+      case_gear(label);
+    end else
+      $fatal(1, "tb_loop: unknown case %s", which);
 
     $display("failures = %0d", failures);
     $finish;

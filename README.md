@@ -143,7 +143,8 @@ metal with the klayout module of `$PYTHON_EXE` (``doc/plots/logic_layout.png``).
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models and the Icarus link for d_cosim (ivlng),
-Icarus Verilog 13, Verilator 5 (the model and the logic bench), Yosys with read_slang and OpenSTA (the
+Icarus Verilog 13 (the loop bench, the reset test and the logic bench's drift after a cold start at
+ratio 24), Verilator 5 (the model and the logic bench), Yosys with read_slang and OpenSTA (the
 logic's power in the loop bench), Python 3.11, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts
 with OpenROAD under `$FLOW_HOME` (the flow bench, its ASAP7 libraries and `make flow`), and `signoff`, the sign-off command.
 `signoff run signoff/pll.toml` judges every row of the specification at the typical, slow and fast
