@@ -134,17 +134,21 @@ module tb_loop;
     edges = fb_edges - first;
   endtask
 
+  // One reference cycle, after which worst holds the larger of itself and the phase error's size.
+  task automatic cycle_peak(inout real worst);
+    @(negedge ref_clk);
+    #1;
+    if (phase_error_ps > worst)
+      worst = phase_error_ps;
+    if (-phase_error_ps > worst)
+      worst = -phase_error_ps;
+  endtask
+
   // Largest phase error over a number of cycles.
   task automatic worst_phase(input int count, output real worst);
     worst = 0.0;
-    repeat (count) begin
-      @(negedge ref_clk);
-      #1;
-      if (phase_error_ps > worst)
-        worst = phase_error_ps;
-      if (-phase_error_ps > worst)
-        worst = -phase_error_ps;
-    end
+    repeat (count)
+      cycle_peak(worst);
   endtask
 
   task automatic reset_loop();
@@ -390,12 +394,7 @@ module tb_loop;
     worst = 0.0;
     while (u_loop.u_logic.switches != 8'(switches_wanted) && guard < 40000) begin
       temperature_c += rate_c;
-      @(negedge ref_clk);
-      #1;
-      if (phase_error_ps > worst)
-        worst = phase_error_ps;
-      if (-phase_error_ps > worst)
-        worst = -phase_error_ps;
+      cycle_peak(worst);
       guard++;
     end
   endtask
@@ -456,14 +455,9 @@ module tb_loop;
                          inout real worst);
     while (rate_c > 0.0 ? temperature_c < end_c : temperature_c > end_c) begin
       temperature_c += rate_c;
-      @(negedge ref_clk);
-      #1;
+      cycle_peak(worst);
       if (!locked)
         unlocked++;
-      if (phase_error_ps > worst)
-        worst = phase_error_ps;
-      if (-phase_error_ps > worst)
-        worst = -phase_error_ps;
     end
   endtask
 
